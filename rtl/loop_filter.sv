@@ -1,0 +1,67 @@
+`timescale 1ns/1ps
+module loop_filter #(
+  parameter int FRACTION = 8,
+  parameter int STEP     = 4
+) (
+  input  logic                   clk125,
+  input  logic                   rst125_n,
+  input  logic                   enable,
+  input  logic signed [1:0]      vote,
+  input  logic [9:0]             start_code,
+  input  logic [9+FRACTION:0]    start_integral,
+  input  logic [FRACTION-1:0]    start_sigma,
+  input  logic [2:0]             kick_gain,
+  output logic                   loaded,
+  output logic [9:0]             code,
+  output logic [9+FRACTION:0]    integral,
+  output logic [FRACTION-1:0]    sigma,
+  output logic signed [3:0]      kick
+);
+  localparam int WIDTH = 10 + FRACTION;
+  localparam logic [WIDTH-1:0] TOP = {WIDTH{1'b1}};
+
+  logic [2:0]          gain;
+  logic [FRACTION:0]   sigma_sum;
+  logic signed [WIDTH+1:0] integral_next;
+  logic signed [12:0]  code_next;
+  logic [9:0]          code_register;
+
+  // gain 0 reads as 1 and anything above 4 as 4
+  assign gain = (kick_gain == 3'd0) ? 3'd1 : (kick_gain > 3'd4) ? 3'd4 : kick_gain;
+  assign kick = (vote > 0) ? $signed({1'b0, gain}) : (vote < 0) ? -$signed({1'b0, gain}) : 4'sd0;
+
+  // integral path, saturating
+  assign integral_next = $signed({2'b00, integral}) + (WIDTH+2)'(vote * STEP);
+
+  // first-order delta-sigma on the fraction
+  assign sigma_sum = {1'b0, sigma} + {1'b0, integral[FRACTION-1:0]};
+
+  // code from the integer part, the dither carry and the proportional kick
+  assign code_next = $signed({3'b000, integral[WIDTH-1:FRACTION]})
+                   + $signed({12'd0, sigma_sum[FRACTION]})
+                   + 13'(kick);
+
+  always_ff @(posedge clk125 or negedge rst125_n)
+    if (!rst125_n) begin
+      loaded        <= 1'b0;
+      integral      <= '0;
+      sigma         <= '0;
+      code_register <= '0;
+    end else if (!loaded) begin
+      loaded        <= 1'b1;
+      integral      <= start_integral;
+      sigma         <= start_sigma;
+      code_register <= start_code;
+    end else if (enable) begin
+      if (integral_next < 0)                        integral <= '0;
+      else if (integral_next > $signed({2'b00, TOP})) integral <= TOP;
+      else                                          integral <= integral_next[WIDTH-1:0];
+      sigma <= sigma_sum[FRACTION-1:0];
+      if (code_next < 0)         code_register <= 10'd0;
+      else if (code_next > 1023) code_register <= 10'd1023;
+      else                       code_register <= code_next[9:0];
+    end
+
+  // the start code holds the dac until the loop state is loaded
+  assign code = loaded ? code_register : start_code;
+endmodule

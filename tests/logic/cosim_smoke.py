@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Run rx_logic_io in ngspice d_cosim with static late-clock bits and check the pins."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+import logic_start  # noqa: E402
+
+RUN_DIR = ROOT / "build" / "logic" / "cosim"
+DECK = Path(__file__).with_name("cosim_smoke.sp")
+MEASURE_NS = 395.0
+START = dict(band=5, code=512, trims=[1, 2, 4, 8, 16, 32, 63, 0], kick_gain=2, hold=2)
+
+
+def run():
+    logic_start.stage(RUN_DIR, **START)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (RUN_DIR / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    deck = DECK.read_text().replace("../../../lane/rx_logic_io.sp", str(ROOT / "lane" / "rx_logic_io.sp"))
+    (RUN_DIR / "smoke.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=RUN_DIR, env=environment,
+                            capture_output=True, text=True, timeout=3600)
+    (RUN_DIR / "smoke.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"cosim smoke: ngspice failed ({result.returncode}), see {RUN_DIR / 'smoke.log'}")
+    values = {}
+    for match in re.finditer(r"^v_(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def main():
+    values = run()
+    vdd = 1.2
+    bits = {name: value > vdd / 2 for name, value in values.items()}
+    checks = []
+
+    def check(name, ok):
+        checks.append(ok)
+        print(("pass " if ok else "FAIL ") + name)
+
+    expected_pins = [f"c{i}" for i in range(10)] + [f"b{i}" for i in range(4)] + ["kick", "cal", "rstn"]
+    expected_pins += [f"s{s}t{t}" for s in range(8) for t in range(6)]
+    missing = [name for name in expected_pins if name not in values]
+    check("every pin measured", not missing)
+    if missing:
+        print("missing:", " ".join(missing))
+        print(f"0 passed, {len(checks)} failed")
+        sys.exit(1)
+
+    full_swing = all(value < 0.05 * vdd or value > 0.95 * vdd for value in values.values())
+    check("every pin at a rail through its kit buffer", full_swing)
+    band = sum(bits[f"b{i}"] << i for i in range(4))
+    check(f"band {band} is the start band", band == START["band"])
+    for slicer, trim in enumerate(START["trims"]):
+        read = sum(bits[f"s{slicer}t{t}"] << t for t in range(6))
+        check(f"slicer {slicer} trim {read}", read == trim)
+    check("kick released", not bits["kick"])
+    check("cal low", not bits["cal"])
+    check("rstn released", bits["rstn"])
+
+    rows = logic_start.read_trace(RUN_DIR / logic_start.TRACE_NAME)
+    after = [row for row in rows if row["time_ns"] > MEASURE_NS]
+    check("trace reaches the measure time", bool(after))
+    code = sum(bits[f"c{i}"] << i for i in range(10))
+    if after:
+        check(f"dac pins read code {code} as the trace", code == after[0]["code"])
+    check("late votes raise the code", code > START["code"])
+    check("every traced vote is late", all(row["vote"] == 1 for row in rows[3:]))
+    print(f"code at {MEASURE_NS:.0f} ns = {code}")
+
+    failed = checks.count(False)
+    print(f"{len(checks) - failed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,169 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import eye  # noqa: E402
+import eye_bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+UI = 500e-12
+
+
+def prbs7(count, seed=0x7F):
+    state, bits = seed, []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits)
+
+
+def nrz(bits, amplitude=0.2, rise=60e-12, skew=0.0, post=0.0, delay=0.0, step=2e-12):
+    """Linear edges centred on the bit boundaries, rising edges late by skew and falling edges
+    early by skew, plus a post-cursor of `post` volts."""
+    levels = amplitude * (2 * bits - 1) + post * (2 * np.roll(bits, 1) - 1)
+    levels[0] = amplitude * (2 * bits[0] - 1)
+    times, values = [0.0], [levels[0]]
+    for k in range(1, len(bits)):
+        shift = skew if levels[k] > levels[k - 1] else -skew
+        edge = delay + k * UI + shift
+        times += [edge - rise / 2, edge + rise / 2]
+        values += [levels[k - 1], levels[k]]
+    time = np.arange(0, delay + len(bits) * UI, step)
+    return time, np.interp(time, times, values)
+
+
+def test_clean_eye_is_full_and_twice_the_amplitude():
+    bits = prbs7(200)
+    time, voltage = nrz(bits)
+    result = eye.measure(time, voltage, UI, bits, start=10 * UI)
+    assert result["height"] == pytest.approx(0.4, abs=1e-3)
+    assert result["width_ui"] > 0.95
+    assert result["latency"] == 0
+
+
+def test_skewed_edges_narrow_the_eye_by_twice_the_skew():
+    bits = prbs7(200)
+    time, voltage = nrz(bits, skew=50e-12)
+    result = eye.measure(time, voltage, UI, bits, start=10 * UI, phases=100)
+    assert result["width_ui"] == pytest.approx(0.80, abs=0.02)
+    assert result["height"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_post_cursor_closes_height_and_latency_is_found():
+    bits = prbs7(300)
+    time, voltage = nrz(bits, amplitude=0.2, post=0.05, delay=7.3 * UI)
+    result = eye.measure(time, voltage, UI, bits, start=20 * UI)
+    assert result["height"] == pytest.approx(0.3, abs=2e-3)
+    assert result["latency"] == 7
+    assert result["centre"] % UI == pytest.approx(0.8 * UI, abs=0.1 * UI)
+
+
+def test_swapped_polarity_reads_closed():
+    bits = prbs7(200)
+    time, voltage = nrz(bits)
+    result = eye.measure(time, -voltage, UI, bits, start=10 * UI)
+    assert result["width_ui"] == 0
+    assert result["height"] < 0
+
+
+def test_blind_eye_matches_known_bits_on_an_open_eye():
+    bits = prbs7(200)
+    time, voltage = nrz(bits, skew=25e-12, delay=0.4 * UI)
+    blind = eye.measure(time, voltage, UI, None, start=10 * UI, phases=100)
+    known = eye.measure(time, voltage, UI, bits, start=10 * UI, phases=100)
+    assert blind["width_ui"] == pytest.approx(known["width_ui"], abs=0.011)
+    assert blind["height"] == pytest.approx(known["height"], abs=1e-3)
+
+
+def test_waveform_file_and_garbled_inputs(tmp_path):
+    bits = prbs7(100)
+    time, voltage = nrz(bits)
+    table = np.column_stack([time, 0.8 + voltage / 2, 0.8 - voltage / 2])
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, table)
+    read_time, read_voltage = eye.read_waveform(path)
+    assert np.allclose(read_voltage, voltage)
+    with pytest.raises(eye.EyeError, match="no such file"):
+        eye.read_waveform(tmp_path / "missing.txt")
+    with pytest.raises(eye.EyeError, match="not numbers"):
+        eye.read_waveform(CASES / "eye_garbled.txt")
+    with pytest.raises(eye.EyeError, match="columns"):
+        eye.read_waveform(CASES / "eye_ragged.txt")
+    with pytest.raises(eye.EyeError, match="not only 0 and 1"):
+        eye.read_bits(CASES / "eye_bits_garbled.txt")
+    with pytest.raises(eye.EyeError, match="not finite"):
+        eye.measure(time, np.where(time > 5e-9, np.nan, voltage), UI, bits)
+    with pytest.raises(eye.EyeError, match="fewer than two unit intervals"):
+        eye.measure(time[:100], voltage[:100], UI, bits)
+    assert eye.main([str(tmp_path / "missing.txt"), "--ui", "5e-10"]) == 1
+
+
+def test_worst_case_is_picked_in_either_order():
+    narrow = {"width_ui": 0.41, "height": 0.120}
+    low = {"width_ui": 0.55, "height": 0.095}
+    for order in ([narrow, low], [low, narrow]):
+        worst = eye_bench.worst(order)
+        assert worst["width_ui"] == 0.41
+        assert worst["height"] == 0.095
+    with pytest.raises(ValueError, match="no eye"):
+        eye_bench.worst([])
+
+
+def ctle_table(path, gain, frequency):
+    """An ac table laid out as the bench's wrdata writes it: the scale before every real vector."""
+    inp = 0.5 * np.ones_like(gain)
+    vectors = []
+    for value in (gain * inp, -gain * inp, inp, -inp):
+        vectors += [value.real, value.imag]
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (frequency, vector)]))
+
+
+def test_fit_returns_the_zero_and_poles_it_was_given(tmp_path):
+    frequency = np.geomspace(1e6, 2e10, 400)
+    s = 2j * np.pi * frequency
+    gain = 0.8 * (1 + s / (2 * np.pi * 250e6)) / ((1 + s / (2 * np.pi * 3e9)) * (1 + s / (2 * np.pi * 800e6)))
+    path = tmp_path / "ac.txt"
+    ctle_table(path, gain, frequency)
+    read_frequency, read_gain = eye_bench.ctle_response(path)
+    assert np.allclose(read_gain, gain)
+    fit = eye_bench.fit_zero_poles(read_frequency, read_gain)
+    assert fit["a0"] == pytest.approx(0.8, rel=0.02)
+    assert fit["fz"] == pytest.approx(250e6, rel=0.03)
+    assert fit["fp1"] == pytest.approx(800e6, rel=0.03)
+    assert fit["fp2"] == pytest.approx(3e9, rel=0.03)
+    assert fit["fit_error_db"] < 0.05
+
+
+def test_ac_table_that_is_short_or_garbled_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e6 0.5 1e6 0.0\n")
+    with pytest.raises(eye_bench.BenchError, match="wrdata columns"):
+        eye_bench.ctle_response(path)
+    with pytest.raises(eye_bench.BenchError, match="not a table"):
+        eye_bench.ctle_response(CASES / "eye_garbled.txt")
+    with pytest.raises(eye_bench.BenchError, match="no such file"):
+        eye_bench.ctle_response(tmp_path / "missing.txt")
+
+
+def test_bench_refuses_a_wrong_corner_or_a_missing_block(monkeypatch, tmp_path):
+    header = CASES / "eye_header_slow.spice"
+    cells = CASES / "eye_cells_no_ctle.spice"
+    complete = tmp_path / "cells.spice"
+    complete.write_text(cells.read_text() + ".subckt ctle inp inn vtt outp outn cal ibias vdd vss\n"
+                        "xm1 outn gp sp vss sg13_lv_nmos w=40u l=0.18u\n.ends ctle\n")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    eye_bench.check_inputs(header, complete)
+    with pytest.raises(eye_bench.BenchError, match="no subcircuit ctle"):
+        eye_bench.check_inputs(header, cells)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    with pytest.raises(eye_bench.BenchError, match="temperature -40"):
+        eye_bench.check_inputs(header, complete)
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    with pytest.raises(eye_bench.BenchError, match="ff MOS corner"):
+        eye_bench.check_inputs(header, complete)

@@ -1,0 +1,176 @@
+import os
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+TOOLS = Path(__file__).resolve().parent.parent / "tools"
+sys.path.insert(0, str(TOOLS))
+import offset  # noqa: E402
+import slicer_bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def trim_log(threshold_at_code):
+    """Log lines of the bench's binary search on a slicer whose threshold (V) is given by code."""
+    lines, code = [], 0
+    for bit in reversed(range(offset.TRIM_BITS)):
+        weight = 1 << bit
+        tried = code + weight
+        one = threshold_at_code(tried) < 0
+        lines.append(f"trim_step {weight} {tried} {3 if one else 0} 3")
+        if one:
+            code = tried
+    return lines
+
+
+def level_log(threshold_out, ctle_offset_out, gain=1.2, input_at_zero=2e-4, steps=12, span=0.2):
+    """Log lines of the threshold search on a ctle of the given gain and output offset, driven
+    through a divider of 0.5 from the level, with a slicer flipping at threshold_out."""
+    low, high, level, lines = -span, span, 0.0, []
+    for step in range(steps):
+        if step:
+            level = (low + high) / 2
+        v_in = 0.5 * level + input_at_zero
+        v_out = gain * v_in + ctle_offset_out
+        one = v_out > threshold_out
+        lines.append(f"level_step {level:.9g} {1.2 if one else 0.0} 1.2 {v_out:.9g} {v_in:.9g}")
+        if one:
+            high = level
+        else:
+            low = level
+    return lines
+
+
+def test_residual_is_threshold_less_ctle_offset():
+    _, levels = offset.parse_log("\n".join(level_log(3e-3, 1e-3)))
+    result = offset.residual(levels)
+    assert result["offset"] == pytest.approx(2e-3, abs=0.1e-3)
+    assert result["zero_out"] == pytest.approx(1e-3, abs=1e-6)
+    assert result["gain"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_residual_keeps_its_sign():
+    _, levels = offset.parse_log("\n".join(level_log(-4e-3, 1e-3)))
+    assert offset.residual(levels)["offset"] == pytest.approx(-5e-3, abs=0.1e-3)
+
+
+def test_residual_does_not_depend_on_step_order():
+    lines = level_log(6e-3, -2e-3)
+    first = offset.residual(offset.parse_log("\n".join(lines))[1])
+    rest = lines[1:]
+    random.Random(3).shuffle(rest)
+    second = offset.residual(offset.parse_log("\n".join([lines[0]] + rest))[1])
+    assert second["offset"] == pytest.approx(first["offset"], abs=1e-9)
+    assert first["offset"] == pytest.approx(8e-3, abs=0.1e-3)
+
+
+def test_bracket_takes_the_nearest_steps_in_either_order():
+    lines = ["level_step 0 0 1.2 0.0 0.0",
+             "level_step 0.02 1.2 1.2 0.020 0.010",
+             "level_step 0.01 1.2 1.2 0.010 0.005",
+             "level_step 0.004 0 1.2 0.004 0.002",
+             "level_step 0.002 0 1.2 0.002 0.001"]
+    for order in (lines, [lines[0]] + lines[:0:-1]):
+        result = offset.residual(offset.parse_log("\n".join(order))[1])
+        assert result["flip_out"] == pytest.approx(0.007)
+        assert result["resolution"] == pytest.approx(0.006)
+
+
+def test_trim_search_finds_the_code_below_zero():
+    lsb = 1.8e-3
+    # threshold crosses zero between codes 40 and 41
+    trims, _ = offset.parse_log("\n".join(trim_log(lambda code: (code - 40.5) * lsb)))
+    assert offset.trim_result(trims) == (40, False)
+    trims, _ = offset.parse_log("\n".join(trim_log(lambda code: (code - 9.5) * lsb)))
+    assert offset.trim_result(trims) == (9, False)
+
+
+def test_trim_search_flags_both_rails():
+    low, _ = offset.parse_log("\n".join(trim_log(lambda code: 0.1 + code * 1e-3)))
+    high, _ = offset.parse_log("\n".join(trim_log(lambda code: -0.1 + code * 1e-3)))
+    assert offset.trim_result(low) == (0, True)
+    assert offset.trim_result(high) == (63, True)
+
+
+def test_recorded_run_gives_its_offset():
+    trims, levels = offset.parse_log((CASES / "slicer_log_typ.txt").read_text())
+    assert offset.trim_result(trims) == (29, False)
+    result = offset.residual(levels)
+    assert result["flip_out"] == pytest.approx(-0.2699e-3, abs=0.001e-3)
+    assert result["offset"] == pytest.approx(-0.8157e-3, abs=0.01e-3)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(offset.OffsetError, match="not a number"):
+        offset.parse_log((CASES / "slicer_log_garbled.txt").read_text())
+
+
+def test_short_or_missing_steps_fail():
+    trims, _ = offset.parse_log("\n".join(trim_log(lambda code: code - 30)[:4]))
+    with pytest.raises(offset.OffsetError, match="incomplete"):
+        offset.trim_result(trims)
+    with pytest.raises(offset.OffsetError, match="at least 3"):
+        offset.residual([])
+    with pytest.raises(offset.OffsetError, match="expected 5 numbers"):
+        offset.parse_log("level_step 0 1.2 1.2 0.001")
+
+
+def test_flip_outside_range_fails():
+    _, levels = offset.parse_log("\n".join(level_log(0.5, 0.0)))
+    with pytest.raises(offset.OffsetError, match="outside the search range"):
+        offset.residual(levels)
+
+
+def test_bench_refuses_to_run_outside_signoff():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(TOOLS / "slicer_bench.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not run by signoff" in result.stderr
+
+
+def test_bench_schedule_reads_every_step():
+    trims, levels = slicer_bench.schedule()
+    deck = slicer_bench.control(1.2)
+    assert len(trims) == offset.TRIM_BITS
+    assert sum(line.startswith("echo trim_step") for line in deck) == offset.TRIM_BITS
+    assert sum(line.startswith("echo level_step") for line in deck) == len(levels)
+    # every read comes before the stop that ends its step
+    stops = [float(line.split("=")[-1]) for line in deck if line.startswith("stop when")]
+    assert stops == sorted(stops)
+    assert levels[0] > trims[-1][-1] + slicer_bench.SETTLE_EDGES
+
+
+HEADER = """* typ sample 3
+.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch
+.param vdd=1.2
+"""
+
+
+def netlist(skip=None):
+    cells = []
+    for cell in slicer_bench.BLOCKS:
+        if cell == skip:
+            continue
+        cells.append(f".subckt {cell} a b\nxm1 a b 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends {cell}")
+    return "\n".join(cells) + "\n"
+
+
+def test_inputs_pass_with_the_corner_and_every_block():
+    slicer_bench.check_inputs(HEADER, netlist(), "tt", 1.2)
+
+
+def test_inputs_fail_on_a_wrong_corner_or_supply():
+    with pytest.raises(slicer_bench.BenchError, match="ss MOS models"):
+        slicer_bench.check_inputs(HEADER, netlist(), "ss", 1.2)
+    with pytest.raises(slicer_bench.BenchError, match="does not match"):
+        slicer_bench.check_inputs(HEADER, netlist(), "tt", 1.14)
+
+
+def test_inputs_fail_on_a_missing_block():
+    with pytest.raises(slicer_bench.BenchError, match="no complete subcircuit ctle"):
+        slicer_bench.check_inputs(HEADER, netlist(skip="ctle"), "tt", 1.2)
