@@ -1,8 +1,7 @@
-* gauro demux: slicer outputs retimed to one ring phase, 1:2 to 250 MHz, ring/2 and ring/4
 .subckt demux d0 d1 d2 d3 e0 e1 e2 e3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rstn
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk125 vdd vss
 
-* true single-phase flop, samples d at the rising edge of ck, qb is the inverse
+* single-phase flop, inverting output
 .subckt demux_flop d qb ck vdd vss
 xp1 n1 d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input stack, wide to pass a one in half a ring period
 xp2 x ck n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input stack, off while ck is high
@@ -15,7 +14,7 @@ xn8 qb ck n3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=
 xn9 n3 y vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ output stack, holds qb while ck is low
 .ends demux_flop
 
-* divider flop, qb fed back to d, rst high forces qb low at once
+* divider flop with reset
 .subckt demux_divide qb ck rst vdd vss
 xp1 n1 qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input stack, as the data flop
 xp2 x ck n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input stack, same clock load as a data flop
@@ -30,25 +29,25 @@ xn9 n3 y vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=
 xnr qb rst vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ reset pull-down, clears qb without a clock
 .ends demux_divide
 
-* inverter of one phase, the same on all eight phases
+* phase inverter
 .subckt demux_clock ph ck vdd vss
 xn ck ph vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ eight flop clocks, about 25 fF, in 40 ps
 xp ck ph vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ eight flop clocks, p twice n for equal edges
 .ends demux_clock
 
-* clock gates of one flop without its data path
+* dummy flop clock load
 .subckt demux_dummy ck vdd vss
 xcn vss ck vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.54p ad=0.3p ps=4.48u pd=2.36u $ n gate area of one flop on ck
 xcp vdd ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.54p ad=0.3p ps=4.48u pd=2.36u $ p gate area of one flop on ck
 .ends demux_dummy
 
-* inverting driver for a line to the logic, about 20 fF with its wire
+* inverting line driver
 .subckt demux_invert a y vdd vss
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives 20 fF in about 60 ps
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ drives 20 fF in about 60 ps
 .ends demux_invert
 
-* buffer for a line to the logic
+* buffering line driver
 .subckt demux_drive a y vdd vss
 xan ab a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ first stage, light load on a dynamic flop output
 xap ab a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first stage, p twice n
@@ -56,7 +55,7 @@ xyn y ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xyp y ab vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ drives 20 fF in about 60 ps
 .ends demux_drive
 
-* phase inverters, each input one equal gate, each output eight flop clocks
+* phase inverters and dummies
 * an inverted phase rises with its complement, so c2 samples at ph6 and c6 at ph2
 xc0 ph0 c0 vdd vss demux_clock
 xc1 ph1 c1 vdd vss demux_clock
@@ -66,19 +65,19 @@ xc4 ph4 c4 vdd vss demux_clock
 xc5 ph5 c5 vdd vss demux_clock
 xc6 ph6 c6 vdd vss demux_clock
 xc7 ph7 c7 vdd vss demux_clock
-xl0 c0 vdd vss demux_dummy m=8
-xl1 c1 vdd vss demux_dummy m=8
-xl2 c2 vdd vss demux_dummy m=3
-xl3 c3 vdd vss demux_dummy m=8
-xl4 c4 vdd vss demux_dummy m=8
-xl5 c5 vdd vss demux_dummy m=8
-xl7 c7 vdd vss demux_dummy m=8
+xl0 c0 vdd vss demux_dummy m=8 $ eight dummies, no data flops on this phase
+xl1 c1 vdd vss demux_dummy m=8 $ eight dummies, no data flops on this phase
+xl2 c2 vdd vss demux_dummy m=3 $ three dummies beside four data flops and the ring/2 flop
+xl3 c3 vdd vss demux_dummy m=8 $ eight dummies, no data flops on this phase
+xl4 c4 vdd vss demux_dummy m=8 $ eight dummies, no data flops on this phase
+xl5 c5 vdd vss demux_dummy m=8 $ eight dummies, no data flops on this phase
+xl7 c7 vdd vss demux_dummy m=8 $ eight dummies, no data flops on this phase
 
 * reset
 xrn rst rstn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset inverter, two divider gates
 xrp rst rstn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset inverter, p twice n
 
-* first half of the ring period sampled at ph6, moved to the next ph2 (inverted, then true)
+* first half, ph6 then ph2
 xa0 d0 a0 c2 vdd vss demux_flop
 xa1 e0 a1 c2 vdd vss demux_flop
 xa2 d1 a2 c2 vdd vss demux_flop
@@ -88,13 +87,13 @@ xw1 a1 w1 c6 vdd vss demux_flop
 xw2 a2 w2 c6 vdd vss demux_flop
 xw3 a3 w3 c6 vdd vss demux_flop
 
-* second half sampled at ph2 (inverted)
+* second half at ph2
 xw4 d2 w4 c6 vdd vss demux_flop
 xw5 e2 w5 c6 vdd vss demux_flop
 xw6 d3 w6 c6 vdd vss demux_flop
 xw7 e3 w7 c6 vdd vss demux_flop
 
-* ring/2 at ph6, ring/4 at clk250
+* dividers and clk250 buffers
 xdiv2 q250 c2 rst vdd vss demux_divide
 xtn c250b q250 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ clk250 falling-edge clock, sixteen flops
 xtp c250b q250 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ clk250 falling-edge clock, sixteen flops
@@ -104,7 +103,7 @@ xdiv4 q125 c250 rst vdd vss demux_divide
 xo250 q250 clk250 vdd vss demux_drive
 xo125 q125 clk125 vdd vss demux_drive
 
-* 1:2, the first word held from the rising edge of clk250
+* hold at clk250 rising
 xf0 w0 f0 c250 vdd vss demux_flop
 xf1 w1 f1 c250 vdd vss demux_flop
 xf2 w2 f2 c250 vdd vss demux_flop
@@ -114,7 +113,7 @@ xf5 w5 f5 c250 vdd vss demux_flop
 xf6 w6 f6 c250 vdd vss demux_flop
 xf7 w7 f7 c250 vdd vss demux_flop
 
-* outputs change at the falling edge of clk250, half a period from the edge that samples them
+* output flops at clk250 falling
 xq0 f0 o0 c250b vdd vss demux_flop
 xq1 f1 o1 c250b vdd vss demux_flop
 xq2 f2 o2 c250b vdd vss demux_flop
@@ -132,7 +131,8 @@ xq13 w5 o13 c250b vdd vss demux_flop
 xq14 w6 o14 c250b vdd vss demux_flop
 xq15 w7 o15 c250b vdd vss demux_flop
 
-* drivers, buffering where the flops left the bit true and inverting where they left it inverted
+* output drivers
+* the flops invert, so a bit that passed an odd number of them gets an inverting driver
 xy0 o0 dq0 vdd vss demux_drive
 xy1 o1 eq0 vdd vss demux_drive
 xy2 o2 dq1 vdd vss demux_drive

@@ -89,7 +89,7 @@ def fake_ring(frequency_of):
 
 
 def choose_options(**given):
-    settings = dict(band=9, code=None, band_step=0.06, preruns=4, code_tolerance=3)
+    settings = dict(band=9, code=512, band_step=0.06, preruns=4, code_tolerance=3)
     settings.update(given)
     return types.SimpleNamespace(**settings)
 

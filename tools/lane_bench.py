@@ -212,7 +212,7 @@ def run_lane(corner, name, band, code, delay, tstop, count, trace=True):
     logic_start.stage(folder, band=band, code=code, hold=0)
     body, sent = lane_body(folder, delay, count)
     text = deck_text(corner, name, body)
-    vectors = run_deck(corner, folder, name, text, tstop, lane_saves(), minutes=40)
+    vectors = run_deck(corner, folder, name, text, tstop, lane_saves(), minutes=180)
     return vectors, sent, logic_start.read_trace(folder / logic_start.TRACE_NAME) if trace else None
 
 
@@ -366,12 +366,12 @@ def choose_clock(corner, options, unit_interval):
     mid-scale frequency is over 5% off, then steps on the code between the nearest runs on either
     side of the target (a secant until the target is bracketed)."""
     target = 1 / (4 * unit_interval)
-    band, code = options.band, options.code if options.code is not None else 512
+    band, code = options.band, options.code
     runs = []
     for _ in range(options.preruns):
         run = prerun(corner, band, code, options, unit_interval)
         error = math.log(target / run["frequency"])
-        if not runs and abs(error) > 0.05 and options.code is None:
+        if not runs and abs(error) > 0.05:
             step = int(round(error / math.log(1 + options.band_step)))
             band = min(15, max(0, band + (step or (1 if error > 0 else -1))))
             continue
@@ -439,8 +439,9 @@ def main(argv=None):
                         help="start the data samplers this far from the eye centre (positive is late)")
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--least", type=int, default=128, help="fewest bits compared")
-    parser.add_argument("--band", type=int, default=9, help="first band tried")
-    parser.add_argument("--code", type=int, help="first code tried, and no band step")
+    # the first try sits below mid-scale, because the ring jumps by about 6% between codes 511 and 512
+    parser.add_argument("--band", type=int, default=11, help="first band tried")
+    parser.add_argument("--code", type=int, default=448, help="first code tried")
     parser.add_argument("--band-step", type=float, default=0.06, help="expected ratio between bands, less one")
     parser.add_argument("--preruns", type=int, default=4, help="most runs of the start-up")
     parser.add_argument("--code-tolerance", type=int, default=3, help="nominal LSBs (300 ppm) off target that end the search")

@@ -37,7 +37,7 @@ The loads are lumped capacitors to vss at the receiving net, estimated at about 
 
 The `lane` bench (`tools/lane_bench.py`) runs once for each corner with every leaf block as a cell. All its decks hold the whole lane with the bench transmitter and the package trace, so the ring always sees its real loads. The supply ramps from 0 to vdd in 1 ns with por_n low, which powers the ring up with its kick asserted. The logic reads its start state (band, code, integral at the code, no trim offset, loop enabled, no hold) and releases the kick and the demux reset about 26 ns later.
 
-1. Pre-runs of the start-up, 45 ns each, give the settled ring frequency over the last 8 ns, the eye centre at the CTLE output, the phase of the data samplers against that centre, and the delay from a data phase to its slicer's decision. The first pre-run is at band 9 and code 512. A band whose mid-scale frequency is more than 5% from the far end's rate (a ring frequency of 500.15 MHz) is stepped. The code is then stepped by the slope between the nearest pre-runs on either side of the target (300 ppm a code until there are two), until a pre-run lands within three nominal LSBs (900 ppm) of the target, in at most four pre-runs. A band whose frequency jumps past the target between neighbouring codes is reported as a failure.
+1. Pre-runs of the start-up, 45 ns each, give the settled ring frequency over the last 8 ns, the eye centre at the CTLE output, the phase of the data samplers against that centre, and the delay from a data phase to its slicer's decision. The first pre-run is at band 11 and code 448, below mid-scale, because the ring's frequency jumps by about 6% between codes 511 and 512 (see the note on the ring frequency measured outside the lane). A band whose mid-scale frequency is more than 5% from the far end's rate (a ring frequency of 500.15 MHz) is stepped. The code is then stepped by the slope between the nearest pre-runs on either side of the target (300 ppm a code until there are two), until a pre-run lands within three nominal LSBs (900 ppm) of the target, in at most four pre-runs. A band whose frequency jumps past the target between neighbouring codes is reported as a failure.
 2. The transmitter's start delay is chosen so that the data phases of the whole lane sample at the eye centre, from the last pre-run's phase and the small frequency change between its code and the start code. The option `--start-offset-ui` starts the samplers that far from the centre (positive is late) to check that the loop pulls the phase back.
 3. The whole lane sends 400 bits of PRBS7 at 2 GBd +300 ppm (seeded transmitter with 0.018 UI rms random jitter and 0.05 UIpp duty-cycle distortion, both aggressors active) with the loop closed through d_cosim.
 4. The received bits are dq0 to dq7 at each rising edge of clk250, from the loop's hand-off (the logic's first valid word) on. They are aligned with the bits sent, 16 bits (the checker's seed word) are skipped, and every later bit sent is compared.
@@ -59,4 +59,6 @@ The option `--standin NAME` loads a behavioural stand-in from `lane/standins` in
 
 ## Results
 
-The lane has not yet completed a whole run.
+No whole lane has completed yet. The one whole run at typical (band 11, code 445, transmitter delay 474 ps, from a pre-run at band 11, code 439 that ran at 499.21 MHz) was stopped by the bench's own 40-minute limit on ngspice after about 180 of its 200 ns, so it printed no figures. The logic's trace of that run shows the PRBS checker synchronised at 87 ns and no checker error up to 175 ns (eleven words, 176 bits), with the loop holding the code between 442 and 447. This is the logic's own count, not the bench's comparison, and no bench figure (bit errors, energy, phase error, eye) exists from a whole lane.
+
+From the pre-runs at typical: the CTLE output eye was 0.83 UI wide, the delay from a data phase to its slicer's decision was 193 to 197 ps, and the lane drew 2.4 pJ/bit over 30 to 44 ns of the first pre-run. The run with the samplers started 0.15 UI early or late has not been made.

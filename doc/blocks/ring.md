@@ -63,4 +63,24 @@ The ring bench (`tools/ring_bench.py`) runs the ring and the idac with the bias 
 | dac_span_low_pct, dac_span_high_pct | idac current at codes 0 and 1023 against code 512 |
 | power_mw | ring with buffers plus idac, interpolated to 500 MHz between bands at code 512 |
 
+## Results
+
+The ring bench was run at the typical corner only, with the schematics of ring, idac, bias, slicer and demux. The slow and fast corners have not been run with this design.
+
+| Figure | Typical |
+|---|---|
+| coverage_pct | 100 |
+| f_min_mhz to f_max_mhz | 328 to 666 |
+| band 0 to band 15 at code 512 | 369 to 588 MHz |
+| f_mid_mhz | 461 |
+| band_step_max_pct, band_step_min_pct | 5.3, 0.87 |
+| slope_band_N | 0.945 to 1.001 |
+| spacing_spread_ps | 0.09 |
+| duty_min_pct to duty_max_pct | 50.05 to 50.05 |
+| edge_max_ps | 74 (upper bound, not resolved) |
+| dac_span_low_pct, dac_span_high_pct | 15.1, 16.1 |
+| power_mw | 1.65 |
+
+The bands at code 512 span a ratio of only 1.6, short of the 340 to 760 MHz aim, and band bit b0 moves the frequency by only about 1%, so neighbouring bands are uneven. The slopes alternate between even and odd bands (about 0.99 and 0.95) because odd bands step their codes downward and the bias has not fully settled within 3 ns. The 10 to 90% edge time is not resolved at the 25 ps step of the bench, so the 50 ps edge budget is unverified.
+
 The bench takes far longer than its aim of about three CPU minutes a corner, because about 1000 transistors are simulated over 610 ns at 25 ps steps (about 30 CPU minutes at the typical corner). Its time-out is 45 minutes.

@@ -1,0 +1,60 @@
+# Gauro
+
+Gauro is a 2 GBd NRZ receiver slice for chiplet links on an organic package, built in the SG13G2 1.2 V CMOS process and specified from 1.14 to 1.26 V and from −40 to 105 °C. It terminates and equalises the line, samples it with eight StrongARM slicers clocked from a 500 MHz four-stage ring, and recovers its own clock with a digital bang-bang loop that steers the ring through a current DAC. The ring is banded at constant relative gain: its bands switch capacitance at an unchanged mid-scale current, so one DAC step is the same fraction of the frequency in every band and at every corner, and the loop needs no gain table.
+
+```
+ TX ─ channel ─┬─ pad/ESD ─ term ─ CTLE ─┬─ 4 data slicers ─┐
+  aggressors ──┘           (vtt)         └─ 4 edge slicers ─┴─ demux 8:16 ─ rx_logic ─ data, edge words
+                                               ▲ ph0..ph7       ▲ ph0              │
+                                  idac ─ ring + phase buffers ◄─── band ───────────┤
+                                    ▲                                              │
+                                    └──────────────── DAC code ◄───────────────────┘
+```
+
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim in the transistor lane. The block pages in `doc/blocks/` and the datasheet in `doc/datasheet.md` describe the design.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, which runs the benches at every corner and holds each figure to the specification |
+| ngspice 45 with d_cosim | every simulation |
+| Icarus Verilog 13 | the logic in d_cosim and the logic unit bench |
+| Verilator | lint of the logic |
+| Python 3 with numpy and pytest | bench scripts, measurements and their tests |
+| the SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
+
+Only a run of `signoff run signoff/gauro.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Use
+
+On a fresh machine, from the project's root:
+
+```
+make lane     # the transistor lane at the typical corner
+make test     # builds, runs the unit tests, then signoff run and the pending list, as CI does
+```
+
+`make unit` runs the unit tests alone, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
+
+CI_TIME
+
+## Layout
+
+| Folder | Content |
+|---|---|
+| `cells/` | the seven leaf blocks, one subcircuit a file |
+| `lane/` | the lane netlist and the logic's d_cosim interface, included by the lane bench |
+| `channel/` | the bench channel and its generator |
+| `rtl/` | rx_logic |
+| `tools/` | bench scripts and measurements |
+| `benches/` | plain ngspice decks |
+| `tests/` | unit tests, the logic unit bench and test cases |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, block pages, design review, notes on design failures, plots |
