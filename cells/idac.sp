@@ -1,14 +1,20 @@
 .subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd vss
 
-* reference and cascode bias
-xrshift pb vm vss rppd w=1u l=12u $ about 2.9 kohm, sets the cascode gate so that every 2 uA unit keeps about 0.12 V across it
-xrfine vm iref vss rppd w=1u l=4u $ about 1 kohm, drops the fine gate so that xmidrest stays saturated
-xref rx pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 units of 2 uA take the 50 uA reference
-xrefc pb vm rx vdd sg13_lv_pmos w=1u l=1u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode at the segment density, so the reference unit sees the segment drain voltage
+* reference and offset
+xref iref iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 units of 2 uA take the 50 uA reference
+xoffset iout iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=44 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 44 units, 88 uA offset, 22 segments
 
-* offset
-xoffset ox pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=44 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 44 units, 88 uA offset, 22 segments
-xoffc iout vm ox vdd sg13_lv_pmos w=1u l=1u ng=1 m=44 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode as xrefc, keeps the offset off the iout voltage
+* mid chain, 16 lsb units
+xmsrc mn iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one segment, 4 uA
+xmndiode mn mn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos diode of the mid chain
+xmnmirror mp mn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies 4 uA out of the mid pmos diode
+xmpdiode mp mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight mid units of 0.5 uA
+
+* fine chain, 1 lsb units
+xfsrc fn mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one mid unit, 0.5 uA
+xfndiode fn fn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nmos diode of the fine chain
+xfnmirror fp fn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copies 0.5 uA out of the fine pmos diode
+xfpdiode fp fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 16 fine units of 31 nA, small gates for a quick start
 
 * thermometer decoder
 xt1n9 tb1 c9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
@@ -61,83 +67,68 @@ xtinv7n t7 tb7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 xtinv7p t7 tb7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
 
 * segments
-xseg1 sx1 pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegc1 sd1 vm sx1 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode of eight split devices, the load xbin sees, so segments and xbin share one drain voltage
+xseg1 sd1 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
 xsegon1 iout tb1 sd1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 xsegoff1 vss t1 sd1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg2 sx2 pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegc2 sd2 vm sx2 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode of eight split devices, the load xbin sees, so segments and xbin share one drain voltage
+xseg2 sd2 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
 xsegon2 iout tb2 sd2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 xsegoff2 vss t2 sd2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg3 sx3 pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegc3 sd3 vm sx3 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode of eight split devices, the load xbin sees, so segments and xbin share one drain voltage
+xseg3 sd3 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
 xsegon3 iout tb3 sd3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 xsegoff3 vss t3 sd3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg4 sx4 pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegc4 sd4 vm sx4 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode of eight split devices, the load xbin sees, so segments and xbin share one drain voltage
+xseg4 sd4 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
 xsegon4 iout tb4 sd4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 xsegoff4 vss t4 sd4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg5 sx5 pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegc5 sd5 vm sx5 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode of eight split devices, the load xbin sees, so segments and xbin share one drain voltage
+xseg5 sd5 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
 xsegon5 iout tb5 sd5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 xsegoff5 vss t5 sd5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg6 sx6 pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegc6 sd6 vm sx6 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode of eight split devices, the load xbin sees, so segments and xbin share one drain voltage
+xseg6 sd6 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
 xsegon6 iout tb6 sd6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 xsegoff6 vss t6 sd6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg7 sx7 pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegc7 sd7 vm sx7 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode of eight split devices, the load xbin sees, so segments and xbin share one drain voltage
+xseg7 sd7 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
 xsegon7 iout tb7 sd7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 xsegoff7 vss t7 sd7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
 
-* binary part, split eight ways
-xbin mn pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, the same 4 uA as a segment
-xmid6 bd6 vm mn vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four of the eight split devices, 2 uA, 64 lsb, long for low drain sensitivity
-xmid5 bd5 vm mn vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two split devices, 1 uA, 32 lsb
-xmid4 bd4 vm mn vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one split device, 0.5 uA, 16 lsb
-xmidrest fn vm mn vdd sg13_lv_pmos w=0.505u l=2u ng=1 as=0.172p ad=0.172p ps=1.69u pd=1.69u $ eighth split device feeding fn, 1% wide to make up for its lower drain-source voltage
-
-* fine split, sixteen ways
-xfine3 bd3 iref fn vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight of 16 fine devices, wide for weak inversion and a small gate-source voltage, 8 lsb
-xfine2 bd2 iref fn vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four fine devices, 4 lsb
-xfine1 bd1 iref fn vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two fine devices, 2 lsb
-xfine0 bd0 iref fn vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one fine device, 31 nA, 1 lsb
-xfinerest vss iref fn vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sixteenth fine device, dumped so that the split stays sixteen ways
-
-* binary switches
+* binary bits
 xcinv0n cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xcinv0p cb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xbit0 bd0 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one fine unit, 1 lsb
 xbiton0 iout cb0 bd0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xbitoff0 vss c0 bd0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xcinv1n cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xcinv1p cb1 c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xbit1 bd1 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 fine units, 2 lsb
 xbiton1 iout cb1 bd1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xbitoff1 vss c1 bd1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xcinv2n cb2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xcinv2p cb2 c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xbit2 bd2 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 4 fine units, 4 lsb
 xbiton2 iout cb2 bd2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xbitoff2 vss c2 bd2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xcinv3n cb3 c3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xcinv3p cb3 c3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xbit3 bd3 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 8 fine units, 8 lsb
 xbiton3 iout cb3 bd3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xbitoff3 vss c3 bd3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xcinv4n cb4 c4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xcinv4p cb4 c4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xbit4 bd4 mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one mid unit, 16 lsb
 xbiton4 iout cb4 bd4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xbitoff4 vss c4 bd4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xcinv5n cb5 c5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xcinv5p cb5 c5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xbit5 bd5 mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 mid units, 32 lsb
 xbiton5 iout cb5 bd5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xbitoff5 vss c5 bd5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xcinv6n cb6 c6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xcinv6p cb6 c6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xbit6 bd6 mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 mid units, 64 lsb
 xbiton6 iout cb6 bd6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 xbitoff6 vss c6 bd6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
 
 * wire loads, estimated
 cw_iref iref vss 5f
-cw_pb pb vss 5f
-cw_mn mn vss 2f
-cw_fn fn vss 2f
+cw_mp mp vss 2f
+cw_fp fp vss 2f
 cw_iout iout vss 3f
 .ends idac

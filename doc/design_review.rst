@@ -89,7 +89,7 @@ Second review
      - A lane started at the locked phase passes even with a loop that never works, because 22 updates move the phase only 0.21 UI inside a 0.25 UI half eye.
      - blocks
      - The lane can start 0.15 UI from the chosen phase and reports whether the loop brings it back within its dither.
-     - lane bench (see the lane's page for the run)
+     - not run yet: the lane bench's start offset option exists, and the run stands on the pending list
    * - S4
      - After drift out of the DAC range, recovery searches the same band again and ends at the rail, because the four-step band search lands on one side of the target.
      - blocks

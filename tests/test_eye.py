@@ -7,18 +7,14 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import eye  # noqa: E402
 import eye_bench  # noqa: E402
+import prbs  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 500e-12
 
 
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits)
+def prbs7(count):
+    return np.array(prbs.prbs_bits(7, count))
 
 
 def nrz(bits, amplitude=0.2, rise=60e-12, skew=0.0, post=0.0, delay=0.0, step=2e-12):

@@ -15,7 +15,24 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| channel_loss | 6.0 to 6.3 dB | 6.15 dB | channel model | `signoff sim signoff/gauro.toml channel --corner typ` |
+| channel_fext | −32 to −28 dB | −30.0 dB from each aggressor pair | channel model | same run |
+| channel_pulse | at most 5% | 0.004% | channel model | same run |
+| ctle_eye_width | at least 0.40 UI at slow | 0.83 UI (0.84 typ, 0.86 fast) | schematic | `signoff sim signoff/gauro.toml eye --corner slow` (and typ, fast) |
+| ctle_eye_height | at least 90 mV at slow | 603 mV (609 typ, 605 fast) | schematic | same runs |
+| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast | schematic | `signoff sim signoff/gauro.toml ring --corner typ`, then `--corner slow,fast` |
+| ring_600 (stretch) | at least 600 MHz at typ | 666 MHz | schematic | same run at typ |
+| slicer_offset | at most 12 mV over 16 samples | worst 3.69 mV (fast sample 12), 1.80 typ, 1.73 slow | schematic, mismatch | `signoff sim signoff/gauro.toml slicer` (16 samples at each corner) |
+| prbs7_errors_typ | 0 errors | no whole run yet | schematic | `make lane` |
+| prbs7_bits_typ | at least 120 bits | no whole run yet | schematic | `make lane` |
+| energy | at most 10 pJ/bit at typ | no whole run yet | schematic | `make lane` |
+| prbs7_errors, prbs7_bits | every corner, extracted ring | not met: slow and fast not brought up, ring not drawn | | pending |
+| model_agreement, lock_time, ber_poles_low, ber_poles_high, margin_1e15 | | no model yet | | pending |
+| logic_bench, logic_reset | | no logic bench around the model yet | | pending |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | | pending |
+| prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | | pending |
 
 ## Tools
 
@@ -43,7 +60,7 @@ make test     # builds, runs the unit tests, then signoff run and the pending li
 
 `make unit` runs the unit tests alone, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-CI_TIME
+The whole CI run (`.ci/run`) is dominated by the transistor lane, which runs at the three corners in parallel.
 
 ## Layout
 

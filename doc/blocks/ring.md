@@ -65,22 +65,22 @@ The ring bench (`tools/ring_bench.py`) runs the ring and the idac with the bias 
 
 ## Results
 
-The ring bench was run at the typical corner only, with the schematics of ring, idac, bias, slicer and demux. The slow and fast corners have not been run with this design.
+Figures from `signoff sim signoff/gauro.toml ring --corner typ` (typical) and `signoff sim signoff/gauro.toml ring --corner slow,fast` (slow and fast), on the schematics of ring, idac, bias, slicer and demux.
 
-| Figure | Typical |
-|---|---|
-| coverage_pct | 100 |
-| f_min_mhz to f_max_mhz | 328 to 666 |
-| band 0 to band 15 at code 512 | 369 to 588 MHz |
-| f_mid_mhz | 461 |
-| band_step_max_pct, band_step_min_pct | 5.3, 0.87 |
-| slope_band_N | 0.945 to 1.001 |
-| spacing_spread_ps | 0.09 |
-| duty_min_pct to duty_max_pct | 50.05 to 50.05 |
-| edge_max_ps | 74 (upper bound, not resolved) |
-| dac_span_low_pct, dac_span_high_pct | 15.1, 16.1 |
-| power_mw | 1.65 |
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| coverage_pct | 100 | 100 | 100 |
+| f_min_mhz to f_max_mhz | 328 to 666 | 321 to 650 | 328 to 652 |
+| f_mid_mhz (band 8, code 512) | 461 | 450 | 456 |
+| band_step_max_pct | 5.3 | 5.8 | 4.7 |
+| slope_band_N | 0.945 to 1.001 | 0.819 to 0.912 | 1.028 to 1.069 |
+| spacing_spread_ps | 0.09 | 0.34 | 0.82 |
+| edge_max_ps (upper bound, not resolved) | 74 | 98 | 61 |
+| dac_span_low_pct, dac_span_high_pct | 15.1, 16.1 | 15.0, 15.8 | 15.0, 16.6 |
+| power_mw | 1.65 | 1.44 | 1.91 |
+
+The union of the bands covers 450 to 550 MHz at every corner. The slope d ln f / d ln I stays within 0.9 to 1.1 at typical and fast but falls to 0.82 to 0.91 at the slow corner, where the starving devices leave less headroom to the stage switches, so the constant relative gain holds only to about 10% there. The slope is taken between codes 342 and 682, across the idac's non-monotonic step at code 512 (see the idac page).
 
 The bands at code 512 span a ratio of only 1.6, short of the 340 to 760 MHz aim, and band bit b0 moves the frequency by only about 1%, so neighbouring bands are uneven. The slopes alternate between even and odd bands (about 0.99 and 0.95) because odd bands step their codes downward and the bias has not fully settled within 3 ns. The 10 to 90% edge time is not resolved at the 25 ps step of the bench, so the 50 ps edge budget is unverified.
 
-The bench takes far longer than its aim of about three CPU minutes a corner, because about 1000 transistors are simulated over 610 ns at 25 ps steps (about 30 CPU minutes at the typical corner). Its time-out is 45 minutes.
+The bench takes far longer than its aim of about three CPU minutes a corner, because about 1000 transistors are simulated over 610 ns at 25 ps steps (about 30 CPU minutes at the typical corner). Its time-out is 90 minutes.
