@@ -25,6 +25,10 @@ import tx_gen  # noqa: E402
 BAUD = 2.0e9
 PPM = 300e-6
 BITS = 400
+
+# corners at which the lane has been brought up; elsewhere the bench fails at once instead of
+# spending an hour of CPU on a start state that was never tried there
+BROUGHT_UP = ("typ",)
 REFCLK_HZ = 125e6
 SEED = 7
 BLOCKS = ["term", "ctle", "bias", "slicers", "ring", "idac", "demux", "logic"]
@@ -454,6 +458,8 @@ def main(argv=None):
 
     try:
         corner = Corner(options)
+        if corner.name not in BROUGHT_UP:
+            raise LaneError(f"the lane has not been brought up at the {corner.name} corner yet, so it is not run there")
         if corner.standins:
             say("stand-ins in use: " + ", ".join(options.standin))
         unit_interval = 1 / (BAUD * (1 + PPM))

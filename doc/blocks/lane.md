@@ -55,6 +55,8 @@ The `lane` bench (`tools/lane_bench.py`) runs once for each corner with every le
 
 The bench writes `training.csv` (phase error of every data sample) and `training_logic.txt` (the logic's trace) in its run folder. `tools/plot_training.py` draws them as the training trace.
 
+The bench has been brought up at the typical corner only. At the slow and fast corners it fails at once with that reason, and the rows that need those corners stand in the pending list.
+
 The option `--standin NAME` loads a behavioural stand-in from `lane/standins` in place of a block. It served only while the blocks were being built, and no configuration uses it.
 
 ## Results
