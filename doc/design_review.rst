@@ -89,7 +89,7 @@ Second review
      - A lane started at the locked phase passes even with a loop that never works, because 22 updates move the phase only 0.21 UI inside a 0.25 UI half eye.
      - blocks
      - The lane can start 0.15 UI from the chosen phase and reports whether the loop brings it back within its dither.
-     - not run yet: the lane bench's start offset option exists, and the run stands on the pending list
+     - The case holds. The typical lane in CI compared 256 bits with no error while its samplers drifted from 0.18 to 0.45 UI early (see the note on the lane's phase drift). The lane prints the phase error at hand-off and at the end, and the 0.15 UI start offset option exists, but no bench fails on the drift yet, and both stand on the pending list.
    * - S4
      - After drift out of the DAC range, recovery searches the same band again and ends at the rail, because the four-step band search lands on one side of the target.
      - blocks

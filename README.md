@@ -25,9 +25,9 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 | ring_band_coverage | 100% at every corner | 100% at typ, slow and fast | schematic | `signoff sim signoff/gauro.toml ring --corner typ`, then `--corner slow,fast` |
 | ring_600 (stretch) | at least 600 MHz at typ | 666 MHz | schematic | same run at typ |
 | slicer_offset | at most 12 mV over 16 samples | worst 3.69 mV (fast sample 12), 1.80 typ, 1.73 slow | schematic, mismatch | `signoff sim signoff/gauro.toml slicer` (16 samples at each corner) |
-| prbs7_errors_typ | 0 errors | no whole run yet | schematic | `make lane` |
-| prbs7_bits_typ | at least 120 bits | no whole run yet | schematic | `make lane` |
-| energy | at most 10 pJ/bit at typ | no whole run yet | schematic | `make lane` |
+| prbs7_errors_typ | 0 errors | 0 errors (logic's checker also 0) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
+| prbs7_bits_typ | at least 120 bits | 256 bits of 400 sent | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
+| energy | at most 10 pJ/bit at typ | 2.54 pJ/bit (logic's standard cells only, the synthesised logic not yet counted) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
 | prbs7_errors, prbs7_bits | every corner, extracted ring | not met: slow and fast not brought up, ring not drawn | | pending |
 | model_agreement, lock_time, ber_poles_low, ber_poles_high, margin_1e15 | | no model yet | | pending |
 | logic_bench, logic_reset | | no logic bench around the model yet | | pending |
@@ -60,7 +60,9 @@ make test     # builds, runs the unit tests, then signoff run and the pending li
 
 `make unit` runs the unit tests alone, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The whole CI run (`.ci/run`) is dominated by the transistor lane, which runs at the three corners in parallel.
+The whole CI run (`.ci/run`) took 51 minutes on 8 cores, most of it the transistor lane at the typical corner (about 6 CPU seconds a bit) and the ring bench at three corners (about 25 CPU minutes each). Both are far above their aims and stand on the pending list.
+
+The typical lane meets its rows, but its sampling phase drifts by 0.27 UI over the run because its start code is taken before the ring's bias settles. The loop does not yet hold the phase, and this stands on the pending list too (see `doc/notes/lane-phase-drift.md`).
 
 ## Layout
 

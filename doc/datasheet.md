@@ -56,9 +56,9 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | ring_band_coverage | 100% at every corner | 100% at typ, slow and fast | schematic | `signoff sim signoff/gauro.toml ring --corner typ`, then `--corner slow,fast` |
 | ring_600 (stretch) | at least 600 MHz at typ | 666 MHz | schematic | same run at typ |
 | slicer_offset | at most 12 mV over 16 samples | worst 3.69 mV (fast sample 12), 1.80 typ, 1.73 slow | schematic, mismatch | `signoff sim signoff/gauro.toml slicer` (16 samples at each corner) |
-| prbs7_errors_typ | 0 errors | no whole run yet | schematic | `make lane` |
-| prbs7_bits_typ | at least 120 bits | no whole run yet | schematic | `make lane` |
-| energy | at most 10 pJ/bit at typ | no whole run yet | schematic | `make lane` |
+| prbs7_errors_typ | 0 errors | 0 errors (logic's checker also 0) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
+| prbs7_bits_typ | at least 120 bits | 256 bits of 400 sent | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
+| energy | at most 10 pJ/bit at typ | 2.54 pJ/bit (logic's standard cells only, the synthesised logic not yet counted) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
 | prbs7_errors, prbs7_bits | every corner, extracted ring | not met: slow and fast not brought up, ring not drawn | | pending |
 | model_agreement, lock_time, ber_poles_low, ber_poles_high, margin_1e15 | | no model yet | | pending |
 | logic_bench, logic_reset | | no logic bench around the model yet | | pending |

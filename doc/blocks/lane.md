@@ -61,6 +61,17 @@ The option `--standin NAME` loads a behavioural stand-in from `lane/standins` in
 
 ## Results
 
-No whole lane has completed yet. The one whole run at typical (band 11, code 445, transmitter delay 474 ps, from a pre-run at band 11, code 439 that ran at 499.21 MHz) was stopped by the bench's own 40-minute limit on ngspice after about 180 of its 200 ns, so it printed no figures. The logic's trace of that run shows the PRBS checker synchronised at 87 ns and no checker error up to 175 ns (eleven words, 176 bits), with the loop holding the code between 442 and 447. This is the logic's own count, not the bench's comparison, and no bench figure (bit errors, energy, phase error, eye) exists from a whole lane.
+One whole run at the typical corner, made by `signoff run signoff/gauro.toml` in CI (schematic, every block as transistors, the logic in d_cosim):
 
-From the pre-runs at typical: the CTLE output eye was 0.83 UI wide, the delay from a data phase to its slicer's decision was 193 to 197 ps, and the lane drew 2.4 pJ/bit over 30 to 44 ns of the first pre-run. The run with the samplers started 0.15 UI early or late has not been made.
+| Figure | Value |
+|---|---|
+| start band, code | 11, 447 (pre-run at code 448 gave 500.27 MHz) |
+| ring-to-decision delay | 203 ps |
+| bit_errors, bits_checked | 0 of 256 |
+| checker_errors, checker_words | 0 over 15 words |
+| energy_pj_per_bit | 2.54 (ctle 1.00, ring 0.71, demux 0.24, slicers 0.22, bias 0.15, idac 0.12, rx_term 0.10, logic's standard cells 0.01) |
+| eye_width_ui, eye_height_mv at the CTLE output | 0.80 UI, 582 mV |
+| phase_error_start_ui, phase_error_end_ui | −0.18, −0.45 |
+| cpu_s_per_bit | 6.0 |
+
+The bits are correct, but the loop does not hold the phase. The samplers drift early at about 1200 ppm for the whole run while the loop votes early on every word (see the note on the lane's phase drift and the training trace in `doc/plots/training_trace.png`).
