@@ -51,5 +51,6 @@ tran 1p 10n 0 1p
 let pulse_in = v(svp) - v(svn)
 let pulse_out = v(vp_out) - v(vn_out)
 wrdata channel_pulse.txt pulse_in pulse_out
+rusage time
 .endc
 .end

@@ -1,9 +1,15 @@
-.subckt ring iin kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring iin en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * starving bias
 xbdiode iin iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units of 13 uA take the mid-scale 104 uA
-xbleg vbp iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, the full 104 uA so vbp settles within 1 ns
-xbpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=8 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ eight pmos units of 13 uA
+xbleg vbp iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thirty-two units, four times iin into the pmos diode, so the frequency follows a code step with a time constant of 2 ns at slow
+xbpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=32 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ thirty-two units of 13 uA, its gm against 168 starving gates sets how fast vbp follows a code step
+
+* enable
+xeninvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, drives one gate
+xeninvp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum, drives one gate
+xenn iin enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds iin near vss against the full idac current, so no starving device conducts
+xenp vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls vbp to vdd once the leg is off, so the pmos starving devices stop too
 
 * kick and band inverters
 xkinvn kickb kick vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, drives one gate
@@ -178,64 +184,64 @@ xcb3n3 n3 cb3n3 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% 
 xsw3n3 cb3n3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * phase buffer 0
-xban0 pa0 n0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap0 pa0 n0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban0 pa0 n0 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap0 pa0 n0 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn0 pb0 pa0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp0 pb0 pa0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn0 ph0 pb0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp0 ph0 pb0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
 * phase buffer 1
-xban1 pa1 p1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap1 pa1 p1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban1 pa1 p1 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap1 pa1 p1 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn1 pb1 pa1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp1 pb1 pa1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn1 ph1 pb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp1 ph1 pb1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
 * phase buffer 2
-xban2 pa2 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap2 pa2 n2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban2 pa2 n2 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap2 pa2 n2 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn2 pb2 pa2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp2 pb2 pa2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn2 ph2 pb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp2 ph2 pb2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
 * phase buffer 3
-xban3 pa3 p3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap3 pa3 p3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban3 pa3 p3 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap3 pa3 p3 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn3 pb3 pa3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp3 pb3 pa3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn3 ph3 pb3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp3 ph3 pb3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
 * phase buffer 4
-xban4 pa4 p0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap4 pa4 p0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban4 pa4 p0 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap4 pa4 p0 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn4 pb4 pa4 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp4 pb4 pa4 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn4 ph4 pb4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp4 ph4 pb4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
 * phase buffer 5
-xban5 pa5 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap5 pa5 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban5 pa5 n1 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap5 pa5 n1 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn5 pb5 pa5 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp5 pb5 pa5 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn5 ph5 pb5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp5 ph5 pb5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
 * phase buffer 6
-xban6 pa6 p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap6 pa6 p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban6 pa6 p2 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap6 pa6 p2 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn6 pb6 pa6 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp6 pb6 pa6 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn6 ph6 pb6 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp6 ph6 pb6 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
 * phase buffer 7
-xban7 pa7 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small first inverter, light load on the ring node
-xbap7 pa7 n3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small first inverter, light load on the ring node
+xban7 pa7 n3 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
+xbap7 pa7 n3 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first inverter, 0.3 um long with about five times the first gate area, against threshold mismatch on the slow ring node
 xbbn7 pb7 pa7 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ taper of three
 xbbp7 pb7 pa7 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper of three
 xbcn7 ph7 pb7 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow

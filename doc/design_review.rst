@@ -100,3 +100,131 @@ Second review
      - margin
      - The eye bench carries the channel with both aggressors active. The model will add both crosstalk responses with independent data and take the worst of several seeded phases.
      - eye bench (channel and both aggressors). The model's part is not built yet.
+
+Review of the first lane
+------------------------
+
+The first lane (every block as first-cut transistors, PRBS7 at the typical corner) was reviewed from its netlists, benches, logic and the CI run's traces, with short block runs and a phase-domain loop model where a number was needed. In that run the data samplers drifted from −0.04 to −0.46 UI at a steady 1400 ppm while the rows passed on a 0.8 UI eye.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The idac's binary part is a copy of a copy, so the current falls at every 16-code carry (447 to 448 is −1690 ppm at typical) and 511 to 512 falls 1.1%. A kick across such a carry moves the frequency the wrong way and the integral pushes further into the fault.
+     - blocks
+     - Next-unit division at three levels with cascoded segments, monotonic by construction, settling within 2 ns.
+     - idac bench (every code at three corners with mismatch, rows idac_dnl_min and idac_dnl_max) and the logic bench's starts at codes 446 to 449 and 511. The case still holds: the divided cell did not converge in the DC sweep and is not in the cell, both DNL rows miss, and the model shows the loop slipping at a carry (pending).
+   * - L2
+     - The lane started at a code it never measured, one below the pre-run's, across a carry.
+     - blocks
+     - The lane starts from the model's start file with no pre-runs, and the model's ring table is taken code by code from block runs at the same corner.
+     - lane bench: fails when the logic trace's first row differs from the start file
+   * - L3
+     - The PRBS rows counted bits without lock, and the dither figure measured the drift.
+     - blocks
+     - Lock from the votes, carried in the start file. The lane starts 0.08 UI off the model's phase and fails when the mean phase error over its last eight updates exceeds half the dither plus 0.02 UI.
+     - lane bench at typical, slow and fast, and the recorded run from a start code about 1500 ppm off
+   * - L4
+     - The ring's PMOS bias node settles to 83% in 8 ns at slow after a code step, so the loop latency grows to about 3.65 updates.
+     - margin
+     - Bias leg and PMOS diode raised from 8 to 32 units.
+     - ring bench: code step at slow, settled fraction 8 ns after the step (97.9%) and time to 90% (4.8 ns against 4 ns, pending)
+   * - L5
+     - A latched ring with settled bias stays latched through a kick, so a second kick cannot restart it.
+     - blocks
+     - Ring enable: an NMOS from iin to vss and a PMOS from vbp to vdd. The restart drops the enable, holds the kick, raises the enable and releases the kick.
+     - ring bench restart from the latched state (kick alone does not restart, the enable sequence does); logic bench case of a ring that does not start
+   * - L6
+     - Phase spacing was measured without mismatch.
+     - margin
+     - Longer and wider first buffer inverter; the ring in a mismatch run.
+     - ring_spacing bench, row ring_phase_spacing over five mismatch samples. The case still holds at 17.8 to 20.9 ps against 10 ps (pending).
+   * - L7
+     - bits.align searched ±100 shifts on PRBS7 and kept the fewest errors over different bit sets, so a wrong alignment passed.
+     - blocks
+     - Shift window shorter than the PRBS period, the same received bits compared at every shift.
+     - unit test with the alias case (tests/test_bits.py)
+   * - L8
+     - The energy read low without failing on a reversed sense source, a dropped block or a doubled rate, and the logic draws no power in d_cosim.
+     - margin
+     - Fail on a block that sinks current, check the block list against the lane's sense sources and the rate against the bits, name the logic's power as pending until the flow reports it.
+     - unit tests in tests/test_energy.py; the logic's power stands on the pending list
+   * - L9
+     - The code that prints the sign-off figures was untested, so a worst taken as a best or a figure from the wrong node passed.
+     - blocks
+     - Each bench's figures come from a function of its output files, tested on small cases.
+     - unit tests of the eye, slicer, channel, ring, idac, model-input, logic-bench and lane figures on tests/cases
+   * - L10
+     - The slicer bench loaded the CTLE with 35 fF instead of seven clocked slicers and clocked from a buffer unlike the ring's.
+     - margin
+     - The other seven slicers on their phases, each clocked through a copy of the ring's phase buffer with the demux's clock load.
+     - slicer bench (16 samples at each corner)
+   * - L11
+     - Six ngspice runners with five error lists, a local .spiceinit overriding signoff's start-up file, one time-out.
+     - margin
+     - One tested runner that refuses a local .spiceinit.
+     - tools/spice_run.py and its unit tests (error log, run that stops short, failed measure, missing file, CPU limit)
+   * - L12
+     - Ring coverage took each band as the span from code 0 to 1023, so a jump inside a band was invisible.
+     - margin
+     - Coverage from per-code frequencies, and a step above half a band step counts as a gap.
+     - ring bench and the unit test with a band that jumps
+   * - L13
+     - The loop filter loaded its start values once after the dividers' reset, so a search could not write the DAC while clk250 ran, and a rail raised no flag.
+     - blocks
+     - Separate loop reset, synchronised load strobe, rail flag, and a code register that loads through the same strobe.
+     - logic bench (codes 300 then 700 written with clk250 running, the search writing codes while the ring runs, drift to a rail) and the logic unit bench
+   * - L14
+     - The logic bench was open loop, so the DAC's sign, the dither and the capture could not fail there.
+     - blocks
+     - The logic bench closes the loops around the model.
+     - logic bench (twenty cases through the model)
+   * - L15
+     - CI took 57 minutes on 8 cores, and on a two-core machine it would pass its 120-minute limit.
+     - blocks
+     - The CPU budget of the plan, with each bench printing its own CPU time.
+     - CI prints each bench's CPU time from the runs that signoff leaves
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At the measured 13 CPU s a simulated nanosecond the lane costs 43 CPU minutes a corner, and the plan's items added up to 220 CPU minutes.
+     - blocks
+     - The lane's cost cut to at most 5 CPU s a simulated nanosecond, faults at most 5 CPU minutes a corner.
+     - the lane prints cpu_s_per_ns and CI prints each bench's CPU time
+   * - P2
+     - A 0.15 UI start offset takes about 18 updates to pull in, leaving fewer than 128 bits of 400.
+     - blocks
+     - Start 0.08 UI off with at most 40 ns of start-up.
+     - lane bench at typical, slow and fast
+   * - P3
+     - No single window of votes serves lock in both the lane and the model: a short window declares lock on a slipping loop, and the specified jitter keeps the votes one-sided for about 60 words.
+     - blocks
+     - Lock over windows of 256 words with a counted frequency check and a limit on glitches (an edge sample unlike two equal neighbouring bits), dropped only far above the 46% imbalance of the jitter.
+     - logic bench: a far end 3000 ppm off is never declared locked, starts from ±1100 ppm pull in, payload with 0.3 UIpp of jitter keeps the lock
+   * - P4
+     - An uncascoded segment gains 2.5 to 6% of its current when it moves from the fine bus to iout, a step of 3 to 8 LSB at code 512.
+     - margin
+     - Cascoded segments at low overdrive, DNL at most +1 LSB.
+     - idac bench rows and its headroom figures. The cascoded cell is not in the project yet (pending with L1).
+   * - P5
+     - One 256-cycle count can misread by about 7 LSB, so the code search can hand over about 2400 ppm.
+     - margin
+     - A redundant search that re-centres after the coarse steps, so the fine steps span ±16 codes.
+     - logic bench starts 6 LSB on either side of a coarse threshold; logic unit bench; lock_time row

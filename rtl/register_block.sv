@@ -2,70 +2,95 @@
 module register_block (
   input  logic        clk_ref,
   input  logic        rst_ref_n,
-  input  logic [3:0]  start_band,
-  input  logic [9:0]  start_code,
-  input  logic [17:0] start_integral,
-  input  logic [7:0]  start_sigma,
-  input  logic [2:0]  start_kick_gain,
-  input  logic [47:0] start_trim,
-  input  logic        start_loop,
-  input  logic        start_cal,
-  input  logic [7:0]  start_hold,
-  output logic [3:0]  band,
-  output logic [9:0]  code,
-  output logic [17:0] integral,
-  output logic [7:0]  sigma,
+  input  logic        reg_write,
+  input  logic [4:0]  reg_addr,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0] reg_wdata,
+  /* verilator lint_on UNUSEDSIGNAL */
+  output logic [15:0] reg_rdata,
+  output logic [3:0]  start_band,
   output logic [2:0]  kick_gain,
-  output logic [47:0] trim,
-  output logic        loop_enable,
-  output logic        cal,
-  output logic        kick,
-  output logic        rx_rstn
+  output logic        long_mode,
+  output logic        restart,
+  output logic        code_write,
+  output logic [9:0]  written_code,
+  input  logic [2:0]  step,
+  input  logic        locked,
+  input  logic        rail,
+  input  logic [2:0]  error_step,
+  input  logic [7:0]  cal_fail,
+  input  logic        prbs_sync,
+  input  logic [3:0]  band,
+  input  logic [47:0] trim,
+  input  logic [15:0] count,
+  input  logic        snapshot_valid,
+  input  logic [90:0] snapshot
 );
-  typedef enum logic [1:0] {LOAD, HOLD, RUN} state_t;
+  localparam logic [4:0] STATUS = 5'h00, CAL_FAIL = 5'h01, PRBS_ERRORS = 5'h02, LOOP_CODE = 5'h03,
+                         INTEGRAL_LOW = 5'h04, INTEGRAL_HIGH = 5'h05, COUNT = 5'h06,
+                         LATE = 5'h07, EARLY = 5'h08, GLITCHES = 5'h09, TRIM0 = 5'h10, TRIM1 = 5'h11, TRIM2 = 5'h12,
+                         TRIM3 = 5'h13, TRIM4 = 5'h14, TRIM5 = 5'h15, TRIM6 = 5'h16, TRIM7 = 5'h17,
+                         LOAD_CODE = 5'h1e, CONTROL = 5'h1f;
 
-  state_t     state;
-  logic [7:0] hold_count;
+  logic [90:0] loop_state;
+  logic [15:0] errors;
+  logic [7:0]  sigma;
+  logic [1:0]  integral_high;
+  logic [15:0] integral_low;
+  logic [9:0]  code;
+  logic [12:0] late;
+  logic [12:0] early;
+  logic [12:0] glitches;
+  logic [5:0]  trim_read;
 
-  // defaults are mid-scale, no trim, and the ring kicked with its dividers held
+  // control
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      state       <= LOAD;
-      hold_count  <= '0;
-      band        <= 4'd8;
-      code        <= 10'd512;
-      integral    <= {10'd512, 8'd0};
-      sigma       <= '0;
-      kick_gain   <= 3'd2;
-      trim        <= {8{6'd32}};
-      loop_enable <= 1'b0;
-      cal         <= 1'b0;
-      kick        <= 1'b1;
-      rx_rstn     <= 1'b0;
+      start_band   <= 4'd8;
+      kick_gain    <= 3'd0;
+      long_mode    <= 1'b0;
+      restart      <= 1'b0;
+      code_write   <= 1'b0;
+      written_code <= 10'd512;
     end else begin
-      case (state)
-        LOAD: begin
-          band        <= start_band;
-          code        <= start_code;
-          integral    <= start_integral;
-          sigma       <= start_sigma;
-          kick_gain   <= start_kick_gain;
-          trim        <= start_trim;
-          loop_enable <= start_loop;
-          cal         <= start_cal;
-          hold_count  <= start_hold;
-          state       <= HOLD;
-        end
-        HOLD: begin
-          if (hold_count == 0) begin
-            kick    <= 1'b0;
-            rx_rstn <= 1'b1;
-            state   <= RUN;
-          end else begin
-            hold_count <= hold_count - 8'd1;
-          end
-        end
-        default: ;
-      endcase
+      restart    <= 1'b0;
+      code_write <= 1'b0;
+      if (reg_write && reg_addr == CONTROL) begin
+        start_band <= reg_wdata[3:0];
+        kick_gain  <= reg_wdata[6:4];
+        long_mode  <= reg_wdata[7];
+        restart    <= reg_wdata[15];
+      end
+      if (reg_write && reg_addr == LOAD_CODE) begin
+        code_write   <= 1'b1;
+        written_code <= reg_wdata[9:0];
+      end
     end
+
+  // loop state as of the last vote window
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n)          loop_state <= '0;
+    else if (snapshot_valid) loop_state <= snapshot;
+
+  assign {glitches, errors, sigma, integral_high, integral_low, code, late, early} = loop_state;
+  assign trim_read = trim[6*reg_addr[2:0] +: 6];
+
+  always_comb
+    case (reg_addr)
+      STATUS:        reg_rdata = {7'd0, error_step, prbs_sync, rail, locked, step};
+      CAL_FAIL:      reg_rdata = {8'd0, cal_fail};
+      PRBS_ERRORS:   reg_rdata = errors;
+      LOOP_CODE:     reg_rdata = {band, 2'd0, code};
+      INTEGRAL_LOW:  reg_rdata = integral_low;
+      INTEGRAL_HIGH: reg_rdata = {sigma, 6'd0, integral_high};
+      COUNT:         reg_rdata = count;
+      LATE:          reg_rdata = {3'd0, late};
+      EARLY:         reg_rdata = {3'd0, early};
+      GLITCHES:      reg_rdata = {3'd0, glitches};
+      LOAD_CODE:     reg_rdata = {6'd0, written_code};
+      CONTROL:       reg_rdata = {8'd0, long_mode, kick_gain, start_band};
+      TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, TRIM7:
+                     reg_rdata = {10'd0, trim_read};
+      default:       reg_rdata = '0;
+    endcase
 endmodule

@@ -7,9 +7,12 @@ module word_capture (
   input  logic [7:0]  dq,
   input  logic [7:0]  eq,
   output logic [15:0] data_word,
-  output logic [15:0] edge_word
+  output logic [15:0] edge_word,
+  output logic        word_valid
 );
   logic        divider_high;
+  logic        first_valid;
+  logic        pair_valid;
   logic [7:0]  first_data;
   logic [7:0]  first_edge;
   logic [15:0] data_pair;
@@ -21,29 +24,35 @@ module word_capture (
     if (!rst250_n) divider_high <= 1'b0;
     else           divider_high <= clk125;
 
-  // half words at clk250
+  // half words at clk250, a pair is valid once both halves came after reset
   always_ff @(posedge clk250 or negedge rst250_n)
     if (!rst250_n) begin
-      first_data <= '0;
-      first_edge <= '0;
-      data_pair  <= '0;
-      edge_pair  <= '0;
+      first_valid <= 1'b0;
+      pair_valid  <= 1'b0;
+      first_data  <= '0;
+      first_edge  <= '0;
+      data_pair   <= '0;
+      edge_pair   <= '0;
     end else begin
-      first_data <= dq;
-      first_edge <= eq;
+      first_valid <= 1'b1;
+      first_data  <= dq;
+      first_edge  <= eq;
       if (divider_high) begin
-        data_pair <= {dq, first_data};
-        edge_pair <= {eq, first_edge};
+        pair_valid <= first_valid;
+        data_pair  <= {dq, first_data};
+        edge_pair  <= {eq, first_edge};
       end
     end
 
   // words at clk125
   always_ff @(posedge clk125 or negedge rst125_n)
     if (!rst125_n) begin
-      data_word <= '0;
-      edge_word <= '0;
+      word_valid <= 1'b0;
+      data_word  <= '0;
+      edge_word  <= '0;
     end else begin
-      data_word <= data_pair;
-      edge_word <= edge_pair;
+      word_valid <= pair_valid;
+      data_word  <= data_pair;
+      edge_word  <= edge_pair;
     end
 endmodule

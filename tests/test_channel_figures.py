@@ -132,7 +132,7 @@ def test_wrong_column_count_fails(tmp_path):
 
 
 def test_post_fails_clearly_without_files(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "channel_post.py")],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "channel_post.py")],
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode != 0
     assert "no such wrdata file" in result.stderr
@@ -141,11 +141,24 @@ def test_post_fails_clearly_without_files(tmp_path):
 
 def test_post_prints_three_figures(tmp_path):
     write_case(tmp_path)
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "channel_post.py")],
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1.25\n\nTotal elapsed time (seconds) = 1.4\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "channel_post.py")],
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["loss_1ghz_db", "fext_1ghz_db", "fext_1ghz_db", "pulse_fft_error_pct"]
+    assert names == ["loss_1ghz_db", "fext_1ghz_db", "fext_1ghz_db", "pulse_fft_error_pct", "cpu_s"]
+    values = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()]
+    # both aggressors are printed, so the row judges the worse one
+    assert values[1] == pytest.approx(20 * np.log10(0.03 / np.sqrt(2)), abs=1e-3)
+    assert values[2] == pytest.approx(20 * np.log10(0.02 / np.sqrt(2)), abs=1e-3)
+    assert values[4] == 1.25
+
+
+def test_post_fails_without_the_deck_log(tmp_path):
+    write_case(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "channel_post.py")],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0 and "run.log" in result.stderr
 
 
 def test_generated_trace_is_up_to_date():

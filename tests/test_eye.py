@@ -4,7 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import eye  # noqa: E402
 import eye_bench  # noqa: E402
 import prbs  # noqa: E402
@@ -110,12 +112,13 @@ def test_worst_case_is_picked_in_either_order():
 
 
 def ctle_table(path, gain, frequency):
-    """An ac table laid out as the bench's wrdata writes it: the scale before every real vector."""
+    """An ac table as the bench's wrdata writes it, one scale column and named vectors."""
     inp = 0.5 * np.ones_like(gain)
-    vectors = []
-    for value in (gain * inp, -gain * inp, inp, -inp):
-        vectors += [value.real, value.imag]
-    np.savetxt(path, np.column_stack([column for vector in vectors for column in (frequency, vector)]))
+    columns, names = [frequency], ["frequency"]
+    for node, value in (("outp", gain * inp), ("outn", -gain * inp), ("inp", inp), ("inn", -inp)):
+        columns += [value.real, value.imag]
+        names += [f"vr({node})", f"vi({node})"]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
 
 
 def test_fit_returns_the_zero_and_poles_it_was_given(tmp_path):
@@ -136,8 +139,8 @@ def test_fit_returns_the_zero_and_poles_it_was_given(tmp_path):
 
 def test_ac_table_that_is_short_or_garbled_fails(tmp_path):
     path = tmp_path / "ac.txt"
-    path.write_text("1e6 0.5 1e6 0.0\n")
-    with pytest.raises(eye_bench.BenchError, match="wrdata columns"):
+    path.write_text("frequency vr(outp) vi(outp)\n1e6 0.5 0.0\n")
+    with pytest.raises(eye_bench.BenchError, match="named columns"):
         eye_bench.ctle_response(path)
     with pytest.raises(eye_bench.BenchError, match="not a table"):
         eye_bench.ctle_response(CASES / "eye_garbled.txt")
@@ -163,3 +166,81 @@ def test_bench_refuses_a_wrong_corner_or_a_missing_block(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     with pytest.raises(eye_bench.BenchError, match="ff MOS corner"):
         eye_bench.check_inputs(header, complete)
+
+
+# figures of a whole run folder
+
+def ctle_gain(frequency):
+    s = 2j * np.pi * frequency
+    return 0.8 * (1 + s / (2 * np.pi * 250e6)) / ((1 + s / (2 * np.pi * 3e9)) * (1 + s / (2 * np.pi * 800e6)))
+
+
+def write_seed(folder, seed, output, pads, bits, unit_interval=UI):
+    """Bits file as tx_gen writes it and a wave table as the transient deck writes it."""
+    lines = ["# generated for a test", "# index ui_start_s bit"]
+    lines += [f"{k} {eye_bench.TX_DELAY + k * unit_interval:.9e} {bit}" for k, bit in enumerate(bits)]
+    (folder / f"bits_seed{seed}.txt").write_text("\n".join(lines) + "\n")
+    time, out = output
+    _, inp = pads
+    table = np.column_stack([time + eye_bench.TX_DELAY, 0.8 + out / 2, 0.8 - out / 2, 0.8 + inp / 2, 0.8 - inp / 2])
+    np.savetxt(folder / f"wave_seed{seed}.txt", table, fmt="%.6e", header="time v(outp) v(outn) v(inp) v(inn)",
+               comments="")
+
+
+def run_folder(folder, order=(1, 2)):
+    """Seed 1 has the narrow ctle eye (0.8 UI, 200 mV), seed 2 the low one (150 mV); the ctle
+    input is wide open and three times as tall in both."""
+    bits = prbs7(60)
+    ctle_table(folder / "ac.txt", ctle_gain(np.geomspace(1e6, 2e10, 174)), np.geomspace(1e6, 2e10, 174))
+    (folder / "ac.log").write_text((CASES / "eye_run_ac.log").read_text())
+    write_seed(folder, order[0], nrz(bits, amplitude=0.1, skew=50e-12, step=5e-12),
+               nrz(bits, amplitude=0.3, step=5e-12), bits)
+    write_seed(folder, order[1], nrz(bits, amplitude=0.075, step=5e-12), nrz(bits, amplitude=0.225, step=5e-12), bits)
+    return bits
+
+
+def test_run_figures_take_the_worst_seed_at_the_ctle_output(tmp_path):
+    for order in ((1, 2), (2, 1)):
+        run_folder(tmp_path, order)
+        figures = eye_bench.figures(tmp_path, 1.2, seeds=(1, 2))
+        assert figures["width_ui"] == pytest.approx(0.80, abs=0.02)
+        assert figures["height_mv"] == pytest.approx(150, abs=1)
+        assert figures["input_height_mv"] == pytest.approx(450, abs=2)
+        assert figures["input_width_ui"] > 0.9
+
+
+def test_run_figures_of_the_small_signal_run(tmp_path):
+    run_folder(tmp_path)
+    figures = eye_bench.figures(tmp_path, 1.2, seeds=(1, 2))
+    assert figures["term_power_mw"] == pytest.approx(0.30)
+    assert figures["ctle_power_mw"] == pytest.approx(1.20)
+    assert figures["bias_power_mw"] == pytest.approx(0.15)
+    assert figures["ctle_output_cm_v"] == pytest.approx(0.81)
+    assert figures["ctle_fit_fz_mhz"] == pytest.approx(250, rel=0.03)
+    assert figures["ctle_dc_gain_db"] == pytest.approx(20 * np.log10(0.8), abs=0.05)
+
+
+def test_run_at_another_rate_fails(tmp_path):
+    bits = run_folder(tmp_path)
+    time, voltage = nrz(bits, step=5e-12)
+    write_seed(tmp_path, 2, (2 * time, voltage), (2 * time, voltage), bits, unit_interval=2 * UI)
+    with pytest.raises(eye_bench.BenchError, match="sent at 1e\\+09 Bd"):
+        eye_bench.figures(tmp_path, 1.2, seeds=(1, 2))
+
+
+def test_run_with_a_missing_or_short_file_fails(tmp_path):
+    run_folder(tmp_path)
+    (tmp_path / "wave_seed2.txt").unlink()
+    with pytest.raises(eye_bench.BenchError, match="wave_seed2.txt: no such file"):
+        eye_bench.figures(tmp_path, 1.2, seeds=(1, 2))
+    run_folder(tmp_path)
+    (tmp_path / "ac.log").write_text("v(outp) = 0.8\n")
+    with pytest.raises(eye_bench.BenchError, match="printed no v\\(outn\\)"):
+        eye_bench.figures(tmp_path, 1.2, seeds=(1, 2))
+    run_folder(tmp_path)
+    text = (tmp_path / "wave_seed1.txt").read_text().replace("v(outp)", "v(xctle.outp)")
+    (tmp_path / "wave_seed1.txt").write_text(text)
+    with pytest.raises(eye_bench.BenchError, match="no column v\\(outp\\)"):
+        eye_bench.figures(tmp_path, 1.2, seeds=(1, 2))
+    with pytest.raises(eye_bench.BenchError, match="no seed"):
+        eye_bench.figures(tmp_path, 1.2, seeds=())

@@ -5,9 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import ring_bench  # noqa: E402
 import ring_figures as rf  # noqa: E402
+import ring_table as rt  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -122,12 +125,102 @@ def test_log_slope_recovers_the_exponent_and_its_sign():
         rf.log_slope(0.0, 110.0, 1.0, 1.1)
 
 
-def test_coverage_of_bands_in_either_order():
-    assert rf.coverage([(440.0, 480.0), (470.0, 560.0)], 450.0, 550.0) == pytest.approx(100.0)
-    assert rf.coverage([(560.0, 470.0), (480.0, 440.0)], 450.0, 550.0) == pytest.approx(100.0)
-    assert rf.coverage([(440.0, 480.0), (500.0, 520.0)], 450.0, 550.0) == pytest.approx(50.0)
-    assert rf.coverage([(500.0, 520.0), (440.0, 480.0)], 450.0, 550.0) == pytest.approx(50.0)
-    assert rf.coverage([(300.0, 400.0)], 450.0, 550.0) == 0.0
+def ramp_table(lows, ratio=1.3, codes=64):
+    """Bands whose frequency rises smoothly by ratio from its low end over the codes."""
+    return np.array([low * ratio ** np.linspace(0.0, 1.0, codes) for low in lows])
+
+
+def test_coverage_of_smooth_bands_in_either_order():
+    table = ramp_table([400.0, 480.0])
+    assert rf.coverage(table, 450.0, 550.0, 0.05) == pytest.approx(100.0)
+    assert rf.coverage(table[::-1], 450.0, 550.0, 0.05) == pytest.approx(100.0)
+    # 400 to 440 lies below the range, 520 to 572 covers its top 30 MHz
+    table = ramp_table([400.0, 520.0], ratio=1.1)
+    assert rf.coverage(table, 450.0, 550.0, 0.05) == pytest.approx(30.0)
+    assert rf.coverage(table[::-1], 450.0, 550.0, 0.05) == pytest.approx(30.0)
+
+
+def test_coverage_counts_a_jump_inside_a_band_as_a_gap():
+    codes = 64
+    band = 440.0 * (560.0 / 440.0) ** np.linspace(0.0, 1.0, codes)
+    smooth = np.array([band])
+    assert rf.coverage(smooth, 450.0, 550.0, 0.02) == pytest.approx(100.0)
+    jumped = smooth.copy()
+    jumped[0, 32:] *= 1.06
+    before, after = jumped[0, 31], jumped[0, 32]
+    expected = 100.0 - 100.0 * (min(after, 550.0) - before) / 100.0
+    assert rf.coverage(jumped, 450.0, 550.0, 0.02) == pytest.approx(expected)
+    # the same jump below the threshold is no gap
+    assert rf.coverage(jumped, 450.0, 550.0, 0.07) == pytest.approx(100.0)
+
+
+def test_coverage_of_a_falling_band_is_the_same():
+    table = ramp_table([440.0], ratio=1.3)
+    assert rf.coverage(table[:, ::-1], 450.0, 550.0, 0.05) == pytest.approx(rf.coverage(table, 450.0, 550.0, 0.05))
+
+
+def test_coverage_refuses_bad_tables():
+    with pytest.raises(rf.FigureError):
+        rf.coverage(np.array([[450.0, np.nan]]), 450.0, 550.0, 0.05)
+    with pytest.raises(rf.FigureError):
+        rf.coverage(np.array([[450.0, -1.0]]), 450.0, 550.0, 0.05)
+    with pytest.raises(rf.FigureError):
+        rf.coverage(np.array([450.0, 500.0]), 450.0, 550.0, 0.05)
+    with pytest.raises(rf.FigureError):
+        rf.coverage(ramp_table([440.0]), 550.0, 450.0, 0.05)
+
+
+def test_band_step_is_the_mean_log_ratio():
+    mids = 400.0 * 1.05 ** np.arange(16)
+    assert rf.band_step(mids) == pytest.approx(math.log(1.05))
+    assert rf.band_step(mids[::-1]) == pytest.approx(math.log(1.05))
+    with pytest.raises(rf.FigureError):
+        rf.band_step([400.0])
+
+
+def test_largest_code_step_names_band_and_code():
+    table = ramp_table([400.0, 500.0])
+    table[1, 40:] *= 1.03
+    step, band, code = rf.largest_code_step(table)
+    assert (band, code) == (1, 40)
+    assert step == pytest.approx(math.log(1.03) + math.log(1.3) / 63)
+    table = ramp_table([400.0, 500.0])
+    table[0, 10:] *= 1.03
+    assert rf.largest_code_step(table)[1:] == (0, 10)
+
+
+def test_table_from_codes_recovers_a_power_law():
+    codes = np.arange(1024)
+    currents = 100e-6 * (0.85 + 0.3 * codes / 1023)
+    slopes = np.array([0.9, 1.0])
+    scale = np.array([400e6, 500e6])
+    measured_codes = (0, 512, 1023)
+    measured = np.array([[s * (currents[c] / 100e-6) ** k for c in measured_codes] for s, k in zip(scale, slopes)])
+    table = rf.table_from_codes(currents, measured_codes, measured)
+    expected = scale[:, None] * (currents[None, :] / 100e-6) ** slopes[:, None]
+    assert table == pytest.approx(expected, rel=1e-9)
+    # doubled frequencies double the table, doubled currents leave it alone
+    assert rf.table_from_codes(currents, measured_codes, 2 * measured) == pytest.approx(2 * table, rel=1e-9)
+    assert rf.table_from_codes(2 * currents, measured_codes, measured) == pytest.approx(table, rel=1e-9)
+    # the measured codes may come in any order
+    swapped = rf.table_from_codes(currents, measured_codes[::-1], measured[:, ::-1])
+    assert swapped == pytest.approx(table, rel=1e-9)
+    assert rf.table_from_codes(currents, measured_codes, measured[:, ::-1])[:, 0] != pytest.approx(table[:, 0])
+
+
+def test_table_from_codes_refuses_bad_input():
+    currents = np.linspace(85e-6, 115e-6, 1024)
+    measured = np.full((2, 3), 5e8)
+    with pytest.raises(rf.FigureError):
+        rf.table_from_codes(currents, (0, 512, 1023), measured[:, :2])
+    with pytest.raises(rf.FigureError):
+        rf.table_from_codes(currents, (0, 512, 2048), measured)
+    bad = currents.copy()
+    bad[512] = bad[0]
+    with pytest.raises(rf.FigureError):
+        rf.table_from_codes(bad, (0, 512, 1023), measured)
+    with pytest.raises(rf.FigureError):
+        rf.table_from_codes(currents, (0, 512, 1023), -measured)
 
 
 def test_neighbour_steps():
@@ -158,34 +251,150 @@ def test_read_wrdata_refuses_bad_input(tmp_path):
 
 # bench helpers
 
-def test_power_is_interpolated_between_bracketing_bands():
-    points = [(450.0, 1.0e-3), (550.0, 2.0e-3), (400.0, 0.5e-3)]
-    assert ring_bench.power_at(points, 500.0) == pytest.approx(1.5e-3)
-    assert ring_bench.power_at(points[::-1], 500.0) == pytest.approx(1.5e-3)
-    with pytest.raises(SystemExit):
-        ring_bench.power_at([(300.0, 1e-3), (400.0, 2e-3)], 500.0)
+def test_level_wave_flips_only_on_change():
+    assert rt.level_wave([(5.0, 1), (7.0, 1), (9.0, 0)], 0) == [
+        (0.0, 0), (5.0, 0), (5.0 + rt.EDGE_NS, 1), (9.0, 1), (9.0 + rt.EDGE_NS, 0)]
+    assert rt.level_wave([], 1) == [(0.0, 1)]
 
 
-def test_schedule_snakes_codes_and_covers_every_band():
-    segments = ring_bench.schedule()
-    assert len(segments) == ring_bench.BANDS * len(ring_bench.CODES)
-    assert {(band, code) for band, code, _, _ in segments} == {
-        (band, code) for band in range(ring_bench.BANDS) for code in ring_bench.CODES
-    }
-    for first, second in zip(segments[:-1], segments[1:]):
-        assert second[2] == pytest.approx(first[3])
-        if first[0] != second[0]:
-            assert first[1] == second[1]
+def test_bit_changes_follow_the_code():
+    schedule = [(0.0, 512), (10.0, 682), (20.0, 342)]
+    final = sum(rt.level_wave(rt.bit_changes(schedule, bit), (512 >> bit) & 1)[-1][1] << bit for bit in range(10))
+    assert final == 342
+    assert rt.bit_changes(schedule, 1) == [(10.0, 1), (20.0, 1)]
 
 
-def test_bit_waves_follow_the_code():
-    segments = [(0, 682, 10.0, 20.0), (0, 342, 20.0, 30.0)]
-    waves = ring_bench.bit_waves(segments, 10, lambda s: s[1], 512)
-    final = [points[-1][1] for points in waves]
-    assert sum(bit << k for k, bit in enumerate(final)) == 342
-    bit1 = waves[1]
-    assert bit1 == [(0.0, 0), (10.0, 0), (10.0 + ring_bench.EDGE_NS, 1)]
-    assert math.isclose(waves[9][-1][0], 20.0 + ring_bench.EDGE_NS)
+def test_gray_bands_move_one_bit_and_end_at_the_middle_band():
+    assert sorted(rt.GRAY_BANDS) == list(range(16))
+    for first, second in zip(rt.GRAY_BANDS[:-1], rt.GRAY_BANDS[1:]):
+        assert bin(first ^ second).count("1") == 1
+    assert rt.GRAY_BANDS[-1] == rt.MID_BAND
+
+
+def test_segments_grow_with_the_period():
+    currents = np.linspace(90e-6, 130e-6, 1024)
+    fast = rt.segments([15], 1023, 2.0, 3.0, 2.0, currents)
+    slow = rt.segments([0], 0, 2.0, 3.0, 2.0, currents)
+    assert fast[0][1] == slow[0][1] == 3.0
+    assert slow[0][2] - slow[0][1] > fast[0][2] - fast[0][1]
+    chain = rt.segments([0, 1, 3], 512, 2.0, 3.0, 2.0, currents)
+    assert chain[1][1] == pytest.approx(chain[0][2])
+    assert chain[0][2] - chain[0][1] >= 2.0 + rt.PERIODS * 2.0
+
+
+def test_deck_names_the_ring_ports_in_order(tmp_path):
+    text = rt.deck("header.spice", "cells.spice", 1.2, 10.0, "out.txt", band=[(0.0, 3), (5.0, 4)],
+                   code=700, en=[(2.0, 0)], initial={"p0": 0.0}, loads=False)
+    assert "xring iin en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring" in text
+    assert ".ic v(xring.p0)=0" in text
+    assert "set xtrtol=7" in text and ".option klu" in text and ".tran 25p" in text
+    assert " slicer\n" not in text and " demux\n" not in text
+    loaded = rt.deck("header.spice", "cells.spice", 1.2, 10.0, "out.txt")
+    assert loaded.count(" slicer\n") == 8 and " demux\n" in loaded
+
+
+def band_table(bands=16, codes=1024, low=330e6, ratio=1.03, span=1.3):
+    lows = low * ratio ** np.arange(bands)
+    return lows[:, None] * span ** np.linspace(0.0, 1.0, codes)[None, :]
+
+
+def test_band_figures_known_answers():
+    currents = np.linspace(85e-6, 115e-6, 1024)
+    table = band_table()
+    figures = ring_bench.band_figures(currents, table)
+    assert figures["coverage_pct"] == pytest.approx(100.0)
+    assert figures["f_max_mhz"] == pytest.approx(table.max() / 1e6)
+    assert figures["band_15_high_mhz"] == pytest.approx(table[15, -1] / 1e6)
+    assert figures["band_0_low_mhz"] == pytest.approx(330.0)
+    assert figures["band_step_max_pct"] == pytest.approx(3.0)
+    assert figures["half_band_step_pct"] == pytest.approx(100 * (1.03 ** 0.5 - 1))
+    expected = math.log(table[0, 682] / table[0, 342]) / math.log(currents[682] / currents[342])
+    assert figures["slope_min"] == pytest.approx(expected)
+    assert figures["dac_span_low_pct"] == pytest.approx(100 * (1 - 85 / currents[512] * 1e-6))
+
+
+def test_band_figures_find_a_jump_in_one_band():
+    currents = np.linspace(85e-6, 115e-6, 1024)
+    table = band_table(low=300e6, ratio=1.03, span=1.2)
+    smooth = ring_bench.band_figures(currents, table)
+    jumped = table.copy()
+    band = int(np.argmin(np.abs(table[:, 500] - 500e6)))
+    jumped[band, 500:] *= 1.025
+    figures = ring_bench.band_figures(currents, jumped)
+    assert figures["code_step_max_band"] == band and figures["code_step_max_code"] == 500
+    assert figures["code_step_max_ppm"] > 25000
+    assert smooth["code_step_max_ppm"] < 300
+    # a jump above half a band step in the only band there opens a gap
+    single = jumped.copy()
+    single[band + 1:] *= 1.3
+    single[:band] /= 1.3
+    assert ring_bench.band_figures(currents, single)["coverage_pct"] < 100.0
+
+
+def test_restart_figures_read_latched_kick_and_restart():
+    ns = 1e-9
+
+    # the ring runs 3 ns after the enable rises
+    start = ring_bench.EN_LOW[1] + 3.0
+
+    def restarts(time):
+        return np.where(time < start * ns, 0.0, 450e6)
+
+    figures = ring_bench.restart_figures(edges_of(restarts, ring_bench.RESTART_STOP_NS * ns))
+    assert figures["latched_at_start"] == 1 and figures["kick_only_runs"] == 0 and figures["restart_ok"] == 1
+    assert 3.0 <= figures["restart_ns"] <= 3.0 + 1e9 / 450e6 + 0.01
+
+    def never(time):
+        return np.zeros_like(time)
+
+    figures = ring_bench.restart_figures(edges_of(never, ring_bench.RESTART_STOP_NS * ns))
+    assert figures["restart_ok"] == 0 and "restart_ns" not in figures
+
+    def kicked(time):
+        return np.where(time < 3 * ns, 0.0, 450e6)
+
+    figures = ring_bench.restart_figures(edges_of(kicked, ring_bench.RESTART_STOP_NS * ns))
+    assert figures["kick_only_runs"] == 1
+
+    def running_from_the_start(time):
+        return np.full_like(time, 450e6)
+
+    figures = ring_bench.restart_figures(edges_of(running_from_the_start, ring_bench.RESTART_STOP_NS * ns))
+    assert figures["latched_at_start"] == 0 and figures["restart_ok"] == 0
+
+
+def test_reference_figures_take_the_worst_spacing():
+    spacings = np.full(8, 250e-12)
+    spacings[6] += 3e-12
+    spacings[1] -= 3e-12
+    figures = ring_bench.reference_figures({"f_hz": 500.05e6, "spacings_s": spacings, "power_w": 1.5e-3})
+    assert figures["spacing_error_ps"] == pytest.approx(3.0)
+    assert figures["spacing_error_ps"] == pytest.approx(
+        ring_bench.reference_figures({"f_hz": 500e6, "spacings_s": spacings[::-1], "power_w": 0.0})["spacing_error_ps"])
+    assert figures["f_mid_mhz"] == pytest.approx(500.05)
+    assert figures["power_mw"] == pytest.approx(1.5)
+
+
+def test_ring_table_file(tmp_path):
+    table = band_table()
+    path = rt.write_table(tmp_path / "ring_table.csv", table)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "band,code,f_hz" and len(lines) == 1 + 16 * 1024
+    band, code, frequency = lines[1 + 5 * 1024 + 7].split(",")
+    assert (int(band), int(code)) == (5, 7) and float(frequency) == pytest.approx(table[5, 7], rel=1e-8)
+
+
+def test_across_bands_follows_a_smooth_ratio():
+    mids = 400e6 * 1.03 ** np.arange(16)
+    ratio = 0.85 + 0.02 * np.log(mids / 400e6)
+    bands = [0, 5, 10, 15]
+    result = rf.across_bands(mids, bands, (mids * ratio)[bands])
+    assert result == pytest.approx(mids * ratio, rel=1e-4)
+    assert rf.across_bands(mids, bands[::-1], (mids * ratio)[bands[::-1]]) == pytest.approx(result)
+    with pytest.raises(rf.FigureError):
+        rf.across_bands(mids, [0], [300e6])
+    with pytest.raises(rf.FigureError):
+        rf.across_bands(mids, [0, 16], [300e6, 400e6])
 
 
 def test_frequency_and_edges_from_a_file(tmp_path):
@@ -196,3 +405,121 @@ def test_frequency_and_edges_from_a_file(tmp_path):
     frequency, edges = rf.frequency_and_edges(path, VDD, 2e-9, 8e-9)
     assert frequency == pytest.approx(500e6, rel=1e-4)
     assert edges[1][0] - edges[0][0] == pytest.approx(250e-12, abs=0.1e-12)
+
+
+# code step, restart and spacing
+
+def edges_of(frequency_at, stop, phases=8):
+    """Rising edges of eight phases of a ring whose frequency follows frequency_at(t)."""
+    time = np.arange(0.0, stop, 1e-12)
+    phase = np.cumsum(frequency_at(time)) * 1e-12
+    edges = []
+    for k in range(phases):
+        cycles = phase - k / phases
+        index = np.nonzero(np.floor(cycles[1:]) > np.floor(cycles[:-1]))[0]
+        edges.append(time[index + 1])
+    return edges
+
+
+def test_step_response_of_a_first_order_ring():
+    tau, step = 2e-9, 8e-9
+
+    def frequency_at(time):
+        rise = np.where(time > step, 1.0 - np.exp(-(time - step) / tau), 0.0)
+        return 400e6 + 20e6 * rise
+
+    result = rf.step_response(edges_of(frequency_at, 28e-9), step, (5e-9, 8e-9), (20e-9, 28e-9))
+    assert result["f_before"] == pytest.approx(400e6, rel=1e-4)
+    assert result["f_after"] == pytest.approx(420e6, rel=2e-4)
+    assert result["tau_s"] == pytest.approx(tau, rel=0.1)
+    assert result["fractions"][0] == pytest.approx(1 - math.exp(-2), abs=0.03)
+    assert result["fractions"][1] == pytest.approx(1 - math.exp(-4), abs=0.03)
+    assert result["settle_s"] == pytest.approx(tau * math.log(10), rel=0.1)
+
+
+def test_step_response_of_a_falling_step_and_of_no_step():
+    step = 8e-9
+
+    def falling(time):
+        return np.where(time > step, 380e6, 400e6)
+
+    result = rf.step_response(edges_of(falling, 24e-9), step, (5e-9, 8e-9), (16e-9, 24e-9))
+    assert result["f_after"] < result["f_before"]
+    assert result["settle_s"] < 3e-9
+    with pytest.raises(rf.FigureError):
+        rf.step_response(edges_of(lambda t: np.full_like(t, 400e6), 24e-9), step, (5e-9, 8e-9), (16e-9, 24e-9))
+
+
+def test_restart_time_and_running():
+    def starts(time):
+        return np.where(time < 10e-9, 0.0, np.where(time < 14e-9, 300e6, 450e6))
+
+    edges = edges_of(starts, 30e-9)
+    assert not rf.running(edges, 0.0, 10e-9)
+    assert rf.running(edges, 10e-9, 30e-9)
+    # the first steady period of ph0 starts at its first rising edge after 14 ns
+    assert 4e-9 <= rf.start_time(edges, 10e-9, 30e-9) <= 4e-9 + 1 / 450e6 + 1e-11
+    with pytest.raises(rf.FigureError):
+        rf.start_time(edges, 0.0, 12e-9)
+
+
+def test_spacing_error_in_both_orders():
+    spacings = np.full(8, 250e-12)
+    spacings[2] += 6e-12
+    spacings[5] -= 6e-12
+    assert rf.spacing_error(spacings) == pytest.approx(6e-12)
+    assert rf.spacing_error(spacings[::-1]) == pytest.approx(6e-12)
+    edges = rf.phase_edges(eight_phases(shifts={3: 5e-12}), VDD)
+    assert rf.spacing_error(rf.phase_spacings(edges, 3e-9, 19e-9)) == pytest.approx(5e-12, abs=0.1e-12)
+    with pytest.raises(rf.FigureError):
+        rf.spacing_error(spacings[:7])
+
+
+def test_value_at_edge():
+    time = np.array([0.0, 1.0, 2.0])
+    values = rf.value_at_edge(time, {"a": np.array([0.0, 1.0, 0.0]), "b": np.array([1.0, 1.0, 3.0])}, 1.5)
+    assert values == {"a": pytest.approx(0.5), "b": pytest.approx(2.0)}
+    with pytest.raises(rf.FigureError):
+        rf.value_at_edge(time, {"a": time}, 3.0)
+
+
+def test_snapshot_is_taken_at_the_last_rising_edge_of_ph0(tmp_path):
+    columns = eight_phases(period=2e-9, stop=10e-9)
+    for node in rt.SNAPSHOT_NODES:
+        columns[node] = columns["time"] * 1e8
+    state = rt.last_edge_state(columns, VDD, 4.0, 10.0, "case")
+    last = rf.window(rf.phase_edges(columns, VDD), 4e-9, 10e-9)[0][-1]
+    assert last == pytest.approx(9.015e-9, abs=2e-12)
+    assert state["p0"] == pytest.approx(last * 1e8, rel=1e-6)
+    path = rt.write_snapshot(tmp_path / "ring_snapshot.txt", state, 8, 512)
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["band = 8", "code = 512"]
+    assert len(lines) == 2 + len(rt.SNAPSHOT_NODES)
+    with pytest.raises(rf.FigureError):
+        rt.last_edge_state(columns, VDD, 9.5, 9.9, "case")
+
+
+def test_table_case_with_a_jump():
+    table = rf.read_table(CASES / "ring_table_jump.csv")
+    assert table.shape == (2, 16)
+    assert table[1, 8] / table[1, 7] == pytest.approx(1.06 * 1.04 / 1.035)
+    step, band, code = rf.largest_code_step(table)
+    assert (band, code) == (1, 8)
+    # band 0 spans 440 to 473 MHz, band 1 spans 480 to 496.8 and, past its jump, 529.15 to 546.96 MHz
+    mhz = table / 1e6
+    expected = (473.0 - 450.0) + (496.8 - 480.0) + (546.96 - 529.152)
+    assert rf.coverage(mhz, 450.0, 550.0, 0.03) == pytest.approx(expected, abs=0.05)
+    assert rf.coverage(mhz[::-1], 450.0, 550.0, 0.03) == pytest.approx(expected, abs=0.05)
+    # with the jump allowed, 496.8 to 529.15 MHz counts too
+    assert rf.coverage(mhz, 450.0, 550.0, 0.07) == pytest.approx(expected + 529.152 - 496.8, abs=0.05)
+
+
+def test_table_case_refused_when_garbled_or_missing(tmp_path):
+    with pytest.raises(rf.FigureError, match="garbled"):
+        rf.read_table(CASES / "ring_table_garbled.csv")
+    with pytest.raises(rf.FigureError, match="cannot read"):
+        rf.read_table(tmp_path / "missing.csv")
+    short = tmp_path / "short.csv"
+    short.write_text("band,code,f_hz\n0,0,4e8\n0,1,4.1e8\n1,0,4.5e8\n")
+    with pytest.raises(rf.FigureError, match="missing"):
+        rf.read_table(short)

@@ -6,8 +6,11 @@ from pathlib import Path
 
 import pytest
 
-TOOLS = Path(__file__).resolve().parent.parent / "tools"
+ROOT = Path(__file__).resolve().parent.parent
+TOOLS = ROOT / "tools"
+BENCHES = ROOT / "benches"
 sys.path.insert(0, str(TOOLS))
+sys.path.insert(0, str(BENCHES))
 import offset  # noqa: E402
 import slicer_bench  # noqa: E402
 
@@ -97,11 +100,63 @@ def test_trim_search_flags_both_rails():
 
 
 def test_recorded_run_gives_its_offset():
+    # typical, sample 1, from a run of the bench's deck: the flip lies between the steps at
+    # -1.523 mV and -1.155 mV, the gain is 1.007 and the last four steps give 0.962, 0.979,
+    # 0.993 and 1.056 mV at zero input
     trims, levels = offset.parse_log((CASES / "slicer_log_typ.txt").read_text())
-    assert offset.trim_result(trims) == (29, False)
+    assert offset.trim_result(trims) == (37, False)
     result = offset.residual(levels)
-    assert result["flip_out"] == pytest.approx(-0.2699e-3, abs=0.001e-3)
-    assert result["offset"] == pytest.approx(-0.8157e-3, abs=0.01e-3)
+    assert result["flip_out"] == pytest.approx(-1.339e-3, abs=0.001e-3)
+    assert result["gain"] == pytest.approx(1.007, abs=0.001)
+    assert result["zero_out"] == pytest.approx(0.987e-3, abs=0.002e-3)
+    assert result["offset"] == pytest.approx(-2.326e-3, abs=0.003e-3)
+
+
+def test_recorded_run_with_unsettled_early_steps():
+    # typical, sample 3: the two large early steps lie 0.3 mV off the others, and the flip lies
+    # between 5.775 mV and 6.087 mV
+    _, levels = offset.parse_log((CASES / "slicer_log_early_steps.txt").read_text())
+    result = offset.residual(levels)
+    assert result["flip_out"] == pytest.approx(5.931e-3, abs=0.001e-3)
+    assert result["zero_out"] == pytest.approx(7.272e-3, abs=0.002e-3)
+    assert result["offset"] == pytest.approx(-1.341e-3, abs=0.003e-3)
+
+
+def test_recorded_run_whose_output_jumps_with_the_decisions():
+    # typical, sample 11: the step at 1.09 mV open circuit reads 0.8 mV below the others,
+    # because the other slicers decided otherwise there
+    _, levels = offset.parse_log((CASES / "slicer_log_kickback.txt").read_text())
+    result = offset.residual(levels)
+    assert result["flip_out"] == pytest.approx(3.429e-3, abs=0.001e-3)
+    assert abs(result["offset"]) == pytest.approx(0.385e-3, abs=0.003e-3)
+
+
+def steps_with(changes):
+    lines = level_log(3e-3, 1e-3, span=0.05, steps=8)
+    for index, change in changes.items():
+        words = lines[index].split()
+        words[4] = f"{float(words[4]) + change:.9g}"
+        lines[index] = " ".join(words)
+    return offset.parse_log("\n".join(lines))[1]
+
+
+def test_first_step_and_one_late_outlier_do_not_move_the_zero():
+    assert offset.residual(steps_with({0: 2e-3}))["zero_out"] == pytest.approx(1e-3, abs=1e-6)
+    assert offset.residual(steps_with({-1: 0.8e-3}))["zero_out"] == pytest.approx(1e-3, abs=0.05e-3)
+
+
+def test_last_steps_that_disagree_fail():
+    with pytest.raises(offset.OffsetError, match="not known"):
+        offset.residual(steps_with({-1: 2e-3}))
+
+
+def test_gain_out_of_range_fails():
+    lines = [line.split() for line in level_log(3e-3, 1e-3, span=0.05, steps=8)]
+    for words in lines:
+        words[4] = f"{3 * float(words[4]):.9g}"
+    _, levels = offset.parse_log("\n".join(" ".join(words) for words in lines))
+    with pytest.raises(offset.OffsetError, match="gain"):
+        offset.residual(levels)
 
 
 def test_garbled_log_fails():
@@ -113,7 +168,7 @@ def test_short_or_missing_steps_fail():
     trims, _ = offset.parse_log("\n".join(trim_log(lambda code: code - 30)[:4]))
     with pytest.raises(offset.OffsetError, match="incomplete"):
         offset.trim_result(trims)
-    with pytest.raises(offset.OffsetError, match="at least 3"):
+    with pytest.raises(offset.OffsetError, match="at least 5"):
         offset.residual([])
     with pytest.raises(offset.OffsetError, match="expected 5 numbers"):
         offset.parse_log("level_step 0 1.2 1.2 0.001")
@@ -127,7 +182,7 @@ def test_flip_outside_range_fails():
 
 def test_bench_refuses_to_run_outside_signoff():
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(TOOLS / "slicer_bench.py")], env=env,
+    result = subprocess.run([sys.executable, str(BENCHES / "slicer_bench.py")], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr
@@ -174,3 +229,83 @@ def test_inputs_fail_on_a_wrong_corner_or_supply():
 def test_inputs_fail_on_a_missing_block():
     with pytest.raises(slicer_bench.BenchError, match="no complete subcircuit ctle"):
         slicer_bench.check_inputs(HEADER, netlist(skip="ctle"), "tt", 1.2)
+
+
+# figures of a run folder
+
+def run_log(folder, threshold_out, ctle_offset_out, done=True):
+    lines = trim_log(lambda code: (code - 40.5) * 1.8e-3)
+    lines += level_log(threshold_out, ctle_offset_out, span=0.05, steps=9)
+    lines += ["bench_done"] if done else []
+    (folder / slicer_bench.LOG).write_text("\n".join(lines) + "\n")
+
+
+def test_figures_keep_the_trimmed_offset_apart_from_the_ctle_offset(tmp_path):
+    run_log(tmp_path, threshold_out=7e-3, ctle_offset_out=5e-3)
+    figures = slicer_bench.figures(tmp_path)
+    assert figures["offset_trimmed_mv"] == pytest.approx(2.0, abs=0.15)
+    assert figures["ctle_offset_out_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["trim_code"] == 40 and figures["trim_at_rail"] == 0
+
+
+def test_figures_print_magnitudes_of_either_sign(tmp_path):
+    run_log(tmp_path, threshold_out=-3e-3, ctle_offset_out=5e-3)
+    assert slicer_bench.figures(tmp_path)["offset_trimmed_mv"] == pytest.approx(8.0, abs=0.15)
+    run_log(tmp_path, threshold_out=3e-3, ctle_offset_out=-5e-3)
+    figures = slicer_bench.figures(tmp_path)
+    assert figures["offset_trimmed_mv"] == pytest.approx(8.0, abs=0.15)
+    assert figures["ctle_offset_out_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_figures_fail_on_a_cut_or_missing_log(tmp_path):
+    with pytest.raises(slicer_bench.BenchError, match="no such file"):
+        slicer_bench.figures(tmp_path)
+    run_log(tmp_path, 7e-3, 5e-3, done=False)
+    with pytest.raises(slicer_bench.BenchError, match="before the end"):
+        slicer_bench.figures(tmp_path)
+    (tmp_path / slicer_bench.LOG).write_text((CASES / "slicer_log_garbled.txt").read_text() + "bench_done\n")
+    with pytest.raises(offset.OffsetError):
+        slicer_bench.figures(tmp_path)
+
+
+# clocks and loads of the deck
+
+def test_phase_buffer_is_the_rings():
+    lines = slicer_bench.phase_buffer()
+    ring = (ROOT / "cells" / "ring.sp").read_text()
+    devices = [line for line in lines if line.startswith("x")]
+    assert len(devices) >= 6
+    assert lines[0] == ".subckt bench_phase_buffer node clock vdd vss"
+    # every device keeps the ring's sizes and reason
+    for line in devices:
+        size = line.split(None, 5)[5]
+        assert size in ring
+    gates = [line.split()[2] for line in devices]
+    assert "node" in gates and "clock" not in gates
+
+
+def test_phase_buffer_of_an_unknown_ring_fails(tmp_path):
+    path = tmp_path / "ring.sp"
+    path.write_text(".subckt ring a b\n* phase buffer 0\nxa a b vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                    "xb b a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends ring\n")
+    with pytest.raises(slicer_bench.BenchError, match="not a chain"):
+        slicer_bench.phase_buffer(path)
+    path.write_text(".subckt ring a b\n.ends ring\n")
+    with pytest.raises(slicer_bench.BenchError, match="no device block"):
+        slicer_bench.phase_buffer(path)
+    with pytest.raises(slicer_bench.BenchError, match="demux_clock"):
+        slicer_bench.second_load(path)
+
+
+def test_deck_clocks_eight_slicers_on_eight_phases():
+    text = slicer_bench.deck("header.spice", "cells.spice", "tx.sp", 1.2)
+    slicers = [line.split() for line in text.splitlines() if line.startswith("x") and line.split()[-1] == "slicer"]
+    assert len(slicers) == 8
+    assert sorted(words[3] for words in slicers) == [f"ph{k}" for k in range(8)]
+    assert all(words[1:3] == ["outp", "outn"] for words in slicers)
+    dut = next(words for words in slicers if words[0] == "xdut")
+    assert dut[3] == "ph0" and dut[6:12] == ["t0", "t1", "t2", "t3", "t4", "t5"]
+    for phase in range(8):
+        assert f"xbuffer{phase} node{phase} ph{phase} vdd 0 bench_phase_buffer" in text
+        assert f"xsecond{phase} ph{phase} vdd 0 bench_second_load" in text
+    assert ".spiceinit" not in text

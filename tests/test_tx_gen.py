@@ -77,6 +77,35 @@ def test_amplitude_in_ngspice(tmp_path):
     assert float(match.group(1)) == pytest.approx(0.8, rel=0.002)
 
 
+def test_behavioural_sources_match_the_pwl_sources(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for this test"
+    tx = tx_gen.generate(bits=40, seed=3)
+    tx_gen.write_include(tx, tmp_path / "b.inc", behavioural=True)
+    tx_gen.write_include(tx, tmp_path / "v.inc", prefix="tv", nodes=("wp", "wn", "w1p", "w1n", "w2p", "w2n"))
+    text = (tmp_path / "b.inc").read_text()
+    assert "btx_vp tx_vp_oc 0 v=pwl(time," in text and " pwl(\n" not in text
+    loads = "".join(f"r{a}{b} {a} {b} 100\nr{a}g {a} 0 1meg\n" for a, b in
+                    (("vp_in", "vn_in"), ("a1p_in", "a1n_in"), ("a2p_in", "a2n_in"), ("wp", "wn"), ("w1p", "w1n"),
+                     ("w2p", "w2n")))
+    (tmp_path / "same.sp").write_text("b and v sources\n.include b.inc\n.include v.inc\n" + loads +
+                                      ".control\ntran 1p 22n\nlet x = v(vp_in) - v(vn_in) - v(wp) + v(wn)\n"
+                                      "let y = v(a2p_in) - v(w2p)\nmeas tran big max x\nmeas tran small min x\n"
+                                      "meas tran aggressor max y\n.endc\n.end\n")
+    result = subprocess.run([ngspice, "-b", "same.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = {name: float(value) for name, value in re.findall(r"^(big|small|aggressor)\s*=\s*([-+0-9.e]+)",
+                                                              result.stdout, re.M)}
+    assert set(found) == {"big", "small", "aggressor"}, result.stdout[-2000:] + result.stderr[-2000:]
+    assert max(abs(value) for value in found.values()) < 1e-6
+
+
+def test_quiet_behavioural_source_holds_its_level(tmp_path):
+    tx = tx_gen.generate(bits=20, aggressors=False)
+    tx_gen.write_include(tx, tmp_path / "tx.inc", behavioural=True)
+    text = (tmp_path / "tx.inc").read_text()
+    assert "btx_a1p tx_a1p_oc 0 v=pwl(time,\n+ 0.000000e+00, 0.800000, 1.000000e+00, 0.800000)\n" in text
+
+
 def test_duty_cycle_distortion_shortens_ones():
     tx = tx_gen.generate(bits=2000, rj=0.0, dcd=0.05)
     rising, falling = crossing_offsets(tx.pairs["victim"], tx.settings)

@@ -321,7 +321,7 @@ def probe_names():
 
 
 def simulate(run_dir, corner, bits, ui, late, stop):
-    logic_start.stage(run_dir, band=8, code=512, kick_gain=2, hold=1)
+    logic_start.stage(run_dir, logic_start.default_start(band=8, code=512, kick_gain=2))
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")

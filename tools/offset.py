@@ -14,6 +14,10 @@ import math
 
 TRIM_BITS = 6
 TRIM_TOP = (1 << TRIM_BITS) - 1
+ZERO_STEPS = 4
+ZERO_SPREAD = 1.5e-3
+MIN_GAIN = 0.5
+MAX_GAIN = 3.0
 
 
 class OffsetError(ValueError):
@@ -72,15 +76,16 @@ def residual(levels):
     """Ctle output differential at the slicer's flip, less that at zero ctle input differential.
 
     The flip lies midway between the highest level read as 0 and the lowest level read as 1, in
-    the output differential seen at those clock edges. The first step is at level 0 after the
-    front end has settled, and its small remaining input is taken out with the gain to the step
-    farthest from it.
+    the output differential seen at those clock edges. The ctle gain is the slope of a straight
+    line through the output against the input over every step after the first. The output at
+    zero input is the median over the last steps of the output less the gain times the input,
+    because they come last after the end of calibration and move the level least, and the median
+    keeps a step whose output the other slicers' decisions moved from shifting it.
     """
-    if len(levels) < 3:
-        raise OffsetError(f"need at least 3 level steps, got {len(levels)}")
-    zero = levels[0]
-    if zero["level"] != 0:
-        raise OffsetError(f"the first level step must be at level 0, got {zero['level']:g}")
+    if len(levels) < ZERO_STEPS + 1:
+        raise OffsetError(f"need at least {ZERO_STEPS + 1} level steps, got {len(levels)}")
+    if levels[0]["level"] != 0:
+        raise OffsetError(f"the first level step must be at level 0, got {levels[0]['level']:g}")
     zeros = [step for step in levels if not step["one"]]
     ones = [step for step in levels if step["one"]]
     if not zeros or not ones:
@@ -91,14 +96,24 @@ def residual(levels):
     if below["level"] >= above["level"]:
         raise OffsetError(f"decisions are not monotonic in level: 0 at {below['level']:g} V, "
                           f"1 at {above['level']:g} V")
-    far = max(levels[1:], key=lambda step: abs(step["v_in"] - zero["v_in"]))
-    span = far["v_in"] - zero["v_in"]
-    if span == 0:
+
+    # gain over every step after the first, zero from the last steps
+    later = levels[1:]
+    count = len(later)
+    mean_in = sum(step["v_in"] for step in later) / count
+    mean_out = sum(step["v_out"] for step in later) / count
+    spread = sum((step["v_in"] - mean_in) ** 2 for step in later)
+    if spread == 0:
         raise OffsetError("the ctle input did not move with the level")
-    gain = (far["v_out"] - zero["v_out"]) / span
-    if gain <= 0:
-        raise OffsetError(f"the ctle output moved against its input (gain {gain:.3g})")
-    zero_out = zero["v_out"] - gain * zero["v_in"]
+    gain = sum((step["v_in"] - mean_in) * (step["v_out"] - mean_out) for step in later) / spread
+    if not MIN_GAIN < gain < MAX_GAIN:
+        raise OffsetError(f"the ctle gain from the level steps is {gain:.3g}, outside {MIN_GAIN:g} to {MAX_GAIN:g}")
+    zeros_out = sorted(step["v_out"] - gain * step["v_in"] for step in levels[-ZERO_STEPS:])
+    if zeros_out[-1] - zeros_out[0] > ZERO_SPREAD:
+        raise OffsetError(f"the last {ZERO_STEPS} steps give outputs at zero input "
+                          f"{zeros_out[0] * 1e3:.2f} to {zeros_out[-1] * 1e3:.2f} mV, so it is not known")
+    middle = len(zeros_out) // 2
+    zero_out = (zeros_out[middle] + zeros_out[-middle - 1]) / 2
     flip = (below["v_out"] + above["v_out"]) / 2
     return {"offset": flip - zero_out, "gain": gain, "flip_out": flip, "zero_out": zero_out,
             "resolution": above["v_out"] - below["v_out"]}

@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import eye  # noqa: E402
 import eye_bench  # noqa: E402
 
@@ -46,17 +47,17 @@ def main(argv=None):
 
     folder = args.folder
     if folder is None:
-        subprocess.run(["signoff", "sim", "signoff/gauro.toml", "eye", "--corner", "slow"], cwd=ROOT, check=True)
+        subprocess.run(["signoff", "sim", "signoff/gauro.toml", "eye", "--corner", "slow", "-j", "1"], cwd=ROOT, check=True)
         folder = RUN_FOLDER
-    table = eye_bench.read_table(folder / f"wave_seed{args.seed}.txt", 4)
-    bits_table = eye_bench.read_table(folder / f"bits_seed{args.seed}.txt", 1)
-    bits = bits_table[:, 2].astype(int)
-    time = table[:, 0] - eye_bench.TX_DELAY
+    columns = eye_bench.read_named(folder / f"wave_seed{args.seed}.txt", eye_bench.OUTPUT + eye_bench.INPUT)
+    bits, _, delay = eye_bench.read_sent(folder / f"bits_seed{args.seed}.txt")
+    time = columns["time"] - delay
     corner = args.corner or folder.name
 
     figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharex=True)
-    for axis, (label, plus, minus) in zip(axes, (("pads (inp - inn)", 5, 7), ("ctle output (outp - outn)", 1, 3))):
-        voltage = table[:, plus] - table[:, minus]
+    for axis, (label, (plus, minus)) in zip(axes, (("pads (inp - inn)", eye_bench.INPUT),
+                                                    ("ctle output (outp - outn)", eye_bench.OUTPUT))):
+        voltage = columns[plus] - columns[minus]
         result = eye.measure(time, voltage, eye_bench.UNIT_INTERVAL, bits, start=eye_bench.SETTLE,
                              max_latency=8)
         ui_axis, slices = traces(time, voltage, result["centre"], eye_bench.SETTLE)

@@ -89,32 +89,34 @@ def frequency(edges, start, stop):
 def phase_spacings(edges, start, stop):
     """Mean spacing in seconds from each phase k to phase k+1 (ph7 to the next ph0).
 
-    Every full period in the window that starts at a ph0 edge contributes.
+    Every rising edge of phase k in the window whose next edge of phase k+1 also lies in the
+    window contributes, so a window of a little over one period gives every spacing once.
     """
     count = len(edges)
     inside = window(edges, start, stop)
-    first = inside[0]
-    sums = np.zeros(count)
-    periods = 0
-    for base, following in zip(first[:-1], first[1:]):
-        times = [base]
-        for phase in range(1, count):
-            later = inside[phase][(inside[phase] > base) & (inside[phase] < following)]
-            if len(later) != 1:
-                break
-            times.append(later[0])
-        else:
-            times.append(following)
-            steps = np.diff(times)
-            if np.any(steps <= 0):
+    spacings = []
+    for phase in range(count):
+        following = inside[(phase + 1) % count]
+        own = inside[phase]
+        steps = []
+        for edge in own:
+            later = following[following > edge]
+            if len(later) == 0:
+                continue
+            again = own[own > edge]
+            if len(again) and again[0] < later[0]:
                 raise FigureError("phases are out of order")
-            sums += steps
-            periods += 1
-    if periods == 0:
-        raise FigureError(
-            f"no full period of ordered phases between {start * 1e9:.2f} and {stop * 1e9:.2f} ns"
-        )
-    return sums / periods
+            steps.append(later[0] - edge)
+        if not steps:
+            raise FigureError(
+                f"no edge of ph{phase} followed by ph{(phase + 1) % count} between "
+                f"{start * 1e9:.2f} and {stop * 1e9:.2f} ns"
+            )
+        spacings.append(float(np.mean(steps)))
+    spacings = np.array(spacings)
+    if abs(spacings.sum() * frequency(edges, start, stop) - 1.0) > 0.25:
+        raise FigureError("phases are out of order: their spacings do not add up to one period")
+    return spacings
 
 
 def duty_cycles(columns, vdd, start, stop, count=8, prefix="ph"):
@@ -177,20 +179,54 @@ def log_slope(f_low, f_high, i_low, i_high):
     return math.log(f_high / f_low) / math.log(i_high / i_low)
 
 
-def coverage(bands, low, high):
-    """Percentage of [low, high] inside the union of the bands' (lowest, highest) ranges."""
+def band_step(mid_frequencies):
+    """Mean ratio between neighbouring bands at mid-scale, as a natural log."""
+    values = np.asarray(mid_frequencies, dtype=float)
+    if values.size < 2 or not np.all(values > 0):
+        raise FigureError("need two or more positive band frequencies")
+    return abs(math.log(values[-1] / values[0])) / (values.size - 1)
+
+
+def covered_spans(table, largest_step):
+    """Frequency spans reached by stepping one code inside a band.
+
+    table holds f(band, code) with codes along the last axis. A step between neighbouring codes
+    larger than largest_step (natural log) leaves a gap, so its span is not counted.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] < 2:
+        raise FigureError("the table needs bands by at least two codes")
+    if not np.all(np.isfinite(table)) or not np.all(table > 0):
+        raise FigureError("the table holds frequencies that are not positive and finite")
+    low = np.minimum(table[:, :-1], table[:, 1:])
+    high = np.maximum(table[:, :-1], table[:, 1:])
+    kept = np.log(high / low) <= largest_step
+    return low[kept], high[kept]
+
+
+def coverage(table, low, high, largest_step):
+    """Share in percent of [low, high] that some band reaches without a gap between codes."""
     if not high > low:
         raise FigureError("coverage range is empty")
-    spans = sorted((min(a, b), max(a, b)) for a, b in bands)
+    begins, ends = covered_spans(table, largest_step)
+    order = np.argsort(begins)
     covered = 0.0
     reach = low
-    for begin, end in spans:
+    for begin, end in zip(begins[order], ends[order]):
         begin = max(begin, reach)
         end = min(end, high)
         if end > begin:
             covered += end - begin
             reach = end
     return 100.0 * covered / (high - low)
+
+
+def largest_code_step(table):
+    """Largest step between neighbouring codes in any band (natural log), with its band and upper code."""
+    table = np.asarray(table, dtype=float)
+    steps = np.abs(np.diff(np.log(table), axis=1))
+    band, code = np.unravel_index(int(np.argmax(steps)), steps.shape)
+    return float(steps[band, code]), int(band), int(code) + 1
 
 
 def neighbour_steps(mid_frequencies):
@@ -210,3 +246,190 @@ def frequency_and_edges(path, vdd, start, stop, names=None):
     columns = read_wrdata(path, names)
     edges = window(phase_edges(columns, vdd), start, stop)
     return frequency(edges, start, stop), edges
+
+
+def period_samples(edges):
+    """Frequency of every single period of every phase, placed at the middle of its period.
+
+    Returns (times, frequencies) sorted by time.
+    """
+    times, values = [], []
+    for phase in edges:
+        phase = np.asarray(phase, dtype=float)
+        if len(phase) >= 2:
+            times.append((phase[1:] + phase[:-1]) / 2)
+            values.append(1.0 / np.diff(phase))
+    if not times:
+        raise FigureError("no phase has two rising edges")
+    times = np.concatenate(times)
+    values = np.concatenate(values)
+    order = np.argsort(times)
+    return times[order], values[order]
+
+
+def step_response(edges, step, before, after, probes=(4e-9, 8e-9), settled=0.9):
+    """Frequency response to a step at time step.
+
+    before and after are (start, stop) windows for the frequency before the step and the
+    settled one. Returns the two frequencies, the settled fraction at each probe time after the
+    step, the time after the step from which the response stays above the fraction settled, and
+    the time constant from the 10% and 90% times of a first-order response.
+    """
+    times, values = period_samples(edges)
+    first = frequency(edges, *before)
+    final = frequency(edges, *after)
+    if abs(final / first - 1.0) < 1e-3:
+        raise FigureError("the frequency moved by less than 0.1% at the step")
+    fraction = (values - first) / (final - first)
+    inside = (times > step) & (times < after[0])
+    if np.count_nonzero(inside) < 4:
+        raise FigureError("too few periods between the step and the settled window")
+    result = {"f_before": first, "f_after": final}
+    result["fractions"] = [float(np.interp(step + probe, times[inside], fraction[inside])) for probe in probes]
+    result["settle_s"] = crossing_after(times[inside] - step, fraction[inside], settled)
+    t10 = crossing_after(times[inside] - step, fraction[inside], 0.1, first=True)
+    t90 = crossing_after(times[inside] - step, fraction[inside], 0.9)
+    result["tau_s"] = (t90 - t10) / math.log(9.0)
+    result["delay_s"] = t10
+    return result
+
+
+def crossing_after(times, fraction, level, first=False):
+    """Time at which the fraction crosses level upwards: the first crossing, or the last one so
+    that it stays above from there on. Interpolated linearly."""
+    above = fraction >= level
+    if not above[-1]:
+        raise FigureError(f"the response is not above {level:g} at the end")
+    if first:
+        index = int(np.argmax(above))
+    else:
+        below = np.nonzero(~above)[0]
+        index = 0 if len(below) == 0 else int(below[-1]) + 1
+    if index == 0:
+        return float(times[0])
+    t0, t1 = times[index - 1], times[index]
+    f0, f1 = fraction[index - 1], fraction[index]
+    return float(t0 + (level - f0) / (f1 - f0) * (t1 - t0))
+
+
+def running(edges, start, stop, least=3):
+    """True when every phase rises at least least times between start and stop."""
+    return all(len(e) >= least for e in window(edges, start, stop))
+
+
+def silent(edges, start, stop):
+    """True when no phase rises between start and stop."""
+    return all(len(e) == 0 for e in window(edges, start, stop))
+
+
+def start_time(edges, start, stop, tolerance=0.05):
+    """Time from start until ph0 runs at its final period for good, from its periods up to stop.
+
+    The final period is the mean of the last two; the ring has started at the first rising edge
+    after which every period lies within tolerance of it.
+    """
+    rising = window(edges, start, stop)[0]
+    if len(rising) < 4:
+        raise FigureError(f"ph0 rises {len(rising)} times after the restart, too few to judge")
+    periods = np.diff(rising)
+    final = float(np.mean(periods[-2:]))
+    off = np.nonzero(np.abs(periods / final - 1.0) > tolerance)[0]
+    index = 0 if len(off) == 0 else int(off[-1]) + 1
+    if index > len(periods) - 2:
+        raise FigureError("ph0 has not settled to a steady period before the end of the run")
+    return float(rising[index] - start)
+
+
+def spacing_error(spacings):
+    """Largest distance of a phase spacing from an eighth of the period, in the spacings' unit."""
+    spacings = np.asarray(spacings, dtype=float)
+    if spacings.size != 8 or not np.all(spacings > 0):
+        raise FigureError("need eight positive phase spacings")
+    return float(np.max(np.abs(spacings - spacings.sum() / 8)))
+
+
+def value_at_edge(time, waves, edge):
+    """Voltages of every wave at one instant, interpolated linearly."""
+    if not time[0] <= edge <= time[-1]:
+        raise FigureError("the instant lies outside the run")
+    return {name: float(np.interp(edge, time, wave)) for name, wave in waves.items()}
+
+
+def table_from_codes(currents, codes, frequencies):
+    """f(band, code) for every code from the frequencies measured at a few codes.
+
+    currents holds the idac's DC current at every code. In each band, ln f is the polynomial in
+    ln I through the measured codes (a quadratic through three), evaluated at every code's current.
+    """
+    currents = np.asarray(currents, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    codes = list(codes)
+    if currents.ndim != 1 or not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise FigureError("the idac currents must be positive and finite")
+    if frequencies.ndim != 2 or frequencies.shape[1] != len(codes) or len(codes) < 2:
+        raise FigureError("need the frequency of every band at each of two or more codes")
+    if not np.all(np.isfinite(frequencies)) or not np.all(frequencies > 0):
+        raise FigureError("the measured frequencies must be positive and finite")
+    if any(not 0 <= code < currents.size for code in codes):
+        raise FigureError("a measured code lies outside the idac sweep")
+    x = np.log(currents[codes])
+    if np.any(np.diff(np.sort(x)) <= 0):
+        raise FigureError("two measured codes carry the same current")
+    centre = x.mean()
+    table = np.empty((frequencies.shape[0], currents.size))
+    for band, row in enumerate(frequencies):
+        fit = np.polyfit(x - centre, np.log(row), len(codes) - 1)
+        table[band] = np.exp(np.polyval(fit, np.log(currents) - centre))
+    return table
+
+
+def across_bands(mids, bands, values):
+    """Frequency of every band at another code, from a few bands measured there.
+
+    The log ratio to the band's mid-scale frequency is taken as a quadratic in the log of the
+    mid-scale frequency (a line through two bands) and evaluated for every band.
+    """
+    mids = np.asarray(mids, dtype=float)
+    values = np.asarray(values, dtype=float)
+    bands = list(bands)
+    if len(bands) != values.size or len(bands) < 2:
+        raise FigureError("need a frequency at each of two or more bands")
+    if not np.all(np.isfinite(mids)) or not np.all(mids > 0) or not np.all(np.isfinite(values)) \
+            or not np.all(values > 0):
+        raise FigureError("frequencies must be positive and finite")
+    if any(not 0 <= band < mids.size for band in bands):
+        raise FigureError("a measured band does not exist")
+    x = np.log(mids[bands])
+    ratio = np.log(values / mids[bands])
+    fit = np.polyfit(x, ratio, min(2, len(bands) - 1))
+    return mids * np.exp(np.polyval(fit, np.log(mids)))
+
+
+def read_table(path):
+    """f(band, code) in Hz from a ring table file with the header band,code,f_hz, every row once."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise FigureError(f"cannot read ring table {path}: {error}") from error
+    if not lines or lines[0].replace(" ", "") != "band,code,f_hz":
+        raise FigureError(f"{path}: the header is not band,code,f_hz")
+    rows = {}
+    for line in lines[1:]:
+        words = line.split(",")
+        try:
+            band, code, value = int(words[0]), int(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise FigureError(f"{path}: garbled row {line!r}") from None
+        if (band, code) in rows:
+            raise FigureError(f"{path}: band {band} code {code} appears twice")
+        rows[band, code] = value
+    if not rows:
+        raise FigureError(f"{path} holds no rows")
+    bands = max(band for band, _ in rows) + 1
+    codes = max(code for _, code in rows) + 1
+    if len(rows) != bands * codes:
+        raise FigureError(f"{path}: {bands * codes - len(rows)} rows are missing")
+    table = np.empty((bands, codes))
+    for (band, code), value in rows.items():
+        table[band, code] = value
+    return table

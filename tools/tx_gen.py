@@ -142,7 +142,9 @@ def generate(settings=None, **overrides):
     return Transmission(settings, pairs)
 
 
-def write_include(transmission, path, nodes=DEFAULT_NODES, source_resistors=True, prefix="tx"):
+def write_include(transmission, path, nodes=DEFAULT_NODES, source_resistors=True, prefix="tx", behavioural=False):
+    """With behavioural, each line is a B source v = pwl(time, ...), whose corners are no
+    breakpoints of the transient, so ngspice does not cut its step at every edge."""
     if len(nodes) != 6:
         raise ValueError(f"need six nodes (vp vn a1p a1n a2p a2n), got {len(nodes)}")
     settings = transmission.settings
@@ -154,11 +156,21 @@ def write_include(transmission, path, nodes=DEFAULT_NODES, source_resistors=True
             node = nodes[2 * index + side]
             source_node = f"{prefix}_{line}_oc" if source_resistors else node
             voltages = settings.common_mode + sign * signal.differential / 2
-            points = [f"{t:.6e} {v:.6f}" for t, v in zip(signal.times, voltages)]
-            lines.append(f"v{prefix}_{line} {source_node} 0 pwl(")
-            for start in range(0, len(points), 4):
-                lines.append("+ " + " ".join(points[start:start + 4]))
-            lines.append("+ )")
+            if behavioural:
+                # past its last point the B source's pwl runs on along the last segment, so a final
+                # point holds the level
+                points = [f"{t:.6e}, {v:.6f}" for t, v in zip(signal.times, voltages)]
+                points.append(f"{max(1.0, 2 * signal.times[-1]):.6e}, {voltages[-1]:.6f}")
+                lines.append(f"b{prefix}_{line} {source_node} 0 v=pwl(time,")
+                for start in range(0, len(points), 4):
+                    tail = "," if start + 4 < len(points) else ")"
+                    lines.append("+ " + ", ".join(points[start:start + 4]) + tail)
+            else:
+                points = [f"{t:.6e} {v:.6f}" for t, v in zip(signal.times, voltages)]
+                lines.append(f"v{prefix}_{line} {source_node} 0 pwl(")
+                for start in range(0, len(points), 4):
+                    lines.append("+ " + " ".join(points[start:start + 4]))
+                lines.append("+ )")
             if source_resistors:
                 lines.append(f"r{prefix}_{line} {source_node} {node} {SOURCE_RESISTANCE:g}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
@@ -217,6 +229,7 @@ def main(argv=None):
                         help="vp vn a1p a1n a2p a2n")
     parser.add_argument("--no-source-resistors", action="store_true")
     parser.add_argument("--prefix", default="tx")
+    parser.add_argument("--behavioural", action="store_true", help="B sources v = pwl(time, ...), no breakpoints")
     parser.add_argument("--out", required=True, help="ngspice include to write")
     parser.add_argument("--bits-out", required=True, help="victim bit list to write")
     args = parser.parse_args(argv)
@@ -228,7 +241,8 @@ def main(argv=None):
         transmission = generate(settings)
     except ValueError as error:
         parser.error(str(error))
-    write_include(transmission, args.out, args.nodes, not args.no_source_resistors, args.prefix)
+    write_include(transmission, args.out, args.nodes, not args.no_source_resistors, args.prefix,
+                  args.behavioural)
     write_bits(transmission, args.bits_out)
     return 0
 

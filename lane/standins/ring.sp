@@ -1,5 +1,5 @@
 * ring stand-in: phase accumulator steered by the current into iin
-.subckt ring iin kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring iin en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 .param flow=340e6 bandstep=1.0551 imid=100u phase0=0 redge=300
 
 * diode at iin
@@ -10,8 +10,8 @@ rdiode diode vss 4k
 bband band vss v = (v(b0,vss) > v(vdd,vss)/2 ? 1 : 0) + (v(b1,vss) > v(vdd,vss)/2 ? 2 : 0)
 + + (v(b2,vss) > v(vdd,vss)/2 ? 4 : 0) + (v(b3,vss) > v(vdd,vss)/2 ? 8 : 0)
 
-* phase in cycles
-bacc vss phase i = (time > 0 ? 1e-9 * flow * pow(bandstep, v(band,vss)) * i(vsense) / imid : 0)
+* phase in cycles, held while en is low
+bacc vss phase i = (time > 0 && v(en,vss) > v(vdd,vss)/2 ? 1e-9 * flow * pow(bandstep, v(band,vss)) * i(vsense) / imid : 0)
 cacc phase vss 1n
 rleak phase vss 1e12
 

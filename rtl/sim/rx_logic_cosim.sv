@@ -1,28 +1,40 @@
 `timescale 1ps/1ps
 module rx_logic_cosim (
   input  logic [0:19] pins_in,
-  output logic [0:16] control_out,
+  output logic [0:17] control_out,
   output logic [0:23] trim_low_out,
   output logic [0:23] trim_high_out
 );
-  localparam int ENTRIES = 18;
+  localparam int ENTRIES = 16;
+  localparam int FORMAT = 2;
 
   logic [31:0] start [0:ENTRIES-1];
   logic        start_ok;
+  logic        in_range;
   logic [31:0] checksum;
   integer      trace;
 
   logic [7:0]  dq;
   logic [7:0]  eq;
+  logic [47:0] preset_trim;
   logic [9:0]  code;
   logic [3:0]  band;
+  logic        ring_en;
   logic        kick;
   logic        cal;
   logic        rstn;
   logic [47:0] trim;
-  logic [47:0] start_trim;
+  logic        locked;
+  logic [2:0]  step;
+  logic [2:0]  error_step;
+  logic        rail;
+  logic [7:0]  cal_fail;
   logic        prbs_sync;
   logic [15:0] prbs_errors;
+  logic [15:0] reg_rdata;
+  logic signed [1:0] vote;
+  logic [17:0] loop_integral;
+  logic [7:0]  loop_sigma;
 
   // start state, read once from the working folder
   initial begin
@@ -30,14 +42,18 @@ module rx_logic_cosim (
     $readmemh("logic_start.txt", start);
     checksum = '0;
     for (int i = 1; i < ENTRIES - 1; i++) checksum = checksum + start[i];
-    start_ok = (start[0] === 32'd1) && (start[ENTRIES-1] === {16'd0, checksum[15:0]});
+    in_range = start[1] < 16 && start[2] < 1024 && start[3] < 262144 && start[4] < 256
+            && start[5] >= 1 && start[5] <= 4 && start[14] < 2;
+    for (int i = 6; i < 14; i++) in_range = in_range && start[i] < 64;
+    start_ok = (start[0] === FORMAT) && (start[ENTRIES-1] === {16'd0, checksum[15:0]})
+            && (in_range === 1'b1);
     trace = $fopen("logic_trace.txt", "w");
     if (!start_ok) begin
       $fdisplay(trace, "error: logic_start.txt missing or garbled");
       $display("rx_logic_cosim: logic_start.txt missing or garbled");
     end else begin
       $fdisplay(trace, "# rx_logic trace, one line per clk125 cycle at its falling edge");
-      $fdisplay(trace, "# time_ns data edge vote kick integral_q8 code sync errors sigma vote_sum");
+      $fdisplay(trace, "# time_ns step locked band code integral_q8 sigma kick_gain trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vote vote_sum kick_step data edge sync errors rail");
     end
     $fflush(trace);
   end
@@ -45,38 +61,41 @@ module rx_logic_cosim (
   for (genvar k = 0; k < 8; k++) begin : pins
     assign dq[k] = pins_in[4 + k];
     assign eq[k] = pins_in[12 + k];
-    assign start_trim[6*k +: 6] = start[9 + k][5:0];
+    assign preset_trim[6*k +: 6] = start[6 + k][5:0];
   end
 
   rx_logic logic_core (
     .clk_ref(pins_in[0]), .por_n(pins_in[1]), .clk250(pins_in[2]), .clk125(pins_in[3]),
     .dq, .eq,
-    .start_band(start[1][3:0]), .start_code(start[2][9:0]), .start_integral(start[3][17:0]),
-    .start_sigma(start[4][7:0]), .start_kick_gain(start[5][2:0]), .start_trim,
-    .start_loop(start[6][0]), .start_cal(start[7][0]), .start_hold(start[8][7:0]),
-    .code, .band, .kick, .cal, .rstn, .trim, .prbs_sync, .prbs_errors
+    .preset_valid(1'b1), .preset_band(start[1][3:0]), .preset_code(start[2][9:0]),
+    .preset_integral(start[3][17:0]), .preset_sigma(start[4][7:0]), .preset_trim,
+    .preset_locked(start[14][0]), .kick_gain(start[5][2:0]),
+    .reg_write(1'b0), .reg_addr(5'd0), .reg_wdata(16'd0),
+    .code, .band, .ring_en, .kick, .cal, .rstn, .trim, .locked, .step, .error_step, .rail,
+    .cal_fail, .prbs_sync, .prbs_errors, .reg_rdata, .vote, .loop_integral, .loop_sigma
   );
 
   // ivlng moves at most 32 bits a port, so the outputs are split in three, in pin order
-  logic [64:0] outputs;
-  logic [0:64] pins_out;
+  logic [65:0] outputs;
+  logic [0:65] pins_out;
 
-  assign outputs = {trim, rstn, cal, kick, band, code};
-  for (genvar i = 0; i < 65; i++) begin : drive
+  assign outputs = {trim, rstn, cal, ring_en, kick, band, code};
+  for (genvar i = 0; i < 66; i++) begin : drive
     assign pins_out[i] = start_ok ? outputs[i] : 1'bx;
   end
 
-  assign control_out   = pins_out[0:16];
-  assign trim_low_out  = pins_out[17:40];
-  assign trim_high_out = pins_out[41:64];
+  assign control_out   = pins_out[0:17];
+  assign trim_low_out  = pins_out[18:41];
+  assign trim_high_out = pins_out[42:65];
 
   always @(negedge pins_in[3])
-    if (start_ok && logic_core.rst125_n) begin
-      $fdisplay(trace, "%0.3f %04h %04h %0d %0d %0d %0d %0d %0d %0d %0d",
-                $realtime / 1000.0, logic_core.data_word, logic_core.edge_word,
-                logic_core.vote, logic_core.kick_step, logic_core.integral,
-                logic_core.code, logic_core.prbs_sync, logic_core.prbs_errors,
-                logic_core.sigma, logic_core.vote_sum);
+    if (start_ok && logic_core.primed) begin
+      $fwrite(trace, "%0.3f %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, step, locked, band, code,
+              loop_integral, loop_sigma, logic_core.filter.gain);
+      for (int k = 0; k < 8; k++) $fwrite(trace, " %0d", trim[6*k +: 6]);
+      $fdisplay(trace, " %0d %0d %0d %04h %04h %0d %0d %0d", vote, logic_core.vote_sum,
+                logic_core.kick_step, logic_core.data_word, logic_core.edge_word, prbs_sync,
+                prbs_errors, rail);
       $fflush(trace);
     end
 endmodule

@@ -1,17 +1,19 @@
 ROOT = ../..
 RTL = $(ROOT)/rtl
-SOURCES = $(addprefix $(RTL)/,rx_logic.sv register_block.sv reset_sync.sv bit_sync.sv \
-          word_capture.sv bang_bang.sv loop_filter.sv prbs_check.sv)
+SOURCES = $(addprefix $(RTL)/,$(shell $(MAKE) -s -C $(RTL) sources))
 BUILD = $(ROOT)/build/logic
 
-.PHONY: all bench cosim clean
+.PHONY: all bench reset cosim clean
 
-all: bench
+all: bench reset
 
 # the pass line is required as well as the exit status, so a crash of vvp fails too
 bench: $(BUILD)/tb_rx_logic.vvp
 	vvp -n $< | tee $(BUILD)/bench.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/bench.log
+
+reset:
+	python3 $(ROOT)/benches/logic_reset.py
 
 $(BUILD)/tb_rx_logic.vvp: tb_rx_logic.sv $(SOURCES)
 	mkdir -p $(BUILD)

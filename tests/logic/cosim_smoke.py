@@ -3,7 +3,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,25 +11,31 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
 import logic_start  # noqa: E402
 
-RUN_DIR = ROOT / "build" / "logic" / "cosim"
+BUILD = ROOT / "build" / "logic"
 DECK = Path(__file__).with_name("cosim_smoke.sp")
 MEASURE_NS = 395.0
-START = dict(band=5, code=512, trims=[1, 2, 4, 8, 16, 32, 63, 0], kick_gain=2, hold=2)
+POR_RELEASE_NS = 20.0
+START = logic_start.default_start(band=5, code=512, integral_q8=512 * 256 + 200, sigma=9, locked=1,
+                                   **{f"trim{k}": value for k, value in enumerate([1, 2, 4, 8, 16, 32, 63, 0])})
 
 
-def run():
-    logic_start.stage(RUN_DIR, **START)
+def run(run_dir, shared_trims):
+    logic_start.stage(run_dir, START)
+    io_netlist = ROOT / "lane" / "rx_logic_io.sp"
+    if shared_trims:
+        io_netlist = run_dir / "rx_logic_io_shared.sp"
+        logic_start.write_io_netlist(io_netlist, START)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (RUN_DIR / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    deck = DECK.read_text().replace("../../../lane/rx_logic_io.sp", str(ROOT / "lane" / "rx_logic_io.sp"))
-    (RUN_DIR / "smoke.sp").write_text(deck)
+    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    deck = DECK.read_text().replace("../../../lane/rx_logic_io.sp", str(io_netlist))
+    (run_dir / "smoke.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=RUN_DIR, env=environment,
+    result = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=run_dir, env=environment,
                             capture_output=True, text=True, timeout=3600)
-    (RUN_DIR / "smoke.log").write_text(result.stdout + result.stderr)
+    (run_dir / "smoke.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        sys.exit(f"cosim smoke: ngspice failed ({result.returncode}), see {RUN_DIR / 'smoke.log'}")
+        sys.exit(f"cosim smoke: ngspice failed ({result.returncode}), see {run_dir / 'smoke.log'}")
     values = {}
     for match in re.finditer(r"^v_(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
         values[match.group(1)] = float(match.group(2))
@@ -38,7 +43,9 @@ def run():
 
 
 def main():
-    values = run()
+    shared_trims = "--shared-trims" in sys.argv[1:]
+    run_dir = BUILD / ("cosim_shared" if shared_trims else "cosim")
+    values = run(run_dir, shared_trims)
     vdd = 1.2
     bits = {name: value > vdd / 2 for name, value in values.items()}
     checks = []
@@ -47,7 +54,7 @@ def main():
         checks.append(ok)
         print(("pass " if ok else "FAIL ") + name)
 
-    expected_pins = [f"c{i}" for i in range(10)] + [f"b{i}" for i in range(4)] + ["kick", "cal", "rstn"]
+    expected_pins = [f"c{i}" for i in range(10)] + [f"b{i}" for i in range(4)] + ["kick", "ring_en", "cal", "rstn"]
     expected_pins += [f"s{s}t{t}" for s in range(8) for t in range(6)]
     missing = [name for name in expected_pins if name not in values]
     check("every pin measured", not missing)
@@ -60,21 +67,31 @@ def main():
     check("every pin at a rail through its kit buffer", full_swing)
     band = sum(bits[f"b{i}"] << i for i in range(4))
     check(f"band {band} is the start band", band == START["band"])
-    for slicer, trim in enumerate(START["trims"]):
+    for slicer in range(8):
         read = sum(bits[f"s{slicer}t{t}"] << t for t in range(6))
-        check(f"slicer {slicer} trim {read}", read == trim)
+        check(f"slicer {slicer} trim {read}", read == START[f"trim{slicer}"])
     check("kick released", not bits["kick"])
+    check("ring enabled", bits["ring_en"])
     check("cal low", not bits["cal"])
     check("rstn released", bits["rstn"])
 
-    rows = logic_start.read_trace(RUN_DIR / logic_start.TRACE_NAME)
+    rows = logic_start.read_trace(run_dir / logic_start.TRACE_NAME)
+    differing = logic_start.compare_first_row(rows, START)
+    check("first trace row is the start state" + (f" (differs in {', '.join(differing)})" if differing else ""),
+          not differing)
+    # the first vote reaches the loop at the rising edge after the first row
+    closed_ns = rows[0]["time_ns"] + 4.0 - POR_RELEASE_NS
+    check(f"loop closed {closed_ns:.1f} ns after por release, within 40 ns", closed_ns <= 40.0)
+    if shared_trims:
+        check("trims never leave the start state", not logic_start.changed_trims(rows, START))
     after = [row for row in rows if row["time_ns"] > MEASURE_NS]
     check("trace reaches the measure time", bool(after))
     code = sum(bits[f"c{i}"] << i for i in range(10))
     if after:
         check(f"dac pins read code {code} as the trace", code == after[0]["code"])
     check("late votes raise the code", code > START["code"])
-    check("every traced vote is late", all(row["vote"] == 1 for row in rows[3:]))
+    check("every traced vote is late", all(row["vote"] == 1 for row in rows[1:]))
+    check("track step and lock held", all(row["step"] == 5 and row["locked"] == 1 for row in rows))
     print(f"code at {MEASURE_NS:.0f} ns = {code}")
 
     failed = checks.count(False)

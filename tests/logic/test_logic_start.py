@@ -3,51 +3,101 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
 import logic_start  # noqa: E402
 
-TRACE_HEADER = "# rx_logic trace\n# time_ns data edge vote kick integral_q8 code sync errors sigma vote_sum\n"
+
+def hex_values(path):
+    return [int(line.split("//")[0], 16) for line in path.read_text().splitlines()]
 
 
-def test_start_file_words_and_checksum(tmp_path):
-    path = tmp_path / "logic_start.txt"
-    logic_start.write_start(path, band=3, code=600, integral=600 * 256 + 77, sigma=5, kick_gain=4,
-                            trims=[0, 1, 2, 3, 60, 61, 62, 63], loop=False, cal=True, hold=9)
-    values = [int(line.split("//")[0], 16) for line in path.read_text().splitlines()]
-    assert values[0] == 1
-    assert values[1:9] == [3, 600, 600 * 256 + 77, 5, 4, 0, 1, 9]
-    assert values[9:17] == [0, 1, 2, 3, 60, 61, 62, 63]
-    assert values[17] == sum(values[1:17]) & 0xFFFF
-    assert len(values) == 18
+def test_convert_keeps_the_logic_fields_in_order(tmp_path):
+    start = logic_start.convert(CASES / "lane_start_typ.txt", tmp_path / "logic_start.txt")
+    values = hex_values(tmp_path / "logic_start.txt")
+    assert values[0] == 2
+    assert values[1:6] == [11, 447, 114563, 17, 2]
+    assert values[6:14] == [30, 33, 32, 29, 35, 31, 32, 34]
+    assert values[14] == 1
+    assert values[15] == sum(values[1:15]) & 0xFFFF
+    assert len(values) == 16
+    assert start["phase_ui"] == pytest.approx(-0.08)
+    assert start["corner"] == "typ"
+    assert start["ring_f_hz"] == pytest.approx(500.15e6)
 
 
-def test_integral_defaults_to_the_code():
-    words = dict(logic_start.start_words(code=700))
-    assert words["integral"] == 700 * 256
-    assert words["trim_s7"] == 32
+def test_lane_start_round_trip(tmp_path):
+    start = logic_start.default_start(band=3, code=700, trim5=63, locked=1)
+    assert start["integral_q8"] == 700 * 256
+    logic_start.write_lane_start(tmp_path / "lane_start.txt", start)
+    assert logic_start.read_lane_start(tmp_path / "lane_start.txt") == start
 
 
-@pytest.mark.parametrize("field, value", [("band", 16), ("code", 1024), ("kick_gain", 0),
-                                          ("kick_gain", 5), ("sigma", 256), ("code", 1.5)])
-def test_out_of_range_start_fails(field, value):
-    with pytest.raises(ValueError, match=field):
-        logic_start.start_words(**{field: value})
+def test_garbled_lane_start_fails():
+    with pytest.raises(RuntimeError, match="unreadable"):
+        logic_start.read_lane_start(CASES / "lane_start_garbled.txt")
 
 
-def test_wrong_trim_count_fails():
-    with pytest.raises(ValueError, match="8 codes"):
-        logic_start.start_words(trims=[32] * 7)
+def test_missing_lane_start_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no start file"):
+        logic_start.read_lane_start(tmp_path / "lane_start.txt")
 
 
-def test_trace_rows(tmp_path):
-    path = tmp_path / "logic_trace.txt"
-    path.write_text(TRACE_HEADER + "100.100 aaaa 5555 1 2 131076 514 0 0 4 16\n"
-                    "108.100 00ff ff00 -1 -2 131072 510 1 3 0 -5\n")
-    rows = logic_start.read_trace(path)
-    assert rows[0]["data"] == 0xAAAA and rows[0]["edge"] == 0x5555
-    assert rows[0]["kick"] == 2 and rows[1]["kick"] == -2
-    assert rows[1]["vote_sum"] == -5 and rows[1]["errors"] == 3
-    assert rows[1]["time_ns"] == pytest.approx(108.1)
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("sigma = 17\n", ""), "missing fields sigma"),
+    (lambda text: text + "hold = 3\n", "unknown field hold"),
+    (lambda text: text + "band = 4\n", "given twice"),
+    (lambda text: text.replace("code = 447", "code = 1024"), "code = 1024"),
+    (lambda text: text.replace("kick_gain = 2", "kick_gain = 0"), "kick_gain = 0"),
+    (lambda text: text.replace("trim3 = 29", "trim3 = 64"), "trim3 = 64"),
+    (lambda text: text.replace("phase_ui = -0.08", "phase_ui = nan"), "unreadable"),
+    (lambda text: text.replace("locked = 1", "locked"), "name = value"),
+])
+def test_bad_lane_start_fails(tmp_path, edit, message):
+    path = tmp_path / "lane_start.txt"
+    path.write_text(edit((CASES / "lane_start_typ.txt").read_text()))
+    with pytest.raises(RuntimeError, match=message):
+        logic_start.read_lane_start(path)
+
+
+def test_unknown_start_field_fails():
+    with pytest.raises(ValueError, match="hold"):
+        logic_start.default_start(hold=0)
+
+
+def test_non_integer_start_fails():
+    with pytest.raises(ValueError, match="code"):
+        logic_start.start_words(logic_start.default_start(code=1.5, integral_q8=300))
+
+
+def test_trace_rows():
+    rows = logic_start.read_trace(CASES / "logic_trace_preset.txt")
+    assert len(rows) == 2
+    assert rows[0]["time_ns"] == pytest.approx(22.5)
+    assert rows[0]["data"] == 0xA5C3 and rows[0]["edge"] == 0x5A3C
+    assert rows[1]["vote"] == 1 and rows[1]["kick_step"] == 2 and rows[1]["vote_sum"] == 3
+    assert rows[1]["integral_q8"] == 114567 and rows[0]["trim4"] == 35
+
+
+def test_first_row_matches_the_start_file():
+    rows = logic_start.read_trace(CASES / "logic_trace_preset.txt")
+    start = logic_start.read_lane_start(CASES / "lane_start_typ.txt")
+    assert logic_start.compare_first_row(rows, start) == []
+
+
+def test_first_row_names_each_difference():
+    rows = logic_start.read_trace(CASES / "logic_trace_preset.txt")
+    start = logic_start.read_lane_start(CASES / "lane_start_typ.txt")
+    assert logic_start.compare_first_row(rows, dict(start, code=448, trim3=30)) == ["code", "trim3"]
+    assert logic_start.compare_first_row(rows, dict(start, integral_q8=114563 - 1)) == ["integral_q8"]
+    assert logic_start.compare_first_row(rows[1:], start) == ["code", "integral_q8", "sigma"]
+    assert logic_start.compare_first_row([dict(rows[0], step=0, locked=0)], start) == ["locked", "step"]
+
+
+def test_first_row_of_no_trace_fails():
+    with pytest.raises(RuntimeError, match="no cycles"):
+        logic_start.compare_first_row([], logic_start.default_start())
 
 
 def test_missing_trace_fails(tmp_path):
@@ -62,17 +112,51 @@ def test_start_error_in_trace_fails(tmp_path):
         logic_start.read_trace(path)
 
 
-@pytest.mark.parametrize("line", ["100.1 aaaa 5555 1 2 131076 514 0 0 4\n",
-                                  "100.1 zzzz 5555 1 2 131076 514 0 0 4 16\n"])
-def test_garbled_trace_fails(tmp_path, line):
+@pytest.mark.parametrize("edit", [lambda line: line.rsplit(" ", 1)[0],
+                                  lambda line: line.replace("a5c3", "zzzz")])
+def test_garbled_trace_fails(tmp_path, edit):
+    lines = (CASES / "logic_trace_preset.txt").read_text().splitlines()
+    lines[2] = edit(lines[2])
     path = tmp_path / "logic_trace.txt"
-    path.write_text(TRACE_HEADER + line)
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RuntimeError):
         logic_start.read_trace(path)
 
 
 def test_empty_trace_fails(tmp_path):
     path = tmp_path / "logic_trace.txt"
-    path.write_text(TRACE_HEADER)
+    path.write_text("".join((CASES / "logic_trace_preset.txt").read_text().splitlines(True)[:2]))
     with pytest.raises(RuntimeError, match="no cycles"):
         logic_start.read_trace(path)
+
+
+def test_io_netlist_file_is_the_generated_one():
+    assert (ROOT / "lane" / "rx_logic_io.sp").read_text() == logic_start.io_netlist()
+
+
+def test_io_netlist_ports_in_order():
+    text = logic_start.io_netlist().replace("\n+", "")
+    ports = text.splitlines()[0].split()[2:]
+    assert ports[ports.index("kick") + 1] == "ring_en"
+    assert ports[:4] == ["refclk", "por_n", "clk250", "clk125"]
+    assert ports[-2:] == ["vdd", "vss"] and len(ports) == 20 + 66 + 2
+
+
+def test_shared_trims_tie_each_level_to_one_buffer():
+    start = logic_start.default_start(trim0=1, trim7=62)
+    text = logic_start.io_netlist(start)
+    drivers = [line for line in text.splitlines() if line.startswith("xd_")]
+    assert len(drivers) == 18 + 2
+    assert "xd_trim1 s0t0 s0t0_a" in text and "xd_trim0 s0t1 s0t1_a" in text
+    ties = [line.split()[1:3] for line in text.splitlines() if line.startswith("vtie_")]
+    assert len(ties) == 46
+    assert ["s7t1", "s0t0"] in ties and ["s7t0", "s0t1"] in ties and ["s1t5", "s0t0"] in ties
+    assert ["s1t0", "s0t1"] in ties
+
+
+def test_changed_trims_names_each_trim_that_moves():
+    rows = logic_start.read_trace(CASES / "logic_trace_preset.txt")
+    start = logic_start.read_lane_start(CASES / "lane_start_typ.txt")
+    assert logic_start.changed_trims(rows, start) == []
+    moved = [rows[0], dict(rows[1], trim2=40, trim6=0)]
+    assert logic_start.changed_trims(moved, start) == ["trim2", "trim6"]

@@ -5,7 +5,6 @@ the ctle's small-signal figures."""
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import eye  # noqa: E402
+import spice_run  # noqa: E402
+from model_inputs import fit_zero_poles  # noqa: E402
 import tx_gen  # noqa: E402
 
 UNIT_INTERVAL = 500e-12
@@ -22,7 +23,9 @@ TX_DELAY = 1e-9
 SETTLE = 4e-9
 BITS = 136
 AGGRESSOR_SEEDS = (1,)
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MINUTES = 6
+OUTPUT = ("v(outp)", "v(outn)")
+INPUT = ("v(inp)", "v(inn)")
 
 
 class BenchError(RuntimeError):
@@ -38,7 +41,7 @@ def worst(results):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -68,17 +71,6 @@ def check_inputs(header, netlist):
             raise BenchError(f"{name} in {netlist} holds no kit transistor")
     if "rppd" not in found["rx_term"] or "diodevdd" not in found["rx_term"]:
         raise BenchError(f"rx_term in {netlist} holds no kit resistor or esd diode")
-
-
-def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1"]
-    for name in OSDI:
-        path = osdi / name
-        if not path.is_file():
-            raise BenchError(f"kit model {path} is missing")
-        lines.append(f"osdi '{path}'")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def front_end(header, netlist, clocks_running):
@@ -139,7 +131,7 @@ def front_end(header, netlist, clocks_running):
     return lines
 
 
-def transient_deck(header, netlist, include, stop):
+def transient_deck(header, netlist, include, stop, wave):
     lines = ["* eye bench, transient"]
     lines += front_end(header, netlist, clocks_running=True)
     lines += [
@@ -151,7 +143,9 @@ def transient_deck(header, netlist, include, stop):
         ".save v(outp) v(outn) v(inp) v(inn)",
         ".control",
         f"tran 10p {stop:.4e} 0 40p",
-        "wrdata wave.txt v(outp) v(outn) v(inp) v(inn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {wave} v(outp) v(outn) v(inp) v(inn)",
         ".endc",
         ".end",
     ]
@@ -178,6 +172,8 @@ def ac_deck(header, netlist):
         "op",
         "print v(outp) v(outn) v(vtt) i(vdd_term) i(vdd_ctle) i(vdd_bias)",
         "ac dec 40 1meg 20g",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "wrdata ac.txt vr(outp) vi(outp) vr(outn) vi(outn) vr(inp) vi(inp) vr(inn) vi(inn)",
         ".endc",
         ".end",
@@ -185,78 +181,40 @@ def ac_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, name, deck, expect):
-    (folder / f"{name}.sp").write_text(deck)
-    for path in expect:
-        (folder / path).unlink(missing_ok=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {name}.sp exited with {result.returncode}, see {folder / name}.log")
-    for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small"):
-        if marker in text:
-            line = next(l for l in text.splitlines() if marker in l)
-            raise BenchError(f"ngspice {name}.sp: {line.strip()}")
-    for path in expect:
-        if not (folder / path).is_file():
-            raise BenchError(f"ngspice {name}.sp wrote no {path}")
-    return text
+# figures from the run's files
 
-
-def read_table(path, columns):
-    if not Path(path).is_file():
+def read_named(path, names, rows=10):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
         raise BenchError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    header = [word.lower() for word in lines[0].split()]
     try:
-        table = np.loadtxt(path)
-    except ValueError as error:
-        raise BenchError(f"{path}: not a table of numbers ({error})") from None
-    if table.ndim != 2 or table.shape[1] < 2 * columns or len(table) < 10:
-        raise BenchError(f"{path}: expected {columns} wrdata columns, got shape {table.shape}")
-    return table
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path}: not a table of numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < rows:
+        raise BenchError(f"{path}: expected {len(header)} named columns and {rows} rows, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: holds a value that is not finite")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    return {name: table[:, header.index(name)] for name in [header[0]] + list(names)}
 
 
 def ctle_response(path):
     """Frequency and differential gain (outp - outn) / (inp - inn)."""
-    # wrdata puts the scale before every vector: f, re(outp), f, im(outp), f, re(outn), ...
-    table = read_table(path, 8)
-    frequency = table[:, 0]
-    values = [table[:, 4 * k + 1] + 1j * table[:, 4 * k + 3] for k in range(4)]
-    return frequency, (values[0] - values[1]) / (values[2] - values[3])
-
-
-def fit_zero_poles(frequency, gain, low=1e7, high=4e9):
-    """A0, fz, fp1, fp2 of A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), fitted to the magnitude in dB.
-
-    The stage has a second pole close to the first, so a free linear fit returns a complex pair.
-    The model wants real poles, so the fit searches a log grid of real ones, then refines it.
-    """
-    pick = (frequency >= low) & (frequency <= high)
-    if pick.sum() < 8:
-        raise BenchError("too few ac points to fit the ctle")
-    f = frequency[pick]
-    target = 20 * np.log10(np.abs(gain[pick]))
-
-    def shape(fz, fp1, fp2):
-        ratio = lambda corner: 10 * np.log10(1 + (f[None, :] / corner[:, None]) ** 2)
-        return ratio(fz) - ratio(fp1) - ratio(fp2)
-
-    centre = np.log10([3e8, 1e9, 3e9])
-    span = 1.5
-    for _ in range(6):
-        axes = [np.linspace(c - span, c + span, 25) for c in centre]
-        grid = np.array(np.meshgrid(*axes, indexing="ij")).reshape(3, -1)
-        grid = grid[:, grid[1] <= grid[2]]
-        curves = shape(*(10 ** grid))
-        offset = (target[None, :] - curves).mean(axis=1)
-        error = np.abs(target[None, :] - curves - offset[:, None]).max(axis=1)
-        best = int(np.argmin(error))
-        centre = grid[:, best]
-        span /= 4
-    fz, fp1, fp2 = 10 ** centre
-    return {"a0": float(10 ** (offset[best] / 20)), "fz": float(fz), "fp1": float(fp1),
-            "fp2": float(fp2), "fit_error_db": float(error[best])}
+    names = [f"{part}({node})" for node in ("outp", "outn", "inp", "inn") for part in ("vr", "vi")]
+    columns = read_named(path, names)
+    frequency = columns["frequency"] if "frequency" in columns else None
+    if frequency is None:
+        raise BenchError(f"{path}: the scale is not frequency")
+    value = {node: columns[f"vr({node})"] + 1j * columns[f"vi({node})"] for node in ("outp", "outn", "inp", "inn")}
+    return frequency, (value["outp"] - value["outn"]) / (value["inp"] - value["inn"])
 
 
 def operating_point(log, names):
@@ -264,21 +222,45 @@ def operating_point(log, names):
     for line in log.splitlines():
         words = line.split("=")
         if len(words) == 2 and words[0].strip() in names:
-            values[words[0].strip()] = float(words[1])
+            try:
+                values[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise BenchError(f"the ac run printed {line.strip()!r}") from None
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"the ac run printed no {', '.join(missing)}")
     return values
 
 
-def small_signal(folder, header, netlist):
-    log = run_ngspice(folder, "ac", ac_deck(header, netlist), ["ac.txt"])
-    point = operating_point(log, ("v(outp)", "v(outn)", "v(vtt)", "i(vdd_term)", "i(vdd_ctle)",
-                                  "i(vdd_bias)"))
-    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(supply):
-        raise BenchError("SIGNOFF_VDD is not set")
-    frequency, gain = ctle_response(folder / "ac.txt")
+def read_sent(path):
+    """Bits and the unit interval of the bits file that tx_gen writes (index, start of the UI, bit)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    rows = []
+    for line in path.read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            words = line.split()
+            if len(words) != 3 or words[2] not in ("0", "1"):
+                raise BenchError(f"{path}: {line[:40]!r} is not index, time and bit")
+            rows.append((int(words[0]), float(words[1]), int(words[2])))
+    if len(rows) < 16 or [row[0] for row in rows] != list(range(len(rows))):
+        raise BenchError(f"{path}: holds {len(rows)} bits or skips an index")
+    starts = np.array([row[1] for row in rows])
+    steps = np.diff(starts)
+    if np.ptp(steps) > 1e-3 * steps.mean():
+        raise BenchError(f"{path}: the unit intervals are not even")
+    return np.array([row[2] for row in rows]), float(steps.mean()), float(starts[0])
+
+
+def small_signal(folder, supply):
+    log = Path(folder) / "ac.log"
+    if not log.is_file():
+        raise BenchError(f"{log}: no such file")
+    point = operating_point(log.read_text(errors="replace"),
+                            ("v(outp)", "v(outn)", "v(vtt)", "i(vdd_term)", "i(vdd_ctle)", "i(vdd_bias)"))
+    frequency, gain = ctle_response(Path(folder) / "ac.txt")
     magnitude = 20 * np.log10(np.abs(gain))
     dc = float(np.interp(math.log10(1e6), np.log10(frequency), magnitude))
     at_1g = float(np.interp(9.0, np.log10(frequency), magnitude))
@@ -295,59 +277,77 @@ def small_signal(folder, header, netlist):
     return figures
 
 
-def one_eye(folder, header, netlist, seed):
-    name = f"eye_seed{seed}"
-    include = folder / f"tx_seed{seed}.sp"
-    bits_path = folder / f"bits_seed{seed}.txt"
-    # the row is the deterministic eye, random jitter is the model's
-    transmission = tx_gen.generate(tx_gen.TxSettings(bits=BITS, seed=seed, delay=TX_DELAY, rj=0.0))
-    tx_gen.write_include(transmission, include)
-    tx_gen.write_bits(transmission, bits_path)
-    stop = TX_DELAY + BITS * UNIT_INTERVAL
-    run_ngspice(folder, name, transient_deck(header, netlist, include, stop), ["wave.txt"])
-    wave = folder / f"wave_seed{seed}.txt"
-    (folder / "wave.txt").rename(wave)
-    table = read_table(wave, 4)
-    if table[-1, 0] < stop - UNIT_INTERVAL:
-        raise BenchError(f"{wave} ends at {table[-1, 0]:.3e} s, before {stop:.3e} s")
-    bits = transmission.pairs["victim"].bits
-    # bit k starts at TX_DELAY + k UI, so shift the time axis to put bit 0 at zero
-    time = table[:, 0] - TX_DELAY
-    result = eye.measure(time, table[:, 1] - table[:, 3], UNIT_INTERVAL, bits,
+def seed_eyes(folder, seed):
+    """Eyes at the ctle output and at its input for one seed's wave and bits."""
+    bits, unit_interval, delay = read_sent(Path(folder) / f"bits_seed{seed}.txt")
+    if abs(unit_interval / UNIT_INTERVAL - 1) > 1e-3:
+        raise BenchError(f"the bits were sent at {1 / unit_interval:.4g} Bd, the bench judges {1 / UNIT_INTERVAL:.4g} Bd")
+    columns = read_named(Path(folder) / f"wave_seed{seed}.txt", OUTPUT + INPUT)
+    time = columns["time"] - delay
+    result = eye.measure(time, columns[OUTPUT[0]] - columns[OUTPUT[1]], unit_interval, bits,
                          start=SETTLE, max_latency=8)
-    pads = eye.measure(time, table[:, 5] - table[:, 7], UNIT_INTERVAL, bits,
+    pads = eye.measure(time, columns[INPUT[0]] - columns[INPUT[1]], unit_interval, bits,
                        start=SETTLE, max_latency=8)
     return result, pads
 
 
+def eye_figures(folder, seeds=AGGRESSOR_SEEDS):
+    if not seeds:
+        raise BenchError("no seed to judge")
+    eyes, inputs = [], []
+    for seed in seeds:
+        result, pads = seed_eyes(folder, seed)
+        eyes.append(result)
+        inputs.append(pads)
+    ctle = worst(eyes)
+    pads = worst(inputs)
+    return {"width_ui": ctle["width_ui"], "height_mv": ctle["height"] * 1e3,
+            "eye_bits": min(r["count"] for r in eyes),
+            "input_width_ui": pads["width_ui"], "input_height_mv": pads["height"] * 1e3}
+
+
+def figures(folder, supply, seeds=AGGRESSOR_SEEDS):
+    """Every printed figure, from the files of the run folder."""
+    return small_signal(folder, supply) | eye_figures(folder, seeds)
+
+
+# runs
+
+def run_seed(folder, header, netlist, seed):
+    include = folder / f"tx_seed{seed}.sp"
+    # the row is the deterministic eye, random jitter is the model's
+    transmission = tx_gen.generate(tx_gen.TxSettings(bits=BITS, seed=seed, delay=TX_DELAY, rj=0.0,
+                                                     rate=1 / UNIT_INTERVAL))
+    tx_gen.write_include(transmission, include, behavioural=True)
+    tx_gen.write_bits(transmission, folder / f"bits_seed{seed}.txt")
+    stop = TX_DELAY + BITS * UNIT_INTERVAL
+    wave = f"wave_seed{seed}.txt"
+    return spice_run.run(folder, f"eye_seed{seed}", transient_deck(header, netlist, include, stop, wave),
+                         expect=[wave], tstop=stop, minutes=MINUTES)
+
+
 def main():
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    write_spiceinit(folder)
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    supply = float(env["SIGNOFF_VDD"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     check_inputs(header, netlist)
 
-    figures = small_signal(folder, header, netlist)
-    eyes, inputs = [], []
+    spice_run.run(folder, "ac", ac_deck(header, netlist), expect=["ac.txt"], minutes=MINUTES)
     for seed in AGGRESSOR_SEEDS:
-        result, pads = one_eye(folder, header, netlist, seed)
-        eyes.append(result)
-        inputs.append(pads)
-        print(f"# aggressor seed {seed}: width {result['width_ui']:.3f} UI, "
-              f"height {result['height'] * 1e3:.1f} mV at the ctle output")
-    ctle = worst(eyes)
-    pads = worst(inputs)
-    figures.update({"width_ui": ctle["width_ui"], "height_mv": ctle["height"] * 1e3,
-                    "eye_bits": min(r["count"] for r in eyes),
-                    "input_width_ui": pads["width_ui"], "input_height_mv": pads["height"] * 1e3})
-    for name, value in figures.items():
+        run_seed(folder, header, netlist, seed)
+
+    values = figures(folder, supply)
+    for name, value in values.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {spice_run.spent:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, eye.EyeError, ValueError, OSError) as error:
-        print(f"eye bench: {error}", file=sys.stderr)
+    except (BenchError, spice_run.SpiceError, eye.EyeError, ValueError, OSError) as failure:
+        print(f"eye bench: {failure}", file=sys.stderr)
+        print(f"cpu_s = {spice_run.spent:.1f}")
         sys.exit(1)

@@ -1,0 +1,380 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "runs.hpp"
+
+using namespace gauro;
+
+namespace {
+
+constexpr double lock_limit_s = 100e-6;
+constexpr int search_band = 7;
+constexpr int register_cal_fail = 0x01;
+constexpr int register_load_code = 0x1e;
+constexpr double clk125_period_s = 8e-9;
+
+struct Verdict {
+    std::string name;
+    bool pass;
+    std::string detail;
+};
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0)
+{
+    char text[200];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+bool ever(const std::vector<Change>& changes, int value, double from)
+{
+    return std::any_of(changes.begin(), changes.end(),
+                       [&](const Change& change) { return change.value == value && change.time >= from; });
+}
+
+// far-end offset that puts the ring's target on a given band and code
+double ppm_for(const Corner& corner, int band, int code)
+{
+    return (corner.ring.frequency(band, code) / 500e6 - 1) * 1e6;
+}
+
+int code_near(const Corner& corner, int band, double f_hz)
+{
+    int best = 0;
+    for (int code = 0; code < 1024; ++code)
+        if (std::fabs(corner.ring.frequency(band, code) - f_hz) < std::fabs(corner.ring.frequency(band, best) - f_hz))
+            best = code;
+    return best;
+}
+
+Verdict lock_case(const Corner& corner, const std::string& name, double ppm, double sj_ui_pp = 0)
+{
+    LinkOptions options;
+    options.tx.ppm = ppm;
+    options.tx.sj_ui_pp = sj_ui_pp;
+    Link link(corner, options);
+    const LockResult result = run_lock(link, lock_limit_s);
+    const int cal_fail = link.outputs().cal_fail;
+    const bool pass = result.locked && result.lock_time_s() < lock_limit_s && cal_fail == 0;
+    return {name, pass,
+            format("%+.0f ppm, locked %.0f, lock time %.2f us", ppm, result.locked,
+                   result.locked ? result.lock_time_s() * 1e6 : -1) +
+                format(", cal_fail %.0f, final step %.0f", cal_fail, result.final_step)};
+}
+
+// ring table scaled so that the reference frequency falls 6 codes past a 16-code boundary of the
+// coarse search, and the far end 300 ppm further out
+Verdict threshold_case(const Corner& corner, int side)
+{
+    const int centre = code_near(corner, search_band, 500e6);
+    const int boundary = 16 * int(std::lround(centre / 16.0));
+    const int target = boundary + 6 * side;
+    const double scale = 500e6 / corner.ring.frequency(search_band, target);
+    Corner shifted = corner;
+    for (int band = 0; band < RingTable::bands; ++band)
+        for (int code = 0; code < RingTable::codes; ++code)
+            shifted.ring.set(band, code, scale * corner.ring.frequency(band, code));
+
+    LinkOptions options;
+    options.tx.ppm = 300 * side;
+    Link link(shifted, options);
+    const LockResult result = run_lock(link, lock_limit_s);
+    const int data_code = code_near(shifted, link.outputs().band, 500e6 * (1 + options.tx.ppm * 1e-6));
+    const int code = int(link.outputs().loop_integral >> 8);
+    const bool pass = result.locked && std::abs(code - data_code) <= 4;
+    return {side > 0 ? "search_6_above_threshold" : "search_6_below_threshold", pass,
+            format("reference on code %.0f, far end %+.0f ppm, integral code %.0f", target, options.tx.ppm, code) +
+                format(" against %.0f, lock time %.2f us", data_code,
+                       result.locked ? result.lock_time_s() * 1e6 : -1)};
+}
+
+Verdict calibration_case(const Corner& corner)
+{
+    LinkOptions options;
+    options.calibration_fails = true;
+    Link link(corner, options);
+    for (double t = 1e-6; t < 80e-6; t += 1e-6) {
+        link.run_until(t);
+        if (ever(link.steps(), step_band, 0) || link.outputs().step == step_error)
+            break;
+    }
+    const int flags = link.outputs().cal_fail;
+    const int read = link.read_register(register_cal_fail) & 0xff;
+    const bool pass = flags == 0x04 && read == 0x04;
+    return {"calibration_cannot_succeed", pass,
+            format("slicer 2 offset beyond the trim range: cal_fail 0x%02.0f, register 0x%02.0f, step %.0f", flags,
+                   read, link.outputs().step)};
+}
+
+Verdict ring_start_case(const Corner& corner)
+{
+    LinkOptions options;
+    options.ring_starts = false;
+    Link link(corner, options);
+    const LockResult result = run_lock(link, lock_limit_s);
+    const bool restarted = ever(link.enables(), 0, options.por_release_s);
+    const bool pass = restarted && result.locked;
+    return {"ring_does_not_start", pass,
+            format("enable restart %.0f, locked %.0f, lock time %.2f us", restarted, result.locked,
+                   result.locked ? result.lock_time_s() * 1e6 : -1)};
+}
+
+Verdict payload_case(const Corner& corner, double sj_ui_pp)
+{
+    LinkOptions options;
+    options.tx.ppm = 300;
+    options.tx.sj_ui_pp = sj_ui_pp;
+    Link link(corner, options);
+    const LockResult result = run_lock(link, lock_limit_s);
+    if (!result.locked)
+        return {sj_ui_pp > 0 ? "jitter_keeps_lock" : "payload_after_lock", false, "no lock"};
+    // the checker counts from reset, so errors during acquisition are taken off
+    link.run_until(link.now() + 2e-6);
+    const double from = link.now();
+    const int errors_before = link.outputs().prbs_errors;
+    link.run_until(from + 20e-6);
+    const auto& out = link.outputs();
+    const int errors = out.prbs_errors - errors_before;
+    const bool dropped = ever(link.locks(), 0, from);
+    const bool pass = !dropped && out.step == step_track && out.prbs_sync && errors == 0;
+    return {sj_ui_pp > 0 ? "jitter_keeps_lock" : "payload_after_lock", pass,
+            format("20 us from 2 us after lock: lock dropped %.0f, prbs sync %.0f, prbs errors %.0f", dropped,
+                   out.prbs_sync, errors) +
+                format(", sinusoidal jitter %.2f UIpp", sj_ui_pp)};
+}
+
+Preset preset_at(const Corner& corner, int band, int code, bool locked)
+{
+    Preset preset;
+    preset.valid = true;
+    preset.band = band;
+    preset.code = code;
+    preset.integral_q8 = std::uint32_t(code) << 8;
+    preset.locked = locked;
+    for (int k = 0; k < 8; ++k)
+        preset.trims[k] = std::clamp(32 - int(std::lround(corner.slicer_offsets[k] / corner.blocks.trim_lsb_v)), 0, 63);
+    return preset;
+}
+
+// far end just above the top code of the band, so the integral walks into the rail
+Verdict rail_case(const Corner& corner)
+{
+    LinkOptions options;
+    options.tx.ppm = ppm_for(corner, search_band, 1023) + 1500;
+    options.preset = preset_at(corner, search_band, 1015, true);
+    options.ring_settled = true;
+    Link link(corner, options);
+    link.run_until(60e-6);
+    const bool rail = ever(link.rails(), 1, 0);
+    const bool left_track = std::any_of(link.steps().begin(), link.steps().end(), [](const Change& change) {
+        return change.value == step_band || change.value == step_start;
+    });
+    return {"drift_to_rail", rail && left_track,
+            format("rail raised %.0f, back to band search %.0f, final step %.0f", rail, left_track,
+                   link.outputs().step)};
+}
+
+Verdict carry_case(const Corner& corner, int code)
+{
+    LinkOptions options;
+    options.tx.ppm = ppm_for(corner, search_band, code);
+    options.preset = preset_at(corner, search_band, code, true);
+    options.ring_settled = true;
+    const LineEye eye = line_eye(corner, 1.0, options.aggressor_seed);
+    Link link(corner, options);
+    link.run_until(4e-6);
+    const double excursion = dither_ui_pp(link, eye.delay_s, 16e-6);
+    const bool dropped = ever(link.locks(), 0, 1e-6);
+    const auto& out = link.outputs();
+    const bool pass = excursion < 0.25 && !dropped && out.prbs_sync && out.prbs_errors == 0;
+    return {"start_at_code_" + std::to_string(code), pass,
+            format("phase %.3f UIpp over 16 us, lock dropped %.0f, prbs errors %.0f", excursion, dropped,
+                   out.prbs_errors) +
+                format(", prbs sync %.0f", out.prbs_sync)};
+}
+
+// the frequency search writes the dac while clk250 runs
+Verdict search_load_case(const Corner& corner)
+{
+    LinkOptions options;
+    Link link(corner, options);
+    run_lock(link, lock_limit_s);
+    double start = -1;
+    double end = -1;
+    for (const Change& change : link.steps()) {
+        if (change.value == step_frequency && start < 0)
+            start = change.time;
+        if (change.value > step_frequency && start >= 0 && end < 0)
+            end = change.time;
+    }
+    std::vector<int> codes;
+    for (const Change& change : link.codes())
+        if (change.time >= start && change.time < end)
+            codes.push_back(change.value & 1023);
+    std::sort(codes.begin(), codes.end());
+    const auto distinct = std::unique(codes.begin(), codes.end()) - codes.begin();
+    const bool stopped = start >= 0 && ever(link.enables(), 0, start);
+    const bool pass = start >= 0 && end > start && distinct >= 6 && !stopped;
+    return {"search_loads_while_running", pass,
+            format("frequency step %.2f us with %.0f distinct codes, ring stopped %.0f", (end - start) * 1e6,
+                   double(distinct), stopped)};
+}
+
+// far end at the edge of what the search leaves to the phase loop, which must pull in before lock
+Verdict slipping_case(const Corner& corner, double ppm)
+{
+    LinkOptions options;
+    options.tx.ppm = ppm;
+    Link link(corner, options);
+    const LockResult result = run_lock(link, 2 * lock_limit_s);
+    if (!result.locked)
+        return {"slipping_start_" + std::to_string(int(ppm)) + "_ppm", false, "no lock"};
+    const double at_lock = link.outputs().loop_integral / 256.0;
+    link.run_until(link.now() + 20e-6);
+    const double later = link.outputs().loop_integral / 256.0;
+    const bool dropped = ever(link.locks(), 0, result.lock_s);
+    const bool pass = std::fabs(later - at_lock) <= 3;
+    return {"slipping_start_" + std::to_string(int(ppm)) + "_ppm", pass,
+            format("integral %.2f at lock, %.2f 20 us later", at_lock, later) +
+                format(", lock time %.2f us, dropped after %.0f", result.lock_time_s() * 1e6, dropped)};
+}
+
+// codes written by register in track reach the dac and the ring while clk250 runs
+Verdict load_code_case(const Corner& corner)
+{
+    constexpr double sample_s = 2e-9;
+    constexpr double watch_s = 2e-6;
+    constexpr int update_limit = 12;
+    constexpr int code_tolerance = 4;
+    LinkOptions options;
+    options.tx.ppm = 300;
+    Link link(corner, options);
+    const LockResult result = run_lock(link, lock_limit_s);
+    if (!result.locked)
+        return {"load_codes_300_700", false, "no lock"};
+    link.run_until(link.now() + 1e-6);
+
+    bool pass = true;
+    std::string detail;
+    for (const int wanted : {300, 700}) {
+        const double written = link.now();
+        const int errors_before = link.outputs().prbs_errors;
+        link.write_register(register_load_code, wanted);
+
+        // the dividers and the rx domains must never be reset, which would also clear the error count
+        double loaded = -1;
+        bool divider_reset = false;
+        bool ring_stopped = false;
+        bool rx_reset = false;
+        int farthest = 0;
+        for (double t = written + sample_s; t <= written + watch_s + sample_s / 2; t += sample_s) {
+            link.run_until(t);
+            const LogicOutputs& out = link.outputs();
+            divider_reset |= !out.rstn;
+            ring_stopped |= !link.ring().running();
+            rx_reset |= out.prbs_errors < errors_before;
+            if (loaded < 0 && out.loop_integral == std::uint32_t(wanted) << 8 && out.loop_sigma == 0)
+                loaded = t;
+            if (loaded >= 0)
+                farthest = std::max(farthest, std::abs(out.code - wanted));
+        }
+        const LogicOutputs& out = link.outputs();
+        const double updates = loaded < 0 ? -1 : (loaded - written) / clk125_period_s;
+        const double low = corner.ring.frequency(out.band, std::max(wanted - code_tolerance, 0));
+        const double high = corner.ring.frequency(out.band, std::min(wanted + code_tolerance, 1023));
+        const double f_hz = link.ring().frequency();
+        const bool ring_follows = f_hz >= std::min(low, high) && f_hz <= std::max(low, high);
+        const int read = link.read_register(register_load_code) & 1023;
+        const bool ok = loaded >= 0 && updates <= update_limit && farthest <= code_tolerance && ring_follows &&
+                        read == wanted && !divider_reset && !ring_stopped && !rx_reset;
+        pass = pass && ok;
+        if (!detail.empty())
+            detail += "; ";
+        detail += format("code %.0f loaded after %.1f updates, code within %.0f over 2 us", wanted, updates,
+                         farthest) +
+                  format(", ring %.2f MHz against %.2f MHz at the code", f_hz / 1e6,
+                         corner.ring.frequency(out.band, wanted) / 1e6) +
+                  format(", dividers reset %.0f, ring stopped %.0f, rx reset %.0f", divider_reset, ring_stopped,
+                         rx_reset) +
+                  format(", step %.0f, locked %.0f", out.step, out.locked);
+    }
+    return {"load_codes_300_700", pass, detail};
+}
+
+// a far end outside the frequency check slips for ever, and a slipping loop is never locked
+Verdict far_end_case(const Corner& corner, double ppm)
+{
+    LinkOptions options;
+    options.tx.ppm = ppm;
+    Link link(corner, options);
+    const LockResult result = run_lock(link, 2 * lock_limit_s);
+    if (result.acquisition_start_s >= 0)
+        link.run_until(std::max(link.now(), result.acquisition_start_s + 2 * lock_limit_s));
+    const LockResult after = lock_from_history(link.steps(), link.locks());
+    const bool declared = ever(link.locks(), 1, 0);
+    const bool pass = result.acquisition_start_s >= 0 && !declared;
+    return {std::string(ppm > 0 ? "far_end_plus_" : "far_end_minus_") + std::to_string(int(std::fabs(ppm))) +
+                "_ppm_never_locks",
+            pass,
+            format("locked %.0f within %.0f us of the band step, lock time %.2f us", declared,
+                   2 * lock_limit_s * 1e6, declared ? after.lock_time_s() * 1e6 : -1) +
+                format(", final step %.0f, error step %.0f", after.final_step, link.outputs().error_step)};
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench CORNER_FOLDER\n");
+        return 2;
+    }
+    Corner corner;
+    try {
+        corner = read_corner(argv[1]);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 2;
+    }
+
+    std::vector<std::function<Verdict()>> cases = {
+        [&] { return lock_case(corner, "lock_plus_300_ppm", 300); },
+        [&] { return lock_case(corner, "lock_minus_300_ppm", -300); },
+        [&] { return threshold_case(corner, 1); },
+        [&] { return threshold_case(corner, -1); },
+        [&] { return calibration_case(corner); },
+        [&] { return ring_start_case(corner); },
+        [&] { return payload_case(corner, 0); },
+        [&] { return payload_case(corner, 0.3); },
+        [&] { return rail_case(corner); },
+        [&] { return carry_case(corner, 446); },
+        [&] { return carry_case(corner, 447); },
+        [&] { return carry_case(corner, 448); },
+        [&] { return carry_case(corner, 449); },
+        [&] { return carry_case(corner, 511); },
+        [&] { return search_load_case(corner); },
+        [&] { return slipping_case(corner, 1100); },
+        [&] { return slipping_case(corner, -1100); },
+        [&] { return load_code_case(corner); },
+        [&] { return far_end_case(corner, 3000); },
+        [&] { return far_end_case(corner, -3000); },
+    };
+    int failures = 0;
+    for (const auto& run : cases) {
+        const std::clock_t begun = std::clock();
+        const Verdict verdict = run();
+        const double cpu_s = double(std::clock() - begun) / CLOCKS_PER_SEC;
+        failures += verdict.pass ? 0 : 1;
+        std::printf("# %s: %s, %s, %.2f CPU s\n", verdict.name.c_str(), verdict.pass ? "pass" : "FAIL",
+                    verdict.detail.c_str(), cpu_s);
+    }
+    std::printf("cases = %zu\n", cases.size());
+    std::printf("failures = %d\n", failures);
+    std::printf("cpu_s = %.1f\n", double(std::clock()) / CLOCKS_PER_SEC);
+    return 0;
+}

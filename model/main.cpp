@@ -1,0 +1,170 @@
+#include <algorithm>
+#include <cstdio>
+#include <ctime>
+#include <filesystem>
+#include <iostream>
+#include <string>
+
+#include "estimate.hpp"
+#include "runs.hpp"
+
+using namespace gauro;
+
+namespace {
+
+constexpr double lock_timeout_s = 100e-6;
+constexpr double timed_out_us = 1000;
+constexpr double dither_window_s = 10e-6;
+constexpr double target_log10 = -15;
+constexpr int reset_band = 8;
+
+struct Arguments {
+    std::string folder;
+    std::string out = ".";
+    int seeds = 4;
+    int pattern = 7;
+};
+
+Arguments parse(int argc, char** argv)
+{
+    const char* usage = "usage: gauro_model CORNER_FOLDER [--out DIR] [--seeds N] [--prbs 7|15]";
+    Arguments arguments;
+    for (int k = 1; k < argc; ++k) {
+        const std::string word = argv[k];
+        if (word == "--out" && k + 1 < argc)
+            arguments.out = argv[++k];
+        else if (word == "--seeds" && k + 1 < argc)
+            arguments.seeds = std::stoi(argv[++k]);
+        else if (word == "--prbs" && k + 1 < argc)
+            arguments.pattern = std::stoi(argv[++k]);
+        else if (!word.empty() && word[0] != '-' && arguments.folder.empty())
+            arguments.folder = word;
+        else
+            throw std::invalid_argument(usage);
+    }
+    if (arguments.folder.empty() || arguments.seeds < 1 || (arguments.pattern != 7 && arguments.pattern != 15))
+        throw std::invalid_argument(usage);
+    return arguments;
+}
+
+void figure(const std::string& name, double value, int decimals)
+{
+    std::printf("%s = %.*f\n", name.c_str(), decimals, value);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    Arguments arguments;
+    Corner corner;
+    try {
+        arguments = parse(argc, argv);
+        corner = read_corner(arguments.folder);
+        std::filesystem::create_directories(arguments.out);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "gauro_model: %s\n", error.what());
+        return 2;
+    }
+    const Blocks& blocks = corner.blocks;
+
+    // eye at the ctle output
+    Worst eye_width(false);
+    Worst eye_height(false);
+    Worst eye_width_jittered(false);
+    for (int seed = 1; seed <= arguments.seeds; ++seed) {
+        const LineEye eye = line_eye(corner, 1.0, seed, arguments.pattern);
+        eye_width.add(eye.eye.width_ui);
+        eye_height.add(eye.eye.height_v);
+        eye_width_jittered.add(line_eye(corner, 1.0, seed, arguments.pattern, true).eye.width_ui);
+    }
+    const double eye_delay = line_eye(corner, 1.0, 1, arguments.pattern).delay_s;
+
+    // lock from every start band at both offsets
+    Worst lock_us(true);
+    bool have_start = false;
+    int start_band = -1;
+    StartState start;
+    double dither = 0;
+    for (double ppm : {300.0, -300.0}) {
+        for (int band = 0; band < 16; ++band) {
+            LinkOptions options;
+            options.tx.ppm = ppm;
+            options.tx.pattern = arguments.pattern;
+            options.noise_seed = 1 + band + (ppm < 0 ? 100 : 0);
+            options.ring_start_phase = 0.37 * band;
+            Link link(corner, options);
+            if (band != reset_band)
+                set_start_band(link, band);
+            const LockResult result = run_lock(link, lock_timeout_s);
+            const double run_us = result.locked ? result.lock_time_s() * 1e6 : timed_out_us;
+            lock_us.add(run_us);
+            std::printf("# lock %+.0f ppm start band %2d: %s %.2f us, step %d\n", ppm, band,
+                        result.locked ? "locked in" : "no lock, counted as", run_us, result.final_step);
+            // the lane starts from the reset band's run, or from the first start band that locked
+            if (ppm > 0 && result.locked && (!have_start || band == reset_band)) {
+                dither = dither_ui_pp(link, eye_delay, dither_window_s);
+                start = start_state(link, eye_delay, options.kick_gain, blocks.corner);
+                start_band = band;
+                have_start = true;
+            }
+        }
+    }
+
+    // error rates with sinusoidal jitter, worst aggressor phase
+    Worst rate_low(true);
+    Worst rate_high(true);
+    Worst rate_nominal(true);
+    Worst margin(false);
+    long rate_bits = 0;
+    if (have_start) {
+        for (int seed = 1; seed <= arguments.seeds; ++seed) {
+            RateSettings settings;
+            settings.aggressor_seed = seed;
+            settings.pattern = arguments.pattern;
+            settings.pole_scale = 0.75;
+            RateRun low(corner, start, settings);
+            rate_low.add(low.log10_rate(0));
+            settings.pole_scale = 1.25;
+            RateRun high(corner, start, settings);
+            rate_high.add(high.log10_rate(0));
+            settings.pole_scale = 1.0;
+            RateRun nominal(corner, start, settings);
+            rate_nominal.add(nominal.log10_rate(0));
+            const double seed_margin = nominal.margin_ui(target_log10);
+            margin.add(seed_margin);
+            rate_bits += low.bits();
+            std::printf("# aggressor seed %d: log10 rate %.2f poles low, %.2f poles high, %.2f nominal, "
+                        "margin %.3f UI\n", seed, low.log10_rate(0), high.log10_rate(0), nominal.log10_rate(0),
+                        seed_margin);
+        }
+        std::printf("# lane start state from the +300 ppm run of start band %d\n", start_band);
+        try {
+            write_start_file(start, arguments.out + "/lane_start.txt");
+        } catch (const std::exception& error) {
+            std::fprintf(stderr, "gauro_model: %s\n", error.what());
+            return 2;
+        }
+    } else {
+        std::printf("# no run locked at +300 ppm, so no rate runs and no lane_start.txt\n");
+    }
+
+    std::printf("# estimates assume %.2f mV rms slicer noise and 0.018 UI rms random jitter through the local "
+                "slope, 0.3 UIpp sinusoidal jitter at 500 kHz, +300 ppm, worst of %d aggressor phases\n",
+                blocks.slicer_noise_v_rms * 1e3, arguments.seeds);
+    std::printf("# corner %s\n", blocks.corner.c_str());
+    figure("lock_time_us", lock_us.value(), 2);
+    figure("log10_ber_poles_low", rate_low.value(), 2);
+    figure("log10_ber_poles_high", rate_high.value(), 2);
+    figure("log10_ber_nominal", rate_nominal.value(), 2);
+    figure("margin_ui_1e15", margin.value(), 3);
+    figure("eye_width_ui", eye_width.value(), 4);
+    figure("eye_height_mv", eye_height.value() * 1e3, 1);
+    figure("eye_width_rj_ui", eye_width_jittered.value(), 4);
+    figure("dither_ui_pp", dither, 4);
+    figure("rate_bits_per_run", double(rate_bits / arguments.seeds), 0);
+    figure("estimate_noise_mv_rms", blocks.slicer_noise_v_rms * 1e3, 3);
+    figure("estimate_rj_ui_rms", 0.018, 3);
+    figure("cpu_s", double(std::clock()) / CLOCKS_PER_SEC, 1);
+    return have_start ? 0 : 1;
+}

@@ -1,0 +1,80 @@
+#include "ring.hpp"
+
+#include <cmath>
+
+namespace gauro {
+
+double Ring::frequency_after(double interval) const
+{
+    return f_target_ + (f_now_ - f_target_) * std::exp(-interval / settle_s_);
+}
+
+double Ring::phase_after(double interval) const
+{
+    return phase_ + f_target_ * interval + (f_now_ - f_target_) * settle_s_ * (1 - std::exp(-interval / settle_s_));
+}
+
+void Ring::advance(double t)
+{
+    const double interval = t - time_;
+    if (running_ && interval > 0) {
+        phase_ = phase_after(interval);
+        f_now_ = frequency_after(interval);
+    }
+    time_ = t;
+}
+
+void Ring::set_target(double t, double f_hz)
+{
+    advance(t);
+    f_target_ = f_hz;
+}
+
+void Ring::stop(double t)
+{
+    advance(t);
+    running_ = false;
+    f_now_ = 0;
+}
+
+// a restarted ring starts from rest and settles like a code step
+void Ring::start(double t, bool settled)
+{
+    advance(t);
+    if (!running_)
+        f_now_ = settled ? f_target_ : 0;
+    running_ = true;
+}
+
+double Ring::time_of_phase(double phase) const
+{
+    if (!running_ || f_target_ <= 0)
+        return -1;
+    const double distance = phase - phase_;
+    if (distance <= 0)
+        return time_;
+
+    // newton on a monotonic phase, guarded by a bracket
+    double low = 0;
+    double high = distance / f_target_;
+    while (phase_after(high) < phase)
+        high *= 2;
+    double interval = f_now_ > 0 ? std::min(high, distance / f_now_) : high;
+    for (int iteration = 0; iteration < 50; ++iteration) {
+        const double error = phase_after(interval) - phase;
+        if (error > 0)
+            high = interval;
+        else
+            low = interval;
+        if (std::fabs(error) < 1e-12)
+            break;
+        const double rate = frequency_after(interval);
+        double next = rate > 0 ? interval - error / rate : 0.5 * (low + high);
+        if (next <= low || next >= high)
+            next = 0.5 * (low + high);
+        interval = next;
+    }
+    return time_ + interval;
+}
+
+}

@@ -1,0 +1,188 @@
+#include "runs.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <stdexcept>
+
+#include "estimate.hpp"
+
+namespace gauro {
+
+namespace {
+constexpr int register_control = 0x1f;
+constexpr int control_restart = 1 << 15;
+constexpr int eye_rows = 254;
+constexpr int eye_start_ui = 32;
+}
+
+LineEye line_eye(const Corner& corner, double pole_scale, std::uint64_t aggressor_seed, int pattern,
+                 bool random_jitter)
+{
+    TxSettings tx;
+    if (!random_jitter)
+        tx.rj_ui = 0;
+    tx.pattern = pattern;
+    Transmitter transmitter(tx, true, aggressor_seed, 1);
+    const Ctle ctle = ctle_of(corner.blocks).with_poles_scaled(pole_scale);
+    Line line(corner.responses, ctle, transmitter.victim.get(), transmitter.aggressor1.get(),
+              transmitter.aggressor2.get());
+    const double ui = tx.unit_interval();
+    std::vector<int> bits(eye_start_ui + eye_rows + 64);
+    for (std::size_t k = 0; k < bits.size(); ++k)
+        bits[k] = transmitter.victim->bit(static_cast<long>(k));
+    const Eye eye = measure_eye([&](double t) { return line.voltage(t, random_jitter); }, bits, ui,
+                                eye_start_ui * ui, eye_rows);
+    return {eye, eye.latency * ui + eye.centre_s};
+}
+
+// the restart bit runs the bring-up again from the start step with the new band
+void set_start_band(Link& link, int band)
+{
+    link.write_register(register_control, control_restart | band);
+}
+
+LockResult run_lock(Link& link, double timeout_s, double acquisition_limit_s)
+{
+    constexpr double chunk = 0.25e-6;
+    for (double t = link.now() + chunk;; t += chunk) {
+        link.run_until(t);
+        LockResult result = lock_from_history(link.steps(), link.locks());
+        if (result.locked && result.lock_s - result.acquisition_start_s > timeout_s)
+            result.locked = false;
+        if (result.locked || result.final_step == step_error)
+            return result;
+        if (result.acquisition_start_s >= 0 ? t - result.acquisition_start_s > timeout_s : t > acquisition_limit_s)
+            return result;
+    }
+}
+
+StartState start_state(Link& link, double eye_delay_s, int kick_gain, const std::string& corner)
+{
+    const LogicOutputs& out = link.outputs();
+    StartState state;
+    state.preset.valid = true;
+    state.preset.band = out.band;
+    state.preset.code = out.code;
+    state.preset.integral_q8 = out.loop_integral;
+    state.preset.sigma = out.loop_sigma;
+    for (int k = 0; k < 8; ++k)
+        state.preset.trims[k] = int((out.trim >> (6 * k)) & 63);
+    state.preset.locked = out.locked;
+    state.kick_gain = kick_gain;
+    state.phase_ui = link.sampling_phase_ui(link.last_sample_time(0), eye_delay_s);
+    state.ring_f_hz = link.ring().frequency();
+    state.corner = corner;
+    return state;
+}
+
+void write_start_file(const StartState& state, const std::string& path)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot be written");
+    file << "band = " << state.preset.band << "\n";
+    file << "code = " << state.preset.code << "\n";
+    file << "integral_q8 = " << state.preset.integral_q8 << "\n";
+    file << "sigma = " << state.preset.sigma << "\n";
+    file << "kick_gain = " << state.kick_gain << "\n";
+    for (int k = 0; k < 8; ++k)
+        file << "trim" << k << " = " << state.preset.trims[k] << "\n";
+    file << "locked = " << int(state.preset.locked) << "\n";
+    file << std::fixed << std::setprecision(4) << "phase_ui = " << state.phase_ui << "\n";
+    file << "corner = " << state.corner << "\n";
+    file << std::setprecision(0) << "ring_f_hz = " << state.ring_f_hz << "\n";
+    if (!file)
+        throw std::runtime_error(path + ": write failed");
+}
+
+double dither_ui_pp(Link& link, double eye_delay_s, double duration_s)
+{
+    link.clear_samples();
+    link.record(true);
+    link.run_until(link.now() + duration_s);
+    link.record(false);
+    double low = 1e9;
+    double high = -1e9;
+    for (const DataSample& sample : link.samples())
+        if (sample.slicer == 0) {
+            const double phase = link.sampling_phase_ui(sample.time, eye_delay_s);
+            low = std::min(low, phase);
+            high = std::max(high, phase);
+        }
+    link.clear_samples();
+    return high - low;
+}
+
+namespace {
+
+LinkOptions rate_options(const StartState& start, const RateSettings& settings, const Corner& corner,
+                         double eye_delay_s)
+{
+    LinkOptions options;
+    options.tx.ppm = settings.ppm;
+    options.tx.sj_ui_pp = settings.sj_ui_pp;
+    options.tx.sj_hz = settings.sj_hz;
+    options.tx.pattern = settings.pattern;
+    options.pole_scale = settings.pole_scale;
+    options.aggressor_seed = settings.aggressor_seed;
+    options.noise_seed = 1000 + settings.aggressor_seed;
+    options.kick_gain = start.kick_gain;
+    options.preset = start.preset;
+    options.preset.valid = true;
+    options.ring_settled = true;
+
+    // put data slicer 0 on the eye centre, offset by the start phase, at the first ring edge
+    const double ui = options.tx.unit_interval();
+    const double f = corner.ring.frequency(start.preset.band, start.preset.code);
+    const double delay = corner.blocks.decision_delay_s;
+    const double centre = eye_delay_s + start.phase_ui * ui;
+    const double sample = centre + std::ceil((delay - centre) / ui) * ui;
+    options.ring_start_phase = 1 - f * (sample - delay);
+    return options;
+}
+
+}
+
+RateRun::RateRun(const Corner& corner, const StartState& start, const RateSettings& settings)
+    : corner_(corner), eye_(line_eye(corner, settings.pole_scale, settings.aggressor_seed, settings.pattern)),
+      link_(corner, rate_options(start, settings, corner, eye_.delay_s))
+{
+    link_.run_until(settings.settle_s);
+    link_.record(true);
+    link_.run_until(settings.settle_s + settings.measure_s);
+    link_.record(false);
+    samples_ = link_.samples();
+
+    const double ui = link_.unit_interval();
+    Pair& victim = link_.victim();
+    for (const DataSample& sample : samples_) {
+        const double arrival = sample.time - eye_.delay_s;
+        const long index = std::lround((arrival - victim.sinusoidal_shift(arrival)) / ui - victim.phase_ui());
+        bits_.push_back(victim.bit(index));
+    }
+}
+
+// random jitter enters through the slope, so the waveform here carries none
+double RateRun::log10_rate(double shift_ui)
+{
+    const double ui = link_.unit_interval();
+    const double jitter_s = link_.options().tx.rj_ui * ui;
+    const double noise = corner_.blocks.slicer_noise_v_rms;
+    RateEstimate estimate;
+    for (std::size_t k = 0; k < samples_.size(); ++k) {
+        const double t = samples_[k].time + shift_ui * ui;
+        const double signal = link_.line().voltage(t, false) - samples_[k].threshold;
+        const double margin = bits_[k] ? signal : -signal;
+        estimate.add_margin(margin, decision_sigma(noise, link_.line().slope(t, false), jitter_s));
+    }
+    return estimate.log10_mean();
+}
+
+double RateRun::margin_ui(double target_log10)
+{
+    return bathtub_margin([this](double shift) { return log10_rate(shift); }, target_log10, 0.02, 0.5);
+}
+
+}

@@ -1,0 +1,71 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "eye.hpp"
+#include "link.hpp"
+
+namespace gauro {
+
+// eye of the victim at the ctle output with no frequency offset, deterministic unless random jitter is asked for
+struct LineEye {
+    Eye eye;
+    double delay_s;  // from the start of a bit at the transmitter to its eye centre
+};
+LineEye line_eye(const Corner& corner, double pole_scale, std::uint64_t aggressor_seed, int pattern = 7,
+                 bool random_jitter = false);
+
+// bring-up from power-on until lock, an error step or the time-out after acquisition starts
+LockResult run_lock(Link& link, double timeout_s = 100e-6, double acquisition_limit_s = 100e-6);
+
+void set_start_band(Link& link, int band);
+
+// the start state written for the transistor lane
+struct StartState {
+    Preset preset;
+    int kick_gain = 2;
+    double phase_ui = 0;
+    double ring_f_hz = 0;
+    std::string corner;
+};
+StartState start_state(Link& link, double eye_delay_s, int kick_gain, const std::string& corner);
+void write_start_file(const StartState& state, const std::string& path);
+
+// phase of data slicer 0 over a window, peak to peak
+double dither_ui_pp(Link& link, double eye_delay_s, double duration_s);
+
+struct RateResult {
+    double log10_rate = 0;
+    long bits = 0;
+    std::vector<DataSample> samples;
+};
+
+struct RateSettings {
+    double pole_scale = 1;
+    std::uint64_t aggressor_seed = 1;
+    double ppm = 300;
+    double sj_ui_pp = 0.3;
+    double sj_hz = 500e3;
+    int pattern = 7;
+    double settle_s = 4e-6;
+    double measure_s = 8e-6;
+};
+
+class RateRun {
+public:
+    RateRun(const Corner& corner, const StartState& start, const RateSettings& settings);
+    double log10_rate(double shift_ui);
+    double margin_ui(double target_log10);
+    long bits() const { return static_cast<long>(samples_.size()); }
+    double log10_rate_at_lock() { return log10_rate(0); }
+
+private:
+    const Corner& corner_;
+    LineEye eye_;
+    Link link_;
+    std::vector<DataSample> samples_;
+    std::vector<int> bits_;
+};
+
+}

@@ -1,0 +1,327 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <unistd.h>
+
+#include "ctle.hpp"
+#include "estimate.hpp"
+#include "eye.hpp"
+#include "history.hpp"
+#include "inputs.hpp"
+#include "line.hpp"
+#include "prbs.hpp"
+#include "ring.hpp"
+
+using namespace gauro;
+namespace fs = std::filesystem;
+
+namespace {
+
+int failures = 0;
+int checks = 0;
+
+void check(bool condition, const std::string& what)
+{
+    ++checks;
+    if (!condition) {
+        ++failures;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+void near(double value, double expected, double tolerance, const std::string& what)
+{
+    const bool ok = std::fabs(value - expected) <= tolerance;
+    check(ok, what + ": " + std::to_string(value) + " against " + std::to_string(expected));
+}
+
+// amplitude of the filter's steady-state answer to a unit sine
+double sine_gain(const Ctle& ctle, double f_hz)
+{
+    const double step = 1 / (f_hz * 400);
+    const int count = static_cast<int>(40 / (f_hz * step));
+    std::vector<double> input(count);
+    for (int k = 0; k < count; ++k)
+        input[k] = std::sin(2 * M_PI * f_hz * k * step);
+    const auto output = ctle.filter(input, step);
+    double peak = 0;
+    for (int k = count / 2; k < count; ++k)
+        peak = std::max(peak, std::fabs(output[k]));
+    return peak;
+}
+
+void test_ctle()
+{
+    const Ctle ctle{0.9, 230e6, 1.0e9, 1.3e9};
+    std::vector<double> step(20000, 1.0);
+    step[0] = 0;
+    near(ctle.filter(step, 1e-12).back(), 0.9, 1e-6, "ctle dc gain");
+
+    const Ctle pole{1.0, 700e6, 700e6, 1.0e9};
+    near(sine_gain(pole, 1.0e9), 1 / std::sqrt(2.0), 0.005, "ctle -3 dB at the pole");
+    near(sine_gain(ctle, 1.0e9), std::abs(ctle.response(1.0e9)), 0.005 * std::abs(ctle.response(1.0e9)),
+         "ctle gain at 1 GHz");
+    near(20 * std::log10(std::abs(ctle.response(1e9)) / std::abs(ctle.response(1e3))), 7.96, 0.02,
+         "ctle peaking at 1 GHz");
+
+    const Ctle low = ctle.with_poles_scaled(0.75);
+    near(low.fp1_hz, 0.75e9, 1, "poles low, first pole");
+    near(low.fp2_hz, 0.975e9, 1, "poles low, second pole");
+    near(low.fz_hz, 230e6, 1e-6, "poles low keep the zero");
+}
+
+void test_prbs()
+{
+    Prbs seven(7);
+    std::string first;
+    for (int k = 0; k < 24; ++k)
+        first += char('0' + seven.next());
+    check(first == "000000100000110000101000", "prbs7 first bits " + first);
+
+    for (int order : {7, 15}) {
+        Prbs prbs(order);
+        std::vector<int> bits;
+        const int period = (1 << order) - 1;
+        int ones = 0;
+        for (int k = 0; k < 2 * period; ++k) {
+            bits.push_back(prbs.next());
+            ones += k < period ? bits.back() : 0;
+        }
+        bool repeats = true;
+        for (int k = 0; k < period; ++k)
+            repeats = repeats && bits[k] == bits[k + period];
+        check(repeats, "prbs" + std::to_string(order) + " period");
+        check(ones == (period + 1) / 2, "prbs" + std::to_string(order) + " ones in a period");
+    }
+    Prbs fifteen(15);
+    std::string start;
+    for (int k = 0; k < 24; ++k)
+        start += char('0' + fifteen.next());
+    check(start == "000000000000001000000000", "prbs15 first bits " + start);
+}
+
+void test_estimate()
+{
+    near(q_function(0), 0.5, 1e-12, "Q(0)");
+    near(q_function(1), 0.158655254, 1e-8, "Q(1)");
+    near(std::log10(q_function(7.034)), -12.0, 0.01, "Q at 1e-12");
+    near(log_q(30), std::log(q_function(30)), 1e-6, "log Q asymptote at 30");
+    near(log_q(20.0001), std::log(q_function(20.0001)), 1e-6, "log Q continuous at 20");
+    check(std::isfinite(log_q(60)) && log_q(60) < -1700, "log Q far beyond the range of erfc");
+
+    RateEstimate mean;
+    mean.add_log(std::log(1e-10));
+    mean.add_log(std::log(1e-20));
+    near(mean.log10_mean(), std::log10(0.5e-10), 1e-9, "mean of 1e-10 and 1e-20");
+    RateEstimate reversed;
+    reversed.add_log(std::log(1e-20));
+    reversed.add_log(std::log(1e-10));
+    near(reversed.log10_mean(), std::log10(0.5e-10), 1e-9, "mean, other order");
+
+    near(decision_sigma(3e-3, 4e9, 1e-12), 5e-3, 1e-12, "noise and jitter through the slope");
+
+    // eye of 0.6 UI a side around an offset centre, 0.02 UI rms
+    const double x15 = 7.941345;
+    for (double centre : {0.05, -0.05}) {
+        auto rate = [centre](double shift) {
+            return log_q((0.3 - std::fabs(shift - centre)) / 0.02) / std::log(10.0);
+        };
+        near(bathtub_margin(rate, -15, 0.02, 0.5), 0.25 - x15 * 0.02, 1e-4,
+             "bathtub margin, centre " + std::to_string(centre));
+    }
+    auto closed = [](double) { return -3.0; };
+    near(bathtub_margin(closed, -15, 0.02, 0.5), 0, 0, "bathtub of a closed eye");
+}
+
+void test_worst()
+{
+    for (bool reversed : {false, true}) {
+        std::vector<double> values{66.6, 1000, 71.2};
+        if (reversed)
+            std::reverse(values.begin(), values.end());
+        Worst largest(true);
+        Worst smallest(false);
+        for (double value : values) {
+            largest.add(value);
+            smallest.add(value);
+        }
+        near(largest.value(), 1000, 0, "worst as the largest");
+        near(smallest.value(), 66.6, 0, "worst as the smallest");
+    }
+    Worst negative(true);
+    negative.add(-300);
+    negative.add(-190);
+    near(negative.value(), -190, 0, "worst rate of two negative logs");
+}
+
+void test_lock_history()
+{
+    const std::vector<Change> steps{{0, 0}, {1e-6, 1}, {4e-6, 2}, {13e-6, 3}, {61e-6, 4}, {70e-6, 5}};
+    const LockResult result = lock_from_history(steps, {{0, 0}, {70e-6, 1}});
+    check(result.locked, "lock found");
+    near(result.lock_time_s(), 66e-6, 1e-12, "lock time from the band step");
+
+    const LockResult early = lock_from_history(steps, {{0, 1}, {0.5e-6, 0}});
+    check(!early.locked, "a lock flag before acquisition does not count");
+
+    const LockResult error = lock_from_history({{0, 0}, {1e-6, 1}, {51e-6, 6}}, {{0, 0}});
+    check(!error.locked && error.acquisition_start_s < 0 && error.final_step == 6,
+          "the error step is not an acquisition");
+
+    const LockResult restarted = lock_from_history({{0, 0}, {4e-6, 2}, {20e-6, 0}, {24e-6, 2}}, {{0, 0}, {90e-6, 1}});
+    near(restarted.lock_time_s(), 86e-6, 1e-12, "a restart counts from the first band step");
+}
+
+void test_ring()
+{
+    Ring ring(2e-9, 0.25);
+    ring.set_target(0, 500e6);
+    ring.start(0, true);
+    near(ring.time_of_phase(1.25), 2e-9, 1e-15, "settled ring period");
+
+    // from rest the phase lags by f tau once settled
+    Ring rest(2e-9);
+    rest.set_target(0, 500e6);
+    rest.start(0);
+    rest.advance(100e-9);
+    near(rest.phase(), 500e6 * (100e-9 - 2e-9), 1e-6, "phase lag after a start from rest");
+    near(rest.time_of_phase(rest.phase() + 0.125), 100e-9 + 0.25e-9, 1e-15, "one phase step");
+
+    rest.set_target(100e-9, 550e6);
+    rest.advance(200e-9);
+    near(rest.frequency(), 550e6, 1, "settled after a code step");
+    rest.stop(200e-9);
+    check(rest.time_of_phase(rest.phase() + 1) < 0, "a stopped ring has no next edge");
+}
+
+// instantaneous steps, so the line is a plain nrz waveform of +-0.5 V
+void test_line()
+{
+    Responses responses;
+    responses.step = 1e-12;
+    responses.victim.assign(200, 1.0);
+    responses.victim[0] = 0;
+    responses.aggressor1.assign(200, 0.0);
+    responses.aggressor2.assign(200, 0.0);
+    const Ctle flat{1.0, 1e15, 1e15, 1e15};
+
+    TxSettings tx;
+    tx.rj_ui = 0;
+    tx.dcd_ui = 0.1;
+    Pair victim(tx, 7, 0, 0.0, 1);
+    Line line(responses, flat, &victim, nullptr, nullptr);
+    const double ui = tx.unit_interval();
+
+    // prbs7 from all ones starts 0000001 0000011
+    near(line.voltage(3.5 * ui, false), -0.5, 1e-6, "a zero");
+    near(line.voltage(6.5 * ui, false), 0.5, 1e-6, "a one");
+    near(line.voltage(6.02 * ui, false), -0.5, 1e-6, "a rising edge comes 0.05 UI late");
+    near(line.voltage(7.02 * ui, false), -0.5, 1e-6, "a falling edge comes 0.05 UI early");
+    near(line.voltage(6.08 * ui, false), 0.5, 1e-6, "after the late rising edge");
+
+    std::vector<int> bits;
+    for (long k = 0; k < 400; ++k)
+        bits.push_back(victim.bit(k));
+    const Eye eye = measure_eye([&](double t) { return line.voltage(t, false); }, bits, ui, 8 * ui, 254);
+    near(eye.width_ui, 0.9, 1.5 / 64, "eye width with 0.1 UI of duty-cycle distortion");
+    near(eye.height_v, 1.0, 1e-6, "eye height");
+    check(eye.latency == 0, "eye latency");
+    near(eye.centre_s, 0.5 * ui, ui / 32, "eye centre");
+}
+
+void write(const fs::path& path, const std::string& text)
+{
+    std::ofstream(path) << text;
+}
+
+bool rejects(const fs::path& folder, const std::string& what)
+{
+    try {
+        read_corner(folder.string());
+    } catch (const InputError& error) {
+        return true;
+    } catch (const std::exception& error) {
+        std::printf("FAIL %s raised an error that is not an input error: %s\n", what.c_str(), error.what());
+        return false;
+    }
+    return false;
+}
+
+void test_inputs(const fs::path& cases)
+{
+    const fs::path good = cases / "typ";
+    Corner corner;
+    try {
+        corner = read_corner(good.string());
+    } catch (const std::exception& error) {
+        check(false, std::string("good inputs read: ") + error.what());
+        return;
+    }
+    near(corner.ring.frequency(0, 512), 340e6 * (1 + 0.15 * 6.4 / 512), 1, "ring table, band 0 code 512");
+    near(corner.ring.frequency(15, 1023), 340e6 * std::pow(1.055, 15) * (1 + 0.15 * (1023 + 12.6 - 512) / 512), 100,
+         "ring table, band 15 code 1023");
+    near(corner.slicer_offsets[5], -14e-3, 1e-9, "slicer 5 offset");
+    near(corner.blocks.ctle_fp2_hz, 1019e6, 1e-3, "ctle second pole");
+    near(corner.responses.victim.front(), 0, 0, "responses start at zero change");
+    near(corner.responses.victim.back(), 0.74, 0.001, "victim step");
+
+    const fs::path scratch = fs::temp_directory_path() / ("gauro_model_test_" + std::to_string(::getpid()));
+    auto variant = [&](const std::string& name, const std::string& file, const std::function<std::string(std::string)>& edit) {
+        const fs::path folder = scratch / name;
+        fs::create_directories(folder);
+        for (const char* each : {"blocks.txt", "responses.csv", "ring_table.csv", "slicers.csv"})
+            fs::copy_file(good / each, folder / each, fs::copy_options::overwrite_existing);
+        std::ifstream in(good / file);
+        const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+        if (edit)
+            write(folder / file, edit(text));
+        else
+            fs::remove(folder / file);
+        check(rejects(folder, name), "rejects " + name);
+    };
+    auto replace = [](std::string text, const std::string& from, const std::string& to) {
+        const auto at = text.find(from);
+        if (at != std::string::npos)
+            text.replace(at, from.size(), to);
+        return text;
+    };
+    variant("missing_ring_table", "ring_table.csv", nullptr);
+    variant("missing_blocks", "blocks.txt", nullptr);
+    variant("missing_key", "blocks.txt", [&](std::string t) { return replace(t, "trim_lsb_v", "trim_step_v"); });
+    variant("garbled_value", "blocks.txt", [&](std::string t) { return replace(t, "= 0.986", "= 0.98x6"); });
+    variant("negative_pole", "blocks.txt", [&](std::string t) { return replace(t, "ctle_fp1_hz = ", "ctle_fp1_hz = -"); });
+    variant("ring_header", "ring_table.csv", [&](std::string t) { return replace(t, "band,code,f_hz", "band,code,f"); });
+    variant("ring_short", "ring_table.csv", [&](std::string t) { return t.substr(0, t.size() / 2); });
+    variant("ring_garbled", "ring_table.csv", [&](std::string t) { return replace(t, "\n3,17,", "\n3,17,x"); });
+    variant("ring_duplicate", "ring_table.csv", [&](std::string t) { return replace(t, "\n3,17,", "\n3,16,"); });
+    variant("responses_grid", "responses.csv", [&](std::string t) { return replace(t, "5.000000e-11,", "5.100000e-11,"); });
+    variant("responses_columns", "responses.csv", [&](std::string t) { return replace(t, "aggressor2_v", "other_v"); });
+    variant("responses_empty", "responses.csv", [](std::string) { return std::string("time_s,victim_v,aggressor1_v,aggressor2_v\n"); });
+    variant("slicers_missing_row", "slicers.csv", [&](std::string t) { return replace(t, "\n7,", "\n6,"); });
+    variant("slicers_garbled", "slicers.csv", [&](std::string t) { return replace(t, "\n2,", "\n2,,"); });
+    fs::remove_all(scratch);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: model_test CASES_FOLDER\n");
+        return 2;
+    }
+    test_ctle();
+    test_prbs();
+    test_estimate();
+    test_worst();
+    test_lock_history();
+    test_ring();
+    test_line();
+    test_inputs(argv[1]);
+    std::printf("%d checks, %d failed\n", checks, failures);
+    return failures ? 1 : 0;
+}

@@ -76,6 +76,6 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | slicer clock edges under 50 ps | at most 74, 98, 61 ps, not resolved at the bench's 25 ps step | ring bench | unverified |
 | d ln f / d ln I within 0.9 to 1.1 around mid-scale | 0.95 to 1.00, 0.82 to 0.91, 1.03 to 1.07 | ring bench | missed at slow |
 | neighbouring bands at most 10% apart | at most 5.3, 5.8, 4.7% | ring bench | met |
-| idac monotonic | falls 38 LSB at each segment boundary | `tools/idac_sweep.py` at typical | missed |
+| idac monotonic | DNL from -67 to +4 LSB over six mismatch samples | `signoff sim signoff/gauro.toml idac --corner typ` | missed |
 | demux samples 150 ps after the slicer settles at slow | 523 ps | `tools/demux_logic_check.py` | met |
 | loop latency at most three clk125 cycles | 1.51 cycles in the logic, 3.03 to 3.06 from a word's first slicer sample | logic unit bench, demux check | 0.06 cycle over from the first bit |

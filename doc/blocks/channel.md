@@ -45,7 +45,7 @@ The subcircuit holds 2913 unknowns. Driven by the bench transmitter with all thr
 
 ## Channel bench
 
-The channel bench (`benches/channel.sp`) drives one copy of the trace through 50 Ω on each line and loads each far end with 50 Ω. Three AC sweeps from 0 to 40 GHz in 10 MHz steps drive the victim pair, then aggressor pair 1, then aggressor pair 2, each with ±1 V open circuit, so the far-end differential voltage is the mixed-mode transmission. A transient run sends a single one of 500 ps after a run of zeros on the victim pair (1.6 Vppd open circuit, 60 ps edges from 20 to 80%). `tools/channel_post.py` reads the wrdata files and prints the figures. The pulse reference is the inverse FFT of the AC S21 times the spectrum of the same source waveform, halved for the matched source and load. The error is the largest difference over the 10 ns transient, in percent of the reference peak.
+The channel bench (`benches/channel.sp`) drives one copy of the trace through 50 Ω on each line and loads each far end with 50 Ω. Three AC sweeps from 0 to 40 GHz in 10 MHz steps drive the victim pair, then aggressor pair 1, then aggressor pair 2, each with ±1 V open circuit, so the far-end differential voltage is the mixed-mode transmission. A transient run sends a single one of 500 ps after a run of zeros on the victim pair (1.6 Vppd open circuit, 60 ps edges from 20 to 80%). `benches/channel_post.py` reads the wrdata files and prints the figures, and it prints as `cpu_s` the analysis time that ngspice reports at the end of the run's log. The pulse reference is the inverse FFT of the AC S21 times the spectrum of the same source waveform, halved for the matched source and load. The error is the largest difference over the 10 ns transient, in percent of the reference peak.
 
 | Figure | Limit | Channel model, typical |
 |---|---|---|

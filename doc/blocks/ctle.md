@@ -55,17 +55,24 @@ The fit is A0 (1 + s/ωz) / ((1 + s/ωp1)(1 + s/ωp2)) with real poles. A free f
 
 ## Eye bench
 
-The eye bench (`tools/eye_bench.py`, bench eye) sends PRBS7 from the bench transmitter (`tools/tx_gen.py`) over the package trace (`channel/package_trace.sp`) into rx_term and the CTLE. Both aggressor pairs of the trace are driven with PRBS15 at the seeded random phase that the transmitter draws, and their far ends are terminated in 50 Ω to 0.8 V. The transmitter gives 1.6 V open circuit (800 mVppd into 100 Ω) from 50 Ω a side, with 60 ps edges and 0.05 UIpp of duty-cycle distortion. Random jitter is left out because the row is the deterministic eye and the link model adds the 0.018 UI rms itself.
+The eye bench (`benches/eye_bench.py`, bench eye) sends PRBS7 from the bench transmitter (`tools/tx_gen.py`) over the package trace (`channel/package_trace.sp`) into rx_term and the CTLE. Both aggressor pairs of the trace are driven with PRBS15 at the seeded random phase that the transmitter draws, and their far ends are terminated in 50 Ω to 0.8 V. The transmitter gives 1.6 V open circuit (800 mVppd into 100 Ω) from 50 Ω a side, with 60 ps edges and 0.05 UIpp of duty-cycle distortion. Random jitter is left out because the row is the deterministic eye and the link model adds the 0.018 UI rms itself. The transmitter's lines are written as behavioural sources (`pwl(time, ...)`), whose corners set no breakpoints.
 
 The CTLE is loaded by the eight slicers. Each is clocked at 500 MHz through a kit buffer (sg13g2_buf_4) from a phase one eighth of a period after the previous one, so their kickback is on the CTLE output, and each q and qb drives a kit inverter as the next stage. The cal input and the trim code 32 come from kit tie cells through sg13g2_buf_1. The bias block feeds the CTLE, and its iref output sinks from a PMOS diode that stands in for the idac.
 
-The transient covers 136 bits at 2 GBd. The first 8 UI are left out, so the eye is judged over 128 bits (printed as eye_bits), which holds every 7-bit pattern of PRBS7. The eye measurement (`tools/eye.py`) folds the differential waveform at the bit period, finds the latency and eye centre from the bits sent, and gives the width as the open fraction of a UI at 0 V and the height as the smallest one minus the largest zero at the best phase. Only one aggressor seed (1) is run at each corner, because one transient takes about 2.5 to 3.5 CPU minutes with the slicers switching. Seeds 2 and 3 were run once by hand at the slow corner with the bench's own decks: they gave 0.81 UI and 579 mV, and 0.83 UI and 573 mV, at the CTLE output. The worst over the three seeds at slow is therefore 0.81 UI and 573 mV. No more seeds have been run.
+The transient covers 136 bits at 2 GBd. The first 8 UI are left out, so the eye is judged over 128 bits (printed as eye_bits), which holds every 7-bit pattern of PRBS7. The eye measurement (`tools/eye.py`) folds the differential waveform at the bit period, finds the latency and eye centre from the bits sent, and gives the width as the open fraction of a UI at 0 V and the height as the smallest one minus the largest zero at the best phase.
+
+Both runs go through `tools/spice_run.py`, and every printed figure comes from the files they leave in the run folder (`figures` in the bench): the operating point in ac.log, the AC table ac.txt, and for each seed the wave table and the bits file. The wave table is read by its column names, so the eye is taken at v(outp) − v(outn) and the pads' eye at v(inp) − v(inn), and the unit interval is read back from the bits file, so a transmitter at another rate fails the run. The worst width and the worst height are taken over the seeds separately. The unit tests run `figures` on made-up run folders with a known eye at each node.
+
+Only one aggressor seed (1) is run at each corner, because one corner takes 3.0 to 3.7 CPU minutes (cpu_s), nearly all of it in the transient with the slicers switching. Seeds 2 and 3 were run once by hand at the slow corner with the bench's earlier decks, whose transmitter used PWL voltage sources: they gave 0.81 UI and 579 mV, and 0.83 UI and 573 mV, at the CTLE output. No more seeds have been run.
+
+Runs of `signoff sim signoff/gauro.toml eye --corner C` on the schematic:
 
 | Figure | Limit at slow | typ | slow | fast |
 |---|---|---|---|---|
-| width_ui, CTLE output | at least 0.40 UI | 0.84 UI | 0.83 UI | 0.86 UI |
-| height_mv, CTLE output | at least 90 mV | 609 mV | 603 mV | 605 mV |
+| width_ui, CTLE output | at least 0.40 UI | 0.83 UI | 0.83 UI | 0.86 UI |
+| height_mv, CTLE output | at least 90 mV | 609 mV | 602 mV | 605 mV |
 | input_width_ui, pads | | 0.80 UI | 0.80 UI | 0.80 UI |
-| input_height_mv, pads | | 397 mV | 411 mV | 382 mV |
+| input_height_mv, pads | | 393 mV | 407 mV | 379 mV |
+| cpu_s | | 202 s | 183 s | 224 s |
 
 The plot eye_ctle.png in doc/plots shows the slow run. It is made by `make plots`, which reruns the bench at the slow corner, or from a finished run by `python3 tools/plot_eye.py --folder build/signoff/gauro.sim.eye/spec/eye/slow`.

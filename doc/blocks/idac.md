@@ -32,6 +32,24 @@ With the offset of 22 segments the mid-scale code 512 gives 26 segments (104 µA
 
 The offset and the DAC share the one reference, so iout follows the bias block's current over corners and temperature. The compliance of iout is the drain headroom of a 0.5 µm PMOS at 2 µA per unit plus the drop of a steering switch, about 0.3 V below vdd. The ring's diode sits near 0.5 V at the typical corner.
 
-The DAC is not monotonic. A DC sweep of every code (`tools/idac_sweep.py`, schematic, typical) shows the current falling by about 1.26 µA (38 LSB) at each segment boundary, because the mid and fine chains come out 1.25 and 1.68 times their design value (see the note on idac monotonicity). Mismatch has not been simulated. The ring bench measures iout at codes 0, 342, 512, 682 and 1023 in every band and prints the span on both sides of mid-scale.
+The DAC is not monotonic. The mid and fine chains are copies of copies, so each carry into a segment or a mid bit adds whatever the chains' ratios give (see the note "Idac loses current at every segment boundary"). Supply current is about 190 µA at mid-scale, 0.22 to 0.25 mW including the 50 µA reference leg, against a budget of 0.6 mW.
 
-Supply current is about 180 µA at mid-scale (0.22 mW at 1.2 V) against a budget of 0.6 mW, including the 50 µA reference leg.
+## Testbench
+
+The idac bench (`benches/idac_bench.py`, command bench `idac` with the idac, bias and ring cells) runs once for each corner and mismatch sample. It sweeps every code at DC with the bias block as reference and a copy of the ring's own input diode (the devices of the ring cell from iin to vss) as load, with the code bits driven through kit buffers. DNL is taken against the end-point line. The same sweep, through `sweep_currents(header, netlist, vdd, folder)` in `tools/idac_figures.py`, gives the ring table its current at every code and writes `idac_current.csv` (code, i_a). A transient then steps 447 to 448, 511 to 512 and 512 to 514 and back, each code held 6 ns, and prints for each step the time until iout stays within 1% of the step; a step still moving in the last nanosecond is printed at 6 ns. An operating point at code 1023 prints each level's headroom (|Vds| less |Vdsat|).
+
+| Figure | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| idac.dnl_min (LSB) | at least −0.5 | −66.8 to −21.3 | −51.5 to −14.6 | −86.9 to −31.0 |
+| idac.dnl_max (LSB) | at most 1 | 0.90 to 4.07 | 0.69 to 3.14 | 1.22 to 4.79 |
+| LSB (ppm of code 512) | about 300 | 303 to 312 | 300 to 307 | 307 to 317 |
+| span at code 0 and 1023 (%) | about ±15 | −15.3 to −14.6, +15.9 to +17.0 | −15.3 to −14.6, +15.6 to +16.4 | −15.3 to −14.6, +16.3 to +17.6 |
+| settle_ns | at most 2 | not settled in 5 ns | not settled in 5 ns | not settled in 5 ns |
+| smallest headroom (mV) | | 349 (mid bits) | 240 (mid bits) | 456 (mid bits) |
+| CPU a corner, six samples (s) | at most 300 | 233 | 184 | 221 |
+
+The figures come from the schematic, over six mismatch samples at each corner, from `signoff sim signoff/gauro.toml idac --corner typ` (and slow, fast). Both DNL rows are missed and stand on the pending list.
+
+## Divided design
+
+A cell with next-unit division at three levels was designed and checked at its operating points, and is described in the note "Divided idac does not converge in a DC sweep". Its DC sweep falls back to gmin stepping at nearly every code, so it is not in the cell yet.

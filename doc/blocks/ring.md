@@ -6,7 +6,23 @@ The ring is a four-stage pseudo-differential current-starved ring oscillator wit
 
 Each half of a stage is a starved inverter. A PMOS of sixteen 2.5 µm by 0.5 µm units sits at vdd and an NMOS of sixteen 1 µm by 0.5 µm units at vss, each carrying 13 µA per unit at the mid-scale current (208 µA per device). The stage switches between them and the node are 16 µm (PMOS) and 8 µm (NMOS) wide, so that the starving devices and not the switches set the current of every edge. A starved cross-coupled inverter pair at a quarter of the stage current (four units, 1 µm and 0.5 µm switches) holds the two halves of each stage in opposition.
 
-The bias is an NMOS diode of eight units at iin (104 µA at mid-scale) and a leg of eight units that feeds a PMOS diode of eight units. Both rails of the ring are thus copies of iin.
+```
+  bias                                      one stage half, eight in the ring
+
+  vdd ── P diode, 32 units ── vbp                   vdd
+  vbp ── N leg, 32 units, gate iin ── vss            │
+  iin ── N diode, 8 units ── vss          vbp ── P starve, 16 units
+                                                     │
+                                         input ── P switch, 16 µm
+                                                     ├── node: next stage, latch, buffer, band caps
+                                         input ── N switch, 8 µm
+                                                     │
+                                          iin ── N starve, 16 units
+                                                     │
+                                                    vss
+```
+
+The bias is an NMOS diode of eight units at iin (104 µA at mid-scale) and a leg of 32 units that feeds a PMOS diode of 32 units at vbp. Both rails of the ring are thus copies of iin. The PMOS bias node carries the gates of 168 starving units, so the leg and its diode are four times the NMOS diode to let vbp follow a code step quickly (see the code step below).
 
 Stage k takes the nodes of stage k−1 (stage 0 takes stage 3 crossed over), so the nodes switch in the order p0, n1, p2, n3, n0, p1, n2, p3 for rising edges, one eighth of a period apart.
 
@@ -14,15 +30,15 @@ Stage k takes the nodes of stage k−1 (stage 0 takes stage 3 crossed over), so 
 
 Each of the eight nodes carries four binary-weighted MIM capacitors (1, 2, 4 and 8 units of 1.3 µm by 1.3 µm, about 2.6 fF a unit) whose bottom plates reach vss through NMOS switches. A band bit at 1 turns its switch off, so a higher band code gives a higher frequency. An off capacitor still loads the node through the switch junction, which is kept small (0.3 µm per unit).
 
-## Start-up
+## Enable and start-up
 
-The pseudo-differential ring has a stable state with both halves equal, which a noiseless simulator never leaves. While kick = 1, a weak NMOS (0.3 µm by 1 µm) pulls p0 low and a weak PMOS pulls n0 high. They are far weaker than a stage, so they only tilt stage 0, and the ring leaves reset in the differential mode. Every other node carries the same two devices switched off, so the load is equal on all eight nodes.
+The pseudo-differential ring has a stable state with both halves equal, which a noiseless simulator never leaves, and a ring latched that way with its bias settled stays latched through a kick. While en is low an NMOS of 4 µm shorts iin to vss and a PMOS of 2 µm pulls vbp to vdd, so no starving device conducts. While kick = 1, a weak NMOS (0.3 µm by 1 µm) pulls p0 low and a weak PMOS pulls n0 high. They are far weaker than a stage, so they only tilt stage 0, and every other node carries the same two devices switched off to keep the load equal on all eight nodes.
 
-The kick must be held until the bias and the idac have settled. Released earlier, the ring can fall into the equal state for good. The ring bench holds it for 30 ns after the supply ramp.
+A start or restart drops en, holds the kick, raises en and releases the kick once the rails have settled. The ring bench holds en low for 6 ns and the kick for 2 ns after en rises. With en low for only 2.5 ns the ring stayed latched at the slow corner, so the sequencer must hold en low for at least one reference cycle.
 
 ## Phase buffers
 
-Each phase is the complementary ring node through three inverters (0.5/1, 1.5/3 and 4/8 µm). Every phase drives one slicer clock, the demux's flop or its matching dummy, and about 20 fF of wire, so the eight loads are equal.
+Each phase is the complementary ring node through three inverters. The first is 1 µm by 0.3 µm (NMOS) and 2 µm by 0.3 µm (PMOS), so that its threshold mismatch on the slowly slewing ring node moves a phase by little. The second and third are 1.5/3 µm and 4/8 µm at minimum length. Every phase drives one slicer clock, the demux's flop or its matching dummy, and about 20 fF of wire, so the eight loads are equal.
 
 | Phase | Ring node | Use |
 |---|---|---|
@@ -40,47 +56,80 @@ Each phase is the complementary ring node through three inverters (0.5/1, 1.5/3 
 | Port | Direction | Function |
 |---|---|---|
 | iin | input | NMOS diode, the idac sources the ring current into it |
+| en | input | 1 runs the ring, 0 stops its current and frees its nodes |
 | kick | input | 1 holds the start-up kick |
 | b0..b3 | input | band code, b3 is the MSB, a higher code is faster |
 | ph0..ph7 | output | full-swing phases, ph(k+1) rises one eighth of a period after ph(k) |
 | vdd, vss | supply | 1.2 V and ground |
 
+## Ring table
+
+`tools/ring_table.py` builds `ring_table.csv` (columns band, code, f_hz, 16 × 1024 rows) for the model, with `build_table(header, netlist, vdd, folder)`. It takes the idac's DC current at every code from the idac's own sweep, and the ring's frequency against current in each band from short transient runs of ring, idac and bias:
+
+1. a run of 5 ns at band 8 and code 512 from a running state set by .ic, then 5 ns more with the eight slicers and the demux as loads from the state at its last rising edge of ph0, which give the phase spacing over the last 3.5 ns and a snapshot of the ring's nodes;
+2. one run at code 512 that starts from the snapshot and steps through all sixteen bands in Gray order, one band bit at a time, with 2 ns to settle and one period of every phase to measure each band;
+3. one run each at codes 0 and 1023 through bands 0, 8 and 15.
+
+In each band, ln f is then the quadratic in ln I through codes 0, 512 and 1023, evaluated at every code's DC current. The end codes of the bands that were not run take the log ratio to their mid-scale frequency from a quadratic in the log of that frequency through bands 0, 8 and 15. The runs use the lane's step (25 ps) and tolerances (`set xtrtol=7`, `.option klu`). The same call writes `ring_snapshot.txt` at band 8 and code 512 (band, code, then node name = voltage for the ring's inner nodes, with ph0 crossing vdd/2 at that instant) for a start by .ic, and `ring_settle.txt` with ring_settle_s, the time constant of the frequency after the code step below. `snapshot()` writes the snapshot for any other band and code.
+
+The sweeps run without the slicers and the demux, which cost three quarters of the CPU time. Over 20 ns at the slow corner the loads moved the frequency at band 8 by less than 50 ppm, because the first buffer inverter is the only load on a ring node. A band switch disturbs the ring for one to three nanoseconds and every segment measures a single period, so a table point carries an error of a few hundred ppm. At the typical corner band 8 at code 512 read between 423.61 and 423.80 MHz in the sweeps of different runs and 423.81 MHz over 40 ns of a run of its own.
+
+Against a converged run (trtol 1, reltol 1e-4, 2 ps maximum step) the lane's step and tolerances read the period of ring, idac and bias 560 ppm long at the typical corner (band 8 and code 512 without loads, 423.809 against 424.048 MHz from 20 to 30 ns). Every frequency of the table and the bench is therefore about 560 ppm low, as in the lane.
+
 ## Ring bench
 
-The ring bench (`tools/ring_bench.py`) runs the ring and the idac with the bias block, eight slicers and the demux as loads, from a supply ramp with no initial conditions. Kick, reset, band and code bits reach the blocks through sg13g2_buf_1 cells from PWL sources. After the start-up the ring runs at band 8 and code 512, then every band at codes 0, 342, 512, 682 and 1023 in one transient, with 3 ns to settle and 4 ns to measure each point. The idac current is read through a 0 V source between iout and iin.
+The ring bench (`benches/ring_bench.py`) runs the table's runs, whose mid-scale sweep ends with a code step from 512 to 576 at band 8, and one run more, a restart from the latched state. Kick, enable, band and code bits reach the blocks through sg13g2_buf_1 cells. The restart starts with p0, n0, p2 and n2 high and the other nodes low by .ic, kicks from 2 to 4 ns, holds en low from 10 to 16 ns with the kick held, and releases the kick at 18 ns. The bench `ring_spacing` (`benches/ring_bench.py --spacing`) runs only the loaded runs of step 1, once for each mismatch sample.
 
 | Figure | Meaning |
 |---|---|
-| coverage_pct | share of 450 to 550 MHz inside the union of the bands' ranges from code 0 to code 1023 |
-| f_max_mhz, f_min_mhz | highest and lowest frequency over bands and codes |
-| f_mid_mhz | band 8 at code 512 |
-| spacing_spread_ps | largest minus smallest of the eight phase spacings at band 8, code 512 |
-| duty_min_pct, duty_max_pct | duty cycle of the eight phases there |
-| edge_max_ps | slowest 10 to 90% edge of the eight phases there (sampled at 25 ps, an upper bound) |
-| slope_band_N | d ln f / d ln I between codes 342 and 682 (±5% of the current) |
-| band_step_max_pct, band_step_min_pct | spacing of neighbouring bands at code 512 |
+| coverage_pct | share of 450 to 550 MHz that some band reaches without a code step above half a band step |
+| half_band_step_pct | half the mean ratio between neighbouring bands at code 512, the gap threshold |
+| code_step_max_ppm, code_step_max_band, code_step_max_code | largest step between neighbouring codes in the table |
+| f_max_mhz, f_min_mhz | highest and lowest frequency of the table |
 | band_N_low_mhz, band_N_mid_mhz, band_N_high_mhz | band N at codes 0, 512 and 1023 |
-| dac_span_low_pct, dac_span_high_pct | idac current at codes 0 and 1023 against code 512 |
-| power_mw | ring with buffers plus idac, interpolated to 500 MHz between bands at code 512 |
+| band_step_max_pct, band_step_min_pct | spacing of neighbouring bands at code 512 |
+| slope_band_N, slope_min, slope_max | d ln f / d ln I between codes 342 and 682 (±5% of the current), from the table |
+| step_slope | the same from the code step at band 8 |
+| i_mid_ua, dac_span_low_pct, dac_span_high_pct | idac current at code 512, and at codes 0 and 1023 against it |
+| f_mid_mhz | band 8 at code 512 with the loads, over 3.5 ns |
+| spacing_error_ps | largest distance of a phase spacing from an eighth of the period, with the loads |
+| power_mw | ring with buffers plus idac at band 8 and code 512, with the loads |
+| step_settled_4ns_pct, step_settled_pct | share of the frequency step reached 4 ns and 8 ns after the code step |
+| step_settle_ns, step_tau_ns | time after which the step stays above 90%, and the time constant from its 10% and 90% times |
+| latched_at_start, kick_only_runs | the ring started latched, and whether the kick alone restarted it |
+| restart_ok, restart_ns | the ring runs after the enable sequence, and the time from en rising until ph0 keeps its final period within 5% |
+| cpu_*_s, cpu_s | CPU time of each run and of the whole bench |
 
 ## Results
 
-Figures from `signoff sim signoff/gauro.toml ring --corner typ` (typical) and `signoff sim signoff/gauro.toml ring --corner slow,fast` (slow and fast), on the schematics of ring, idac, bias, slicer and demux.
+Figures from `signoff sim signoff/gauro.toml ring --corner C -j 1`, one corner a run, on the schematics of ring, idac, bias, slicer and demux. The idac in these runs falls about 37 LSB at every segment boundary, which gives the largest code step at code 128. At the fast corner that step is larger than half a band step, so it is a gap in its band, but other bands cover its frequencies.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | coverage_pct | 100 | 100 | 100 |
-| f_min_mhz to f_max_mhz | 328 to 666 | 321 to 650 | 328 to 652 |
-| f_mid_mhz (band 8, code 512) | 461 | 450 | 456 |
-| band_step_max_pct | 5.3 | 5.8 | 4.7 |
-| slope_band_N | 0.945 to 1.001 | 0.819 to 0.912 | 1.028 to 1.069 |
-| spacing_spread_ps | 0.09 | 0.34 | 0.82 |
-| edge_max_ps (upper bound, not resolved) | 74 | 98 | 61 |
-| dac_span_low_pct, dac_span_high_pct | 15.1, 16.1 | 15.0, 15.8 | 15.0, 16.6 |
-| power_mw | 1.65 | 1.44 | 1.91 |
+| f_min_mhz to f_max_mhz | 299 to 601 | 294 to 591 | 298 to 585 |
+| band_0_low_mhz, band_15_high_mhz | 299, 601 | 294, 591 | 298, 585 |
+| f_mid_mhz (band 8, code 512, loaded) | 423.5 | 416.5 | 416.8 |
+| band_step_min_pct to band_step_max_pct | 2.30 to 3.48 | 2.47 to 3.85 | 2.08 to 3.03 |
+| half_band_step_pct | 1.39 | 1.52 | 1.23 |
+| code_step_max_ppm (at code) | 11700 (128) | 7519 (128) | 17591 (128) |
+| slope_min to slope_max | 0.902 to 0.907 | 0.788 to 0.806 | 0.969 to 0.989 |
+| step_slope | 0.891 | 0.806 | 0.980 |
+| dac_span_low_pct, dac_span_high_pct | 15.1, 16.2 | 15.1, 15.8 | 15.1, 16.6 |
+| spacing_error_ps (no mismatch) | 0.94 | 1.19 | 0.76 |
+| step_settled_4ns_pct, step_settled_pct | 90.3, 100.5 | 84.3, 97.9 | 93.6, 99.9 |
+| step_settle_ns, step_tau_ns | 3.95, 1.65 | 4.79, 2.04 | 3.51, 1.58 |
+| kick_only_runs, restart_ok | 0, 1 | 0, 1 | 0, 1 |
+| restart_ns | 5.74 | 6.06 | 7.56 |
+| power_mw | 1.97 | 1.73 | 2.26 |
+| cpu_s | 221 | 196 | 256 |
 
-The union of the bands covers 450 to 550 MHz at every corner. The slope d ln f / d ln I stays within 0.9 to 1.1 at typical and fast but falls to 0.82 to 0.91 at the slow corner, where the starving devices leave less headroom to the stage switches, so the constant relative gain holds only to about 10% there. The slope is taken between codes 342 and 682, across the idac's non-monotonic step at code 512 (see the idac page).
+The union of the bands covers 450 to 550 MHz at every corner, and the fastest band reaches 601 MHz at typical. The slope d ln f / d ln I holds between 0.9 and 1.1 at the typical and fast corners but not at the slow corner, where it is about 0.8. A code step reaches 90% of its frequency step 4.8 ns after the step at the slow corner, against 4 ns, and about 1 ns of that is the idac's own delay. The latched ring stays latched through a kick alone at every corner, and the enable sequence restarts it.
 
-The bands at code 512 span a ratio of only 1.6, short of the 340 to 760 MHz aim, and band bit b0 moves the frequency by only about 1%, so neighbouring bands are uneven. The slopes alternate between even and odd bands (about 0.99 and 0.95) because odd bands step their codes downward and the bias has not fully settled within 3 ns. The 10 to 90% edge time is not resolved at the 25 ps step of the bench, so the 50 ps edge budget is unverified.
+With mismatch, `signoff sim signoff/gauro.toml ring_spacing --corner C -j 1` gave these worst spacing errors over the five samples of the row, with the loads. The row ring_phase_spacing is therefore not met (see the note on the ring phase spacing).
 
-The bench takes far longer than its aim of about three CPU minutes a corner, because about 1000 transistors are simulated over 610 ns at 25 ps steps (about 30 CPU minutes at the typical corner). Its time-out is 90 minutes.
+| Corner | spacing_error_ps of samples 1 to 5 | Frequency at band 8, code 512 | CPU s |
+|---|---|---|---|
+| typ | 11.3, 19.1, 13.6, 16.4, 7.6 | 404 to 430 MHz | 218 |
+| slow | 10.8, 20.9, 14.5, 16.2, 8.4 | 407 to 420 MHz | 224 |
+| fast | 11.5, 17.8, 13.5, 17.7, 6.1 | 389 to 426 MHz | 258 |

@@ -29,7 +29,7 @@ Wire loads of 10 fF are placed on inp and inn and 20 fF on vtt.
 
 ## Figures
 
-These come from the eye bench (`signoff sim signoff/gauro.toml eye --corner C`, schematic), with the bench transmitter's common mode of 0.80 V on the line.
+These come from the eye bench (`benches/eye_bench.py`, run by `signoff sim signoff/gauro.toml eye --corner C` on the schematic), with the bench transmitter's common mode of 0.80 V on the line.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

@@ -51,22 +51,26 @@ The decision depends slightly on the previous one. On a slow ramp the output alt
 
 ## Offset bench
 
-The slicer row is measured by `tools/slicer_bench.py`, a command bench with rx_term, ctle, bias and one slicer as transistors in the mismatch run. The bench transmitter of the channel bench sends PRBS7 on the victim pair and PRBS15 on both aggressor pairs through the package trace into rx_term. One slicer is clocked at 500 MHz through sg13g2_buf_8. Its q and qb each drive an sg13g2_inv_1, and the other seven slicers and the wire are estimated as 35 fF and 30 fF on each ctle output. cal and the trim bits come from sg13g2_buf_1 cells.
+The slicer row is measured by `benches/slicer_bench.py`, a command bench with rx_term, ctle, bias and all eight slicers as transistors in the mismatch run. The slicer under test is clocked by ph0 and has its own trim lines. The other seven sit on ph1 to ph7 at trim code 32, so the CTLE carries the input capacitance and the kickback of eight slicers on their own phases, as in the lane. Their trim lines come from one shared sg13g2_buf_1 for each level, their q outputs carry 17 fF (a demux flop's data input and its route) and their qb outputs 2 fF. The q and qb of the slicer under test each drive an sg13g2_inv_1 as well. The CTLE output bus carries 30 fF a side.
 
-The bench runs one transient in one ngspice process. Its control loop stops the transient after each step, changes the sources with `alter` and resumes, so the mismatch sample and the circuit state are the same in every step.
+Each phase starts from a ring-node waveform, a smooth function of time (tanh of a sine) with 120 ps edges (10 to 90%) behind 2 kΩ, and passes through a copy of the ring's phase buffer. The bench reads the buffer's devices from phase buffer 0 of `cells/ring.sp` at every run, so it clocks the slicers through exactly the ring's inverters, and it fails when that block cannot be found. Every phase also drives a copy of the demux's clock inverter (`demux_clock` in `cells/demux.sp`) with 25 fF of flop clock pins, and 20 fF of phase line. A pulse source would set a breakpoint at each of its corners, eight to a nanosecond, so the node waveform has none.
 
-1. With cal = 1 and the far end sending, a binary search sets the trim from t5 down to t0. Each step takes three decisions, and the bit is kept when at least two read 1.
-2. cal goes to 0, the victim holds a steady differential level and the aggressors stop. After 11 ns the ctle output at zero input is read.
-3. A binary search of the level (±0.2 V open circuit at the transmitter, ten steps) finds where the decision flips with the final trim. The flip is midway between the ctle output differentials at the clock edges of the two bracketing steps.
+The bench transmitter drives the pads through 50 Ω a side, without the package trace. After the far end stops, the trace's slow tail kept the CTLE input moving by several millivolts for more than 5 ns, and a sample must fit in about 40 CPU seconds. Without the trace, the pads see the whole 800 mVppd with 60 ps edges during calibration, which couples more through the open input switches than the trace would.
 
-The residual offset is the flip less the ctle output at zero input, which is the ctle gain times the flip point referred to its input. Its magnitude is printed as `offset_trimmed_mv`. The bench also prints `trim_code`, `trim_at_rail` (1 when the search ends at code 0 or 63) and `ctle_offset_out_mv`, and fails when ngspice fails, a measure fails, or the flip lies outside the level range. A sample takes 35 to 45 s of CPU at typical.
+The bench runs one transient in one ngspice process through `tools/spice_run.py`. Its control loop stops the transient after each step, changes the sources with `alter` and resumes, so the mismatch sample and the circuit state are the same in every step.
 
-Runs of `signoff sim signoff/gauro.toml slicer --corner C --samples 2` on the schematic:
+1. With cal = 1 and the transmitter sending PRBS7, a binary search sets the trim from t5 down to t0, one decision a step.
+2. cal goes to 0 and the transmitter holds a steady differential level. One clock period later the level search starts.
+3. A binary search of the level (±35 mV open circuit at the transmitter, about ±17 mV at the CTLE input and output, seven decisions from level 0) finds where the decision flips with the final trim. The CTLE output and input differentials of a step are read where ph0 crosses half the supply, about 0.21 ns after the ring node falls, because that is the instant the slicer samples. The flip is midway between the CTLE output differentials of the two bracketing steps.
 
-| Corner | Trim codes | Residual offset | Ctle output at zero input |
-|---|---|---|---|
-| typ | 25, 26 | 0.46, 0.76 mV | 0.66 to 6.60 mV |
-| slow | 24, 25 | 0.94, 1.70 mV | 0.03 to 5.49 mV |
-| fast | 25, 26 | 0.98, 3.48 mV | 1.41 to 7.65 mV |
+The residual offset is the flip less the CTLE output at zero input. The CTLE gain is the slope of a straight line through the CTLE output against its input over every level step after the first. The output at zero input is then the median, over the last four steps, of the output less the gain times the input. Those steps come last after the end of calibration and move the level least, so the CTLE has settled, while the first steps can lie 0.3 mV off the line. The other slicers' decisions also move the CTLE output through their kickback, by up to 0.8 mV in one sample of 16 at typical, and the median keeps one such step from shifting the result. The bench fails when the gain lies outside 0.5 to 3 or the last four steps spread by more than 1.5 mV. The magnitude of the residual is printed as `offset_trimmed_mv`. The bench also prints `trim_code`, `trim_at_rail` (1 when the search ends at code 0 or 63), `ctle_offset_out_mv` and `cpu_s`, and fails when ngspice fails, the run stops short, a measure fails, or the flip lies outside the level range. The figures come from the log alone (`figures` in the bench), which the unit tests read on recorded and made-up logs.
 
-The row takes 16 samples at each corner, and those runs were not made here. The residual can reach one trim step plus the difference between the ctle output in calibration and in normal operation, about 1.5 mV in fast sample 1.
+Runs of `signoff sim signoff/gauro.toml slicer --corner C --samples N` on the schematic:
+
+| Corner | Samples | Trim codes | Residual offset | Ctle output at zero input | CPU a sample |
+|---|---|---|---|---|---|
+| typ | 16 | 25 to 40 | 0.58 to 2.57 mV | 0.24 to 7.77 mV | 55 to 68 s |
+| slow | 2 | 31, 38 | 1.23, 2.97 mV | 0.60, 5.53 mV | 41, 43 s |
+| fast | 2 | 30, 37 | 1.51, 2.85 mV | 2.51, 8.01 mV | 71, 73 s |
+
+No trim search ended at a rail, and every sample met the row. The flip depends on the transient tolerance: at trtol 1 typical sample 1 read 1.52 mV instead of 2.33 mV at the default trtol of 7 (in a run that read the CTLE output at the ring node's edge), so a residual carries about 1 mV of error from the time step. The 16 typical samples took 16.2 CPU minutes in all, so a corner takes about 16 CPU minutes at typical, 19 at fast and 11 at slow, against a budget of 10. The slow and fast corners have only been run with two samples.

@@ -1,6 +1,6 @@
 # Idac loses current at every segment boundary
 
-A DC sweep of the idac with the bias block, sourcing into an NMOS diode of eight 1 µm / 0.5 µm units (`tools/idac_sweep.py`, schematic, typical corner), gave a current that falls by about 1.26 µA (38 LSB) at every segment boundary (127 to 128, 255 to 256, 511 to 512 and so on). The binary part comes out larger than a segment, because the mid unit is 1.25 times and the fine unit 1.68 times its design value. The cell in the project still has this fault, and the lane works around it by starting in band 11 near code 445, more than 60 codes from the nearest boundary.
+A DC sweep of the idac with the bias block, sourcing into an NMOS diode of eight 1 µm / 0.5 µm units (the DC sweep now in the idac bench, schematic, typical corner), gave a current that falls by about 1.26 µA (38 LSB) at every segment boundary (127 to 128, 255 to 256, 511 to 512 and so on). The binary part comes out larger than a segment, because the mid unit is 1.25 times and the fine unit 1.68 times its design value. The cell in the project still has this fault, and the lane works around it by starting in band 11 near code 445, more than 60 codes from the nearest boundary.
 
 ## Cause
 

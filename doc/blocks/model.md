@@ -1,0 +1,146 @@
+# Link model
+
+The link model is a bit-by-bit C++ simulator of the slice built around rx_logic itself. The logic is compiled by Verilator from the same `rtl/` sources that run in d_cosim, and the model drives its clocks, data and register port from event to event. The analog path is reduced to equations whose parameters come from the block simulations at one corner: the channel's step responses, the CTLE's fitted poles and zero, the ring's frequency at every band and code, the slicers' offsets and noise, and the delay from a ring node to a slicer decision. The model trains the loop (lock time, the start state of the transistor lane) and estimates the error rate and the timing margin, which no transistor run can reach.
+
+## Build and use
+
+| Command | Result |
+|---|---|
+| `make -C model` | `build/model/gauro_model` and `build/model/logic_bench`, with the logic from `verilator --cc --build -O2` over the files that `make -C rtl sources` lists |
+| `make -C model test` | unit tests of the equations on the hand-made inputs, prints `N checks, M failed` and fails on any failure |
+| `make -C model run` | the model on the hand-made inputs, into `build/model/run` |
+| `make -C model bench` | the logic bench on the hand-made inputs |
+| `gauro_model FOLDER --out DIR [--seeds N] [--prbs 7\|15]` | every figure below for the corner in FOLDER, and `DIR/lane_start.txt`, with N aggressor phases (4) and the victim's pattern (PRBS7) |
+| `logic_bench FOLDER` | the verdict of each case and `failures = N` |
+
+The hand-made inputs are written by `tests/cases/model/make_inputs.py`. Their channel is a 100 ps ramp behind 0.6 ns of delay, poles at 0.8 and 3 GHz and a 15% tail with a 160 MHz pole, about 6 dB down at 1 GHz, with far-end crosstalk of 4 and 5 ps times the victim's slope. Their ring table has bands from 340 MHz rising by 5.5% a band, ±15% of span over the codes and a step of +0.2 LSB at every 16-code carry, and the CTLE is the fit at the typical corner.
+
+## Inputs
+
+The model reads one folder per corner. A missing file, a missing or repeated field, a value that is not a finite number, a wrong header, an uneven time grid or an incomplete table stops it with a message naming the file and line, and exit status 2.
+
+| File | Content |
+|---|---|
+| blocks.txt | `name = value` lines: corner, vdd, temp_c, ctle_a0, ctle_fz_hz, ctle_fp1_hz, ctle_fp2_hz, decision_delay_s, ring_settle_s, slicer_noise_v_rms, trim_lsb_v, response_step_s |
+| responses.csv | `time_s,victim_v,aggressor1_v,aggressor2_v`, differential voltage at the CTLE input for a full step of each transmitter pair from its low to its high level at time 0, on a uniform grid of response_step_s (at most 20 ps) |
+| ring_table.csv | `band,code,f_hz`, all 16 × 1024 rows |
+| slicers.csv | `slicer,offset_v`, the untrimmed offset at the slicer input of slicers 0 to 3 (data) and 4 to 7 (edge) |
+
+Only the change of each response from its value at time 0 is used, and each pair's two levels are taken to lie symmetric about zero. An offset in the responses is therefore ignored.
+
+## Transmitter and line
+
+Each pair sends NRZ at 2 GBd × (1 + ppm·10⁻⁶). The victim sends PRBS7 from the all-ones state, and each aggressor sends PRBS15 from its own seeded state at its own seeded phase, so the three data streams are independent. The edge before bit k of a pair lies at
+
+t_k = (k + φ + d_k + r_k) T + (A_sj / 2) T sin(2π f_sj (k + φ) T)
+
+where T is the unit interval, φ the pair's phase, d_k = +0.025 for a rising and −0.025 for a falling edge (0.05 UIpp of duty-cycle distortion, ones shortened), r_k a seeded normal draw of 0.018 UI rms, and A_sj the sinusoidal jitter in UIpp.
+
+Each response is filtered once by H(s) = A0 (1 + s/ωz) / ((1 + s/ωp1)(1 + s/ωp2)), with both poles multiplied by 0.75 or 1.25 for the two pole settings. H is split into the lead-lag (ωp1/ωz) + (1 − ωp1/ωz)/(1 + s/ωp1) and the pole 1/(1 + s/ωp2), and each first-order section is discretised exactly for an input that is linear between samples. The filtered response g(τ) is extended until both poles have settled and cut where it stays within 10⁻⁴ of the victim's step from its final value g∞. The voltage at the CTLE output is then
+
+v(t) = Σ_pairs [ g∞ (b_old − ½) + Σ_k (b_k − b_{k−1}) g(t − t_k) ]
+
+where the inner sum runs over the edges within the response's length and b_old is the bit before them. The slope v′(t) is the same sum over the derivative of g.
+
+## Slicers and calibration
+
+Slicer i samples v at every rising edge of its phase plus decision_delay_s, and decides one when
+
+v + n > offset_i + (trim_i − 32) · trim_lsb_v
+
+where n is a seeded normal draw of slicer_noise_v_rms. A higher trim code therefore raises the threshold, as in the slicer. While cal is high the CTLE's inputs are tied to vtt, so v is zero and each slicer sees only its offset and its noise. Slicer k takes its trim from bits 6k+5 to 6k of the logic's trim output.
+
+## Ring and demux
+
+The ring's phase θ, counted in periods, advances at its frequency f, which settles to f_table(band, code) with the time constant ring_settle_s after every change of band or code:
+
+f(t) = f_table + (f₀ − f_table) e^(−t/τ), θ(t) = θ₀ + f_table t + (f₀ − f_table) τ (1 − e^(−t/τ))
+
+Phase k (0 to 7) rises when θ passes an integer plus k/8. Data slicers 0 to 3 are clocked by ph0, ph2, ph4 and ph6 and edge slicers 4 to 7 by ph1, ph3, ph5 and ph7, so the eight samples of one ring period are four bits and the crossings after them. The next phase edge is found by Newton's method on θ(t), and the model steps from one event to the next (a phase edge, an edge of clk_ref, or a scheduled change of clk250, clk125 or the demux outputs), sets the logic's inputs and evaluates it.
+
+| Event | Model |
+|---|---|
+| ring enable low | the ring stops, and restarts from rest when enabled again |
+| enable raised with the kick low | the ring stays latched (stopped) until the next enable restart |
+| rstn low | clk250 and clk125 low at once, pending clock edges dropped |
+| ph6 with rstn high | clk250 toggles 50 ps later, the first time high |
+| clk250 rising | clk125 toggles 400 ps later |
+| clk250 falling | 150 ps later dq and eq take the last two complete ring periods, dq0 to dq3 (eq0 to eq3) from the older one, bit 0 earliest |
+| clk_ref | 125 MHz exact, first rising edge at 4 ns, register writes held from one falling edge to the next |
+
+por_n falls at time 0 and rises at 100 ns. Because a zero-initialised reset tree sees no falling edge at time 0, the latching rule applies only once por_n is released. The option that the ring does not start latches it from power-up until the first enable restart.
+
+## Logic interface
+
+The model drives clk_ref, por_n, clk250, clk125, dq, eq, kick_gain (2), the preset inputs and the register port. It applies code, band, ring_en, kick, cal, rstn and trim, and reads locked, step, rail, cal_fail, prbs_sync, prbs_errors, loop_integral and loop_sigma. A bring-up run leaves every preset input at zero. A start band other than the reset band 8 is written to the control register (address 0x1f) with its restart bit, so the bring-up starts again from the start step with that band.
+
+## Error estimate and timing margin
+
+A rate run starts from the lane's start state through the preset port with the ring at its code's frequency, adds 0.3 UIpp of sinusoidal jitter at 500 kHz at +300 ppm, lets the loop settle for 4 µs and records every data sample of the next 8 µs (16 005 bits, four periods of the jitter). Each sample is given the bit whose eye centre lies nearest to it, through the eye centre of the deterministic eye below. The rate is then
+
+BER = mean over samples of Q(m / σ), m = ±(v_det(t_s) − threshold), σ² = σ_n² + (v′_det(t_s) · 0.018 T)²
+
+where v_det is the waveform without random jitter, because the random jitter enters through the local slope instead. Q is taken in logarithms past 20σ, so a rate far below 10⁻³⁰⁰ still counts. The rate is the worst over four seeded aggressor phases, and is printed as log10.
+
+The timing margin shifts every recorded sampling instant by the same offset, early and late, in steps of 0.02 UI and then by bisection, until the estimated rate reaches 10⁻¹⁵. The margin is the smaller of the two shifts at nominal poles, worst over the aggressor phases. The sampling instants are the loop's own, so its dither and its tracking of the sinusoidal jitter are included.
+
+## Eye at the CTLE output
+
+The eye is measured as `tools/eye.py` measures the transistor eye: the deterministic waveform (duty-cycle distortion, aggressors, no random jitter, no frequency offset) is folded at 64 phases a unit interval over 254 bits from the 32nd, the latency and centre are searched from the bits sent, and the width is the contiguous run of phases at which every one lies above and every zero below 0 V. The width is the worst over the four aggressor phases. The latency and centre also give the eye centre that the rate runs and phase_ui use.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| lock_time_us | worst over start bands 0 to 15 at +300 and −300 ppm, from the logic's entry into the band step to locked, 1000 for a run that does not lock within 100 µs of that entry or ends in the error step |
+| log10_ber_poles_low, log10_ber_poles_high | estimated rate, poles × 0.75 and × 1.25 |
+| log10_ber_nominal | the same at nominal poles |
+| margin_ui_1e15 | timing margin at 10⁻¹⁵, nominal poles |
+| eye_width_ui, eye_height_mv | eye at the CTLE output, nominal poles |
+| eye_width_rj_ui | the same eye with the seeded 0.018 UI rms random jitter on every edge, for a transistor lane whose transmitter carries it |
+| dither_ui_pp | peak-to-peak phase of data slicer 0 over 10 µs of track after lock, +300 ppm, no sinusoidal jitter |
+| rate_bits_per_run | data samples in each rate estimate |
+| estimate_noise_mv_rms, estimate_rj_ui_rms | the slicer noise and random jitter that the estimates assume |
+| cpu_s | CPU time of the whole run |
+
+The start file `lane_start.txt` comes from the bring-up at +300 ppm from the reset band at nominal poles, at the end of the 10 µs dither window. It holds band, code, integral_q8 (loop_integral), sigma (loop_sigma), kick_gain, trim0 to trim7, locked, phase_ui (data slicer 0's last sample against the eye centre, positive late), corner and ring_f_hz (the ring's frequency at that instant). Without a bring-up that locks at +300 ppm, no start file is written, the rates print as 0 and the margin as 0, and the model exits with status 1.
+
+## Logic bench
+
+`logic_bench` closes the loop of the logic around the model on one corner's inputs and prints each case's verdict with its CPU time, `cases`, `failures` and `cpu_s`. Each case is a model run with the options shown. The bench judges the logic, so `make -C model bench` runs it on the hand-made inputs. The signoff bench `logic` (`python3 benches/logic_bench.py`) runs `build/model/logic_bench` on the same inputs after the logic's reset test. It never builds the model and fails when the binary is missing or older than a source of `rtl/` or `model/`, or when either part crashes or leaves a result line out. Only the hand-made inputs are written when missing (`make -s -C model cases`).
+
+| Case | Run | Pass |
+|---|---|---|
+| lock_plus_300_ppm, lock_minus_300_ppm | bring-up at ±300 ppm | lock within 100 µs of the band step, no cal_fail |
+| search_6_above_threshold, search_6_below_threshold | ring table scaled so that the reference frequency lies 6 codes above (below) the 16-code boundary of the coarse search nearest it in band 7, far end at +300 (−300) ppm | lock, and the integral within 4 codes of the far end's code |
+| calibration_cannot_succeed | slicer 2's offset at four times the trim's reach (128 trim steps) | cal_fail and the CAL_FAIL register read 0x04 |
+| ring_does_not_start | ring latched at power-up | an enable restart, then lock |
+| payload_after_lock | 20 µs of PRBS7 from 2 µs after lock at +300 ppm | no lock drop, track step, checker in sync with no new errors |
+| jitter_keeps_lock | as above with 0.3 UIpp at 500 kHz | as above |
+| drift_to_rail | preset at band 7, code 1015, far end 1500 ppm above the band's top code | rail raised and the sequencer back in a search |
+| start_at_code_446 to 449, start_at_code_511 | preset in track at that code, far end on that code's frequency | phase within 0.25 UIpp over 16 µs, no lock drop, checker in sync with no errors |
+| search_loads_while_running | bring-up at 0 ppm | at least six codes reach the ring during the frequency step, ring never stopped |
+| slipping_start_1100_ppm, slipping_start_-1100_ppm | bring-up with the far end 1100 ppm off, the phase loop's pull-in budget | the integral moves by at most 3 codes in the 20 µs after lock |
+| load_codes_300_700 | bring-up at +300 ppm, 1 µs after lock code 300 written to LOAD_CODE (0x1e), 2 µs later code 700, each watched every 2 ns for 2 µs | the integral at the code within 12 clk125 cycles of the write, the code within 4 of it from then on, the ring's frequency between those of the code ± 4 at the end, the register reading the code, and rstn never low, the ring never stopped and the PRBS error count never cleared |
+| far_end_plus_3000_ppm_never_locks, far_end_minus_3000_ppm_never_locks | bring-up with the far end 3000 ppm off, run to 200 µs after the band step (twice the lock limit) | lock never declared |
+
+## Results on the hand-made inputs
+
+These figures come from `make -C model run` and `make -C model bench` on the hand-made inputs of the typical corner, with the rtl as it stood when they were run. They are model figures on made-up blocks, not a result of the slice.
+
+| Figure | Value |
+|---|---|
+| lock_time_us | 66.63 (every start band locks in 66.62 to 66.63 µs, because the band search always begins at band 8) |
+| log10_ber_poles_low | −193.1 |
+| log10_ber_poles_high | −552.0 |
+| log10_ber_nominal | −300.1 |
+| margin_ui_1e15 | 0.252 |
+| eye_width_ui | 0.8125 (680 mV), 0.781 with random jitter |
+| dither_ui_pp | 0.076 |
+| cpu_s | 35.3 for the model, 11.0 for the logic bench |
+
+The logic bench passes all 20 cases. A written code reaches the loop filter 7.0 updates after the write of 300 and 6.8 after that of 700, and the ring then runs at 464.10 and 523.05 MHz against 464.39 and 523.08 MHz in the table, with the sequencer back in the phase step. With the far end 3000 ppm above or below the reference, lock is never declared, and the phase step times out into the error step. `signoff sim signoff/gauro.toml logic -j 1` read reset_unknowns 0, failures 0 of 20 cases and 10.9 CPU s for both parts, of which 0.02 to 1.11 CPU s a case.
+
+## Not modelled
+
+The ring's phase noise (no figure is given in the inputs), the CTLE's settling when cal changes, supply noise, and any spread between the eight phases are not modelled. The demux's delays are fixed stand-ins, so the latency from a sample to the logic's word is that of the transistor demux only to within a fraction of a clk250 cycle.

@@ -1,0 +1,7 @@
+# Model bench cost
+
+The first version of the model bench took its channel responses from a transient step of each pair through its own copy of the package trace, rx_term and the front end, and the slicer thresholds from slow ramps of the ctle input with all eight slicers clocked. At the typical corner the responses took 136 CPU s and the ramps 271 CPU s, each more than the whole bench may spend in a corner, so the ring table and the model would not have fitted at all.
+
+The responses are now taken from three ac sweeps of the same circuit at its operating point, 0 to 20 GHz in 50 MHz steps, and turned into step responses by an inverse FFT (about 15 CPU s). At typ they lie within 1.3 mV of the transient's victim step of 688 mV and within 0.23 mV of its 19.6 mV crosstalk peak. The thresholds are found by binary searches in the ngspice control loop with one slicer clocked and the other seven held as its load, and the largest internal step is 100 ps (about 55 CPU s). The searched threshold and trim step at typ (−0.71 mV, 1.846 mV a code) differ by 0.04 mV and 0.4% from a run with a 25 ps step.
+
+A run of the ring at mid band and code with its real loads and the front end, from a running initial state, cost about 5 CPU s a simulated ns, so the decision delay is measured with the slicer clocked through a kit buffer instead. In the first signoff runs of the bench the ring's frequency table from the ring's own function took 192 to 233 CPU s a corner and its code step 33 to 193 CPU s, more than the bench's budget of 5 CPU minutes a corner on their own. The bench's own runs take 80 to 85 CPU s and the model 24 to 45.
