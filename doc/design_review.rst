@@ -31,7 +31,7 @@ First review
      - Bang-bang dither undercounted. Four updates of latency and a 0.016 UI kick give 0.144 UIpp, which fails the 1e-12 rows at the slow corner.
      - blocks
      - DAC LSB of 300 ppm, kick of two LSB (0.0094 UI), latency of at most three updates, so 0.066 UIpp. Design eye 0.50 UI at slow.
-     - logic unit bench measures the latency in clk125 cycles. The model's dither and error rates are not built yet.
+     - logic unit bench measures the latency in clk125 cycles; the model prints the dither in track and both error rates at every corner (the rates are missed while the idac's carries stand, see L1)
    * - R4
      - The band aim leaves no room at slow, where rppd current, MIM and junctions pull 650 MHz at typical down to 500 to 595 MHz.
      - blocks
@@ -46,17 +46,17 @@ First review
      - The pseudo-differential ring can latch with both halves equal at power-up. Without clk125 the rx reset and dividers stay held and the sequence has no exit.
      - blocks
      - Differential kick held in reset, demux dividers reset from the reference domain, ring-alive step before calibration.
-     - ring bench and lane start from a supply ramp with no initial conditions. The ring-alive step and its logic bench case are not built yet.
+     - ring bench restart from the latched state; logic bench case of a ring that does not start; demux dividers reset from the reference domain in the logic unit bench. A start from a supply ramp with no initial conditions is no longer run (pending).
    * - R7
      - The lane cannot correct the phase it inherits, because the start phase leaves out the phase-buffer and StrongARM delay, and 200 bits give too few updates.
      - blocks
      - The start phase includes the measured ring-to-decision delay, the lane starts from the whole loop state and simulates 400 bits with at least 128 compared.
-     - lane bench prints the phase error at hand-off and the bits compared. The model's part and the model_agreement row are not built yet.
+     - the model adds the ring-to-decision delay; the lane prints the phase error at hand-off and at the end, the bits compared and eye_width_error_pct against the model (model_agreement)
    * - R8
      - A 512-cycle count of clk125 leaves up to 3250 ppm for the phase loop, beyond what the kick slews within the time-out.
      - blocks
      - Count clk250, finish with 1024-cycle windows (488 ppm), integral step 2^-6 LSB, pull-in from ±1100 ppm within 10 µs.
-     - loop filter gains are in the logic unit bench. The frequency search, its logic bench case and the lock_time row are not built yet.
+     - logic bench (lock at ±300 ppm, starts 6 LSB past a coarse threshold, pull-in from ±1100 ppm) and the model's lock_time row over every start band
    * - R9
      - Constant relative gain holds only near mid-scale, so one LSB's step varies 3.5:1 over the DAC span.
      - margin
@@ -79,27 +79,27 @@ Second review
      - Lock is declared and monitored with a synchronised PRBS checker, so payload traffic after training reads as loss of lock, reopens the loop and ends in the phase time-out.
      - blocks
      - Lock is declared and monitored from the edge votes alone (transition count and short runs of equal votes). PRBS synchronisation is a status bit that never moves the sequencer.
-     - not built yet: the sequencer and its logic bench case with payload after lock
+     - logic bench: payload after lock with and without 0.3 UIpp of jitter keeps the lock
    * - S2
      - Before the band is found the rx logic can run from a 646 MHz ring at slow, clk250 at 3.1 ns, while the flow closes it at 4 ns.
      - blocks
      - The flow constrains clk250 and clk125 to the fastest band and code that the ring bench gives at each corner, with the 5% derate kept.
-     - not built yet: the flow script
+     - not built yet: the flow script (pending)
    * - S3
      - A lane started at the locked phase passes even with a loop that never works, because 22 updates move the phase only 0.21 UI inside a 0.25 UI half eye.
      - blocks
-     - The lane can start 0.15 UI from the chosen phase and reports whether the loop brings it back within its dither.
-     - The case holds. The typical lane in CI compared 256 bits with no error while its samplers drifted from 0.18 to 0.45 UI early (see the note on the lane's phase drift). The lane prints the phase error at hand-off and at the end, and the 0.15 UI start offset option exists, but no bench fails on the drift yet, and both stand on the pending list.
+     - The lane starts 0.08 UI from the model's phase (early at typ and fast, late at slow) and fails when the mean phase error over its last eight updates exceeds half the dither plus 0.02 UI (0.08 rather than 0.15 UI, see P2).
+     - lane bench at typ, slow and fast. The recorded run from a start code about 1400 ppm off (note on the lane's phase drift) failed the bench with all 387 bits correct, as it must.
    * - S4
      - After drift out of the DAC range, recovery searches the same band again and ends at the rail, because the four-step band search lands on one side of the target.
      - blocks
      - Loss of lock returns to the band step (or to start if clk250 has stopped), and the band search ends by comparing the two neighbouring bands.
-     - not built yet: the band search and its logic bench case
+     - logic bench: drift to a DAC rail returns to the band step and locks again; the band search compares both neighbours (logic unit bench)
    * - S5
      - The model and the eye bench leave out the aggressors, whose two -28 dB crosstalk terms can close 0.05 UI a side.
      - margin
      - The eye bench carries the channel with both aggressors active. The model will add both crosstalk responses with independent data and take the worst of several seeded phases.
-     - eye bench (channel and both aggressors). The model's part is not built yet.
+     - eye bench (channel and both aggressors); the model adds both crosstalk responses with independent data and takes the worst of four seeded phases
 
 Review of the first lane
 ------------------------

@@ -11,11 +11,11 @@ The locked corners pair the slow transistors with the low supply, the hot end an
 | C2, fast transistors, slow passives | ff | wcs | 1.26 V | −40 °C |
 | C2 hot | ff | wcs | 1.14 V | 105 °C |
 
-A and B were run on the project's configuration with `--at`. The resistor and capacitor corners cannot be set by `--at`, so the C runs used a configuration kept outside signoff/ (CI runs every configuration there). It holds the [library], [spice] and [[bench]] entries of the project's configuration, the rows of the benches run, and the corners ss_bcs and ff_wcs of the table, and signoff was started from the project's root with its path (shown below as crossed.toml). C1 cold and C2 hot were run for the eye, the slicer and the ring, but not for the idac. Every run used one core. The runs were made on 20 December 2026 between 05:32 and 07:00 UTC on the working tree of that time, on top of commit a386701, with the benches, the ring and the idac bench still being changed. The eye and slicer runs used the front-end cells of that commit. The eye bench was changed at 05:36, after the A and B eye runs had started and before the others. The ring and idac runs used cells/ring.sp as changed at 06:09, the ring bench and its table code as of 06:08 and 06:29, and the idac bench as of 06:43.
+A and B were run on the project's configuration with `--at`. The resistor and capacitor corners cannot be set by `--at`, so the C runs used a configuration kept outside signoff/ (CI runs every configuration there). It holds the [library], [spice] and [[bench]] entries of the project's configuration, the rows of the benches run, and the corners ss_bcs and ff_wcs of the table, and signoff was started from the project's root with its path (shown below as crossed.toml). C1 cold and C2 hot were run for the eye, the slicer and the ring, but not for the idac. Every run used one core. The runs were made on 20 December 2026 between 05:32 and 07:10 UTC on the working tree of that time, on top of commit a386701, with the benches, the ring and the idac bench still being changed. The eye and slicer runs used the front-end cells of that commit. The eye bench was changed at 05:36, after the A and B eye runs had started and before the others. The ring and idac runs used cells/ring.sp as changed at 06:09, the ring bench and its table code as of 06:08 and 06:29, and the idac bench as of 06:43.
 
 ## Results
 
-CPU is the bench's own cpu_s for each run or sample.
+CPU is the bench's own cpu_s for each run or sample, or the user time of signoff where the bench failed.
 
 | Crossing | Bench | Figures | Verdict | Command |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ CPU is the bench's own cpu_s for each run or sample.
 | A | ring | no figure, the bench failed (see below). Separate runs give 175 MHz at band 0 and code 0, 250 MHz at band 8 and code 512, 360 MHz at band 15 and code 1023, so no band reaches 450 MHz and the coverage would be 0%. 113 CPU s to the failure, 63 CPU s for the separate runs | misses, bench fails | `signoff sim signoff/gauro.toml ring --corner slow --at temp=-40 -j 1` |
 | B | ring | coverage 92.5%, 457.5 to 866.7 MHz, 161 µA at code 512, 632 MHz loaded at band 8, restart_ok 1, 166 CPU s | misses | `signoff sim signoff/gauro.toml ring --corner fast --at vdd=1.14 --at temp=105 -j 1` |
 | C1 | ring | coverage 100%, 356.3 to 658.9 MHz, 132 µA, 487 MHz, restart_ok 1, 156 CPU s | holds | `signoff sim crossed.toml ring --corner ss_bcs -j 1` |
-| C1 cold | ring | no figure, the bench failed as at A. Separate runs give 235 MHz at band 0 and code 0 and 450.3 MHz at band 15 and code 1023, so the coverage would be 0.3%. 27 CPU s for the separate runs | misses, bench fails | `signoff sim crossed.toml ring --corner ss_bcs --at temp=-40 -j 1` |
+| C1 cold | ring | no figure, the bench failed as at A. Separate runs give 235 MHz at band 0 and code 0 and 450.3 MHz at band 15 and code 1023, so the coverage would be 0.3%. 134 CPU s to the failure, 27 CPU s for the separate runs | misses, bench fails | `signoff sim crossed.toml ring --corner ss_bcs --at temp=-40 -j 1` |
 | C2 | ring | coverage 10.5%, 219.6 to 460.5 MHz, 89 µA, 317 MHz, restart_ok 0 (the ring does restart, see below), 177 CPU s | misses | `signoff sim crossed.toml ring --corner ff_wcs -j 1` |
 | C2 hot | ring | coverage 100%, 352.1 to 726.0 MHz, 131 µA, 504 MHz, restart_ok 1, 189 CPU s | holds | `signoff sim crossed.toml ring --corner ff_wcs --at vdd=1.14 --at temp=105 -j 1` |
 
@@ -62,7 +62,7 @@ Every slicer sample resolves. With ff transistors every decision of the level se
 
 ## Clocking
 
-The ring misses its coverage at A, B, C1 cold and C2, and holds it at C1 and C2 hot. The ring's current comes from the idac, whose reference is the constant-gm current of the bias block. At code 512 that current is about 45% higher at 105 °C than at −40 °C, and about 25% higher with ff transistors than with ss and with bcs resistors than with wcs. The locked corners pair the hot end with ss and wcs and the cold end with ff and bcs, so the idac gives 112.5 to 113.7 µA into the ring at all three, and band 8 runs at 417 to 424 MHz. At the crossings these effects add, and the same current ranges from 69.5 µA (A) to 161.5 µA (B), with 89 µA at C1 cold and C2 and 131 to 132 µA at C1 and C2 hot. The MIM corner moves the ring the same way at A and C2. The sixteen bands span about a factor of two around 420 MHz (294 to 601 MHz at the locked corners), so the 450 to 550 MHz window falls off the top at −40 °C unless the transistors are ff and the resistors bcs (A reaches 360 MHz at most, C1 cold 450.3 MHz and C2 460.5 MHz), and off the bottom at B (nothing below 457.5 MHz, 92.5%). This is the likely cause. It was not confirmed by a run with a fixed reference current. The locked figures of this paragraph come from the same separate deck as the A figures below, run at typ, slow and fast at band 8 and code 512.
+The ring misses its coverage at A, B, C1 cold and C2, and holds it at C1 and C2 hot. The ring's current comes from the idac, whose reference is the constant-gm current of the bias block. At code 512 that current is 40 to 60% higher at 105 °C than at −40 °C, 15 to 30% higher with ff transistors than with ss, and 15 to 30% higher with bcs resistors than with wcs (pairs that differ in one of these, some also in supply). The locked corners pair the hot end with ss and wcs and the cold end with ff and bcs, so the idac gives 112.5 to 113.7 µA into the ring at all three, and band 8 runs at 417 to 424 MHz. At the crossings these effects add, and the same current ranges from 69.5 µA (A) to 161.5 µA (B), with 89 µA at C1 cold and C2 and 131 to 132 µA at C1 and C2 hot. The MIM corner moves the ring the same way at A and C2. The sixteen bands span about a factor of two around 420 MHz (294 to 601 MHz at the locked corners), so the 450 to 550 MHz window falls off the top at −40 °C unless the transistors are ff and the resistors bcs (A reaches 360 MHz at most, C1 cold 450.3 MHz and C2 460.5 MHz), and off the bottom at B (nothing below 457.5 MHz, 92.5%). This is the likely cause. It was not confirmed by a run with a fixed reference current. The currents and band 8 frequencies of the locked corners in this paragraph come from the same separate deck as the A figures below, run at typ, slow and fast at band 8 and code 512, and their band range from the ring's block document.
 
 The ring bench failed at A and at C1 cold before any figure, both times with ss transistors at −40 °C. Its loaded reference run, with the eight slicers and the demux on the phases, could not find its operating point (dynamic and true gmin stepping and source stepping failed, then "timestep too small" at the first time point, naming node xben.net1 in the enable buffer). Copies of the A deck show that the slicers cause it. Without the .ic line the operating point still fails, without the demux it still fails, and without the slicers it converges. The likely cause is the slicers' latch nodes, which have no well-defined DC level with the clocks static, at the low leakage of ss at −40 °C. The slicer's own bench reaches its operating point at A, where its inputs and clocks are driven differently. The unloaded start runs ran at 251 MHz (A) and 328 MHz (C1 cold). The A and C1 cold figures in the table come from copies of the unloaded start deck with the band and code inputs set, run for 15 ns each. The same deck read 416.8 MHz at the locked slow corner and 423.8 MHz at typical, where the ring's block document gives 416.5 MHz loaded and 423.6 to 423.8 MHz in the sweeps. A copy of the bench's restart deck at A, run for 40 ns, shows the ring latched through the kick alone and running at 250 MHz about 6 ns after the kick is released.
 
