@@ -6,7 +6,7 @@ Gauro is a 2 GBd NRZ receiver slice for chiplet links on an organic package, bui
  TX ─ channel ─┬─ pad/ESD ─ term ─ CTLE ─┬─ 4 data slicers ─┐
   aggressors ──┘           (vtt)         └─ 4 edge slicers ─┴─ demux 8:16 ─ rx_logic ─ data, edge words
                                                ▲ ph0..ph7       ▲ ph0              │
-                                  idac ─ ring + phase buffers ◄─── band ───────────┤
+                                  idac ─ ring + phase buffers ◄── band, enable ────┤
                                     ▲                                              │
                                     └──────────────── DAC code ◄───────────────────┘
 ```
@@ -15,24 +15,32 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
-| channel_loss | 6.0 to 6.3 dB | 6.15 dB | channel model | `signoff sim signoff/gauro.toml channel --corner typ` |
-| channel_fext | −32 to −28 dB | −30.0 dB from each aggressor pair | channel model | same run |
-| channel_pulse | at most 5% | 0.004% | channel model | same run |
-| ctle_eye_width | at least 0.40 UI at slow | 0.83 UI (0.84 typ, 0.86 fast) | schematic | `signoff sim signoff/gauro.toml eye --corner slow` (and typ, fast) |
-| ctle_eye_height | at least 90 mV at slow | 603 mV (609 typ, 605 fast) | schematic | same runs |
-| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast | schematic | `signoff sim signoff/gauro.toml ring --corner typ`, then `--corner slow,fast` |
-| ring_600 (stretch) | at least 600 MHz at typ | 666 MHz | schematic | same run at typ |
-| slicer_offset | at most 12 mV over 16 samples | worst 3.69 mV (fast sample 12), 1.80 typ, 1.73 slow | schematic, mismatch | `signoff sim signoff/gauro.toml slicer` (16 samples at each corner) |
-| prbs7_errors_typ | 0 errors | 0 errors (logic's checker also 0) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
-| prbs7_bits_typ | at least 120 bits | 256 bits of 400 sent | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
-| energy | at most 10 pJ/bit at typ | 2.54 pJ/bit (logic's standard cells only, the synthesised logic not yet counted) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
-| prbs7_errors, prbs7_bits | every corner, extracted ring | not met: slow and fast not brought up, ring not drawn | | pending |
-| model_agreement, lock_time, ber_poles_low, ber_poles_high, margin_1e15 | | no model yet | | pending |
-| logic_bench, logic_reset | | no logic bench around the model yet | | pending |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | | pending |
-| prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | | pending |
+Every figure comes from the CI run of `signoff run signoff/gauro.toml` (schematic, no block drawn yet) unless the row names another run. The model's figures come from the model on block simulations at the same corner.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| channel_loss | 6.0 to 6.3 dB | 6.15 dB | channel model |
+| channel_fext | −32 to −28 dB | −30.0 dB from each aggressor pair | channel model |
+| channel_pulse | at most 5% | 0.004% | channel model |
+| ctle_eye_width | at least 0.40 UI at slow | 0.83 UI | schematic |
+| ctle_eye_height | at least 90 mV at slow | 602 mV | schematic |
+| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast, from per-code frequencies | schematic |
+| ring_600 (stretch) | at least 600 MHz at typ | 601 MHz | schematic |
+| slicer_offset | at most 12 mV over 16 samples | worst 3.47 mV (fast sample 9) | schematic, mismatch |
+| logic_bench | no failure | 0 failures in 20 cases | logic around the model |
+| logic_reset | no unknown output | 0 unknown outputs | Icarus |
+| lock_time | at most 100 µs | 67 µs at slow, 70 µs at fast; at typ some start bands time out in the phase step (counted as 1000 µs) | model, pending |
+| ber_poles_low, ber_poles_high | below 1e-12 | log10 −186 and −312 at typ, −202 and −266 at fast, −4.2 and −7.1 at slow | model, pending |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.23 UI at typ, 0.25 at fast, 0 at slow | model |
+| prbs7_errors_typ, prbs7_bits_typ, energy | 0 errors over at least 120 bits, at most 10 pJ/bit | 0 errors in 387 bits and 2.76 pJ/bit, but the lane fails its phase test (samplers drift from −0.05 to −0.21 UI), so the rows are not met | schematic, pending |
+| prbs7_errors, prbs7_bits | every corner, extracted ring | fast holds its phase with 0 errors in 387 bits; slow drifts to −0.33 UI with 0 errors in 386 bits; the ring is not drawn | schematic, pending |
+| model_agreement | at most 20% | 3.8% at fast (2.0% at typ and 0.003% at slow in lanes that failed their phase test) | model and schematic, pending |
+| ring_phase_spacing (project row) | at most 10 ps over the mismatch run | 19.1 ps (typ sample 2) | schematic, mismatch, pending |
+| idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB | −66.8 and +4.1 LSB at typ | schematic, mismatch, pending |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | pending |
+| prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | pending |
+
+The loop now starts from the model's state and the lane fails when its phase does not hold. It holds at the fast corner. At typ and slow the lane's ring runs 1380 and 806 ppm away from the model's ring table at the start band and code, beyond the 600 ppm that the kick slews, and the idac still falls at every 16-code carry (design review case L1), so the phase drifts while every bit stays correct. The monotonic idac and a ring table that agrees with the lane's ring are the open items that block the lane rows (see `signoff/pending`).
 
 ## Tools
 
@@ -42,8 +50,8 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command, which runs the benches at every corner and holds each figure to the specification |
 | ngspice 45 with d_cosim | every simulation |
-| Icarus Verilog 13 | the logic in d_cosim and the logic unit bench |
-| Verilator | lint of the logic |
+| Icarus Verilog 13 | the logic in d_cosim, the logic unit bench and the reset test |
+| Verilator 5 and g++ | the link model and the logic bench around it, and lint of the logic |
 | Python 3 with numpy and pytest | bench scripts, measurements and their tests |
 | the SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
 
@@ -54,15 +62,13 @@ Only a run of `signoff run signoff/gauro.toml` whose last line is SIGNOFF PASS i
 On a fresh machine, from the project's root:
 
 ```
-make lane     # the transistor lane at the typical corner
+make lane     # the model and the transistor lane at the typical corner
 make test     # builds, runs the unit tests, then signoff run and the pending list, as CI does
 ```
 
-`make unit` runs the unit tests alone, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
+`make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The whole CI run (`.ci/run`) took 51 minutes on 8 cores, most of it the transistor lane at the typical corner (about 6 CPU seconds a bit) and the ring bench at three corners (about 25 CPU minutes each). Both are far above their aims and stand on the pending list.
-
-The typical lane meets its rows, but its sampling phase drifts by 0.27 UI over the run because its start code is taken before the ring's bias settles. The loop does not yet hold the phase, and this stands on the pending list too (see `doc/notes/lane-phase-drift.md`).
+The CI run of this change took 40 minutes on 8 cores and 179 CPU minutes in all, 160 of them in the benches: the lane 19 to 33 CPU minutes a corner with the model's block runs that it repeats, the slicer's mismatch run 9 to 18, the model bench 7 to 9 and every other bench under 5 a corner. `make test` prints the table of CPU time by bench and corner. The lane, the slicer and the model bench are over their own budgets and stand on the pending list.
 
 ## Layout
 
@@ -70,10 +76,11 @@ The typical lane meets its rows, but its sampling phase drifts by 0.27 UI over t
 |---|---|
 | `cells/` | the seven leaf blocks, one subcircuit a file |
 | `lane/` | the lane netlist and the logic's d_cosim interface, included by the lane bench |
+| `model/` | the C++ link model around the Verilated rx_logic, and the logic bench |
 | `channel/` | the bench channel and its generator |
-| `rtl/` | rx_logic |
-| `tools/` | bench scripts and measurements |
-| `benches/` | plain ngspice decks |
+| `rtl/` | rx_logic, the loop logic with its sequencer, searches and register block |
+| `benches/` | bench scripts and decks, one a bench |
+| `tools/` | the ngspice runner, measurements and generators that the benches share |
 | `tests/` | unit tests, the logic unit bench and test cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, block pages, design review, notes on design failures, plots |

@@ -34,36 +34,42 @@ The data and edge words, the PRBS checker's status and the loop state are regist
 | rx_term | `cells/rx_term.sp` | pads with 200 fF MIM plates, ESD diodes, 50 Ω rppd to vtt, vtt divider | 0.20 mW | `doc/blocks/rx_term.md` |
 | ctle | `cells/ctle.sp` | input switches, degenerated NMOS pair, rppd loads, RC degeneration | 1.99 mW | `doc/blocks/ctle.md` |
 | slicer | `cells/slicer.sp` | StrongARM, output latch, 6-bit capacitive trim | 0.06 mW each | `doc/blocks/slicer.md` |
-| ring | `cells/ring.sp` | four-stage starved ring, kick, 4-bit band capacitors, eight phase buffers | 1.65 mW with idac | `doc/blocks/ring.md` |
+| ring | `cells/ring.sp` | four-stage starved ring, kick, enable, 4-bit band capacitors, eight phase buffers | 1.97 mW with idac | `doc/blocks/ring.md` |
 | idac | `cells/idac.sp` | 10-bit PMOS DAC with offset, three segmented bits | with ring | `doc/blocks/idac.md` |
 | demux | `cells/demux.sp` | retiming, 1:2, ÷2 and ÷4 dividers, dummy loads | 0.48 mW | `doc/blocks/demux.md` |
 | bias | `cells/bias.sp` | constant-gm reference for the idac, rppd-referenced current for the ctle | 0.30 mW | `doc/blocks/bias.md` |
-| rx_logic | `rtl/` | word capture, bang-bang detector, loop filter with delta-sigma, PRBS7 checker, start registers | not yet reported | `doc/blocks/logic.md` |
+| rx_logic | `rtl/` | sequencer with time-outs, calibration, band and code searches, bang-bang loop with delta-sigma, lock monitor, PRBS7 and PRBS15, register block | not yet reported | `doc/blocks/logic.md` |
 
 The block powers come from each block's own bench at the typical corner (schematic), named on its page.
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no block is drawn yet) or from the channel model. Rows of the specification not listed here have no figure yet and stand in `signoff/pending`.
+Every figure below comes from the CI run of `signoff run signoff/gauro.toml` on the schematics (no block is drawn yet), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
-| channel_loss | 6.0 to 6.3 dB | 6.15 dB | channel model | `signoff sim signoff/gauro.toml channel --corner typ` |
-| channel_fext | −32 to −28 dB | −30.0 dB from each aggressor pair | channel model | same run |
-| channel_pulse | at most 5% | 0.004% | channel model | same run |
-| ctle_eye_width | at least 0.40 UI at slow | 0.83 UI (0.84 typ, 0.86 fast) | schematic | `signoff sim signoff/gauro.toml eye --corner slow` (and typ, fast) |
-| ctle_eye_height | at least 90 mV at slow | 603 mV (609 typ, 605 fast) | schematic | same runs |
-| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast | schematic | `signoff sim signoff/gauro.toml ring --corner typ`, then `--corner slow,fast` |
-| ring_600 (stretch) | at least 600 MHz at typ | 666 MHz | schematic | same run at typ |
-| slicer_offset | at most 12 mV over 16 samples | worst 3.69 mV (fast sample 12), 1.80 typ, 1.73 slow | schematic, mismatch | `signoff sim signoff/gauro.toml slicer` (16 samples at each corner) |
-| prbs7_errors_typ | 0 errors | 0 errors (logic's checker also 0) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
-| prbs7_bits_typ | at least 120 bits | 256 bits of 400 sent | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
-| energy | at most 10 pJ/bit at typ | 2.54 pJ/bit (logic's standard cells only, the synthesised logic not yet counted) | schematic | `signoff run signoff/gauro.toml` in CI (lane bench at typ) |
-| prbs7_errors, prbs7_bits | every corner, extracted ring | not met: slow and fast not brought up, ring not drawn | | pending |
-| model_agreement, lock_time, ber_poles_low, ber_poles_high, margin_1e15 | | no model yet | | pending |
-| logic_bench, logic_reset | | no logic bench around the model yet | | pending |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | | pending |
-| prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | | pending |
+| Row | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| channel_loss | 6.0 to 6.3 dB | 6.15 dB | | | channel model |
+| channel_fext | −32 to −28 dB | −30.0 dB each pair | | | channel model |
+| channel_pulse | at most 5% | 0.004% | | | channel model |
+| ctle_eye_width | at least 0.40 UI at slow | | 0.83 UI | | schematic |
+| ctle_eye_height | at least 90 mV at slow | | 602 mV | | schematic |
+| ring_band_coverage | 100% | 100% | 100% | 100% | schematic |
+| ring_600 (stretch) | at least 600 MHz at typ | 601 MHz | | | schematic |
+| slicer_offset | at most 12 mV, 16 samples | worst 3.47 mV over the three corners (fast sample 9) | | | schematic, mismatch |
+| ring_phase_spacing (project) | at most 10 ps, 5 samples | 19.1 ps, not met | | | schematic, mismatch |
+| idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples | −66.8 and +4.1 LSB, not met | | | schematic, mismatch |
+| lock_time | at most 100 µs | time-out at some start bands, not met | 67 µs | 70 µs | model |
+| ber_poles_low (log10) | below −12 | −186 | −4.2, not met | −202 | model |
+| ber_poles_high (log10) | below −12 | −312 | −7.1, not met | −266 | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.23 UI | 0 UI | 0.25 UI | model |
+| prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 387, phase drifts, not met | 0 in 386, phase drifts, not met | 0 in 387, phase holds | schematic (the extracted ring is still to come) |
+| energy | at most 10 pJ/bit at typ | 2.76 pJ/bit in a lane that failed its phase test, logic not counted | | | schematic |
+| model_agreement | at most 20% | 2.0% (phase test failed) | 0.003% (phase test failed) | 3.8% | model and schematic |
+| logic_bench | no failure | 0 of 20 cases | | | logic around the model |
+| logic_reset | no unknown output | 0 | | | Icarus |
+| flow rows | | no flow yet | | | |
+
+The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer), 0.018 UI rms of random jitter through the local slope, 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases, over 16 000 bits a setting. They are estimates. The lane's bits are a count of 387 simulated bits, which proves no low error rate.
 
 ## Budgets of the plan
 
@@ -72,10 +78,11 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | CTLE peaking at 1 GHz, 6 to 8 dB | 7.2, 6.6, 7.2 dB (typ, slow, fast) | eye bench | met |
 | trim LSB at most 2 mV, range at least ±50 mV | 1.85, 1.69, 2.03 mV and ±57, ±52, ±63 mV | hand runs of the slicer alone | LSB 0.03 mV over at fast |
 | slicer resolves 10 mV within 450 ps at slow | 334 to 342 ps | hand run of the slicer alone | met |
-| phase spacing error under 10 ps | 0.09, 0.34, 0.82 ps | ring bench | met |
+| phase spacing error under 10 ps | 0.94, 1.19, 0.76 ps without mismatch; 19.1 ps worst over five mismatch samples at typ | ring bench, ring_spacing bench | missed with mismatch |
 | slicer clock edges under 50 ps | at most 74, 98, 61 ps, not resolved at the bench's 25 ps step | ring bench | unverified |
-| d ln f / d ln I within 0.9 to 1.1 around mid-scale | 0.95 to 1.00, 0.82 to 0.91, 1.03 to 1.07 | ring bench | missed at slow |
+| d ln f / d ln I within 0.9 to 1.1 around mid-scale | 0.90 to 0.91, 0.79 to 0.81, 0.97 to 0.99 | ring bench | missed at slow |
+| ring code step settles within 4 ns at slow | 90% at 4.8 ns, 97.9% at 8 ns | ring bench at slow | missed |
 | neighbouring bands at most 10% apart | at most 5.3, 5.8, 4.7% | ring bench | met |
-| idac monotonic | DNL from -67 to +4 LSB over six mismatch samples | `signoff sim signoff/gauro.toml idac --corner typ` | missed |
+| idac monotonic | DNL from −66.8 to +4.1 LSB over six mismatch samples at typ | CI, idac bench | missed |
 | demux samples 150 ps after the slicer settles at slow | 523 ps | `tools/demux_logic_check.py` | met |
-| loop latency at most three clk125 cycles | 1.51 cycles in the logic, 3.03 to 3.06 from a word's first slicer sample | logic unit bench, demux check | 0.06 cycle over from the first bit |
+| loop latency at most three clk125 cycles | 1.27 cycles in the logic (logic unit bench); 3.03 to 3.06 from a word's first slicer sample with the first-cut logic (demux check, not run again with the new logic) | logic unit bench, demux check | met in the logic |
