@@ -57,7 +57,7 @@ def main(argv=None):
     lower.set_xlabel("time (ns)")
     lower.grid(alpha=0.3)
 
-    figure.suptitle("Transistor lane at typical, 2 GBd +300 ppm, loop closed through d_cosim", fontsize=10)
+    figure.suptitle(f"Transistor lane at the {run.name} corner, 2 GBd +300 ppm, loop closed through d_cosim", fontsize=10)
     figure.tight_layout()
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.out, dpi=120)

@@ -33,14 +33,14 @@ Every figure comes from the CI run of `signoff run signoff/gauro.toml` (schemati
 | ber_poles_low, ber_poles_high | below 1e-12 | log10 −186 and −312 at typ, −202 and −266 at fast, −4.2 and −7.1 at slow | model, pending |
 | margin_1e15 (stretch) | at least 0.10 UI | 0.23 UI at typ, 0.25 at fast, 0 at slow | model |
 | prbs7_errors_typ, prbs7_bits_typ, energy | 0 errors over at least 120 bits, at most 10 pJ/bit | 0 errors in 387 bits and 2.76 pJ/bit, but the lane fails its phase test (samplers drift from −0.05 to −0.21 UI), so the rows are not met | schematic, pending |
-| prbs7_errors, prbs7_bits | every corner, extracted ring | fast holds its phase with 0 errors in 387 bits; slow drifts to −0.33 UI with 0 errors in 386 bits; the ring is not drawn | schematic, pending |
+| prbs7_errors, prbs7_bits | every corner, extracted ring | fast pulls its phase back within the limit with 0 errors in 387 bits (`doc/plots/training_trace.png`); slow drifts to −0.33 UI with 0 errors in 386 bits; the ring is not drawn | schematic, pending |
 | model_agreement | at most 20% | 3.8% at fast (2.0% at typ and 0.003% at slow in lanes that failed their phase test) | model and schematic, pending |
 | ring_phase_spacing (project row) | at most 10 ps over the mismatch run | 19.1 ps (typ sample 2) | schematic, mismatch, pending |
 | idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB | −66.8 and +4.1 LSB at typ | schematic, mismatch, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | pending |
 | prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | pending |
 
-The loop now starts from the model's state and the lane fails when its phase does not hold. It holds at the fast corner. At typ and slow the lane's ring runs 1380 and 806 ppm away from the model's ring table at the start band and code, beyond the 600 ppm that the kick slews, and the idac still falls at every 16-code carry (design review case L1), so the phase drifts while every bit stays correct. The monotonic idac and a ring table that agrees with the lane's ring are the open items that block the lane rows (see `signoff/pending`).
+The loop now starts from the model's state and the lane fails when its phase does not hold. It holds at the fast corner, where the loop pulls the phase back from 0.18 UI early to 0.02 UI over the run. At typ and slow the lane's ring runs 1380 and 806 ppm away from the model's ring table at the start band and code, beyond the 600 ppm that the kick slews, and the idac still falls at every 16-code carry (design review case L1), so the phase drifts while every bit stays correct. The monotonic idac and a ring table that agrees with the lane's ring are the open items that block the lane rows (see `signoff/pending`).
 
 ## Tools
 
@@ -68,7 +68,7 @@ make test     # builds, runs the unit tests, then signoff run and the pending li
 
 `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The CI run of this change took 40 minutes on 8 cores and 179 CPU minutes in all, 160 of them in the benches: the lane 19 to 33 CPU minutes a corner with the model's block runs that it repeats, the slicer's mismatch run 9 to 18, the model bench 7 to 9 and every other bench under 5 a corner. `make test` prints the table of CPU time by bench and corner. The lane, the slicer and the model bench are over their own budgets and stand on the pending list.
+The CI run of this change took 38 minutes on 8 cores and 180 CPU minutes in all, 162 of them in the benches: the lane 17 to 31 CPU minutes a corner with the model's block runs that it repeats, the slicer's mismatch run 11 to 17, the model bench 7 to 8 and every other bench under 5 a corner. `make test` prints the table of CPU time by bench and corner. The lane, the slicer and the model bench are over their own budgets and stand on the pending list.
 
 ## Layout
 
