@@ -18,6 +18,7 @@ import bits as bitcheck  # noqa: E402
 import energy  # noqa: E402
 import eye  # noqa: E402
 import logic_start  # noqa: E402
+from model_inputs import crossings  # noqa: E402
 import spice_run  # noqa: E402
 import tx_gen  # noqa: E402
 
@@ -133,16 +134,6 @@ class Corner:
 
 
 # waveforms
-
-def crossings(time, value, level, rising=True):
-    """Times where value crosses level in one direction, linearly interpolated."""
-    value = numpy.asarray(value, float) - level
-    before, after = value[:-1], value[1:]
-    found = (before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0)
-    index = numpy.nonzero(found)[0]
-    share = before[index] / (before[index] - after[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
 
 def wrap(value):
     """Into [-0.5, 0.5)."""
