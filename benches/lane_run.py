@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy
@@ -24,7 +25,7 @@ import tx_gen  # noqa: E402
 
 BAUD = 2.0e9
 PPM = 300e-6
-BITS = 400
+BITS = 300
 SEED = 7
 START_UP = 40e-9
 # middle of the first word that the loop votes on; the logic closes its loop about 21 ns after por_n
@@ -42,6 +43,8 @@ START_OFFSET_UI = {"typ": -0.08, "fast": -0.08, "slow": 0.08}
 DESIGN_DITHER_UI_PP = 0.066
 HOLD_MARGIN_UI = 0.02
 END_UPDATES = 8
+# the first update, eleven to settle in or run away, and the eight that are judged
+LEAST_UPDATES = 20
 
 # free ring from a running pattern on its core nets, with every bias at its operating point
 RUNNING_STATE = {"p0": 0.0, "n0": 1.0, "p1": 1.0, "n1": 0.0, "p2": 0.0, "n2": 1.0, "p3": 1.0, "n3": 0.0}
@@ -207,24 +210,29 @@ def aperture_delay(time, differential, clocks, outputs, vdd, start, stop, delays
 
 
 def update_errors(instants, errors, update_times):
-    """Mean phase error of the samples taken in each loop update (the word before each trace row)."""
+    """Mean phase error of the samples taken in each loop update (the word before each trace row).
+
+    The errors are unwrapped in time order first, so a loop that slips a whole UI reads as having
+    drifted a UI and not as being back at the eye centre, and a word across the slip is not split."""
     instants, errors = numpy.asarray(instants, float), numpy.asarray(errors, float)
+    order = numpy.argsort(instants)
+    unwrapped = numpy.empty_like(errors)
+    unwrapped[order] = numpy.unwrap(errors[order], period=1.0)
     means = []
     for end in update_times:
         begin = end - WORD_UI / (BAUD * (1 + PPM))
         inside = (instants > begin) & (instants <= end)
         if not inside.any():
             raise LaneError(f"no data sample in the word before {end * 1e9:.2f} ns")
-        # errors of one word lie close together, so the wrap cut at half a UI does not split them
-        means.append(float(numpy.mean(errors[inside])))
+        means.append(float(numpy.mean(unwrapped[inside])))
     return numpy.array(means)
 
 
-def hold_verdict(update_means, dither_ui_pp, count=END_UPDATES, margin=HOLD_MARGIN_UI):
+def hold_verdict(update_means, dither_ui_pp, count=END_UPDATES, margin=HOLD_MARGIN_UI, least=LEAST_UPDATES):
     """Mean error over the last updates and its limit; the loop holds when the first is within the second."""
     update_means = numpy.asarray(update_means, float)
-    if len(update_means) < count:
-        raise LaneError(f"only {len(update_means)} loop updates, fewer than {count}")
+    if len(update_means) < max(count, least):
+        raise LaneError(f"only {len(update_means)} loop updates, fewer than {max(count, least)}")
     if not dither_ui_pp > 0:
         raise LaneError(f"dither {dither_ui_pp} UI is not positive")
     end = float(numpy.mean(update_means[-count:]))
@@ -280,6 +288,7 @@ def control(tstop, saves, raw):
         "set xtrtol=7",
         "set filetype=binary",
         "run",
+        "rusage all",
         f"write {raw}",
         ".endc",
         ".end",
@@ -384,18 +393,21 @@ def snapshot_deck(corner, start, include_tx):
 
 
 # nets of the snapshot deck whose voltages start the lane, and their names in the lane
-STATE_BLOCKS = ("xring", "xidac", "xbias")
+# the idac's own nets are left to the operating point: they are static at the held code, and each .ic
+# node costs the operating point a scan of every circuit node at each iteration
+STATE_BLOCKS = ("xring", "xbias")
 STATE_PORTS = {"iout": "iout", "iref": "iref", "ictle": "ictle", "kick": "kick", "en": "ring_en"}
 STATE_PORTS |= {f"ph{k}": f"ph{k}" for k in range(8)} | {f"b{k}": f"b{k}" for k in range(4)}
 STATE_PORTS |= {f"c{k}": f"c{k}" for k in range(10)}
 
 
 def state_nets(vectors):
-    """Voltages of the clocking blocks' own nets and of their ports, by their name inside the lane.
+    """Voltages of the ring's and the bias block's own nets and of the clocking's ports, by their name
+    inside the lane.
 
-    Nets inside a block's devices are left out. The control lines are included because the
-    logic's bridges read zero at the operating point, so without them the idac would start at
-    code 0 and the ring's bias would settle for several ns after t = 0."""
+    Nets inside a block's devices and inside the idac are left out. The control lines are included
+    because the logic's bridges read zero at the operating point, so without them the idac would
+    start at code 0 and the ring's bias would settle for several ns after t = 0."""
     nets = {}
     for name, value in vectors.items():
         bare = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
@@ -475,8 +487,28 @@ def stage_logic(folder, start_file, start, image):
     return folder / "rx_logic_io.sp"
 
 
+def clock_source(name, node, vdd, first_edge, period, tstop, ramp=50e-12):
+    """A square wave as a B source v = pwl(time, ...), whose corners are no breakpoints, held low past the run."""
+    if not 0 < ramp < period / 2 or first_edge < 0:
+        raise LaneError(f"{name}: no square wave with period {period:g} s, ramp {ramp:g} s, "
+                        f"first edge {first_edge:g} s")
+    points = [(0.0, 0.0)]
+    edge = first_edge
+    while edge < tstop:
+        points += [(edge, 0.0), (edge + ramp, vdd), (edge + period / 2, vdd), (edge + period / 2 + ramp, 0.0)]
+        edge += period
+    points.append((edge + 1e-6, 0.0))
+    pairs = [f"{moment:.6g}, {level:.4g}" for moment, level in points]
+    lines = [f"{name} {node} 0 v=pwl(time,"]
+    for index in range(0, len(pairs), 4):
+        tail = "," if index + 4 < len(pairs) else ")"
+        lines.append("+ " + ", ".join(pairs[index:index + 4]) + tail)
+    return lines
+
+
 def lane_deck(corner, paths, start, snapshot, tstop, por_release, refclk_edge):
     period = 1 / REFCLK_HZ
+    # the reference clock and por_n are B sources too, because a pulse source's corners are breakpoints
     lines = [
         f"* gauro lane at {corner.name}, started from band {start['band']} code {start['code']}",
         f'.include "{corner.header}"',
@@ -486,9 +518,9 @@ def lane_deck(corner, paths, start, snapshot, tstop, por_release, refclk_edge):
         f'.include "{paths["logic_io"]}"',
         "",
         "vdd vdd 0 {vdd}",
-        f"vrefclk refclk_src 0 pulse(0 {{vdd}} {refclk_edge:.4g} 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})",
+        *clock_source("brefclk", "refclk_src", corner.vdd, refclk_edge, period, tstop),
         "rrefclk refclk_src refclk 50",
-        f"vpor por_src 0 pwl(0 0 {por_release:.4g} {{vdd}})",
+        f"bpor por_src 0 v=pwl(time, 0, 0, {por_release:.4g}, {corner.vdd:.4g}, 1, {corner.vdd:.4g})",
         "rpor por_src por_n 50",
         "xlane padp padn refclk por_n vdd 0 lane",
         "",
@@ -535,6 +567,7 @@ def run_lane(corner_env, start_file, model_figures=None, paths=None, offset_ui=N
 
 
 def lane(corner_env, start_file, model_figures, paths, offset_ui, bits):
+    started = clock.process_time()
     corner = Corner(corner_env)
     start = read_start(start_file)
     if start["corner"] != corner.name:
@@ -555,6 +588,7 @@ def lane(corner_env, start_file, model_figures, paths, offset_ui, bits):
 
     # free ring at the start state
     snapshot = ring_snapshot(corner, start, unit_interval)
+    figures["cpu_s_snapshot"] = snapshot["cpu_s"]
     figures["ring_f_snapshot_hz"] = snapshot["frequency"]
     figures["ring_f_snapshot_error_ppm"] = (snapshot["frequency"] / start["ring_f_hz"] - 1) * 1e6
     figures["eye_centre_ps"] = snapshot["eye_centre"] * 1e12
@@ -593,8 +627,10 @@ def lane(corner_env, start_file, model_figures, paths, offset_ui, bits):
         raise LaneError(str(error)) from None
     figures |= lane_figures(corner, vectors, sent, trace, start, delay, snapshot["aperture"], unit_interval,
                             model_figures, paths["lane"])
-    figures["cpu_s"] = corner.cpu
-    figures["cpu_s_per_bit"] = corner.cpu / figures["bits_checked"]
+    # the stage's own python: transmitters, rawfiles and every measurement
+    figures["cpu_s_python"] = clock.process_time() - started
+    figures["cpu_s"] = corner.cpu + figures["cpu_s_python"]
+    figures["cpu_s_per_bit"] = figures["cpu_s"] / figures["bits_checked"]
 
     if differing:
         raise LaneHoldError("the logic's first trace row differs from the start file in " + ", ".join(differing),

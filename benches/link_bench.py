@@ -340,7 +340,7 @@ def measure_blocks(corner):
     response = responses(corner)
     slicer = slicer_thresholds(corner, fit["a0"])
 
-    # the ring's table and settling come from the ring's own functions, in a folder of their own
+    # the ring's table and its code step come from one call of the ring's own function, in a folder of their own
     ring_folder = corner.folder / "ring"
     ring_folder.mkdir(parents=True, exist_ok=True)
     before = children_cpu()
@@ -348,9 +348,8 @@ def measure_blocks(corner):
     corner.cpu["ring_table"] = children_cpu() - before
     frequencies = mi.check_ring_table(table)
     (inputs / "ring_table.csv").write_text(Path(table).read_text())
-    before = children_cpu()
-    settle = ring_table.ring_settle_s(str(corner.header), str(corner.netlist), corner.vdd, ring_folder)
-    corner.cpu["ring_settle"] = children_cpu() - before
+    settle = ring_table.read_settle(ring_folder)
+    anchors = mi.read_anchors(ring_folder / "ring_anchors.txt")
 
     noise = math.hypot(ctle_noise, SLICER_OWN_NOISE)
     blocks = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temp, "ctle_a0": fit["a0"],
@@ -375,6 +374,11 @@ def measure_blocks(corner):
         "ring_f_min_mhz": frequencies.min() / 1e6, "ring_f_max_mhz": frequencies.max() / 1e6,
         "response_swing_mv": (victim[-1] - victim[0]) * 1e3, "response_crosstalk_mv": crosstalk * 1e3,
     }
+    for place, anchor in zip(("low", "high"), anchors) if len(anchors) == 2 else zip(("only",), anchors):
+        figures[f"ring_anchor_{place}_band"] = anchor["band"]
+        figures[f"ring_anchor_{place}_code"] = anchor["code"]
+        figures[f"ring_anchor_{place}_mhz"] = anchor["f_hz"] / 1e6
+        figures[f"ring_anchor_{place}_sweep_ppm"] = anchor["offset_ppm"]
     return inputs, figures
 
 

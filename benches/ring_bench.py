@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import idac_figures as idf  # noqa: E402
 import ring_figures as rf  # noqa: E402
 import ring_table as rt  # noqa: E402
 import spice_run  # noqa: E402
@@ -17,14 +18,22 @@ import spice_run  # noqa: E402
 CELLS = ("ring", "idac", "bias", "slicer", "demux")
 COVER_MHZ = (450.0, 550.0)
 SLOPE_CODES = (342, 682)
+# the code step runs on its own from the reference's state at band 8 and code 512
+STEP_LEAD_NS = 1.0
 
 # restart from the latched state, times in ns
 # the enable stays low for 6 ns: 2.5 ns was too short at the slow corner
 KICK_ONLY = (2.0, 4.0)
-LATCH_CHECK = (4.0, 10.0)
-EN_LOW = (10.0, 16.0)
-KICK_RELEASE_NS = 18.0
-RESTART_STOP_NS = 30.0
+LATCH_CHECK_NS = 6.0
+LATCH_CHECK_PERIODS = 2.2
+EN_LOW_NS = 6.0
+# the kick is held until the idac has recovered from the enable: released 2 ns after en rose,
+# the ring latched again with ff transistors and wcs passives at -40 C
+KICK_HOLD_NS = 10.0
+# the run goes on for this long after en rises and then for some steady periods, so that the
+# periods and not a count of edges judge the restart
+RESTART_WAIT_NS = 12.0
+RESTART_PERIODS = 4
 
 
 class BenchError(RuntimeError):
@@ -91,28 +100,101 @@ def step_figures(step):
     }
 
 
-def restart_figures(edges):
-    """Whether the latched ring stays latched through a kick alone, and how the enable restarts it."""
+def restart_schedule(period):
+    """Times in ns of the restart run for a ring of the given steady period in seconds.
+
+    The kick check lasts long enough for two periods or more, so a ring that the kick alone
+    restarts completes a full period in it however slow it runs.
+    """
+    if not (np.isfinite(period) and period > 0):
+        raise BenchError(f"the steady period {period} is not positive")
+    check_end = KICK_ONLY[1] + max(LATCH_CHECK_NS, LATCH_CHECK_PERIODS * period * 1e9)
+    enable = check_end + EN_LOW_NS
+    return {
+        "latch_check": (KICK_ONLY[1], check_end),
+        "en_low": (check_end, enable),
+        "kick_release": enable + KICK_HOLD_NS,
+        "stop": enable + RESTART_WAIT_NS + RESTART_PERIODS * period * 1e9,
+    }
+
+
+def restart_figures(edges, period):
+    """Whether the latched ring stays latched through a kick alone, and how the enable restarts it.
+
+    period is the ring's steady period in seconds at the run's band and code.
+    """
     ns = 1e-9
+    times = restart_schedule(period)
     latched_before = rf.silent(edges, 0.0, KICK_ONLY[0] * ns)
-    kick_only = rf.running(edges, LATCH_CHECK[0] * ns, LATCH_CHECK[1] * ns, least=2)
-    restarted = rf.running(edges, (RESTART_STOP_NS - 6.0) * ns, RESTART_STOP_NS * ns, least=2)
+    kick_only = rf.full_periods(edges, times["latch_check"][0] * ns, times["latch_check"][1] * ns)[2].any()
+    restarted = rf.restart(edges, times["en_low"][1] * ns, times["stop"] * ns, period)
     results = {
         "latched_at_start": int(latched_before),
         "kick_only_runs": int(kick_only),
-        "restart_ok": int(latched_before and restarted),
+        "restart_ok": int(latched_before and restarted is not None),
     }
-    if restarted:
-        results["restart_ns"] = rf.start_time(edges, EN_LOW[1] * ns, RESTART_STOP_NS * ns) / ns
+    if restarted is not None:
+        results["restart_ns"] = restarted[0] / ns
+        results["restart_settle_ns"] = restarted[1] / ns
     return results
 
 
 # runs
 
-def restart_run(header, netlist, vdd, folder):
-    en = [(EN_LOW[0], 0), (EN_LOW[1], 1)]
-    kick = [(KICK_ONLY[0], 1), (KICK_ONLY[1], 0), (EN_LOW[0], 1), (KICK_RELEASE_NS, 0)]
-    columns, cpu = rt.simulate(header, netlist, vdd, folder, "restart", RESTART_STOP_NS, en=en, kick=kick,
+def ring_first(text):
+    """The deck with the ring placed ahead of every other instance.
+
+    The kit draws mismatch instance by instance in the order of the deck, so the ring's draws then
+    stay the same whatever the other cells hold.
+    """
+    lines = text.splitlines()
+    rings = [index for index, line in enumerate(lines) if line.startswith(f"{rt.RING} ")]
+    supplies = [index for index, line in enumerate(lines) if line == "* supplies"]
+    if len(rings) != 1 or len(supplies) != 1 or supplies[0] > rings[0]:
+        raise BenchError("the ring deck does not hold one ring after its supplies")
+    ring = lines.pop(rings[0])
+    lines[supplies[0]:supplies[0]] = ["* ring first, for its mismatch draws", ring, ""]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(header, netlist, vdd, folder, name, stop_ns, saves=(), **settings):
+    """ring_table.simulate with the ring first in the deck."""
+    data = f"{name}.txt"
+    text = ring_first(rt.deck(header, netlist, vdd, stop_ns, data, saves=saves, **settings))
+    result = spice_run.run(folder, name, text, expect=[data], tstop=stop_ns * 1e-9, minutes=10)
+    return rf.read_wrdata(Path(folder) / data, rt.column_names(saves)), result.cpu_s
+
+
+def reference(header, netlist, vdd, folder):
+    """Frequency, phase spacings, snapshot and power at band 8 and code 512 with every load.
+
+    As ring_table.reference: an unloaded run from the running pattern gives the state at its last
+    rising edge of ph0, from which the loaded run starts.
+    """
+    ns = 1e-9
+    window = rt.START_NS - rt.SPACING_WINDOW_NS, rt.START_NS
+    columns, start_cpu = simulate(header, netlist, vdd, folder, "reference_start", rt.START_NS,
+                                  saves=rt.SNAPSHOT_NODES, initial=rt.levels(rt.RUNNING, vdd), loads=False)
+    state = rt.last_edge_state(columns, vdd, *window, "reference_start")
+    columns, cpu = simulate(header, netlist, vdd, folder, "reference", rt.REFERENCE_NS, saves=rt.SNAPSHOT_NODES,
+                            initial=state)
+    start, stop = (rt.REFERENCE_NS - rt.SPACING_WINDOW_NS) * ns, rt.REFERENCE_NS * ns
+    edges = rf.phase_edges(columns, vdd)
+    return {
+        "f_hz": rf.frequency(edges, start, stop),
+        "spacings_s": rf.phase_spacings(edges, start, stop),
+        "snapshot": rt.last_edge_state(columns, vdd, start / ns, stop / ns, "reference"),
+        "power_w": -vdd * (rf.mean_over(columns["time"], columns["i_ring"], start, stop)
+                           + rf.mean_over(columns["time"], columns["i_idac"], start, stop)),
+        "cpu_s": start_cpu + cpu,
+    }
+
+
+def restart_run(header, netlist, vdd, folder, period):
+    times = restart_schedule(period)
+    en = [(times["en_low"][0], 0), (times["en_low"][1], 1)]
+    kick = [(KICK_ONLY[0], 1), (KICK_ONLY[1], 0), (times["en_low"][0], 1), (times["kick_release"], 0)]
+    columns, cpu = rt.simulate(header, netlist, vdd, folder, "restart", times["stop"], en=en, kick=kick,
                                initial=rt.levels(rt.LATCHED, vdd), loads=False)
     return rf.phase_edges(columns, vdd), cpu
 
@@ -122,6 +204,75 @@ def check_cells(netlist):
     for cell in CELLS:
         if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I):
             raise BenchError(f"cell {cell} is missing from {netlist}")
+
+
+def held_idac(netlist, code, folder):
+    """A copy of the netlist whose idac holds one code, its core's gates tied to the rails of that code.
+
+    The decoder is left out, because in a run at a fixed code it only adds static devices.
+    """
+    text = Path(netlist).read_text()
+    try:
+        idf.check_core(text)
+    except idf.FigureError as error:
+        raise BenchError(str(error)) from None
+    match = re.search(r"^\.subckt\s+idac\s+(.*?)$(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not match or [port.lower() for port in match.group(1).split()[-4:]] != ["iout", "iref", "vdd", "vss"]:
+        raise BenchError(f"{netlist}: no idac subcircuit ending in iout iref vdd vss")
+    levels = idf.core_levels(code)
+    gates = " ".join("vdd" if levels[port] else "vss" for port in idf.core_ports())
+    path = Path(folder) / f"cells_code_{code}.spice"
+    path.write_text(text[:match.start(2)] + f"\nxcore {gates} iout iref vdd vss {idf.CORE_NAME}\n"
+                    + text[match.end(2):])
+    return path
+
+
+def cpu_since(before):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def characterise(header, netlist, vdd, folder):
+    """Idac currents, the reference run, the band sweeps and the code step.
+
+    The reference run and the band sweeps hold their code, so they run on the idac's core alone
+    (see held_idac), which the restart run uses as well. The code step runs on the whole idac,
+    because its decoder's glitches belong to the step.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    currents = np.array(idf.sweep_currents(header, netlist, vdd, folder))
+    spent = {"idac": cpu_since(before)}
+    held = held_idac(netlist, rt.MID_CODE, folder)
+    loaded = reference(header, held, vdd, folder)
+    spent["reference"] = loaded["cpu_s"]
+    period = 1e9 / loaded["f_hz"]
+    state = loaded["snapshot"]
+
+    middle = rt.segments(rt.GRAY_BANDS, rt.MID_CODE, period, rt.LEAD_NS, rt.SETTLE_NS, currents)
+    mids, _, spent[f"sweep_{rt.MID_CODE}"] = rt.band_sweep(header, held, vdd, folder, rt.MID_CODE, rt.GRAY_BANDS,
+                                                           state, middle)
+    ends = {}
+    for code, bands in ((0, rt.END_BANDS), (rt.CODES - 1, rt.END_BANDS[::-1])):
+        segment_list = rt.segments(bands, code, period, rt.LEAD_NS, rt.END_SETTLE_NS, currents)
+        ends[code], _, spent[f"sweep_{code}"] = rt.band_sweep(
+            header, held_idac(netlist, code, folder), vdd, folder, code, bands, state, segment_list)
+
+    # a folder of its own, because band_sweep names its run after the code
+    step_folder = Path(folder) / "step"
+    step_folder.mkdir(exist_ok=True)
+    segment_list = rt.segments([rt.MID_BAND], rt.MID_CODE, period, STEP_LEAD_NS, rt.SETTLE_NS, currents)
+    _, step, spent["step"] = rt.band_sweep(header, netlist, vdd, step_folder, rt.MID_CODE, [rt.MID_BAND], state,
+                                           segment_list, step_to=rt.STEP_CODE)
+    step["slope"] = rf.log_slope(step["f_before"], step["f_after"], currents[rt.MID_CODE], currents[rt.STEP_CODE])
+
+    mid_row = np.array([mids[band] for band in range(rt.BANDS)])
+    measured = np.column_stack([
+        rf.across_bands(mid_row, rt.END_BANDS, [ends[0][band] for band in rt.END_BANDS]),
+        mid_row,
+        rf.across_bands(mid_row, rt.END_BANDS, [ends[rt.CODES - 1][band] for band in rt.END_BANDS]),
+    ])
+    table = rf.table_from_codes(currents, rt.TABLE_CODES, measured)
+    return {"currents": currents, "reference": loaded, "table": table, "step": step, "cpu_s": spent, "held": held}
 
 
 def environment():
@@ -135,26 +286,27 @@ def environment():
 
 
 def bench(header, netlist, folder, vdd):
-    result = rt.characterise(header, netlist, vdd, folder)
+    result = characterise(header, netlist, vdd, folder)
     table = rf.read_table(rt.write_table(folder / "ring_table.csv", result["table"]))
     snapshot = result["reference"]["snapshot"]
     rt.write_snapshot(folder / "ring_snapshot.txt", snapshot, rt.MID_BAND, rt.MID_CODE)
-    edges, restart_cpu = restart_run(header, netlist, vdd, folder)
+    period = 1.0 / table[rt.MID_BAND, rt.MID_CODE]
+    edges, restart_cpu = restart_run(header, result["held"], vdd, folder, period)
 
     figures = band_figures(result["currents"], table)
     figures.update(reference_figures(result["reference"]))
     figures.update(step_figures(result["step"]))
-    figures.update(restart_figures(edges))
+    figures.update(restart_figures(edges, period))
     spent = dict(result["cpu_s"], restart=restart_cpu)
     figures.update({f"cpu_{name}_s": value for name, value in spent.items()})
     return figures
 
 
 def spacing_bench(header, netlist, folder, vdd):
-    reference = rt.reference(header, netlist, vdd, folder)
+    result = reference(header, netlist, vdd, folder)
     return {
-        "spacing_error_ps": rf.spacing_error(reference["spacings_s"]) * 1e12,
-        "f_mhz": reference["f_hz"] / 1e6,
+        "spacing_error_ps": rf.spacing_error(result["spacings_s"]) * 1e12,
+        "f_mhz": result["f_hz"] / 1e6,
     }
 
 
@@ -170,7 +322,7 @@ def main():
             figures = spacing_bench(header, netlist, folder, vdd)
         else:
             figures = bench(header, netlist, folder, vdd)
-    except (BenchError, rf.FigureError, spice_run.SpiceError) as error:
+    except (BenchError, rf.FigureError, idf.FigureError, spice_run.SpiceError) as error:
         fail(str(error))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

@@ -290,7 +290,9 @@ def deck(header, netlist, include, supply):
         "* slicers",
         *slicers(),
         "",
-        ".option klu",
+        # the direct operating point failed in every sample tried and gmin stepping found it, so
+        # noopiter skips the failed attempt (about 100 iterations) for the same point
+        ".option klu noopiter",
         ".save v(q) v(ph0) v(outp) v(outn) v(inp) v(inn)",
     ]
     lines += control(supply)

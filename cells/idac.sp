@@ -1,134 +1,280 @@
 .subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd vss
+xcore segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 iout iref vdd vss idac_core
+xdecoder c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 vdd vss idac_decoder
+.ends idac
+
+.subckt idac_decoder c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 vdd vss
+
+* seg thermometer
+xsegn1 segtb1 c9 c8 c7 vdd vss sg13g2_nor3_1 $ smallest kit cell, high below 1
+xsegn2 segtb2 c9 c8 vdd vss sg13g2_nor2_1 $ smallest kit cell, high below 2
+xsegn3 segtb3 c8 c7 c9 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 3
+xsegn4 segtb4 c9 vdd vss sg13g2_inv_1 $ smallest kit cell, high below 4
+xsegn5 segtb5 c8 c7 c9 vdd vss sg13g2_o21ai_1 $ smallest kit cell, high below 5
+xsegn6 segtb6 c9 c8 vdd vss sg13g2_nand2_1 $ smallest kit cell, high below 6
+xsegn7 segtb7 c9 c8 c7 vdd vss sg13g2_nand3_1 $ smallest kit cell, high below 7
+xsegp1 segt1 segtb1 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 1 up
+xsegp2 segt2 segtb2 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 2 up
+xsegp3 segt3 segtb3 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 3 up
+xsegp4 segt4 segtb4 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 4 up
+xsegp5 segt5 segtb5 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 5 up
+xsegp6 segt6 segtb6 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 6 up
+xsegp7 segt7 segtb7 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 7 up
+xsegs1 segsel1 segt1 segtb2 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 1 only
+xsegs2 segsel2 segt2 segtb3 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 2 only
+xsegs3 segsel3 segt3 segtb4 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 3 only
+xsegs4 segsel4 segt4 segtb5 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 4 only
+xsegs5 segsel5 segt5 segtb6 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 5 only
+xsegs6 segsel6 segt6 segtb7 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 6 only
+
+* fin thermometer
+xfinn1 fintb1 c6 c5 c4 vdd vss sg13g2_nor3_1 $ smallest kit cell, high below 1
+xfinn2 fintb2 c6 c5 vdd vss sg13g2_nor2_1 $ smallest kit cell, high below 2
+xfinn3 fintb3 c5 c4 c6 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 3
+xfinn4 fintb4 c6 vdd vss sg13g2_inv_1 $ smallest kit cell, high below 4
+xfinn5 fintb5 c5 c4 c6 vdd vss sg13g2_o21ai_1 $ smallest kit cell, high below 5
+xfinn6 fintb6 c6 c5 vdd vss sg13g2_nand2_1 $ smallest kit cell, high below 6
+xfinn7 fintb7 c6 c5 c4 vdd vss sg13g2_nand3_1 $ smallest kit cell, high below 7
+xfinp1 fint1 fintb1 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 1 up
+xfinp2 fint2 fintb2 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 2 up
+xfinp3 fint3 fintb3 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 3 up
+xfinp4 fint4 fintb4 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 4 up
+xfinp5 fint5 fintb5 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 5 up
+xfinp6 fint6 fintb6 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 6 up
+xfinp7 fint7 fintb7 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 7 up
+xfins1 finsel1 fint1 fintb2 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 1 only
+xfins2 finsel2 fint2 fintb3 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 2 only
+xfins3 finsel3 fint3 fintb4 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 3 only
+xfins4 finsel4 fint4 fintb5 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 4 only
+xfins5 finsel5 fint5 fintb6 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 5 only
+xfins6 finsel6 fint6 fintb7 vdd vss sg13g2_nand2_1 $ smallest kit cell, low at 6 only
+
+* lsb thermometer, even steps from c3 to c1
+xpairn1 lsbtb2 c3 c2 c1 vdd vss sg13g2_nor3_1 $ smallest kit cell, high below 2
+xpairn2 lsbtb4 c3 c2 vdd vss sg13g2_nor2_1 $ smallest kit cell, high below 4
+xpairn3 lsbtb6 c2 c1 c3 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 6
+xpairn4 lsbtb8 c3 vdd vss sg13g2_inv_1 $ smallest kit cell, high below 8
+xpairn5 lsbtb10 c2 c1 c3 vdd vss sg13g2_o21ai_1 $ smallest kit cell, high below 10
+xpairn6 lsbtb12 c3 c2 vdd vss sg13g2_nand2_1 $ smallest kit cell, high below 12
+xpairn7 lsbtb14 c3 c2 c1 vdd vss sg13g2_nand3_1 $ smallest kit cell, high below 14
+xpairp1 lsbt2 lsbtb2 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 2 up
+xpairp2 lsbt4 lsbtb4 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 4 up
+xpairp3 lsbt6 lsbtb6 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 6 up
+xpairp4 lsbt8 lsbtb8 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 8 up
+xpairp5 lsbt10 lsbtb10 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 10 up
+xpairp6 lsbt12 lsbtb12 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 12 up
+xpairp7 lsbt14 lsbtb14 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 14 up
+
+* lsb thermometer, odd steps with c0
+xoddn1 lsbtb1 lsbt2 c0 vdd vss sg13g2_nor2_1 $ smallest kit cell, high below 1
+xoddn3 lsbtb3 lsbt2 c0 lsbt4 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 3
+xoddn5 lsbtb5 lsbt4 c0 lsbt6 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 5
+xoddn7 lsbtb7 lsbt6 c0 lsbt8 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 7
+xoddn9 lsbtb9 lsbt8 c0 lsbt10 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 9
+xoddn11 lsbtb11 lsbt10 c0 lsbt12 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 11
+xoddn13 lsbtb13 lsbt12 c0 lsbt14 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 13
+xoddn15 lsbtb15 lsbt14 c0 vdd vss sg13g2_nand2_1 $ smallest kit cell, high below 15
+xoddp1 lsbt1 lsbtb1 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 1 up
+xoddp3 lsbt3 lsbtb3 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 3 up
+xoddp5 lsbt5 lsbtb5 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 5 up
+xoddp7 lsbt7 lsbtb7 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 7 up
+xoddp9 lsbt9 lsbtb9 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 9 up
+xoddp11 lsbt11 lsbtb11 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 11 up
+xoddp13 lsbt13 lsbtb13 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 13 up
+xoddp15 lsbt15 lsbtb15 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 15 up
+.ends idac_decoder
+
+.subckt idac_core segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 iout iref vdd vss
 
 * reference and offset
-xref iref iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 units of 2 uA take the 50 uA reference
-xoffset iout iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=44 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 44 units, 88 uA offset, 22 segments
+xref iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=25 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 25 units of 2 uA take the 50 uA reference, wide for a small vdsat
+xoffset iout iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 18 units, with the 24 that keep segout and finout puts code 512 near 110 uA
 
-* mid chain, 16 lsb units
-xmsrc mn iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one segment, 4 uA
-xmndiode mn mn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos diode of the mid chain
-xmnmirror mp mn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies 4 uA out of the mid pmos diode
-xmpdiode mp mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight mid units of 0.5 uA
+* gate bias of fingers, cascodes, lsb units and the finger output level, shifted down from a replica of the ring's diode
+xreplicasrc replica iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=7 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7 units, near the current density of the ring's diode
+xreplica replica replica vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the ring's diode, tracks iout over corners
+xshiftfin replica fgate vss rppd w=0.5u l=25u $ about 30 mV at 2 uA (27 to 35 mV over the corners), sets the finger and cascode gate
+xshiftlsb fgate lgate vss rppd w=0.5u l=45u $ about 55 mV more, so the lsb units keep about 85 mV at slow and full scale
+xshiftout lgate ogate vss rppd w=0.5u l=140u $ about 170 mV more, puts finout and findump near lsbbus
+xshiftsrc shiftn iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 2 uA
+xshiftdiode shiftn shiftn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos diode of the shift current
+xshiftsink ogate shiftn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks the 2 uA through the three resistors
 
-* fine chain, 1 lsb units
-xfsrc fn mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one mid unit, 0.5 uA
-xfndiode fn fn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nmos diode of the fine chain
-xfnmirror fp fn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copies 0.5 uA out of the fine pmos diode
-xfpdiode fp fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 16 fine units of 31 nA, small gates for a quick start
+* dump of the lsb units, near the voltage of iout
+xkeep dump iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units keep the dump diode near the ring's current density
+xdump dump dump vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the ring's diode
 
-* thermometer decoder
-xt1n9 tb1 c9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xt1n8 tb1 c8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xt1n7 tb1 c7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xt1p9 t1a c9 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ three in series
-xt1p8 t1b c8 t1a vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ three in series
-xt1p7 tb1 c7 t1b vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ three in series
-xt2n9 tb2 c9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xt2n8 tb2 c8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xt2p9 t2a c9 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ two in series
-xt2p8 tb2 c8 t2a vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ two in series
-xt3n9 tb3 c9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xt3n8 tb3 c8 t3a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xt3n7 t3a c7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xt3p9 t3b c9 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ two in series
-xt3p8 tb3 c8 t3b vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ two in series
-xt3p7 tb3 c7 t3b vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ two in series
-xt4n tb4 c9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xt4p tb4 c9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xt5n9 tb5 c9 t5a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xt5n8 t5a c8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xt5n7 t5a c7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xt5p9 tb5 c9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xt5p8 t5b c8 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ two in series
-xt5p7 tb5 c7 t5b vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ two in series
-xt6n9 tb6 c9 t6a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xt6n8 t6a c8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two in series
-xt6p9 tb6 c9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xt6p8 tb6 c8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xt7n9 tb7 c9 t7a vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ three in series
-xt7n8 t7a c8 t7b vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ three in series
-xt7n7 t7b c7 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ three in series
-xt7p9 tb7 c9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xt7p8 tb7 c8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xt7p7 tb7 c7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xtinv1n t1 tb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xtinv1p t1 tb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xtinv2n t2 tb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xtinv2p t2 tb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xtinv3n t3 tb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xtinv3p t3 tb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xtinv4n t4 tb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xtinv4p t4 tb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xtinv5n t5 tb5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xtinv5p t5 tb5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xtinv6n t6 tb6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xtinv6p t6 tb6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xtinv7n t7 tb7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xtinv7p t7 tb7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+* output and dump levels of segments and fingers
+* a unit that moves onto segbus or lsbbus takes the difference of its node's charge from that bus, and
+* the bus and the gates under it then recover on a few uA over many ns. segments and fingers reach iout and their
+* dump through common-gate stages that hold every switch node within about 50 mV of its bus. each stage
+* carries 24 uA of its own, so its level barely moves with the units it takes, and the output stage
+* and its dump carry equal keep currents so their gate kicks cancel.
+xsegkeep segout iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
+xsegcas iout fgate segout segout sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the segments below the code to iout, wide so segout stays below segbus at slow and full scale
+xsegdumpkeep segdump iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the segout keep
+xsegload vss fgate segdump segdump sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds segdump at the level of segout
+xfinkeep finout iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
+xfincas iout ogate finout finout sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the fingers below the code to iout, sized with ogate for finout near lsbbus
+xfindumpkeep findump iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the finout keep
+xfinload vss ogate findump findump sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds findump at the level of finout
 
-* segments
-xseg1 sd1 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegon1 iout tb1 sd1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xsegoff1 vss t1 sd1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg2 sd2 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegon2 iout tb2 sd2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xsegoff2 vss t2 sd2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg3 sd3 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegon3 iout tb3 sd3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xsegoff3 vss t3 sd3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg4 sd4 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegon4 iout tb4 sd4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xsegoff4 vss t4 sd4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg5 sd5 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegon5 iout tb5 sd5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xsegoff5 vss t5 sd5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg6 sd6 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegon6 iout tb6 sd6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xsegoff6 vss t6 sd6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xseg7 sd7 iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 4 uA, 128 lsb
-xsegon7 iout tb7 sd7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
-xsegoff7 vss t7 sd7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch, small drop at 4 uA
+* segment 0
+xseg0 src0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas0 casc0 fgate src0 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegout0 segout segtb1 casc0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
+xsegbus0 segbus segt1 casc0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 
-* binary bits
-xcinv0n cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xcinv0p cb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xbit0 bd0 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one fine unit, 1 lsb
-xbiton0 iout cb0 bd0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xbitoff0 vss c0 bd0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xcinv1n cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xcinv1p cb1 c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xbit1 bd1 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 fine units, 2 lsb
-xbiton1 iout cb1 bd1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xbitoff1 vss c1 bd1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xcinv2n cb2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xcinv2p cb2 c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xbit2 bd2 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 4 fine units, 4 lsb
-xbiton2 iout cb2 bd2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xbitoff2 vss c2 bd2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xcinv3n cb3 c3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xcinv3p cb3 c3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xbit3 bd3 fp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 8 fine units, 8 lsb
-xbiton3 iout cb3 bd3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xbitoff3 vss c3 bd3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xcinv4n cb4 c4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xcinv4p cb4 c4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xbit4 bd4 mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one mid unit, 16 lsb
-xbiton4 iout cb4 bd4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xbitoff4 vss c4 bd4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xcinv5n cb5 c5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xcinv5p cb5 c5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xbit5 bd5 mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 mid units, 32 lsb
-xbiton5 iout cb5 bd5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xbitoff5 vss c5 bd5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xcinv6n cb6 c6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-xcinv6p cb6 c6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
-xbit6 bd6 mp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 mid units, 64 lsb
-xbiton6 iout cb6 bd6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
-xbitoff6 vss c6 bd6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ steering switch, under 2 uA
+* segment 1
+xseg1 src1 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas1 casc1 fgate src1 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegout1 segout segtb2 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
+xsegbus1 segbus segsel1 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
+xsegdump1 segdump segt1 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
+
+* segment 2
+xseg2 src2 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas2 casc2 fgate src2 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegout2 segout segtb3 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
+xsegbus2 segbus segsel2 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
+xsegdump2 segdump segt2 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
+
+* segment 3
+xseg3 src3 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas3 casc3 fgate src3 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegout3 segout segtb4 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
+xsegbus3 segbus segsel3 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
+xsegdump3 segdump segt3 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
+
+* segment 4
+xseg4 src4 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas4 casc4 fgate src4 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegout4 segout segtb5 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
+xsegbus4 segbus segsel4 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
+xsegdump4 segdump segt4 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
+
+* segment 5
+xseg5 src5 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas5 casc5 fgate src5 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegout5 segout segtb6 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
+xsegbus5 segbus segsel5 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
+xsegdump5 segdump segt5 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
+
+* segment 6
+xseg6 src6 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas6 casc6 fgate src6 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegout6 segout segtb7 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
+xsegbus6 segbus segsel6 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
+xsegdump6 segdump segt6 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
+
+* segment 7
+xseg7 src7 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xcas7 casc7 fgate src7 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xsegbus7 segbus segtb7 casc7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
+xsegdump7 segdump segt7 casc7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
+
+* fingers, in a well tied to segbus
+xfin0 fin0 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinout0 finout fintb1 fin0 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to finout below the code
+xfinbus0 lsbbus fint1 fin0 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfin1 fin1 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinout1 finout fintb2 fin1 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to finout below the code
+xfinbus1 lsbbus finsel1 fin1 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfindump1 findump fint1 fin1 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to findump above the code
+xfin2 fin2 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinout2 finout fintb3 fin2 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to finout below the code
+xfinbus2 lsbbus finsel2 fin2 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfindump2 findump fint2 fin2 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to findump above the code
+xfin3 fin3 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinout3 finout fintb4 fin3 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to finout below the code
+xfinbus3 lsbbus finsel3 fin3 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfindump3 findump fint3 fin3 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to findump above the code
+xfin4 fin4 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinout4 finout fintb5 fin4 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to finout below the code
+xfinbus4 lsbbus finsel4 fin4 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfindump4 findump fint4 fin4 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to findump above the code
+xfin5 fin5 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinout5 finout fintb6 fin5 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to finout below the code
+xfinbus5 lsbbus finsel5 fin5 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfindump5 findump fint5 fin5 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to findump above the code
+xfin6 fin6 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinout6 finout fintb7 fin6 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to finout below the code
+xfinbus6 lsbbus finsel6 fin6 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfindump6 findump fint6 fin6 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to findump above the code
+xfin7 fin7 fgate segbus segbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common gate, 0.5 uA, long so a finger steered to lsbbus keeps its current within 3%
+xfinbus7 lsbbus fintb7 fin7 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the lsb units at the code
+xfindump7 findump fint7 fin7 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to findump above the code
+
+* lsb units, in a well tied to lsbbus
+xlsb0 lsb0 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout0 iout lsbtb1 lsb0 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump0 dump lsbt1 lsb0 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb1 lsb1 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout1 iout lsbtb2 lsb1 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump1 dump lsbt2 lsb1 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb2 lsb2 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout2 iout lsbtb3 lsb2 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump2 dump lsbt3 lsb2 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb3 lsb3 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout3 iout lsbtb4 lsb3 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump3 dump lsbt4 lsb3 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb4 lsb4 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout4 iout lsbtb5 lsb4 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump4 dump lsbt5 lsb4 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb5 lsb5 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout5 iout lsbtb6 lsb5 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump5 dump lsbt6 lsb5 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb6 lsb6 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout6 iout lsbtb7 lsb6 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump6 dump lsbt7 lsb6 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb7 lsb7 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout7 iout lsbtb8 lsb7 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump7 dump lsbt8 lsb7 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb8 lsb8 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout8 iout lsbtb9 lsb8 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump8 dump lsbt9 lsb8 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb9 lsb9 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout9 iout lsbtb10 lsb9 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump9 dump lsbt10 lsb9 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb10 lsb10 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout10 iout lsbtb11 lsb10 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump10 dump lsbt11 lsb10 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb11 lsb11 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout11 iout lsbtb12 lsb11 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump11 dump lsbt12 lsb11 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb12 lsb12 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout12 iout lsbtb13 lsb12 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump12 dump lsbt13 lsb12 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb13 lsb13 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout13 iout lsbtb14 lsb13 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump13 dump lsbt14 lsb13 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb14 lsb14 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
+xlsbout14 iout lsbtb15 lsb14 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
+xlsbdump14 dump lsbt15 lsb14 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsb15 dump lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, the carry's remainder, always dumped
+
+* switch charge cancellation
+* an lsb switch that turns off pushes its overlap charge into iout, 2.6 fC when fifteen units leave at
+* a carry. a half-width device on iout, gated by the complement, takes it back.
+xlsbdummy0 iout lsbt1 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy1 iout lsbt2 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy2 iout lsbt3 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy3 iout lsbt4 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy4 iout lsbt5 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy5 iout lsbt6 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy6 iout lsbt7 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy7 iout lsbt8 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy8 iout lsbt9 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy9 iout lsbt10 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy10 iout lsbt11 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy11 iout lsbt12 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy12 iout lsbt13 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy13 iout lsbt14 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy14 iout lsbt15 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
 
 * wire loads, estimated
 cw_iref iref vss 5f
-cw_mp mp vss 2f
-cw_fp fp vss 2f
 cw_iout iout vss 3f
-.ends idac
+cw_segbus segbus vss 3f
+cw_lsbbus lsbbus vss 3f
+.ends idac_core

@@ -119,7 +119,7 @@ The first lane (every block as first-cut transistors, PRBS7 at the typical corne
      - The idac's binary part is a copy of a copy, so the current falls at every 16-code carry (447 to 448 is −1690 ppm at typical) and 511 to 512 falls 1.1%. A kick across such a carry moves the frequency the wrong way and the integral pushes further into the fault.
      - blocks
      - Next-unit division at three levels with cascoded segments, monotonic by construction, settling within 2 ns.
-     - idac bench (every code at three corners with mismatch, rows idac_dnl_min and idac_dnl_max) and the logic bench's starts at codes 446 to 449 and 511. The case still holds: the divided cell did not converge in the DC sweep and is not in the cell, both DNL rows miss, and the model shows the loop slipping at a carry (pending).
+     - idac bench (every code at three corners with mismatch, rows idac_dnl_min and idac_dnl_max) and the logic bench's starts at codes 446 to 449 and 511. The divided cell is in the cell since the third attempt. Both DNL rows are met at the three corners over six mismatch samples (−0.27 to +0.22 LSB, idac bench runs of 20 December 2026), and the model's lock time and error rates are met at every corner. A code step still does not settle to 1% within 2 ns (pending).
    * - L2
      - The lane started at a code it never measured, one below the pre-run's, across a carry.
      - blocks
@@ -144,7 +144,7 @@ The first lane (every block as first-cut transistors, PRBS7 at the typical corne
      - Phase spacing was measured without mismatch.
      - margin
      - Longer and wider first buffer inverter; the ring in a mismatch run.
-     - ring_spacing bench, row ring_phase_spacing over five mismatch samples. The case still holds at 17.8 to 20.9 ps against 10 ps (pending).
+     - ring_spacing bench, row ring_phase_spacing over five mismatch samples. The case still holds after three recorded attempts, at 14.7 ps at typical and up to 17.8 ps at fast against 10 ps (pending, see the note on the third attempt).
    * - L7
      - bits.align searched ±100 shifts on PRBS7 and kept the fewest errors over different bit sets, so a wrong alignment passed.
      - blocks
@@ -222,7 +222,7 @@ Review of the revised plan
      - An uncascoded segment gains 2.5 to 6% of its current when it moves from the fine bus to iout, a step of 3 to 8 LSB at code 512.
      - margin
      - Cascoded segments at low overdrive, DNL at most +1 LSB.
-     - idac bench rows and its headroom figures. The cascoded cell is not in the project yet (pending with L1).
+     - idac bench rows and its headroom figures. The cascoded cell is in the project, its segment carries are within +0.22 LSB and the segment sources keep −13 to +20 mV above the model's vdsat at slow, where the rows still hold.
    * - P5
      - One 256-cycle count can misread by about 7 LSB, so the code search can hand over about 2400 ppm.
      - margin

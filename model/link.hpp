@@ -65,6 +65,7 @@ public:
 
     double now() const { return now_; }
     const LinkOptions& options() const { return options_; }
+    const Corner& corner() const { return corner_; }
     const LogicOutputs& outputs() const { return logic_.outputs(); }
     const Ring& ring() const { return ring_; }
     Line& line() { return *line_; }

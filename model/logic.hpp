@@ -46,6 +46,15 @@ struct LogicOutputs {
     int loop_sigma = 0;
 };
 
+// the code that the loop filter's next update writes when it has no vote: the integral's integer part
+// plus the carry of its delta-sigma, clamped to the dac's range
+inline int integral_code(std::uint32_t integral_q8, int sigma)
+{
+    const int carry = (int(integral_q8 & 0xff) + (sigma & 0xff)) >> 8;
+    const int code = int((integral_q8 >> 8) & 0x3ff) + carry;
+    return code > 1023 ? 1023 : code;
+}
+
 // the verilated rx_logic behind a plain interface, so the analog parts build without it
 class Logic {
 public:

@@ -64,7 +64,9 @@ StartState start_state(Link& link, double eye_delay_s, int kick_gain, const std:
     StartState state;
     state.preset.valid = true;
     state.preset.band = out.band;
-    state.preset.code = out.code;
+    // The code register still carries the kick of the last update, which the preset would hold until the
+    // lane's first update, so the integral's own code is handed over instead.
+    state.preset.code = integral_code(out.loop_integral, out.loop_sigma);
     state.preset.integral_q8 = out.loop_integral;
     state.preset.sigma = out.loop_sigma;
     for (int k = 0; k < 8; ++k)
@@ -72,7 +74,7 @@ StartState start_state(Link& link, double eye_delay_s, int kick_gain, const std:
     state.preset.locked = out.locked;
     state.kick_gain = kick_gain;
     state.phase_ui = link.sampling_phase_ui(link.last_sample_time(0), eye_delay_s);
-    state.ring_f_hz = link.ring().frequency();
+    state.ring_f_hz = link.corner().ring.frequency(state.preset.band, state.preset.code);
     state.corner = corner;
     return state;
 }

@@ -26,7 +26,7 @@ struct StartState {
     Preset preset;
     int kick_gain = 2;
     double phase_ui = 0;
-    double ring_f_hz = 0;
+    double ring_f_hz = 0;  // the table at the handed-over band and code
     std::string corner;
 };
 StartState start_state(Link& link, double eye_delay_s, int kick_gain, const std::string& corner);

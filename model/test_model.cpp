@@ -13,6 +13,7 @@
 #include "history.hpp"
 #include "inputs.hpp"
 #include "line.hpp"
+#include "logic.hpp"
 #include "prbs.hpp"
 #include "ring.hpp"
 
@@ -176,6 +177,15 @@ void test_lock_history()
     near(restarted.lock_time_s(), 86e-6, 1e-12, "a restart counts from the first band step");
 }
 
+void test_integral_code()
+{
+    check(integral_code(112012, 116) == 438, "a fraction and sigma that reach 256 carry one code");
+    check(integral_code(112012, 115) == 437, "a fraction and sigma below 256 carry nothing");
+    check(integral_code(437 << 8, 255) == 437, "a whole integral carries nothing");
+    check(integral_code((1023 << 8) | 255, 255) == 1023, "the carry at the top code is clamped");
+    check(integral_code(0, 0) == 0, "zero integral");
+}
+
 void test_ring()
 {
     Ring ring(2e-9, 0.25);
@@ -319,6 +329,7 @@ int main(int argc, char** argv)
     test_estimate();
     test_worst();
     test_lock_history();
+    test_integral_code();
     test_ring();
     test_line();
     test_inputs(argv[1]);

@@ -185,6 +185,48 @@ def test_step_with_no_move_fails():
         idac_figures.settle_time(wave["time"], np.full_like(wave["i"], 1e-4), 2e-9, 6e-9, 1e-9)
 
 
+def test_glitch_known_answer():
+    wave = idac_figures.read_table(CASES / "idac_step.txt", ["i"])
+    glitch = idac_figures.step_excursion(wave["time"], wave["i"], 2e-9, 6e-9, 1e-9, LSB)
+    # the peak of 100.295776 uA lies 8.465 LSB above the settled 100.03125 uA
+    assert glitch == pytest.approx(8.465, abs=0.01)
+
+
+def test_glitch_of_a_falling_step_is_the_same():
+    wave = idac_figures.read_table(CASES / "idac_step.txt", ["i"])
+    glitch = idac_figures.step_excursion(wave["time"], 2e-4 - wave["i"], 2e-9, 6e-9, 1e-9, LSB)
+    assert glitch == pytest.approx(8.465, abs=0.01)
+
+
+def test_glitch_inside_the_step_is_zero():
+    time = np.arange(121) * 5e-11
+    current = np.where(time > 2.025e-9, 1e-4 + 4 * LSB, 1e-4)
+    assert idac_figures.step_excursion(time, current, 2e-9, 6e-9, 1e-9, LSB) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("spike, dip", [(3.0, 7.0), (7.0, 3.0)])
+def test_glitch_takes_the_larger_side(spike, dip):
+    time = np.arange(121) * 5e-11
+    current = np.where(time > 2.025e-9, 1e-4 + LSB, 1e-4)
+    current[42] = 1e-4 + (1 + spike) * LSB
+    current[44] = 1e-4 - dip * LSB
+    glitch = idac_figures.step_excursion(time, current, 2e-9, 6e-9, 1e-9, LSB)
+    assert glitch == pytest.approx(max(spike, dip))
+
+
+def test_glitch_with_too_few_points_fails():
+    time = np.array([0.0, 1e-9, 5e-9])
+    with pytest.raises(idac_figures.FigureError, match="too few points"):
+        idac_figures.step_excursion(time, np.array([1e-4, 1e-4, 1.1e-4]), 2e-9, 6e-9, 1e-9, LSB)
+
+
+@pytest.mark.parametrize("lsb", [0.0, -LSB, float("nan")])
+def test_glitch_without_a_valid_lsb_fails(lsb):
+    wave = idac_figures.read_table(CASES / "idac_step.txt", ["i"])
+    with pytest.raises(idac_figures.FigureError, match="cannot scale"):
+        idac_figures.step_excursion(wave["time"], wave["i"], 2e-9, 6e-9, 1e-9, lsb)
+
+
 # headroom
 
 @pytest.mark.parametrize("order", [["xseg1", "xseg2"], ["xseg2", "xseg1"]])
@@ -205,3 +247,108 @@ def test_garbled_headroom_fails():
     log = (CASES / "idac_headroom.log").read_text().replace("0.64", "0.6.4")
     with pytest.raises(idac_figures.FigureError, match="garbled"):
         idac_figures.headroom(log, {"offset": ["xoffset"]})
+
+
+# steering core gates
+
+def evaluate_source(line, code):
+    """Value of one gate B-source at a code, with ngspice's floor and unit step."""
+    expression = line.split("v=", 1)[1].replace("v(code)", str(code))
+    return eval(expression, {"floor": math.floor, "u": lambda x: 1.0 if x > 0 else 0.0})
+
+
+def test_levels_at_a_finger_carry():
+    levels = idac_figures.core_levels(400)
+    assert [levels[f"segt{k}"] for k in range(1, 8)] == [1, 1, 1, 0, 0, 0, 0]
+    assert [levels[f"segsel{k}"] for k in range(1, 7)] == [1, 1, 0, 1, 1, 1]
+    assert [levels[f"fint{k}"] for k in range(1, 8)] == [1, 0, 0, 0, 0, 0, 0]
+    assert levels["finsel1"] == 0 and levels["lsbt1"] == 0 and levels["lsbtb1"] == 1
+
+
+def test_levels_at_the_ends():
+    bottom = idac_figures.core_levels(0)
+    top = idac_figures.core_levels(CODES - 1)
+    for port in idac_figures.core_ports():
+        if "sel" in port:
+            assert bottom[port] == 1 and top[port] == 1
+        elif "tb" in port:
+            assert bottom[port] == 1 and top[port] == 0
+        else:
+            assert bottom[port] == 0 and top[port] == 1
+
+
+def test_code_outside_the_range_fails():
+    with pytest.raises(idac_figures.FigureError, match="outside"):
+        idac_figures.core_levels(CODES)
+
+
+@pytest.mark.parametrize("code", [0, 1, 15, 16, 127, 128, 383, 384, 447, 448, 511, 512, 514, 1008, 1023])
+def test_sources_give_the_levels(code):
+    levels = idac_figures.core_levels(code)
+    lines = idac_figures.gate_sources(1.2)
+    assert len(lines) == len(idac_figures.core_ports())
+    for port, line in zip(idac_figures.core_ports(), lines):
+        assert evaluate_source(line, code) == pytest.approx(1.2 * levels[port]), port
+
+
+CORE = ".subckt idac_core {ports} iout iref vdd vss\n.ends idac_core\n"
+
+
+def test_core_ports_are_checked():
+    ports = idac_figures.core_ports()
+    idac_figures.check_core(CORE.format(ports=" ".join(ports)))
+    swapped = [ports[1], ports[0]] + ports[2:]
+    with pytest.raises(idac_figures.FigureError, match="not those the sweep drives"):
+        idac_figures.check_core(CORE.format(ports=" ".join(swapped)))
+
+
+def test_sweep_deck_drives_the_core(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.format(ports=" ".join(idac_figures.core_ports())) + RING)
+    deck = idac_figures.sweep_deck(header, netlist, 1.2, "sweep.txt")
+    assert "idac_core" in deck and "xidac" not in deck and "sg13g2_buf_1" not in deck
+    assert ".option reltol=1e-5" in deck and "dc vcode 0 1023 1" in deck
+
+
+# decoder and whole cell
+
+def gate_rows(codes, vdd=1.2):
+    return np.array([[vdd * idac_figures.core_levels(code)[port] for port in idac_figures.core_ports()]
+                     for code in codes])
+
+
+def test_right_decoder_passes():
+    assert idac_figures.decoder_errors(gate_rows([0, 511, 512]), [0, 511, 512], 1.2) == []
+
+
+@pytest.mark.parametrize("first, second", [("segt4", "segtb4"), ("segtb4", "segt4")])
+def test_swapped_decoder_outputs_are_caught(first, second):
+    rows = gate_rows([511, 512])
+    ports = idac_figures.core_ports()
+    a, b = ports.index(first), ports.index(second)
+    rows[1, [a, b]] = rows[1, [b, a]]
+    wrong = idac_figures.decoder_errors(rows, [511, 512], 1.2)
+    assert sorted(wrong) == sorted([(512, first), (512, second)])
+    with pytest.raises(idac_figures.FigureError, match="gate pattern"):
+        idac_figures.check_decoder(rows, [511, 512], 1.2)
+
+
+def test_half_driven_gate_is_caught():
+    rows = gate_rows([447])
+    rows[0, 0] = 0.6
+    assert idac_figures.decoder_errors(rows, [447], 1.2) == [(447, idac_figures.core_ports()[0])]
+
+
+def test_cell_against_core_known_answer():
+    core = staircase()
+    cell = core[[0, 511, 512]] + np.array([0.0, -0.01, 0.004]) * LSB
+    assert idac_figures.cell_against_core(cell, core, [0, 511, 512]) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_short_check_table_fails(tmp_path):
+    path = tmp_path / "cell.txt"
+    path.write_text("0 1e-4 1.2\n1 1.1e-4 0\n")
+    with pytest.raises(idac_figures.FigureError, match="not 3 finite rows"):
+        idac_figures.read_rows(path, 3, 2)

@@ -90,6 +90,7 @@ def state_vectors():
     ports = ["iout", "iref", "ictle", "kick", "en"] + [f"ph{k}" for k in range(8)] + [f"b{k}" for k in range(4)]
     vectors |= {f"v({name})": numpy.full(2, 1.0) for name in ports + [f"c{k}" for k in range(10)]}
     vectors["v(xidac.seg3)"] = numpy.full(2, 0.3)
+    vectors["v(xbias.vb)"] = numpy.full(2, 0.7)
     vectors["v(xbias.xr1.n)"] = numpy.zeros(2)
     vectors["v(xring.xmpp0.di)"] = numpy.zeros(2)
     vectors["v(xs0.outp)"] = numpy.zeros(2)
@@ -100,8 +101,8 @@ def state_vectors():
 
 def test_state_nets_take_the_clocking_and_its_controls():
     nets = lane_run.state_nets(state_vectors())
-    assert "xring.vbp" in nets and "xidac.seg3" in nets and "ring_en" in nets and "c9" in nets
-    assert "en" not in nets and "dq0" not in nets and "xs0.outp" not in nets
+    assert "xring.vbp" in nets and "xbias.vb" in nets and "ring_en" in nets and "c9" in nets and "iout" in nets
+    assert "en" not in nets and "dq0" not in nets and "xs0.outp" not in nets and "xidac.seg3" not in nets
     assert not any("xmpp0" in net or "xr1" in net or "#" in net for net in nets)
     assert len(nets) == 16 + 1 + 5 + 8 + 4 + 10
 
@@ -169,6 +170,16 @@ def test_update_errors_average_each_word():
     assert means == pytest.approx([0.1, -0.2])
 
 
+def test_update_errors_count_a_slip_as_drift():
+    word = 16 / (2e9 * 1.0003)
+    instants = (numpy.arange(8) + 0.5) * word / 2
+    errors = [-0.44, -0.46, -0.48, 0.49, 0.47, 0.45, 0.43, 0.41]
+    means = lane_run.update_errors(instants, errors, (numpy.arange(4) + 1) * word)
+    assert means == pytest.approx([-0.45, -0.495, -0.54, -0.58])
+    end, limit, ok = lane_run.hold_verdict(numpy.concatenate([[-0.3] * 16, means]), 0.066)
+    assert end == pytest.approx(-0.408125) and not ok
+
+
 def test_update_without_samples_fails():
     with pytest.raises(lane_run.LaneError, match="no data sample"):
         lane_run.update_errors([1e-9], [0.0], [50e-9])
@@ -176,19 +187,43 @@ def test_update_without_samples_fails():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_hold_verdict_in_both_directions(sign):
-    held = [sign * 0.2] * 4 + [sign * 0.05] * 8
+    held = [sign * 0.2] * 12 + [sign * 0.05] * 8
     end, limit, ok = lane_run.hold_verdict(held, 0.066)
     assert end == pytest.approx(sign * 0.05) and limit == pytest.approx(0.053) and ok
-    drifting = [sign * 0.01 * k for k in range(12)]
+    drifting = [sign * 0.005 * k for k in range(20)]
     end, limit, ok = lane_run.hold_verdict(drifting, 0.066)
-    assert end == pytest.approx(sign * 0.075) and not ok
+    assert end == pytest.approx(sign * 0.0775) and not ok
 
 
-def test_hold_verdict_needs_eight_updates_and_a_dither():
+def test_hold_verdict_needs_its_updates_and_a_dither():
+    with pytest.raises(lane_run.LaneError, match="only 19"):
+        lane_run.hold_verdict([0.0] * 19, 0.066)
     with pytest.raises(lane_run.LaneError, match="only 7"):
-        lane_run.hold_verdict([0.0] * 7, 0.066)
+        lane_run.hold_verdict([0.0] * 7, 0.066, least=0)
     with pytest.raises(lane_run.LaneError, match="not positive"):
-        lane_run.hold_verdict([0.0] * 9, 0.0)
+        lane_run.hold_verdict([0.0] * 20, 0.0)
+
+
+def pwl_points(lines):
+    text = " ".join(line.lstrip("+ ") for line in lines)
+    values = [float(value) for value in text.split("pwl(time,")[1].rstrip(")").split(",")]
+    return numpy.array(values[0::2]), numpy.array(values[1::2])
+
+
+def test_clock_source_edges_and_hold():
+    times, levels = pwl_points(lane_run.clock_source("bclk", "clk", 1.2, 0.5e-9, 8e-9, 20e-9))
+    assert numpy.all(numpy.diff(times) > 0)
+    probes = numpy.array([0.4, 0.6, 4.4, 4.6, 8.4, 8.6, 12.6, 16.6]) * 1e-9
+    assert numpy.interp(probes, times, levels) == pytest.approx([0, 1.2, 1.2, 0, 0, 1.2, 0, 1.2])
+    assert numpy.interp(0.525e-9, times, levels) == pytest.approx(0.6)
+    assert times[-1] > 1e-6 and levels[-1] == levels[-2] == 0
+
+
+def test_clock_source_without_a_square_wave_fails():
+    with pytest.raises(lane_run.LaneError, match="no square wave"):
+        lane_run.clock_source("bclk", "clk", 1.2, 0.5e-9, 80e-12, 20e-9)
+    with pytest.raises(lane_run.LaneError, match="no square wave"):
+        lane_run.clock_source("bclk", "clk", 1.2, -1e-9, 8e-9, 20e-9)
 
 
 def test_eye_width_error_against_the_lane():

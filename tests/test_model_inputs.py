@@ -283,6 +283,33 @@ def test_ring_table_checks():
         mi.check_ring_table(CASES / "link_ring_table_garbled.csv", bands=2, codes=4)
 
 
+def test_ring_anchors_are_read_in_band_order():
+    anchors = mi.read_anchors(CASES / "link_ring_anchors.txt")
+    assert [(row["band"], row["code"]) for row in anchors] == [(13, 567), (14, 438)]
+    assert anchors[0]["offset_ppm"] == pytest.approx(1017.3)
+    assert anchors[1]["f_hz"] == pytest.approx(500.7e6)
+
+
+def test_ring_anchors_refuse_bad_files(tmp_path):
+    with pytest.raises(mi.InputError, match="garbled"):
+        mi.read_anchors(CASES / "link_ring_anchors_garbled.txt")
+    with pytest.raises(mi.InputError, match="no such file"):
+        mi.read_anchors(tmp_path / "none.txt")
+    lines = (CASES / "link_ring_anchors.txt").read_text().splitlines()
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text("\n".join([lines[0], lines[2], lines[1]]) + "\n")
+    with pytest.raises(mi.InputError, match="rising band order"):
+        mi.read_anchors(swapped)
+    wrong = tmp_path / "wrong.txt"
+    wrong.write_text("\n".join([lines[0], lines[1].replace("1017.3", "-1017.3")]) + "\n")
+    with pytest.raises(mi.InputError, match="does not follow"):
+        mi.read_anchors(wrong)
+    empty = tmp_path / "empty.txt"
+    empty.write_text(lines[0] + "\n")
+    with pytest.raises(mi.InputError, match="one or two"):
+        mi.read_anchors(empty)
+
+
 # the model's figures
 
 def test_model_figures_are_read_by_name():

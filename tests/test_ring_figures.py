@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
+import idac_figures  # noqa: E402
 import ring_bench  # noqa: E402
 import ring_figures as rf  # noqa: E402
 import ring_table as rt  # noqa: E402
@@ -331,36 +332,45 @@ def test_band_figures_find_a_jump_in_one_band():
     assert ring_bench.band_figures(currents, single)["coverage_pct"] < 100.0
 
 
+def restart_case(frequency_at, period):
+    times = ring_bench.restart_schedule(period)
+    return ring_bench.restart_figures(edges_of(frequency_at, times["stop"] * 1e-9), period)
+
+
 def test_restart_figures_read_latched_kick_and_restart():
     ns = 1e-9
+    period = 1 / 450e6
+    enable = ring_bench.restart_schedule(period)["en_low"][1]
 
-    # the ring runs 3 ns after the enable rises
-    start = ring_bench.EN_LOW[1] + 3.0
-
-    def restarts(time):
-        return np.where(time < start * ns, 0.0, 450e6)
-
-    figures = ring_bench.restart_figures(edges_of(restarts, ring_bench.RESTART_STOP_NS * ns))
+    # the ring runs 3 ns after the enable rises, at its steady period from the start
+    figures = restart_case(lambda t: np.where(t < (enable + 3.0) * ns, 0.0, 450e6), period)
     assert figures["latched_at_start"] == 1 and figures["kick_only_runs"] == 0 and figures["restart_ok"] == 1
-    assert 3.0 <= figures["restart_ns"] <= 3.0 + 1e9 / 450e6 + 0.01
+    assert figures["restart_ns"] == pytest.approx(3.0 + period / ns, abs=0.01)
+    assert figures["restart_settle_ns"] == pytest.approx(figures["restart_ns"], abs=0.01)
 
-    def never(time):
-        return np.zeros_like(time)
-
-    figures = ring_bench.restart_figures(edges_of(never, ring_bench.RESTART_STOP_NS * ns))
+    figures = restart_case(np.zeros_like, period)
     assert figures["restart_ok"] == 0 and "restart_ns" not in figures
 
-    def kicked(time):
-        return np.where(time < 3 * ns, 0.0, 450e6)
-
-    figures = ring_bench.restart_figures(edges_of(kicked, ring_bench.RESTART_STOP_NS * ns))
+    figures = restart_case(lambda t: np.where(t < 3 * ns, 0.0, 450e6), period)
     assert figures["kick_only_runs"] == 1
 
-    def running_from_the_start(time):
-        return np.full_like(time, 450e6)
-
-    figures = ring_bench.restart_figures(edges_of(running_from_the_start, ring_bench.RESTART_STOP_NS * ns))
+    figures = restart_case(lambda t: np.full_like(t, 450e6), period)
     assert figures["latched_at_start"] == 0 and figures["restart_ok"] == 0
+
+
+def test_restart_of_a_slow_ring_is_judged_from_its_periods():
+    # a 4 ns period: two rising edges a phase in 6 ns are not guaranteed, a full period is
+    ns = 1e-9
+    period = 4e-9
+    times = ring_bench.restart_schedule(period)
+    assert times["latch_check"][1] - times["latch_check"][0] >= 2 * period / ns
+    enable = times["en_low"][1]
+    figures = restart_case(lambda t: np.where(t < (enable + 2.0) * ns, 0.0, 1 / period), period)
+    assert figures["restart_ok"] == 1
+    assert figures["restart_ns"] == pytest.approx(2.0 + period / ns, abs=0.01)
+
+    figures = restart_case(lambda t: np.where(t < 3 * ns, 0.0, 1 / period), period)
+    assert figures["kick_only_runs"] == 1
 
 
 def test_reference_figures_take_the_worst_spacing():
@@ -450,17 +460,68 @@ def test_step_response_of_a_falling_step_and_of_no_step():
         rf.step_response(edges_of(lambda t: np.full_like(t, 400e6), 24e-9), step, (5e-9, 8e-9), (16e-9, 24e-9))
 
 
-def test_restart_time_and_running():
-    def starts(time):
-        return np.where(time < 10e-9, 0.0, np.where(time < 14e-9, 300e6, 450e6))
+def test_restart_from_a_long_first_period():
+    ns = 1e-9
 
-    edges = edges_of(starts, 30e-9)
-    assert not rf.running(edges, 0.0, 10e-9)
-    assert rf.running(edges, 10e-9, 30e-9)
-    # the first steady period of ph0 starts at its first rising edge after 14 ns
-    assert 4e-9 <= rf.start_time(edges, 10e-9, 30e-9) <= 4e-9 + 1 / 450e6 + 1e-11
+    # 300 MHz from 3 ns after the enable (at 10 ns) for 6 ns, then 450 MHz
+    def slow_first(time):
+        return np.where(time < 13 * ns, 0.0, np.where(time < 19 * ns, 300e6, 450e6))
+
+    edges = edges_of(slow_first, 32 * ns)
+    assert not rf.running(edges, 0.0, 10 * ns)
+    # ph0 rises at 16.333 ns (phase 1), 19.444 and every 2.222 ns after
+    run, settle = rf.restart(edges, 10 * ns, 32 * ns, 1 / 450e6)
+    assert run == pytest.approx(6.333 * ns, abs=0.01 * ns)
+    assert settle == pytest.approx(9.444 * ns, abs=0.01 * ns)
+
+    # judged against a steady period twice as long, no period settles
+    assert rf.restart(edges, 10 * ns, 32 * ns, 2 / 450e6) is None
+
+
+def test_restart_of_a_ring_that_stays_latched():
+    ns = 1e-9
+    edges = edges_of(np.zeros_like, 40 * ns)
+    assert rf.restart(edges, 10 * ns, 40 * ns, 2.4 * ns) is None
+
+    # one lap of the phases after the enable and then silence is no restart
+    def one_lap(time):
+        return np.where((time > 12 * ns) & (time < 14.5 * ns), 450e6, 0.0)
+
+    assert rf.restart(edges_of(one_lap, 40 * ns), 10 * ns, 40 * ns, 1 / 450e6) is None
+
+
+def test_full_periods_need_every_phase_in_order():
+    ns = 1e-9
+    edges = edges_of(lambda t: np.full_like(t, 450e6), 20 * ns)
+    _, lengths, full = rf.full_periods(edges, 0.0, 20 * ns)
+    assert full.all() and np.allclose(lengths, 1 / 450e6, rtol=1e-3)
+
+    swapped = list(edges)
+    swapped[3], swapped[4] = edges[4], edges[3]
+    assert not rf.full_periods(swapped, 0.0, 20 * ns)[2].any()
+    missing = list(edges)
+    missing[5] = edges[5][::2]
+    assert not rf.full_periods(missing, 0.0, 20 * ns)[2].all()
+
+
+def test_restart_refuses_garbled_input():
+    ns = 1e-9
+    edges = edges_of(lambda t: np.full_like(t, 450e6), 20 * ns)
     with pytest.raises(rf.FigureError):
-        rf.start_time(edges, 0.0, 12e-9)
+        rf.restart(edges, 0.0, 20 * ns, 0.0)
+    with pytest.raises(rf.FigureError):
+        rf.restart(edges, 20 * ns, 10 * ns, 2.2 * ns)
+    with pytest.raises(rf.FigureError):
+        rf.restart(edges[:1], 0.0, 20 * ns, 2.2 * ns)
+    garbled = list(edges)
+    garbled[2] = np.array([1e-9, np.nan, 3e-9])
+    with pytest.raises(rf.FigureError):
+        rf.restart(garbled, 0.0, 20 * ns, 2.2 * ns)
+    garbled[2] = edges[2][::-1]
+    with pytest.raises(rf.FigureError):
+        rf.restart(garbled, 0.0, 20 * ns, 2.2 * ns)
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.restart_schedule(float("nan"))
 
 
 def test_spacing_error_in_both_orders():
@@ -523,3 +584,48 @@ def test_table_case_refused_when_garbled_or_missing(tmp_path):
     short.write_text("band,code,f_hz\n0,0,4e8\n0,1,4.1e8\n1,0,4.5e8\n")
     with pytest.raises(rf.FigureError, match="missing"):
         rf.read_table(short)
+
+
+# decks of the ring bench
+
+def test_held_idac_ties_the_core_to_the_rails_of_the_code(tmp_path):
+    def gates(code):
+        text = ring_bench.held_idac(CASES / "ring_cells_idac.spice", code, tmp_path).read_text()
+        _, lines = idac_figures.subckt_body(text, "idac")
+        assert len(lines) == 1 and "idac_decoder" in text and ".subckt ring" in text
+        tokens = lines[0].split()
+        assert tokens[-5:] == ["iout", "iref", "vdd", "vss", "idac_core"]
+        return dict(zip(idac_figures.core_ports(), tokens[1:-5]))
+
+    # 512 is segment 4 with no finger and no lsb unit
+    middle = gates(512)
+    assert middle["segt4"] == "vdd" and middle["segt5"] == "vss"
+    assert middle["segtb4"] == "vss" and middle["segtb5"] == "vdd"
+    assert middle["segsel4"] == "vss" and middle["segsel3"] == "vdd"
+    assert middle["fint1"] == "vss" and middle["lsbt1"] == "vss" and middle["lsbtb15"] == "vdd"
+    assert gates(0)["segt1"] == "vss" and gates(1023)["segt7"] == "vdd" and gates(1023)["lsbt15"] == "vdd"
+
+
+def test_held_idac_refuses_a_core_with_other_ports(tmp_path):
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.held_idac(CASES / "ring_cells_idac_garbled.spice", 512, tmp_path)
+    ring_only = tmp_path / "ring_only.spice"
+    ring_only.write_text(".subckt ring iin vss\n.ends ring\n")
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.held_idac(ring_only, 512, tmp_path)
+
+
+def test_ring_first_moves_the_ring_ahead_of_every_instance():
+    text = rt.deck("header.spice", "cells.spice", VDD, 5.0, "reference.txt")
+    moved = ring_bench.ring_first(text)
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    after = [line.split()[0] for line in moved.splitlines() if line.startswith("x")]
+    assert after[0] == "xring" and after[1:] == [name for name in instances if name != "xring"]
+    def kept(deck):
+        return sorted(line for line in deck.splitlines() if line and not line.startswith("*"))
+
+    assert kept(moved) == kept(text)
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.ring_first(text.replace("xring ", "xother "))
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.ring_first(text + "xring iin en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring\n")

@@ -309,3 +309,12 @@ def test_deck_clocks_eight_slicers_on_eight_phases():
         assert f"xbuffer{phase} node{phase} ph{phase} vdd 0 bench_phase_buffer" in text
         assert f"xsecond{phase} ph{phase} vdd 0 bench_second_load" in text
     assert ".spiceinit" not in text
+
+
+def test_deck_keeps_the_default_tolerances():
+    # a looser reltol or trtol moved single residuals by more than 1 mV
+    text = slicer_bench.deck("header.spice", "cells.spice", "tx.sp", 1.2).lower()
+    options = " ".join(line for line in text.splitlines() if line.lstrip(".").startswith("option"))
+    assert "klu" in options and "noopiter" in options
+    for name in ("reltol", "trtol", "method", "bypass"):
+        assert name not in options

@@ -2,8 +2,6 @@
 """Transistor demux with rx_logic in d_cosim, driven by stand-in slicer outputs."""
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import logic_start  # noqa: E402
+import spice_run  # noqa: E402
 
 CORNERS = {"typ": ("tt", 1.2, 27), "slow": ("ss", 1.14, 105), "fast": ("ff", 1.26, -40)}
 DATA_INPUTS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
@@ -160,7 +159,7 @@ def deck(corner, bits, ui, late, stop):
         "xdemux d0 d1 d2 d3 e0 e1 e2 e3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rstn",
         "+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk125 vdd_demux 0 demux",
         "xlogic refclk por_n clk250 clk125 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7",
-        "+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 kick cal rstn",
+        "+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 kick ring_en cal rstn",
         "+ " + " ".join(f"s{s}t{t}" for s in range(8) for t in range(6)) + " vdd 0 rx_logic_io",
         "",
         "* demux outputs and divided clocks to the logic, 100 um",
@@ -322,18 +321,13 @@ def probe_names():
 
 def simulate(run_dir, corner, bits, ui, late, stop):
     logic_start.stage(run_dir, logic_start.default_start(band=8, code=512, kick_gain=2))
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (run_dir / "check.sp").write_text(deck(corner, bits, ui, late, stop))
-    waves_path = run_dir / "waves.txt"
-    if waves_path.exists():
-        waves_path.unlink()
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=run_dir, capture_output=True,
-                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    (run_dir / "check.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CheckError(f"ngspice failed ({result.returncode}), see {run_dir / 'check.log'}")
+    (run_dir / ".spiceinit").unlink(missing_ok=True)
+    startup = spice_run.kit_startup(run_dir.parent / "spiceinit")
+    try:
+        spice_run.run(run_dir, "check", deck(corner, bits, ui, late, stop), expect=["waves.txt"],
+                      tstop=stop, minutes=60, env=startup)
+    except spice_run.SpiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def failures(figures, late):

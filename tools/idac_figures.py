@@ -57,6 +57,18 @@ def ring_diode(netlist_text, node="iin"):
     return devices
 
 
+def load_lines(netlist_text):
+    """Output current sense and the ring's diode."""
+    return ["vmeas iout iin 0"] + ring_diode(netlist_text)
+
+
+# Mismatch is drawn device by device in the order of the deck, so every deck that is compared with the
+# sweep places the bias block and the ring's diode ahead of the idac and the code buffers after it, and
+# the idac places its core ahead of its decoder; the core then gets the same draws in each deck.
+def code_buffers(vdd):
+    return [f"xdrive{bit} c{bit} a{bit} vdd_bias 0 sg13g2_buf_1" for bit in range(BITS)]
+
+
 def bias_lines(vdd):
     """Bias block on its own supply, its ctle output into the ctle's own tail diode."""
     return [
@@ -66,36 +78,103 @@ def bias_lines(vdd):
     ]
 
 
+# steering core and its gate pattern
+
+SEGMENTS = 8
+FINGERS = 8
+LSB_UNITS = 16
+CORE_NAME = "idac_core"
+
+
+def core_ports():
+    """Gate ports of the steering core in order: thermometers t (value >= k), their complements tb,
+    and active-low selects of the unit at the code, for segments and fingers; the lsb thermometer."""
+    ports = []
+    for group in ("seg", "fin"):
+        ports += [f"{group}t{k}" for k in range(1, 8)] + [f"{group}tb{k}" for k in range(1, 8)]
+        ports += [f"{group}sel{k}" for k in range(1, 7)]
+    ports += [f"lsbt{m}" for m in range(1, LSB_UNITS)] + [f"lsbtb{m}" for m in range(1, LSB_UNITS)]
+    return ports
+
+
+def split_code(code):
+    if not 0 <= code < CODES:
+        raise FigureError(f"code {code} is outside 0 to {CODES - 1}")
+    return code >> 7, (code >> 4) & 7, code & 15
+
+
+def core_levels(code):
+    """Logic level (0 or 1) of every gate port of the core at a code."""
+    levels = {}
+    for group, value in zip(("seg", "fin", "lsb"), split_code(code)):
+        top = 8 if group != "lsb" else LSB_UNITS
+        for k in range(1, top):
+            levels[f"{group}t{k}"] = int(value >= k)
+            levels[f"{group}tb{k}"] = int(value < k)
+        if group != "lsb":
+            for k in range(1, 7):
+                levels[f"{group}sel{k}"] = int(value != k)
+    return levels
+
+
+def gate_sources(vdd, node="code"):
+    """B-sources that put every core gate at its rail for the code v(node), so no switch is half driven."""
+    code = f"floor(v({node})+0.5)"
+    values = {
+        "seg": f"floor({code}/128)",
+        "fin": f"(floor({code}/16)-8*floor({code}/128))",
+        "lsb": f"({code}-16*floor({code}/16))",
+    }
+    lines = []
+    for port in core_ports():
+        group = port[:3]
+        index = int(re.sub(r"^\D+", "", port))
+        value = values[group]
+        if port[3:].startswith("tb"):
+            level = f"u({index}-0.5-{value})"
+        elif port[3:].startswith("t"):
+            level = f"u({value}-{index}+0.5)"
+        else:
+            level = f"(1-u({value}-{index}+0.5)*u({index}+0.5-{value}))"
+        lines.append(f"bgate_{port} gate_{port} 0 v={vdd}*{level}")
+    return lines
+
+
+def check_core(netlist_text):
+    ports, _ = subckt_body(netlist_text, CORE_NAME)
+    expected = core_ports() + ["iout", "iref", "vdd", "vss"]
+    if [port.lower() for port in ports] != expected:
+        raise FigureError(f"the ports of {CORE_NAME} are not those the sweep drives: {' '.join(ports)}")
+
+
 # dc sweep
 
-def code_source(bit, vdd):
-    """Bit of the swept code as a voltage, from the sweep source v(code)."""
-    def level(shift):
-        return f"floor((v(code)+0.5)/{1 << shift})"
-    return f"bcode{bit} a{bit} 0 v={vdd}*({level(bit)}-2*{level(bit + 1)})"
+# one lsb is 300 ppm of the output, so the default reltol of 1e-3 lets a point stop on the last one's answer
+SWEEP_OPTIONS = ".option reltol=1e-5"
+# an operating point starts afresh and needs a tenth of that to land within 0.02 LSB of the sweep; every
+# check code of the whole cell falls back to gmin stepping, so the direct attempt is skipped
+CHECK_OPTIONS = ".option reltol=1e-6 noopiter"
 
 
 def sweep_deck(header, netlist, vdd, data_name):
+    """Every code on the steering core alone, its gates at their final rails from ideal sources."""
     netlist_text = Path(netlist).read_text()
+    check_core(netlist_text)
     lines = [
-        "idac dc sweep of every code into the ring's diode",
+        "idac dc sweep of every code, steering core into the ring's diode",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
         "",
         f"vsupply vdd 0 {vdd}",
     ]
     lines += bias_lines(vdd)
+    lines += load_lines(netlist_text)
     lines.append("vcode code 0 0")
-    for bit in range(BITS):
-        lines.append(code_source(bit, vdd))
-        lines.append(f"xdrive{bit} c{bit} a{bit} vdd_bias 0 sg13g2_buf_1")
-    lines += [
-        "xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd 0 idac",
-        "vmeas iout iin 0",
-    ]
-    lines += ring_diode(netlist_text)
+    lines += gate_sources(vdd)
+    lines.append(f"xcore {' '.join('gate_' + port for port in core_ports())} iout iref vdd 0 {CORE_NAME}")
     lines += [
         "",
+        SWEEP_OPTIONS,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -154,6 +233,123 @@ def sweep_currents(header, netlist, vdd, folder):
     """
     currents, _ = run_sweep(header, netlist, vdd, folder)
     return [float(current) for current in currents]
+
+
+# decoder and whole cell against the core
+
+# code 0, the mid-scale carry and full scale; full scale comes last, because the headroom printed after
+# the sweep is that of its last point
+CELL_CODES = [0, 511, 512, 1023]
+CELL_NAME = "idac_cell"
+CELL_MINUTES = 2
+CHECK_LSB = 0.02
+
+
+def code_table(codes):
+    """B-source of the node code, taking code k of the list at v(index) = k."""
+    return "bcode code 0 v=pwl(v(index), " + ", ".join(f"{index}, {code}" for index, code in enumerate(codes)) + ")"
+
+
+def gate_probes(instance="xidac"):
+    return " ".join(f"v({instance}.{port})" for port in core_ports())
+
+
+def cell_deck(header, netlist, vdd, codes, data_name, after=()):
+    """The whole cell, decoder included, through kit buffers into the ring's diode, one code a sweep
+    point, with the output current and every gate of the core; after holds control lines that run at
+    the last point."""
+    netlist_text = Path(netlist).read_text()
+    check_core(netlist_text)
+    lines = [
+        "idac with its decoder at the check codes",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        f"vsupply vdd 0 {vdd}",
+        "vindex index 0 0",
+        code_table(codes),
+    ]
+    lines += bias_lines(vdd)
+    lines += load_lines(netlist_text)
+    lines.append("xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd 0 idac")
+    lines += code_buffers(vdd)
+    for bit in range(BITS):
+        level = f"floor((v(code)+0.5)/{1 << bit})-2*floor((v(code)+0.5)/{1 << (bit + 1)})"
+        lines.append(f"bbit{bit} a{bit} 0 v={vdd}*({level})")
+    lines += [
+        "",
+        CHECK_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=12",
+        f"dc vindex 0 {len(codes) - 1} 1",
+        f"wrdata {data_name} i(vmeas) {gate_probes()}",
+        *after,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_rows(path, rows, columns):
+    path = Path(path)
+    if not path.exists():
+        raise FigureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FigureError(f"{path} is garbled: {error}") from None
+    if table.shape != (rows, columns + 1) or not np.all(np.isfinite(table)):
+        raise FigureError(f"{path} is not {rows} finite rows of {columns + 1} columns")
+    if not np.array_equal(table[:, 0], np.arange(rows)):
+        raise FigureError(f"{path} does not hold every check code once")
+    return table[:, 1:]
+
+
+def decoder_errors(gates, codes, vdd):
+    """(code, port) of every decoder output more than a quarter of vdd away from the core's pattern."""
+    wrong = []
+    for row, code in zip(gates, codes):
+        levels = core_levels(code)
+        for port, voltage in zip(core_ports(), row):
+            if abs(voltage - levels[port] * vdd) > 0.25 * vdd:
+                wrong.append((code, port))
+    return wrong
+
+
+def cell_against_core(cell_currents, core_currents, codes):
+    """Largest distance of the whole cell's current from the core sweep at the check codes, in LSB."""
+    core_currents = np.asarray(core_currents, dtype=float)
+    _, _, lsb = linearity(core_currents)
+    return float(np.max(np.abs(np.asarray(cell_currents, dtype=float) - core_currents[list(codes)]))) / lsb
+
+
+def run_check(header, netlist, vdd, folder, core_currents, after=()):
+    """The whole cell at CELL_CODES: its decoder must give the core's gate pattern and its current must
+    lie within CHECK_LSB of the core sweep. Returns the distance in LSB and the log, which holds what
+    the control lines in after printed at the last code."""
+    folder = Path(folder)
+    data = f"{CELL_NAME}.txt"
+    try:
+        result = spice_run.run(folder, CELL_NAME, cell_deck(header, netlist, vdd, CELL_CODES, data, after),
+                               expect=[data], minutes=CELL_MINUTES)
+    except spice_run.SpiceError as error:
+        raise FigureError(str(error)) from None
+    table = read_rows(folder / data, len(CELL_CODES), 1 + len(core_ports()))
+    check_decoder(table[:, 1:], CELL_CODES, vdd)
+    distance = cell_against_core(table[:, 0], core_currents, CELL_CODES)
+    if distance > CHECK_LSB:
+        raise FigureError(f"the whole cell is {distance:.3f} LSB from the core sweep at a check code")
+    return distance, result.log
+
+
+def check_decoder(gates, codes, vdd):
+    wrong = decoder_errors(gates, codes, vdd)
+    if wrong:
+        shown = ", ".join(f"{port} at {code}" for code, port in wrong[:6])
+        raise FigureError(f"the decoder does not give the core's gate pattern: {shown}")
 
 
 # linearity
@@ -235,6 +431,23 @@ def settle_time(time, current, start, stop, tail):
     if times[last] > stop - tail:
         return math.inf, step
     return float(times[last + 1] - start), step
+
+
+def step_excursion(time, current, start, stop, tail, lsb):
+    """Largest distance in LSB by which the current leaves the range between its value before the step
+    and its settled value, from start to stop, with both values taken as in settle_time."""
+    if not (math.isfinite(lsb) and lsb > 0):
+        raise FigureError(f"an LSB of {lsb} A cannot scale a glitch")
+    time = np.asarray(time)
+    current = np.asarray(current)
+    before = (time > start - tail) & (time <= start)
+    after = (time > stop - tail) & (time <= stop)
+    window = (time > start) & (time <= stop)
+    if before.sum() < 2 or after.sum() < 2 or window.sum() < 2:
+        raise FigureError(f"too few points to take the glitch of the step at {start * 1e9:.2f} ns")
+    low, high = sorted((current[before].mean(), current[after].mean()))
+    inside = current[window]
+    return float(max(0.0, inside.max() - high, low - inside.min())) / lsb
 
 
 # headroom

@@ -354,6 +354,38 @@ def check_ring_table(path, bands=16, codes=1024):
     return table
 
 
+ANCHOR_COLUMNS = ("band", "code", "sweep_hz", "f_hz", "offset_ppm")
+
+
+def read_anchors(path, bands=16, codes=1024):
+    """The ring table's anchors (band, code, the sweeps' and the anchor run's frequency, and their offset)
+    as written beside the table: one or two rows, in rising band order."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].replace(" ", "") != ",".join(ANCHOR_COLUMNS):
+        raise InputError(f"{path}: header is not {','.join(ANCHOR_COLUMNS)}")
+    anchors = []
+    for line in lines[1:]:
+        words = line.split(",")
+        try:
+            if len(words) != len(ANCHOR_COLUMNS):
+                raise ValueError
+            row = {"band": int(words[0]), "code": int(words[1])}
+            row |= {name: float(word) for name, word in zip(ANCHOR_COLUMNS[2:], words[2:])}
+        except ValueError:
+            raise InputError(f"{path}: garbled row {line!r}") from None
+        if not (0 <= row["band"] < bands and 0 <= row["code"] < codes) or not (row["sweep_hz"] > 0 and row["f_hz"] > 0):
+            raise InputError(f"{path}: row out of range {line!r}")
+        if abs((row["f_hz"] / row["sweep_hz"] - 1) * 1e6 - row["offset_ppm"]) > 0.5:
+            raise InputError(f"{path}: offset does not follow from the frequencies in {line!r}")
+        anchors.append(row)
+    if not 1 <= len(anchors) <= 2 or [row["band"] for row in anchors] != sorted({row["band"] for row in anchors}):
+        raise InputError(f"{path}: needs one or two anchors in rising band order")
+    return anchors
+
+
 # the model's figures
 
 def read_figures(text, required):

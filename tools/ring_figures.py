@@ -322,22 +322,48 @@ def silent(edges, start, stop):
     return all(len(e) == 0 for e in window(edges, start, stop))
 
 
-def start_time(edges, start, stop, tolerance=0.05):
-    """Time from start until ph0 runs at its final period for good, from its periods up to stop.
+def full_periods(edges, start, stop):
+    """Every period of ph0 between start and stop, and whether it is full.
 
-    The final period is the mean of the last two; the ring has started at the first rising edge
-    after which every period lies within tolerance of it.
+    A period runs from one rising edge of ph0 to the next, and it is full when every other phase
+    rises exactly once inside it, in ring order. Returns (begins, lengths, full) as arrays.
     """
-    rising = window(edges, start, stop)[0]
-    if len(rising) < 4:
-        raise FigureError(f"ph0 rises {len(rising)} times after the restart, too few to judge")
-    periods = np.diff(rising)
-    final = float(np.mean(periods[-2:]))
-    off = np.nonzero(np.abs(periods / final - 1.0) > tolerance)[0]
-    index = 0 if len(off) == 0 else int(off[-1]) + 1
-    if index > len(periods) - 2:
-        raise FigureError("ph0 has not settled to a steady period before the end of the run")
-    return float(rising[index] - start)
+    if len(edges) < 2:
+        raise FigureError("need the rising edges of two or more phases")
+    checked = []
+    for phase in edges:
+        values = np.asarray(phase, dtype=float)
+        if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise FigureError("rising edges must be finite and increasing")
+        checked.append(values)
+    if not stop > start:
+        raise FigureError("empty window")
+    inside = window(checked, start, stop)
+    rising = inside[0]
+    full = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        order = [phase[(phase > first) & (phase < second)] for phase in inside[1:]]
+        full.append(all(len(times) == 1 for times in order)
+                    and bool(np.all(np.diff([times[0] for times in order]) > 0)))
+    return rising[:-1], np.diff(rising), np.array(full, dtype=bool)
+
+
+def restart(edges, enable, stop, period, tolerance=0.05, least=2):
+    """How the ring restarts after its enable rises at enable, from its periods up to stop.
+
+    period is the ring's steady period. Returns None when the run does not end with least full
+    periods within tolerance of it. Otherwise returns the time from enable to the first full period,
+    and to the first full period from which every period is full and within tolerance.
+    """
+    if not (math.isfinite(period) and period > 0):
+        raise FigureError(f"the steady period {period} is not positive")
+    begins, lengths, full = full_periods(edges, enable, stop)
+    good = full & (np.abs(lengths / period - 1.0) <= tolerance)
+    bad = np.nonzero(~good)[0]
+    settled = 0 if len(bad) == 0 else int(bad[-1]) + 1
+    if len(good) - settled < least:
+        return None
+    return float(begins[np.argmax(full)] - enable), float(begins[settled] - enable)
 
 
 def spacing_error(spacings):

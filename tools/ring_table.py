@@ -1,5 +1,6 @@
 """Ring frequency table f(band, code) from the idac's DC currents and short ring runs."""
 
+import math
 import resource
 import sys
 from pathlib import Path
@@ -51,6 +52,25 @@ BAND_RATIO = 1.027
 SLOPE_GUESS = 0.9
 PERIODS = 1.15
 
+# anchors: the lane's ring at 2 GBd and +300 ppm, four data samples a period
+ANCHOR_HZ = 2e9 * (1 + 300e-6) / 4
+# a start from the running pattern settles to within about 30 ppm after 7 ns on an ideal idac, but
+# the divided idac's current and the loads settle for longer, so the lane's circuit runs to 16 ns
+ANCHOR_NS = 11.0
+ANCHOR_FROM_NS = 7.0
+LOADED_NS = 16.0
+LOADED_FROM_NS = 12.0
+
+# the model bench's shorter sweeps, whose errors the anchors take out near the lock
+LEAN_LEAD_NS = 3.0
+LEAN_SETTLE_NS = 1.2
+
+# data at the pads, common mode and swing a side of the bench transmitter; the toggle moves by
+# 0.618 of its cycle every ring period, so even a short window sees every input state at the slicers
+PAD_COMMON_MODE = 0.8
+PAD_SWING = 0.4
+DATA_TOGGLE_HZ = 0.809e9
+
 # code step at the end of the mid-scale sweep, whose last band is the middle one
 STEP_CODE = MID_CODE + 64
 STEP_AFTER_NS = (10.0, 14.0)
@@ -75,6 +95,20 @@ def bit_changes(schedule, bit):
     return [(time, (value >> bit) & 1) for time, value in schedule[1:]]
 
 
+def ideal_source(codes, currents):
+    """A current source into iout that follows a code schedule [(time ns, code), ...] with the given
+    current at every code, stepping over EDGE_NS."""
+    values = [float(currents[code]) for _, code in codes]
+    if not all(value > 0 and math.isfinite(value) for value in values):
+        raise ValueError("an ideal idac current must be positive and finite")
+    if len(codes) == 1:
+        return f"iidac vdd_idac iout dc {values[0]:.9e}"
+    points = [(0.0, values[0])]
+    for (time, _), before, after in zip(codes[1:], values[:-1], values[1:]):
+        points += [(time, before), (time + EDGE_NS, after)]
+    return "iidac vdd_idac iout pwl " + " ".join(f"{time:.4f}n {value:.9e}" for time, value in points)
+
+
 def pwl_source(name, node, points, vdd):
     if len(points) == 1:
         return f"v{name} {node} 0 {points[0][1] * vdd:.4g}"
@@ -85,13 +119,20 @@ def pwl_source(name, node, points, vdd):
 # deck
 
 def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE, en=(), kick=(),
-         initial=None, saves=(), loads=True):
+         initial=None, saves=(), loads=True, data=False, ideal=None):
     """A transient deck of ring, idac and bias with eight slicers and the demux as loads.
 
     band and code are a value or a schedule [(0, value), (time ns, value), ...]; en and kick are
     lists of (time ns, level) after their start levels (en 1, kick 0). initial maps ring node
-    names to volts for .ic, so the run starts with the bias at its operating point.
+    names to volts for .ic, so the run starts with the bias at its operating point. With data
+    (and loads), rx_term and the ctle drive the slicer inputs from data at the pads, the ctle
+    takes the bias block's ictle in place of its stand-in, and the control lines and unused slicer
+    outputs carry their wire loads, as in the lane. With ideal (the idac's
+    DC current at every code, only without the loads), an ideal source that follows the code
+    schedule with those currents takes the place of the idac, its code lines and the bias block.
     """
+    if ideal is not None and loads:
+        raise ValueError("an ideal idac goes without the loads")
     bands = band if isinstance(band, list) else [(0.0, band)]
     codes = code if isinstance(code, list) else [(0.0, code)]
     lines = [
@@ -116,26 +157,52 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
         points = level_wave(bit_changes(bands, bit), (bands[0][1] >> bit) & 1)
         lines.append(pwl_source(f"b{bit}", f"b{bit}_in", points, vdd))
         lines.append(f"xbb{bit} b{bit} b{bit}_in vdd 0 sg13g2_buf_1")
-    for bit in range(10):
-        points = level_wave(bit_changes(codes, bit), (codes[0][1] >> bit) & 1)
-        lines.append(pwl_source(f"c{bit}", f"c{bit}_in", points, vdd))
-        lines.append(f"xbc{bit} c{bit} c{bit}_in vdd 0 sg13g2_buf_1")
+    if ideal is None:
+        for bit in range(10):
+            points = level_wave(bit_changes(codes, bit), (codes[0][1] >> bit) & 1)
+            lines.append(pwl_source(f"c{bit}", f"c{bit}_in", points, vdd))
+            lines.append(f"xbc{bit} c{bit} c{bit}_in vdd 0 sg13g2_buf_1")
     lines += [
         "xbtrimhi trim_hi vdd vdd 0 sg13g2_buf_1",
         "xbtrimlo trim_lo 0 vdd 0 sg13g2_buf_1",
         "",
         "* clocking under test, the probe is a 0 V source for the dac current",
-        "xbias ictle iref vdd 0 bias",
-        "xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd_idac 0 idac",
+    ]
+    if ideal is None:
+        lines += ["xbias ictle iref vdd 0 bias", "xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd_idac 0 idac"]
+    else:
+        lines.append(ideal_source(codes, ideal))
+    lines += [
         "vprobe iout iin 0",
         f"{RING} iin en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring",
         "",
-        "* ctle bias input stands in as its nmos diode",
-        "xctlediode ictle ictle 0 0 sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u",
-        "",
     ]
     outputs = ["d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3"] if loads else []
-    if loads:
+    if ideal is None and not (loads and data):
+        lines += [
+            "* ctle bias input stands in as its nmos diode",
+            "xctlediode ictle ictle 0 0 sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u",
+            "",
+        ]
+    if loads and data:
+        toggle = f"{PAD_SWING}*tanh(5*sin({2 * math.pi * DATA_TOGGLE_HZ:.6e}*time))"
+        lines += [
+            "* front end from the pads, the ctle output on the slicer inputs as in the lane",
+            f"btx_p tx_p 0 v={PAD_COMMON_MODE}+{toggle}",
+            f"btx_n tx_n 0 v={PAD_COMMON_MODE}-{toggle}",
+            "rtx_p tx_p padp 50",
+            "rtx_n tx_n padn 50",
+            "xterm padp padn inp inn vtt vdd 0 rx_term",
+            "xctle inp inn vtt in_hi in_lo cal ictle vdd 0 ctle",
+            "vcal cal_in 0 0",
+            "xbcal cal cal_in vdd 0 sg13g2_buf_4",
+            "cw_outp in_hi 0 30f",
+            "cw_outn in_lo 0 30f",
+            "cw_vtt vtt 0 10f",
+            "",
+            "* slicers, data on even phases and edges on odd ones",
+        ]
+    elif loads:
         lines += [
             "* slicer inputs at the ctle common mode, 40 mV apart, through 200 ohm",
             "vinhi in_hi_src 0 0.82",
@@ -162,6 +229,10 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
     ]
     lines += [f"cw_ph{phase} ph{phase} 0 {PHASE_WIRE}" for phase in range(8)]
     lines += [f"cw_{output} {output} 0 15f" for output in outputs]
+    if loads and data:
+        controls = ["en", "kick", "rstn", "cal"] + [f"b{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(10)]
+        lines += [f"cw_{line} {line} 0 30f" for line in controls]
+        lines += [f"cw_{output}b {output}b 0 2f" for output in outputs]
     if initial:
         lines += ["", ".ic " + " ".join(f"v({RING}.{node})={volts:.6g}" for node, volts in initial.items())]
     vectors = [f"ph{k}" for k in range(8)] + ["i(vprobe)"] + [f"v({RING}.{node})" for node in saves]
@@ -203,6 +274,16 @@ def levels(fractions, vdd):
 
 # reference run with the real loads
 
+def start_run(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, name="reference_start", ideal=None):
+    """Frequency and the ring's inner nodes at the last rising edge of ph0 of a short run without the
+    loads, started from RUNNING (with ideal, on an ideal idac, see deck)."""
+    columns, cpu = simulate(header, netlist, vdd, folder, name, START_NS, saves=SNAPSHOT_NODES,
+                            band=band, code=code, initial=levels(RUNNING, vdd), loads=False, ideal=ideal)
+    start, stop = (START_NS - SPACING_WINDOW_NS) * 1e-9, START_NS * 1e-9
+    return {"f_hz": rf.frequency(rf.phase_edges(columns, vdd), start, stop),
+            "snapshot": last_edge_state(columns, vdd, START_NS - SPACING_WINDOW_NS, START_NS, name), "cpu_s": cpu}
+
+
 def reference(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, loads=True, name="reference"):
     """Frequency, phase spacings and a snapshot at one band and code, with every load.
 
@@ -211,9 +292,8 @@ def reference(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, loads=
     point. The snapshot holds the ring's inner nodes at the last rising edge of ph0, when ph0
     crosses vdd/2.
     """
-    columns, cpu = simulate(header, netlist, vdd, folder, f"{name}_start", START_NS, saves=SNAPSHOT_NODES,
-                            band=band, code=code, initial=levels(RUNNING, vdd), loads=False)
-    start_state = last_edge_state(columns, vdd, START_NS - SPACING_WINDOW_NS, START_NS, name)
+    first = start_run(header, netlist, vdd, folder, band, code, f"{name}_start")
+    cpu, start_state = first["cpu_s"], first["snapshot"]
     columns, loaded_cpu = simulate(header, netlist, vdd, folder, name, REFERENCE_NS, saves=SNAPSHOT_NODES,
                                    band=band, code=code, initial=start_state, loads=loads)
     start, stop = (REFERENCE_NS - SPACING_WINDOW_NS) * 1e-9, REFERENCE_NS * 1e-9
@@ -266,20 +346,23 @@ def segments(bands, code, period, lead, settle, currents):
     return result
 
 
-def band_sweep(header, netlist, vdd, folder, code, bands, initial, segment_list, step_to=None):
+def band_sweep(header, netlist, vdd, folder, code, bands, initial, segment_list, step_to=None, settle=None,
+               ideal=None):
     """Frequency of each band at one code from one run that switches the band every segment.
 
     With step_to, the code steps there at the end of the last segment and the run goes on for the
-    settled window, so the last band's segment is the window before the step.
+    settled window, so the last band's segment is the window before the step. With ideal, an ideal
+    idac stands in (see deck).
     """
     schedule = [(0.0, bands[0])] + [(start, band) for band, start, _ in segment_list[1:]]
     end = segment_list[-1][2]
     codes = code if step_to is None else [(0.0, code), (end, step_to)]
     stop = end if step_to is None else end + STEP_AFTER_NS[1]
     columns, cpu = simulate(header, netlist, vdd, folder, f"sweep_{code}", stop,
-                            band=schedule, code=codes, initial=initial, loads=False)
+                            band=schedule, code=codes, initial=initial, loads=False, ideal=ideal)
     edges = rf.phase_edges(columns, vdd)
-    settle = SETTLE_NS if code == MID_CODE else END_SETTLE_NS
+    if settle is None:
+        settle = SETTLE_NS if code == MID_CODE else END_SETTLE_NS
     frequencies = {band: rf.frequency(edges, (start + settle) * 1e-9, (stop_band - EDGE_NS) * 1e-9)
                    for band, start, stop_band in segment_list}
     step = None
@@ -291,18 +374,126 @@ def band_sweep(header, netlist, vdd, folder, code, bands, initial, segment_list,
     return frequencies, step, cpu
 
 
-def characterise(header, netlist, vdd, folder):
-    """Everything behind the table: idac currents, the loaded reference run, the band sweeps and a code step."""
+# anchors with the lane's loads
+
+def anchor_points(table, target_hz):
+    """(band, code) of the bands whose mid-scale frequency lies next below and next above the target,
+    each at its code nearest the target.
+
+    The logic's band search keeps the band whose mid-scale count is nearest the target, so the loop
+    locks in one of these two whichever way a close count falls.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] <= MID_CODE or not np.all(np.isfinite(table)) or not np.all(table > 0):
+        raise rf.FigureError("the table must hold positive frequencies of every band up to mid-scale")
+    mids = table[:, MID_CODE]
+    below = [band for band in range(len(mids)) if mids[band] <= target_hz]
+    above = [band for band in range(len(mids)) if mids[band] > target_hz]
+    bands = []
+    if below:
+        bands.append(max(below, key=lambda band: mids[band]))
+    if above:
+        bands.append(min(above, key=lambda band: mids[band]))
+    return [(band, int(np.argmin(np.abs(np.log(table[band] / target_hz))))) for band in sorted(bands)]
+
+
+def anchored(table, ratios, largest=0.01):
+    """The table scaled band by band by the measured over tabled frequency at the anchors.
+
+    An anchored band takes its own ratio, a band between two anchors the ratio interpolated across
+    bands, and a band outside them the nearest anchor's. A ratio further than largest from 1 means
+    that the sweeps and the anchor do not measure the same ring, and fails.
+    """
+    if not ratios:
+        raise rf.FigureError("no anchor")
+    bands = sorted(ratios)
+    values = np.array([ratios[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.abs(values - 1) > largest):
+        raise rf.FigureError(f"anchor ratios {values.tolist()} lie further than {largest:.0%} from the sweeps")
+    scale = np.interp(np.arange(table.shape[0]), bands, values)
+    return np.asarray(table, dtype=float) * scale[:, None]
+
+
+def code_curve(mids, currents, slope):
+    """f(band, code) from each band's mid-scale frequency and one slope d ln f / d ln I, at every
+    code's current."""
+    mids = np.asarray(mids, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size <= MID_CODE or not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise rf.FigureError("the idac currents must be positive and finite up to mid-scale and beyond")
+    if not np.all(np.isfinite(mids)) or not np.all(mids > 0) or not 0 < slope < 3:
+        raise rf.FigureError(f"mid-scale frequencies must be positive and the slope {slope} between 0 and 3")
+    return mids[:, None] * (currents[None, :] / currents[MID_CODE]) ** slope
+
+
+def anchor(header, netlist, vdd, folder, band, code, loads=True, ideal=None):
+    """Frequency at one band and code from a run of its own, started as the lane's snapshot is (RUNNING
+    and every bias at its operating point) and measured once the start has settled. With loads, the
+    slicers, the demux and the wires are loaded as in the lane, and the ctle drives the slicers from data
+    at the pads. With ideal (only without the loads), an ideal idac stands in (see deck)."""
+    name = f"anchor_{band}_{code}" + ("" if loads else "_bare")
+    start, stop = (LOADED_FROM_NS, LOADED_NS) if loads else (ANCHOR_FROM_NS, ANCHOR_NS)
+    columns, cpu = simulate(header, netlist, vdd, folder, name, stop, band=band, code=code,
+                            initial=levels(RUNNING, vdd), loads=loads, data=loads, ideal=ideal)
+    edges = rf.phase_edges(columns, vdd)
+    window = (start * 1e-9, stop * 1e-9)
+    # two periods or more: every phase must rise, and frequency() needs two rises of at least one phase
+    if not rf.running(edges, *window, least=1):
+        raise rf.FigureError(f"{name}: the ring does not run from {start} ns on")
+    return rf.frequency(edges, *window), cpu
+
+
+def anchor_runs(header, netlist, vdd, folder, table, target_hz, spent, ideal=None):
+    """The anchors of anchor_points, each with its frequency.
+
+    Every anchor is run without the loads (on an ideal idac with ideal). The nearer band's code is
+    then found again on the table scaled to those runs, which puts it within a code of the lock, and
+    that band and code is run without the loads and again as the lane has it (loads=True). Their
+    ratio carries the loads and the real idac's current against its DC sweep to the other anchor,
+    because the lane's circuit costs four times as much and both move neighbouring bands alike.
+    """
+    points = anchor_points(table, target_hz)
+    nearest = min(points, key=lambda point: abs(math.log(table[point[0], MID_CODE] / target_hz)))[0]
+    bare = {}
+    for band, code in points:
+        bare[band, code], spent[f"anchor_{band}_{code}_bare"] = anchor(header, netlist, vdd, folder, band, code,
+                                                                       loads=False, ideal=ideal)
+    scaled = anchored(table, {band: bare[band, code] / table[band, code] for band, code in points})
+    code = int(np.argmin(np.abs(np.log(scaled[nearest] / target_hz))))
+    if (nearest, code) not in bare:
+        bare[nearest, code], spent[f"anchor_{nearest}_{code}_bare"] = anchor(header, netlist, vdd, folder, nearest,
+                                                                             code, loads=False, ideal=ideal)
+    loaded, spent[f"anchor_{nearest}_{code}"] = anchor(header, netlist, vdd, folder, nearest, code)
+    ratio = loaded / bare[nearest, code]
+    points = [(nearest, code) if band == nearest else (band, other) for band, other in points]
+    return [{"band": band, "code": other, "f_hz": bare[band, other] * ratio,
+             "sweep_hz": float(table[band, other]), "load_ppm": (ratio - 1) * 1e6} for band, other in points]
+
+
+def characterise(header, netlist, vdd, folder, anchor_hz=None, lean=False):
+    """Everything behind the table: idac currents, the reference run, the band sweeps and a code step.
+
+    With anchor_hz, the bands either side of that frequency are run again at their code nearest it
+    (see anchor_runs), and the table is scaled to them. With lean (which needs anchor_hz), the
+    reference is the short unloaded start run alone, the mid-scale sweep runs on an ideal idac
+    that follows the DC sweep, settles for less and ends with a step of that ideal idac at band 8,
+    which gives the slope that every band follows from its mid-scale frequency and the ring's own
+    time constant, no end codes are run, and the unloaded anchors run on the ideal idac as well.
+    """
+    if lean and not anchor_hz:
+        raise ValueError("the lean table needs anchors")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     currents = np.array(idac_figures.sweep_currents(header, netlist, vdd, folder))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = {"idac": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime}
+    if lean:
+        return lean_table(header, netlist, vdd, folder, anchor_hz, currents, spent)
+
     ref = reference(header, netlist, vdd, folder)
     spent["reference"] = ref["cpu_s"]
     period = 1e9 / ref["f_hz"]
-
     start_state = ref["snapshot"]
     middle = segments(GRAY_BANDS, MID_CODE, period, LEAD_NS, SETTLE_NS, currents)
     mids, step, spent[f"sweep_{MID_CODE}"] = band_sweep(header, netlist, vdd, folder, MID_CODE, GRAY_BANDS,
@@ -320,8 +511,30 @@ def characterise(header, netlist, vdd, folder):
     ])
     table = rf.table_from_codes(currents, TABLE_CODES, measured)
     step["slope"] = rf.log_slope(step["f_before"], step["f_after"], currents[MID_CODE], currents[STEP_CODE])
+
+    anchors = []
+    if anchor_hz:
+        anchors = anchor_runs(header, netlist, vdd, folder, table, anchor_hz, spent)
+        table = anchored(table, {entry["band"]: entry["f_hz"] / entry["sweep_hz"] for entry in anchors})
     return {"currents": currents, "reference": ref, "measured": measured, "table": table, "cpu_s": spent,
-            "ends": ends, "step": step}
+            "ends": ends, "step": step, "anchors": anchors}
+
+
+def lean_table(header, netlist, vdd, folder, anchor_hz, currents, spent):
+    """The model bench's table (see characterise)."""
+    ref = start_run(header, netlist, vdd, folder, ideal=currents)
+    spent["reference"] = ref["cpu_s"]
+    middle = segments(GRAY_BANDS, MID_CODE, 1e9 / ref["f_hz"], LEAN_LEAD_NS, LEAN_SETTLE_NS, currents)
+    mids, step, spent[f"sweep_{MID_CODE}"] = band_sweep(header, netlist, vdd, folder, MID_CODE, GRAY_BANDS,
+                                                        ref["snapshot"], middle, step_to=STEP_CODE,
+                                                        settle=LEAN_SETTLE_NS, ideal=currents)
+    step["slope"] = rf.log_slope(step["f_before"], step["f_after"], currents[MID_CODE], currents[STEP_CODE])
+    mid_row = np.array([mids[band] for band in range(BANDS)])
+    table = code_curve(mid_row, currents, step["slope"])
+    anchors = anchor_runs(header, netlist, vdd, folder, table, anchor_hz, spent, ideal=currents)
+    table = anchored(table, {entry["band"]: entry["f_hz"] / entry["sweep_hz"] for entry in anchors})
+    return {"currents": currents, "reference": ref, "measured": mid_row, "table": table, "cpu_s": spent,
+            "ends": {}, "step": step, "anchors": anchors}
 
 
 def write_table(path, table):
@@ -333,21 +546,36 @@ def write_table(path, table):
     return Path(path)
 
 
-def build_table(header, netlist, vdd, folder):
+def write_anchors(path, anchors):
+    lines = ["band,code,sweep_hz,f_hz,offset_ppm"]
+    lines += [f"{entry['band']},{entry['code']},{entry['sweep_hz']:.6f},{entry['f_hz']:.6f},"
+              f"{(entry['f_hz'] / entry['sweep_hz'] - 1) * 1e6:.1f}" for entry in anchors]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def build_table(header, netlist, vdd, folder, anchor_hz=ANCHOR_HZ):
     """ring_table.csv in folder, f(band, code) at the corner of header; returns its path.
 
-    The same runs also give ring_snapshot.txt at band 8 and code 512 and ring_settle.txt, the
-    time constant of the frequency after a code step (ring_settle_s = seconds), beside it.
+    The same runs also write ring_settle.txt, the time constant of the frequency after a code step
+    (ring_settle_s = seconds), ring_anchors.txt, the anchors against the sweeps, and
+    ring_snapshot.txt at band 8 and code 512 from the unloaded start run, beside it.
     """
-    result = characterise(header, netlist, vdd, folder)
+    result = characterise(header, netlist, vdd, folder, anchor_hz=anchor_hz, lean=True)
     write_snapshot(Path(folder) / "ring_snapshot.txt", result["reference"]["snapshot"], MID_BAND, MID_CODE)
     (Path(folder) / "ring_settle.txt").write_text(f"ring_settle_s = {result['step']['tau_s']:.6e}\n")
+    write_anchors(Path(folder) / "ring_anchors.txt", result["anchors"])
     return write_table(Path(folder) / "ring_table.csv", result["table"])
 
 
-def ring_settle_s(header, netlist, vdd, folder):
-    """Time constant of the ring frequency after a code step at the middle band, from its 10% and 90% times.
-
-    It takes the runs of the whole table; build_table writes the same figure to ring_settle.txt.
-    """
-    return characterise(header, netlist, vdd, folder)["step"]["tau_s"]
+def read_settle(folder):
+    """ring_settle_s from the ring_settle.txt that build_table wrote in folder."""
+    path = Path(folder) / "ring_settle.txt"
+    try:
+        name, equals, value = path.read_text().strip().partition("=")
+        settle = float(value)
+    except (OSError, ValueError) as error:
+        raise rf.FigureError(f"{path}: no ring_settle_s ({error})") from None
+    if name.strip() != "ring_settle_s" or not equals or not (0 < settle < 1e-6):
+        raise rf.FigureError(f"{path}: garbled or out of range: {path.read_text().strip()!r}")
+    return settle

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Run rx_logic_io in ngspice d_cosim with static late-clock bits and check the pins."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
 import logic_start  # noqa: E402
+import spice_run  # noqa: E402
 
 BUILD = ROOT / "build" / "logic"
 DECK = Path(__file__).with_name("cosim_smoke.sp")
@@ -25,19 +24,15 @@ def run(run_dir, shared_trims):
     if shared_trims:
         io_netlist = run_dir / "rx_logic_io_shared.sp"
         logic_start.write_io_netlist(io_netlist, START)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    (run_dir / ".spiceinit").unlink(missing_ok=True)
+    startup = spice_run.kit_startup(BUILD / "spiceinit")
     deck = DECK.read_text().replace("../../../lane/rx_logic_io.sp", str(io_netlist))
-    (run_dir / "smoke.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=run_dir, env=environment,
-                            capture_output=True, text=True, timeout=3600)
-    (run_dir / "smoke.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"cosim smoke: ngspice failed ({result.returncode}), see {run_dir / 'smoke.log'}")
+    try:
+        result = spice_run.run(run_dir, "smoke", deck, minutes=30, env=startup)
+    except spice_run.SpiceError as error:
+        sys.exit(f"cosim smoke: {error}")
     values = {}
-    for match in re.finditer(r"^v_(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
+    for match in re.finditer(r"^v_(\w+)\s*=\s*([-+0-9.eE]+)", result.log, re.M):
         values[match.group(1)] = float(match.group(2))
     return values
 

@@ -50,6 +50,8 @@ The outputs change after the falling edge of clk250 and hold for one clk250 peri
 | clk125 rising after clk250 rising | 352 ps | 488 ps |
 | Words compared with the line, data and edge bit errors | 27, 0 and 0 | 17, 0 and 0 |
 
+The table's columns were run with the first-cut logic. Both corners were run again with the complete rx_logic (`python3 tools/demux_logic_check.py --corner typ` and `--corner slow`, 20 December 2026). Each compared 49 words with no data, edge or checker error, gave the same timing within 1 ps and the same power, and failed no check.
+
 The requirement is a sampling edge at least 150 ps after the slicer output settles at the slow corner. The fast corner and a ring at 2.4 GBd were not simulated. At 2.4 GBd the first two rows shrink by up to 125 ps.
 
 ## Power

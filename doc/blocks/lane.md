@@ -39,12 +39,12 @@ The lane stage (`benches/lane_run.py`, function `run_lane`) runs after the model
 
 The lane is started in the state that the model handed over. The logic loads the start file through its preset path, so band, code, trims, integral and lock state show at its outputs from reset on, and its kick and demux reset follow por_n. The ring must then run from t = 0 at the start band and code with every bias at its operating point, and at a known phase. It gets both from a snapshot of a short run of the free ring.
 
-1. The snapshot run holds the ring, idac and bias at the start band and code, loaded by the eight slicers, the demux and the estimated wires as in the lane, with the front end and the bench transmitter on the package trace. It runs 24 ns from a running pattern on the ring's core nets with every bias at its operating point. The voltages of every net of the ring, idac and bias and of their control lines are taken at one instant 0.5 ns before its end, with the edges of the data phases relative to that instant. The run also gives the ring frequency over its last 8 ns, the eye centre at the CTLE output after the launch of a bit, and the delay from a slicer's clock edge to its effective sampling instant (the aperture). For the last one the snapshot's transmitter runs 2.5% fast, so that its transitions sweep a whole UI across the clock edges, and the aperture is the delay at which the eight slicers' decisions best agree with the sign of the CTLE output.
+1. The snapshot run holds the ring, idac and bias at the start band and code, loaded by the eight slicers, the demux and the estimated wires as in the lane, with the front end and the bench transmitter on the package trace. It runs 24 ns from a running pattern on the ring's core nets with every bias at its operating point. The voltages of every net of the ring and the bias, of the idac's ports and of the control lines are taken at one instant 0.5 ns before its end, with the edges of the data phases relative to that instant. The run also gives the ring frequency over its last 8 ns, the eye centre at the CTLE output after the launch of a bit, and the delay from a slicer's clock edge to its effective sampling instant (the aperture). For the last one the snapshot's transmitter runs 2.5% fast, so that its transitions sweep a whole UI across the clock edges, and the aperture is the delay at which the eight slicers' decisions best agree with the sign of the CTLE output.
 2. The transmitter's delay puts the data samplers 0.08 UI from the model's phase_ui in the first word that the loop votes on (about 17 ns), from the snapshot's edges, aperture and frequency and the eye centre. The samplers start early at typ and fast and late at slow, so the loop must pull the phase back in both directions.
-3. The lane deck sets the snapshot's voltages as `.ic` on the same nets of the lane, with the supply at vdd from t = 0. The nets of the idac, the bias and the control lines are set as well, because the logic's bridges read zero at the operating point and would otherwise start the idac at code 0. por_n rises within 50 ps, and the logic closes its loop at about 21 ns. The lane sends PRBS7 at 2 GBd +300 ppm (seeded transmitter with 0.018 UI rms random jitter, 0.05 UIpp duty-cycle distortion and both aggressors) for 40 ns plus 400 UI.
+3. The lane deck sets the snapshot's voltages as `.ic` on the same nets of the lane, with the supply at vdd from t = 0. The nets of the bias, the idac's ports and the control lines are set as well, because the logic's bridges read zero at the operating point and would otherwise start the idac at code 0. The idac's own nets are left to the operating point, which finds them as they were at the held code. por_n rises within 50 ps, and the logic closes its loop at about 21 ns. The lane sends PRBS7 at 2 GBd +300 ppm (seeded transmitter with 0.018 UI rms random jitter, 0.05 UIpp duty-cycle distortion and both aggressors) for 40 ns plus 300 UI (190 ns), which gives 22 loop updates from the hand-off on.
 4. The received bits are dq0 to dq7 at each rising edge of clk250 from the hand-off (the logic's first trace row) on. They are aligned with the bits sent, the first 16 (the checker's seed word) are skipped, and every later bit is compared.
 
-The stage fails, with its figures printed and a non-zero exit, when the mean phase error of the last eight loop updates is larger than half the loop's dither plus 0.02 UI, when the logic's first trace row differs from the start file, or when the logic changes a trim, which the lane holds static. The dither is the model's dither_ui_pp at the corner, or 0.066 UIpp (seven kicks of 0.0094 UI) when the model gives none. The phase error of an update is the mean error of the data samplers over the word before the logic's trace row, and the error of a sampler is its effective sampling instant (data phase edge at mid-rail plus the aperture) against the nearest eye centre at the CTLE output, positive late. The aperture is found again from the lane's own slicer decisions after the hand-off, which sit near the transitions while the loop tracks, and the snapshot's serves only when they do not fix it.
+The stage fails, with its figures printed and a non-zero exit, when the mean phase error of the last eight loop updates is larger than half the loop's dither plus 0.02 UI, when the logic's first trace row differs from the start file, or when the logic changes a trim, which the lane holds static. It also fails when the run holds fewer than 20 updates, because a slow pull-in needs the first update and about eleven more to settle, and a slow drift as many to leave the limit, before the last eight are judged (see the note on the lane's run cost). The dither is the model's dither_ui_pp at the corner, or 0.066 UIpp (seven kicks of 0.0094 UI) when the model gives none. The phase error of an update is the mean error of the data samplers over the word before the logic's trace row, and the error of a sampler is its effective sampling instant (data phase edge at mid-rail plus the aperture) against the nearest eye centre at the CTLE output, positive late. The samplers' errors are unwrapped in time order before the words are averaged, so a loop that slips a UI reads as a drift of a UI. The aperture is found again from the lane's own slicer decisions after the hand-off, which sit near the transitions while the loop tracks, and the snapshot's serves only when they do not fix it.
 
 | Figure | Meaning |
 |---|---|
@@ -61,7 +61,9 @@ The stage fails, with its figures printed and a non-zero exit, when the mean pha
 | ring_f_snapshot_hz, ring_f_snapshot_error_ppm | free ring at the start state, and its offset from the model's ring_f_hz |
 | aperture_ps, eye_centre_ps, tx_delay_ps | snapshot figures behind the start phase |
 | aperture_lane_ps | sampling instant found again from the lane's own slicer decisions, which the phase errors use |
-| cpu_s, cpu_s_per_bit, cpu_s_per_ns | CPU time of the stage, per bit compared, and of the lane run per simulated ns |
+| cpu_s, cpu_s_per_bit | CPU time of the stage (its ngspice runs and its own Python) and per bit compared |
+| cpu_s_snapshot, cpu_s_lane, cpu_s_python | the snapshot run, the lane run and the stage's Python (transmitters, rawfiles, measurements) |
+| cpu_s_per_ns | lane run per simulated ns, its start included |
 
 The stage writes `training.csv` (error of every data sample), `updates.csv` (error, vote and code of every update) and `training_logic.txt` (the logic's trace) in its folder, and `tools/plot_training.py` draws them.
 
@@ -69,7 +71,7 @@ The logic's own power is not in the energy figure, because d_cosim draws no supp
 
 ## Simulation cost
 
-The lane simulates about 1700 devices, and nine tenths of its time goes into the device models. With these settings a whole lane run took 4.0 to 5.0 CPU s a simulated ns over the three corners, and a 40 ns run at typ 5.3 s a ns, because the start costs about 40 s (see the note on the lane's run cost):
+The lane simulates about 1700 devices, and nine tenths of its time goes into the device models. Its time step is bounded by the 25 ps maximum and by the truncation error, and at fast about 18% of the timepoints are rejected on the truncation error. The start (netlist, and an operating point that needs gmin stepping) costs about 40 s. With these settings the 190 ns lane run took 4.1 to 4.8, 4.0 and 5.5 to 6.0 CPU s a simulated ns at typ, slow and fast on a shared machine, whose load moves such figures by up to 20% (see the note on the lane's run cost):
 
 | Setting | Reason |
 |---|---|
@@ -77,13 +79,16 @@ The lane simulates about 1700 devices, and nine tenths of its time goes into the
 | transmitter and aggressors as B sources `v = pwl(time, ...)` | a PWL source's every corner is a breakpoint |
 | one kit buffer per level for the static trim lines | the logic's interface netlist is written from the start state, which removes 46 buffers |
 | `.option klu` | about 5% faster with identical waveforms |
+| reference clock and por_n as B sources `v = pwl(time, ...)` | a pulse source's corners are breakpoints, each followed by a string of short steps |
+| no `.ic` on the idac's own nets | each `.ic` node costs every iteration of the operating point a scan of all circuit nodes |
+| `rusage all` after `run` | ngspice's statistics in `lane.log` show where a run's time goes |
 | print step 25 ps | the table of ring frequencies is made at the same step, and a longer maximum step moves the ring |
 
 The behavioural stand-ins in `lane/standins` serve only for debugging, and no bench uses them.
 
 ## Results
 
-Runs of the lane stage at each corner on the schematics of every block, with hand-written start files (band 11, locked, phase_ui 0, trims at 32), the committed idac and a ring without its enable, by `python3 benches/lane_run.py START` with the corner's header and netlist from signoff. The phase figures were measured from the runs' waveforms with the lane's own aperture.
+Runs of the lane stage of 40 ns plus 400 UI at each corner on the schematics of every block, with hand-written start files (band 11, locked, phase_ui 0, trims at 32), the committed idac and a ring without its enable, by `python3 benches/lane_run.py START` with the corner's header and netlist from signoff. The phase figures were measured from the runs' waveforms with the lane's own aperture.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -106,4 +111,23 @@ At typ and fast the loop pulled the phase in within eight updates and then cycle
 Start codes sit well inside a run of 16 codes, because the committed idac falls at every carry and a code just above a carry makes the loop run away (see the note on the lane's phase drift). The figures change with the monotonic idac and the ring with its enable, and eye_width_error_pct needs the model's figures, so neither is in this table.
 
 The whole lane bench at the typical corner (`signoff sim signoff/gauro.toml lane --corner typ`, the model's start file at band 14 and code 440, the ring with its enable) failed its phase test with 0 errors in 387 bits. Its free ring ran 1380 ppm faster than the model's ring table, beyond what the kick can hold, and the samplers drifted from −0.049 to −0.234 UI (see the note on the ring table against the lane's ring). That run printed eye_width_error_pct 2.0 (0.797 UI against the model's 0.813 UI), energy_pj_per_bit 2.76 and cpu_s 1084 for the lane stage, 4.1 CPU s a ns for the lane run.
+
+Runs of the present stage (40 ns plus 300 UI) alone at each corner, on the schematics of every block and the start files of the model bench at commit 8df9052 (runs typ_new, slow_new and fast_new in `/work/runs/lanerun`), gave these figures. The lane failed its phase test at typ and slow, where its ring ran 1382 and 806 ppm above the start files' ring_f_hz, and held at fast.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| start band, code | 14, 440 | 14, 429 | 15, 461 |
+| ring_f_snapshot_error_ppm | +1382 | +806 | +905 |
+| phase_error_start_ui (aim) | −0.048 (−0.054) | +0.096 (+0.056) | −0.129 (−0.132) |
+| phase_error_end_ui (limit) | −0.173 (0.091) | −0.205 (0.060) | −0.081 (0.109) |
+| loop_updates | 22 | 22 | 22 |
+| bit_errors, bits_checked | 0, 287 | 0, 286 | 0, 287 |
+| checker_errors, checker_words | 0, 19 | 0, 19 | 0, 19 |
+| eye_width_ui, eye_height_mv | 0.797, 574 | 0.766, 585 | 0.828, 570 |
+| eye_width_error_pct | 2.0 | 0.0 | 3.8 |
+| energy_pj_per_bit | 2.76 | 2.26 | 3.35 |
+| cpu_s (snapshot, lane run, Python) | 885 (107, 776, 2) | 845 (75, 768, 2) | 1170 (124, 1043, 3) |
+| cpu_s_per_ns | 4.08 | 4.04 | 5.49 |
+
+The final version, which leaves the idac's own nets to the operating point, gave the same figures within 0.001 UI at typ and fast (runs typ_final and fast_final) and took 1014 and 1284 CPU s for the stage. A start 3 LSB above the model's code at typ failed the same stage with a drift of 0.027 UI an update and a slip of a whole UI (see the note on the drift check of the hold test).
 

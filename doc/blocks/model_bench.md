@@ -4,18 +4,33 @@ The model bench measures every block figure that the link model reads, at one co
 
 ## Runs
 
-The block runs come first, then the ring's own functions, then the model. Any run that fails, any file that is missing or garbled and any figure that cannot be measured stops the bench with a message and exit status 1. A model that never locks still prints its figures, so its rows fail on them, but it writes no start file and the lane bench stops there.
+The block runs come first, then the ring table, then the model. Any run that fails, any file that is missing or garbled and any figure that cannot be measured stops the bench with a message and exit status 1. A model that never locks still prints its figures, so its rows fail on them, but it writes no start file and the lane bench stops there.
 
 | Run | Circuit | Analysis | Gives |
 |---|---|---|---|
 | ctle_small_signal | bench source of 50 Ω a side at the pads, rx_term, ctle and bias, eight slicers with their clocks held low as the ctle's load | ac, 1 MHz to 20 GHz, and noise at the ctle output | ctle_a0, ctle_fz_hz, ctle_fp1_hz, ctle_fp2_hz, the ctle's output noise |
 | responses | bench transmitter of 50 Ω a side on all three pairs, the package trace with both aggressor pairs ended in 50 Ω, and the same front end | three ac sweeps from 0 to 20 GHz in 50 MHz steps, one pair driven at a time | responses.csv |
 | slicer_search | bench source at the pads, the same front end, slicer 0 clocked at 500 MHz through sg13g2_buf_4, the other seven held low | transient with binary searches in the ngspice control loop | slicers.csv, trim_lsb_v, decision_delay_s |
-| ring table | the ring's table function, `build_table` in `tools/ring_table.py` (see the ring page) | idac DC sweep and ring transients | ring_table.csv |
-| code step | the ring's `ring_settle_s` in the same module | ring transient | ring_settle_s |
+| ring table | `build_table` in `tools/ring_table.py`, see below | idac DC sweep and ring transients | ring_table.csv, ring_settle_s |
 | model | `build/model/gauro_model` on the input folder, built by `make -C model` | | the model's figures and `lane_start.txt` |
 
 The front end of every run has the lane's estimated wire loads: 30 fF on each ctle output, 20 fF on each phase line, 15 fF on each slicer output and 30 fF on each control line, with the slicer outputs loaded by kit inverters. Control bits reach the blocks through kit cells.
+
+## Ring table
+
+The model's ring table comes from one call of `build_table`, which writes ring_table.csv, ring_settle.txt and ring_anchors.txt in the bench's `ring` folder. Its runs use the lane's step (25 ps) and tolerances (`set xtrtol=7`, `.option klu`).
+
+| Run | Circuit | Gives |
+|---|---|---|
+| idac sweep | DC sweep of every code into the ring's diode (the idac bench's own sweep) | the current at every code |
+| start | ring and its buffers on an ideal source at the mid-scale current, 5 ns from the running pattern | the state and period that start the sweep |
+| mid-scale sweep | the same, all sixteen bands in Gray order, 1.2 ns to settle and one period of every phase a band, then at band 8 a step of the source to the current of code 576 | each band's frequency at code 512, the ring's slope d ln f / d ln I and ring_settle_s |
+| unloaded anchors | ring and its buffers on an ideal source at the anchor code's current, 11 ns from the running pattern, measured from 7 to 11 ns; the nearer band once more at its code nearest the target on the table scaled to the first two | the anchors' frequencies |
+| loaded anchor | the nearer band at that last code with the idac and the bias block, the eight slicers, the demux, the lane's wires, and rx_term and the CTLE driving the slicers from data at the pads (±0.4 V a side about 0.8 V behind 50 Ω, toggling at 809 MHz), 20 ns from the running pattern with every bias at its operating point, measured from 14 to 20 ns | the ratio of the lane's circuit to the unloaded run |
+
+Each band follows its mid-scale frequency with the ring's slope, at every code's DC current. The slope and ring_settle_s come from the ideal source's step, so they are the ring's own and leave out the idac's settling. The idac's current after a code step need not follow its DC sweep: the divided idac of the idac note's third attempt overshot to three times its step and settled 0.45% below its DC current 13 ns after a step of 64 codes at slow (run new_slow in `/work/runs/table`), and the first-order time constant of that step read 0.23 ns. The anchors are the two bands whose mid-scale frequencies lie either side of 500.15 MHz (2 GBd at +300 ppm), each at its code nearest that frequency, and the nearer one is the band whose mid-scale frequency lies closer to it. When every band lies on one side of the target at mid-scale, the band nearest it is anchored alone. The sweep reads the bands up to about 0.13% off, several codes' worth, so the nearer band's code is found again on the table scaled to the first unloaded anchors, which puts it within about a code of the model's lock. The loaded run is measured later than the unloaded ones because the divided idac settles slowly after the start: on the lane's circuit at typ, band 14 and code 500, the frequency fell by 212 ppm from the window of 7 to 11 ns to that of 16 to 24 ns, where the lane's snapshot measures (run long_typ_new in `/work/runs/table/exp`). The loaded run's ratio to the unloaded one carries the loads, the CTLE's share of the bias block and the real idac's current against its DC sweep to the other anchor. Each anchored band is scaled to its anchor, bands between them take the ratio interpolated across bands, and the other bands the ratio of the anchor on their side. The logic's band search keeps the band whose mid-scale count is nearest the target, so the model locks in an anchored band, near its anchor code. The bench fails when an anchor lies more than 1% from the sweep, because the sweep and the anchor would then not measure the same ring.
+
+The sweep reads a band's frequency shortly after a band switch, from which the ring creeps back over several nanoseconds, so its errors differ from band to band by several hundred ppm (see the note on the ring table against the lane's ring). Away from the anchored bands the table carries those errors, and at codes far from 512 it also carries the curvature that one slope leaves out, about 0.2% at codes 0 and 1023 (runs of their own of band 14 at codes 0, 512 and 1023 at typ with the committed idac gave a slope of 0.92 below code 512 and 0.89 above). Both touch only the model's band and code searches, not the lock that the lane starts from. The ring bench's table (`characterise` without its lean setting) keeps the runs described on the ring page.
 
 ## Channel responses
 
@@ -60,12 +75,13 @@ The model's figures (see the model page) are printed under their own names: lock
 | ctle_noise_mv_rms, slicer_noise_mv_rms | the ctle's output noise and the noise at the slicer given to the model |
 | slicer_offset_mv, trim_lsb_mv | untrimmed threshold of slicer 0 and the trim step |
 | decision_delay_ps, decision_delay_spread_ps | median delay and its spread over the decisions |
-| ring_settle_ns, ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | the code step's time constant and the table at band 8 code 512 and at its ends |
+| ring_settle_ns, ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | the ring's time constant after the ideal source's step, and the table at band 8 code 512 and at its ends |
+| ring_anchor_low_band, ring_anchor_low_code, ring_anchor_low_mhz, ring_anchor_low_sweep_ppm | the anchor in the lower band, its frequency and its offset from the sweep (high for the upper band, only when one band alone is anchored) |
 | response_swing_mv, response_crosstalk_mv | the victim's settled swing and the larger crosstalk peak at the ctle input |
 | cpu_NAME_s | CPU time of each run |
 | cpu_s | CPU time of the whole bench, ngspice and the model included |
 
-Block figures and the model's rows from `signoff sim signoff/gauro.toml model --corner CORNER` (schematic, model):
+Block figures and the model's rows from `signoff sim signoff/gauro.toml model --corner CORNER -j 1` (runs v9_typ, v9_slow and v9_fast in `/work/runs/table`, schematic with the divided idac of the idac note's third attempt as it stood in the working tree at 11:24 on 20 December 2026, model):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -77,15 +93,17 @@ Block figures and the model's rows from `signoff sim signoff/gauro.toml model --
 | slicer_offset_mv | −0.71 | −0.41 | −0.83 |
 | trim_lsb_mv | 1.85 | 1.58 | 2.21 |
 | decision_delay_ps | 199 | 285 | 156 |
-| ring_settle_ns | 1.71 | 2.03 | 1.58 |
+| ring_settle_ns | 1.55 | 1.90 | 1.37 |
+| ring anchors (band, code, offset from the sweep) | 13, 631, +493 ppm; 14, 502, +1029 ppm | 13, 652, −1262 ppm; 14, 496, +1149 ppm | 15 alone, 527, +1042 ppm |
 | response_swing_mv | 688 | 722 | 653 |
 | response_crosstalk_mv | 19.6 | 20.5 | 18.8 |
-| lock_time_us | 67.2 | 67.2 | 69.6 |
-| log10_ber_poles_low | −159 | −4.2 | −214 |
-| log10_ber_poles_high | −309 | −6.1 | −264 |
-| margin_ui_1e15 | 0.228 | 0 | 0.246 |
-| cpu_s | 364 | 490 | 399 |
+| lock_time_us | 67.5 | 67.6 | 67.0 |
+| log10_ber_poles_low | −200 | −125 | −288 |
+| log10_ber_poles_high | −317 | −348 | −273 |
+| margin_ui_1e15 | 0.257 | 0.222 | 0.272 |
+| cpu_ring_table_s | 172 | 144 | 186 |
+| cpu_s | 296 | 262 | 298 |
 
-The bench's own runs take 80 to 85 CPU s a corner and the model 24 to 45. The ring's table and code step take the rest, 239 CPU s at typ, 385 at slow and 272 at fast, so the whole bench is above its budget of 5 CPU minutes a corner at every corner.
+Other simulations ran on the machine beside these runs, which made the same runs cost about a third more CPU time than at the start of the day (the slicer search took 59 CPU s against 45 s alone). The loaded anchor is the largest run, about 100 CPU s, and the bench's own runs and the model take 110 to 125 CPU s.
 
-The rows miss at slow in these runs. The ring table of the netlist in these runs falls by about 1000 ppm at every carry of the idac's 16-code segments (1600 ppm at typ), the fault that the idac's next-unit division removes. A run of the model by hand on the same slow inputs with the typical corner's table in their place gave −118 and −248 for the two error rates and a margin of 0.208 UI, and one with decision_delay_s set to 190 ps changed nothing, so the miss follows the table and not the front-end figures.
+With the copied idac of the last commit (the working tree's cell was replaced during this work), the same bench with the anchors but an earlier version of them (unloaded anchors on the idac, code step at the nearer anchor, loaded anchor of 11 ns with data from sources at the slicer inputs and no front end) met every row at slow (lock_time 67.2 µs, −126 and −254, margin 0.201 UI, run fix_slow) and missed lock_time at typ (six start bands at −300 ppm ended in the error step near the idac's carry at code 432, run fix_typ), where the other rows held (−166, −306, 0.239 UI).

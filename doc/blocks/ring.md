@@ -34,7 +34,7 @@ Each of the eight nodes carries four binary-weighted MIM capacitors (1, 2, 4 and
 
 The pseudo-differential ring has a stable state with both halves equal, which a noiseless simulator never leaves, and a ring latched that way with its bias settled stays latched through a kick. While en is low an NMOS of 4 µm shorts iin to vss and a PMOS of 2 µm pulls vbp to vdd, so no starving device conducts. While kick = 1, a weak NMOS (0.3 µm by 1 µm) pulls p0 low and a weak PMOS pulls n0 high. They are far weaker than a stage, so they only tilt stage 0, and every other node carries the same two devices switched off to keep the load equal on all eight nodes.
 
-A start or restart drops en, holds the kick, raises en and releases the kick once the rails have settled. The ring bench holds en low for 6 ns and the kick for 2 ns after en rises. With en low for only 2.5 ns the ring stayed latched at the slow corner, so the sequencer must hold en low for at least one reference cycle.
+A start or restart drops en, holds the kick, raises en and releases the kick once the rails have settled. The ring bench holds en low for 6 ns and the kick for 10 ns after en rises. With en low for only 2.5 ns the ring stayed latched at the slow corner, so the sequencer must hold en low for at least one reference cycle. With the kick released 2 ns after en rose, the ring latched again with ff transistors, wcs passives, 1.26 V and −40 °C, because the divided idac still gave about half its current then.
 
 ## Phase buffers
 
@@ -78,7 +78,11 @@ Against a converged run (trtol 1, reltol 1e-4, 2 ps maximum step) the lane's ste
 
 ## Ring bench
 
-The ring bench (`benches/ring_bench.py`) runs the table's runs, whose mid-scale sweep ends with a code step from 512 to 576 at band 8, and one run more, a restart from the latched state. Kick, enable, band and code bits reach the blocks through sg13g2_buf_1 cells. The restart starts with p0, n0, p2 and n2 high and the other nodes low by .ic, kicks from 2 to 4 ns, holds en low from 10 to 16 ns with the kick held, and releases the kick at 18 ns. The bench `ring_spacing` (`benches/ring_bench.py --spacing`) runs only the loaded runs of step 1, once for each mismatch sample.
+The ring bench (`benches/ring_bench.py`) makes the runs of steps 1 to 3 of the ring table, a code step and a restart from the latched state. Kick, enable, band and code bits reach the blocks through sg13g2_buf_1 cells. Every run but the code step holds one code, so it runs on a copy of the netlist whose idac is its steering core alone, with the gates tied to the rails of that code. The decoder would only add static devices there. The code step from 512 to 576 runs on the whole idac, because the decoder's glitches belong to its response. It starts from the reference's state at band 8 and code 512, settles for 3 ns, measures one period and steps, and runs 14 ns more.
+
+The restart starts with p0, n0, p2 and n2 high and the other nodes low by .ic and kicks from 2 to 4 ns. The check that the kick alone leaves the ring latched runs from 4 to 10 ns, or over 2.2 periods of the ring at band 8 and code 512 if those are longer. En is then held low for 6 ns with the kick held, and the kick is released 10 ns after en rises, once the idac has recovered. The run ends 12 ns and four such periods after en rises. A full period runs from one rising edge of ph0 to the next, with every other phase rising exactly once in between and in ring order, and the restart is judged from these periods and not from a count of edges.
+
+The bench `ring_spacing` (`benches/ring_bench.py --spacing`) runs only the loaded runs of step 1, on the whole idac, once for each mismatch sample. Its decks place the ring ahead of every other instance. The kit draws mismatch instance by instance in the order of the deck, so the ring keeps its draws whatever the other cells hold. In sample 1 at typical, a run without the idac's decoder kept every edge of the unloaded ring to 0.01 ps with the ring first, and moved ph0 by up to 51 ps with the idac ahead of the ring (runs in `/work/runs/ringbench/hand/order`).
 
 | Figure | Meaning |
 |---|---|
@@ -96,40 +100,45 @@ The ring bench (`benches/ring_bench.py`) runs the table's runs, whose mid-scale 
 | power_mw | ring with buffers plus idac at band 8 and code 512, with the loads |
 | step_settled_4ns_pct, step_settled_pct | share of the frequency step reached 4 ns and 8 ns after the code step |
 | step_settle_ns, step_tau_ns | time after which the step stays above 90%, and the time constant from its 10% and 90% times |
-| latched_at_start, kick_only_runs | the ring started latched, and whether the kick alone restarted it |
-| restart_ok, restart_ns | the ring runs after the enable sequence, and the time from en rising until ph0 keeps its final period within 5% |
+| latched_at_start, kick_only_runs | the ring started latched, and whether the kick alone made it complete a full period |
+| restart_ok | the ring started latched and ends the run with two or more full periods within 5% of its period at band 8 and code 512 in the table |
+| restart_ns, restart_settle_ns | time from en rising to the first full period, and to the first full period from which every period is full and within 5% |
 | cpu_*_s, cpu_s | CPU time of each run and of the whole bench |
 
 ## Results
 
-Figures from `signoff sim signoff/gauro.toml ring --corner C -j 1`, one corner a run, on the schematics of ring, idac, bias, slicer and demux. The idac in these runs falls about 37 LSB at every segment boundary, which gives the largest code step at code 128. At the fast corner that step is larger than half a band step, so it is a gap in its band, but other bands cover its frequencies.
+Figures from `signoff sim signoff/gauro.toml ring --corner C -j 1`, one corner a run, on the schematics of ring, idac, bias, slicer and demux with the divided idac (runs final_typ, final_slow and final_fast in `/work/runs/ringbench`). The idac no longer falls at its segment boundaries, so the largest code step is a few hundred ppm.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | coverage_pct | 100 | 100 | 100 |
-| f_min_mhz to f_max_mhz | 299 to 601 | 294 to 591 | 298 to 585 |
-| band_0_low_mhz, band_15_high_mhz | 299, 601 | 294, 591 | 298, 585 |
-| f_mid_mhz (band 8, code 512, loaded) | 423.5 | 416.5 | 416.8 |
-| band_step_min_pct to band_step_max_pct | 2.30 to 3.48 | 2.47 to 3.85 | 2.08 to 3.03 |
-| half_band_step_pct | 1.39 | 1.52 | 1.23 |
-| code_step_max_ppm (at code) | 11700 (128) | 7519 (128) | 17591 (128) |
-| slope_min to slope_max | 0.902 to 0.907 | 0.788 to 0.806 | 0.969 to 0.989 |
-| step_slope | 0.891 | 0.806 | 0.980 |
-| dac_span_low_pct, dac_span_high_pct | 15.1, 16.2 | 15.1, 15.8 | 15.1, 16.6 |
-| spacing_error_ps (no mismatch) | 0.94 | 1.19 | 0.76 |
-| step_settled_4ns_pct, step_settled_pct | 90.3, 100.5 | 84.3, 97.9 | 93.6, 99.9 |
-| step_settle_ns, step_tau_ns | 3.95, 1.65 | 4.79, 2.04 | 3.51, 1.58 |
+| f_min_mhz to f_max_mhz | 291 to 580.4 | 287 to 573.9 | 290 to 561.9 |
+| f_mid_mhz (band 8, code 512, loaded) | 412.1 | 406.5 | 405.6 |
+| band_step_min_pct to band_step_max_pct | 2.32 to 3.46 | 2.48 to 3.92 | 2.07 to 3.07 |
+| half_band_step_pct | 1.39 | 1.52 | 1.22 |
+| code_step_max_ppm (at code) | 327 (1) | 295 (1) | 365 (16) |
+| slope_min to slope_max | 0.906 to 0.913 | 0.798 to 0.814 | 0.971 to 0.988 |
+| step_slope | 0.930 | 0.845 | 1.007 |
+| i_mid_ua | 109.1 | 110.0 | 110.6 |
+| dac_span_low_pct, dac_span_high_pct | 15.1, 15.0 | 14.8, 14.8 | 15.1, 15.1 |
+| spacing_error_ps (no mismatch) | 0.96 | 0.93 | 0.89 |
+| step_settled_4ns_pct, step_settled_pct | 65.6, 96.8 | 57.2, 95.2 | 73.1, 97.7 |
+| step_settle_ns, step_tau_ns | 6.11, 2.00 | 6.96, 2.36 | 5.45, 1.72 |
 | kick_only_runs, restart_ok | 0, 1 | 0, 1 | 0, 1 |
-| restart_ns | 5.74 | 6.06 | 7.56 |
-| power_mw | 1.97 | 1.73 | 2.26 |
-| cpu_s | 221 | 196 | 256 |
+| restart_ns, restart_settle_ns | 6.99, 9.72 | 7.26, 10.09 | 6.62, 9.35 |
+| power_mw | 2.02 | 1.79 | 2.31 |
+| cpu_s | 244 | 214 | 288 |
 
-The union of the bands covers 450 to 550 MHz at every corner, and the fastest band reaches 601 MHz at typical. The slope d ln f / d ln I holds between 0.9 and 1.1 at the typical and fast corners but not at the slow corner, where it is about 0.8. A code step reaches 90% of its frequency step 4.8 ns after the step at the slow corner, against 4 ns, and about 1 ns of that is the idac's own delay. The latched ring stays latched through a kick alone at every corner, and the enable sequence restarts it.
+The union of the bands covers 450 to 550 MHz at every corner. The fastest band reaches 580 MHz at typical, below the 600 MHz of the row ring_600, because the divided idac spans 15.0% above mid-scale against 16.2% for the previous idac. The slope d ln f / d ln I holds between 0.9 and 1.1 at the typical and fast corners but not at the slow corner, where it is about 0.8. A code step reaches 90% of its frequency step 6.1 ns after the step at typical, 7.0 ns at slow and 5.5 ns at fast, against 4 ns, and the previous idac gave 4.0, 4.8 and 3.5 ns. The latched ring stays latched through a kick alone at every corner, and the enable sequence restarts it. Its first full period begins 6.6 to 7.3 ns after en rises, and every period is within 5% of the steady one from 10.1 ns at the latest.
 
-With mismatch, `signoff sim signoff/gauro.toml ring_spacing --corner C -j 1` gave these worst spacing errors over the five samples of the row, with the loads. The row ring_phase_spacing is therefore not met (see the note on the ring phase spacing).
+The bench's CPU time by run, in seconds:
 
-| Corner | spacing_error_ps of samples 1 to 5 | Frequency at band 8, code 512 | CPU s |
-|---|---|---|---|
-| typ | 11.3, 19.1, 13.6, 16.4, 7.6 | 404 to 430 MHz | 218 |
-| slow | 10.8, 20.9, 14.5, 16.2, 8.4 | 407 to 420 MHz | 224 |
-| fast | 11.5, 17.8, 13.5, 17.7, 6.1 | 389 to 426 MHz | 258 |
+| CPU s | idac | reference | sweep_512 | sweep_0 | sweep_1023 | step | restart | all |
+|---|---|---|---|---|---|---|---|---|
+| typ | 12 | 36 | 73 | 25 | 23 | 41 | 33 | 244 |
+| slow | 11 | 37 | 64 | 20 | 21 | 31 | 29 | 214 |
+| fast | 15 | 47 | 93 | 29 | 31 | 42 | 31 | 288 |
+
+The two runs of each pair shared the machine with other work, and the same bench took 184 CPU s at slow and 248 s at fast in runs t4_slow and t4_fast, so the times move by about 15% with the load.
+
+With mismatch and the ring first in the deck, `signoff sim signoff/gauro.toml ring_spacing --corner typ -j 1` gave worst spacing errors of 7.1, 8.4, 8.6, 11.2, 9.7 ps over the five samples of the row, with the loads, at 395 to 432 MHz for band 8 and code 512 and 288 CPU s in all (run final_spacing_typ). The row ring_phase_spacing is therefore not met (see the note on the ring phase spacing). The slow and fast corners were not run with the ring first. With the idac ahead of the ring, the same five samples read 8.7, 14.7, 14.4, 9.0 and 11.3 ps at typical with the divided idac before its code-step glitch fix, and 11.3, 19.1, 13.6, 16.4 and 7.6 ps with the previous idac.

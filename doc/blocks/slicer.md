@@ -65,12 +65,12 @@ The bench runs one transient in one ngspice process through `tools/spice_run.py`
 
 The residual offset is the flip less the CTLE output at zero input. The CTLE gain is the slope of a straight line through the CTLE output against its input over every level step after the first. The output at zero input is then the median, over the last four steps, of the output less the gain times the input. Those steps come last after the end of calibration and move the level least, so the CTLE has settled, while the first steps can lie 0.3 mV off the line. The other slicers' decisions also move the CTLE output through their kickback, by up to 0.8 mV in one sample of 16 at typical, and the median keeps one such step from shifting the result. The bench fails when the gain lies outside 0.5 to 3 or the last four steps spread by more than 1.5 mV. The magnitude of the residual is printed as `offset_trimmed_mv`. The bench also prints `trim_code`, `trim_at_rail` (1 when the search ends at code 0 or 63), `ctle_offset_out_mv` and `cpu_s`, and fails when ngspice fails, the run stops short, a measure fails, or the flip lies outside the level range. The figures come from the log alone (`figures` in the bench), which the unit tests read on recorded and made-up logs.
 
-Runs of `signoff sim signoff/gauro.toml slicer --corner C --samples N` on the schematic:
+Runs of `signoff sim signoff/gauro.toml slicer --corner C -j 1` on the schematic (runs typ and fast in `/work/runs/slicerbench`, and slow with `--samples 2` before the bench set `noopiter`, which left every typical and fast sample unchanged):
 
 | Corner | Samples | Trim codes | Residual offset | Ctle output at zero input | CPU a sample |
 |---|---|---|---|---|---|
-| typ | 16 | 25 to 40 | 0.58 to 2.57 mV | 0.24 to 7.77 mV | 55 to 68 s |
+| typ | 16 | 25 to 40 | 0.58 to 2.57 mV | 0.24 to 7.77 mV | 44 to 65 s |
 | slow | 2 | 31, 38 | 1.23, 2.97 mV | 0.60, 5.53 mV | 41, 43 s |
-| fast | 2 | 30, 37 | 1.51, 2.85 mV | 2.51, 8.01 mV | 71, 73 s |
+| fast | 16 | 26 to 39 | 0.42 to 3.47 mV | 0.20 to 9.98 mV | 51 to 76 s |
 
-No trim search ended at a rail, and every sample met the row. The flip depends on the transient tolerance: at trtol 1 typical sample 1 read 1.52 mV instead of 2.33 mV at the default trtol of 7 (in a run that read the CTLE output at the ring node's edge), so a residual carries about 1 mV of error from the time step. The 16 typical samples took 16.2 CPU minutes in all, so a corner takes about 16 CPU minutes at typical, 19 at fast and 11 at slow, against a budget of 10. The slow and fast corners have only been run with two samples.
+No trim search ended at a rail, and every sample met the row. The flip depends on the transient tolerance: at trtol 1 typical sample 1 read 1.52 mV instead of 2.33 mV at the default trtol of 7 (in a run that read the CTLE output at the ring node's edge), and at reltol 5e-4 it read 1.43 mV against 2.10 mV, so a residual carries up to about 1 mV of error from the time step. A sample whose first level step lies within about 1.5 mV of its flip can reverse that step under a small change of the time steps, and its residual then moves by more than 1 mV. The 16 samples took 829 CPU s at typical and 990 at fast, against a budget of 600 a corner, which the bench cannot meet with this load and tolerance (see Slicer bench run time). The slow corner has only been run with two samples.

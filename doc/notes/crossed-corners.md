@@ -68,10 +68,23 @@ The ring bench failed at A and at C1 cold before any figure, both times with ss 
 
 At C2 the bench printed restart_ok 0, but the ring restarts. Every phase rises from 22 to 24.5 ns on with a 3.2 ns period, and the check counts rises over the last 6 ns of the run, where ph5 has only one at that period. At B, C1 and C2 hot the restart passes. The slope d ln f / d ln I is 0.85 at B, 0.74 to 0.77 at C1, 0.98 to 1.00 at C2 and 0.91 to 0.92 at C2 hot.
 
-The idac misses the DNL rows at every crossing, as it does at the locked corners (idac_monotonic in the pending list). The current falls at the segment boundary at code 896 by 27 to 97 LSB in these samples, the worst being C2 sample 2, and the rise at code 64 reaches 5.28 LSB at A. Its settle_ns reads 6 ns, the length of a hold, at every crossing.
+The copied idac missed the DNL rows at every crossing, as it then did at the locked corners. The current falls at the segment boundary at code 896 by 27 to 97 LSB in these samples, the worst being C2 sample 2, and the rise at code 64 reaches 5.28 LSB at A. Its settle_ns reads 6 ns, the length of a hold, at every crossing.
+
+## Divided idac at the crossings
+
+The divided idac replaced the copied cell after the runs above, so its bench was run again at A, B, C1 and C2 with two mismatch samples each (runs idac_A, idac_B, idac_C1 and idac_C2 of 20 December 2026, same commands as in the table with `--out`, crossed.toml rebuilt with the corners ss_bcs and ff_wcs).
+
+| Crossing | DNL min, max (LSB) | Code 512 | Glitch at 511 to 512 | Verdict |
+|---|---|---|---|---|
+| A | no figure, the DC sweep fell back to gmin stepping at most codes and ran past its 4 CPU minutes | | | bench fails |
+| B | −0.82 and +0.98 (codes 993 to 1009) | 160 to 163 µA | 133 to 151 LSB | misses the lower row |
+| C1 | −0.17 and +0.22 | 129 to 130 µA | 108 to 121 LSB | holds |
+| C2 | −0.14 and +0.19 | 88 to 93 µA | 287 to 320 LSB | holds |
+
+At B the reference current of the hot, fast case with bcs resistors puts 160 µA into the ring at mid-scale, and near the top codes the LSB units run 103 to 118 mV below the model's vdsat, so the last carries lose current. A shares the cold slow case with the ring's failed operating point, and the log of its sweep is full of the rppd bias chain's range warnings. Both follow from the same reference current as the ring's coverage, so they stay listed with it. The settling of a code step misses at every crossing as it does at the locked corners.
 
 ## Not run
 
 The demux has no short bench. The demux check (`tools/demux_logic_check.py`) simulates 450 ns of the demux with rx_logic in d_cosim, about 19 CPU minutes at the rate of the demux alone, and takes only the three locked corners. The lane takes up to 25 CPU minutes a corner and starts from the model. Neither was run, so the demux has no figure at any crossing. The ring spacing bench, the model and the lane were not run either, and no crossing was run with more than two mismatch samples.
 
-Failed: ring band coverage at A (0%), C1 cold (0.3%), C2 (10.5%) and B (92.5%), the ring bench itself at A and C1 cold (no operating point with the slicers loaded), and idac DNL at A, B, C1 and C2 as at the locked corners. The eye and the slicer hold at every crossing, and the demux was not run.
+Failed: ring band coverage at A (0%), C1 cold (0.3%), C2 (10.5%) and B (92.5%), the ring bench itself at A and C1 cold (no operating point with the slicers loaded), and idac DNL at A, B, C1 and C2 as at the locked corners with the copied cell. The divided idac holds at C1 and C2, misses the lower row at B and does not finish its sweep at A. The eye and the slicer hold at every crossing, and the demux was not run.
