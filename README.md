@@ -22,25 +22,26 @@ Every figure comes from the CI run of `signoff run signoff/gauro.toml` (schemati
 | channel_loss | 6.0 to 6.3 dB | 6.15 dB | channel model |
 | channel_fext | −32 to −28 dB | −30.0 dB from each aggressor pair | channel model |
 | channel_pulse | at most 5% | 0.004% | channel model |
-| ctle_eye_width | at least 0.40 UI at slow | 0.83 UI | schematic |
-| ctle_eye_height | at least 90 mV at slow | 602 mV | schematic |
-| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast, from per-code frequencies | schematic |
-| ring_600 (stretch) | at least 600 MHz at typ | 601 MHz | schematic |
-| slicer_offset | at most 12 mV over 16 samples | worst 3.47 mV (fast sample 9) | schematic, mismatch |
-| logic_bench | no failure | 0 failures in 20 cases | logic around the model |
-| logic_reset | no unknown output | 0 unknown outputs | Icarus |
-| lock_time | at most 100 µs | 67 µs at slow, 70 µs at fast; at typ some start bands time out in the phase step (counted as 1000 µs) | model, pending |
-| ber_poles_low, ber_poles_high | below 1e-12 | log10 −186 and −312 at typ, −202 and −266 at fast, −4.2 and −7.1 at slow | model, pending |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.23 UI at typ, 0.25 at fast, 0 at slow | model |
-| prbs7_errors_typ, prbs7_bits_typ, energy | 0 errors over at least 120 bits, at most 10 pJ/bit | 0 errors in 387 bits and 2.76 pJ/bit, but the lane fails its phase test (samplers drift from −0.05 to −0.21 UI), so the rows are not met | schematic, pending |
-| prbs7_errors, prbs7_bits | every corner, extracted ring | fast pulls its phase back within the limit with 0 errors in 387 bits (`doc/plots/training_trace.png`); slow drifts to −0.33 UI with 0 errors in 386 bits; the ring is not drawn | schematic, pending |
-| model_agreement | at most 20% | 3.8% at fast (2.0% at typ and 0.003% at slow in lanes that failed their phase test) | model and schematic, pending |
-| ring_phase_spacing (project row) | at most 10 ps over the mismatch run | 19.1 ps (typ sample 2) | schematic, mismatch, pending |
-| idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB | −66.8 and +4.1 LSB at typ | schematic, mismatch, pending |
+| ctle_eye_width | at least 0.40 UI at slow | @EYEW@ | schematic |
+| ctle_eye_height | at least 90 mV at slow | @EYEH@ | schematic |
+| ring_band_coverage | 100% at every corner | @COV@ | schematic |
+| ring_600 (stretch) | at least 600 MHz at typ | @R600@, not met | schematic, pending |
+| slicer_offset | at most 12 mV over 16 samples | @SLICER@ | schematic, mismatch |
+| idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB over 6 samples | @IDAC@ | schematic, mismatch |
+| ring_phase_spacing (project row) | at most 10 ps over 5 samples | @SPACING@, not met after three attempts | schematic, mismatch, pending |
+| logic_bench | no failure | @LOGIC@ | logic around the model |
+| logic_reset | no unknown output | @RESET@ | Icarus |
+| lock_time | at most 100 µs | @LOCK@ | model |
+| ber_poles_low, ber_poles_high | below 1e-12 | @BER@ | model |
+| margin_1e15 (stretch) | at least 0.10 UI | @MARGIN@ | model |
+| prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | @PRBSTYP@ | schematic |
+| prbs7_errors, prbs7_bits | the same at every corner, extracted ring | @PRBS@; the ring is not drawn yet | schematic, pending |
+| energy | at most 10 pJ/bit at typ | @ENERGY@, the logic's own power not counted | schematic |
+| model_agreement | at most 20% | @AGREE@ | model and schematic |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | pending |
 | prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | pending |
 
-The loop now starts from the model's state and the lane fails when its phase does not hold. It holds at the fast corner, where the loop pulls the phase back from 0.18 UI early to 0.02 UI over the run. At typ and slow the lane's ring runs 1380 and 806 ppm away from the model's ring table at the start band and code, beyond the 600 ppm that the kick slews, and the idac still falls at every 16-code carry (design review case L1), so the phase drifts while every bit stays correct. The monotonic idac and a ring table that agrees with the lane's ring are the open items that block the lane rows (see `signoff/pending`).
+The loop holds its phase in the transistor lane at every corner. The lane starts from the model's state 0.08 UI off the model's phase, early at typ and fast and late at slow, and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`). Two changes made it hold. The idac is now divided at three levels and monotonic by construction, and the model's ring table is scaled to a run of the lane's own circuit at the start band, so it reads the lane's ring within @TABLEPPM@ at the start. The model also hands over the loop integral's own code without a pending kick. The open items are on the pending list (`signoff/pending`): the drawn ring, the flow, the planted faults, the 2.4 GBd lane, the idac's code-step settling, the ring's phase spacing under mismatch, and the run time of the lane and the slicer's mismatch run.
 
 ## Tools
 

@@ -35,7 +35,7 @@ The data and edge words, the PRBS checker's status and the loop state are regist
 | ctle | `cells/ctle.sp` | input switches, degenerated NMOS pair, rppd loads, RC degeneration | 1.99 mW | `doc/blocks/ctle.md` |
 | slicer | `cells/slicer.sp` | StrongARM, output latch, 6-bit capacitive trim | 0.06 mW each | `doc/blocks/slicer.md` |
 | ring | `cells/ring.sp` | four-stage starved ring, kick, enable, 4-bit band capacitors, eight phase buffers | 1.97 mW with idac | `doc/blocks/ring.md` |
-| idac | `cells/idac.sp` | 10-bit PMOS DAC with offset, three segmented bits | with ring | `doc/blocks/idac.md` |
+| idac | `cells/idac.sp` | 10-bit PMOS DAC on an offset, next-unit division at three levels, decoder of kit cells | 0.30 mW | `doc/blocks/idac.md` |
 | demux | `cells/demux.sp` | retiming, 1:2, ÷2 and ÷4 dividers, dummy loads | 0.48 mW | `doc/blocks/demux.md` |
 | bias | `cells/bias.sp` | constant-gm reference for the idac, rppd-referenced current for the ctle | 0.30 mW | `doc/blocks/bias.md` |
 | rx_logic | `rtl/` | sequencer with time-outs, calibration, band and code searches, bang-bang loop with delta-sigma, lock monitor, PRBS7 and PRBS15, register block | not yet reported | `doc/blocks/logic.md` |
@@ -78,11 +78,12 @@ The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE
 | CTLE peaking at 1 GHz, 6 to 8 dB | 7.2, 6.6, 7.2 dB (typ, slow, fast) | eye bench | met |
 | trim LSB at most 2 mV, range at least ±50 mV | 1.85, 1.69, 2.03 mV and ±57, ±52, ±63 mV | hand runs of the slicer alone | LSB 0.03 mV over at fast |
 | slicer resolves 10 mV within 450 ps at slow | 334 to 342 ps | hand run of the slicer alone | met |
-| phase spacing error under 10 ps | 0.94, 1.19, 0.76 ps without mismatch; 19.1 ps worst over five mismatch samples at typ | ring bench, ring_spacing bench | missed with mismatch |
+| phase spacing error under 10 ps | 0.94, 1.19, 0.76 ps without mismatch; @SPACING@ worst over five mismatch samples at typ | ring bench, ring_spacing bench | missed with mismatch |
 | slicer clock edges under 50 ps | at most 74, 98, 61 ps, not resolved at the bench's 25 ps step | ring bench | unverified |
-| d ln f / d ln I within 0.9 to 1.1 around mid-scale | 0.90 to 0.91, 0.79 to 0.81, 0.97 to 0.99 | ring bench | missed at slow |
-| ring code step settles within 4 ns at slow | 90% at 4.8 ns, 97.9% at 8 ns | ring bench at slow | missed |
+| d ln f / d ln I within 0.9 to 1.1 around mid-scale | @SLOPE@ | ring bench | missed at slow |
+| ring code step settles within 4 ns at slow | 90% at @STEP90@ | ring bench at slow | missed |
 | neighbouring bands at most 10% apart | at most 5.3, 5.8, 4.7% | ring bench | met |
-| idac monotonic | DNL from −66.8 to +4.1 LSB over six mismatch samples at typ | CI, idac bench | missed |
+| idac monotonic | DNL from @IDACRANGE@ over six mismatch samples at each corner | idac bench | met |
+| idac code step settles within 2 ns | 6.3, 9.4 and 5.1 LSB from the final current 2 ns after the worst step at typ, slow and fast, against 1% of the step; glitch of 109 to 278 LSB at 511 to 512 | idac bench and hand runs with gear integration (note "Idac code-step settling, third attempt") | missed |
 | demux samples 150 ps after the slicer settles at slow | 523 ps | `tools/demux_logic_check.py` | met |
-| loop latency at most three clk125 cycles | 1.27 cycles in the logic (logic unit bench); 3.03 to 3.06 from a word's first slicer sample with the first-cut logic (demux check, not run again with the new logic) | logic unit bench, demux check | met in the logic |
+| loop latency at most three clk125 cycles | 1.27 cycles in the logic (logic unit bench); 3.02 to 3.06 from a word's first slicer sample and 2.09 to 2.12 from its last (demux check at typ and slow with the complete rx_logic) | logic unit bench, demux check | met in the logic |
