@@ -129,12 +129,12 @@ The first lane (every block as first-cut transistors, PRBS7 at the typical corne
      - The PRBS rows counted bits without lock, and the dither figure measured the drift.
      - blocks
      - Lock from the votes, carried in the start file. The lane starts 0.08 UI off the model's phase and fails when the mean phase error over its last eight updates exceeds half the dither plus 0.02 UI.
-     - lane bench at typical, slow and fast, and the recorded run from a start code about 1500 ppm off
+     - lane bench at typical, slow and fast (the slow lane fails its hold test in CI, pending), and the recorded run from a start code about 1450 ppm off (note "Drift check of the lane's hold test"), which fails the test with an unwrapped phase error of −0.648 UI
    * - L4
      - The ring's PMOS bias node settles to 83% in 8 ns at slow after a code step, so the loop latency grows to about 3.65 updates.
      - margin
      - Bias leg and PMOS diode raised from 8 to 32 units.
-     - ring bench: code step at slow, settled fraction 8 ns after the step (97.9%) and time to 90% (4.8 ns against 4 ns, pending)
+     - ring bench: code step at slow, settled fraction 8 ns after the step and time to 90% (7.0 ns against 4 ns with the divided idac, 4.8 ns with the copied one, pending)
    * - L5
      - A latched ring with settled bias stays latched through a kick, so a second kick cannot restart it.
      - blocks

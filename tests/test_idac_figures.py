@@ -350,5 +350,5 @@ def test_cell_against_core_known_answer():
 def test_short_check_table_fails(tmp_path):
     path = tmp_path / "cell.txt"
     path.write_text("0 1e-4 1.2\n1 1.1e-4 0\n")
-    with pytest.raises(idac_figures.FigureError, match="not 3 finite rows"):
+    with pytest.raises(idac_figures.FigureError, match="not 3 of"):
         idac_figures.read_rows(path, 3, 2)

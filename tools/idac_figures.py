@@ -190,18 +190,8 @@ def sweep_deck(header, netlist, vdd, data_name):
 
 def read_sweep(path):
     """Output and supply current at every code from the sweep's wrdata file."""
-    path = Path(path)
-    if not path.exists():
-        raise FigureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise FigureError(f"{path} is garbled: {error}") from None
-    if table.shape != (CODES, 3):
-        raise FigureError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, not {CODES} of 3")
-    if not np.array_equal(table[:, 0], np.arange(CODES)) or not np.all(np.isfinite(table)):
-        raise FigureError(f"{path} does not hold every code once with finite currents")
-    return table[:, 1], -table[:, 2]
+    currents = read_rows(path, CODES, 2)
+    return currents[:, 0], -currents[:, 1]
 
 
 def write_csv(path, currents):
@@ -301,8 +291,10 @@ def read_rows(path, rows, columns):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise FigureError(f"{path} is garbled: {error}") from None
-    if table.shape != (rows, columns + 1) or not np.all(np.isfinite(table)):
-        raise FigureError(f"{path} is not {rows} finite rows of {columns + 1} columns")
+    if table.shape != (rows, columns + 1):
+        raise FigureError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, not {rows} of {columns + 1}")
+    if not np.all(np.isfinite(table)):
+        raise FigureError(f"{path} holds currents that are not finite")
     if not np.array_equal(table[:, 0], np.arange(rows)):
         raise FigureError(f"{path} does not hold every check code once")
     return table[:, 1:]

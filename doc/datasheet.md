@@ -54,22 +54,22 @@ Every figure below comes from the CI run of `signoff run signoff/gauro.toml` on 
 | ctle_eye_width | at least 0.40 UI at slow | | 0.83 UI | | schematic |
 | ctle_eye_height | at least 90 mV at slow | | 602 mV | | schematic |
 | ring_band_coverage | 100% | 100% | 100% | 100% | schematic |
-| ring_600 (stretch) | at least 600 MHz at typ | 601 MHz | | | schematic |
+| ring_600 (stretch) | at least 600 MHz at typ | 580 MHz, not met | | | schematic |
 | slicer_offset | at most 12 mV, 16 samples | worst 3.47 mV over the three corners (fast sample 9) | | | schematic, mismatch |
-| ring_phase_spacing (project) | at most 10 ps, 5 samples | 19.1 ps, not met | | | schematic, mismatch |
-| idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples | −66.8 and +4.1 LSB, not met | | | schematic, mismatch |
-| lock_time | at most 100 µs | time-out at some start bands, not met | 67 µs | 70 µs | model |
-| ber_poles_low (log10) | below −12 | −186 | −4.2, not met | −202 | model |
-| ber_poles_high (log10) | below −12 | −312 | −7.1, not met | −266 | model |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.23 UI | 0 UI | 0.25 UI | model |
-| prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 387, phase drifts, not met | 0 in 386, phase drifts, not met | 0 in 387, phase holds | schematic (the extracted ring is still to come) |
-| energy | at most 10 pJ/bit at typ | 2.76 pJ/bit in a lane that failed its phase test, logic not counted | | | schematic |
-| model_agreement | at most 20% | 2.0% (phase test failed) | 0.003% (phase test failed) | 3.8% | model and schematic |
+| ring_phase_spacing (project) | at most 10 ps, 5 samples | 11.2 ps, not met | | | schematic, mismatch |
+| idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples | met | worst −0.27 LSB | worst +0.22 LSB | schematic, mismatch |
+| lock_time | at most 100 µs | met | 69.3 µs (worst) | met | model |
+| ber_poles_low (log10) | below −12 | met | −121 (worst) | met | model |
+| ber_poles_high (log10) | below −12 | met | met | −275 (worst) | model |
+| margin_1e15 (stretch) | at least 0.10 UI | | 0.22 UI (worst) | 0.28 UI | model |
+| prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 287, phase held | 0 in 286, hold test failed (−0.058 UI against 0.054 UI) | 0 in 287, phase held | schematic (the extracted ring is still to come) |
+| energy | at most 10 pJ/bit at typ | 2.80 pJ/bit, logic not counted | | | schematic |
+| model_agreement | at most 20% | 2.0% | not taken | 3.8% | model and schematic |
 | logic_bench | no failure | 0 of 20 cases | | | logic around the model |
 | logic_reset | no unknown output | 0 | | | Icarus |
 | flow rows | | no flow yet | | | |
 
-The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer), 0.018 UI rms of random jitter through the local slope, 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases, over 16 000 bits a setting. They are estimates. The lane's bits are a count of 387 simulated bits, which proves no low error rate.
+The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer), 0.018 UI rms of random jitter through the local slope, 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases, over 16 000 bits a setting. They are estimates. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
 
 ## Budgets of the plan
 
@@ -78,12 +78,12 @@ The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE
 | CTLE peaking at 1 GHz, 6 to 8 dB | 7.2, 6.6, 7.2 dB (typ, slow, fast) | eye bench | met |
 | trim LSB at most 2 mV, range at least ±50 mV | 1.85, 1.69, 2.03 mV and ±57, ±52, ±63 mV | hand runs of the slicer alone | LSB 0.03 mV over at fast |
 | slicer resolves 10 mV within 450 ps at slow | 334 to 342 ps | hand run of the slicer alone | met |
-| phase spacing error under 10 ps | 0.94, 1.19, 0.76 ps without mismatch; @SPACING@ worst over five mismatch samples at typ | ring bench, ring_spacing bench | missed with mismatch |
+| phase spacing error under 10 ps | 0.94, 1.19, 0.76 ps without mismatch; 11.2 ps worst over five mismatch samples at typ | ring bench, ring_spacing bench | missed with mismatch |
 | slicer clock edges under 50 ps | at most 74, 98, 61 ps, not resolved at the bench's 25 ps step | ring bench | unverified |
-| d ln f / d ln I within 0.9 to 1.1 around mid-scale | @SLOPE@ | ring bench | missed at slow |
-| ring code step settles within 4 ns at slow | 90% at @STEP90@ | ring bench at slow | missed |
+| d ln f / d ln I within 0.9 to 1.1 around mid-scale | 0.91, 0.80 to 0.81, 0.97 to 0.99 | ring bench | missed at slow |
+| ring code step settles within 4 ns at slow | 90% at 7.0 ns (6.1 ns at typ, 5.5 ns at fast) | ring bench at slow | missed |
 | neighbouring bands at most 10% apart | at most 5.3, 5.8, 4.7% | ring bench | met |
-| idac monotonic | DNL from @IDACRANGE@ over six mismatch samples at each corner | idac bench | met |
+| idac monotonic | DNL from −0.27 to +0.22 LSB over six mismatch samples at each corner | idac bench | met |
 | idac code step settles within 2 ns | 6.3, 9.4 and 5.1 LSB from the final current 2 ns after the worst step at typ, slow and fast, against 1% of the step; glitch of 109 to 278 LSB at 511 to 512 | idac bench and hand runs with gear integration (note "Idac code-step settling, third attempt") | missed |
 | demux samples 150 ps after the slicer settles at slow | 523 ps | `tools/demux_logic_check.py` | met |
 | loop latency at most three clk125 cycles | 1.27 cycles in the logic (logic unit bench); 3.02 to 3.06 from a word's first slicer sample and 2.09 to 2.12 from its last (demux check at typ and slow with the complete rx_logic) | logic unit bench, demux check | met in the logic |
