@@ -283,20 +283,26 @@ def cell_deck(header, netlist, vdd, codes, data_name, after=()):
     return "\n".join(lines)
 
 
-def read_rows(path, rows, columns):
+def load_numbers(path):
+    """A whitespace table of numbers, failing on a missing or garbled file."""
     path = Path(path)
     if not path.exists():
         raise FigureError(f"{path} is missing")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise FigureError(f"{path} is garbled: {error}") from None
+
+
+def read_rows(path, rows, columns):
+    """Columns after the index of a table whose first column counts 0 to rows - 1."""
+    table = load_numbers(path)
     if table.shape != (rows, columns + 1):
         raise FigureError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, not {rows} of {columns + 1}")
     if not np.all(np.isfinite(table)):
         raise FigureError(f"{path} holds currents that are not finite")
     if not np.array_equal(table[:, 0], np.arange(rows)):
-        raise FigureError(f"{path} does not hold every check code once")
+        raise FigureError(f"{path} does not hold every code once")
     return table[:, 1:]
 
 
@@ -383,13 +389,7 @@ def figures(currents):
 
 def read_table(path, columns):
     """Columns of a wrdata table written with wr_singlescale: time then the named vectors."""
-    path = Path(path)
-    if not path.exists():
-        raise FigureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise FigureError(f"{path} is garbled: {error}") from None
+    table = load_numbers(path)
     if table.shape[1] != len(columns) + 1 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
         raise FigureError(f"{path} is not a finite table of time and {len(columns)} columns")
     if np.any(np.diff(table[:, 0]) <= 0):

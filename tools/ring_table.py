@@ -272,7 +272,7 @@ def levels(fractions, vdd):
     return {node: value * vdd for node, value in fractions.items()}
 
 
-# reference run with the real loads
+# start run from the running pattern
 
 def start_run(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, name="reference_start", ideal=None):
     """Frequency and the ring's inner nodes at the last rising edge of ph0 of a short run without the
@@ -282,30 +282,6 @@ def start_run(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, name="
     start, stop = (START_NS - SPACING_WINDOW_NS) * 1e-9, START_NS * 1e-9
     return {"f_hz": rf.frequency(rf.phase_edges(columns, vdd), start, stop),
             "snapshot": last_edge_state(columns, vdd, START_NS - SPACING_WINDOW_NS, START_NS, name), "cpu_s": cpu}
-
-
-def reference(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, loads=True, name="reference"):
-    """Frequency, phase spacings and a snapshot at one band and code, with every load.
-
-    A short run without the loads starts the ring from RUNNING and gives the start state of the
-    loaded run, whose first 1.5 ns are left out because the loads start from their operating
-    point. The snapshot holds the ring's inner nodes at the last rising edge of ph0, when ph0
-    crosses vdd/2.
-    """
-    first = start_run(header, netlist, vdd, folder, band, code, f"{name}_start")
-    cpu, start_state = first["cpu_s"], first["snapshot"]
-    columns, loaded_cpu = simulate(header, netlist, vdd, folder, name, REFERENCE_NS, saves=SNAPSHOT_NODES,
-                                   band=band, code=code, initial=start_state, loads=loads)
-    start, stop = (REFERENCE_NS - SPACING_WINDOW_NS) * 1e-9, REFERENCE_NS * 1e-9
-    edges = rf.phase_edges(columns, vdd)
-    return {
-        "f_hz": rf.frequency(edges, start, stop),
-        "spacings_s": rf.phase_spacings(edges, start, stop),
-        "snapshot": last_edge_state(columns, vdd, REFERENCE_NS - SPACING_WINDOW_NS, REFERENCE_NS, name),
-        "power_w": -vdd * (rf.mean_over(columns["time"], columns["i_ring"], start, stop)
-                           + rf.mean_over(columns["time"], columns["i_idac"], start, stop)),
-        "cpu_s": cpu + loaded_cpu,
-    }
 
 
 def last_edge_state(columns, vdd, start_ns, stop_ns, name):
@@ -321,12 +297,6 @@ def write_snapshot(path, snapshot, band, code, corner=""):
     lines += [f"{node} = {volts:.6f}" for node, volts in snapshot.items()]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
-
-
-def snapshot(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE):
-    """ring_snapshot.txt in folder: the ring's inner nodes at a rising edge of ph0, at one band and code."""
-    result = reference(header, netlist, vdd, folder, band, code, loads=False, name=f"snapshot_{band}_{code}")
-    return write_snapshot(Path(folder) / "ring_snapshot.txt", result["snapshot"], band, code)
 
 
 # band sweeps without the loads
@@ -470,58 +440,23 @@ def anchor_runs(header, netlist, vdd, folder, table, target_hz, spent, ideal=Non
              "sweep_hz": float(table[band, other]), "load_ppm": (ratio - 1) * 1e6} for band, other in points]
 
 
-def characterise(header, netlist, vdd, folder, anchor_hz=None, lean=False):
-    """Everything behind the table: idac currents, the reference run, the band sweeps and a code step.
+def characterise(header, netlist, vdd, folder, anchor_hz):
+    """Everything behind the model bench's table: idac currents, a start run, the band sweep, a code
+    step and the anchors.
 
-    With anchor_hz, the bands either side of that frequency are run again at their code nearest it
-    (see anchor_runs), and the table is scaled to them. With lean (which needs anchor_hz), the
-    reference is the short unloaded start run alone, the mid-scale sweep runs on an ideal idac
-    that follows the DC sweep, settles for less and ends with a step of that ideal idac at band 8,
-    which gives the slope that every band follows from its mid-scale frequency and the ring's own
-    time constant, no end codes are run, and the unloaded anchors run on the ideal idac as well.
+    The start run is the short unloaded run from the running pattern. The mid-scale sweep runs on an
+    ideal idac that follows the DC sweep and ends with a step of that ideal idac at band 8, which gives
+    the slope that every band follows from its mid-scale frequency and the ring's own time constant.
+    The bands either side of anchor_hz are then run again at their code nearest it (see anchor_runs),
+    and the table is scaled to them.
     """
-    if lean and not anchor_hz:
-        raise ValueError("the lean table needs anchors")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     currents = np.array(idac_figures.sweep_currents(header, netlist, vdd, folder))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = {"idac": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime}
-    if lean:
-        return lean_table(header, netlist, vdd, folder, anchor_hz, currents, spent)
 
-    ref = reference(header, netlist, vdd, folder)
-    spent["reference"] = ref["cpu_s"]
-    period = 1e9 / ref["f_hz"]
-    start_state = ref["snapshot"]
-    middle = segments(GRAY_BANDS, MID_CODE, period, LEAD_NS, SETTLE_NS, currents)
-    mids, step, spent[f"sweep_{MID_CODE}"] = band_sweep(header, netlist, vdd, folder, MID_CODE, GRAY_BANDS,
-                                                        start_state, middle, step_to=STEP_CODE)
-    ends = {}
-    for code, bands in ((0, END_BANDS), (CODES - 1, END_BANDS[::-1])):
-        segment_list = segments(bands, code, period, LEAD_NS, END_SETTLE_NS, currents)
-        ends[code], _, spent[f"sweep_{code}"] = band_sweep(header, netlist, vdd, folder, code, bands,
-                                                           start_state, segment_list)
-    mid_row = np.array([mids[band] for band in range(BANDS)])
-    measured = np.column_stack([
-        rf.across_bands(mid_row, END_BANDS, [ends[0][band] for band in END_BANDS]),
-        mid_row,
-        rf.across_bands(mid_row, END_BANDS, [ends[CODES - 1][band] for band in END_BANDS]),
-    ])
-    table = rf.table_from_codes(currents, TABLE_CODES, measured)
-    step["slope"] = rf.log_slope(step["f_before"], step["f_after"], currents[MID_CODE], currents[STEP_CODE])
-
-    anchors = []
-    if anchor_hz:
-        anchors = anchor_runs(header, netlist, vdd, folder, table, anchor_hz, spent)
-        table = anchored(table, {entry["band"]: entry["f_hz"] / entry["sweep_hz"] for entry in anchors})
-    return {"currents": currents, "reference": ref, "measured": measured, "table": table, "cpu_s": spent,
-            "ends": ends, "step": step, "anchors": anchors}
-
-
-def lean_table(header, netlist, vdd, folder, anchor_hz, currents, spent):
-    """The model bench's table (see characterise)."""
     ref = start_run(header, netlist, vdd, folder, ideal=currents)
     spent["reference"] = ref["cpu_s"]
     middle = segments(GRAY_BANDS, MID_CODE, 1e9 / ref["f_hz"], LEAN_LEAD_NS, LEAN_SETTLE_NS, currents)
@@ -534,7 +469,7 @@ def lean_table(header, netlist, vdd, folder, anchor_hz, currents, spent):
     anchors = anchor_runs(header, netlist, vdd, folder, table, anchor_hz, spent, ideal=currents)
     table = anchored(table, {entry["band"]: entry["f_hz"] / entry["sweep_hz"] for entry in anchors})
     return {"currents": currents, "reference": ref, "measured": mid_row, "table": table, "cpu_s": spent,
-            "ends": {}, "step": step, "anchors": anchors}
+            "step": step, "anchors": anchors}
 
 
 def write_table(path, table):
@@ -561,7 +496,7 @@ def build_table(header, netlist, vdd, folder, anchor_hz=ANCHOR_HZ):
     (ring_settle_s = seconds), ring_anchors.txt, the anchors against the sweeps, and
     ring_snapshot.txt at band 8 and code 512 from the unloaded start run, beside it.
     """
-    result = characterise(header, netlist, vdd, folder, anchor_hz=anchor_hz, lean=True)
+    result = characterise(header, netlist, vdd, folder, anchor_hz)
     write_snapshot(Path(folder) / "ring_snapshot.txt", result["reference"]["snapshot"], MID_BAND, MID_CODE)
     (Path(folder) / "ring_settle.txt").write_text(f"ring_settle_s = {result['step']['tau_s']:.6e}\n")
     write_anchors(Path(folder) / "ring_anchors.txt", result["anchors"])

@@ -30,7 +30,7 @@ The model's ring table comes from one call of `build_table`, which writes ring_t
 
 Each band follows its mid-scale frequency with the ring's slope, at every code's DC current. The slope and ring_settle_s come from the ideal source's step, so they are the ring's own and leave out the idac's settling. The idac's current after a code step need not follow its DC sweep: the divided idac of the idac note's third attempt overshot to three times its step and settled 0.45% below its DC current 13 ns after a step of 64 codes at slow (run new_slow in `/work/runs/table`), and the first-order time constant of that step read 0.23 ns. The anchors are the two bands whose mid-scale frequencies lie either side of 500.15 MHz (2 GBd at +300 ppm), each at its code nearest that frequency, and the nearer one is the band whose mid-scale frequency lies closer to it. When every band lies on one side of the target at mid-scale, the band nearest it is anchored alone. The sweep reads the bands up to about 0.13% off, several codes' worth, so the nearer band's code is found again on the table scaled to the first unloaded anchors, which puts it within about a code of the model's lock. The loaded run is measured later than the unloaded ones because the divided idac settles slowly after the start: on the lane's circuit at typ, band 14 and code 500, the frequency fell by 212 ppm from the window of 7 to 11 ns to that of 16 to 24 ns, where the lane's snapshot measures (run long_typ_new in `/work/runs/table/exp`). The loaded run's ratio to the unloaded one carries the loads, the CTLE's share of the bias block and the real idac's current against its DC sweep to the other anchor. Each anchored band is scaled to its anchor, bands between them take the ratio interpolated across bands, and the other bands the ratio of the anchor on their side. The logic's band search keeps the band whose mid-scale count is nearest the target, so the model locks in an anchored band, near its anchor code. The bench fails when an anchor lies more than 1% from the sweep, because the sweep and the anchor would then not measure the same ring.
 
-The sweep reads a band's frequency shortly after a band switch, from which the ring creeps back over several nanoseconds, so its errors differ from band to band by several hundred ppm (see the note on the ring table against the lane's ring). Away from the anchored bands the table carries those errors, and at codes far from 512 it also carries the curvature that one slope leaves out, about 0.2% at codes 0 and 1023 (runs of their own of band 14 at codes 0, 512 and 1023 at typ with the committed idac gave a slope of 0.92 below code 512 and 0.89 above). Both touch only the model's band and code searches, not the lock that the lane starts from. The ring bench's table (`characterise` without its lean setting) keeps the runs described on the ring page.
+The sweep reads a band's frequency shortly after a band switch, from which the ring creeps back over several nanoseconds, so its errors differ from band to band by several hundred ppm (see the note on the ring table against the lane's ring). Away from the anchored bands the table carries those errors, and at codes far from 512 it also carries the curvature that one slope leaves out, about 0.2% at codes 0 and 1023 (runs of their own of band 14 at codes 0, 512 and 1023 at typ with the committed idac gave a slope of 0.92 below code 512 and 0.89 above). Both touch only the model's band and code searches, not the lock that the lane starts from. The ring bench builds its own table (`characterise` in the ring bench) from the runs described on the ring page.
 
 ## Channel responses
 
