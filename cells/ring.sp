@@ -35,12 +35,16 @@ xlsnp0 lbot_p0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknp0 p0 kick vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak kick, long so it only tilts the stage
 xkpp0 p0 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p0 p0 cb0p0 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0p0 p0 b0 cb0p0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0p0 cb0p0 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1p0 p0 cb1p0 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1p0 p0 b1 cb1p0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1p0 cb1p0 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2p0 p0 cb2p0 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2p0 p0 b2 cb2p0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2p0 cb2p0 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3p0 p0 cb3p0 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3p0 p0 b3 cb3p0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3p0 cb3p0 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 0 n half
@@ -55,12 +59,16 @@ xlsnn0 lbot_n0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknn0 n0 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn0 n0 kickb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak kick, long so it only tilts the stage
 xcb0n0 n0 cb0n0 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0n0 n0 b0 cb0n0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0n0 cb0n0 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1n0 n0 cb1n0 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1n0 n0 b1 cb1n0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1n0 cb1n0 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2n0 n0 cb2n0 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2n0 n0 b2 cb2n0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2n0 cb2n0 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3n0 n0 cb3n0 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3n0 n0 b3 cb3n0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3n0 cb3n0 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 1 p half
@@ -75,12 +83,16 @@ xlsnp1 lbot_p1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknp1 p1 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpp1 p1 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p1 p1 cb0p1 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0p1 p1 b0 cb0p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0p1 cb0p1 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1p1 p1 cb1p1 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1p1 p1 b1 cb1p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1p1 cb1p1 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2p1 p1 cb2p1 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2p1 p1 b2 cb2p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2p1 cb2p1 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3p1 p1 cb3p1 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3p1 p1 b3 cb3p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3p1 cb3p1 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 1 n half
@@ -95,12 +107,16 @@ xlsnn1 lbot_n1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknn1 n1 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn1 n1 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0n1 n1 cb0n1 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0n1 n1 b0 cb0n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0n1 cb0n1 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1n1 n1 cb1n1 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1n1 n1 b1 cb1n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1n1 cb1n1 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2n1 n1 cb2n1 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2n1 n1 b2 cb2n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2n1 cb2n1 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3n1 n1 cb3n1 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3n1 n1 b3 cb3n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3n1 cb3n1 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 2 p half
@@ -115,12 +131,16 @@ xlsnp2 lbot_p2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknp2 p2 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpp2 p2 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p2 p2 cb0p2 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0p2 p2 b0 cb0p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0p2 cb0p2 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1p2 p2 cb1p2 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1p2 p2 b1 cb1p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1p2 cb1p2 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2p2 p2 cb2p2 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2p2 p2 b2 cb2p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2p2 cb2p2 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3p2 p2 cb3p2 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3p2 p2 b3 cb3p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3p2 cb3p2 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 2 n half
@@ -135,12 +155,16 @@ xlsnn2 lbot_n2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknn2 n2 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn2 n2 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0n2 n2 cb0n2 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0n2 n2 b0 cb0n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0n2 cb0n2 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1n2 n2 cb1n2 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1n2 n2 b1 cb1n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1n2 cb1n2 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2n2 n2 cb2n2 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2n2 n2 b2 cb2n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2n2 cb2n2 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3n2 n2 cb3n2 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3n2 n2 b3 cb3n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3n2 cb3n2 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 3 p half
@@ -155,12 +179,16 @@ xlsnp3 lbot_p3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknp3 p3 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpp3 p3 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p3 p3 cb0p3 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0p3 p3 b0 cb0p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0p3 cb0p3 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1p3 p3 cb1p3 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1p3 p3 b1 cb1p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1p3 cb1p3 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2p3 p3 cb2p3 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2p3 p3 b2 cb2p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2p3 cb2p3 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3p3 p3 cb3p3 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3p3 p3 b3 cb3p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3p3 cb3p3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 3 n half
@@ -175,12 +203,16 @@ xlsnn3 lbot_n3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p p
 xknn3 n3 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn3 n3 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0n3 n3 cb0n3 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
+xeq0n3 n3 b0 cb0n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw0n3 cb0n3 bb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb1n3 n3 cb1n3 cap_cmim w=1.3u l=1.3u m=2 $ band unit, binary weight, about 3% of the node
+xeq1n3 n3 b1 cb1n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw1n3 cb1n3 bb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb2n3 n3 cb2n3 cap_cmim w=1.3u l=1.3u m=4 $ band unit, binary weight, about 3% of the node
+xeq2n3 n3 b2 cb2n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw2n3 cb2n3 bb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 xcb3n3 n3 cb3n3 cap_cmim w=1.3u l=1.3u m=8 $ band unit, binary weight, about 3% of the node
+xeq3n3 n3 b3 cb3n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds an off unit's plate at its node's level, which would otherwise creep for microseconds
 xsw3n3 cb3n3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * phase buffer 0

@@ -129,7 +129,7 @@ The first lane (every block as first-cut transistors, PRBS7 at the typical corne
      - The PRBS rows counted bits without lock, and the dither figure measured the drift.
      - blocks
      - Lock from the votes, carried in the start file. The lane starts 0.08 UI off the model's phase and fails when the mean phase error over its last eight updates exceeds half the dither plus 0.02 UI.
-     - lane bench at typical, slow and fast (the slow lane fails its hold test in CI, pending), and the recorded run from a start code about 1450 ppm off (note "Drift check of the lane's hold test"), which fails the test with an unwrapped phase error of −0.648 UI
+     - lane bench at typical, slow and fast, and the recorded run from a start code about 1450 ppm off (note "Drift check of the lane's hold test"), which fails the test with an unwrapped phase error of −0.648 UI
    * - L4
      - The ring's PMOS bias node settles to 83% in 8 ns at slow after a code step, so the loop latency grows to about 3.65 updates.
      - margin
@@ -228,3 +228,21 @@ Review of the revised plan
      - margin
      - A redundant search that re-centres after the coarse steps, so the fine steps span ±16 codes.
      - logic bench starts 6 LSB on either side of a coarse threshold; logic unit bench; lock_time row
+
+Found in the project's runs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - An off band unit leaves its capacitor's bottom plate floating. The plate charges through the switch junction a little less each period, so the ring at a held code crept up by about 400 ppm over 150 ns at slow, the model's table and the lane's snapshot read an earlier ring, and the slow lane held a steady −0.058 UI with its code 2 LSB below the integral.
+     - blocks
+     - A minimum NMOS from each plate to its node, gated by the band bit, ties the off plate to the node in the low half of every period (note "Ring frequency creeps at a held code").
+     - lane bench hold test at typical, slow and fast

@@ -28,7 +28,7 @@ Stage k takes the nodes of stage k−1 (stage 0 takes stage 3 crossed over), so 
 
 ## Bands
 
-Each of the eight nodes carries four binary-weighted MIM capacitors (1, 2, 4 and 8 units of 1.3 µm by 1.3 µm, about 2.6 fF a unit) whose bottom plates reach vss through NMOS switches. A band bit at 1 turns its switch off, so a higher band code gives a higher frequency. An off capacitor still loads the node through the switch junction, which is kept small (0.3 µm per unit).
+Each of the eight nodes carries four binary-weighted MIM capacitors (1, 2, 4 and 8 units of 1.3 µm by 1.3 µm, about 2.6 fF a unit) whose bottom plates reach vss through NMOS switches. A band bit at 1 turns its switch off, so a higher band code gives a higher frequency. An off capacitor still loads the node through the switch junction, which is kept small (0.3 µm per unit). A minimum NMOS from each bottom plate to its node, with its gate on the band bit, conducts while the unit is off and ties the plate to the node in the low half of every period. Without it the off plate floats, dips below vss, and is charged by the switch's junction a little less each period, so the frequency at a held code crept up by about 400 ppm over 150 ns and went on creeping (note "Ring frequency creeps at a held code"). The device and the switch junction that it puts on the node make the ring about 2% slower at the same current.
 
 ## Enable and start-up
 
