@@ -75,6 +75,8 @@ def settle_deck(header, netlist, vdd, codes, data_name):
         "",
         # the 1% band of a one-LSB step is 0.3 nA on 100 uA, far below the default tolerances
         ".option reltol=1e-5 abstol=1e-14",
+        # the trapezoidal rule leaves about 57 nA of numerical ringing on iout after a step
+        ".option method=gear",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
