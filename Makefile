@@ -1,10 +1,12 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/gauro.toml
+RING    := signoff/ring.toml
+KLAYOUT ?= klayout
 PYTHON  ?= python3
 
-.PHONY: all channel logic model unit signoff test cpu lane plots clean
+.PHONY: all channel logic model layout extracted unit signoff test cpu lane plots clean
 
-all: channel logic model
+all: channel logic model extracted
 
 channel:
 	$(PYTHON) channel/gen_channel.py --check channel/package_trace.sp
@@ -15,16 +17,27 @@ logic:
 model: logic
 	$(MAKE) -C model
 
+# the kit's PCells load from KLAYOUT_PATH; the GDS is built, never committed
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ring.py
+
+# magic's netlist of the drawn ring with its fingers merged, which the benches simulate
+extracted: layout
+	$(SIGNOFF) extract $(RING) ring -D ring_netlist= --out build/signoff/ring_extract
+	$(PYTHON) tools/merge_parallel.py build/extracted/ring.spice build/extracted/ring_merged.spice
+
 unit: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C tests/logic
 	$(MAKE) -C model test
 
 signoff: all
+	$(SIGNOFF) run $(RING)
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; $(SIGNOFF) run $(RING) || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory cpu; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -39,6 +52,7 @@ plots:
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
 	$(PYTHON) tools/plot_training.py
+	$${PYTHON_EXE:-python3} tools/plot_layout.py
 
 clean:
 	rm -rf build

@@ -232,7 +232,7 @@ def cpu_since(before):
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def characterise(header, netlist, vdd, folder):
+def characterise(header, netlist, vdd, folder, with_step=True):
     """Idac currents, the reference run, the band sweeps and the code step.
 
     The reference run and the band sweeps hold their code, so they run on the idac's core alone
@@ -257,13 +257,16 @@ def characterise(header, netlist, vdd, folder):
         ends[code], _, spent[f"sweep_{code}"] = rt.band_sweep(
             header, held_idac(netlist, code, folder), vdd, folder, code, bands, state, segment_list)
 
-    # a folder of its own, because band_sweep names its run after the code
-    step_folder = Path(folder) / "step"
-    step_folder.mkdir(exist_ok=True)
-    segment_list = rt.segments([rt.MID_BAND], rt.MID_CODE, period, STEP_LEAD_NS, rt.SETTLE_NS, currents)
-    _, step, spent["step"] = rt.band_sweep(header, netlist, vdd, step_folder, rt.MID_CODE, [rt.MID_BAND], state,
-                                           segment_list, step_to=rt.STEP_CODE)
-    step["slope"] = rf.log_slope(step["f_before"], step["f_after"], currents[rt.MID_CODE], currents[rt.STEP_CODE])
+    step = None
+    if with_step:
+        # a folder of its own, because band_sweep names its run after the code
+        step_folder = Path(folder) / "step"
+        step_folder.mkdir(exist_ok=True)
+        segment_list = rt.segments([rt.MID_BAND], rt.MID_CODE, period, STEP_LEAD_NS, rt.SETTLE_NS, currents)
+        _, step, spent["step"] = rt.band_sweep(header, netlist, vdd, step_folder, rt.MID_CODE, [rt.MID_BAND],
+                                               state, segment_list, step_to=rt.STEP_CODE)
+        step["slope"] = rf.log_slope(step["f_before"], step["f_after"], currents[rt.MID_CODE],
+                                     currents[rt.STEP_CODE])
 
     mid_row = np.array([mids[band] for band in range(rt.BANDS)])
     measured = np.column_stack([
@@ -285,19 +288,19 @@ def environment():
         float(values["SIGNOFF_VDD"])
 
 
-def bench(header, netlist, folder, vdd):
-    result = characterise(header, netlist, vdd, folder)
+def bench(header, netlist, folder, vdd, bands_only=False):
+    result = characterise(header, netlist, vdd, folder, with_step=not bands_only)
     table = rf.read_table(rt.write_table(folder / "ring_table.csv", result["table"]))
     snapshot = result["reference"]["snapshot"]
     rt.write_snapshot(folder / "ring_snapshot.txt", snapshot, rt.MID_BAND, rt.MID_CODE)
-    period = 1.0 / table[rt.MID_BAND, rt.MID_CODE]
-    edges, restart_cpu = restart_run(header, result["held"], vdd, folder, period)
-
     figures = band_figures(result["currents"], table)
     figures.update(reference_figures(result["reference"]))
-    figures.update(step_figures(result["step"]))
-    figures.update(restart_figures(edges, period))
-    spent = dict(result["cpu_s"], restart=restart_cpu)
+    spent = dict(result["cpu_s"])
+    if not bands_only:
+        period = 1.0 / table[rt.MID_BAND, rt.MID_CODE]
+        edges, spent["restart"] = restart_run(header, result["held"], vdd, folder, period)
+        figures.update(step_figures(result["step"]))
+        figures.update(restart_figures(edges, period))
     figures.update({f"cpu_{name}_s": value for name, value in spent.items()})
     return figures
 
@@ -313,6 +316,7 @@ def spacing_bench(header, netlist, folder, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spacing", action="store_true", help="only the phase spacing with the real loads")
+    parser.add_argument("--bands", action="store_true", help="only the bands, without the code step and restart")
     options = parser.parse_args()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
@@ -321,7 +325,7 @@ def main():
         if options.spacing:
             figures = spacing_bench(header, netlist, folder, vdd)
         else:
-            figures = bench(header, netlist, folder, vdd)
+            figures = bench(header, netlist, folder, vdd, bands_only=options.bands)
     except (BenchError, rf.FigureError, idf.FigureError, spice_run.SpiceError) as error:
         fail(str(error))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -3,7 +3,7 @@
 * starving bias
 xbdiode iin iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units of 13 uA take the mid-scale 104 uA
 xbleg vbp iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thirty-two units, four times iin into the pmos diode, so the frequency follows a code step with a time constant of 2 ns at slow
-xbpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=32 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ thirty-two units of 13 uA, its gm against 168 starving gates sets how fast vbp follows a code step
+xbpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=32 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ thirty-two units of 13 uA, its gm against 200 starving gates sets how fast vbp follows a code step
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, drives one gate
@@ -24,14 +24,14 @@ xbinvn3 bb3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xbinvp3 bb3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives eight switch gates, static
 
 * stage 0 p half
-xspp0 top_p0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspp0 top_p0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpp0 p0 n3 top_p0 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp0 p0 n3 bot_p0 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp0 bot_p0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspp0 ltop_p0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnp0 bot_p0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspp0 ltop_p0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp0 p0 n0 ltop_p0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp0 p0 n0 lbot_p0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnp0 lbot_p0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnp0 lbot_p0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknp0 p0 kick vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak kick, long so it only tilts the stage
 xkpp0 p0 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p0 p0 cb0p0 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -48,14 +48,14 @@ xeq3p0 p0 b3 cb3p0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p0 cb3p0 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 0 n half
-xspn0 top_n0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspn0 top_n0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpn0 n0 p3 top_n0 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn0 n0 p3 bot_n0 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn0 bot_n0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspn0 ltop_n0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnn0 bot_n0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspn0 ltop_n0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn0 n0 p0 ltop_n0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn0 n0 p0 lbot_n0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnn0 lbot_n0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnn0 lbot_n0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknn0 n0 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn0 n0 kickb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak kick, long so it only tilts the stage
 xcb0n0 n0 cb0n0 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -72,14 +72,14 @@ xeq3n0 n0 b3 cb3n0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3n0 cb3n0 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 1 p half
-xspp1 top_p1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspp1 top_p1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpp1 p1 p0 top_p1 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp1 p1 p0 bot_p1 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp1 bot_p1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspp1 ltop_p1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnp1 bot_p1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspp1 ltop_p1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp1 p1 n1 ltop_p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp1 p1 n1 lbot_p1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnp1 lbot_p1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnp1 lbot_p1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknp1 p1 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpp1 p1 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p1 p1 cb0p1 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -96,14 +96,14 @@ xeq3p1 p1 b3 cb3p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p1 cb3p1 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 1 n half
-xspn1 top_n1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspn1 top_n1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpn1 n1 n0 top_n1 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn1 n1 n0 bot_n1 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn1 bot_n1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspn1 ltop_n1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnn1 bot_n1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspn1 ltop_n1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn1 n1 p1 ltop_n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn1 n1 p1 lbot_n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnn1 lbot_n1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnn1 lbot_n1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknn1 n1 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn1 n1 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0n1 n1 cb0n1 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -120,14 +120,14 @@ xeq3n1 n1 b3 cb3n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3n1 cb3n1 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 2 p half
-xspp2 top_p2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspp2 top_p2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpp2 p2 p1 top_p2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp2 p2 p1 bot_p2 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp2 bot_p2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspp2 ltop_p2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnp2 bot_p2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspp2 ltop_p2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp2 p2 n2 ltop_p2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp2 p2 n2 lbot_p2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnp2 lbot_p2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnp2 lbot_p2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknp2 p2 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpp2 p2 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p2 p2 cb0p2 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -144,14 +144,14 @@ xeq3p2 p2 b3 cb3p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p2 cb3p2 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 2 n half
-xspn2 top_n2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspn2 top_n2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpn2 n2 n1 top_n2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn2 n2 n1 bot_n2 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn2 bot_n2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspn2 ltop_n2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnn2 bot_n2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspn2 ltop_n2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn2 n2 p2 ltop_n2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn2 n2 p2 lbot_n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnn2 lbot_n2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnn2 lbot_n2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknn2 n2 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn2 n2 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0n2 n2 cb0n2 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -168,14 +168,14 @@ xeq3n2 n2 b3 cb3n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3n2 cb3n2 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 3 p half
-xspp3 top_p3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspp3 top_p3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpp3 p3 p2 top_p3 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp3 p3 p2 bot_p3 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp3 bot_p3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspp3 ltop_p3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnp3 bot_p3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspp3 ltop_p3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp3 p3 n3 ltop_p3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp3 p3 n3 lbot_p3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnp3 lbot_p3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnp3 lbot_p3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknp3 p3 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpp3 p3 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0p3 p3 cb0p3 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -192,14 +192,14 @@ xeq3p3 p3 b3 cb3p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p3 cb3p3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 3 n half
-xspn3 top_n3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=16 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sixteen units of 13 uA, 208 uA at mid-scale
+xspn3 top_n3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
 xmpn3 n3 n2 top_n3 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn3 n3 n2 bot_n3 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn3 bot_n3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen units of 13 uA, 208 uA at mid-scale
-xlspn3 ltop_n3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=4 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ four units, latch at a quarter of the stage current
+xsnn3 bot_n3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xlspn3 ltop_n3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn3 n3 p3 ltop_n3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn3 n3 p3 lbot_n3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
-xlsnn3 lbot_n3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, latch at a quarter of the stage current
+xlsnn3 lbot_n3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, latch at a quarter of the stage current
 xknn3 n3 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xkpn3 n3 vdd vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy kick, equal load on every node
 xcb0n3 n3 cb0n3 cap_cmim w=1.3u l=1.3u m=1 $ band unit, binary weight, about 3% of the node
@@ -279,31 +279,4 @@ xbbp7 pb7 pa7 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u 
 xbcn7 ph7 pb7 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 xbcp7 ph7 pb7 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ slicer clock, its equal load and 20 fF of wire under 50 ps at slow
 
-* wire loads, estimated
-cw_iin iin vss 10f
-cw_vbp vbp vss 10f
-cw_p0 p0 vss 1f
-cw_p1 p1 vss 1f
-cw_p2 p2 vss 1f
-cw_p3 p3 vss 1f
-cw_n0 n0 vss 1f
-cw_n1 n1 vss 1f
-cw_n2 n2 vss 1f
-cw_n3 n3 vss 1f
-cw_pa0 pa0 vss 1f
-cw_pb0 pb0 vss 1f
-cw_pa1 pa1 vss 1f
-cw_pb1 pb1 vss 1f
-cw_pa2 pa2 vss 1f
-cw_pb2 pb2 vss 1f
-cw_pa3 pa3 vss 1f
-cw_pb3 pb3 vss 1f
-cw_pa4 pa4 vss 1f
-cw_pb4 pb4 vss 1f
-cw_pa5 pa5 vss 1f
-cw_pb5 pb5 vss 1f
-cw_pa6 pa6 vss 1f
-cw_pb6 pb6 vss 1f
-cw_pa7 pa7 vss 1f
-cw_pb7 pb7 vss 1f
 .ends ring

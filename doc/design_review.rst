@@ -246,3 +246,13 @@ Found in the project's runs
      - blocks
      - A minimum NMOS from each plate to its node, gated by the band bit, ties the off plate to the node in the low half of every period (note "Ring frequency creeps at a held code").
      - lane bench hold test at typical, slow and fast
+   * - D2
+     - The drawn ring's nodes carry about 22 fF of wiring each (35 fF in the first floorplan), and the extracted ring's top band at slow fell from 563.6 to 524.6 MHz, so the bands no longer covered 450 to 550 MHz.
+     - blocks
+     - Stage pairs placed two by two with short node links, and a quarter more current per stage (20 and 5 starving units) at the same DAC code (note "Ring nodes carried a full-width track each").
+     - ring bench on the extracted ring in the ring's configuration, row ring_band_coverage at every corner; LVS with the planted band-switch fault
+   * - D3
+     - Magic lists each finger of the drawn ring as a device, 1025 instances against the schematic's 241, which would add about half again to the lane's device evaluations.
+     - margin
+     - The extracted netlist's parallel fingers merged into one instance with m, every capacitor kept (`tools/merge_parallel.py`).
+     - unit tests of the merge, and signoff's check that the project's netlist matches the schematic and holds at least half of Magic's capacitance

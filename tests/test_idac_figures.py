@@ -142,6 +142,20 @@ def test_ring_diode_is_copied_alone():
                        "as=0.34p ad=0.34p ps=2.68u pd=2.68u"]
 
 
+def test_extracted_diode_with_its_source_first_is_turned_round():
+    extracted = (".subckt ring iin en vss\n"
+                 "X64 vss iin iin vss sg13_lv_nmos ad=0.2p pd=1.7u as=0.1p ps=1.4u w=1u l=0.5u m=8\n"
+                 "X9 bot iin vss vss sg13_lv_nmos ad=0.19p as=0.19p w=1u l=0.5u m=20\n"
+                 ".ends ring\n")
+    assert idac_figures.ring_diode(extracted) == ["X64_ring iin iin 0 0 sg13_lv_nmos as=0.2p ps=1.7u ad=0.1p "
+                                                  "pd=1.4u w=1u l=0.5u m=8"]
+
+
+def test_diode_to_another_node_fails():
+    with pytest.raises(idac_figures.FigureError, match="not tied to vss"):
+        idac_figures.ring_diode(RING.replace("xbdiode iin iin vss vss", "xbdiode vbp iin iin vss"))
+
+
 def test_ring_without_diode_fails():
     with pytest.raises(idac_figures.FigureError, match="no diode"):
         idac_figures.ring_diode(RING.replace("xbdiode iin iin", "xbdiode iin vbp"))

@@ -46,12 +46,23 @@ def ring_diode(netlist_text, node="iin"):
     if len(ports) < 2 or ports[0].lower() != "iin" or ports[-1].lower() != "vss":
         raise FigureError(f"the ring's ports do not start with iin and end with vss: {' '.join(ports)}")
     devices = []
+    # an extracted netlist may give the diode's source first
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
     for line in lines:
         tokens = line.split()
-        if tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[1] == "iin" and tokens[2] == "iin":
-            if tokens[3] != "vss" or tokens[4] != "vss":
-                raise FigureError(f"the ring's diode is not tied to vss: {line}")
-            devices.append(" ".join([f"{tokens[0]}_ring", node, node, "0", "0"] + tokens[5:]))
+        if not (tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[2] == "iin"):
+            continue
+        if tokens[1] == "iin":
+            other, params = tokens[3], tokens[5:]
+        elif tokens[3] == "iin":
+            other = tokens[1]
+            params = [swap.get(word.split("=")[0].lower(), word.split("=")[0]) + "=" + word.split("=", 1)[1]
+                      if "=" in word else word for word in tokens[5:]]
+        else:
+            continue
+        if other != "vss" or tokens[4] != "vss":
+            raise FigureError(f"the ring's diode is not tied to vss: {line}")
+        devices.append(" ".join([f"{tokens[0]}_ring", node, node, "0", "0"] + params))
     if not devices:
         raise FigureError("the ring has no diode from iin to vss")
     return devices

@@ -48,9 +48,9 @@ LEAD_NS = 5.0
 SETTLE_NS = 2.0
 END_SETTLE_NS = 3.0
 # nominal ratio between neighbouring bands and slope against current, only for segment lengths
-BAND_RATIO = 1.027
+BAND_RATIO = 1.035
 SLOPE_GUESS = 0.9
-PERIODS = 1.15
+PERIODS = 1.25
 
 # anchors: the lane's ring at 2 GBd and +300 ppm, four data samples a period
 ANCHOR_HZ = 2e9 * (1 + 300e-6) / 4

@@ -56,9 +56,11 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the logic in d_cosim, the logic unit bench and the reset test |
 | Verilator 5 and g++ | the link model and the logic bench around it, and lint of the logic |
 | Python 3 with numpy and pytest | bench scripts, measurements and their tests |
-| the SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
+| KLayout 0.30 with the kit's PCells | `layout/ring.py`, which draws the ring |
+| Magic and Netgen | the ring's DRC, LVS and extraction, run by `signoff` |
+| the SG13G2 PDK under `$PDK_ROOT` | device models, standard cells and PCells |
 
-Only a run of `signoff run signoff/gauro.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+Only a run of `signoff run signoff/gauro.toml` (the slice) or `signoff run signoff/ring.toml` (the drawn ring) whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -78,6 +80,7 @@ The CI run of this change took 32 minutes on 8 cores and 165 CPU minutes in all,
 | Folder | Content |
 |---|---|
 | `cells/` | the seven leaf blocks, one subcircuit a file |
+| `layout/` | `ring.py`, the klayout.db script that draws the ring |
 | `lane/` | the lane netlist and the logic's d_cosim interface, included by the lane bench |
 | `model/` | the C++ link model around the Verilated rx_logic, and the logic bench |
 | `channel/` | the bench channel and its generator |

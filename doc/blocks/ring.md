@@ -4,25 +4,27 @@ The ring is a four-stage pseudo-differential current-starved ring oscillator wit
 
 ## Core
 
-Each half of a stage is a starved inverter. A PMOS of sixteen 2.5 µm by 0.5 µm units sits at vdd and an NMOS of sixteen 1 µm by 0.5 µm units at vss, each carrying 13 µA per unit at the mid-scale current (208 µA per device). The stage switches between them and the node are 16 µm (PMOS) and 8 µm (NMOS) wide, so that the starving devices and not the switches set the current of every edge. A starved cross-coupled inverter pair at a quarter of the stage current (four units, 1 µm and 0.5 µm switches) holds the two halves of each stage in opposition.
+Each half of a stage is a starved inverter. A PMOS of twenty 2.5 µm by 0.5 µm units sits at vdd and an NMOS of twenty 1 µm by 0.5 µm units at vss, each carrying 13 µA per unit at the mid-scale current (260 µA per device). The stage switches between them and the node are 16 µm (PMOS) and 8 µm (NMOS) wide, so that the starving devices and not the switches set the current of every edge. A starved cross-coupled inverter pair at a quarter of the stage current (five units, 1 µm and 0.5 µm switches) holds the two halves of each stage in opposition.
 
 ```
   bias                                      one stage half, eight in the ring
 
   vdd ── P diode, 32 units ── vbp                   vdd
   vbp ── N leg, 32 units, gate iin ── vss            │
-  iin ── N diode, 8 units ── vss          vbp ── P starve, 16 units
+  iin ── N diode, 8 units ── vss          vbp ── P starve, 20 units
                                                      │
                                          input ── P switch, 16 µm
                                                      ├── node: next stage, latch, buffer, band caps
                                          input ── N switch, 8 µm
                                                      │
-                                          iin ── N starve, 16 units
+                                          iin ── N starve, 20 units
                                                      │
                                                     vss
 ```
 
-The bias is an NMOS diode of eight units at iin (104 µA at mid-scale) and a leg of 32 units that feeds a PMOS diode of 32 units at vbp. Both rails of the ring are thus copies of iin. The PMOS bias node carries the gates of 168 starving units, so the leg and its diode are four times the NMOS diode to let vbp follow a code step quickly (see the code step below).
+The stages carried sixteen and four units until the ring was drawn. The drawn ring's nodes carry about 22 fF of wiring each, which made it 7% too slow at the top of the slow corner's bands, and a quarter more current at the same DAC code restored the coverage (note "Ring nodes carried a full-width track each").
+
+The bias is an NMOS diode of eight units at iin (104 µA at mid-scale) and a leg of 32 units that feeds a PMOS diode of 32 units at vbp. Both rails of the ring are thus copies of iin. The PMOS bias node carries the gates of 200 starving units, so the leg and its diode are four times the NMOS diode to let vbp follow a code step quickly (see the code step below).
 
 Stage k takes the nodes of stage k−1 (stage 0 takes stage 3 crossed over), so the nodes switch in the order p0, n1, p2, n3, n0, p1, n2, p3 for rising edges, one eighth of a period apart.
 
@@ -50,6 +52,26 @@ Each phase is the complementary ring node through three inverters. The first is 
 | ph5 | n1 | edge slicer 2, dummy |
 | ph6 | p2 | data slicer 3, demux |
 | ph7 | n3 | edge slicer 3, dummy |
+
+## Layout
+
+`layout/ring.py` draws the ring with the kit's PCells through klayout.db and writes `build/layout/ring.gds` (`make layout`, never committed). The four stage pairs sit two by two, stages 0 and 1 above and 3 and 2 mirrored below a band that carries the eight phase lines to the left edge between grounded shields. In each pair the two halves face each other, so the latch and the main devices of both halves meet at the core, where each node is tapped. A node runs on one metal-5 track to its partner's latch gate and the next stage's input, along its row or down to the other row, and the crossed link from stage 3 to stage 0 is one of the two links between the rows. Each half carries its fifteen MIM units, the band switches over their equalisers, the starving devices (the latch's fingers and the stage's on one diffusion), the inverter, latch and kick devices, and its phase buffer below. The bias row is on top, with the control tracks of each row joined at the right edge. Ports are labelled on metal 3 and 4 at the edges (controls at the left, en at the top, phases at the left end of the phase band) and vdd and vss on the metal-1 rails.
+
+`make extracted` runs `signoff extract` on the drawn ring and merges each device's fingers into one instance with m (`tools/merge_parallel.py`, which keeps every capacitor and the total junction of each net). Both configurations simulate that netlist, so every bench of the slice runs on the extracted ring. Unmerged, Magic's netlist lists 1025 instances against the schematic's 241.
+
+| Figure | Value | Source |
+|---|---|---|
+| area | 10053 µm² (100.7 × 99.8 µm) | signoff, ring.area_um2 |
+| wiring, whole ring | 1307 fF | signoff pex, ring.wiring_fF, merged netlist |
+| wiring on each ring node | 21.56 to 21.96 fF | extracted netlist, summed by net |
+| wiring on each phase line | 10.97 to 11.22 fF | extracted netlist, summed by net |
+| wiring on iin and vbp | about 150 and 165 fF | extracted netlist (16 and 4 unit layout) |
+
+![ring layout](../plots/ring_layout.png)
+
+The picture is drawn by `tools/plot_layout.py` from `build/layout/ring.gds` (`make plots`).
+
+DRC and LVS of the drawn ring, its extraction and a planted layout fault run in `signoff run signoff/ring.toml`, whose bench gives the bands of the extracted ring at the three corners (`ring_bench.py --bands`). The fault (`tests/faults/band_switch_gate.patch`) wires the band switches' gates to the band bits instead of their inverses, and LVS must catch it.
 
 ## Ports
 

@@ -83,6 +83,10 @@ The divided idac replaced the copied cell after the runs above, so its bench was
 
 At B the reference current of the hot, fast case with bcs resistors puts 160 µA into the ring at mid-scale, and near the top codes the LSB units run 103 to 118 mV below the model's vdsat, so the last carries lose current. A shares the cold slow case with the ring's failed operating point, and the log of its sweep is full of the rppd bias chain's range warnings. Both follow from the same reference current as the ring's coverage, so they stay listed with it. The settling of a code step misses at every crossing as it does at the locked corners.
 
+## Drawn ring at the crossings
+
+After the ring was drawn and retuned to 20 starving units, the ring bench's bands (`ring_bench.py --bands` on the extracted ring, idac, bias, slicers and demux from their schematics, configuration /work/runs/crossed/ring_crossed.toml) were run at A and B. At B the bands ran from 581.5 to 1025.2 MHz with 158.7 µA into the ring at mid-scale and covered none of 450 to 550 MHz (92.5% with the 16-unit schematic ring). At A the bench stopped in its idac sweep, which ran past its 4 CPU minutes, as the idac bench does there. C1 and C2 were not run again. The quarter more current per stage that the drawn ring's wiring needed moves every band up by the same ratio, so the hot, fast case with bcs resistors, where the bias block's reference is already 45% above typical, is now above the whole range. A reference that follows the ring's own corner rather than the resistor's would be the fix, and it changes the bias block, the idac and every bench, so it is listed and not made.
+
 ## Not run
 
 The demux has no short bench. The demux check (`tools/demux_logic_check.py`) simulates 450 ns of the demux with rx_logic in d_cosim, about 19 CPU minutes at the rate of the demux alone, and takes only the three locked corners. The lane takes up to 25 CPU minutes a corner and starts from the model. Neither was run, so the demux has no figure at any crossing. The ring spacing bench, the model and the lane were not run either, and no crossing was run with more than two mismatch samples.

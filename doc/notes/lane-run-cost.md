@@ -67,3 +67,11 @@ Runs of the lane stage alone with this change (schematic, in a copy of commit 8d
 The model stages are those of runs fast_model and slow_model (`signoff sim signoff/gauro.toml model`), and the typical one was not printed because that bench failed its phase test. The fast stage of 1170 s fits 25 CPU minutes with a model stage of 300 s (1470 s in all), but not with the 520 s that the model stage took here. Slow takes 1251 s in all. At typ and slow the lane run costs 4.0 to 4.8 CPU s a simulated ns, within the limit of 5. The lane run at fast still costs more than 5 CPU s a simulated ns. The CPU figures of these runs scatter by up to 20%, because the machine ran other benches beside them. The same snapshot deck took 105, 124 and 142 s in runs fast_base, fast_new and fast_final, and the lane runs typ_new and typ_final took 776 and 901 s for 42399 and 42382 transient iterations. The iteration counts are the steadier measure: the 190 ns lane run at fast takes about 53600 iterations, 22% fewer than the estimated 68700 of the 240 ns run of fast_base (26376 in the first 90 ns, run fast_v0, and about 280 a ns after that, as in run fast_new). At the 17.9 ms an iteration of run fast_v0, run fast_new would have taken 956 s, 5.0 s a ns.
 
 The remaining levers are the operating point, whose gmin stepping still takes about 500 iterations, and the truncation tolerance. In 12 ns lane runs at fast from the same deck (runs ten/A, ten/C and ten/D), `set xtrtol=10` and `set xtrtol=14` in place of 7 rejected 46 and 1 timepoints against 120 and took 14% and 20% fewer transient iterations, but only 1% and 4% less CPU time. They moved the lane's ring over 2 to 12 ns by +60 and −90 ppm, which is within the scatter of so short a window. A trtol that moves the ring's period must be used by the model's ring table too, so neither lever has been changed.
+
+## Later attempt
+
+A later attempt at fast (runs under `/work/runs/lanecpu`, schematic, commit cb99f36, on a machine shared with CI) measured 1824 CPU s for the bench: 313 s for the model stage (194 of them in the ring table, of which about 100 s in the loaded anchor run), 173 s for the snapshot and 1335 s for the lane run. About 80% of the lane run is in the PSP model and 89% of ngspice's time in device loads, at 4.8 Newton iterations a timepoint with 19% of the timepoints rejected. The lane holds 1724 transistors: slicers 488, demux 438, idac 398 (252 in its decoder), ring 209, the logic's interface 160, bias and CTLE 31.
+
+In 40 ns lane runs at fast, trtol 10 cut the iterations from 11180 to 9259 but then stopped the loaded anchor run of the ring table ("time step too small" in a pad's ESD diode), trtol 10 with xmu 0.49 passed 40 ns but stopped the whole fast lane at 153 ns and failed the typical lane's operating point, trtol 14 stopped at 5 ns, and a 50 ps maximum step or gear integration took more iterations. A snapshot shorter than 24 ns leaves the sampling-instant sweep too few decisions. Replacing the idac's decoder or the slicers' static trim drivers by ideal sources (as a measurement only) cut 10 to 14% and about 9% of the time an iteration, about 150 to 180 s and 130 s at fast. Neither is an exact equivalent with fewer devices, because each decoder output is already the smallest kit cell for its function, so both stay proposals for a redesign. No change was made, and the lane at fast stays over its 25 CPU minutes.
+
+The same attempt found that the typical lane's operating point could fail from a start state whose code differs from the model's usual one (code 497 in place of 499), with both gmin stepping methods failing, because the idac's own nets get no `.ic`.
