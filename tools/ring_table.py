@@ -61,9 +61,10 @@ ANCHOR_FROM_NS = 7.0
 LOADED_NS = 16.0
 LOADED_FROM_NS = 12.0
 
-# the model bench's shorter sweeps, whose errors the anchors take out near the lock
+# the model bench's shorter sweeps, whose errors the anchors take out near the lock; a band switch
+# dips the frequency for several ns while the ring's bias recovers, 1.7% at slow after 1.2 ns
 LEAN_LEAD_NS = 3.0
-LEAN_SETTLE_NS = 1.2
+LEAN_SETTLE_NS = 4.5
 
 # data at the pads, common mode and swing a side of the bench transmitter; the toggle moves by
 # 0.618 of its cycle every ring period, so even a short window sees every input state at the slicers

@@ -5,3 +5,7 @@ The lane bench at the fast corner on the extracted 20-unit ring (`signoff sim si
 ## Fix
 
 The guess now takes 1.035 a band and each window 1.25 guessed periods, which gives band 2 a window 14% longer and band 0 one 16% longer. The sweeps take about 10% more CPU time. After the change the ring bench's bands on the extracted ring covered 450 to 550 MHz at typ (369.7 to 694.3 MHz, run /work/runs/fix1/ringx_typ) and at fast (381.6 to 705.5 MHz, run /work/runs/fix1/ringx_fast), from `signoff sim signoff/ring.toml ring`.
+
+## Settling after a band switch
+
+The CI run of commit 34b632e then stopped the model and lane benches at slow with "anchor ratios [1.005, 0.983] lie further than 1% from the sweeps". A band switch dips the frequency and lets it recover over several nanoseconds, in the schematic ring too (at slow 415 MHz one period after a switch, 403.8 MHz two periods later, 409.3 MHz after 10 ns, run of commit 7ea740e). The model bench's lean sweep measured each band 1.2 ns after its switch, so at slow on the extracted ring band 9 read 1.7% above its own anchor run. The lean sweep now lets each band settle 4.5 ns, which costs about 45 ns more of simulation a sweep, and the anchors at slow then agreed with the sweep within 180 ppm (bands 9 and 10, `signoff sim signoff/gauro.toml model --corner slow`, run /work/runs/fix1/model_slow). The dip itself, most likely the ring's bias recovering from the change of load, is not traced; it is the same slow recovery as the code step's (pending ring_step_settling).
