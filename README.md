@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-Every figure comes from the CI run of `signoff run signoff/gauro.toml` (schematic, no block drawn yet) unless the row names another run. The model's figures come from the model on block simulations at the same corner.
+The ring is drawn (`layout/ring.py`) and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure comes from the CI run of commit 15ba1dc (`signoff run signoff/ring.toml`, then `signoff run signoff/gauro.toml`) unless the row names another run. The model's figures come from the model on block simulations at the same corner, with the ring table taken from the extracted ring.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -24,26 +24,26 @@ Every figure comes from the CI run of `signoff run signoff/gauro.toml` (schemati
 | channel_pulse | at most 5% | 0.004% | channel model |
 | ctle_eye_width | at least 0.40 UI at slow | 0.83 UI | schematic |
 | ctle_eye_height | at least 90 mV at slow | 602 mV | schematic |
-| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast, from per-code frequencies | schematic |
-| ring_600 (stretch) | at least 600 MHz at typ | 580 MHz, not met | schematic, pending |
+| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast (bands from 351.8 at slow to 705.5 at fast MHz); signoff holds the ring's own row open until its loads are drawn too | extracted ring, pending in the ring's configuration |
+| ring_600 (stretch) | at least 600 MHz at typ | 694.3 MHz | extracted ring |
 | slicer_offset | at most 12 mV over 16 samples | worst 3.47 mV (fast sample 9) | schematic, mismatch |
 | idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB over 6 samples | −0.27 LSB (slow sample 2) and +0.22 LSB (fast sample 6), met at every corner | schematic, mismatch |
-| ring_phase_spacing (project row) | at most 10 ps over 5 samples | 11.2 ps (typ sample 4, samples from 7.1 ps), not met after three attempts | schematic, mismatch, pending |
+| ring_phase_spacing (project row) | at most 10 ps over 5 samples | 16.1 ps (typ sample 3, samples from 7.0 ps), not met after three attempts | extracted ring, mismatch, pending |
 | logic_bench | no failure | 0 failures in 20 cases | logic around the model |
 | logic_reset | no unknown output | 0 unknown outputs | Icarus |
-| lock_time | at most 100 µs | 67.5 to 69.3 µs, worst at slow | model |
-| ber_poles_low, ber_poles_high | below 1e-12 | log10 −121 worst with the poles low (slow) and −275 worst with the poles high (fast) | model |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.22 UI at slow to 0.28 UI at fast | model |
-| prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | 0 errors in 287 bits, phase held (−0.059 UI at the first update, −0.0003 UI over the last eight) | schematic |
-| prbs7_errors, prbs7_bits | the same at every corner, extracted ring | typ and fast hold with 0 errors in 287 bits; slow fails its hold test with 0 errors in 286 bits (a steady −0.058 UI against 0.054 UI); the ring is not drawn yet | schematic, pending |
-| energy | at most 10 pJ/bit at typ | 2.80 pJ/bit, the logic's own power not counted | schematic |
-| model_agreement | at most 20% | 2.0% at typ and 3.8% at fast; not taken at slow | model and schematic, pending |
+| lock_time | at most 100 µs | 66.2 to 68.9 µs, worst at fast | model |
+| ber_poles_low, ber_poles_high | below 1e-12 | log10 −114 worst with the poles low (slow) and −270 worst with the poles high (fast) | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.23 UI at slow to 0.27 UI at fast | model |
+| prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | 0 errors in 287 bits, phase held (−0.060 UI at the first update, +0.028 UI over the last eight) | extracted ring |
+| prbs7_errors, prbs7_bits | the same at every corner, extracted ring | 0 errors in 287, 286 and 287 bits at typ, slow and fast, each with its phase held (slow +0.067 to +0.002 UI, fast −0.061 to +0.007 UI); signoff notes that the other blocks are schematics | extracted ring |
+| energy | at most 10 pJ/bit at typ | 2.82 pJ/bit, the logic's own power not counted | extracted ring |
+| model_agreement | at most 20% | 2.0% at typ, 0.003% at slow and 3.8% at fast | model and transistors |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | pending |
 | prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | pending |
 
-The loop holds its phase in the transistor lane at typ and fast. The lane starts from the model's state 0.08 UI off the model's phase, early at typ and fast and late at slow, and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`). Two changes made it hold. The idac is now divided at three levels and monotonic by construction, and the model's ring table is scaled to a run of the lane's own circuit at the start band, so it reads the lane's ring within 14 ppm at typ, 17 ppm at slow and 274 ppm at fast at the start code. The model also hands over the loop integral's own code without a pending kick.
+The loop holds its phase in the transistor lane at every corner on the extracted ring. The lane starts from the model's state 0.08 UI off the model's phase and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`, drawn from the typical lane of that CI run). The slow lane first held a steady offset because the off band units' plates floated and the ring crept faster at a held code; an equalising NMOS on every plate fixed it (note "Ring frequency creeps at a held code"). The drawn ring's nodes carry about 22 fF of wiring each, so its stages take a quarter more current than the schematic ring's did (note "Ring nodes carried a full-width track each").
 
-At slow the loop pulls the samplers from 0.115 UI late through zero and then holds a steady −0.058 UI, just outside the limit of 0.054 UI. The lane's ring in closed loop needs a code about 2 LSB below the model's integral there, and the integral path closes that at 1/64 LSB an update, too slowly for the run (note "Slow lane holds a static phase offset"). The other open items are on the pending list (`signoff/pending`): the drawn ring, the flow, the planted faults, the 2.4 GBd lane, the idac's code-step settling, the ring's phase spacing under mismatch, and the run time of the lane and of the slicer's mismatch run.
+The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossed corners, and the run time of the lane and of the slicer's mismatch run.
 
 ## Tools
 
@@ -68,12 +68,12 @@ On a fresh machine, from the project's root:
 
 ```
 make lane     # the model and the transistor lane at the typical corner
-make test     # builds, runs the unit tests, then signoff run and the pending list, as CI does
+make test     # builds, draws and extracts the ring, runs the unit tests, then signoff run on the ring and the slice and prints the pending list, as CI does
 ```
 
 `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The CI run of this change took 32 minutes on 8 cores and 165 CPU minutes in all, 158 of them in the benches: the lane 16 to 29 CPU minutes a corner with the model's block runs that it repeats, the slicer's mismatch run 10 to 18, and every other bench at most 5 a corner. `make test` prints the table of CPU time by bench and corner. The lane at fast and the slicer's mismatch run are over their own budgets and stand on the pending list.
+The CI run of commit 15ba1dc took 35 minutes on 8 cores and 186 CPU minutes in all, 181 of them in the benches: the lane 22 to 29 CPU minutes a corner with the model's block runs that it repeats, the slicer's mismatch run 11 to 17, the ring's own configuration 3 to 4 a corner, and every other bench at most 6 a corner. `make test` prints the table of CPU time by bench and corner. The lane at fast and the slicer's mismatch run are over their own budgets and stand on the pending list.
 
 ## Layout
 

@@ -34,17 +34,17 @@ The data and edge words, the PRBS checker's status and the loop state are regist
 | rx_term | `cells/rx_term.sp` | pads with 200 fF MIM plates, ESD diodes, 50 Ω rppd to vtt, vtt divider | 0.20 mW | `doc/blocks/rx_term.md` |
 | ctle | `cells/ctle.sp` | input switches, degenerated NMOS pair, rppd loads, RC degeneration | 1.99 mW | `doc/blocks/ctle.md` |
 | slicer | `cells/slicer.sp` | StrongARM, output latch, 6-bit capacitive trim | 0.06 mW each | `doc/blocks/slicer.md` |
-| ring | `cells/ring.sp` | four-stage starved ring, kick, enable, 4-bit band capacitors, eight phase buffers | 1.97 mW with idac | `doc/blocks/ring.md` |
+| ring | `cells/ring.sp`, drawn by `layout/ring.py` | four-stage starved ring, kick, enable, 4-bit band capacitors with equalisers, eight phase buffers; 100.7 × 99.8 µm | 2.25 mW with idac (extracted ring) | `doc/blocks/ring.md` |
 | idac | `cells/idac.sp` | 10-bit PMOS DAC on an offset, next-unit division at three levels, decoder of kit cells | 0.30 mW | `doc/blocks/idac.md` |
 | demux | `cells/demux.sp` | retiming, 1:2, ÷2 and ÷4 dividers, dummy loads | 0.48 mW | `doc/blocks/demux.md` |
 | bias | `cells/bias.sp` | constant-gm reference for the idac, rppd-referenced current for the ctle | 0.30 mW | `doc/blocks/bias.md` |
 | rx_logic | `rtl/` | sequencer with time-outs, calibration, band and code searches, bang-bang loop with delta-sigma, lock monitor, PRBS7 and PRBS15, register block | not yet reported | `doc/blocks/logic.md` |
 
-The block powers come from each block's own bench at the typical corner (schematic), named on its page.
+The block powers come from each block's own bench at the typical corner, named on its page. The ring's is from the ring bench on the extracted ring in the CI run of commit 15ba1dc.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/gauro.toml` on the schematics (no block is drawn yet), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason.
+The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 15ba1dc (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -53,21 +53,23 @@ Every figure below comes from the CI run of `signoff run signoff/gauro.toml` on 
 | channel_pulse | at most 5% | 0.004% | | | channel model |
 | ctle_eye_width | at least 0.40 UI at slow | | 0.83 UI | | schematic |
 | ctle_eye_height | at least 90 mV at slow | | 602 mV | | schematic |
-| ring_band_coverage | 100% | 100% | 100% | 100% | schematic |
-| ring_600 (stretch) | at least 600 MHz at typ | 580 MHz, not met | | | schematic |
+| ring_band_coverage | 100% | 100% (369.7 to 694.3 MHz) | 100% (351.8 to 655.3 MHz) | 100% (381.6 to 705.5 MHz) | extracted ring, schematic loads |
+| ring_600 (stretch) | at least 600 MHz at typ | 694.3 MHz | | | extracted ring |
 | slicer_offset | at most 12 mV, 16 samples | worst 3.47 mV over the three corners (fast sample 9) | | | schematic, mismatch |
-| ring_phase_spacing (project) | at most 10 ps, 5 samples | 11.2 ps, not met | | | schematic, mismatch |
+| ring_phase_spacing (project) | at most 10 ps, 5 samples | 16.1 ps, not met | | | extracted ring, mismatch |
 | idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples | met | worst −0.27 LSB | worst +0.22 LSB | schematic, mismatch |
-| lock_time | at most 100 µs | met | 69.3 µs (worst) | met | model |
-| ber_poles_low (log10) | below −12 | met | −121 (worst) | met | model |
-| ber_poles_high (log10) | below −12 | met | met | −275 (worst) | model |
-| margin_1e15 (stretch) | at least 0.10 UI | | 0.22 UI (worst) | 0.28 UI | model |
-| prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 287, phase held | 0 in 286, hold test failed (−0.058 UI against 0.054 UI) | 0 in 287, phase held | schematic (the extracted ring is still to come) |
-| energy | at most 10 pJ/bit at typ | 2.80 pJ/bit, logic not counted | | | schematic |
-| model_agreement | at most 20% | 2.0% | not taken | 3.8% | model and schematic |
+| lock_time | at most 100 µs | 66.7 µs | 66.2 µs | 68.9 µs (worst) | model |
+| ber_poles_low (log10) | below −12 | −187 | −114 (worst) | −302 | model |
+| ber_poles_high (log10) | below −12 | −320 | −348 | −270 (worst) | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.26 UI | 0.23 UI (worst) | 0.27 UI | model |
+| prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 287, phase held | 0 in 286, phase held | 0 in 287, phase held | extracted ring |
+| energy | at most 10 pJ/bit at typ | 2.82 pJ/bit, logic not counted | 2.34 | 3.46 | extracted ring |
+| model_agreement | at most 20% | 2.0% | 0.003% | 3.8% | model and transistors |
 | logic_bench | no failure | 0 of 20 cases | | | logic around the model |
 | logic_reset | no unknown output | 0 | | | Icarus |
 | flow rows | | no flow yet | | | |
+
+The ring's configuration passes DRC, LVS, extraction and its planted fault, and holds ring_band_coverage open only because its loads (idac, bias, slicers, demux) are not drawn.
 
 The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer), 0.018 UI rms of random jitter through the local slope, 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases, over 16 000 bits a setting. They are estimates. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
 
@@ -78,11 +80,11 @@ The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE
 | CTLE peaking at 1 GHz, 6 to 8 dB | 7.2, 6.6, 7.2 dB (typ, slow, fast) | eye bench | met |
 | trim LSB at most 2 mV, range at least ±50 mV | 1.85, 1.69, 2.03 mV and ±57, ±52, ±63 mV | hand runs of the slicer alone | LSB 0.03 mV over at fast |
 | slicer resolves 10 mV within 450 ps at slow | 334 to 342 ps | hand run of the slicer alone | met |
-| phase spacing error under 10 ps | 0.94, 1.19, 0.76 ps without mismatch; 11.2 ps worst over five mismatch samples at typ | ring bench, ring_spacing bench | missed with mismatch |
+| phase spacing error under 10 ps | 2.32, 2.62, 2.32 ps without mismatch; 16.1 ps worst over five mismatch samples at typ (extracted ring) | ring bench, ring_spacing bench | missed with mismatch |
 | slicer clock edges under 50 ps | at most 74, 98, 61 ps, not resolved at the bench's 25 ps step | ring bench | unverified |
-| d ln f / d ln I within 0.9 to 1.1 around mid-scale | 0.91, 0.80 to 0.81, 0.97 to 0.99 | ring bench | missed at slow |
-| ring code step settles within 4 ns at slow | 90% at 7.0 ns (6.1 ns at typ, 5.5 ns at fast) | ring bench at slow | missed |
-| neighbouring bands at most 10% apart | at most 5.3, 5.8, 4.7% | ring bench | met |
+| d ln f / d ln I within 0.9 to 1.1 around mid-scale | 0.86, 0.73 to 0.76, 0.94 to 0.95 (extracted ring) | ring bench | missed at typ and slow |
+| ring code step settles within 4 ns at slow | 90% at 7.7 ns (6.8 ns at typ, 6.1 ns at fast, extracted ring) | ring bench at slow | missed |
+| neighbouring bands at most 10% apart | at most 5.6, 5.5, 5.4% (extracted ring) | ring bench | met |
 | idac monotonic | DNL from −0.27 to +0.22 LSB over six mismatch samples at each corner | idac bench | met |
 | idac code step settles within 2 ns | 6.3, 9.4 and 5.1 LSB from the final current 2 ns after the worst step at typ, slow and fast, against 1% of the step; glitch of 109 to 278 LSB at 511 to 512 | idac bench and hand runs with gear integration (note "Idac code-step settling, third attempt") | missed |
 | demux samples 150 ps after the slicer settles at slow | 523 ps | `tools/demux_logic_check.py` | met |

@@ -129,38 +129,28 @@ The bench `ring_spacing` (`benches/ring_bench.py --spacing`) runs only the loade
 
 ## Results
 
-Figures from `signoff sim signoff/gauro.toml ring --corner C -j 1`, one corner a run, on the schematics of ring, idac, bias, slicer and demux with the divided idac (runs final_typ, final_slow and final_fast in `/work/runs/ringbench`). The idac no longer falls at its segment boundaries, so the largest code step is a few hundred ppm.
+Figures of the ring bench on the extracted ring (20 and 5 starving units), with the idac, bias, slicers and demux from their schematics, in the CI run of commit 15ba1dc (`signoff run signoff/gauro.toml`, bench `ring`, one run a corner).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | coverage_pct | 100 | 100 | 100 |
-| f_min_mhz to f_max_mhz | 291 to 580.4 | 287 to 573.9 | 290 to 561.9 |
-| f_mid_mhz (band 8, code 512, loaded) | 412.1 | 406.5 | 405.6 |
-| band_step_min_pct to band_step_max_pct | 2.32 to 3.46 | 2.48 to 3.92 | 2.07 to 3.07 |
-| half_band_step_pct | 1.39 | 1.52 | 1.22 |
-| code_step_max_ppm (at code) | 327 (1) | 295 (1) | 365 (16) |
-| slope_min to slope_max | 0.906 to 0.913 | 0.798 to 0.814 | 0.971 to 0.988 |
-| step_slope | 0.930 | 0.845 | 1.007 |
+| f_min_mhz to f_max_mhz | 369.7 to 694.3 | 351.8 to 655.3 | 381.6 to 705.5 |
+| f_mid_mhz (band 8, code 512, loaded) | 514.0 | 486.5 | 526.8 |
+| band_step_min_pct to band_step_max_pct | 0.76 to 5.57 | 1.04 to 5.48 | 0.48 to 5.37 |
+| half_band_step_pct | 1.23 | 1.34 | 1.10 |
+| code_step_max_ppm (at code) | 313 (1) | 281 (1) | 350 (16) |
+| slope_min to slope_max | 0.858 to 0.865 | 0.733 to 0.762 | 0.943 to 0.948 |
+| step_slope | 0.849 | 0.748 | 0.931 |
 | i_mid_ua | 109.1 | 110.0 | 110.6 |
 | dac_span_low_pct, dac_span_high_pct | 15.1, 15.0 | 14.8, 14.8 | 15.1, 15.1 |
-| spacing_error_ps (no mismatch) | 0.96 | 0.93 | 0.89 |
-| step_settled_4ns_pct, step_settled_pct | 65.6, 96.8 | 57.2, 95.2 | 73.1, 97.7 |
-| step_settle_ns, step_tau_ns | 6.11, 2.00 | 6.96, 2.36 | 5.45, 1.72 |
+| spacing_error_ps (no mismatch) | 2.32 | 2.62 | 2.32 |
+| step_settled_4ns_pct, step_settled_pct | 56.5, 94.9 | 51.4, 92.1 | 66.5, 96.9 |
+| step_settle_ns, step_tau_ns | 6.78, 2.23 | 7.71, 2.58 | 6.06, 1.91 |
 | kick_only_runs, restart_ok | 0, 1 | 0, 1 | 0, 1 |
-| restart_ns, restart_settle_ns | 6.99, 9.72 | 7.26, 10.09 | 6.62, 9.35 |
-| power_mw | 2.02 | 1.79 | 2.31 |
-| cpu_s | 244 | 214 | 288 |
+| restart_ns, restart_settle_ns | 7.59, 14.48 | 7.77, 15.13 | 7.19, 13.82 |
+| power_mw | 2.25 | 1.96 | 2.63 |
+| cpu_s | 275 | 244 | 299 |
 
-The union of the bands covers 450 to 550 MHz at every corner. The fastest band reaches 580 MHz at typical, below the 600 MHz of the row ring_600, because the divided idac spans 15.0% above mid-scale against 16.2% for the previous idac. The slope d ln f / d ln I holds between 0.9 and 1.1 at the typical and fast corners but not at the slow corner, where it is about 0.8. A code step reaches 90% of its frequency step 6.1 ns after the step at typical, 7.0 ns at slow and 5.5 ns at fast, against 4 ns, and the previous idac gave 4.0, 4.8 and 3.5 ns. The latched ring stays latched through a kick alone at every corner, and the enable sequence restarts it. Its first full period begins 6.6 to 7.3 ns after en rises, and every period is within 5% of the steady one from 10.1 ns at the latest.
+The union of the bands covers 450 to 550 MHz at every corner, and the fastest band reaches 694 MHz at typical, past the 600 MHz of the stretch row ring_600. The ring's own configuration (`signoff/ring.toml`, bench `ring --bands`) gave the same bands in the same CI run. The neighbouring bands are now unevenly spaced (0.5 to 5.6% apart against 2.1 to 3.9% on the schematic ring), which the coverage still absorbs because every gap is within the code range. The slope d ln f / d ln I is within 0.9 to 1.1 only at fast, and a code step reaches 90% of its frequency step 6.1 to 7.7 ns after the step against 4 ns. The latched ring stays latched through a kick alone at every corner, and the enable sequence restarts it.
 
-The bench's CPU time by run, in seconds:
-
-| CPU s | idac | reference | sweep_512 | sweep_0 | sweep_1023 | step | restart | all |
-|---|---|---|---|---|---|---|---|---|
-| typ | 12 | 36 | 73 | 25 | 23 | 41 | 33 | 244 |
-| slow | 11 | 37 | 64 | 20 | 21 | 31 | 29 | 214 |
-| fast | 15 | 47 | 93 | 29 | 31 | 42 | 31 | 288 |
-
-The two runs of each pair shared the machine with other work, and the same bench took 184 CPU s at slow and 248 s at fast in runs t4_slow and t4_fast, so the times move by about 15% with the load.
-
-With mismatch and the ring first in the deck, `signoff sim signoff/gauro.toml ring_spacing --corner typ -j 1` gave worst spacing errors of 7.1, 8.4, 8.6, 11.2, 9.7 ps over the five samples of the row, with the loads, at 395 to 432 MHz for band 8 and code 512 and 288 CPU s in all (run final_spacing_typ). The row ring_phase_spacing is therefore not met (see the note on the ring phase spacing). The slow and fast corners were not run with the ring first. With the idac ahead of the ring, the same five samples read 8.7, 14.7, 14.4, 9.0 and 11.3 ps at typical with the divided idac before its code-step glitch fix, and 11.3, 19.1, 13.6, 16.4 and 7.6 ps with the previous idac.
+With mismatch, `ring_spacing` gave worst spacing errors of 7.0 to 16.1 ps over the five samples at typical (16.1 ps at sample 3) in the same CI run, against 2.3 ps without mismatch. The row ring_phase_spacing is therefore not met (see the note on the ring phase spacing). The schematic ring with 16 units gave 7.1 to 11.2 ps before the equalisers and 8.0 to 16.4 ps after them (CI of commit cb99f36).
