@@ -40,14 +40,19 @@ def subckt_body(text, name):
     return match.group(1).split(), lines
 
 
+def turned_round(param):
+    """A device parameter with its drain and source junction names exchanged."""
+    key, equals, value = param.partition("=")
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    return swap.get(key.lower(), key) + equals + value
+
+
 def ring_diode(netlist_text, node="iin"):
     """The ring's own input diode, copied device by device onto the bench node."""
     ports, lines = subckt_body(netlist_text, "ring")
     if len(ports) < 2 or ports[0].lower() != "iin" or ports[-1].lower() != "vss":
         raise FigureError(f"the ring's ports do not start with iin and end with vss: {' '.join(ports)}")
     devices = []
-    # an extracted netlist may give the diode's source first
-    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
     for line in lines:
         tokens = line.split()
         if not (tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[2] == "iin"):
@@ -55,9 +60,8 @@ def ring_diode(netlist_text, node="iin"):
         if tokens[1] == "iin":
             other, params = tokens[3], tokens[5:]
         elif tokens[3] == "iin":
-            other = tokens[1]
-            params = [swap.get(word.split("=")[0].lower(), word.split("=")[0]) + "=" + word.split("=", 1)[1]
-                      if "=" in word else word for word in tokens[5:]]
+            # an extracted netlist may give the diode's source first
+            other, params = tokens[1], [turned_round(word) for word in tokens[5:]]
         else:
             continue
         if other != "vss" or tokens[4] != "vss":
