@@ -67,8 +67,9 @@ def settle_deck(header, netlist, vdd, codes, data_name):
     lines += figures.bias_lines(vdd)
     lines += figures.load_lines(netlist.read_text())
     lines.append("cw_iin iin 0 10f")
-    lines.append("xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd 0 idac")
+    lines.append("xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd 0 idac")
     lines += figures.code_buffers(vdd)
+    lines += figures.range_buffers(figures.NOMINAL_RANGE)
     lines += [f"vcode{bit} a{bit} 0 pwl({bit_wave(codes, bit, vdd)})" for bit in range(figures.BITS)]
     stop = len(codes) * HOLD_NS
     lines += [

@@ -355,7 +355,7 @@ def snapshot_deck(corner, start, include_tx):
         "xterm padp padn inp inn vtt vdd 0 rx_term",
         "xbias ictle iref vdd 0 bias",
         "xctle inp inn vtt outp outn cal ictle vdd 0 ctle",
-        "xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd 0 idac",
+        "xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd 0 idac",
         ring_instance(text) + " vdd 0 ring",
         "xdemux d0 d1 d2 d3 e0 e1 e2 e3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rstn",
         "+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk125 vdd 0 demux",

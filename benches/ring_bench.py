@@ -206,7 +206,7 @@ def check_cells(netlist):
             raise BenchError(f"cell {cell} is missing from {netlist}")
 
 
-def held_idac(netlist, code, folder):
+def held_idac(netlist, code, folder, range_code=idf.NOMINAL_RANGE):
     """A copy of the netlist whose idac holds one code, its core's gates tied to the rails of that code.
 
     The decoder is left out, because in a run at a fixed code it only adds static devices.
@@ -220,8 +220,8 @@ def held_idac(netlist, code, folder):
     if not match or [port.lower() for port in match.group(1).split()[-4:]] != ["iout", "iref", "vdd", "vss"]:
         raise BenchError(f"{netlist}: no idac subcircuit ending in iout iref vdd vss")
     levels = idf.core_levels(code)
-    gates = " ".join("vdd" if levels[port] else "vss" for port in idf.core_ports())
-    path = Path(folder) / f"cells_code_{code}.spice"
+    gates = " ".join(["vdd" if levels[port] else "vss" for port in idf.core_ports()] + idf.range_rails(range_code))
+    path = Path(folder) / f"cells_code_{code}_range_{range_code}.spice"
     path.write_text(text[:match.start(2)] + f"\nxcore {gates} iout iref vdd vss {idf.CORE_NAME}\n"
                     + text[match.end(2):])
     return path

@@ -1,6 +1,7 @@
-.subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd vss
-xcore segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 iout iref vdd vss idac_core
+.subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd vss
+xcore segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 rt1 rt2 rt3 rt4 rt5 rt6 rt7 iout iref vdd vss idac_core
 xdecoder c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 vdd vss idac_decoder
+xrange r0 r1 r2 rt1 rt2 rt3 rt4 rt5 rt6 rt7 vdd vss idac_range
 .ends idac
 
 .subckt idac_decoder c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 vdd vss
@@ -84,10 +85,46 @@ xoddp13 lsbt13 lsbtb13 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 13 up
 xoddp15 lsbt15 lsbtb15 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 15 up
 .ends idac_decoder
 
-.subckt idac_core segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 iout iref vdd vss
+.subckt idac_range r0 r1 r2 rt1 rt2 rt3 rt4 rt5 rt6 rt7 vdd vss
+
+* range thermometer, high from k up
+xrangen1 rtb1 r2 r1 r0 vdd vss sg13g2_nor3_1 $ smallest kit cell, high below 1
+xrangen2 rtb2 r2 r1 vdd vss sg13g2_nor2_1 $ smallest kit cell, high below 2
+xrangen3 rtb3 r1 r0 r2 vdd vss sg13g2_a21oi_1 $ smallest kit cell, high below 3
+xrangen4 rtb4 r2 vdd vss sg13g2_inv_1 $ smallest kit cell, high below 4
+xrangen5 rtb5 r1 r0 r2 vdd vss sg13g2_o21ai_1 $ smallest kit cell, high below 5
+xrangen6 rtb6 r2 r1 vdd vss sg13g2_nand2_1 $ smallest kit cell, high below 6
+xrangen7 rtb7 r2 r1 r0 vdd vss sg13g2_nand3_1 $ smallest kit cell, high below 7
+xrangep1 rt1 rtb1 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 1 up
+xrangep2 rt2 rtb2 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 2 up
+xrangep3 rt3 rtb3 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 3 up
+xrangep4 rt4 rtb4 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 4 up
+xrangep5 rt5 rtb5 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 5 up
+xrangep6 rt6 rtb6 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 6 up
+xrangep7 rt7 rtb7 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 7 up
+.ends idac_range
+
+.subckt idac_core segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 rt1 rt2 rt3 rt4 rt5 rt6 rt7 iout iref vdd vss
 
 * reference and offset
-xref iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=25 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 25 units of 2 uA take the 50 uA reference, wide for a small vdsat
+* reference diode, its units switched by the range code
+* range R keeps 13 units always and adds the groups of every range above R, so the diode holds
+* 61, 49, 39, 31, 25, 20, 16 and 13 units at R = 0 to 7 and every unit of the dac scales by about 1.25 a step
+xref iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=13 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 13 units always on, 3.8 uA each at range 7
+xrefg6 refd6 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3 units, on below range 7
+xrefs6 iref rt7 refd6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefg5 refd5 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 units, on below range 6
+xrefs5 iref rt6 refd5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefg4 refd4 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 units, on below range 5
+xrefs4 iref rt5 refd4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefg3 refd3 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units, on below range 4
+xrefs3 iref rt4 refd3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefg2 refd2 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units, on below range 3
+xrefs2 iref rt3 refd2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefg1 refd1 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 units, on below range 2
+xrefs1 iref rt2 refd1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefg0 refd0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, on at range 0
+xrefs0 iref rt1 refd0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
 xoffset iout iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 18 units, with the 24 that keep segout and finout puts code 512 near 110 uA
 
 * gate bias of fingers, cascodes, lsb units and the finger output level, shifted down from a replica of the ring's diode

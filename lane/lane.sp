@@ -28,7 +28,7 @@ xs6 outp outn ph5 e2 e2b s6t0 s6t1 s6t2 s6t3 s6t4 s6t5 vdd_slicers vss slicer
 xs7 outp outn ph7 e3 e3b s7t0 s7t1 s7t2 s7t3 s7t4 s7t5 vdd_slicers vss slicer
 
 * clocking
-xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd_idac vss idac
+xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd_idac vss idac
 xring iout ring_en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring vss ring
 xdemux d0 d1 d2 d3 e0 e1 e2 e3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rstn
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk125 vdd_demux vss demux

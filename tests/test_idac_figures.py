@@ -309,7 +309,7 @@ CORE = ".subckt idac_core {ports} iout iref vdd vss\n.ends idac_core\n"
 
 
 def test_core_ports_are_checked():
-    ports = idac_figures.core_ports()
+    ports = idac_figures.core_ports() + idac_figures.range_ports()
     idac_figures.check_core(CORE.format(ports=" ".join(ports)))
     swapped = [ports[1], ports[0]] + ports[2:]
     with pytest.raises(idac_figures.FigureError, match="not those the sweep drives"):
@@ -320,7 +320,7 @@ def test_sweep_deck_drives_the_core(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* nokit\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CORE.format(ports=" ".join(idac_figures.core_ports())) + RING)
+    netlist.write_text(CORE.format(ports=" ".join(idac_figures.core_ports() + idac_figures.range_ports())) + RING)
     deck = idac_figures.sweep_deck(header, netlist, 1.2, "sweep.txt")
     assert "idac_core" in deck and "xidac" not in deck and "sg13g2_buf_1" not in deck
     assert ".option reltol=1e-5" in deck and "dc vcode 0 1023 1" in deck

@@ -595,7 +595,9 @@ def test_held_idac_ties_the_core_to_the_rails_of_the_code(tmp_path):
         assert len(lines) == 1 and "idac_decoder" in text and ".subckt ring" in text
         tokens = lines[0].split()
         assert tokens[-5:] == ["iout", "iref", "vdd", "vss", "idac_core"]
-        return dict(zip(idac_figures.core_ports(), tokens[1:-5]))
+        ports = idac_figures.core_ports() + idac_figures.range_ports()
+        assert len(tokens) == len(ports) + 6
+        return dict(zip(ports, tokens[1:-5]))
 
     # 512 is segment 4 with no finger and no lsb unit
     middle = gates(512)
@@ -629,3 +631,38 @@ def test_ring_first_moves_the_ring_ahead_of_every_instance():
         ring_bench.ring_first(text.replace("xring ", "xother "))
     with pytest.raises(ring_bench.BenchError):
         ring_bench.ring_first(text + "xring iin en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring\n")
+
+
+# range search
+
+def ladder(low, ratio=1.21):
+    return {code: low * ratio ** code for code in range(8)}
+
+
+def test_range_search_keeps_the_range_nearest_the_target():
+    # 300 MHz at range 0 puts 500 MHz between ranges 2 (439) and 3 (532), nearer 3
+    kept, probed = rf.range_search(ladder(300e6), 500e6)
+    assert kept == 3
+    assert probed == [4, 2, 3, 1]
+
+
+def test_range_search_reaches_both_ends():
+    assert rf.range_search(ladder(600e6), 500e6)[0] == 0
+    kept, probed = rf.range_search(ladder(100e6), 500e6)
+    assert kept == 7 and probed[:3] == [4, 6, 7]
+
+
+def test_range_search_compares_the_neighbours_in_both_orders():
+    # the binary steps end on 5; 6 lies nearer the target than 5, and so does 4 when the ladder turns
+    upper = {0: 100, 1: 200, 2: 300, 3: 400, 4: 450, 5: 470, 6: 505, 7: 600}
+    assert rf.range_search(upper, 500)[0] == 6
+    lower = {0: 100, 1: 200, 2: 300, 3: 400, 4: 495, 5: 440, 6: 520, 7: 600}
+    kept, probed = rf.range_search(lower, 500)
+    assert kept == 4 and probed == [4, 6, 5]
+
+
+def test_range_search_refuses_missing_or_bad_frequencies():
+    with pytest.raises(rf.FigureError, match="range 7"):
+        rf.range_search({code: 1.0 for code in range(7)}, 1.0)
+    with pytest.raises(rf.FigureError):
+        rf.range_search({**ladder(300e6), 5: float("nan")}, 500e6)

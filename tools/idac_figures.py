@@ -112,6 +112,30 @@ def core_ports():
     return ports
 
 
+RANGES = 8
+NOMINAL_RANGE = 4
+
+
+def range_ports():
+    """Range thermometer ports of the steering core, rt k high from range k up."""
+    return [f"rt{k}" for k in range(1, RANGES)]
+
+
+def range_rails(range_code):
+    """The rail (vdd or vss) of every range port at a range code."""
+    if not 0 <= range_code < RANGES:
+        raise FigureError(f"range {range_code} is outside 0 to {RANGES - 1}")
+    return ["vdd" if range_code >= k else "vss" for k in range(1, RANGES)]
+
+
+def range_buffers(range_code):
+    """Static kit buffers on r0 r1 r2 of the whole cell, from the rails."""
+    if not 0 <= range_code < RANGES:
+        raise FigureError(f"range {range_code} is outside 0 to {RANGES - 1}")
+    return [f"xdriver{bit} r{bit} {'vdd_bias' if range_code >> bit & 1 else '0'} vdd_bias 0 sg13g2_buf_1"
+            for bit in range(3)]
+
+
 def split_code(code):
     if not 0 <= code < CODES:
         raise FigureError(f"code {code} is outside 0 to {CODES - 1}")
@@ -157,7 +181,7 @@ def gate_sources(vdd, node="code"):
 
 def check_core(netlist_text):
     ports, _ = subckt_body(netlist_text, CORE_NAME)
-    expected = core_ports() + ["iout", "iref", "vdd", "vss"]
+    expected = core_ports() + range_ports() + ["iout", "iref", "vdd", "vss"]
     if [port.lower() for port in ports] != expected:
         raise FigureError(f"the ports of {CORE_NAME} are not those the sweep drives: {' '.join(ports)}")
 
@@ -171,8 +195,9 @@ SWEEP_OPTIONS = ".option reltol=1e-5"
 CHECK_OPTIONS = ".option reltol=1e-6 noopiter"
 
 
-def sweep_deck(header, netlist, vdd, data_name):
-    """Every code on the steering core alone, its gates at their final rails from ideal sources."""
+def sweep_deck(header, netlist, vdd, data_name, range_code=NOMINAL_RANGE):
+    """Every code on the steering core alone at one range, its gates at their final rails from ideal
+    sources and its range ports tied to the rails."""
     netlist_text = Path(netlist).read_text()
     check_core(netlist_text)
     lines = [
@@ -186,7 +211,8 @@ def sweep_deck(header, netlist, vdd, data_name):
     lines += load_lines(netlist_text)
     lines.append("vcode code 0 0")
     lines += gate_sources(vdd)
-    lines.append(f"xcore {' '.join('gate_' + port for port in core_ports())} iout iref vdd 0 {CORE_NAME}")
+    gates = [f"gate_{port}" for port in core_ports()] + [rail.replace("vss", "0") for rail in range_rails(range_code)]
+    lines.append(f"xcore {' '.join(gates)} iout iref vdd 0 {CORE_NAME}")
     lines += [
         "",
         SWEEP_OPTIONS,
@@ -216,13 +242,13 @@ def write_csv(path, currents):
             handle.write(f"{code},{current:.9e}\n")
 
 
-def run_sweep(header, netlist, vdd, folder):
-    """Output and supply current at every code; idac_current.csv is written beside the run."""
+def run_sweep(header, netlist, vdd, folder, range_code=NOMINAL_RANGE):
+    """Output and supply current at every code of one range; idac_current.csv is written beside the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = f"{SWEEP_NAME}.txt"
     try:
-        spice_run.run(folder, SWEEP_NAME, sweep_deck(header, netlist, vdd, data), expect=[data],
+        spice_run.run(folder, SWEEP_NAME, sweep_deck(header, netlist, vdd, data, range_code), expect=[data],
                       minutes=SWEEP_MINUTES)
     except spice_run.SpiceError as error:
         raise FigureError(str(error)) from None
@@ -231,12 +257,12 @@ def run_sweep(header, netlist, vdd, folder):
     return currents, supply
 
 
-def sweep_currents(header, netlist, vdd, folder):
-    """The idac's DC output current in A at every code, written to idac_current.csv in folder.
+def sweep_currents(header, netlist, vdd, folder, range_code=NOMINAL_RANGE):
+    """The idac's DC output current in A at every code of one range, written to idac_current.csv in folder.
 
     header and netlist are the corner's kit header and a netlist that holds idac, bias and ring.
     """
-    currents, _ = run_sweep(header, netlist, vdd, folder)
+    currents, _ = run_sweep(header, netlist, vdd, folder, range_code)
     return [float(current) for current in currents]
 
 
@@ -259,7 +285,7 @@ def gate_probes(instance="xidac"):
     return " ".join(f"v({instance}.{port})" for port in core_ports())
 
 
-def cell_deck(header, netlist, vdd, codes, data_name, after=()):
+def cell_deck(header, netlist, vdd, codes, data_name, after=(), range_code=NOMINAL_RANGE):
     """The whole cell, decoder included, through kit buffers into the ring's diode, one code a sweep
     point, with the output current and every gate of the core; after holds control lines that run at
     the last point."""
@@ -276,8 +302,9 @@ def cell_deck(header, netlist, vdd, codes, data_name, after=()):
     ]
     lines += bias_lines(vdd)
     lines += load_lines(netlist_text)
-    lines.append("xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd 0 idac")
+    lines.append("xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd 0 idac")
     lines += code_buffers(vdd)
+    lines += range_buffers(range_code)
     for bit in range(BITS):
         level = f"floor((v(code)+0.5)/{1 << bit})-2*floor((v(code)+0.5)/{1 << (bit + 1)})"
         lines.append(f"bbit{bit} a{bit} 0 v={vdd}*({level})")
@@ -339,14 +366,14 @@ def cell_against_core(cell_currents, core_currents, codes):
     return float(np.max(np.abs(np.asarray(cell_currents, dtype=float) - core_currents[list(codes)]))) / lsb
 
 
-def run_check(header, netlist, vdd, folder, core_currents, after=()):
+def run_check(header, netlist, vdd, folder, core_currents, after=(), range_code=NOMINAL_RANGE):
     """The whole cell at CELL_CODES: its decoder must give the core's gate pattern and its current must
     lie within CHECK_LSB of the core sweep. Returns the distance in LSB and the log, which holds what
     the control lines in after printed at the last code."""
     folder = Path(folder)
     data = f"{CELL_NAME}.txt"
     try:
-        result = spice_run.run(folder, CELL_NAME, cell_deck(header, netlist, vdd, CELL_CODES, data, after),
+        result = spice_run.run(folder, CELL_NAME, cell_deck(header, netlist, vdd, CELL_CODES, data, after, range_code),
                                expect=[data], minutes=CELL_MINUTES)
     except spice_run.SpiceError as error:
         raise FigureError(str(error)) from None

@@ -459,3 +459,35 @@ def read_table(path):
     for (band, code), value in rows.items():
         table[band, code] = value
     return table
+
+
+# range search of the sequencer
+
+RANGES = 8
+FIRST_RANGE = 4
+
+
+def range_search(frequencies, target):
+    """The range that the sequencer keeps and every range it probes on the way, from band 8 at mid-scale.
+
+    frequencies maps each range 0 to 7 to its frequency. The search sets the range bits from the top,
+    keeping a bit whose probe runs slow, then probes the neighbours of the result and keeps the range
+    nearest the target, the lower one on a tie. Returns (kept, probed) with probed in probe order.
+    """
+    missing = [code for code in range(RANGES) if code not in frequencies]
+    if missing:
+        raise FigureError(f"no frequency for range {missing[0]}")
+    values = [float(frequencies[code]) for code in range(RANGES)]
+    if not all(math.isfinite(value) and value > 0 for value in values) or not target > 0:
+        raise FigureError("range frequencies and the target must be positive and finite")
+    probed = []
+    result = 0
+    for bit in (2, 1, 0):
+        code = result | 1 << bit
+        probed.append(code)
+        if values[code] < target:
+            result = code
+    candidates = [code for code in (result - 1, result, result + 1) if 0 <= code < RANGES]
+    probed += [code for code in candidates if code not in probed]
+    kept = min(candidates, key=lambda code: (abs(values[code] - target), code))
+    return kept, probed

@@ -120,7 +120,7 @@ def pwl_source(name, node, points, vdd):
 # deck
 
 def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE, en=(), kick=(),
-         initial=None, saves=(), loads=True, data=False, ideal=None):
+         initial=None, saves=(), loads=True, data=False, ideal=None, range_code=idac_figures.NOMINAL_RANGE):
     """A transient deck of ring, idac and bias with eight slicers and the demux as loads.
 
     band and code are a value or a schedule [(0, value), (time ns, value), ...]; en and kick are
@@ -131,6 +131,7 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
     outputs carry their wire loads, as in the lane. With ideal (the idac's
     DC current at every code, only without the loads), an ideal source that follows the code
     schedule with those currents takes the place of the idac, its code lines and the bias block.
+    range_code holds the idac's range lines static.
     """
     if ideal is not None and loads:
         raise ValueError("an ideal idac goes without the loads")
@@ -163,6 +164,9 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
             points = level_wave(bit_changes(codes, bit), (codes[0][1] >> bit) & 1)
             lines.append(pwl_source(f"c{bit}", f"c{bit}_in", points, vdd))
             lines.append(f"xbc{bit} c{bit} c{bit}_in vdd 0 sg13g2_buf_1")
+        for bit in range(3):
+            lines.append(f"vr{bit} r{bit}_in 0 {vdd if range_code >> bit & 1 else 0}")
+            lines.append(f"xbr{bit} r{bit} r{bit}_in vdd 0 sg13g2_buf_1")
     lines += [
         "xbtrimhi trim_hi vdd vdd 0 sg13g2_buf_1",
         "xbtrimlo trim_lo 0 vdd 0 sg13g2_buf_1",
@@ -170,7 +174,7 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
         "* clocking under test, the probe is a 0 V source for the dac current",
     ]
     if ideal is None:
-        lines += ["xbias ictle iref vdd 0 bias", "xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iout iref vdd_idac 0 idac"]
+        lines += ["xbias ictle iref vdd 0 bias", "xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd_idac 0 idac"]
     else:
         lines.append(ideal_source(codes, ideal))
     lines += [
@@ -232,6 +236,7 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
     lines += [f"cw_{output} {output} 0 15f" for output in outputs]
     if loads and data:
         controls = ["en", "kick", "rstn", "cal"] + [f"b{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(10)]
+        controls += [f"r{bit}" for bit in range(3)]
         lines += [f"cw_{line} {line} 0 30f" for line in controls]
         lines += [f"cw_{output}b {output}b 0 2f" for output in outputs]
     if initial:
@@ -275,11 +280,13 @@ def levels(fractions, vdd):
 
 # start run from the running pattern
 
-def start_run(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, name="reference_start", ideal=None):
+def start_run(header, netlist, vdd, folder, band=MID_BAND, code=MID_CODE, name="reference_start", ideal=None,
+              range_code=idac_figures.NOMINAL_RANGE):
     """Frequency and the ring's inner nodes at the last rising edge of ph0 of a short run without the
     loads, started from RUNNING (with ideal, on an ideal idac, see deck)."""
     columns, cpu = simulate(header, netlist, vdd, folder, name, START_NS, saves=SNAPSHOT_NODES,
-                            band=band, code=code, initial=levels(RUNNING, vdd), loads=False, ideal=ideal)
+                            band=band, code=code, initial=levels(RUNNING, vdd), loads=False, ideal=ideal,
+                            range_code=range_code)
     start, stop = (START_NS - SPACING_WINDOW_NS) * 1e-9, START_NS * 1e-9
     return {"f_hz": rf.frequency(rf.phase_edges(columns, vdd), start, stop),
             "snapshot": last_edge_state(columns, vdd, START_NS - SPACING_WINDOW_NS, START_NS, name), "cpu_s": cpu}
@@ -318,7 +325,7 @@ def segments(bands, code, period, lead, settle, currents):
 
 
 def band_sweep(header, netlist, vdd, folder, code, bands, initial, segment_list, step_to=None, settle=None,
-               ideal=None):
+               ideal=None, range_code=idac_figures.NOMINAL_RANGE):
     """Frequency of each band at one code from one run that switches the band every segment.
 
     With step_to, the code steps there at the end of the last segment and the run goes on for the
@@ -330,7 +337,8 @@ def band_sweep(header, netlist, vdd, folder, code, bands, initial, segment_list,
     codes = code if step_to is None else [(0.0, code), (end, step_to)]
     stop = end if step_to is None else end + STEP_AFTER_NS[1]
     columns, cpu = simulate(header, netlist, vdd, folder, f"sweep_{code}", stop,
-                            band=schedule, code=codes, initial=initial, loads=False, ideal=ideal)
+                            band=schedule, code=codes, initial=initial, loads=False, ideal=ideal,
+                            range_code=range_code)
     edges = rf.phase_edges(columns, vdd)
     if settle is None:
         settle = SETTLE_NS if code == MID_CODE else END_SETTLE_NS
