@@ -348,6 +348,9 @@ def snapshot_deck(corner, start, include_tx):
     for bit in range(10):
         level = "high" if start["code"] >> bit & 1 else "low"
         lines.append(f"xd_c{bit} c{bit} {level} vdd 0 sg13g2_buf_1")
+    for bit in range(3):
+        level = "high" if start["range"] >> bit & 1 else "low"
+        lines.append(f"xd_r{bit} r{bit} {level} vdd 0 sg13g2_buf_1")
     lines += ["xd_trim_high trim_high high vdd 0 sg13g2_buf_4", "xd_trim_low trim_low low vdd 0 sg13g2_buf_4"]
     lines += [
         "",
@@ -372,6 +375,7 @@ def snapshot_deck(corner, start, include_tx):
     loads |= {f"dq{k}": "15f" for k in range(8)} | {f"eq{k}": "15f" for k in range(8)}
     loads |= {"clk250": "20f", "clk125": "20f", "cal": "30f", "kick": "30f", "rstn": "30f"}
     loads |= {f"b{k}": "30f" for k in range(4)} | {f"c{k}": "30f" for k in range(10)}
+    loads |= {f"r{k}": "30f" for k in range(3)}
     loads |= {"trim_high": "720f", "trim_low": "720f"}
     lines += [f"cw_{net} {net} 0 {value}" for net, value in loads.items()]
     lines += [
@@ -398,7 +402,7 @@ def snapshot_deck(corner, start, include_tx):
 STATE_BLOCKS = ("xring", "xbias")
 STATE_PORTS = {"iout": "iout", "iref": "iref", "ictle": "ictle", "kick": "kick", "en": "ring_en"}
 STATE_PORTS |= {f"ph{k}": f"ph{k}" for k in range(8)} | {f"b{k}": f"b{k}" for k in range(4)}
-STATE_PORTS |= {f"c{k}": f"c{k}" for k in range(10)}
+STATE_PORTS |= {f"c{k}": f"c{k}" for k in range(10)} | {f"r{k}": f"r{k}" for k in range(3)}
 
 
 def state_nets(vectors):

@@ -35,7 +35,7 @@ xdemux d0 d1 d2 d3 e0 e1 e2 e3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rstn
 
 * logic with its kit cells
 xlogic refclk por_n clk250 clk125 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5
-+ eq6 eq7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 kick ring_en cal
++ eq6 eq7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 r0 r1 r2 kick ring_en cal
 + rstn s0t0 s0t1 s0t2 s0t3 s0t4 s0t5 s1t0 s1t1 s1t2 s1t3 s1t4 s1t5 s2t0 s2t1 s2t2 s2t3 s2t4
 + s2t5 s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s5t0 s5t1 s5t2 s5t3 s5t4
 + s5t5 s6t0 s6t1 s6t2 s6t3 s6t4 s6t5 s7t0 s7t1 s7t2 s7t3 s7t4 s7t5 vdd_logic vss rx_logic_io
@@ -114,6 +114,9 @@ cw_c6 c6 vss 30f
 cw_c7 c7 vss 30f
 cw_c8 c8 vss 30f
 cw_c9 c9 vss 30f
+cw_r0 r0 vss 30f
+cw_r1 r1 vss 30f
+cw_r2 r2 vss 30f
 cw_s0t0 s0t0 vss 30f
 cw_s0t1 s0t1 vss 30f
 cw_s0t2 s0t2 vss 30f

@@ -1,4 +1,4 @@
-SOURCES = rx_logic.sv sequencer.sv register_block.sv freq_counter.sv handshake.sv reset_sync.sv \
+SOURCES = rx_logic.sv sequencer.sv frequency_search.sv register_block.sv freq_counter.sv handshake.sv reset_sync.sv \
           bit_sync.sv word_capture.sv bang_bang.sv loop_filter.sv rx_monitor.sv prbs_generator.sv \
           prbs_check.sv
 BUILD = ../build/rtl

@@ -21,6 +21,7 @@ module register_block (
   input  logic [7:0]  cal_fail,
   input  logic        prbs_sync,
   input  logic [3:0]  band,
+  input  logic [2:0]  dac_range,
   input  logic [47:0] trim,
   input  logic [15:0] count,
   input  logic        snapshot_valid,
@@ -28,7 +29,7 @@ module register_block (
 );
   localparam logic [4:0] STATUS = 5'h00, CAL_FAIL = 5'h01, PRBS_ERRORS = 5'h02, LOOP_CODE = 5'h03,
                          INTEGRAL_LOW = 5'h04, INTEGRAL_HIGH = 5'h05, COUNT = 5'h06,
-                         LATE = 5'h07, EARLY = 5'h08, GLITCHES = 5'h09, TRIM0 = 5'h10, TRIM1 = 5'h11, TRIM2 = 5'h12,
+                         LATE = 5'h07, EARLY = 5'h08, GLITCHES = 5'h09, DAC_RANGE = 5'h0a, TRIM0 = 5'h10, TRIM1 = 5'h11, TRIM2 = 5'h12,
                          TRIM3 = 5'h13, TRIM4 = 5'h14, TRIM5 = 5'h15, TRIM6 = 5'h16, TRIM7 = 5'h17,
                          LOAD_CODE = 5'h1e, CONTROL = 5'h1f;
 
@@ -87,6 +88,7 @@ module register_block (
       LATE:          reg_rdata = {3'd0, late};
       EARLY:         reg_rdata = {3'd0, early};
       GLITCHES:      reg_rdata = {3'd0, glitches};
+      DAC_RANGE:     reg_rdata = {13'd0, dac_range};
       LOAD_CODE:     reg_rdata = {6'd0, written_code};
       CONTROL:       reg_rdata = {8'd0, long_mode, kick_gain, start_band};
       TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRIM6, TRIM7:

@@ -9,6 +9,7 @@ module rx_logic (
   input  logic        preset_valid,
   input  logic [3:0]  preset_band,
   input  logic [9:0]  preset_code,
+  input  logic [2:0]  preset_range,
   input  logic [17:0] preset_integral,
   input  logic [7:0]  preset_sigma,
   input  logic [47:0] preset_trim,
@@ -19,6 +20,7 @@ module rx_logic (
   input  logic [15:0] reg_wdata,
   output logic [9:0]  code,
   output logic [3:0]  band,
+  output logic [2:0]  dac_range,
   output logic        ring_en,
   output logic        kick,
   output logic        cal,
@@ -52,6 +54,7 @@ module rx_logic (
   logic [2:0]  sequence_step;
   logic        sequence_locked;
   logic [3:0]  sequence_band;
+  logic [2:0]  sequence_range;
   logic [47:0] sequence_trim;
   logic        kick_hold;
   logic        rstn_release;
@@ -126,13 +129,13 @@ module rx_logic (
     .clk_ref, .rst_ref_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
     .start_band, .kick_gain(gain_override), .long_mode, .restart, .code_write, .written_code,
     .step, .locked, .rail(rail_seen), .error_step, .cal_fail, .prbs_sync(sync_seen),
-    .band, .trim, .count, .snapshot_valid(votes_received), .snapshot(votes_seen)
+    .band, .dac_range, .trim, .count, .snapshot_valid(votes_received), .snapshot(votes_seen)
   );
 
   sequencer control (
-    .clk_ref, .rst_ref_n, .preset_valid, .preset_band, .preset_trim, .preset_locked,
+    .clk_ref, .rst_ref_n, .preset_valid, .preset_band, .preset_range, .preset_trim, .preset_locked,
     .start_band, .restart, .code_written(code_write), .rail(rail_seen),
-    .step(sequence_step), .error_step, .locked(sequence_locked), .band(sequence_band),
+    .step(sequence_step), .error_step, .locked(sequence_locked), .band(sequence_band), .dac_range(sequence_range),
     .trim(sequence_trim), .cal_fail, .cal, .ring_en, .kick_hold, .rstn_release, .loop_clear,
     .loop_enable, .preset_arm, .preset_open, .running,
     .count_start, .count_abort, .count_window, .count_done, .count_stopped, .count,
@@ -149,7 +152,8 @@ module rx_logic (
   assign preset_running = por_n & preset_valid & preset_arm;
   assign kick   = kick_hold & ~preset_running;
   assign rstn   = rstn_release | preset_running;
-  assign band   = preset_open ? preset_band : sequence_band;
+  assign band      = preset_open ? preset_band : sequence_band;
+  assign dac_range = preset_open ? preset_range : sequence_range;
   assign trim   = preset_open ? preset_trim : sequence_trim;
   assign locked = preset_open ? preset_locked : sequence_locked;
   assign step   = preset_open ? 3'd5 : sequence_step;

@@ -4,6 +4,7 @@ module sequencer (
   input  logic        rst_ref_n,
   input  logic        preset_valid,
   input  logic [3:0]  preset_band,
+  input  logic [2:0]  preset_range,
   input  logic [47:0] preset_trim,
   input  logic        preset_locked,
   input  logic [3:0]  start_band,
@@ -14,6 +15,7 @@ module sequencer (
   output logic [2:0]  error_step,
   output logic        locked,
   output logic [3:0]  band,
+  output logic [2:0]  dac_range,
   output logic [47:0] trim,
   output logic [7:0]  cal_fail,
   output logic        cal,
@@ -45,12 +47,13 @@ module sequencer (
                          PHASE = 3'd4, TRACK = 3'd5, ERROR = 3'd6;
 
   // reference cycles of 8 ns
-  localparam logic [13:0] LIMIT_START = 14'd1250, LIMIT_CALIBRATE = 14'd6250, LIMIT_BAND = 14'd2500,
+  localparam logic [13:0] LIMIT_START = 14'd1250, LIMIT_CALIBRATE = 14'd6250, LIMIT_BAND = 14'd3750,
                           LIMIT_FREQUENCY = 14'd10000, LIMIT_PHASE = 14'd3750;
   localparam logic [7:0]  RING_OFF = 8'd32, KICK_HOLD = 8'd16, RING_SETTLE = 8'd16,
-                          CAL_SETTLE = 8'd32, BAND_SETTLE = 8'd16, CODE_SETTLE = 8'd8;
-  localparam logic [10:0] ALIVE_WINDOW = 11'd64, COARSE_WINDOW = 11'd256, FINE_WINDOW = 11'd1024;
-  localparam logic [15:0] ALIVE_EDGES = 16'd32, COARSE_TARGET = 16'd512, FINE_TARGET = 16'd2048;
+                          CAL_SETTLE = 8'd32, BAND_SETTLE = 8'd16;
+  localparam logic [10:0] ALIVE_WINDOW = 11'd64, FINE_WINDOW = 11'd1024;
+  localparam logic [15:0] ALIVE_EDGES = 16'd32, FINE_TARGET = 16'd2048;
+  localparam logic [1:0]  RANGE_SEARCH = 2'd0, BAND_SEARCH = 2'd1, COARSE_SEARCH = 2'd2, FINE_SEARCH = 2'd3;
   localparam logic [15:0] LOCK_TOLERANCE = 16'd2;
   localparam logic [13:0] MIN_TRANSITIONS = 14'd512;
 
@@ -60,27 +63,30 @@ module sequencer (
   logic [7:0]  delay;
   logic [2:0]  bit_index;
   logic [1:0]  results;
-  logic [15:0] measured;
-  logic [3:0]  band_result;
-  logic [3:0]  best_band;
-  logic [15:0] best_error;
-  logic [9:0]  code_prefix;
   logic [9:0]  code_base;
-  logic [4:0]  offset;
   logic        window_seen;
   logic        frequency_ok;
   logic        bad_window;
   logic        good_window;
   logic [13:0] limit;
   logic [15:0] error;
-  logic [15:0] target;
   logic [13:0] transitions;
   logic [13:0] imbalance;
   logic        balanced;
   logic        lost;
-  logic [3:0]  candidate;
-  logic        candidate_valid;
   logic [10:0] coarse_centre;
+  logic        step_count_start;
+  logic [10:0] step_window;
+  logic        search_start;
+  logic [1:0]  search_kind;
+  logic        search_busy;
+  logic        search_done;
+  logic        search_stopped;
+  logic [9:0]  search_result;
+  logic        search_write;
+  logic [9:0]  search_trial;
+  logic        search_count_start;
+  logic [10:0] search_window;
 
   always_comb
     case (step)
@@ -91,9 +97,19 @@ module sequencer (
       default:   limit = LIMIT_PHASE;
     endcase
 
-  // count error against the window's target
-  assign target = (count_window == FINE_WINDOW) ? FINE_TARGET : COARSE_TARGET;
-  assign error  = (count > target) ? count - target : target - count;
+  // range, band and code searches share one count-and-compare engine
+  frequency_search engine (
+    .clk_ref, .rst_ref_n, .start(search_start), .abort(count_abort), .kind(search_kind), .base(code_base),
+    .busy(search_busy), .done(search_done), .stopped(search_stopped), .result(search_result),
+    .trial_write(search_write), .trial(search_trial), .load_done,
+    .count_start(search_count_start), .count_window(search_window), .count_done, .count_stopped, .count
+  );
+
+  assign count_start  = step_count_start | search_count_start;
+  assign count_window = search_busy ? search_window : step_window;
+
+  // lock check against the fine window's target
+  assign error = (count > FINE_TARGET) ? count - FINE_TARGET : FINE_TARGET - count;
 
   // lock from the votes of one jitter period
   assign transitions = {1'b0, late_total} + {1'b0, early_total};
@@ -103,77 +119,71 @@ module sequencer (
                     && {1'b0, glitch_total, 8'd0} <= {8'd0, transitions};
   assign lost        = transitions < MIN_TRANSITIONS || {imbalance, 2'b00} > {2'b00, transitions} + {1'b0, transitions, 1'b0};
 
-  // the next unmeasured band of the found one and its neighbours
-  always_comb begin
-    candidate       = band_result;
-    candidate_valid = 1'b0;
-    if (!measured[band_result]) begin
-      candidate       = band_result;
-      candidate_valid = 1'b1;
-    end else if (band_result != 4'd0 && !measured[band_result - 4'd1]) begin
-      candidate       = band_result - 4'd1;
-      candidate_valid = 1'b1;
-    end else if (band_result != 4'd15 && !measured[band_result + 4'd1]) begin
-      candidate       = band_result + 4'd1;
-      candidate_valid = 1'b1;
-    end
-  end
-
   // the fine search spans 32 codes around the middle of the coarse bin
-  assign coarse_centre = {1'b0, code_prefix} + 11'd8;
+  assign coarse_centre = {1'b0, search_result} + 11'd8;
 
   assign preset_open = preset_valid && !initialized;
   assign running     = initialized;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      initialized  <= 1'b0;
-      step         <= START;
-      error_step   <= START;
-      stage        <= '0;
-      timer        <= '0;
-      delay        <= '0;
-      bit_index    <= '0;
-      results      <= '0;
-      measured     <= '0;
-      band_result  <= '0;
-      best_band    <= '0;
-      best_error   <= '1;
-      code_prefix  <= '0;
-      code_base    <= '0;
-      offset       <= '0;
-      window_seen  <= 1'b0;
-      frequency_ok <= 1'b0;
-      bad_window   <= 1'b0;
-      good_window  <= 1'b0;
-      locked       <= 1'b0;
-      band         <= 4'd8;
-      trim         <= {8{6'd32}};
-      cal_fail     <= '0;
-      cal          <= 1'b0;
-      ring_en      <= 1'b1;
-      kick_hold    <= 1'b1;
-      rstn_release <= 1'b0;
-      loop_clear   <= 1'b0;
-      loop_enable  <= 1'b0;
-      preset_arm   <= 1'b1;
-      count_start  <= 1'b0;
-      count_abort  <= 1'b0;
-      count_window <= ALIVE_WINDOW;
-      load_start   <= 1'b0;
-      load_code    <= 10'd512;
+      initialized      <= 1'b0;
+      step             <= START;
+      error_step       <= START;
+      stage            <= '0;
+      timer            <= '0;
+      delay            <= '0;
+      bit_index        <= '0;
+      results          <= '0;
+      code_base        <= '0;
+      window_seen      <= 1'b0;
+      frequency_ok     <= 1'b0;
+      bad_window       <= 1'b0;
+      good_window      <= 1'b0;
+      locked           <= 1'b0;
+      band             <= 4'd8;
+      dac_range        <= 3'd4;
+      trim             <= {8{6'd32}};
+      cal_fail         <= '0;
+      cal              <= 1'b0;
+      ring_en          <= 1'b1;
+      kick_hold        <= 1'b1;
+      rstn_release     <= 1'b0;
+      loop_clear       <= 1'b0;
+      loop_enable      <= 1'b0;
+      preset_arm       <= 1'b1;
+      step_count_start <= 1'b0;
+      count_abort      <= 1'b0;
+      step_window      <= ALIVE_WINDOW;
+      search_start     <= 1'b0;
+      search_kind      <= RANGE_SEARCH;
+      load_start       <= 1'b0;
+      load_code        <= 10'd512;
     end else begin
-      count_start <= 1'b0;
-      count_abort <= 1'b0;
-      load_start  <= 1'b0;
+      step_count_start <= 1'b0;
+      count_abort      <= 1'b0;
+      search_start     <= 1'b0;
+      load_start       <= 1'b0;
       if (delay != 0) delay <= delay - 8'd1;
       if (step != TRACK && step != ERROR) timer <= timer + 14'd1;
+
+      // trial settings of the search in progress
+      if (search_write && (step == BAND || step == FREQUENCY))
+        case (search_kind)
+          RANGE_SEARCH: dac_range <= search_trial[2:0];
+          BAND_SEARCH:  band      <= search_trial[3:0];
+          default: begin
+            load_code  <= search_trial;
+            load_start <= 1'b1;
+          end
+        endcase
 
       if (!initialized) begin
         // preset or full bring-up, decided once at por release
         initialized <= 1'b1;
         if (preset_valid) begin
           band         <= preset_band;
+          dac_range    <= preset_range;
           trim         <= preset_trim;
           locked       <= preset_locked;
           kick_hold    <= 1'b0;
@@ -211,6 +221,10 @@ module sequencer (
         loop_enable <= 1'b0;
         loop_clear  <= 1'b0;
         count_abort <= 1'b1;
+      end else if (search_done && search_stopped && (step == BAND || step == FREQUENCY)) begin
+        error_step  <= step;
+        step        <= ERROR;
+        loop_enable <= 1'b0;
       end else if (delay == 0) begin
         case (step)
           START:
@@ -222,6 +236,7 @@ module sequencer (
                 kick_hold  <= 1'b1;
                 loop_clear <= 1'b1;
                 band       <= start_band;
+                dac_range  <= 3'd4;
                 delay      <= RING_OFF;
                 stage      <= 5'd1;
               end
@@ -238,8 +253,8 @@ module sequencer (
                 stage        <= 5'd3;
               end
               5'd3: begin
-                count_window <= ALIVE_WINDOW;
-                count_start  <= 1'b1;
+                step_window      <= ALIVE_WINDOW;
+                step_count_start <= 1'b1;
                 stage        <= 5'd4;
               end
               default:
@@ -301,52 +316,22 @@ module sequencer (
               end
               5'd1:
                 if (load_done) begin
-                  measured    <= '0;
-                  band_result <= '0;
-                  best_error <= '1;
-                  bit_index  <= 3'd3;
-                  band       <= 4'd8;
-                  delay      <= BAND_SETTLE;
-                  stage      <= 5'd2;
+                  band         <= 4'd8;
+                  search_kind  <= RANGE_SEARCH;
+                  search_start <= 1'b1;
+                  stage        <= 5'd2;
                 end
-              5'd2: begin
-                count_window <= COARSE_WINDOW;
-                count_start  <= 1'b1;
-                stage        <= 5'd3;
-              end
-              5'd3:
-                if (count_done) begin
-                  if (count_stopped) begin
-                    error_step  <= BAND;
-                    step        <= ERROR;
-                    loop_enable <= 1'b0;
-                  end else begin
-                    measured[band] <= 1'b1;
-                    if (error < best_error) begin
-                      best_error <= error;
-                      best_band  <= band;
-                    end
-                    // a higher band is faster, so a slow count keeps the bit
-                    if (count < COARSE_TARGET && bit_index != 3'd7) band_result <= band;
-                    if (bit_index != 0 && bit_index != 3'd7) begin
-                      band[bit_index[1:0]]        <= (count < COARSE_TARGET);
-                      band[bit_index[1:0] - 2'd1] <= 1'b1;
-                      bit_index           <= bit_index - 3'd1;
-                      delay               <= BAND_SETTLE;
-                      stage               <= 5'd2;
-                    end else begin
-                      bit_index <= 3'd7;
-                      stage     <= 5'd4;
-                    end
-                  end
+              // the range first at band 8, then the band at the range kept
+              5'd2:
+                if (search_done) begin
+                  dac_range    <= search_result[2:0];
+                  search_kind  <= BAND_SEARCH;
+                  search_start <= 1'b1;
+                  stage        <= 5'd3;
                 end
               default:
-                if (candidate_valid) begin
-                  band  <= candidate;
-                  delay <= BAND_SETTLE;
-                  stage <= 5'd2;
-                end else begin
-                  band  <= best_band;
+                if (search_done) begin
+                  band  <= search_result[3:0];
                   step  <= FREQUENCY;
                   stage <= '0;
                   timer <= '0;
@@ -358,87 +343,27 @@ module sequencer (
             case (stage)
               // coarse, six bits at 256 reference cycles
               5'd0: begin
-                code_prefix <= '0;
-                bit_index   <= 3'd5;
-                load_code   <= 10'd512;
-                load_start  <= 1'b1;
-                stage       <= 5'd1;
+                search_kind  <= COARSE_SEARCH;
+                search_start <= 1'b1;
+                stage        <= 5'd1;
               end
-              5'd1:
-                if (load_done) begin
-                  delay <= CODE_SETTLE;
-                  stage <= 5'd2;
-                end
-              5'd2: begin
-                count_window <= COARSE_WINDOW;
-                count_start  <= 1'b1;
-                stage        <= 5'd3;
-              end
-              5'd3:
-                if (count_done) begin
-                  if (count_stopped) begin
-                    error_step  <= FREQUENCY;
-                    step        <= ERROR;
-                    loop_enable <= 1'b0;
-                  end else begin
-                    if (count < COARSE_TARGET) code_prefix <= load_code;
-                    if (bit_index != 0) begin
-                      load_code  <= ((count < COARSE_TARGET) ? load_code : code_prefix)
-                                  | (10'd1 << ({1'b0, bit_index} + 4'd3));
-                      bit_index  <= bit_index - 3'd1;
-                      load_start <= 1'b1;
-                      stage      <= 5'd1;
-                    end else begin
-                      stage <= 5'd4;
-                    end
-                  end
-                end
               // re-centre, then four bits at 1024 reference cycles
-              5'd4: begin
-                if (coarse_centre < 11'd16)        code_base <= 10'd0;
-                else if (coarse_centre > 11'd1008) code_base <= 10'd992;
-                else                               code_base <= 10'(coarse_centre - 11'd16);
-                offset    <= '0;
-                bit_index <= 3'd4;
-                stage     <= 5'd5;
-              end
-              5'd5: begin
-                load_code  <= code_base + 10'(offset | 5'(5'd1 << bit_index));
-                load_start <= 1'b1;
-                stage      <= 5'd6;
-              end
-              5'd6:
-                if (load_done) begin
-                  delay <= CODE_SETTLE;
-                  stage <= 5'd7;
-                end
-              5'd7: begin
-                count_window <= FINE_WINDOW;
-                count_start  <= 1'b1;
-                stage        <= 5'd8;
-              end
-              5'd8:
-                if (count_done) begin
-                  if (count_stopped) begin
-                    error_step  <= FREQUENCY;
-                    step        <= ERROR;
-                    loop_enable <= 1'b0;
-                  end else begin
-                    if (count < FINE_TARGET) offset[bit_index] <= 1'b1;
-                    if (bit_index != 3'd1) begin
-                      bit_index <= bit_index - 3'd1;
-                      stage     <= 5'd5;
-                    end else begin
-                      stage <= 5'd9;
-                    end
-                  end
+              5'd1:
+                if (search_done) begin
+                  if (coarse_centre < 11'd16)        code_base <= 10'd0;
+                  else if (coarse_centre > 11'd1008) code_base <= 10'd992;
+                  else                               code_base <= 10'(coarse_centre - 11'd16);
+                  search_kind  <= FINE_SEARCH;
+                  search_start <= 1'b1;
+                  stage        <= 5'd2;
                 end
               // middle of the last two-code bin
-              5'd9: begin
-                load_code  <= code_base + 10'(offset) + 10'd1;
-                load_start <= 1'b1;
-                stage      <= 5'd10;
-              end
+              5'd2:
+                if (search_done) begin
+                  load_code  <= code_base + search_result + 10'd1;
+                  load_start <= 1'b1;
+                  stage      <= 5'd3;
+                end
               default:
                 if (load_done) begin
                   step  <= PHASE;
@@ -455,8 +380,8 @@ module sequencer (
                 frequency_ok <= 1'b0;
                 bad_window   <= 1'b0;
                 good_window  <= 1'b0;
-                count_window <= FINE_WINDOW;
-                count_start  <= 1'b1;
+                step_window      <= FINE_WINDOW;
+                step_count_start <= 1'b1;
                 stage        <= 5'd1;
               end
               default:
@@ -481,7 +406,7 @@ module sequencer (
                 end else begin
                   if (count_done) begin
                     frequency_ok <= (error <= LOCK_TOLERANCE);
-                    count_start  <= 1'b1;
+                    step_count_start <= 1'b1;
                   end
                   if (votes_received) begin
                     // the first window may hold votes from before the loop closed

@@ -22,7 +22,7 @@ def test_start_file_is_read():
     assert start["trims"] == [32, 30, 33, 32, 29, 35, 32, 31]
     assert start["phase_ui"] == pytest.approx(-0.012)
     assert start["ring_f_hz"] == pytest.approx(500.15e6)
-    assert start["corner"] == "typ" and start["locked"] == 1
+    assert start["corner"] == "typ" and start["locked"] == 1 and start["range"] == 4
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -88,7 +88,7 @@ def state_vectors():
              "kickb", "pa0", "pb0"]
     vectors = {f"v(xring.{name})": numpy.full(2, 0.5) for name in names}
     ports = ["iout", "iref", "ictle", "kick", "en"] + [f"ph{k}" for k in range(8)] + [f"b{k}" for k in range(4)]
-    vectors |= {f"v({name})": numpy.full(2, 1.0) for name in ports + [f"c{k}" for k in range(10)]}
+    vectors |= {f"v({name})": numpy.full(2, 1.0) for name in ports + [f"c{k}" for k in range(10)] + [f"r{k}" for k in range(3)]}
     vectors["v(xidac.seg3)"] = numpy.full(2, 0.3)
     vectors["v(xbias.vb)"] = numpy.full(2, 0.7)
     vectors["v(xbias.xr1.n)"] = numpy.zeros(2)
@@ -104,7 +104,7 @@ def test_state_nets_take_the_clocking_and_its_controls():
     assert "xring.vbp" in nets and "xbias.vb" in nets and "ring_en" in nets and "c9" in nets and "iout" in nets
     assert "en" not in nets and "dq0" not in nets and "xs0.outp" not in nets and "xidac.seg3" not in nets
     assert not any("xmpp0" in net or "xr1" in net or "#" in net for net in nets)
-    assert len(nets) == 16 + 1 + 5 + 8 + 4 + 10
+    assert len(nets) == 16 + 1 + 5 + 8 + 4 + 10 + 3
 
 
 def test_snapshot_without_enough_ring_nets_fails():

@@ -159,7 +159,7 @@ def deck(corner, bits, ui, late, stop):
         "xdemux d0 d1 d2 d3 e0 e1 e2 e3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rstn",
         "+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk125 vdd_demux 0 demux",
         "xlogic refclk por_n clk250 clk125 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7",
-        "+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 kick ring_en cal rstn",
+        "+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 r0 r1 r2 kick ring_en cal rstn",
         "+ " + " ".join(f"s{s}t{t}" for s in range(8) for t in range(6)) + " vdd 0 rx_logic_io",
         "",
         "* demux outputs and divided clocks to the logic, 100 um",

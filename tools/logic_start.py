@@ -13,7 +13,7 @@ COSIM_IMAGE = ROOT / "build" / "rtl" / "rx_logic_cosim.vvp"
 LANE_START_NAME = "lane_start.txt"
 START_NAME = "logic_start.txt"
 TRACE_NAME = "logic_trace.txt"
-FORMAT = 2
+FORMAT = 3
 FRACTION_BITS = 8
 TRACK_STEP = 5
 
@@ -21,19 +21,21 @@ TRIM_FIELDS = [f"trim{k}" for k in range(8)]
 # fields of the lane's start file that the logic loads, with their ranges
 LOGIC_FIELDS = ([("band", 0, 15), ("code", 0, 1023), ("integral_q8", 0, (1 << (10 + FRACTION_BITS)) - 1),
                  ("sigma", 0, (1 << FRACTION_BITS) - 1), ("kick_gain", 1, 4)]
-                + [(name, 0, 63) for name in TRIM_FIELDS] + [("locked", 0, 1)])
+                + [(name, 0, 63) for name in TRIM_FIELDS] + [("locked", 0, 1), ("range", 0, 7)])
 LANE_FIELDS = [name for name, _, _ in LOGIC_FIELDS] + ["phase_ui", "corner", "ring_f_hz"]
-TRACE_COLUMNS = (["time_ns", "step", "locked", "band", "code", "integral_q8", "sigma", "kick_gain"]
+TRACE_COLUMNS = (["time_ns", "step", "locked", "band", "range", "code", "integral_q8", "sigma", "kick_gain"]
                  + TRIM_FIELDS + ["vote", "vote_sum", "kick_step", "data", "edge", "sync", "errors", "rail"])
 HEX_COLUMNS = {"data", "edge"}
 
 IO_INPUTS = ["refclk", "por_n", "clk250", "clk125"] + [f"dq{i}" for i in range(8)] + [f"eq{i}" for i in range(8)]
 TRIM_PINS = [f"s{slicer}t{bit}" for slicer in range(8) for bit in range(6)]
-IO_OUTPUTS = ([f"c{i}" for i in range(10)] + [f"b{i}" for i in range(4)] + ["kick", "ring_en", "cal", "rstn"]
-              + TRIM_PINS)
+RANGE_PINS = [f"r{i}" for i in range(3)]
+IO_OUTPUTS = ([f"c{i}" for i in range(10)] + [f"b{i}" for i in range(4)] + RANGE_PINS
+              + ["kick", "ring_en", "cal", "rstn"] + TRIM_PINS)
 IO_DRIVERS = dict(
     [(f"c{i}", ("sg13g2_buf_1", "one dac decoder gate, static between updates")) for i in range(10)]
     + [(f"b{i}", ("sg13g2_buf_4", "band switches on all eight ring nodes")) for i in range(4)]
+    + [(pin, ("sg13g2_buf_1", "range decoder gates in the idac, static between searches")) for pin in RANGE_PINS]
     + [("kick", ("sg13g2_buf_1", "one kick device in the ring")),
        ("ring_en", ("sg13g2_buf_1", "the ring's two enable switches, static between restarts")),
        ("cal", ("sg13g2_buf_4", "four ctle series switches and their ties")),
@@ -43,7 +45,7 @@ IO_DRIVERS = dict(
 
 def default_start(**fields):
     """A start state at mid-scale with no trim, overridden by the given fields."""
-    start = {"band": 8, "code": 512, "sigma": 0, "kick_gain": 2, "locked": 0,
+    start = {"band": 8, "range": 4, "code": 512, "sigma": 0, "kick_gain": 2, "locked": 0,
              "phase_ui": 0.0, "corner": "typ", "ring_f_hz": 500e6}
     start.update({name: 32 for name in TRIM_FIELDS})
     unknown = set(fields) - set(LANE_FIELDS)

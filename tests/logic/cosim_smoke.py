@@ -14,7 +14,7 @@ BUILD = ROOT / "build" / "logic"
 DECK = Path(__file__).with_name("cosim_smoke.sp")
 MEASURE_NS = 395.0
 POR_RELEASE_NS = 20.0
-START = logic_start.default_start(band=5, code=512, integral_q8=512 * 256 + 200, sigma=9, locked=1,
+START = logic_start.default_start(band=5, range=6, code=512, integral_q8=512 * 256 + 200, sigma=9, locked=1,
                                    **{f"trim{k}": value for k, value in enumerate([1, 2, 4, 8, 16, 32, 63, 0])})
 
 
@@ -49,7 +49,8 @@ def main():
         checks.append(ok)
         print(("pass " if ok else "FAIL ") + name)
 
-    expected_pins = [f"c{i}" for i in range(10)] + [f"b{i}" for i in range(4)] + ["kick", "ring_en", "cal", "rstn"]
+    expected_pins = [f"c{i}" for i in range(10)] + [f"b{i}" for i in range(4)] + [f"r{i}" for i in range(3)]
+    expected_pins += ["kick", "ring_en", "cal", "rstn"]
     expected_pins += [f"s{s}t{t}" for s in range(8) for t in range(6)]
     missing = [name for name in expected_pins if name not in values]
     check("every pin measured", not missing)
@@ -62,6 +63,8 @@ def main():
     check("every pin at a rail through its kit buffer", full_swing)
     band = sum(bits[f"b{i}"] << i for i in range(4))
     check(f"band {band} is the start band", band == START["band"])
+    dac_range = sum(bits[f"r{i}"] << i for i in range(3))
+    check(f"range {dac_range} is the start range", dac_range == START["range"])
     for slicer in range(8):
         read = sum(bits[f"s{slicer}t{t}"] << t for t in range(6))
         check(f"slicer {slicer} trim {read}", read == START[f"trim{slicer}"])
@@ -87,6 +90,7 @@ def main():
     check("late votes raise the code", code > START["code"])
     check("every traced vote is late", all(row["vote"] == 1 for row in rows[1:]))
     check("track step and lock held", all(row["step"] == 5 and row["locked"] == 1 for row in rows))
+    check("range held in every traced cycle", all(row["range"] == START["range"] for row in rows))
     print(f"code at {MEASURE_NS:.0f} ns = {code}")
 
     failed = checks.count(False)

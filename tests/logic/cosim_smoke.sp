@@ -36,7 +36,7 @@ xt_eq6 eq6 vdd 0 sg13g2_tiehi
 xt_eq7 eq7 vdd 0 sg13g2_tielo
 
 xlogic refclk por_n clk250 clk125 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 kick ring_en cal rstn
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 r0 r1 r2 kick ring_en cal rstn
 + s0t0 s0t1 s0t2 s0t3 s0t4 s0t5 s1t0 s1t1 s1t2 s1t3 s1t4 s1t5 s2t0 s2t1 s2t2 s2t3 s2t4 s2t5
 + s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s5t0 s5t1 s5t2 s5t3 s5t4 s5t5
 + s6t0 s6t1 s6t2 s6t3 s6t4 s6t5 s7t0 s7t1 s7t2 s7t3 s7t4 s7t5 vdd 0 rx_logic_io
@@ -52,11 +52,14 @@ cload_c6 c6 0 5f
 cload_c7 c7 0 5f
 cload_c8 c8 0 5f
 cload_c9 c9 0 5f
+cload_r0 r0 0 5f
+cload_r1 r1 0 5f
+cload_r2 r2 0 5f
 
 .control
 tran 10p 400n 0 20p
 
-foreach net c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 kick ring_en cal rstn s0t0 s0t1 s0t2 s0t3 s0t4 s0t5 s1t0 s1t1 s1t2 s1t3 s1t4 s1t5 s2t0 s2t1 s2t2 s2t3 s2t4 s2t5 s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s5t0 s5t1 s5t2 s5t3 s5t4 s5t5 s6t0 s6t1 s6t2 s6t3 s6t4 s6t5 s7t0 s7t1 s7t2 s7t3 s7t4 s7t5
+foreach net c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 r0 r1 r2 kick ring_en cal rstn s0t0 s0t1 s0t2 s0t3 s0t4 s0t5 s1t0 s1t1 s1t2 s1t3 s1t4 s1t5 s2t0 s2t1 s2t2 s2t3 s2t4 s2t5 s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s5t0 s5t1 s5t2 s5t3 s5t4 s5t5 s6t0 s6t1 s6t2 s6t3 s6t4 s6t5 s7t0 s7t1 s7t2 s7t3 s7t4 s7t5
   meas tran v_$net find v($net) at=395n
 end
 meas tran rstn_rise when v(rstn)=0.6 rise=1

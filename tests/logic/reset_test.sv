@@ -10,6 +10,7 @@ module reset_test;
   logic        preset_valid = 1'b0;
   logic [3:0]  preset_band = 4'd5;
   logic [9:0]  preset_code = 10'd447;
+  logic [2:0]  preset_range = 3'd2;
   logic [17:0] preset_integral = {10'd447, 8'd131};
   logic [7:0]  preset_sigma = 8'd17;
   logic [47:0] preset_trim = {8{6'd30}};
@@ -21,6 +22,7 @@ module reset_test;
 
   logic [9:0]  code;
   logic [3:0]  band;
+  logic [2:0]  dac_range;
   logic        ring_en;
   logic        kick;
   logic        cal;
@@ -40,8 +42,8 @@ module reset_test;
 
   rx_logic dut (.*);
 
-  localparam int OUTPUTS = 18;
-  string names [OUTPUTS] = '{"code", "band", "ring_en", "kick", "cal", "rstn", "trim", "locked",
+  localparam int OUTPUTS = 19;
+  string names [OUTPUTS] = '{"code", "band", "dac_range", "ring_en", "kick", "cal", "rstn", "trim", "locked",
                              "step", "error_step", "rail", "cal_fail", "prbs_sync", "prbs_errors",
                              "reg_rdata", "vote", "loop_integral", "loop_sigma"};
 
@@ -82,8 +84,8 @@ module reset_test;
     now = {$isunknown(loop_sigma), $isunknown(loop_integral), $isunknown(vote), $isunknown(reg_rdata),
            $isunknown(prbs_errors), $isunknown(prbs_sync), $isunknown(cal_fail), $isunknown(rail),
            $isunknown(error_step), $isunknown(step), $isunknown(locked), $isunknown(trim),
-           $isunknown(rstn), $isunknown(cal), $isunknown(kick), $isunknown(ring_en), $isunknown(band),
-           $isunknown(code)};
+           $isunknown(rstn), $isunknown(cal), $isunknown(kick), $isunknown(ring_en), $isunknown(dac_range),
+           $isunknown(band), $isunknown(code)};
     for (int i = 0; i < OUTPUTS; i++)
       if (now[i] && !unknown[i]) begin
         unknown[i] = 1'b1;

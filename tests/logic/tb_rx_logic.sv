@@ -11,6 +11,7 @@ module tb_rx_logic;
   logic        preset_valid = 1'b0;
   logic [3:0]  preset_band = 4'd11;
   logic [9:0]  preset_code = 10'd600;
+  logic [2:0]  preset_range = 3'd6;
   logic [17:0] preset_integral = {10'd600, 8'd0};
   logic [7:0]  preset_sigma = '0;
   logic [47:0] preset_trim = {6'd63, 6'd0, 6'd45, 6'd19, 6'd33, 6'd31, 6'd1, 6'd62};
@@ -22,6 +23,7 @@ module tb_rx_logic;
 
   logic [9:0]  code;
   logic [3:0]  band;
+  logic [2:0]  dac_range;
   logic        ring_en;
   logic        kick;
   logic        cal;
@@ -41,6 +43,7 @@ module tb_rx_logic;
 
   int passed = 0;
   int failed = 0;
+  logic [15:0] value;
 
   rx_logic dut (.*);
 
@@ -55,8 +58,10 @@ module tb_rx_logic;
   // reference clock
   always #4000 clk_ref = ~clk_ref;
 
-  // ring: ring/2 and ring/4 while the dividers are released, frequency from band and code
+  // ring: ring/2 and ring/4 while the dividers are released, frequency from range, band and code
   real ring_mid_hz = 500.0e6;
+  real range_scale = 1.0;
+  real range_ratio = 1.21;
   real band_ratio = 1.05;
   real lsb_ppm = 300.0;
   int  ring_mode = 0;
@@ -65,9 +70,15 @@ module tb_rx_logic;
   time enable_low_since = 0;
   time clk250_rise = 0;
 
-  function automatic real ring_hz(input int ring_band, input int ring_code);
-    return ring_mid_hz * (band_ratio ** (ring_band - 8)) * (1.0 + lsb_ppm * 1.0e-6 * (ring_code - 512));
+  function automatic real ring_hz(input int ring_band, input int ring_code, input int ring_range);
+    return ring_mid_hz * range_scale * (range_ratio ** (ring_range - 4)) * (band_ratio ** (ring_band - 8))
+         * (1.0 + lsb_ppm * 1.0e-6 * (ring_code - 512));
   endfunction
+
+  // fastest frequency written while a search runs, and the ranges probed at band 8 and code 512
+  logic searching = 1'b0;
+  real  fastest_hz = 0.0;
+  logic [7:0] probed = '0;
 
   // ring_mode 0 runs when enabled, 1 is latched until a restart, 2 never runs
   always @(ring_en, kick, ring_mode, ring_stop) begin
@@ -80,7 +91,11 @@ module tb_rx_logic;
 
   always begin
     if (ring_alive && rstn === 1'b1) begin
-      #(0.5e12 / ring_hz(band, code) * 2.0);
+      if (searching) begin
+        if (ring_hz(band, code, dac_range) > fastest_hz) fastest_hz = ring_hz(band, code, dac_range);
+        if (step == 3'd2 && band == 4'd8 && code == 10'd512) probed[dac_range] = 1'b1;
+      end
+      #(0.5e12 / ring_hz(band, code, dac_range) * 2.0);
       if (ring_alive && rstn === 1'b1) clk250 = ~clk250;
     end else begin
       clk250 = 1'b0;
@@ -157,7 +172,7 @@ module tb_rx_logic;
   // outputs must be known from the first reference edge on
   int unknown_count = 0;
   function automatic logic outputs_unknown();
-    return $isunknown(code) || $isunknown(band) || $isunknown(ring_en) || $isunknown(kick)
+    return $isunknown(code) || $isunknown(band) || $isunknown(dac_range) || $isunknown(ring_en) || $isunknown(kick)
         || $isunknown(cal) || $isunknown(rstn) || $isunknown(trim) || $isunknown(locked)
         || $isunknown(step) || $isunknown(error_step) || $isunknown(rail) || $isunknown(cal_fail)
         || $isunknown(prbs_sync) || $isunknown(prbs_errors) || $isunknown(reg_rdata)
@@ -206,50 +221,91 @@ module tb_rx_logic;
     return -1;
   endfunction
 
-  // the band nearest the target at mid-scale, and the code that then meets it
-  function automatic int best_band_for(input real target_hz);
+  // the range nearest the target at band 8 and mid-scale, as the binary search alone finds it and
+  // after the neighbour comparison; then the band and the code that meet the target at that range
+  function automatic int best_range_for(input real target_hz);
     int best = 0;
-    for (int b = 1; b < 16; b++)
-      if (((ring_hz(b, 512) - target_hz) ** 2) < ((ring_hz(best, 512) - target_hz) ** 2)) best = b;
+    for (int r = 1; r < 8; r++)
+      if (((ring_hz(8, 512, r) - target_hz) ** 2) < ((ring_hz(8, 512, best) - target_hz) ** 2)) best = r;
     return best;
   endfunction
 
-  function automatic real code_for(input int ring_band, input real target_hz);
-    return 512.0 + (target_hz / ring_hz(ring_band, 512) - 1.0) * 1.0e6 / lsb_ppm;
+  function automatic int binary_range_for(input real target_hz);
+    int kept = 0;
+    for (int b = 2; b >= 0; b--)
+      if (ring_hz(8, 512, kept | (1 << b)) < target_hz) kept = kept | (1 << b);
+    return kept;
   endfunction
 
-  task automatic bring_up(input string name, input real wanted_code, input real ratio, output real lock_us);
-    real took, band_start;
+  function automatic int best_band_for(input int ring_range, input real target_hz);
+    int best = 0;
+    for (int b = 1; b < 16; b++)
+      if (((ring_hz(b, 512, ring_range) - target_hz) ** 2) < ((ring_hz(best, 512, ring_range) - target_hz) ** 2))
+        best = b;
+    return best;
+  endfunction
+
+  function automatic real code_for(input int ring_range, input int ring_band, input real target_hz);
+    return 512.0 + (target_hz / ring_hz(ring_band, 512, ring_range) - 1.0) * 1.0e6 / lsb_ppm;
+  endfunction
+
+  task automatic bring_up(input string name, input real wanted_code, input real ratio, input real scale,
+                          output real lock_us);
+    real took, band_start, band_us, bound_hz;
+    int  expected_range;
     int  expected_band;
     real expected_code;
-    // band 8 needs the wanted code for 500 MHz
+    // at range 4 band 8 needs the wanted code for 500 MHz, and the scale moves every range alike
     band_ratio = ratio;
+    range_scale = scale;
     ring_mid_hz = 500.0e6 / (1.0 + lsb_ppm * 1.0e-6 * (wanted_code - 512.0));
-    expected_band = best_band_for(500.0e6);
-    expected_code = code_for(expected_band, 500.0e6);
+    expected_range = best_range_for(500.0e6);
+    expected_band = best_band_for(expected_range, 500.0e6);
+    expected_code = code_for(expected_range, expected_band, 500.0e6);
     edge_mode = 4;
     power_on(1'b0);
     wait_step(1, 12, took);
     check({name, ": ring found running"}, step === 3'd1);
     wait_step(2, 52, took);
     band_start = $realtime;
+    fastest_hz = 0.0;
+    probed = '0;
+    searching = 1'b1;
     edge_mode = 2;
-    wait_step(3, 22, took);
-    check({name, ": band search ends"}, step === 3'd3);
+    wait_step(3, 32, took);
+    band_us = took;
+    check({name, ": band step ends"}, step === 3'd3);
+    $display("%s: range %0d (binary search %0d), band %0d, band step %0.1f us", name, dac_range,
+             binary_range_for(500.0e6), band, band_us);
+    check($sformatf("%s: range %0d is the nearest, %0d", name, dac_range, expected_range),
+          dac_range == expected_range);
     check($sformatf("%s: band %0d is the nearest, %0d", name, band, expected_band), band == expected_band);
+    check($sformatf("%s: band step within its 30 us time-out less 2 us (%0.1f us)", name, band_us), band_us <= 28.0);
     wait_step(4, 82, took);
     check({name, ": code search ends"}, step === 3'd4);
+    searching = 1'b0;
     $display("%s: code %0d for %0.1f", name, code, expected_code);
     check($sformatf("%s: code %0d within 2 of %0.1f", name, code, expected_code),
           code >= expected_code - 2.0 && code <= expected_code + 2.0);
+    // the searches write nothing faster than a range probe or band 15 and code 1023 at the range kept
+    bound_hz = ring_hz(15, 1023, dac_range);
+    for (int r = 0; r < 8; r++)
+      if (probed[r] && ring_hz(8, 512, r) > bound_hz) bound_hz = ring_hz(8, 512, r);
+    $display("%s: fastest written %0.1f MHz, bound %0.1f MHz, ranges probed %b", name, fastest_hz / 1.0e6,
+             bound_hz / 1.0e6, probed);
+    check({name, ": nothing written above the fastest probe or top setting"},
+          fastest_hz > 0.0 && fastest_hz <= bound_hz * (1.0 + 1.0e-9));
+    check({name, ": range 4 probed first"}, probed[4] === 1'b1);
     wait_step(5, 32, took);
     check({name, ": lock declared"}, step === 3'd5 && locked === 1'b1);
     lock_us = ($realtime - band_start) / 1.0e6;
     $display("%s: lock %0.1f us after the band step began", name, lock_us);
+    check($sformatf("%s: lock within the 81 us budget (%0.1f us)", name, lock_us), lock_us <= 81.0);
+    read_register(5'h0a, value);
+    check($sformatf("%s: range register reads %0d", name, value), value === {13'd0, dac_range});
   endtask
 
   logic [15:0] expected_edge;
-  logic [15:0] value;
   int start_position, match, ones, cycles, code_before, errors_before, restarts;
   real sample_time, latency, release_time, closed_ns, took, lock_us;
   logic signed [19:0] integral_before;
@@ -302,17 +358,21 @@ module tb_rx_logic;
     check("rstn held in reset", rstn === 1'b0);
     check("cal low in reset", cal === 1'b0);
     check("band 8 in reset", band === 4'd8);
+    check("range 4 in reset", dac_range === 3'd4);
     check("code 512 in reset", code === 10'd512);
     check("trims 32 in reset", trim === {8{6'd32}});
     check("outputs known in reset", !outputs_unknown());
 
-    // preset, released as in the lane: the ring runs and the dividers follow rstn
+    // preset, released as in the lane: the ring runs and the dividers follow rstn, at its nominal
+    // frequency at the preset range
     ring_mode = 0;
+    range_scale = 1.0 / (range_ratio ** (int'(preset_range) - 4));
     edge_mode = 1;
     preset_valid = 1'b1;
     #1;
     check("preset band shown in reset", band === preset_band);
     check("preset code shown in reset", code === preset_code);
+    check("preset range shown in reset", dac_range === preset_range);
     check("preset trims shown in reset", trim === preset_trim);
     check("preset step shown in reset", step === 3'd5);
     @(posedge clk_ref);
@@ -332,6 +392,9 @@ module tb_rx_logic;
     repeat (2) @(posedge clk_ref);
     check("preset goes straight to track", step === 3'd5);
     check("preset band held", band === preset_band);
+    check("preset range held", dac_range === preset_range);
+    read_register(5'h0a, value);
+    check("range register reads the preset", value === 16'(preset_range));
     check("preset trims held", trim === preset_trim);
     check("no calibration with a preset", cal === 1'b0);
 
@@ -466,8 +529,9 @@ module tb_rx_logic;
     write_register(5'h1f, 16'h0008);
     check("sync is status only", step === 3'd5);
 
-    // a rail returns track to the band search
+    // a rail returns track to the band search, after the ring has moved to need range 4
     edge_mode = 1;
+    range_scale = 1.0;
     @(negedge clk125);
     force dut.filter.integral = {10'd1022, 8'd0};
     @(negedge clk125);
@@ -482,11 +546,13 @@ module tb_rx_logic;
     check("rail returns to the band search", step === 3'd2);
     read_register(5'h00, value);
     check("status register reads the step", value[2:0] === step);
+    wait_step(3, 32, took);
+    check($sformatf("rail searches the range again, %0d from preset %0d", dac_range, preset_range),
+          step === 3'd3 && dac_range === 3'd4);
 
     // full bring-up, code 6 lsb past a coarse threshold (544)
-    bring_up("target 550", 550.0, 1.05, lock_us);
+    bring_up("target 550", 550.0, 1.05, 1.0, lock_us);
     $display("lock_time_us = %0.1f", lock_us);
-    check("lock within the 71 us budget", lock_us <= 71.0);
     check("calibration lands below each threshold", trim[5:0] == 31 && trim[11:6] == 34 && trim[17:12] == 26
           && trim[23:18] == 43 && trim[29:24] == 11 && trim[35:30] == 38 && trim[47:42] == 30);
     check("offset beyond the range ends at a rail", trim[41:36] == 63 && cal_fail === 8'b0100_0000);
@@ -503,11 +569,15 @@ module tb_rx_logic;
     end
     check("jitter keeps the lock", locked === 1'b1 && step === 3'd5);
 
-    // one-sided votes over two windows drop lock
+    // one-sided votes over two windows drop lock, and the ring has moved by more than a range step
     edge_mode = 1;
+    range_scale = 0.7;
     wait_step(2, 10, took);
     check("slipping votes drop lock and return to band", step === 3'd2 && locked === 1'b0);
     $display("lock dropped after %0.1f us of one-sided votes", took);
+    wait_step(3, 32, took);
+    check($sformatf("loss of lock searches the range again, %0d", dac_range),
+          step === 3'd3 && dac_range == best_range_for(500.0e6) && dac_range == 3'd6);
 
     // a slipping phase step never declares lock, votes 60% late as from a steady slip
     edge_mode = 3;
@@ -545,8 +615,20 @@ module tb_rx_logic;
     ring_stop = 1'b0;
 
     // codes near 300 and 700, written while clk250 runs
-    bring_up("target 300", 300.0, 1.15, lock_us);
-    bring_up("target 700", 700.0, 1.15, lock_us);
+    bring_up("target 300", 300.0, 1.15, 1.0, lock_us);
+    bring_up("target 700", 700.0, 1.15, 1.0, lock_us);
+
+    // the ring at 2.2 and 0.45 times its nominal frequency needs the lowest and the highest range
+    bring_up("ring at 2.2", 512.0, 1.05, 2.2, lock_us);
+    check("ring at 2.2 keeps range 0", dac_range === 3'd0);
+    bring_up("ring at 0.45", 512.0, 1.05, 0.45, lock_us);
+    check("ring at 0.45 keeps range 7", dac_range === 3'd7);
+
+    // the binary search ends one range slow, and its faster neighbour is nearer
+    bring_up("ring at 0.88", 512.0, 1.05, 0.88, lock_us);
+    check($sformatf("ring at 0.88: neighbour %0d kept over binary result %0d", dac_range, binary_range_for(500.0e6)),
+          dac_range === 3'd5 && binary_range_for(500.0e6) == 4);
+    range_scale = 1.0;
 
     // codes 300 and 700 written by register in track, with clk250 running
     load_code(300);
@@ -581,6 +663,20 @@ module tb_rx_logic;
     wait_step(6, 52, took);
     check("calibration times out", step === 3'd6 && error_step === 3'd1);
     $display("calibration time-out after %0.2f us", took);
+    ring_stop = 1'b0;
+
+    // a clock lost in the range search stops the band step at once, not at its time-out
+    range_scale = 1.0;
+    edge_mode = 4;
+    power_on(1'b0);
+    wait_step(2, 64, took);
+    repeat (400) @(posedge clk_ref);
+    check("range search under way", step === 3'd2 && dut.control.engine.busy === 1'b1
+          && dut.control.search_kind === 2'd0);
+    ring_stop = 1'b1;
+    wait_step(6, 32, took);
+    check($sformatf("stopped clock in the range search ends the band step (%0.2f us)", took),
+          step === 3'd6 && error_step === 3'd2 && took < 5.0);
     ring_stop = 1'b0;
 
     check("no unknown output after reset", unknown_count == 0);

@@ -1,6 +1,6 @@
 # rx_logic
 
-rx_logic is the receiver's loop logic in synthesisable SystemVerilog (`rtl/`, top `rx_logic`). The reference domain on the 125 MHz bench clock holds the bring-up sequencer with its time-outs, the clk250 frequency counter and the register block. The rx domains on clk250 and clk125 from the demux capture 16-bit data and edge words, run the bang-bang detector, the loop filter with its delta-sigma and the PRBS checker, and count slicer ones and edge votes over fixed windows for the sequencer. The same sources build the Icarus image for ngspice d_cosim and the Verilated model, and the file list is kept once, in the variable `SOURCES` of `rtl/Makefile` (`make -C rtl sources` prints it).
+rx_logic is the receiver's loop logic in synthesisable SystemVerilog (`rtl/`, top `rx_logic`). The reference domain on the 125 MHz bench clock holds the bring-up sequencer with its time-outs, the search engine that the range, band and code searches share, the clk250 frequency counter and the register block. The rx domains on clk250 and clk125 from the demux capture 16-bit data and edge words, run the bang-bang detector, the loop filter with its delta-sigma and the PRBS checker, and count slicer ones and edge votes over fixed windows for the sequencer. The same sources build the Icarus image for ngspice d_cosim and the Verilated model, and the file list is kept once, in the variable `SOURCES` of `rtl/Makefile` (`make -C rtl sources` prints it).
 
 ## Ports
 
@@ -11,6 +11,7 @@ rx_logic is the receiver's loop logic in synthesisable SystemVerilog (`rtl/`, to
 | dq, eq | in | 8 | demux data and edge bits, bit 0 earliest, eq k is the edge after dq k |
 | preset_valid | in | 1 | load the preset at por release and go straight to track |
 | preset_band, preset_code | in | 4, 10 | band and DAC code register |
+| preset_range | in | 3 | idac range |
 | preset_integral | in | 18 | integral, DAC LSB with 8 fraction bits |
 | preset_sigma | in | 8 | delta-sigma accumulator |
 | preset_trim | in | 48 | slicer k in bits 6k+5 to 6k, offset binary |
@@ -18,6 +19,7 @@ rx_logic is the receiver's loop logic in synthesisable SystemVerilog (`rtl/`, to
 | kick_gain | in | 3 | proportional kick in LSB (1 to 4), unless the register overrides it |
 | reg_write, reg_addr, reg_wdata | in | 1, 5, 16 | register port, reference domain |
 | code, band | out | 10, 4 | DAC code c9..c0 and ring band b3..b0 |
+| dac_range | out | 3 | idac range r2..r0 (R = 4 r2 + 2 r1 + r0, higher is faster) |
 | ring_en, kick | out | 1 | ring enable and start-up kick (high = kicked) |
 | cal | out | 1 | CTLE input switches open |
 | rstn | out | 1 | demux divider reset (low = reset) |
@@ -36,7 +38,7 @@ The preset inputs and kick_gain must be static while por_n is high. They enter t
 
 | Domain | Clock | Reset asserted by | Content |
 |---|---|---|---|
-| reference | clk_ref | por_n | sequencer, register block, frequency counter control |
+| reference | clk_ref | por_n | sequencer, search engine, register block, frequency counter control |
 | rx 250 | clk250 | rstn | half-word capture, clk250 edge counter |
 | rx 125 | clk125 | rstn | words, detector, PRBS checker, slicer and vote windows |
 | loop | clk125 | por_n or the sequencer's loop clear | loop filter, kick gain, PRBS mode and loop enable as received |
@@ -60,28 +62,43 @@ A message is sent whenever the sequencer or the register block asks for a load o
 |---|---|---|
 | start | release the kick and the dividers, count clk250; without edges drop ring_en with the kick held, raise it, release the kick and count again | 10 µs |
 | calibrate | cal high, binary search of each slicer's trim from its own samples | 50 µs |
-| band | binary search of the band at code 512, then the unmeasured of the result and its two neighbours, keeping the nearest count | 20 µs |
+| band | binary search of the range at band 8 and code 512, then of the band at code 512 and the range kept, each followed by the unmeasured of its result and the two neighbours, keeping the nearest count | 30 µs |
 | frequency | six coarse steps at 256 reference cycles, re-centre, four fine steps at 1024 | 80 µs |
 | phase | close the loop, declare lock from the votes and a frequency count | 30 µs |
 | track | monitor lock, return to band on loss or at a rail, to start if clk250 stops | none |
 
 A step that passes its time-out stops the sequence in step 6 with error_step naming it, the loop open and cal low. A restart through the control register leaves any step for start.
 
-**Start.** At power-on the ring is enabled with its kick held. The kick and rstn are released 16 reference cycles after por release, and after 16 more the counter runs over 64 cycles. At least 32 clk250 edges (a quarter of the nominal 128) count as running. Otherwise the ring is restarted: ring_en low for 32 cycles with the kick held, ring_en high for 16, then the kick released. The loop domain is held in reset from the restart until the kick is released, so the code returns to 512.
+**Start.** At power-on the ring is enabled with its kick held, at range 4 and the start band. The kick and rstn are released 16 reference cycles after por release, and after 16 more the counter runs over 64 cycles. At least 32 clk250 edges (a quarter of the nominal 128) count as running. Otherwise the ring is restarted: ring_en low for 32 cycles with the kick held, ring_en high for 16, then the kick released. The loop domain is held in reset from the restart until the kick is released, so the code returns to 512. A restart also returns the range to 4.
 
 **Calibrate.** All eight searches run at once from trim 32, most significant bit first. Slicer k (k = 0 to 3) gives data bits k, k+4, k+8 and k+12 of each word and slicer 4+k the edge bits at the same places, so a 16-word window holds 64 samples of each. A higher trim raises the slicer's threshold, so a bit is kept when more than 32 samples are ones. The third window after each trim change is used, because the first two can hold samples taken before it. A search that ends at 0 or 63 sets that slicer's cal_fail bit, and the sequence goes on. The six steps take about 2.5 µs.
 
-**Band.** A higher band is faster. With code 512 loaded, each trial band is counted for 256 reference cycles against a target of 512 clk250 edges (a ring at 500 MHz), and a count below the target keeps the bit. The result of the search and its two neighbours are then counted where not yet measured, and the band with the count nearest 512 among all measured is kept. Each band change settles for 16 cycles.
+**Band.** A higher range and a higher band are both faster. With code 512 loaded and band 8 set, the range is searched first, then the band at the range kept. Each binary search starts at the middle (range 4, band 8), and a count below the target of 512 clk250 edges in 256 reference cycles (a ring at 500 MHz) keeps the bit. The result of the binary search and its two neighbours are then counted where not yet measured, and the setting with the count nearest 512 among all measured is kept. Every range and band change settles for 16 cycles before it is counted. The range takes three or four counts and the band four to six, each of about 2.1 µs, so the step takes 15 to 21 µs against its time-out of 30 µs.
+
+The binary search moves up only from a trial that counted slow, and the upper neighbour of its result is always a trial that counted fast, so it is never counted twice. The range step therefore writes no range above the first trial that counted fast (range 7 when none did), and the fastest ring that the searches can write at a corner is the fastest of the range probes (band 8, code 512) or band 15 and code 1023 at the range kept. Before the band step the ring runs at range 4, code 512 and the start band, so a start band above 8 written to CONTROL adds that setting to the bound.
 
 **Frequency.** The coarse search sets code bits 9 to 4 with 256-cycle counts (one count is about 6.5 LSB). Because one coarse decision can be wrong by that much, the fine search is re-centred on the middle of the coarse bin and spans 32 codes from 16 below it (clamped to 0 to 992). Four steps at 1024 cycles (target 2048) set offset bits 4 to 1, and the final code is the middle of the last two-code bin. Every trial code is written through the loop message while clk250 runs and settles for 8 cycles before it is counted.
 
-**Phase and track.** The loop is closed and the counter runs back to back over 1024 cycles. Each 256-word vote window (2.05 µs, one period of the 500 kHz jitter) gives the late and early crossings and the glitches, edge samples that differ from two equal neighbouring data bits. A window is good when it holds at least 512 transitions, late and early differ by at most an eighth of them, and the glitches are at most 1/256 of them. Lock is declared after two good windows in a row, the first window after the loop closes not counted, when the last count is within 2 of 2048 (about 1000 ppm of the reference). In track, lock is dropped after two consecutive windows with fewer than 512 transitions or with late and early differing by more than three quarters of them, well above the 46% one-sided share that the specified jitter causes for part of a period. Loss of lock or the rail flag returns to band. A snapshot request that clk250 does not answer within 40 cycles returns to start. With locked low (a preset without lock) track declares lock as phase does.
+## Search engine
+
+The range, band, coarse and fine searches run on one count-and-compare engine (`rtl/frequency_search.sv`, instance `engine` in the sequencer). The sequencer starts it with the search to run and, for the fine search, the re-centred base, applies each trial setting that it writes, and takes the result when it reports done. For each trial the engine waits for the setting (a range or band at once, a code on load_done), settles, starts the frequency counter, compares the count with the window's target, keeps the bit of a slow count, and records the nearest count. A count that reports a stopped clock ends the search, and the sequencer stops in error at the step in progress.
+
+| Search | Trial bits | First trial | Window, target | Settle | Neighbours | Result |
+|---|---|---|---|---|---|---|
+| range | 2 to 0 | 4 | 256, 512 | 16 | yes | nearest count |
+| band | 3 to 0 | 8 | 256, 512 | 16 | yes | nearest count |
+| coarse | code 9 to 4 | 512 | 256, 512 | 8 | no | binary result |
+| fine | offset 4 to 1 above the base | base + 16 | 1024, 2048 | 8 | no | binary result |
+
+A restart, a code write in phase or track and a time-out abort the engine together with the counter.
+
+**Phase and track.** The loop is closed and the counter runs back to back over 1024 cycles. Each 256-word vote window (2.05 µs, one period of the 500 kHz jitter) gives the late and early crossings and the glitches, edge samples that differ from two equal neighbouring data bits. A window is good when it holds at least 512 transitions, late and early differ by at most an eighth of them, and the glitches are at most 1/256 of them. Lock is declared after two good windows in a row, the first window after the loop closes not counted, when the last count is within 2 of 2048 (about 1000 ppm of the reference). In track, lock is dropped after two consecutive windows with fewer than 512 transitions or with late and early differing by more than three quarters of them, well above the 46% one-sided share that the specified jitter causes for part of a period. Loss of lock or the rail flag returns to band, which searches the range again from 4. A snapshot request that clk250 does not answer within 40 cycles returns to start. With locked low (a preset without lock) track declares lock as phase does.
 
 A loop that slips steadily keeps its votes nearly balanced, because the phase sweeps the whole UI, but its data samplers pass the crossings once a slip and produce glitches there. A locked loop produces none, with or without the specified jitter. Because the ring must be within about 1000 ppm of the reference, a far end outside that range is never declared locked, even after the loop has pulled in.
 
 ## Preset
 
-With preset_valid high, band, code, trims, locked and step show the preset from reset on, so the ring never runs at mid-scale before the preset is loaded. At por release kick and rstn follow por_n at once, because neither the ring nor the dividers run on clk_ref, and the sequencer enters track at its first reference edge. The loop domain leaves reset at the second clk125 edge after the dividers start, loads the preset integral, sigma and code register at the third and applies the first vote at the fourth, about 26 ns after rstn rises. The preset is armed only until the first restart, so a later restart never loads it again.
+With preset_valid high, band, range, code, trims, locked and step show the preset from reset on, so the ring never runs at mid-scale before the preset is loaded. At por release kick and rstn follow por_n at once, because neither the ring nor the dividers run on clk_ref, and the sequencer enters track at its first reference edge. The loop domain leaves reset at the second clk125 edge after the dividers start, loads the preset integral, sigma and code register at the third and applies the first vote at the fourth, about 26 ns after rstn rises. The preset is armed only until the first restart, so a later restart never loads it again.
 
 ## Word capture
 
@@ -125,6 +142,7 @@ Addresses are 5 bits and data 16 bits. Reads are combinational in the reference 
 | 0x07 | LATE | read | 12:0 late crossings in the last window (snapshot) |
 | 0x08 | EARLY | read | 12:0 early crossings in the last window (snapshot) |
 | 0x09 | GLITCHES | read | 12:0 glitches in the last window (snapshot) |
+| 0x0a | DAC_RANGE | read | 2:0 idac range in effect (4 after reset, the preset with preset_valid) |
 | 0x10 to 0x17 | TRIM0 to TRIM7 | read | 5:0 trim of slicer 0 to 7 |
 | 0x1e | LOAD_CODE | read, write | 9:0 DAC code to load, reads the last code written (512) |
 | 0x1f | CONTROL | read, write | 3:0 start band (8), 6:4 kick gain (0 = the kick_gain pin), 7 PRBS15, 15 restart (write 1, reads 0) |
@@ -135,16 +153,16 @@ A write to LOAD_CODE sets the integral to the code with a zero fraction and sigm
 
 ## Co-simulation
 
-`lane/rx_logic_io.sp` wraps the logic for ngspice d_cosim under Icarus (`rtl/sim/rx_logic_cosim.sv`, timescale 1 ps). Every input passes a kit buffer (sg13g2_buf_1) and an adc_bridge with one 0.6 V threshold. Every output passes a dac_bridge (30 ps edges, `{vdd}` high) and a kit buffer (sg13g2_buf_4 for band, cal and rstn, sg13g2_buf_1 elsewhere). Bridge and cosim delays are 1 ps. Ivlng moves at most 32 bits a port, so the wrapper has one 20-bit input and three outputs of 18, 24 and 24 bits, in pin order. The subcircuit's ports are:
+`lane/rx_logic_io.sp` wraps the logic for ngspice d_cosim under Icarus (`rtl/sim/rx_logic_cosim.sv`, timescale 1 ps). Every input passes a kit buffer (sg13g2_buf_1) and an adc_bridge with one 0.6 V threshold. Every output passes a dac_bridge (30 ps edges, `{vdd}` high) and a kit buffer (sg13g2_buf_4 for band, cal and rstn, sg13g2_buf_1 elsewhere, the range lines included, which are static between searches like the code lines). Bridge and cosim delays are 1 ps. Ivlng moves at most 32 bits a port, so the wrapper has one 20-bit input and three outputs of 21, 24 and 24 bits, in pin order. The subcircuit's ports are:
 
 ```
-refclk por_n clk250 clk125 dq0..dq7 eq0..eq7 c0..c9 b0..b3 kick ring_en cal rstn
+refclk por_n clk250 clk125 dq0..dq7 eq0..eq7 c0..c9 b0..b3 r0..r2 kick ring_en cal rstn
 s0t0..s0t5 s1t0..s1t5 ... s7t0..s7t5 vdd vss
 ```
 
 The file is written by `io_netlist()` in `tools/logic_start.py`, and a test keeps the two equal. With a start state, `write_io_netlist(path, start)` writes the same subcircuit with the static trim lines of each level on one shared sg13g2_buf_4, which removes 184 of the 192 trim buffer devices. It is valid only while the trims never change, that is in track from a preset, and `changed_trims(rows, start)` must then return no field.
 
-The wrapper drives preset_valid high and reads its start state at time zero from `logic_start.txt` in the ngspice working folder. `tools/logic_start.py` converts the lane's start file (`convert(lane_start, logic_start)`, `read_lane_start`, `write_lane_start`) and `stage(run_dir, start)` also builds and copies the Icarus image `rx_logic_cosim.vvp`. The file holds one hex word a line: format 2, band, code, integral_q8, sigma, kick_gain, trim0 to trim7, locked and the 16-bit sum of those fourteen fields. A missing, garbled or out-of-range file leaves every output unknown and writes an error line into the trace, which `read_trace` raises on.
+The wrapper drives preset_valid high and reads its start state at time zero from `logic_start.txt` in the ngspice working folder. `tools/logic_start.py` converts the lane's start file (`convert(lane_start, logic_start)`, `read_lane_start`, `write_lane_start`) and `stage(run_dir, start)` also builds and copies the Icarus image `rx_logic_cosim.vvp`. The lane's start file carries the range as `range = R`. The wrapper's file holds one hex word a line: format 3, band, code, integral_q8, sigma, kick_gain, trim0 to trim7, locked, range and the 16-bit sum of those fifteen fields. A missing, garbled or out-of-range file leaves every output unknown and writes an error line into the trace, which `read_trace` raises on.
 
 The wrapper writes `logic_trace.txt` in the same folder, one line at each falling edge of clk125 once the loop filter is loaded. The first line comes before the first vote is applied, so `compare_first_row(rows, start)` lists the fields that differ from the start state (step must be 5).
 
@@ -152,7 +170,7 @@ The wrapper writes `logic_trace.txt` in the same folder, one line at each fallin
 |---|---|
 | time_ns | time of the line |
 | step, locked | sequencer step and lock |
-| band, code | band and DAC code in effect |
+| band, range, code | band, idac range and DAC code in effect |
 | integral_q8, sigma | loop filter state, integral in 2^-8 LSB |
 | kick_gain | kick gain in use, after clamping |
 | trim0 to trim7 | slicer trims |
@@ -172,19 +190,27 @@ The wrapper writes `logic_trace.txt` in the same folder, one line at each fallin
 | `python3 benches/logic_bench.py` | signoff bench `logic`, the reset test and the model's logic bench on the hand-made inputs, prints each case's verdict as a comment, `reset_unknowns`, `failures`, `cases` and `cpu_s` (both parts) |
 | `make -C tests/logic cosim` | rx_logic_io in ngspice with fixed late-clock bits and a preset, pins and first trace row against the start state (`--shared-trims` through `python3 cosim_smoke.py` uses the shared trim buffers) |
 
-The unit bench surrounds the logic with a behavioural ring whose clk250 and clk125 follow band and code (5% or 15% a band, 300 ppm an LSB) and stop while rstn is low, and with slicer offsets for calibration. It checks the reset values, the preset path, word capture, votes, kicks and integral steps, kick gain from the register and the pin, the delta-sigma average, the latency, both PRBS modes, the rail flag, three whole bring-ups (codes 550, 300 and 700, where 550 is 6 LSB above a coarse threshold), calibration with one slicer beyond the trim range, lock kept under 46% one-sided jitter and dropped under one-sided votes, phase steps that never lock with votes 60% late or with balanced votes and glitches, a restart by register, a stopped clock in track, codes 300 and 700 written to LOAD_CODE in track, a latched ring and a dead one, and a calibration time-out. The loops are open: the bench ring follows the code, but nothing moves the line's phase.
+The unit bench surrounds the logic with a behavioural ring whose clk250 and clk125 follow range, band and code (1.21 a range, 5% or 15% a band, 300 ppm an LSB, times a scale that moves every range alike) and stop while rstn is low, and with slicer offsets for calibration. It checks the reset values, the preset path with the range and its register, word capture, votes, kicks and integral steps, kick gain from the register and the pin, the delta-sigma average, the latency, both PRBS modes, the rail flag and the range searched again after it, whole bring-ups, calibration with one slicer beyond the trim range, lock kept under 46% one-sided jitter and dropped under one-sided votes with the range searched again, phase steps that never lock with votes 60% late or with balanced votes and glitches, a restart by register, a stopped clock in track, codes 300 and 700 written to LOAD_CODE in track, a latched ring and a dead one, and a calibration time-out.
+
+Each bring-up checks that the range and the band kept are the ones whose counts at band 8 (or at the range kept) and code 512 are nearest the target, the code within 2 of the bench ring's, the band step within 28 µs, lock within 81 µs of the band step's start, the range register, and that no setting written during the searches runs faster than the fastest range probe or band 15 and code 1023 at the range kept. The bring-ups are codes 550, 300 and 700 at range 4 (550 is 6 LSB above a coarse threshold), the ring at 2.2 and at 0.45 times its nominal frequency, which must keep ranges 0 and 7, and the ring at 0.88, where the binary search ends at range 4 and its faster neighbour 5 is nearer and must be kept. The loops are open: the bench ring follows the code, but nothing moves the line's phase.
 
 The reset test (`tests/logic/reset_test.sv`) drives por_n from unknown to low with the ring stopped, releases it, starts the ring, resets with the clocks running, loses the clocks and resets without them, and repeats with a preset. Every output is tested at every edge of every clock, and an output unknown at any of those instants after por_n first falls counts once.
 
 | Figure (run) | Value |
 |---|---|
-| bench checks, `make -C tests/logic bench` (Icarus) | 195 passed, 0 failed |
-| lock after the band step began, codes 550, 300, 700 (same run, behavioural ring) | 69.8, 67.5, 69.1 µs |
+| bench checks, `make -C tests/logic bench` (Icarus) | 259 passed, 0 failed |
+| lock after the band step began, codes 550, 300, 700 at range 4 (same run, behavioural ring) | 79.0, 74.4, 78.8 µs |
 | final codes for 550, 300, 700 (same run) | 549, 299, 699 |
+| ring at 2.2, 0.45 and 0.88 times nominal: range (binary result), band, code (same run) | 0 (0), 7, 589; 7 (7), 13, 453; 5 (4), 7, 465 |
+| lock after the band step began, ring at 2.2, 0.45 and 0.88 (same run) | 76.0, 76.5, 77.5 µs |
+| band step, range and band searches, all six bring-ups (same run) | 16.3 to 20.9 µs |
+| fastest setting written during the searches against its bound, ring at 2.2 (same run) | 1100.0 MHz (range 4 probe), bound 1100.0 MHz |
+| stopped clock in the range search to error (same run) | under 5 µs, error_step 2 |
 | loop closed after por release (same run) | 22.0 ns |
 | latency (same run) | 1.27 clk125 cycles |
-| LOAD_CODE write to integral loaded, codes 300 and 700 (same run) | 6 and 5 clk125 cycles |
+| LOAD_CODE write to integral loaded, codes 300 and 700 (same run) | 6 and 6 clk125 cycles |
 | reset_unknowns, `python3 benches/logic_reset.py` (Icarus, 11063 instants) | 0 |
-| reset_unknowns with the reset of prbs_errors removed, or of cal_fail | 2 (the output and reg_rdata) |
-| cosim smoke, per-line and shared trim buffers (ngspice, kit cells, typical) | 22 and 23 passed, loop closed 29.2 ns after por release, 304 and 178 CPU s |
-| synthesis, `yosys` read_slang and generic synth | 1057 flops, 5620 cells, no latch |
+| reset_unknowns with the reset of prbs_errors removed, of cal_fail, or of the range | 2 (the output and reg_rdata) |
+| bench checks with the neighbour comparison removed from the range search | 9 failed |
+| cosim smoke, per-line and shared trim buffers (ngspice, kit cells, typical) | 24 and 25 passed, loop closed 29.2 ns after por release, 239 and 109 CPU s on a loaded machine |
+| synthesis, `yosys` read_slang and generic synth | 1107 flops, 5897 cells, no latch |
