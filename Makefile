@@ -48,6 +48,29 @@ cpu:
 lane: all
 	$(SIGNOFF) sim $(CONFIG) lane --corner typ
 
+# each block's short bench at the crossings of crossed/corners.toml, outside CI; make -j2 crossed
+# CROSSED=gauro.eye runs a subset, and every run's capture is read back into doc/crossed.md
+CROSSINGS ?= slow_cold fast_hot fast_hot_low slow_cold_bcs fast_cold_wcs
+CROSSED   ?= ring.ring gauro.ring gauro.idac gauro.eye gauro.slicer gauro.demux
+crossed_options_slicer := --samples 0
+CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach entry,$(CROSSED),build/crossed/$(crossing)/$(entry).txt))
+
+.PHONY: crossed $(CROSSED_RUNS)
+
+crossed: $(CROSSED_RUNS)
+	$(PYTHON) tools/crossed_table.py build/crossed --crossings "$(CROSSINGS)" --benches "$(CROSSED)" \
+	  --command 'make crossed CROSSINGS="$(CROSSINGS)" CROSSED="$(CROSSED)"' --out doc/crossed.md
+
+# a failed run still leaves its capture, which the table shows as a failure
+$(CROSSED_RUNS): SHELL := /bin/bash
+$(CROSSED_RUNS): build/crossed/%.txt:
+	@mkdir -p $(@D)
+	@echo "crossed: $(*F) at $(*D)"
+	@TIMEFORMAT='cpu_s = %U + %S'; \
+	{ time $(SIGNOFF) sim crossed/$(basename $(*F)).toml $(subst .,,$(suffix $(*F))) \
+	  $(crossed_options_$(subst .,,$(suffix $(*F)))) --corner $(*D) -j 1 --out build/crossed/$*; \
+	  echo "exit = $$?"; } > $@ 2>&1 || true
+
 plots:
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
