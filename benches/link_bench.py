@@ -340,14 +340,14 @@ def measure_blocks(corner):
     response = responses(corner)
     slicer = slicer_thresholds(corner, fit["a0"])
 
-    # the ring's table and its code step come from one call of the ring's own function, in a folder of their own
+    # the ring's table, its range probes and its code step come from one call of the ring's own function,
+    # in a folder of their own
     ring_folder = corner.folder / "ring"
     ring_folder.mkdir(parents=True, exist_ok=True)
     before = children_cpu()
     table = ring_table.build_table(str(corner.header), str(corner.netlist), corner.vdd, ring_folder)
     corner.cpu["ring_table"] = children_cpu() - before
-    frequencies = mi.check_ring_table(table)
-    (inputs / "ring_table.csv").write_text(Path(table).read_text())
+    frequencies, ranges = ring_inputs(Path(table), inputs)
     settle = ring_table.read_settle(ring_folder)
     anchors = mi.read_anchors(ring_folder / "ring_anchors.txt")
 
@@ -370,16 +370,27 @@ def measure_blocks(corner):
         "slicer_offset_mv": slicer["offset_v"] * 1e3, "trim_lsb_mv": slicer["trim_lsb_v"] * 1e3,
         "decision_delay_ps": slicer["decision_delay_s"] * 1e12,
         "decision_delay_spread_ps": slicer["decision_delay_spread_s"] * 1e12,
-        "ring_settle_ns": settle * 1e9, "ring_f_mid_mhz": frequencies[8, 512] / 1e6,
-        "ring_f_min_mhz": frequencies.min() / 1e6, "ring_f_max_mhz": frequencies.max() / 1e6,
+        "ring_f_mid_mhz": frequencies[8, 512] / 1e6, "ring_f_min_mhz": frequencies.min() / 1e6,
+        "ring_f_max_mhz": frequencies.max() / 1e6,
         "response_swing_mv": (victim[-1] - victim[0]) * 1e3, "response_crosstalk_mv": crosstalk * 1e3,
     }
+    figures |= {f"ring_range{code}_mhz": frequency / 1e6 for code, frequency in enumerate(ranges["f_hz"])}
     for place, anchor in zip(("low", "high"), anchors) if len(anchors) == 2 else zip(("only",), anchors):
         figures[f"ring_anchor_{place}_band"] = anchor["band"]
         figures[f"ring_anchor_{place}_code"] = anchor["code"]
         figures[f"ring_anchor_{place}_mhz"] = anchor["f_hz"] / 1e6
         figures[f"ring_anchor_{place}_sweep_ppm"] = anchor["offset_ppm"]
     return inputs, figures
+
+
+def ring_inputs(table, inputs):
+    """Copy the ring table and the range probes beside it into the model's input folder; either missing
+    or garbled raises. Returns the table as an array and the probes."""
+    frequencies = mi.check_ring_table(table)
+    ranges = mi.check_ring_ranges(table.with_name("ring_ranges.csv"))
+    (inputs / "ring_table.csv").write_text(table.read_text())
+    (inputs / "ring_ranges.csv").write_text(table.with_name("ring_ranges.csv").read_text())
+    return frequencies, ranges
 
 
 def children_cpu():

@@ -17,6 +17,10 @@ MODEL_BENCH = ROOT / "build" / "model" / "logic_bench"
 MODEL_CASES = ROOT / "build" / "model" / "cases" / "typ"
 MODEL_SOURCES = ROOT / "model"
 MODEL_TIMEOUT_S = 900
+CASE_FILES = ("blocks.txt", "responses.csv", "ring_table.csv", "ring_ranges.csv", "slicers.csv")
+# cases that a build of the bench must hold, so that an older binary cannot pass without them
+REQUIRED_CASES = ("range_highest_table_x0.45", "range_lowest_table_x2.20", "drift_342_to_rail_0",
+                  "drift_682_to_rail_1023")
 
 VERDICT = re.compile(r"^# (\S+): (pass|FAIL), (.*)$")
 
@@ -55,8 +59,9 @@ def parse_model_log(text):
     return {"cases": cases, "failures": failures, "cpu_s": cpu_s, "verdicts": verdicts}
 
 
-def summary(reset_log, model_log, cpu_s):
-    """Comment lines and the four figures; either log missing or unreadable raises."""
+def summary(reset_log, model_log, cpu_s, required=()):
+    """Comment lines and the four figures; either log missing or unreadable, or a required case
+    missing from the model's log, raises."""
     if not reset_log:
         raise BenchError("the reset test left no log")
     if not model_log:
@@ -66,6 +71,10 @@ def summary(reset_log, model_log, cpu_s):
     except RuntimeError as error:
         raise BenchError(str(error)) from error
     model = parse_model_log(model_log)
+    names = [name for name, _, _ in model["verdicts"]]
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise BenchError(f"model logic bench ran no case {', '.join(missing)}")
     lines = ["# reset test: " + line for line in reset_log.splitlines() if line.startswith("unknown ")]
     lines += [f"# {name}: {'pass' if passed else 'FAIL'}, {detail}" for name, passed, detail in model["verdicts"]]
     lines += [f"reset_unknowns = {unknowns}", f"failures = {model['failures']}", f"cases = {model['cases']}",
@@ -83,7 +92,9 @@ def cpu_used():
 
 def stale_sources():
     rtl = logic_reset.rtl_sources()
-    model = sorted(MODEL_SOURCES.glob("*.cpp")) + sorted(MODEL_SOURCES.glob("*.hpp"))
+    # the unit tests are no part of the bench's binary
+    model = [path for path in sorted(MODEL_SOURCES.glob("*.cpp")) + sorted(MODEL_SOURCES.glob("*.hpp"))
+             if path.name != "test_model.cpp"]
     built = MODEL_BENCH.stat().st_mtime
     return [str(Path(path).relative_to(ROOT)) for path in rtl + [str(path) for path in model]
             if Path(path).stat().st_mtime > built]
@@ -97,7 +108,7 @@ def run_model():
     if newer:
         raise BenchError(f"{MODEL_BENCH.relative_to(ROOT)} is older than {', '.join(newer)}; "
                          "rebuild it with make -C model")
-    if not (MODEL_CASES / "blocks.txt").is_file():
+    if not all((MODEL_CASES / name).is_file() for name in CASE_FILES):
         made = subprocess.run(["make", "-s", "-C", str(ROOT / "model"), "cases"], capture_output=True, text=True)
         if made.returncode != 0:
             raise BenchError("make -C model cases failed:\n" + made.stdout + made.stderr)
@@ -123,7 +134,7 @@ def main():
     except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         errors.append(f"model logic bench: {error}")
     try:
-        lines = summary(reset_log, model_log, cpu_used())
+        lines = summary(reset_log, model_log, cpu_used(), REQUIRED_CASES)
     except BenchError as error:
         errors.append(str(error))
     # the logs go to stderr, so that no figure of a part that failed is read

@@ -23,4 +23,22 @@ LockResult lock_from_history(const std::vector<Change>& steps, const std::vector
     return result;
 }
 
+StepTimes step_times(const std::vector<Change>& steps, double lock_s)
+{
+    double entered[step_error + 1] = {-1, -1, -1, -1, -1, -1, -1};
+    for (const Change& change : steps)
+        if (change.time <= lock_s && change.value >= 0 && change.value <= step_error)
+            entered[change.value] = change.time;
+    const double band = entered[step_band];
+    const double frequency = entered[step_frequency];
+    const double phase = entered[step_phase];
+    StepTimes times;
+    if (band < 0 || frequency < band || phase < frequency || lock_s < phase)
+        return times;
+    times.band_s = frequency - band;
+    times.frequency_s = phase - frequency;
+    times.phase_s = lock_s - phase;
+    return times;
+}
+
 }

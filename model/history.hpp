@@ -28,4 +28,13 @@ struct LockResult {
 // acquisition starts when the logic first enters the band step, and lock counts only after that
 LockResult lock_from_history(const std::vector<Change>& steps, const std::vector<Change>& locks);
 
+// time from the last entry into the band, frequency and phase steps before lock to the next step, or
+// negative when the steps before lock are not in that order
+struct StepTimes {
+    double band_s = -1;
+    double frequency_s = -1;
+    double phase_s = -1;
+};
+StepTimes step_times(const std::vector<Change>& steps, double lock_s);
+
 }

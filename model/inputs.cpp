@@ -114,6 +114,13 @@ double RingTable::frequency(int band, int code) const
     return frequencies_[band * codes + code];
 }
 
+double RingRanges::scale(int range) const
+{
+    if (range < 0 || range >= ranges)
+        throw std::out_of_range("ring ranges: range " + std::to_string(range));
+    return f_hz[range] / f_hz[kept];
+}
+
 Blocks read_blocks(const std::string& path)
 {
     auto file = open(path);
@@ -238,6 +245,51 @@ RingTable read_ring_table(const std::string& path)
     return table;
 }
 
+RingRanges read_ring_ranges(const std::string& path)
+{
+    const auto rows = csv_rows(path, "range,f_hz,kept");
+    RingRanges ranges;
+    std::set<int> seen;
+    std::vector<int> kept;
+    for (const auto& [line, fields] : rows) {
+        const int range = integer(fields[0], at(path, line));
+        const double f_hz = number(fields[1], at(path, line));
+        const int flag = integer(fields[2], at(path, line));
+        if (range < 0 || range >= RingRanges::ranges)
+            throw InputError(at(path, line) + ": range " + fields[0] + " is not 0 to 7");
+        if (f_hz <= 0)
+            throw InputError(at(path, line) + ": frequency must be positive");
+        if (flag != 0 && flag != 1)
+            throw InputError(at(path, line) + ": kept must be 0 or 1");
+        if (!seen.insert(range).second)
+            throw InputError(at(path, line) + ": range " + fields[0] + " given twice");
+        ranges.f_hz[range] = f_hz;
+        if (flag)
+            kept.push_back(range);
+    }
+    if (seen.size() != RingRanges::ranges)
+        throw InputError(path + ": " + std::to_string(seen.size()) + " ranges, needs 0 to 7");
+    if (kept.size() != 1)
+        throw InputError(path + ": " + std::to_string(kept.size()) + " ranges marked kept, needs exactly one");
+    ranges.kept = kept.front();
+    for (int range = 1; range < RingRanges::ranges; ++range)
+        if (ranges.f_hz[range] <= ranges.f_hz[range - 1])
+            throw InputError(path + ": range " + std::to_string(range) + " is not faster than range " +
+                             std::to_string(range - 1) + ", so the probes are not a range sweep");
+    return ranges;
+}
+
+// a neighbouring range lies about 21% away, so 5% catches a table taken at another range
+void check_ranges_against_table(const RingRanges& ranges, const RingTable& table, const std::string& where)
+{
+    constexpr double largest = 0.05;
+    const double ratio = table.frequency(8, 512) / ranges.f_hz[ranges.kept];
+    if (std::fabs(ratio - 1) > largest)
+        throw InputError(where + ": the table at band 8 code 512 lies " + std::to_string((ratio - 1) * 100) +
+                         "% from the probe of its kept range " + std::to_string(ranges.kept) +
+                         ", so the table was not measured at that range");
+}
+
 std::array<double, 8> read_slicers(const std::string& path)
 {
     const auto rows = csv_rows(path, "slicer,offset_v");
@@ -264,6 +316,8 @@ Corner read_corner(const std::string& folder)
     corner.blocks = read_blocks(folder + "/blocks.txt");
     corner.responses = read_responses(folder + "/responses.csv", corner.blocks.response_step_s);
     corner.ring = read_ring_table(folder + "/ring_table.csv");
+    corner.ranges = read_ring_ranges(folder + "/ring_ranges.csv");
+    check_ranges_against_table(corner.ranges, corner.ring, folder);
     corner.slicer_offsets = read_slicers(folder + "/slicers.csv");
     return corner;
 }

@@ -48,16 +48,31 @@ private:
     std::vector<double> frequencies_;
 };
 
+// band 8 at code 512 at every range, and the range that the table was measured at
+struct RingRanges {
+    static constexpr int ranges = 8;
+    std::array<double, ranges> f_hz{};
+    int kept = 4;
+
+    // a range scales the whole dac, so every band and code of the table moves by the probes' ratio
+    double scale(int range) const;
+};
+
 struct Corner {
     Blocks blocks;
     Responses responses;
     RingTable ring;
+    RingRanges ranges;
     std::array<double, 8> slicer_offsets{};
+
+    double frequency(int range, int band, int code) const { return ring.frequency(band, code) * ranges.scale(range); }
 };
 
 Blocks read_blocks(const std::string& path);
 Responses read_responses(const std::string& path, double step);
 RingTable read_ring_table(const std::string& path);
+RingRanges read_ring_ranges(const std::string& path);
+void check_ranges_against_table(const RingRanges& ranges, const RingTable& table, const std::string& where);
 std::array<double, 8> read_slicers(const std::string& path);
 Corner read_corner(const std::string& folder);
 

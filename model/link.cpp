@@ -50,6 +50,7 @@ Link::Link(const Corner& corner, const LinkOptions& options)
     const Preset& preset = options.preset;
     if (preset.valid) {
         inputs_.preset_valid = true;
+        inputs_.preset_range = preset.range;
         inputs_.preset_band = preset.band;
         inputs_.preset_code = preset.code;
         inputs_.preset_integral = preset.integral_q8;
@@ -69,6 +70,18 @@ Link::Link(const Corner& corner, const LinkOptions& options)
 }
 
 Link::~Link() = default;
+
+double Link::ring_frequency(int range, int band, int code) const
+{
+    return corner_.frequency(range, band, code) * ring_scale_;
+}
+
+void Link::set_ring_scale(double scale)
+{
+    ring_scale_ = scale;
+    if (range_ >= 0)
+        ring_.set_target(now_, ring_frequency(range_, band_, code_));
+}
 
 double Link::threshold(int slicer) const
 {
@@ -106,11 +119,15 @@ void Link::apply_outputs()
     if (rails_.empty() || rails_.back().value != int(out.rail))
         rails_.push_back({now_, int(out.rail)});
 
-    if (out.band != band_ || out.code != code_) {
+    if (out.range != range_ || out.band != band_ || out.code != code_) {
+        if (out.range != range_)
+            ranges_.push_back({now_, out.range});
+        if (out.band != band_ || out.code != code_)
+            codes_.push_back({now_, out.band * 1024 + out.code});
+        range_ = out.range;
         band_ = out.band;
         code_ = out.code;
-        codes_.push_back({now_, band_ * 1024 + code_});
-        ring_.set_target(now_, corner_.ring.frequency(band_, code_));
+        ring_.set_target(now_, ring_frequency(range_, band_, code_));
     }
 
     if (out.trim != trim_word_) {

@@ -17,6 +17,7 @@ namespace gauro {
 
 struct Preset {
     bool valid = false;
+    int range = 4;
     int band = 8;
     int code = 512;
     std::uint32_t integral_q8 = 512 << 8;
@@ -60,6 +61,11 @@ public:
     ~Link();
 
     void run_until(double t);
+
+    // the ring's frequency at every setting times this ratio from now on, for drift
+    void set_ring_scale(double scale);
+    double ring_scale() const { return ring_scale_; }
+    double ring_frequency(int range, int band, int code) const;
     void write_register(int address, int data);
     int read_register(int address);
 
@@ -78,6 +84,7 @@ public:
     const std::vector<Change>& steps() const { return steps_; }
     const std::vector<Change>& locks() const { return locks_; }
     const std::vector<Change>& codes() const { return codes_; }
+    const std::vector<Change>& ranges() const { return ranges_; }
     const std::vector<Change>& enables() const { return enables_; }
     const std::vector<Change>& rails() const { return rails_; }
 
@@ -132,6 +139,7 @@ private:
     std::priority_queue<Event, std::vector<Event>, std::greater<Event>> events_;
 
     // applied state of the logic's outputs
+    int range_ = -1;
     int band_ = -1;
     int code_ = -1;
     bool ring_enabled_ = false;
@@ -154,8 +162,10 @@ private:
     std::vector<Change> steps_;
     std::vector<Change> locks_;
     std::vector<Change> codes_;
+    std::vector<Change> ranges_;
     std::vector<Change> enables_;
     std::vector<Change> rails_;
+    double ring_scale_ = 1;
     bool recording_ = false;
     std::vector<DataSample> samples_;
     std::array<double, 8> last_sample_time_{};

@@ -28,6 +28,7 @@ const LogicOutputs& Logic::eval(const LogicInputs& in, double time_s)
     top.dq = in.dq;
     top.eq = in.eq;
     top.preset_valid = in.preset_valid;
+    top.preset_range = in.preset_range & 7;
     top.preset_band = in.preset_band & 0xf;
     top.preset_code = in.preset_code & 0x3ff;
     top.preset_integral = in.preset_integral & 0x3ffff;
@@ -44,6 +45,7 @@ const LogicOutputs& Logic::eval(const LogicInputs& in, double time_s)
     auto& out = outputs_;
     out.code = top.code;
     out.band = top.band;
+    out.range = top.dac_range;
     out.ring_en = top.ring_en;
     out.kick = top.kick;
     out.cal = top.cal;

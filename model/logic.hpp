@@ -13,6 +13,7 @@ struct LogicInputs {
     std::uint8_t dq = 0;
     std::uint8_t eq = 0;
     bool preset_valid = false;
+    int preset_range = 0;
     int preset_band = 0;
     int preset_code = 0;
     std::uint32_t preset_integral = 0;
@@ -28,6 +29,7 @@ struct LogicInputs {
 struct LogicOutputs {
     int code = 0;
     int band = 0;
+    int range = 0;
     bool ring_en = false;
     bool kick = false;
     bool cal = false;

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "ring_variants.hpp"
 #include "runs.hpp"
 
 using namespace gauro;
@@ -17,6 +18,12 @@ constexpr int search_band = 7;
 constexpr int register_cal_fail = 0x01;
 constexpr int register_load_code = 0x1e;
 constexpr double clk125_period_s = 8e-9;
+
+// the dac's span of frequency either side of mid-scale at slow, where its lsb is smallest
+constexpr double slow_half_span = 0.108;
+// the limit of ring_drift_temp: the ring's spread at a fixed setting from -40 to 105 C
+constexpr double temperature_spread = 0.06;
+constexpr double drift_s = 200e-6;
 
 struct Verdict {
     std::string name;
@@ -37,19 +44,36 @@ bool ever(const std::vector<Change>& changes, int value, double from)
                        [&](const Change& change) { return change.value == value && change.time >= from; });
 }
 
-// far-end offset that puts the ring's target on a given band and code
+// far-end offset that puts the ring's target on a given band and code of the table's range
 double ppm_for(const Corner& corner, int band, int code)
 {
-    return (corner.ring.frequency(band, code) / 500e6 - 1) * 1e6;
+    return (corner.frequency(corner.ranges.kept, band, code) / 500e6 - 1) * 1e6;
+}
+
+int code_near(const Corner& corner, int range, int band, double f_hz)
+{
+    int best = 0;
+    for (int code = 0; code < 1024; ++code)
+        if (std::fabs(corner.frequency(range, band, code) - f_hz) < std::fabs(corner.frequency(range, band, best) - f_hz))
+            best = code;
+    return best;
 }
 
 int code_near(const Corner& corner, int band, double f_hz)
 {
-    int best = 0;
-    for (int code = 0; code < 1024; ++code)
-        if (std::fabs(corner.ring.frequency(band, code) - f_hz) < std::fabs(corner.ring.frequency(band, best) - f_hz))
-            best = code;
-    return best;
+    return code_near(corner, corner.ranges.kept, band, f_hz);
+}
+
+// the range at por release, then every range written after it
+std::string range_sequence(const Link& link)
+{
+    std::string text;
+    const auto& ranges = link.ranges();
+    const double release = link.options().por_release_s;
+    for (std::size_t k = 0; k < ranges.size(); ++k)
+        if (ranges[k].time > release || k + 1 == ranges.size() || ranges[k + 1].time > release)
+            text += (text.empty() ? "" : " ") + std::to_string(ranges[k].value);
+    return text.empty() ? "none" : text;
 }
 
 Verdict lock_case(const Corner& corner, const std::string& name, double ppm, double sj_ui_pp = 0)
@@ -64,7 +88,8 @@ Verdict lock_case(const Corner& corner, const std::string& name, double ppm, dou
     return {name, pass,
             format("%+.0f ppm, locked %.0f, lock time %.2f us", ppm, result.locked,
                    result.locked ? result.lock_time_s() * 1e6 : -1) +
-                format(", cal_fail %.0f, final step %.0f", cal_fail, result.final_step)};
+                format(", cal_fail %.0f, final step %.0f", cal_fail, result.final_step) +
+                ", ranges " + range_sequence(link)};
 }
 
 // ring table scaled so that the reference frequency falls 6 codes past a 16-code boundary of the
@@ -74,11 +99,8 @@ Verdict threshold_case(const Corner& corner, int side)
     const int centre = code_near(corner, search_band, 500e6);
     const int boundary = 16 * int(std::lround(centre / 16.0));
     const int target = boundary + 6 * side;
-    const double scale = 500e6 / corner.ring.frequency(search_band, target);
     Corner shifted = corner;
-    for (int band = 0; band < RingTable::bands; ++band)
-        for (int code = 0; code < RingTable::codes; ++code)
-            shifted.ring.set(band, code, scale * corner.ring.frequency(band, code));
+    shifted.ring = scaled_table(corner.ring, 500e6 / corner.ring.frequency(search_band, target));
 
     LinkOptions options;
     options.tx.ppm = 300 * side;
@@ -152,6 +174,7 @@ Preset preset_at(const Corner& corner, int band, int code, bool locked)
 {
     Preset preset;
     preset.valid = true;
+    preset.range = corner.ranges.kept;
     preset.band = band;
     preset.code = code;
     preset.integral_q8 = std::uint32_t(code) << 8;
@@ -170,7 +193,7 @@ Verdict rail_case(const Corner& corner)
     options.ring_settled = true;
     Link link(corner, options);
     link.run_until(60e-6);
-    const bool rail = ever(link.rails(), 1, 0);
+    const bool rail = ever(link.rails(), 1, 1e-6);
     const bool left_track = std::any_of(link.steps().begin(), link.steps().end(), [](const Change& change) {
         return change.value == step_band || change.value == step_start;
     });
@@ -285,8 +308,8 @@ Verdict load_code_case(const Corner& corner)
         }
         const LogicOutputs& out = link.outputs();
         const double updates = loaded < 0 ? -1 : (loaded - written) / clk125_period_s;
-        const double low = corner.ring.frequency(out.band, std::max(wanted - code_tolerance, 0));
-        const double high = corner.ring.frequency(out.band, std::min(wanted + code_tolerance, 1023));
+        const double low = corner.frequency(out.range, out.band, std::max(wanted - code_tolerance, 0));
+        const double high = corner.frequency(out.range, out.band, std::min(wanted + code_tolerance, 1023));
         const double f_hz = link.ring().frequency();
         const bool ring_follows = f_hz >= std::min(low, high) && f_hz <= std::max(low, high);
         const int read = link.read_register(register_load_code) & 1023;
@@ -298,7 +321,7 @@ Verdict load_code_case(const Corner& corner)
         detail += format("code %.0f loaded after %.1f updates, code within %.0f over 2 us", wanted, updates,
                          farthest) +
                   format(", ring %.2f MHz against %.2f MHz at the code", f_hz / 1e6,
-                         corner.ring.frequency(out.band, wanted) / 1e6) +
+                         corner.frequency(out.range, out.band, wanted) / 1e6) +
                   format(", dividers reset %.0f, ring stopped %.0f, rx reset %.0f", divider_reset, ring_stopped,
                          rx_reset) +
                   format(", step %.0f, locked %.0f", out.step, out.locked);
@@ -324,6 +347,77 @@ Verdict far_end_case(const Corner& corner, double ppm)
             format("locked %.0f within %.0f us of the band step, lock time %.2f us", declared,
                    2 * lock_limit_s * 1e6, declared ? after.lock_time_s() * 1e6 : -1) +
                 format(", final step %.0f, error step %.0f", after.final_step, link.outputs().error_step)};
+}
+
+// the table scaled with its probes, so that the range search must run to one end
+Verdict range_end_case(const Corner& corner, double scale, int wanted)
+{
+    Corner scaled = corner;
+    scaled.ring = scaled_table(corner.ring, scale);
+    LinkOptions options;
+    options.tx.ppm = 300;
+    Link link(scaled, options);
+    const LockResult result = run_lock(link, lock_limit_s);
+    const auto& out = link.outputs();
+    const bool pass = result.locked && result.lock_time_s() < lock_limit_s && out.range == wanted;
+    char name[64];
+    std::snprintf(name, sizeof name, "range_%s_table_x%.2f", wanted == 0 ? "lowest" : "highest", scale);
+    return {name, pass,
+            format("band 8 code 512 at %.1f MHz on range %.0f", scaled.frequency(scaled.ranges.kept, 8, 512) / 1e6,
+                   scaled.ranges.kept) +
+                format(", range %.0f against %.0f, band %.0f", out.range, wanted, out.band) + ", ranges " +
+                range_sequence(link) +
+                format(", integral code %.0f, lock time %.2f us", int(out.loop_integral >> 8),
+                       result.locked ? result.lock_time_s() * 1e6 : -1)};
+}
+
+// locked at a code on the slow corner's lsb, then the ring drifts by the whole temperature spread
+Verdict drift_case(const Corner& corner, int code, bool faster)
+{
+    constexpr double settle_s = 4e-6;
+    constexpr double step_s = 0.25e-6;
+    constexpr double hold_s = 20e-6;
+    constexpr int code_tolerance = 4;
+    Corner slow = corner;
+    slow.ring = table_with_span(corner.ring, slow_half_span, search_band);
+    const double end_ratio = faster ? 1 + temperature_spread : 1 / (1 + temperature_spread);
+
+    LinkOptions options;
+    options.tx.ppm = ppm_for(slow, search_band, code);
+    options.preset = preset_at(slow, search_band, code, true);
+    options.ring_settled = true;
+    Link link(slow, options);
+    link.run_until(settle_s);
+    int lowest = 1023;
+    int highest = 0;
+    for (double t = settle_s + step_s; t < settle_s + drift_s + hold_s + step_s / 2; t += step_s) {
+        link.set_ring_scale(drift_ratio(t, settle_s, drift_s, end_ratio));
+        link.run_until(t);
+        const int integral = int(link.outputs().loop_integral >> 8);
+        lowest = std::min(lowest, integral);
+        highest = std::max(highest, integral);
+    }
+
+    const auto& out = link.outputs();
+    const double data_hz = 500e6 * (1 + options.tx.ppm * 1e-6);
+    const int expected = code_near(slow, search_band, data_hz / end_ratio);
+    const int final_code = int(out.loop_integral >> 8);
+    const bool dropped = ever(link.locks(), 0, 1e-6);
+    const bool rebanded = std::any_of(link.steps().begin(), link.steps().end(), [](const Change& change) {
+        return change.time >= 1e-6 && change.value != step_phase && change.value != step_track;
+    });
+    const bool rail = ever(link.rails(), 1, 1e-6);
+    const bool pass = out.locked && !dropped && !rebanded && !rail && out.band == search_band &&
+                      out.range == slow.ranges.kept && std::abs(final_code - expected) <= code_tolerance;
+    const int rail_code = faster ? 0 : 1023;
+    const bool to_rail = std::abs(code - rail_code) < 512;
+    return {"drift_" + std::to_string(code) + (to_rail ? "_to_rail_" + std::to_string(rail_code) : "_away_from_rail"),
+            pass,
+            format("ring %+.2f%% over %.0f us, lsb %.0f ppm", (end_ratio - 1) * 100, drift_s * 1e6,
+                   slow_half_span / 512 * 1e6) +
+                format(", integral code %.0f against %.0f, codes %.0f", final_code, expected, lowest) +
+                format(" to %.0f, lock dropped %.0f, left track %.0f", highest, dropped, rebanded) +
+                format(", rail %.0f, final step %.0f", rail, out.step)};
 }
 
 }
@@ -363,6 +457,12 @@ int main(int argc, char** argv)
         [&] { return load_code_case(corner); },
         [&] { return far_end_case(corner, 3000); },
         [&] { return far_end_case(corner, -3000); },
+        [&] { return range_end_case(corner, 0.45, 7); },
+        [&] { return range_end_case(corner, 2.2, 0); },
+        [&] { return drift_case(corner, 342, true); },
+        [&] { return drift_case(corner, 682, false); },
+        [&] { return drift_case(corner, 342, false); },
+        [&] { return drift_case(corner, 682, true); },
     };
     int failures = 0;
     for (const auto& run : cases) {

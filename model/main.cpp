@@ -6,6 +6,7 @@
 #include <string>
 
 #include "estimate.hpp"
+#include "ring_variants.hpp"
 #include "runs.hpp"
 
 using namespace gauro;
@@ -47,6 +48,17 @@ Arguments parse(int argc, char** argv)
     return arguments;
 }
 
+std::string step_text(const Link& link, const LockResult& result)
+{
+    const StepTimes times = step_times(link.steps(), result.lock_s);
+    if (times.band_s < 0)
+        return "steps not in order";
+    char text[160];
+    std::snprintf(text, sizeof text, "band %.2f us (range, then band), frequency %.2f us, phase %.2f us",
+                  times.band_s * 1e6, times.frequency_s * 1e6, times.phase_s * 1e6);
+    return text;
+}
+
 void figure(const std::string& name, double value, int decimals)
 {
     std::printf("%s = %.*f\n", name.c_str(), decimals, value);
@@ -86,6 +98,9 @@ int main(int argc, char** argv)
     int start_band = -1;
     StartState start;
     double dither = 0;
+    std::string start_steps;
+    std::vector<int> kept_ranges;
+    std::vector<std::string> kept_runs;
     for (double ppm : {300.0, -300.0}) {
         for (int band = 0; band < 16; ++band) {
             LinkOptions options;
@@ -99,16 +114,32 @@ int main(int argc, char** argv)
             const LockResult result = run_lock(link, lock_timeout_s);
             const double run_us = result.locked ? result.lock_time_s() * 1e6 : timed_out_us;
             lock_us.add(run_us);
-            std::printf("# lock %+.0f ppm start band %2d: %s %.2f us, step %d\n", ppm, band,
-                        result.locked ? "locked in" : "no lock, counted as", run_us, result.final_step);
+            const int range = link.outputs().range;
+            std::printf("# lock %+.0f ppm start band %2d: %s %.2f us, step %d, range %d\n", ppm, band,
+                        result.locked ? "locked in" : "no lock, counted as", run_us, result.final_step, range);
+            if (result.locked) {
+                kept_ranges.push_back(range);
+                char run[64];
+                std::snprintf(run, sizeof run, "%+.0f ppm from start band %d", ppm, band);
+                kept_runs.push_back(run);
+            }
             // the lane starts from the reset band's run, or from the first start band that locked
             if (ppm > 0 && result.locked && (!have_start || band == reset_band)) {
                 dither = dither_ui_pp(link, eye_delay, dither_window_s);
                 start = start_state(link, eye_delay, options.kick_gain, blocks.corner);
                 start_band = band;
                 have_start = true;
+                start_steps = step_text(link, result);
             }
         }
+    }
+
+    // a lane started from another range would run on a ring that the table does not describe
+    const int mismatch = first_range_mismatch(kept_ranges, corner.ranges.kept);
+    if (mismatch >= 0) {
+        std::fprintf(stderr, "gauro_model: the search kept range %d at %s, but the ring table was measured at "
+                     "range %d\n", kept_ranges[mismatch], kept_runs[mismatch].c_str(), corner.ranges.kept);
+        return 3;
     }
 
     // error rates with sinusoidal jitter, worst aggressor phase
@@ -138,7 +169,8 @@ int main(int argc, char** argv)
                         "margin %.3f UI\n", seed, low.log10_rate(0), high.log10_rate(0), nominal.log10_rate(0),
                         seed_margin);
         }
-        std::printf("# lane start state from the +300 ppm run of start band %d\n", start_band);
+        std::printf("# lane start state from the +300 ppm run of start band %d, %s\n", start_band,
+                    start_steps.c_str());
         try {
             write_start_file(start, arguments.out + "/lane_start.txt");
         } catch (const std::exception& error) {
@@ -162,6 +194,10 @@ int main(int argc, char** argv)
     figure("eye_height_mv", eye_height.value() * 1e3, 1);
     figure("eye_width_rj_ui", eye_width_jittered.value(), 4);
     figure("dither_ui_pp", dither, 4);
+    figure("ring_settle_ns", blocks.ring_settle_s * 1e9, 3);
+    figure("table_range", corner.ranges.kept, 0);
+    if (have_start)
+        figure("range_kept", start.preset.range, 0);
     figure("rate_bits_per_run", double(rate_bits / arguments.seeds), 0);
     figure("estimate_noise_mv_rms", blocks.slicer_noise_v_rms * 1e3, 3);
     figure("estimate_rj_ui_rms", 0.018, 3);

@@ -63,6 +63,7 @@ StartState start_state(Link& link, double eye_delay_s, int kick_gain, const std:
     const LogicOutputs& out = link.outputs();
     StartState state;
     state.preset.valid = true;
+    state.preset.range = out.range;
     state.preset.band = out.band;
     // The code register still carries the kick of the last update, which the preset would hold until the
     // lane's first update, so the integral's own code is handed over instead.
@@ -74,7 +75,7 @@ StartState start_state(Link& link, double eye_delay_s, int kick_gain, const std:
     state.preset.locked = out.locked;
     state.kick_gain = kick_gain;
     state.phase_ui = link.sampling_phase_ui(link.last_sample_time(0), eye_delay_s);
-    state.ring_f_hz = link.corner().ring.frequency(state.preset.band, state.preset.code);
+    state.ring_f_hz = link.corner().frequency(state.preset.range, state.preset.band, state.preset.code);
     state.corner = corner;
     return state;
 }
@@ -84,6 +85,7 @@ void write_start_file(const StartState& state, const std::string& path)
     std::ofstream file(path);
     if (!file)
         throw std::runtime_error(path + ": cannot be written");
+    file << "range = " << state.preset.range << "\n";
     file << "band = " << state.preset.band << "\n";
     file << "code = " << state.preset.code << "\n";
     file << "integral_q8 = " << state.preset.integral_q8 << "\n";
@@ -137,7 +139,7 @@ LinkOptions rate_options(const StartState& start, const RateSettings& settings, 
 
     // put data slicer 0 on the eye centre, offset by the start phase, at the first ring edge
     const double ui = options.tx.unit_interval();
-    const double f = corner.ring.frequency(start.preset.band, start.preset.code);
+    const double f = corner.frequency(start.preset.range, start.preset.band, start.preset.code);
     const double delay = corner.blocks.decision_delay_s;
     const double centre = eye_delay_s + start.phase_ui * ui;
     const double sample = centre + std::ceil((delay - centre) / ui) * ui;

@@ -16,6 +16,7 @@
 #include "logic.hpp"
 #include "prbs.hpp"
 #include "ring.hpp"
+#include "ring_variants.hpp"
 
 using namespace gauro;
 namespace fs = std::filesystem;
@@ -177,6 +178,21 @@ void test_lock_history()
     near(restarted.lock_time_s(), 86e-6, 1e-12, "a restart counts from the first band step");
 }
 
+void test_step_times()
+{
+    const std::vector<Change> steps{{0, 0}, {1e-6, 1}, {4e-6, 2}, {20e-6, 3}, {68e-6, 4}, {77e-6, 5}};
+    const StepTimes times = step_times(steps, 77e-6);
+    near(times.band_s, 16e-6, 1e-12, "band step time");
+    near(times.frequency_s, 48e-6, 1e-12, "frequency step time");
+    near(times.phase_s, 9e-6, 1e-12, "phase step time");
+
+    // a return to the band step after a restart counts from its last entry
+    const StepTimes again = step_times({{0, 2}, {3e-6, 0}, {5e-6, 2}, {20e-6, 3}, {60e-6, 4}}, 70e-6);
+    near(again.band_s, 15e-6, 1e-12, "band step from its last entry");
+    check(step_times({{0, 2}, {20e-6, 4}, {30e-6, 3}}, 40e-6).band_s < 0, "phase before frequency is refused");
+    check(step_times(steps, 60e-6).band_s < 0, "no phase step before lock is refused");
+}
+
 void test_integral_code()
 {
     check(integral_code(112012, 116) == 438, "a fraction and sigma that reach 256 carry one code");
@@ -243,6 +259,53 @@ void test_line()
     near(eye.centre_s, 0.5 * ui, ui / 32, "eye centre");
 }
 
+RingTable ramp_table()
+{
+    RingTable table;
+    for (int band = 0; band < RingTable::bands; ++band)
+        for (int code = 0; code < RingTable::codes; ++code)
+            table.set(band, code, 400e6 * (1 + 0.05 * band) * (1 + 0.15 * (code - 512) / 512.0));
+    return table;
+}
+
+void test_ring_variants()
+{
+    const RingTable table = ramp_table();
+    near(scaled_table(table, 0.45).frequency(8, 512), 0.45 * 560e6, 1e-3, "scaled table, band 8 code 512");
+    near(scaled_table(table, 2.2).frequency(15, 1023), 2.2 * table.frequency(15, 1023), 1e-3, "scaled table, top");
+
+    near(half_span(table, 7), 0.15 * 1023 / 1024, 1e-9, "half span of the ramp");
+    const RingTable slow = table_with_span(table, 0.108, 7);
+    near(half_span(slow, 7), 0.108, 1e-9, "half span after spreading");
+    near(slow.frequency(3, 512), table.frequency(3, 512), 1e-3, "mid-scale kept by the spread");
+    near(slow.frequency(7, 342) / slow.frequency(7, 512) - 1, -0.108 * 1024 / 1023 * 170 / 512, 1e-9,
+         "code 342 on the slow lsb");
+    check(slow.frequency(7, 682) > slow.frequency(7, 681), "the spread keeps the codes rising");
+
+    near(drift_ratio(0, 4e-6, 200e-6, 1.06), 1, 0, "no drift before the start");
+    near(drift_ratio(104e-6, 4e-6, 200e-6, 1.06), 1.03, 1e-12, "half the drift half way");
+    near(drift_ratio(300e-6, 4e-6, 200e-6, 1 / 1.06), 1 / 1.06, 1e-12, "the whole drift after its end");
+
+    check(first_range_mismatch({4, 4, 4}, 4) == -1, "every run on the table's range");
+    check(first_range_mismatch({4, 4, 5}, 4) == 2, "a differing range last");
+    check(first_range_mismatch({3, 4, 4}, 4) == 0, "a differing range first");
+    check(first_range_mismatch({}, 4) == -1, "no locked run, no mismatch");
+
+    RingRanges ranges;
+    for (int range = 0; range < RingRanges::ranges; ++range)
+        ranges.f_hz[range] = 300e6 * std::pow(1.21, range);
+    ranges.kept = 3;
+    near(ranges.scale(5), 1.21 * 1.21, 1e-12, "range scale two steps up");
+    near(ranges.scale(0), std::pow(1.21, -3), 1e-12, "range scale three steps down");
+    bool refused = false;
+    try {
+        ranges.scale(8);
+    } catch (const std::out_of_range&) {
+        refused = true;
+    }
+    check(refused, "range 8 refused");
+}
+
 void write(const fs::path& path, const std::string& text)
 {
     std::ofstream(path) << text;
@@ -275,6 +338,12 @@ void test_inputs(const fs::path& cases)
     near(corner.ring.frequency(15, 1023), 340e6 * std::pow(1.055, 15) * (1 + 0.15 * (1023 + 12.6 - 512) / 512), 100,
          "ring table, band 15 code 1023");
     near(corner.slicer_offsets[5], -14e-3, 1e-9, "slicer 5 offset");
+    check(corner.ranges.kept == 4, "ring ranges, kept range 4");
+    near(corner.frequency(4, 3, 100), corner.ring.frequency(3, 100), 1e-3, "the kept range is the table itself");
+    near(corner.frequency(7, 8, 512), 340e6 * std::pow(1.055, 8) * (1 + 0.15 * 6.4 / 512) * std::pow(1.21, 3), 10,
+         "range 7 at band 8 code 512");
+    near(corner.frequency(0, 15, 1023) / corner.ring.frequency(15, 1023), std::pow(1.21, -4), 1e-6,
+         "range 0 scales band 15 code 1023 as the probes");
     near(corner.blocks.ctle_fp2_hz, 1019e6, 1e-3, "ctle second pole");
     near(corner.responses.victim.front(), 0, 0, "responses start at zero change");
     near(corner.responses.victim.back(), 0.74, 0.001, "victim step");
@@ -283,7 +352,7 @@ void test_inputs(const fs::path& cases)
     auto variant = [&](const std::string& name, const std::string& file, const std::function<std::string(std::string)>& edit) {
         const fs::path folder = scratch / name;
         fs::create_directories(folder);
-        for (const char* each : {"blocks.txt", "responses.csv", "ring_table.csv", "slicers.csv"})
+        for (const char* each : {"blocks.txt", "responses.csv", "ring_table.csv", "ring_ranges.csv", "slicers.csv"})
             fs::copy_file(good / each, folder / each, fs::copy_options::overwrite_existing);
         std::ifstream in(good / file);
         const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
@@ -308,6 +377,24 @@ void test_inputs(const fs::path& cases)
     variant("ring_short", "ring_table.csv", [&](std::string t) { return t.substr(0, t.size() / 2); });
     variant("ring_garbled", "ring_table.csv", [&](std::string t) { return replace(t, "\n3,17,", "\n3,17,x"); });
     variant("ring_duplicate", "ring_table.csv", [&](std::string t) { return replace(t, "\n3,17,", "\n3,16,"); });
+    variant("missing_ring_ranges", "ring_ranges.csv", nullptr);
+    variant("ranges_header", "ring_ranges.csv", [&](std::string t) { return replace(t, "range,f_hz,kept", "range,f_hz"); });
+    variant("ranges_garbled", "ring_ranges.csv", [&](std::string t) { return replace(t, "\n5,", "\n5,x"); });
+    variant("ranges_short", "ring_ranges.csv", [&](std::string t) { return t.substr(0, t.find("\n7,")); });
+    variant("ranges_two_kept", "ring_ranges.csv", [&](std::string t) { return replace(t, ",0\n6,", ",1\n6,"); });
+    variant("ranges_none_kept", "ring_ranges.csv", [&](std::string t) { return replace(t, ",1\n5,", ",0\n5,"); });
+    variant("ranges_kept_flag", "ring_ranges.csv", [&](std::string t) { return replace(t, ",1\n5,", ",2\n5,"); });
+    variant("ranges_swapped", "ring_ranges.csv", [&](std::string t) {
+        const auto first = t.find("\n2,") + 3;
+        const auto second = t.find("\n3,") + 3;
+        const auto a = t.substr(first, t.find(',', first) - first);
+        const auto b = t.substr(second, t.find(',', second) - second);
+        t.replace(second, b.size(), a);
+        return t.replace(first, a.size(), b);
+    });
+    variant("ranges_kept_elsewhere", "ring_ranges.csv", [&](std::string t) {
+        return replace(replace(t, ",1\n5,", ",0\n5,"), ",0\n6,", ",1\n6,");
+    });
     variant("responses_grid", "responses.csv", [&](std::string t) { return replace(t, "5.000000e-11,", "5.100000e-11,"); });
     variant("responses_columns", "responses.csv", [&](std::string t) { return replace(t, "aggressor2_v", "other_v"); });
     variant("responses_empty", "responses.csv", [](std::string) { return std::string("time_s,victim_v,aggressor1_v,aggressor2_v\n"); });
@@ -330,7 +417,9 @@ int main(int argc, char** argv)
     test_worst();
     test_lock_history();
     test_integral_code();
+    test_step_times();
     test_ring();
+    test_ring_variants();
     test_line();
     test_inputs(argv[1]);
     std::printf("%d checks, %d failed\n", checks, failures);

@@ -102,6 +102,12 @@ def test_model_that_never_locked_has_figures_but_no_start(monkeypatch, tmp_path)
         link_bench.lane_stage(start, figures)
 
 
+def test_model_that_kept_another_range_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(link_bench, "MODEL_BINARY", fake_model(tmp_path, 3, False))
+    with pytest.raises(link_bench.BenchError, match="exited with 3"):
+        link_bench.run_model(Folder(tmp_path), tmp_path)
+
+
 def test_model_that_fails_or_writes_no_start_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(link_bench, "MODEL_BINARY", fake_model(tmp_path, 2, True))
     with pytest.raises(link_bench.BenchError, match="exited with 2"):
@@ -109,3 +115,40 @@ def test_model_that_fails_or_writes_no_start_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(link_bench, "MODEL_BINARY", fake_model(tmp_path, 0, False))
     with pytest.raises(link_bench.BenchError, match="no .*lane_start.txt"):
         link_bench.run_model(Folder(tmp_path), tmp_path)
+
+
+
+def ring_folder(monkeypatch, tmp_path, ranges=True):
+    """A ring folder with the small table of two bands and four codes, and the range probes beside it."""
+    check = link_bench.mi.check_ring_table
+    monkeypatch.setattr(link_bench.mi, "check_ring_table", lambda path: check(path, bands=2, codes=4))
+    folder = tmp_path / "ring"
+    folder.mkdir()
+    (folder / "ring_table.csv").write_text((CASES / "link_ring_table_small.csv").read_text())
+    if ranges:
+        (folder / "ring_ranges.csv").write_text((CASES / ranges).read_text())
+    inputs = tmp_path / "inputs"
+    inputs.mkdir()
+    return folder / "ring_table.csv", inputs
+
+
+def test_ring_inputs_copy_the_table_and_its_ranges(monkeypatch, tmp_path):
+    table, inputs = ring_folder(monkeypatch, tmp_path, "link_ring_ranges.csv")
+    frequencies, ranges = link_bench.ring_inputs(table, inputs)
+    assert frequencies[1, 3] == pytest.approx(4.5e8 * 1.1 * 1.0009, rel=1e-6)
+    assert ranges["kept"] == 3
+    assert (inputs / "ring_ranges.csv").read_text() == (CASES / "link_ring_ranges.csv").read_text()
+    assert (inputs / "ring_table.csv").read_text() == table.read_text()
+
+
+def test_ring_inputs_without_ranges_fail(monkeypatch, tmp_path):
+    table, inputs = ring_folder(monkeypatch, tmp_path, None)
+    with pytest.raises(link_bench.mi.InputError, match="ring_ranges.csv: no such file"):
+        link_bench.ring_inputs(table, inputs)
+    assert not (inputs / "ring_ranges.csv").exists()
+
+
+def test_ring_inputs_with_garbled_ranges_fail(monkeypatch, tmp_path):
+    table, inputs = ring_folder(monkeypatch, tmp_path, "link_ring_ranges_garbled.csv")
+    with pytest.raises(link_bench.mi.InputError, match="garbled"):
+        link_bench.ring_inputs(table, inputs)

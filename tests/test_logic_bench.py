@@ -75,6 +75,14 @@ def test_both_parts_give_one_line_each():
     assert sum(line.startswith("# reset test: unknown ") for line in lines) == 2
 
 
+def test_required_cases_must_be_in_the_log():
+    assert figures(logic_bench.summary(RESET_CLEAN, MODEL_LOG, 1.0, ("drift_to_rail",)))["cases"] == "3"
+    with pytest.raises(logic_bench.BenchError, match="no case drift_342_to_rail_0"):
+        logic_bench.summary(RESET_CLEAN, MODEL_LOG, 1.0, ("drift_to_rail", "drift_342_to_rail_0"))
+    with pytest.raises(logic_bench.BenchError, match="no case drift_342_to_rail_0"):
+        logic_bench.summary(RESET_CLEAN, MODEL_LOG, 1.0, ("drift_342_to_rail_0", "drift_to_rail"))
+
+
 def test_clean_parts_read_zero():
     assert figures(logic_bench.summary(RESET_CLEAN, MODEL_LOG, 1.0))["reset_unknowns"] == "0"
 
@@ -99,7 +107,8 @@ def test_model_crash_fails(tmp_path, monkeypatch):
     binary.write_text("#!/bin/sh\necho 'cases = 1'\nkill -SEGV $$\n")
     binary.chmod(0o755)
     (tmp_path / "typ").mkdir()
-    (tmp_path / "typ" / "blocks.txt").write_text("")
+    for name in logic_bench.CASE_FILES:
+        (tmp_path / "typ" / name).write_text("")
     monkeypatch.setattr(logic_bench, "MODEL_BENCH", binary)
     monkeypatch.setattr(logic_bench, "MODEL_CASES", tmp_path / "typ")
     monkeypatch.setattr(logic_bench, "stale_sources", lambda: [])

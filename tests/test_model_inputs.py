@@ -283,6 +283,50 @@ def test_ring_table_checks():
         mi.check_ring_table(CASES / "link_ring_table_garbled.csv", bands=2, codes=4)
 
 
+def test_ring_ranges_are_read_with_the_kept_range():
+    ranges = mi.check_ring_ranges(CASES / "link_ring_ranges.csv")
+    assert ranges["kept"] == 3
+    assert ranges["f_hz"][0] == pytest.approx(2.44e8) and ranges["f_hz"][7] == pytest.approx(9.26e8)
+    assert len(ranges["f_hz"]) == 8
+
+
+def test_ring_ranges_refuse_bad_files(tmp_path):
+    with pytest.raises(mi.InputError, match="no such file"):
+        mi.check_ring_ranges(tmp_path / "none.csv")
+    with pytest.raises(mi.InputError, match="garbled"):
+        mi.check_ring_ranges(CASES / "link_ring_ranges_garbled.csv")
+    lines = (CASES / "link_ring_ranges.csv").read_text().splitlines()
+
+    def refused(rows, message):
+        path = tmp_path / "ranges.csv"
+        path.write_text("\n".join(rows) + "\n")
+        with pytest.raises(mi.InputError, match=message):
+            mi.check_ring_ranges(path)
+
+    refused(["range,f_hz"] + [line.rsplit(",", 1)[0] for line in lines[1:]], "header")
+    refused(lines[:-1], "1 of 8 ranges missing")
+    refused(lines + ["7,9.30e+08,0"], "range 7 given twice")
+    refused([lines[0]] + [line[:-1] + "1" if line.startswith("6,") else line for line in lines[1:]],
+            "2 ranges marked kept")
+    refused([lines[0]] + [line[:-1] + "0" if line.startswith("3,") else line for line in lines[1:]],
+            "0 ranges marked kept")
+    refused([lines[0]] + [line[:-1] + "2" if line.startswith("3,") else line for line in lines[1:]], "out of range")
+    refused([lines[0]] + ["13," + line.split(",", 1)[1] if line.startswith("5,") else line for line in lines[1:]],
+            "out of range")
+    # probes 2 and 3 swapped, in either order of the rows
+    swapped = [lines[0], lines[1], lines[2], "2,4.32e+08,0", "3,3.57e+08,1"] + lines[5:]
+    refused(swapped, "do not rise")
+    refused([swapped[0]] + swapped[1:][::-1], "do not rise")
+
+
+def test_ring_ranges_in_any_row_order_are_read(tmp_path):
+    lines = (CASES / "link_ring_ranges.csv").read_text().splitlines()
+    path = tmp_path / "reversed.csv"
+    path.write_text("\n".join([lines[0]] + lines[1:][::-1]) + "\n")
+    ranges = mi.check_ring_ranges(path)
+    assert ranges["kept"] == 3 and ranges["f_hz"][4] == pytest.approx(5.23e8)
+
+
 def test_ring_anchors_are_read_in_band_order():
     anchors = mi.read_anchors(CASES / "link_ring_anchors.txt")
     assert [(row["band"], row["code"]) for row in anchors] == [(13, 567), (14, 438)]

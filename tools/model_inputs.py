@@ -354,6 +354,44 @@ def check_ring_table(path, bands=16, codes=1024):
     return table
 
 
+RANGE_COLUMNS = ("range", "f_hz", "kept")
+
+
+def check_ring_ranges(path, ranges=8):
+    """The range probes written beside the ring table: band 8 at code 512 for every range once, rising
+    with the range, and exactly one range marked kept (the range the table was measured at)."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].replace(" ", "") != ",".join(RANGE_COLUMNS):
+        raise InputError(f"{path}: header is not {','.join(RANGE_COLUMNS)}")
+    probes = np.full(ranges, np.nan)
+    kept = []
+    for line in lines[1:]:
+        words = line.split(",")
+        try:
+            if len(words) != len(RANGE_COLUMNS):
+                raise ValueError
+            code, frequency, flag = int(words[0]), float(words[1]), int(words[2])
+        except ValueError:
+            raise InputError(f"{path}: garbled row {line!r}") from None
+        if not 0 <= code < ranges or not math.isfinite(frequency) or frequency <= 0 or flag not in (0, 1):
+            raise InputError(f"{path}: row out of range {line!r}")
+        if not np.isnan(probes[code]):
+            raise InputError(f"{path}: range {code} given twice")
+        probes[code] = frequency
+        if flag:
+            kept.append(code)
+    if np.isnan(probes).any():
+        raise InputError(f"{path}: {int(np.isnan(probes).sum())} of {ranges} ranges missing")
+    if len(kept) != 1:
+        raise InputError(f"{path}: {len(kept)} ranges marked kept, needs exactly one")
+    if np.any(np.diff(probes) <= 0):
+        raise InputError(f"{path}: the probes do not rise with the range")
+    return {"f_hz": probes, "kept": kept[0]}
+
+
 ANCHOR_COLUMNS = ("band", "code", "sweep_hz", "f_hz", "offset_ppm")
 
 

@@ -54,6 +54,9 @@ PERIODS = 1.25
 
 # anchors: the lane's ring at 2 GBd and +300 ppm, four data samples a period
 ANCHOR_HZ = 2e9 * (1 + 300e-6) / 4
+# the sequencer counts clk250 against the 125 MHz reference, so its range search aims at 500 MHz
+# whatever the far end's offset
+SEARCH_HZ = 500e6
 # a start from the running pattern settles to within about 30 ppm after 7 ns on an ideal idac. The
 # idac and the loads settle for longer (still 154 ppm high at 12 to 16 ns at typ), so the lane's
 # circuit starts from the state of the unloaded run at its band instead, which reads within 20 ppm of
@@ -727,7 +730,7 @@ def characterise(header, netlist, vdd, folder, anchor_hz):
     folder.mkdir(parents=True, exist_ok=True)
     probe = probe_run(header, netlist, vdd, folder)
     spent = dict(probe["cpu_s"])
-    kept, probed = rf.range_search(probe["probes"], anchor_hz)
+    kept, probed = rf.range_search(probe["probes"], SEARCH_HZ)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     currents = np.array(idac_figures.sweep_currents(header, netlist, vdd, folder, range_code=kept))

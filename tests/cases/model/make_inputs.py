@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Hand-made model inputs for one corner: a lossy channel with two aggressors, a banded ring table."""
+"""Hand-made model inputs for one corner: a lossy channel with two aggressors, a banded ring table and
+its range probes."""
 
 import math
 import sys
@@ -31,6 +32,10 @@ BLOCKS = {
 }
 OFFSETS_MV = (6.0, -4.0, 11.0, -9.0, 3.0, -14.0, 8.0, -2.0)
 
+# the table stands for range 4, and a range step of 1.25 in current moves band 8 by about 1.21
+KEPT_RANGE = 4
+RANGE_STEP = 1.21
+
 
 def low_pass(values, f_hz):
     decay = math.exp(-2 * math.pi * f_hz * STEP)
@@ -60,6 +65,10 @@ def ring_frequency(band, code):
     return middle * (1 + 0.15 * (code + carry - 512) / 512)
 
 
+def range_probe(range_code):
+    return ring_frequency(8, 512) * RANGE_STEP ** (range_code - KEPT_RANGE)
+
+
 def write(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -71,6 +80,9 @@ def write(folder):
     rows = ["band,code,f_hz"]
     rows += [f"{band},{code},{ring_frequency(band, code):.7e}" for band in range(16) for code in range(1024)]
     (folder / "ring_table.csv").write_text("\n".join(rows) + "\n")
+    rows = ["range,f_hz,kept"]
+    rows += [f"{r},{range_probe(r):.7e},{int(r == KEPT_RANGE)}" for r in range(8)]
+    (folder / "ring_ranges.csv").write_text("\n".join(rows) + "\n")
     rows = ["slicer,offset_v"] + [f"{k},{mv * 1e-3:.4e}" for k, mv in enumerate(OFFSETS_MV)]
     (folder / "slicers.csv").write_text("\n".join(rows) + "\n")
 

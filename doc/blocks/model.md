@@ -1,6 +1,6 @@
 # Link model
 
-The link model is a bit-by-bit C++ simulator of the slice built around rx_logic itself. The logic is compiled by Verilator from the same `rtl/` sources that run in d_cosim, and the model drives its clocks, data and register port from event to event. The analog path is reduced to equations whose parameters come from the block simulations at one corner: the channel's step responses, the CTLE's fitted poles and zero, the ring's frequency at every band and code, the slicers' offsets and noise, and the delay from a ring node to a slicer decision. The model trains the loop (lock time, the start state of the transistor lane) and estimates the error rate and the timing margin, which no transistor run can reach.
+The link model is a bit-by-bit C++ simulator of the slice built around rx_logic itself. The logic is compiled by Verilator from the same `rtl/` sources that run in d_cosim, and the model drives its clocks, data and register port from event to event. The analog path is reduced to equations whose parameters come from the block simulations at one corner: the channel's step responses, the CTLE's fitted poles and zero, the ring's frequency at every band and code of one range with a probe at every range, the ring's settling after a code step, the slicers' offsets and noise, and the delay from a ring node to a slicer decision. The model trains the loop (lock time, the start state of the transistor lane) and estimates the error rate and the timing margin, which no transistor run can reach.
 
 ## Build and use
 
@@ -13,7 +13,7 @@ The link model is a bit-by-bit C++ simulator of the slice built around rx_logic 
 | `gauro_model FOLDER --out DIR [--seeds N] [--prbs 7\|15]` | every figure below for the corner in FOLDER, and `DIR/lane_start.txt`, with N aggressor phases (4) and the victim's pattern (PRBS7) |
 | `logic_bench FOLDER` | the verdict of each case and `failures = N` |
 
-The hand-made inputs are written by `tests/cases/model/make_inputs.py`. Their channel is a 100 ps ramp behind 0.6 ns of delay, poles at 0.8 and 3 GHz and a 15% tail with a 160 MHz pole, about 6 dB down at 1 GHz, with far-end crosstalk of 4 and 5 ps times the victim's slope. Their ring table has bands from 340 MHz rising by 5.5% a band, ±15% of span over the codes and a step of +0.2 LSB at every 16-code carry, and the CTLE is the fit at the typical corner.
+The hand-made inputs are written by `tests/cases/model/make_inputs.py`. Their channel is a 100 ps ramp behind 0.6 ns of delay, poles at 0.8 and 3 GHz and a 15% tail with a 160 MHz pole, about 6 dB down at 1 GHz, with far-end crosstalk of 4 and 5 ps times the victim's slope. Their ring table has bands from 340 MHz rising by 5.5% a band, ±15% of span over the codes and a step of +0.2 LSB at every 16-code carry, and the CTLE is the fit at the typical corner. The table stands for range 4, and the generated ring_ranges.csv moves band 8 at code 512 (522.8 MHz) by a factor of 1.21 a range, from 243.9 MHz at range 0 to 926.1 MHz at range 7, which is what a range step of 1.25 in current gives at a slope of about 0.85.
 
 ## Inputs
 
@@ -23,10 +23,11 @@ The model reads one folder per corner. A missing file, a missing or repeated fie
 |---|---|
 | blocks.txt | `name = value` lines: corner, vdd, temp_c, ctle_a0, ctle_fz_hz, ctle_fp1_hz, ctle_fp2_hz, decision_delay_s, ring_settle_s, slicer_noise_v_rms, trim_lsb_v, response_step_s |
 | responses.csv | `time_s,victim_v,aggressor1_v,aggressor2_v`, differential voltage at the CTLE input for a full step of each transmitter pair from its low to its high level at time 0, on a uniform grid of response_step_s (at most 20 ps) |
-| ring_table.csv | `band,code,f_hz`, all 16 × 1024 rows |
+| ring_table.csv | `band,code,f_hz`, all 16 × 1024 rows, measured at one range |
+| ring_ranges.csv | `range,f_hz,kept`, band 8 at code 512 for every range 0 to 7, rising with the range, with kept = 1 on exactly the range at which ring_table.csv was measured |
 | slicers.csv | `slicer,offset_v`, the untrimmed offset at the slicer input of slicers 0 to 3 (data) and 4 to 7 (edge) |
 
-Only the change of each response from its value at time 0 is used, and each pair's two levels are taken to lie symmetric about zero. An offset in the responses is therefore ignored.
+The table at band 8 and code 512 must lie within 5% of the probe of its kept range, because a neighbouring range lies about 21% away and a table taken at another range would otherwise pass. Only the change of each response from its value at time 0 is used, and each pair's two levels are taken to lie symmetric about zero. An offset in the responses is therefore ignored.
 
 ## Transmitter and line
 
@@ -52,9 +53,15 @@ where n is a seeded normal draw of slicer_noise_v_rms. A higher trim code theref
 
 ## Ring and demux
 
-The ring's phase θ, counted in periods, advances at its frequency f, which settles to f_table(band, code) with the time constant ring_settle_s after every change of band or code:
+The ring's phase θ, counted in periods, advances at its frequency f. A range scales the whole DAC, offset included, so it moves every band and code by the same ratio, and the ring's target at range r is
 
-f(t) = f_table + (f₀ − f_table) e^(−t/τ), θ(t) = θ₀ + f_table t + (f₀ − f_table) τ (1 − e^(−t/τ))
+f_target(r, band, code) = f_table(band, code) · f_probe(r) / f_probe(kept)
+
+where f_probe is the range probe of ring_ranges.csv and kept its kept range. At the kept range the table is used as it stands. The frequency settles to the target with the time constant τ = ring_settle_s after every change of range, band or code:
+
+f(t) = f_target + (f₀ − f_target) e^(−t/τ), θ(t) = θ₀ + f_target t + (f₀ − f_target) τ (1 − e^(−t/τ))
+
+ring_settle_s comes from a code step from 512 to 576 on the real idac at band 8 of the kept range (see the model bench). It is the time constant of the first-order response that loses the same phase as the ring after that step, and the model prints the value that it used (ring_settle_ns). A range step is given the same time constant.
 
 Phase k (0 to 7) rises when θ passes an integer plus k/8. Data slicers 0 to 3 are clocked by ph0, ph2, ph4 and ph6 and edge slicers 4 to 7 by ph1, ph3, ph5 and ph7, so the eight samples of one ring period are four bits and the crossings after them. The next phase edge is found by Newton's method on θ(t), and the model steps from one event to the next (a phase edge, an edge of clk_ref, or a scheduled change of clk250, clk125 or the demux outputs), sets the logic's inputs and evaluates it.
 
@@ -72,7 +79,22 @@ por_n falls at time 0 and rises at 100 ns. Because a zero-initialised reset tree
 
 ## Logic interface
 
-The model drives clk_ref, por_n, clk250, clk125, dq, eq, kick_gain (2), the preset inputs and the register port. It applies code, band, ring_en, kick, cal, rstn and trim, and reads locked, step, rail, cal_fail, prbs_sync, prbs_errors, loop_integral and loop_sigma. A bring-up run leaves every preset input at zero. A start band other than the reset band 8 is written to the control register (address 0x1f) with its restart bit, so the bring-up starts again from the start step with that band.
+The model drives clk_ref, por_n, clk250, clk125, dq, eq, kick_gain (2), the preset inputs (preset_range among them) and the register port. It applies code, band, dac_range, ring_en, kick, cal, rstn and trim, and reads locked, step, rail, cal_fail, prbs_sync, prbs_errors, loop_integral and loop_sigma. A bring-up run leaves every preset input at zero. A start band other than the reset band 8 is written to the control register (address 0x1f) with its restart bit, so the bring-up starts again from the start step with that band.
+
+## Range kept and lock time
+
+The logic searches the range at band 8 and mid-scale code before the band and the code (binary from range 4, a probe that counts slow keeps its bit, then the nearer neighbour), and the model's ring follows every range it writes. The ring table describes one range only, so every bring-up that locks must keep the table's range. When one keeps another, the model prints its lock runs, reports the first such run and the two ranges on stderr and stops with exit status 3, before the rate runs and without a start file, because the lane would start on a ring that the table was not measured at.
+
+lock_time_us counts from the entry into the band step, so it includes the range search. On the hand-made inputs (`make -C model run`, +300 ppm from the reset band) the steps took:
+
+| Step | Time | Counts |
+|---|---|---|
+| band: range search, then band search | 16.31 µs | range probes and their nearer neighbour, four band probes and up to two neighbours, 256 reference cycles each |
+| frequency | 47.96 µs | six coarse counts of 256 and four fine counts of 1024 reference cycles |
+| phase | 9.35 µs | vote windows until lock |
+| total | 73.62 µs | against 66.62 µs before the range search, within the 100 µs limit |
+
+The range search adds 7.0 µs on these inputs, where the search probes ranges 4, 2 and 3 and keeps range 4. On the blocks measured at typ with the range trim (the model bench, see its page) lock_time_us read 76.89 µs, with 18.58 µs in the band step, and every start band kept range 4, the table's range.
 
 ## Error estimate and timing margin
 
@@ -99,19 +121,21 @@ The eye is measured as `tools/eye.py` measures the transistor eye: the determini
 | eye_width_ui, eye_height_mv | eye at the CTLE output, nominal poles |
 | eye_width_rj_ui | the same eye with the seeded 0.018 UI rms random jitter on every edge, for a transistor lane whose transmitter carries it |
 | dither_ui_pp | peak-to-peak phase of data slicer 0 over 10 µs of track after lock, +300 ppm, no sinusoidal jitter |
+| ring_settle_ns | the ring's settling time constant after a code step that the model used |
+| table_range, range_kept | the range at which the ring table was measured, and the range kept by the search in the run that gives the start state |
 | rate_bits_per_run | data samples in each rate estimate |
 | estimate_noise_mv_rms, estimate_rj_ui_rms | the slicer noise and random jitter that the estimates assume |
 | cpu_s | CPU time of the whole run |
 
-The start file `lane_start.txt` comes from the bring-up at +300 ppm from the reset band at nominal poles, at the end of the 10 µs dither window. It holds band, code, integral_q8 (loop_integral), sigma (loop_sigma), kick_gain, trim0 to trim7, locked, phase_ui (data slicer 0's last sample against the eye centre, positive late), corner and ring_f_hz (the ring's frequency at that instant). Without a bring-up that locks at +300 ppm, no start file is written, the rates print as 0 and the margin as 0, and the model exits with status 1.
+The start file `lane_start.txt` comes from the bring-up at +300 ppm from the reset band at nominal poles, at the end of the 10 µs dither window. It holds range, band, code, integral_q8 (loop_integral), sigma (loop_sigma), kick_gain, trim0 to trim7, locked, phase_ui (data slicer 0's last sample against the eye centre, positive late), corner and ring_f_hz (the ring's frequency at that instant). Without a bring-up that locks at +300 ppm, no start file is written, the rates print as 0 and the margin as 0, and the model exits with status 1.
 
 ## Logic bench
 
-`logic_bench` closes the loop of the logic around the model on one corner's inputs and prints each case's verdict with its CPU time, `cases`, `failures` and `cpu_s`. Each case is a model run with the options shown. The bench judges the logic, so `make -C model bench` runs it on the hand-made inputs. The signoff bench `logic` (`python3 benches/logic_bench.py`) runs `build/model/logic_bench` on the same inputs after the logic's reset test. It never builds the model and fails when the binary is missing or older than a source of `rtl/` or `model/`, or when either part crashes or leaves a result line out. Only the hand-made inputs are written when missing (`make -s -C model cases`).
+`logic_bench` closes the loop of the logic around the model on one corner's inputs and prints each case's verdict with its CPU time, `cases`, `failures` and `cpu_s`. Each case is a model run with the options shown. The bench judges the logic, so `make -C model bench` runs it on the hand-made inputs. The signoff bench `logic` (`python3 benches/logic_bench.py`) runs `build/model/logic_bench` on the same inputs after the logic's reset test. It never builds the model and fails when the binary is missing or older than a source of `rtl/` or `model/`, or when either part crashes or leaves a result line out. Only the hand-made inputs are written when one of their files is missing (`make -s -C model cases`). The signoff bench also fails when the log lacks one of the two range cases or the two drift cases toward a rail, so that a binary built before them cannot pass.
 
 | Case | Run | Pass |
 |---|---|---|
-| lock_plus_300_ppm, lock_minus_300_ppm | bring-up at ±300 ppm | lock within 100 µs of the band step, no cal_fail |
+| lock_plus_300_ppm, lock_minus_300_ppm | bring-up at ±300 ppm | lock within 100 µs of the band step, no cal_fail (the range kept is printed) |
 | search_6_above_threshold, search_6_below_threshold | ring table scaled so that the reference frequency lies 6 codes above (below) the 16-code boundary of the coarse search nearest it in band 7, far end at +300 (−300) ppm | lock, and the integral within 4 codes of the far end's code |
 | calibration_cannot_succeed | slicer 2's offset at four times the trim's reach (128 trim steps) | cal_fail and the CAL_FAIL register read 0x04 |
 | ring_does_not_start | ring latched at power-up | an enable restart, then lock |
@@ -123,23 +147,31 @@ The start file `lane_start.txt` comes from the bring-up at +300 ppm from the res
 | slipping_start_1100_ppm, slipping_start_-1100_ppm | bring-up with the far end 1100 ppm off, the phase loop's pull-in budget | the integral moves by at most 3 codes in the 20 µs after lock |
 | load_codes_300_700 | bring-up at +300 ppm, 1 µs after lock code 300 written to LOAD_CODE (0x1e), 2 µs later code 700, each watched every 2 ns for 2 µs | the integral at the code within 12 clk125 cycles of the write, the code within 4 of it from then on, the ring's frequency between those of the code ± 4 at the end, the register reading the code, and rstn never low, the ring never stopped and the PRBS error count never cleared |
 | far_end_plus_3000_ppm_never_locks, far_end_minus_3000_ppm_never_locks | bring-up with the far end 3000 ppm off, run to 200 µs after the band step (twice the lock limit) | lock never declared |
+| range_highest_table_x0.45 | ring table and its probes scaled by 0.45 (band 8 at code 512 at 235 MHz on range 4), bring-up at +300 ppm | range 7 kept, lock within 100 µs |
+| range_lowest_table_x2.20 | scaled by 2.2 (1150 MHz on range 4) | range 0 kept, lock within 100 µs |
+| drift_342_to_rail_0, drift_682_to_rail_1023 | table respread to the slow corner's LSB, preset locked in band 7 at code 342 (682) with the far end on that code's frequency, then the ring's frequency at every setting raised (lowered) linearly by the temperature spread over 200 µs and held for 20 µs, so that the loop walks toward its nearer rail | lock never dropped, the sequencer never out of the phase and track steps (no re-band), rail never raised, band and range unchanged, the integral within 4 codes of the code that puts the drifted ring on the far end |
+| drift_342_away_from_rail, drift_682_away_from_rail | the same with the drift the other way | the same |
+
+The drift cases stand for a link that locks at one end of the temperature range and drifts to the other. The DAC spans ±10.8% of frequency at slow, so its LSB there is 211 ppm against 293 ppm on the hand-made table, and the cases respread every band's codes about code 512 to that span. The spread is the named constant temperature_spread in `model/logic_bench.cpp`, 6%, which is the limit of the row ring_drift_temp. The drift is the ratio 1.06 or 1/1.06, so the loop must move its code by about 260 to 295 codes within 200 µs (1.3 to 1.5 codes a µs, against the integral path's 1.95 codes a µs at one vote an update). Started at code 342, a drift that speeds the ring ends near code 84, and started at 682, a drift that slows it ends near code 976, so neither reaches a rail. A measured spread above 6% would need the constant raised.
+
+Every case reads the rail flag, like the lock flag, from 1 µs on, because the Verilated logic's zero-initialised integral reads as a rail until its reset (note "Model: a rail read before the reset").
 
 ## Results on the hand-made inputs
 
-These figures come from `make -C model run` and `make -C model bench` on the hand-made inputs of the typical corner, with the rtl as it stood when they were run. They are model figures on made-up blocks, not a result of the slice.
+These figures come from `make -C model run` and `make -C model bench` on the hand-made inputs of the typical corner, with the rtl of commit f7a91ae (the range search). They are model figures on made-up blocks, not a result of the slice.
 
 | Figure | Value |
 |---|---|
-| lock_time_us | 66.63 (every start band locks in 66.62 to 66.63 µs, because the band search always begins at band 8) |
+| lock_time_us | 73.63 (every start band locks in 73.62 to 73.63 µs with range 4 kept, because the range and band searches always begin at range 4 and band 8) |
 | log10_ber_poles_low | −193.1 |
-| log10_ber_poles_high | −552.0 |
-| log10_ber_nominal | −300.1 |
-| margin_ui_1e15 | 0.252 |
+| log10_ber_poles_high | −515.2 |
+| log10_ber_nominal | −307.2 |
+| margin_ui_1e15 | 0.244 |
 | eye_width_ui | 0.8125 (680 mV), 0.781 with random jitter |
-| dither_ui_pp | 0.076 |
-| cpu_s | 35.3 for the model, 11.0 for the logic bench |
+| dither_ui_pp | 0.089 |
+| cpu_s | 19.3 for the model, 11.1 for the logic bench |
 
-The logic bench passes all 20 cases. A written code reaches the loop filter 7.0 updates after the write of 300 and 6.8 after that of 700, and the ring then runs at 464.10 and 523.05 MHz against 464.39 and 523.08 MHz in the table, with the sequencer back in the phase step. With the far end 3000 ppm above or below the reference, lock is never declared, and the phase step times out into the error step. `signoff sim signoff/gauro.toml logic -j 1` read reset_unknowns 0, failures 0 of 20 cases and 10.9 CPU s for both parts, of which 0.02 to 1.11 CPU s a case.
+The logic bench passes all 26 cases. The range search walks 4, 2, 3 and keeps 4 on the table as it stands, 4, 6, 7 on the table scaled by 0.45 (band 11 kept, lock in 73.97 µs) and 4, 2, 1, 0 on the table scaled by 2.2 (band 7 kept, lock in 77.38 µs). In the drift cases the integral ends at codes 83, 976, 615 and 404 against 84, 976, 616 and 404 for the drifted ring, with lock held, no step out of track and no rail. A written code reaches the loop filter 6.8 updates after the write of 300 and 7.8 after that of 700, and the ring then runs at 464.63 and 523.45 MHz against 464.39 and 523.08 MHz in the table, with the sequencer back in the phase step. With the far end 3000 ppm above or below the reference, lock is never declared, and the phase step times out into the error step. `signoff sim signoff/gauro.toml logic -j 1` read reset_unknowns 0, failures 0 of 26 cases and 12.7 CPU s for both parts, and `make -C model bench` spent 0.01 to 1.19 CPU s a case.
 
 ## Not modelled
 

@@ -11,24 +11,27 @@ The block runs come first, then the ring table, then the model. Any run that fai
 | ctle_small_signal | bench source of 50 Ω a side at the pads, rx_term, ctle and bias, eight slicers with their clocks held low as the ctle's load | ac, 1 MHz to 20 GHz, and noise at the ctle output | ctle_a0, ctle_fz_hz, ctle_fp1_hz, ctle_fp2_hz, the ctle's output noise |
 | responses | bench transmitter of 50 Ω a side on all three pairs, the package trace with both aggressor pairs ended in 50 Ω, and the same front end | three ac sweeps from 0 to 20 GHz in 50 MHz steps, one pair driven at a time | responses.csv |
 | slicer_search | bench source at the pads, the same front end, slicer 0 clocked at 500 MHz through sg13g2_buf_4, the other seven held low | transient with binary searches in the ngspice control loop | slicers.csv, trim_lsb_v, decision_delay_s |
-| ring table | `build_table` in `tools/ring_table.py`, see below | idac DC sweep and ring transients | ring_table.csv, ring_settle_s |
+| ring table | `build_table` in `tools/ring_table.py`, see below | idac DC sweep and ring transients | ring_table.csv, ring_ranges.csv, ring_settle_s |
 | model | `build/model/gauro_model` on the input folder, built by `make -C model` | | the model's figures and `lane_start.txt` |
 
 The front end of every run has the lane's estimated wire loads: 30 fF on each ctle output, 20 fF on each phase line, 15 fF on each slicer output and 30 fF on each control line, with the slicer outputs loaded by kit inverters. Control bits reach the blocks through kit cells.
 
 ## Ring table
 
-The model's ring table comes from one call of `build_table`, which writes ring_table.csv, ring_settle.txt and ring_anchors.txt in the bench's `ring` folder. Its runs use the lane's step (25 ps) and tolerances (`set xtrtol=7`, `.option klu`).
+The model's ring table comes from one call of `build_table`, which writes ring_table.csv, ring_ranges.csv, ring_settle.txt and ring_anchors.txt in the bench's `ring` folder. Its runs use the lane's step (25 ps) and tolerances (`set xtrtol=7`, `.option klu`).
+
+The table is measured at the range that the logic's range search keeps at the corner, and ring_ranges.csv holds the search's probes (band 8 at code 512 at every range, with that range marked kept), as the ring page describes. The bench copies both files into the model's input folder. Either file missing, a garbled row, a range missing or given twice, probes that do not rise with the range, or a count of kept ranges other than one stops the bench. The model then scales the table to any other range by the ratio of the probes, and stops with exit status 3 when its own search keeps another range than the table's (see the model page), so the bench fails rather than hand the lane a start on a ring that the table does not describe.
 
 | Run | Circuit | Gives |
 |---|---|---|
-| idac sweep | DC sweep of every code into the ring's diode (the idac bench's own sweep) | the current at every code |
-| start | ring and its buffers on an ideal source at the mid-scale current, 5 ns from the running pattern | the state and period that start the sweep |
-| mid-scale sweep | the same, all sixteen bands in Gray order, 1.2 ns to settle and one period of every phase a band, then at band 8 a step of the source to the current of code 576 | each band's frequency at code 512, the ring's slope d ln f / d ln I and ring_settle_s |
+| range probes | the ring at band 8 on the DC current that the idac and the bias block give at code 512 at each range, every range in turn in one run | ring_ranges.csv, the range that the search keeps on them, and the state that starts the sweep |
+| idac sweep | DC sweep of every code at the kept range into the ring's diode (the idac bench's own sweep) | the current at every code |
+| mid-scale sweep | ring and its buffers on an ideal source at each code's DC current, from the probe run's state, all sixteen bands in Gray order, 1.2 ns to settle and one period of every phase a band | each band's frequency at code 512 |
+| idac code step | the unloaded ring on the idac and the bias block at band 8 of the kept range, a step from code 512 to 576 | ring_settle_s and the ring's slope d ln f / d ln I |
 | unloaded anchors | ring and its buffers on an ideal source at the anchor code's current, 11 ns from the running pattern, measured from 7 to 11 ns; the nearer band once more at its code nearest the target on the table scaled to the first two | the anchors' frequencies |
 | loaded anchor | the nearer band at that last code with the idac and the bias block, the eight slicers, the demux, the lane's wires, and rx_term and the CTLE driving the slicers from data at the pads (±0.4 V a side about 0.8 V behind 50 Ω, toggling at 809 MHz), 20 ns from the running pattern with every bias at its operating point, measured from 14 to 20 ns | the ratio of the lane's circuit to the unloaded run |
 
-Each band follows its mid-scale frequency with the ring's slope, at every code's DC current. The slope and ring_settle_s come from the ideal source's step, so they are the ring's own and leave out the idac's settling. The idac's current after a code step need not follow its DC sweep: the divided idac of the idac note's third attempt overshot to three times its step and settled 0.45% below its DC current 13 ns after a step of 64 codes at slow (run new_slow in `/work/runs/table`), and the first-order time constant of that step read 0.23 ns. The anchors are the two bands whose mid-scale frequencies lie either side of 500.15 MHz (2 GBd at +300 ppm), each at its code nearest that frequency, and the nearer one is the band whose mid-scale frequency lies closer to it. When every band lies on one side of the target at mid-scale, the band nearest it is anchored alone. The sweep reads the bands up to about 0.13% off, several codes' worth, so the nearer band's code is found again on the table scaled to the first unloaded anchors, which puts it within about a code of the model's lock. The loaded run is measured later than the unloaded ones because the divided idac settles slowly after the start: on the lane's circuit at typ, band 14 and code 500, the frequency fell by 212 ppm from the window of 7 to 11 ns to that of 16 to 24 ns, where the lane's snapshot measures (run long_typ_new in `/work/runs/table/exp`). The loaded run's ratio to the unloaded one carries the loads, the CTLE's share of the bias block and the real idac's current against its DC sweep to the other anchor. Each anchored band is scaled to its anchor, bands between them take the ratio interpolated across bands, and the other bands the ratio of the anchor on their side. The logic's band search keeps the band whose mid-scale count is nearest the target, so the model locks in an anchored band, near its anchor code. The bench fails when an anchor lies more than 1% from the sweep, because the sweep and the anchor would then not measure the same ring.
+Each band follows its mid-scale frequency with the ring's slope, at every code's DC current. The slope and ring_settle_s both come from the code step on the idac itself, because the idac's current after a code step need not follow its DC sweep: the divided idac of the idac note's third attempt overshot to three times its step and settled 0.45% below its DC current 13 ns after a step of 64 codes at slow. ring_settle_s is the time constant of the first-order response that loses the same phase against an instant step as the ring does, delay and slow tail included, which is the quantity that the model's first-order ring needs. `read_settle` hands it to the bench, and the model prints it as ring_settle_ns. The ring before the step must run within 0.5% of the kept range's probe, or build_table stops. The anchors are the two bands whose mid-scale frequencies lie either side of 500.15 MHz (2 GBd at +300 ppm), each at its code nearest that frequency, and the nearer one is the band whose mid-scale frequency lies closer to it. When every band lies on one side of the target at mid-scale, the band nearest it is anchored alone. The sweep reads the bands up to about 0.13% off, several codes' worth, so the nearer band's code is found again on the table scaled to the first unloaded anchors, which puts it within about a code of the model's lock. The loaded run is measured later than the unloaded ones because the divided idac settles slowly after the start: on the lane's circuit at typ, band 14 and code 500, the frequency fell by 212 ppm from the window of 7 to 11 ns to that of 16 to 24 ns, where the lane's snapshot measures (a run by hand while the anchors were built). The loaded run's ratio to the unloaded one carries the loads, the CTLE's share of the bias block and the real idac's current against its DC sweep to the other anchor. Each anchored band is scaled to its anchor, bands between them take the ratio interpolated across bands, and the other bands the ratio of the anchor on their side. The logic's band search keeps the band whose mid-scale count is nearest the target, so the model locks in an anchored band, near its anchor code. The bench fails when an anchor lies more than 1% from the sweep, because the sweep and the anchor would then not measure the same ring.
 
 The sweep reads a band's frequency shortly after a band switch, from which the ring creeps back over several nanoseconds, so its errors differ from band to band by several hundred ppm (see the note on the ring table against the lane's ring). Away from the anchored bands the table carries those errors, and at codes far from 512 it also carries the curvature that one slope leaves out, about 0.2% at codes 0 and 1023 (runs of their own of band 14 at codes 0, 512 and 1023 at typ with the committed idac gave a slope of 0.92 below code 512 and 0.89 above). Both touch only the model's band and code searches, not the lock that the lane starts from. The ring bench builds its own table (`characterise` in the ring bench) from the runs described on the ring page.
 
@@ -75,13 +78,32 @@ The model's figures (see the model page) are printed under their own names: lock
 | ctle_noise_mv_rms, slicer_noise_mv_rms | the ctle's output noise and the noise at the slicer given to the model |
 | slicer_offset_mv, trim_lsb_mv | untrimmed threshold of slicer 0 and the trim step |
 | decision_delay_ps, decision_delay_spread_ps | median delay and its spread over the decisions |
-| ring_settle_ns, ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | the ring's time constant after the ideal source's step, and the table at band 8 code 512 and at its ends |
+| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | the table at band 8 code 512 and at its ends |
+| ring_range0_mhz to ring_range7_mhz | the range probes |
+| ring_settle_ns, table_range, range_kept, dither_ui_pp | printed by the model: the settling it used (from the real idac's code step), the table's range and the range its search kept, and its dither |
 | ring_anchor_low_band, ring_anchor_low_code, ring_anchor_low_mhz, ring_anchor_low_sweep_ppm | the anchor in the lower band, its frequency and its offset from the sweep (high for the upper band, only when one band alone is anchored) |
 | response_swing_mv, response_crosstalk_mv | the victim's settled swing and the larger crosstalk peak at the ctle input |
 | cpu_NAME_s | CPU time of each run |
 | cpu_s | CPU time of the whole bench, ngspice and the model included |
 
-Block figures and the model's rows from `signoff sim signoff/gauro.toml model --corner CORNER -j 1` (runs v9_typ, v9_slow and v9_fast in `/work/runs/table`, schematic with the divided idac of the idac note's third attempt as it stood in the working tree at 11:24 on 20 December 2026, model):
+With the range trim, `signoff sim signoff/gauro.toml model --corner typ -j 1` on the working tree of 00:37 UTC on 21 December 2026 (the extracted ring, the other blocks from their schematics with the idac's range trim and the bias block as they stood then, the rtl of commit f7a91ae, model) read:
+
+| Figure | typ |
+|---|---|
+| ring_range0_mhz to ring_range7_mhz | 201.6, 246.6, 305.9, 378.5, 459.5, 557.2, 669.1, 784.1 |
+| table_range, range_kept | 4, 4 (every one of the 32 lock runs kept range 4) |
+| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | 460.0, 328.3, 627.8 |
+| ring anchors (band, code, offset from the sweep) | 11, 595, +168 ppm; 12, 425, −1101 ppm |
+| ring_settle_ns | 4.72 (on the idac, code 512 to 576 at band 8 of range 4) |
+| lock_time_us | 76.89 (range and band step 18.58 µs, frequency 47.97 µs, phase 10.33 µs in the start run) |
+| log10_ber_poles_low, log10_ber_poles_high | −180.8, −314.1 |
+| margin_ui_1e15 | 0.249 |
+| dither_ui_pp | 0.083 |
+| cpu_ring_table_s, cpu_s | 201, 279 |
+
+The slow and fast corners were not run with the range trim. The table below is from before it.
+
+Block figures and the model's rows from `signoff sim signoff/gauro.toml model --corner CORNER -j 1` (schematic with the divided idac of the idac note's third attempt as it stood in the working tree at 11:24 on 20 December 2026, before the range trim and with ring_settle_ns from the ideal source's step, model):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
