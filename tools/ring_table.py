@@ -368,6 +368,9 @@ PROBE_ORDER = list(range(RANGES))
 PROBE_LEAD_NS = 10.0
 PROBE_SETTLE_NS = 8.0
 PROBE_PERIODS = 1.25
+# above the first range the ring's slope falls to 0.75 at slow and lower at the top ranges, so those
+# windows are sized as if it were 0.5; the 0.9 guess kept the range 7 window under one period at slow
+PROBE_SLOPE_ABOVE = 0.5
 RANGES_CSV = "ring_ranges.csv"
 
 
@@ -429,7 +432,8 @@ def probe_segments(currents, period, first=MID_RANGE, order=PROBE_ORDER, lead=PR
     time = 0.0
     for index, code in enumerate(order):
         wait = lead if index == 0 else settle
-        length = wait + periods * period * (currents[first] / currents[code]) ** SLOPE_GUESS + EDGE_NS
+        slope = SLOPE_GUESS if currents[code] <= currents[first] else PROBE_SLOPE_ABOVE
+        length = wait + periods * period * (currents[first] / currents[code]) ** slope + EDGE_NS
         result.append((code, time, time + length, time + wait))
         time += length
     return result
