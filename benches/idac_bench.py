@@ -1,6 +1,7 @@
-"""Idac bench: every code at DC into the ring's diode, code-step settling and glitch, and headroom."""
+"""Idac bench: every range at mid-scale, every code at DC at the ranges judged, code steps and headroom."""
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -19,15 +20,6 @@ HOLD_NS = 2.25
 TAIL_NS = 0.25
 EDGE_NS = 0.05
 SETTLE_MINUTES = 2
-
-# devices whose headroom is printed at code 1023, by level
-LEVELS = {
-    "offset": ["xcore.xoffset"],
-    "segment": [f"xcore.xseg{k}" for k in range(figures.SEGMENTS)],
-    "cascode": [f"xcore.xcas{k}" for k in range(figures.SEGMENTS)],
-    "finger": [f"xcore.xfin{k}" for k in range(figures.FINGERS)],
-    "lsb": [f"xcore.xlsb{j}" for j in range(figures.LSB_UNITS)],
-}
 
 
 def fail(message):
@@ -56,7 +48,25 @@ def bit_wave(codes, bit, vdd):
     return " ".join(points)
 
 
-def settle_deck(header, netlist, vdd, codes, data_name):
+def first_sample(header):
+    """True unless signoff's header names a mismatch sample other than the first."""
+    lines = header.read_text().splitlines()
+    match = re.match(r"^\*.*\bsample\s+(\d+)\s*$", lines[0]) if lines else None
+    return match is None or int(match[1]) == 1
+
+
+def show(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def finish(sweep_cpu):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sweep_cpu_s = {sweep_cpu:.4g}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
+
+
+def settle_deck(header, netlist, vdd, codes, data_name, range_code=figures.NOMINAL_RANGE):
     lines = [
         "idac code steps into the ring's diode",
         f".include {header.resolve()}",
@@ -69,7 +79,7 @@ def settle_deck(header, netlist, vdd, codes, data_name):
     lines.append("cw_iin iin 0 10f")
     lines.append("xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd 0 idac")
     lines += figures.code_buffers(vdd)
-    lines += figures.range_buffers(figures.NOMINAL_RANGE)
+    lines += figures.range_buffers(range_code)
     lines += [f"vcode{bit} a{bit} 0 pwl({bit_wave(codes, bit, vdd)})" for bit in range(figures.BITS)]
     stop = len(codes) * HOLD_NS
     lines += [
@@ -91,16 +101,6 @@ def settle_deck(header, netlist, vdd, codes, data_name):
     return "\n".join(lines), stop * 1e-9
 
 
-def headroom_lines():
-    """Control lines that print each level's vds and vdsat at the last point of the whole-cell check."""
-    lines = []
-    for devices in LEVELS.values():
-        for device in devices:
-            instance = f"@n.xidac.{device}.nsg13_lv_pmos"
-            lines.append(f'echo "headroom {device} vds = $&{instance}[vds] vdsat = $&{instance}[vdss]"')
-    return lines
-
-
 def main():
     header, netlist, vdd, folder = environment()
     text = netlist.read_text()
@@ -111,17 +111,55 @@ def main():
             fail(str(error))
 
     try:
+        # every range at code 512, then the full sweep at the ranges that the range search can keep here
+        outputs, references, range_log = figures.run_ranges(header, netlist, vdd, folder)
+        results = figures.range_figures(outputs, references)
+        results["iout_per_iref"] = results[f"iout_per_iref_r{figures.NOMINAL_RANGE}"]
+        results["iout_per_iref_ppm_per_mv"] = figures.supply_sensitivity(range_log, results["iout_per_iref"])
+        judged = figures.judged_ranges(outputs)
+        results["ranges_judged_low"] = min(judged)
+        results["ranges_judged_high"] = max(judged)
+
+        # the top judged range carries the most current, so the whole cell, the headroom of every level at
+        # code 1023 and the code steps run there; the figures so far are printed before the sweeps, which
+        # stop on their CPU limit where the core needs gmin stepping at every code
+        top = max(judged)
+        levels = figures.level_devices(top)
+        switches = figures.switch_devices(top)
+        lines = figures.headroom_lines({**levels, "switch": switches})
+        cell_currents, cell_log = figures.run_cell(header, netlist, vdd, folder / f"range{top}", after=lines,
+                                                   range_code=top)
+        margins = figures.headroom(cell_log, {name: [device for device, _ in devices]
+                                              for name, devices in levels.items()})
+        for level, margin in margins.items():
+            results[f"headroom_{level}_mv"] = margin * 1e3
+        # the top ranges switch no group in
+        if switches:
+            results["reference_switch_mv"] = figures.switch_drop(cell_log, [device for device, _ in switches]) * 1e3
+        show(results)
+        results.clear()
+
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        currents, supply = figures.run_sweep(header, netlist, vdd, folder)
+        per_range = {}
+        sweeps = {}
+        for range_code in judged:
+            sweeps[range_code] = figures.run_sweep(header, netlist, vdd, folder / f"range{range_code}", range_code)
+            per_range[range_code] = figures.figures(sweeps[range_code][0])
+            for name, value in per_range[range_code].items():
+                results[f"{name}_r{range_code}"] = value
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         sweep_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        results = figures.figures(currents)
+        results.update(figures.worst_over_ranges(per_range))
+        currents, supply = sweeps[top]
         results["power_uw"] = supply[figures.MID_CODE] * vdd * 1e6
-        # the check ends at code 1023, where each level's headroom is printed
-        results["cell_core_lsb"], check_log = figures.run_check(header, netlist, vdd, folder, currents,
-                                                                after=headroom_lines())
+        results["cell_core_lsb"] = figures.check_cell(cell_currents, currents)
 
-        deck, stop = settle_deck(header, netlist, vdd, CODES, "idac_steps.txt")
+        # the code steps take about 30 CPU s, so they run on the first mismatch sample alone
+        if not first_sample(header):
+            show(results)
+            finish(sweep_cpu)
+            return
+        deck, stop = settle_deck(header, netlist, vdd, CODES, "idac_steps.txt", top)
         spice_run.run(folder, "idac_steps", deck, expect=["idac_steps.txt"], tstop=stop, minutes=SETTLE_MINUTES)
         wave = figures.read_table(folder / "idac_steps.txt", ["i"] + figures.core_ports())
         # the decoder at the end of every hold, against the pattern the sweep gave the core
@@ -150,17 +188,11 @@ def main():
             worst = max(worst, took)
         results["settle_ns"] = worst * 1e9
         results["glitch_lsb"] = largest
-
-        for level, margin in figures.headroom(check_log, LEVELS).items():
-            results[f"headroom_{level}_mv"] = margin * 1e3
     except (figures.FigureError, spice_run.SpiceError) as error:
         fail(str(error))
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"sweep_cpu_s = {sweep_cpu:.4g}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
+    show(results)
+    finish(sweep_cpu)
 
 
 if __name__ == "__main__":

@@ -106,107 +106,157 @@ xrangep7 rt7 rtb7 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 7 up
 
 .subckt idac_core segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 rt1 rt2 rt3 rt4 rt5 rt6 rt7 iout iref vdd vss
 
-* reference and offset
 * reference diode, its units switched by the range code
 * range R keeps 13 units always and adds the groups of every range above R, so the diode holds
-* 61, 49, 39, 31, 25, 20, 16 and 13 units at R = 0 to 7 and every unit of the dac scales by about 1.25 a step
-xref iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=13 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 13 units always on, 3.8 uA each at range 7
+* 61, 49, 39, 31, 25, 20, 16 and 13 units at R = 0 to 7 and every unit of the dac scales by about 1.25 a step.
+* every unit of the diode, the offset, the keep stages and the segments sits under a 12u by 1u cascode on
+* cgate at equal current density, so all units see one drain voltage and iout/iref holds over corners and supply.
+xref refc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=13 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 13 units always on, 3.8 uA each at range 7
+xrefcas iref cgate refc vdd sg13_lv_pmos w=12u l=1u ng=1 m=13 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the 13, closes the diode at its drain
 xrefg6 refd6 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3 units, on below range 7
-xrefs6 iref rt7 refd6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefs6 refw6 rt7 refd6 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
+xrefc6 iref cgate refw6 vdd sg13_lv_pmos w=12u l=1u ng=1 m=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
 xrefg5 refd5 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 units, on below range 6
-xrefs5 iref rt6 refd5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefs5 refw5 rt6 refd5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
+xrefc5 iref cgate refw5 vdd sg13_lv_pmos w=12u l=1u ng=1 m=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
 xrefg4 refd4 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 units, on below range 5
-xrefs4 iref rt5 refd4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefs4 refw4 rt5 refd4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
+xrefc4 iref cgate refw4 vdd sg13_lv_pmos w=12u l=1u ng=1 m=5 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
 xrefg3 refd3 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units, on below range 4
-xrefs3 iref rt4 refd3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefs3 refw3 rt4 refd3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
+xrefc3 iref cgate refw3 vdd sg13_lv_pmos w=12u l=1u ng=1 m=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
 xrefg2 refd2 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units, on below range 3
-xrefs2 iref rt3 refd2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
+xrefs2 refw2 rt3 refd2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
+xrefc2 iref cgate refw2 vdd sg13_lv_pmos w=12u l=1u ng=1 m=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
 xrefg1 refd1 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 units, on below range 2
-xrefs1 iref rt2 refd1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
-xrefg0 refd0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, on at range 0
-xrefs0 iref rt1 refd0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV at 12 uA
-xoffset iout iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 18 units, with the 24 that keep segout and finout puts code 512 near 110 uA
+xrefs1 refw1 rt2 refd1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
+xrefc1 iref cgate refw1 vdd sg13_lv_pmos w=12u l=1u ng=1 m=10 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
+xrefg0 refd0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, on below range 1
+xrefs0 refw0 rt1 refd0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
+xrefc0 iref cgate refw0 vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
+xoffset offc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 18 units, with the 24 that keep segout and finout puts code 512 near 110 uA
+xoffcas iout cgate offc vdd sg13_lv_pmos w=12u l=1u ng=1 m=18 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the offset
 
-* gate bias of fingers, cascodes, lsb units and the finger output level, shifted down from a replica of the ring's diode
-xreplicasrc replica iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=7 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7 units, near the current density of the ring's diode
+* cascode gate
+* a narrow diode on one unit's current puts cgate a VSG of its own below vdd, which leaves the units
+* 0.13 to 0.22 V of drain voltage over corners and ranges, and moves with the units' own VSG
+xcasbias cgate cgate vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 6 times the unit's density
+xcassrc casn iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, uncascoded so cgate cannot latch at vdd
+xcasdiode casn casn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos diode of the cgate current
+xcassink cgate casn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls one unit through the cgate diode
+
+* bus levels
+* fbus and lbus sit fixed drops above a replica of the ring's diode, and diode-connected replicas of a finger,
+* of the lsb units and of the finout stage hang from them at their own current density, so segbus follows fbus
+* and lsbbus and finout follow lbus whatever the pmos threshold. the drops carry a share of iref that does not
+* scale with the range, because the hot corners keep the lowest ranges, where vdsat is largest and a unit's
+* share smallest.
+xreplicasrc repc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units, with the 1 that the drops return, near the ring diode's density
+xreplicacas replica cgate repc vdd sg13_lv_pmos w=12u l=1u ng=1 m=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode, keeps the replica's current with the units'
 xreplica replica replica vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the ring's diode, tracks iout over corners
-xshiftfin replica fgate vss rppd w=0.5u l=25u $ about 30 mV at 2 uA (27 to 35 mV over the corners), sets the finger and cascode gate
-xshiftlsb fgate lgate vss rppd w=0.5u l=45u $ about 55 mV more, so the lsb units keep about 85 mV at slow and full scale
-xshiftout lgate ogate vss rppd w=0.5u l=140u $ about 170 mV more, puts finout and findump near lsbbus
-xshiftsrc shiftn iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 2 uA
-xshiftdiode shiftn shiftn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos diode of the shift current
-xshiftsink ogate shiftn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks the 2 uA through the three resistors
+xfbsrc fbus iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter unit, feeds the finger replica
+xfbref fbus iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=13 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long copy of the reference diode, about iref/15 at every range with its groups, down the two drops
+xfbg6 fbd6 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3 long units, on below range 7 like xrefg6
+xfbs6 fbus rt7 fbd6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xfbg5 fbd5 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 long units, on below range 6 like xrefg5
+xfbs5 fbus rt6 fbd5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xfbg4 fbd4 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 long units, on below range 5 like xrefg4
+xfbs4 fbus rt5 fbd4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xfbg3 fbd3 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=6 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 6 long units, on below range 4 like xrefg3
+xfbs3 fbus rt4 fbd3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xfbg2 fbd2 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 8 long units, on below range 3 like xrefg2
+xfbs2 fbus rt3 fbd2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xfbg1 fbd1 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 long units, on below range 2 like xrefg1
+xfbs1 fbus rt2 fbd1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xfbg0 fbd0 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 12 long units, on below range 1 like xrefg0
+xfbs0 fbus rt1 fbd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xshifttop fbus lbus vss rppd w=0.5u l=87u $ the fingers' drain voltage
+xshiftlow lbus replica vss rppd w=0.5u l=58u $ the drain voltage of the lsb units and the finout stage
+xlbsrc lbus iref vdd vdd sg13_lv_pmos w=4.2u l=0.5u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u $ feeds the two replicas on lbus, about one unit
+xfinrep fgate fgate fbus fbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finger at a finger's current, sets fgate
+xlsbrep lgate lgate lbus lbus sg13_lv_pmos w=5u l=0.5u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ sixteen lsb units at a finger's current, sets lgate
+xoutrep ogate ogate lbus lbus sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finout device at its keep's share, sets ogate
+xsinksrc sinkn iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit for the replica sinks
+xsinkdiode sinkn sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four nmos units, a quarter unit each
+xfinsink fgate sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter unit, one finger's share of a segment
+xlsbsink lgate sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter unit, one finger spread on sixteen lsb units
+xoutsink ogate sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three quarters, near a finout device's share of its 12-unit keep
 
 * dump of the lsb units, near the voltage of iout
-xkeep dump iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units keep the dump diode near the ring's current density
+xkeep keepc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units keep the dump diode near the ring's current density
+xkeepcas dump cgate keepc vdd sg13_lv_pmos w=12u l=1u ng=1 m=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xdump dump dump vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the ring's diode
 
 * output and dump levels of segments and fingers
 * a unit that moves onto segbus or lsbbus takes the difference of its node's charge from that bus, and
 * the bus and the gates under it then recover on a few uA over many ns. segments and fingers reach iout and their
-* dump through common-gate stages that hold every switch node within about 50 mV of its bus. each stage
-* carries 24 uA of its own, so its level barely moves with the units it takes, and the output stage
+* dump through common-gate stages that hold every switch node within about 30 mV of its bus. each stage
+* carries 12 units of its own, so its level barely moves with the units it takes, and the output stage
 * and its dump carry equal keep currents so their gate kicks cancel.
-xsegkeep segout iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
-xsegcas iout fgate segout segout sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the segments below the code to iout, wide so segout stays below segbus at slow and full scale
-xsegdumpkeep segdump iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the segout keep
+xsegkeep segkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
+xsegkeepcas segout cgate segkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode, below its vdsat at slow and slow_cold where segout is 0.3 V under vdd
+xsegcas iout fgate segout segout sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the segments below the code to iout, wide so segout stays within 30 mV below segbus
+xsegdumpkeep segdkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the segout keep
+xsegdumpkeepcas segdump cgate segdkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xsegload vss fgate segdump segdump sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds segdump at the level of segout
-xfinkeep finout iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
+xfinkeep finkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
+xfinkeepcas finout cgate finkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xfincas iout ogate finout finout sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the fingers below the code to iout, sized with ogate for finout near lsbbus
-xfindumpkeep findump iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the finout keep
+xfindumpkeep findkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the finout keep
+xfindumpkeepcas findump cgate findkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xfinload vss ogate findump findump sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds findump at the level of finout
 
 * segment 0
 xseg0 src0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas0 casc0 fgate src0 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas0 casc0 cgate src0 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout0 segout segtb1 casc0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus0 segbus segt1 casc0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 
 * segment 1
 xseg1 src1 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas1 casc1 fgate src1 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas1 casc1 cgate src1 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout1 segout segtb2 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus1 segbus segsel1 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump1 segdump segt1 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 2
 xseg2 src2 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas2 casc2 fgate src2 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas2 casc2 cgate src2 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout2 segout segtb3 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus2 segbus segsel2 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump2 segdump segt2 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 3
 xseg3 src3 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas3 casc3 fgate src3 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas3 casc3 cgate src3 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout3 segout segtb4 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus3 segbus segsel3 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump3 segdump segt3 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 4
 xseg4 src4 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas4 casc4 fgate src4 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas4 casc4 cgate src4 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout4 segout segtb5 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus4 segbus segsel4 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump4 segdump segt4 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 5
 xseg5 src5 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas5 casc5 fgate src5 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas5 casc5 cgate src5 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout5 segout segtb6 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus5 segbus segsel5 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump5 segdump segt5 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 6
 xseg6 src6 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas6 casc6 fgate src6 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas6 casc6 cgate src6 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout6 segout segtb7 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus6 segbus segsel6 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump6 segdump segt6 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 7
 xseg7 src7 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
-xcas7 casc7 fgate src7 vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ cascode, wide for a small vdsat and long for gain, so the segment gives the bus and iout the same current
+xcas7 casc7 cgate src7 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegbus7 segbus segtb7 casc7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump7 segdump segt7 casc7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
@@ -244,70 +294,70 @@ xfindump7 findump fint7 fin7 segbus sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0
 
 * lsb units, in a well tied to lsbbus
 xlsb0 lsb0 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout0 iout lsbtb1 lsb0 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump0 dump lsbt1 lsb0 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout0 iout lsbtb1 lsb0 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump0 dump lsbt1 lsb0 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb1 lsb1 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout1 iout lsbtb2 lsb1 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump1 dump lsbt2 lsb1 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout1 iout lsbtb2 lsb1 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump1 dump lsbt2 lsb1 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb2 lsb2 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout2 iout lsbtb3 lsb2 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump2 dump lsbt3 lsb2 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout2 iout lsbtb3 lsb2 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump2 dump lsbt3 lsb2 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb3 lsb3 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout3 iout lsbtb4 lsb3 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump3 dump lsbt4 lsb3 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout3 iout lsbtb4 lsb3 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump3 dump lsbt4 lsb3 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb4 lsb4 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout4 iout lsbtb5 lsb4 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump4 dump lsbt5 lsb4 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout4 iout lsbtb5 lsb4 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump4 dump lsbt5 lsb4 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb5 lsb5 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout5 iout lsbtb6 lsb5 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump5 dump lsbt6 lsb5 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout5 iout lsbtb6 lsb5 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump5 dump lsbt6 lsb5 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb6 lsb6 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout6 iout lsbtb7 lsb6 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump6 dump lsbt7 lsb6 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout6 iout lsbtb7 lsb6 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump6 dump lsbt7 lsb6 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb7 lsb7 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout7 iout lsbtb8 lsb7 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump7 dump lsbt8 lsb7 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout7 iout lsbtb8 lsb7 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump7 dump lsbt8 lsb7 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb8 lsb8 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout8 iout lsbtb9 lsb8 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump8 dump lsbt9 lsb8 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout8 iout lsbtb9 lsb8 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump8 dump lsbt9 lsb8 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb9 lsb9 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout9 iout lsbtb10 lsb9 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump9 dump lsbt10 lsb9 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout9 iout lsbtb10 lsb9 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump9 dump lsbt10 lsb9 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb10 lsb10 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout10 iout lsbtb11 lsb10 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump10 dump lsbt11 lsb10 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout10 iout lsbtb11 lsb10 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump10 dump lsbt11 lsb10 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb11 lsb11 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout11 iout lsbtb12 lsb11 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump11 dump lsbt12 lsb11 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout11 iout lsbtb12 lsb11 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump11 dump lsbt12 lsb11 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb12 lsb12 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout12 iout lsbtb13 lsb12 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump12 dump lsbt13 lsb12 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout12 iout lsbtb13 lsb12 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump12 dump lsbt13 lsb12 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb13 lsb13 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout13 iout lsbtb14 lsb13 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump13 dump lsbt14 lsb13 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout13 iout lsbtb14 lsb13 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump13 dump lsbt14 lsb13 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb14 lsb14 lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, wide for weak inversion and a small vdsat
-xlsbout14 iout lsbtb15 lsb14 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to iout below the code
-xlsbdump14 dump lsbt15 lsb14 lsbbus sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ to the dump otherwise
+xlsbout14 iout lsbtb15 lsb14 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to iout below the code, wide because its source sits only about 0.6 V above its gate
+xlsbdump14 dump lsbt15 lsb14 lsbbus sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ to the dump otherwise
 xlsb15 dump lgate lsbbus lsbbus sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, 31 nA, the carry's remainder, always dumped
 
 * switch charge cancellation
-* an lsb switch that turns off pushes its overlap charge into iout, 2.6 fC when fifteen units leave at
+* an lsb switch that turns off pushes its overlap charge into iout, about 10 fC when fifteen units leave at
 * a carry. a half-width device on iout, gated by the complement, takes it back.
-xlsbdummy0 iout lsbt1 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy1 iout lsbt2 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy2 iout lsbt3 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy3 iout lsbt4 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy4 iout lsbt5 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy5 iout lsbt6 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy6 iout lsbt7 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy7 iout lsbt8 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy8 iout lsbt9 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy9 iout lsbt10 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy10 iout lsbt11 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy11 iout lsbt12 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy12 iout lsbt13 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy13 iout lsbt14 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
-xlsbdummy14 iout lsbt15 iout vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of an lsb switch, the smallest width
+xlsbdummy0 iout lsbt1 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy1 iout lsbt2 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy2 iout lsbt3 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy3 iout lsbt4 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy4 iout lsbt5 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy5 iout lsbt6 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy6 iout lsbt7 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy7 iout lsbt8 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy8 iout lsbt9 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy9 iout lsbt10 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy10 iout lsbt11 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy11 iout lsbt12 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy12 iout lsbt13 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy13 iout lsbt14 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+xlsbdummy14 iout lsbt15 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
 
 * wire loads, estimated
 cw_iref iref vss 5f

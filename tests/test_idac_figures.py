@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -366,3 +367,246 @@ def test_short_check_table_fails(tmp_path):
     path.write_text("0 1e-4 1.2\n1 1.1e-4 0\n")
     with pytest.raises(idac_figures.FigureError, match="not 3 of"):
         idac_figures.read_rows(path, 3, 2)
+
+
+# ranges
+
+UNITS = [61, 49, 39, 31, 25, 20, 16, 13]
+
+
+def range_outputs(reference=50e-6, units=58):
+    """Output current of a DAC whose units all take the reference diode's share at every range."""
+    return np.array([reference * units / diode for diode in UNITS])
+
+
+def range_file(path, outputs, references):
+    rows = [f" {code:.6e}  {output:.12e}  {reference:.12e}"
+            for code, (output, reference) in enumerate(zip(outputs, references))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_range_rails_rise_with_the_range():
+    assert idac_figures.range_rails(0) == ["vss"] * 7
+    assert idac_figures.range_rails(3) == ["vdd"] * 3 + ["vss"] * 4
+    assert idac_figures.range_rails(7) == ["vdd"] * 7
+
+
+@pytest.mark.parametrize("range_code", [-1, 8])
+def test_range_outside_the_code_fails(range_code):
+    with pytest.raises(idac_figures.FigureError, match="outside"):
+        idac_figures.range_rails(range_code)
+
+
+def test_range_buffers_give_the_bits():
+    lines = idac_figures.range_buffers(6)
+    assert [line.split()[2] for line in lines] == ["0", "vdd_bias", "vdd_bias"]
+
+
+def test_groups_on_below_their_range():
+    assert idac_figures.range_groups(0) == list(range(7))
+    assert idac_figures.range_groups(4) == [4, 5, 6]
+    assert idac_figures.range_groups(7) == []
+
+
+def test_levels_list_the_groups_that_are_on():
+    levels = idac_figures.level_devices(5)
+    assert [device for device, _ in levels["reference"]] == ["xref", "xrefg5", "xrefg6"]
+    assert [device for device, _ in levels["reference_cascode"]] == ["xrefcas", "xrefc5", "xrefc6"]
+    assert ("xreplica", "nmos") in levels["bias"]
+    assert len(levels["lsb"]) == 16
+
+
+def test_headroom_lines_name_the_model_of_each_device():
+    lines = idac_figures.headroom_lines({"bias": [("xcassrc", "pmos"), ("xcassink", "nmos")]})
+    assert "@n.xidac.xcore.xcassrc.nsg13_lv_pmos[vds]" in lines[0]
+    assert "@n.xidac.xcore.xcassink.nsg13_lv_nmos[vdss]" in lines[1]
+
+
+def test_sensed_bias_reaches_iref_through_vmref():
+    lines = idac_figures.bias_lines(1.2, sense=True)
+    assert "xbias ictle irefsense vdd_bias 0 bias" in lines
+    assert "vmref iref irefsense 0" in lines
+    assert "xbias ictle iref vdd_bias 0 bias" in idac_figures.bias_lines(1.2)
+
+
+def test_range_figures_known_answer():
+    outputs = range_outputs()
+    results = idac_figures.range_figures(outputs, np.full(8, 50e-6))
+    assert results["iout_per_iref_r4"] == pytest.approx(58 / 25)
+    assert results["iout_per_iref_r0"] == pytest.approx(58 / 61)
+    assert results["range_ratio_min"] == pytest.approx(16 / 13)
+    assert results["range_ratio_max"] == pytest.approx(39 / 31)
+
+
+def test_range_that_does_not_rise_fails():
+    outputs = range_outputs()
+    outputs[5] = outputs[4]
+    with pytest.raises(idac_figures.FigureError, match="does not rise"):
+        idac_figures.range_figures(outputs, np.full(8, 50e-6))
+
+
+def test_missing_range_current_fails():
+    with pytest.raises(idac_figures.FigureError, match="need 8"):
+        idac_figures.range_figures(range_outputs()[:7], np.full(7, 50e-6))
+
+
+def test_reference_flowing_the_wrong_way_fails():
+    with pytest.raises(idac_figures.FigureError, match="positive"):
+        idac_figures.range_figures(range_outputs(), np.full(8, -50e-6))
+
+
+def test_range_file_round_trip(tmp_path):
+    references = 50e-6 + np.arange(8) * 1e-7
+    range_file(tmp_path / "ranges.txt", range_outputs(), references)
+    outputs, read = idac_figures.read_ranges(tmp_path / "ranges.txt")
+    assert outputs == pytest.approx(range_outputs(), rel=1e-9)
+    assert read == pytest.approx(references, rel=1e-9)
+    assert outputs[0] < outputs[4] < outputs[7]
+
+
+def test_missing_range_file_fails(tmp_path):
+    with pytest.raises(idac_figures.FigureError, match="missing"):
+        idac_figures.read_ranges(tmp_path / "ranges.txt")
+
+
+def test_garbled_range_file_fails(tmp_path):
+    range_file(tmp_path / "ranges.txt", range_outputs(), np.full(8, 50e-6))
+    text = (tmp_path / "ranges.txt").read_text().replace("e-05", "e-O5", 1)
+    (tmp_path / "ranges.txt").write_text(text)
+    with pytest.raises(idac_figures.FigureError, match="garbled"):
+        idac_figures.read_ranges(tmp_path / "ranges.txt")
+
+
+def test_short_range_file_fails(tmp_path):
+    range_file(tmp_path / "ranges.txt", range_outputs()[:6], np.full(6, 50e-6))
+    with pytest.raises(idac_figures.FigureError, match="6 rows"):
+        idac_figures.read_ranges(tmp_path / "ranges.txt")
+
+
+def test_judged_ranges_in_the_window():
+    # 47.5, 59.2, 74.4, 93.5, 116, 145, 181, 223 uA; four lie in 65 to 150 uA, 145 is the farthest
+    # from their middle of 98.7 uA
+    outputs = range_outputs(reference=50e-6)
+    assert idac_figures.judged_ranges(outputs) == [2, 3, 4, 5]
+    assert idac_figures.judged_ranges(outputs, most=3) == [2, 3, 4]
+
+
+def test_judged_range_nearest_the_middle():
+    # 93.5 uA is nearest 98.7 uA; scaled by 1.2, 89.3 uA at range 2 is nearer than 112 uA at range 3
+    outputs = range_outputs(reference=50e-6)
+    assert idac_figures.judged_ranges(outputs, most=1) == [3]
+    assert idac_figures.judged_ranges(outputs * 1.2, most=1) == [2]
+
+
+def test_judged_range_nearest_the_window_when_none_is_in_it():
+    outputs = range_outputs(reference=10e-6)
+    assert idac_figures.judged_ranges(outputs) == [7]
+    outputs = range_outputs(reference=200e-6)
+    assert idac_figures.judged_ranges(outputs) == [0]
+
+
+def test_judged_ranges_need_every_range():
+    with pytest.raises(idac_figures.FigureError, match="positive"):
+        idac_figures.judged_ranges(list(range_outputs()[:7]) + [float("nan")])
+
+
+@pytest.mark.parametrize("order", [[3, 4], [4, 3]])
+def test_worst_over_ranges_in_both_orders(order):
+    figures = {3: {"dnl_min": -0.2, "dnl_max": 0.3}, 4: {"dnl_min": -0.1, "dnl_max": 0.6}}
+    result = idac_figures.worst_over_ranges({code: figures[code] for code in order})
+    assert result == {"dnl_min": -0.2, "dnl_min_range": 3, "dnl_max": 0.6, "dnl_max_range": 4}
+
+
+def test_worst_over_no_range_fails():
+    with pytest.raises(idac_figures.FigureError, match="no range"):
+        idac_figures.worst_over_ranges({})
+
+
+def test_range_deck_sweeps_every_range(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    ports = idac_figures.core_ports() + idac_figures.range_ports()
+    netlist.write_text(RING + f".subckt idac_core {' '.join(ports)} iout iref vdd vss\n.ends idac_core\n")
+    deck = idac_figures.range_deck(header, netlist, 1.2, "ranges.txt")
+    assert "dc vindex 0 7 1" in deck
+    assert "wrdata ranges.txt i(vmeas) i(vmref)" in deck
+    assert "brange7 range7 0 v=1.2*u(v(index)-7+0.5)" in deck
+    assert "vcode code 0 512" in deck
+
+
+# supply sensitivity of iout/iref
+
+SUPPLY_LOG = """Circuit: idac core at every range
+supply -30 mV iout = 1.1e-04 iref = 5.5e-05
+supply +30 mV iout = 1.1066e-04 iref = 5.5e-05
+"""
+
+
+def test_supply_sensitivity_known_answer():
+    # 0.6% over 60 mV is 100 ppm/mV
+    assert idac_figures.supply_sensitivity(SUPPLY_LOG, 2.0) == pytest.approx(100.0)
+
+
+def test_supply_sensitivity_with_the_lines_turned_round():
+    lines = SUPPLY_LOG.splitlines()
+    turned = "\n".join([lines[0], lines[2], lines[1]])
+    assert idac_figures.supply_sensitivity(turned, 2.0) == pytest.approx(100.0)
+
+
+def test_falling_ratio_gives_a_negative_sensitivity():
+    log = SUPPLY_LOG.replace("1.1066e-04", "1.0934e-04")
+    assert idac_figures.supply_sensitivity(log, 2.0) == pytest.approx(-100.0)
+
+
+def test_missing_supply_point_fails():
+    with pytest.raises(idac_figures.FigureError, match="one supply point"):
+        idac_figures.supply_sensitivity(SUPPLY_LOG.splitlines()[1], 2.0)
+
+
+def test_garbled_supply_point_fails():
+    with pytest.raises(idac_figures.FigureError, match="garbled"):
+        idac_figures.supply_sensitivity(SUPPLY_LOG.replace("1.1e-04", "1.1e-O4"), 2.0)
+
+
+def test_range_deck_steps_the_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    ports = idac_figures.core_ports() + idac_figures.range_ports()
+    netlist.write_text(RING + f".subckt idac_core {' '.join(ports)} iout iref vdd vss\n.ends idac_core\n")
+    deck = idac_figures.range_deck(header, netlist, 1.2, "ranges.txt")
+    assert "alter vindex dc = 4" in deck
+    assert "alter vsupply dc = 1.1700" in deck and "alter vsupply dc = 1.2300" in deck
+    assert 'echo "supply -30 mV iout = $&i(vmeas) iref = $&i(vmref)"' in deck
+
+
+# reference switches
+
+def test_switches_on_below_their_range():
+    assert idac_figures.switch_devices(5) == [("xrefs5", "pmos"), ("xrefs6", "pmos")]
+    assert idac_figures.switch_devices(7) == []
+
+
+@pytest.mark.parametrize("order", [["xseg1", "xseg2"], ["xseg2", "xseg1"]])
+def test_switch_drop_takes_the_largest(order):
+    log = (CASES / "idac_headroom.log").read_text()
+    found = dict(re.findall(r"headroom (\S+) vds = (\S+)", log))
+    assert idac_figures.switch_drop(log, order) == pytest.approx(max(abs(float(found[name])) for name in order))
+
+
+def test_switch_drop_of_a_missing_switch_fails():
+    log = (CASES / "idac_headroom.log").read_text()
+    with pytest.raises(idac_figures.FigureError, match="xrefs6"):
+        idac_figures.switch_drop(log, ["xrefs6"])
+
+
+def test_switch_drop_of_no_switch_fails():
+    with pytest.raises(idac_figures.FigureError, match="any switch"):
+        idac_figures.switch_drop("", [])
+
+
+def test_garbled_switch_drop_fails():
+    log = (CASES / "idac_headroom.log").read_text().replace("0.64", "0.6.4")
+    with pytest.raises(idac_figures.FigureError, match="garbled"):
+        idac_figures.switch_drop(log, ["xoffset"])

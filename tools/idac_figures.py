@@ -84,11 +84,13 @@ def code_buffers(vdd):
     return [f"xdrive{bit} c{bit} a{bit} vdd_bias 0 sg13g2_buf_1" for bit in range(BITS)]
 
 
-def bias_lines(vdd):
-    """Bias block on its own supply, its ctle output into the ctle's own tail diode."""
+def bias_lines(vdd, sense=False):
+    """Bias block on its own supply, its ctle output into the ctle's own tail diode; with sense, the
+    reference current reaches iref through vmref."""
     return [
         f"vbias vdd_bias 0 {vdd}",
-        "xbias ictle iref vdd_bias 0 bias",
+        f"xbias ictle {'irefsense' if sense else 'iref'} vdd_bias 0 bias",
+        *(["vmref iref irefsense 0"] if sense else []),
         "xctlediode ictle ictle 0 0 sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u",
     ]
 
@@ -134,6 +136,67 @@ def range_buffers(range_code):
         raise FigureError(f"range {range_code} is outside 0 to {RANGES - 1}")
     return [f"xdriver{bit} r{bit} {'vdd_bias' if range_code >> bit & 1 else '0'} vdd_bias 0 sg13g2_buf_1"
             for bit in range(3)]
+
+
+def range_groups(range_code):
+    """Indices g of the reference diode's switched groups (xrefg0 to xrefg6) that are on at a range."""
+    range_rails(range_code)
+    return [group for group in range(RANGES - 1) if range_code <= group]
+
+
+def level_devices(range_code):
+    """Every level of the core with its devices that carry current at a range and code 1023, each as
+    (instance, 'pmos' or 'nmos')."""
+    groups = range_groups(range_code)
+    pmos = lambda names: [(name, "pmos") for name in names]
+    nmos = lambda names: [(name, "nmos") for name in names]
+    keeps = ["xsegkeep", "xsegdumpkeep", "xfinkeep", "xfindumpkeep", "xkeep", "xreplicasrc"]
+    return {
+        "reference": pmos(["xref"] + [f"xrefg{group}" for group in groups]),
+        "reference_cascode": pmos(["xrefcas"] + [f"xrefc{group}" for group in groups]),
+        "offset": pmos(["xoffset"]),
+        "offset_cascode": pmos(["xoffcas"]),
+        "keep": pmos(keeps),
+        "keep_cascode": pmos([f"{name}cas" for name in keeps[:4]] + ["xkeepcas", "xreplicacas"]),
+        "segment": pmos([f"xseg{k}" for k in range(SEGMENTS)]),
+        "cascode": pmos([f"xcas{k}" for k in range(SEGMENTS)]),
+        "segout_stage": pmos(["xsegcas", "xsegload"]),
+        "finout_stage": pmos(["xfincas", "xfinload"]),
+        "finger": pmos([f"xfin{k}" for k in range(FINGERS)]),
+        "lsb": pmos([f"xlsb{j}" for j in range(LSB_UNITS)]),
+        "bias": pmos(["xcasbias", "xcassrc", "xsinksrc", "xfbsrc", "xlbsrc", "xfbref"]
+                     + [f"xfbg{group}" for group in groups] + ["xfinrep", "xlsbrep", "xoutrep"])
+        + nmos(["xcasdiode", "xcassink", "xsinkdiode", "xfinsink", "xlsbsink", "xoutsink", "xreplica", "xdump"]),
+    }
+
+
+def switch_devices(range_code):
+    """The reference diode's group switches that are on at a range, each as (instance, 'pmos')."""
+    return [(f"xrefs{group}", "pmos") for group in range_groups(range_code)]
+
+
+def switch_drop(log_text, devices):
+    """Largest |Vds| over the named switches from the 'headroom' lines, in V."""
+    found = {}
+    for device, vds, _ in HEADROOM_LINE.findall(log_text):
+        try:
+            found[device.lower()] = abs(float(vds))
+        except ValueError:
+            raise FigureError(f"garbled headroom line for {device}") from None
+    missing = [device for device in devices if device.lower() not in found]
+    if missing or not devices:
+        raise FigureError(f"no drop printed for {', '.join(missing) or 'any switch'}")
+    return max(found[device.lower()] for device in devices)
+
+
+def headroom_lines(levels, instance="xidac.xcore"):
+    """Control lines that print every device's vds and vdsat, for headroom()."""
+    lines = []
+    for devices in levels.values():
+        for device, kind in devices:
+            model = f"@n.{instance}.{device}.nsg13_lv_{kind}"
+            lines.append(f'echo "headroom {device} vds = $&{model}[vds] vdsat = $&{model}[vdss]"')
+    return lines
 
 
 def split_code(code):
@@ -189,7 +252,7 @@ def check_core(netlist_text):
 # dc sweep
 
 # one lsb is 300 ppm of the output, so the default reltol of 1e-3 lets a point stop on the last one's answer
-SWEEP_OPTIONS = ".option reltol=1e-5"
+SWEEP_OPTIONS = ".option reltol=1e-5 klu"
 # an operating point starts afresh and needs a tenth of that to land within 0.02 LSB of the sweep; every
 # check code of the whole cell falls back to gmin stepping, so the direct attempt is skipped
 CHECK_OPTIONS = ".option reltol=1e-6 noopiter"
@@ -264,6 +327,147 @@ def sweep_currents(header, netlist, vdd, folder, range_code=NOMINAL_RANGE):
     """
     currents, _ = run_sweep(header, netlist, vdd, folder, range_code)
     return [float(current) for current in currents]
+
+
+# ranges
+
+RANGE_NAME = "idac_ranges"
+RANGE_MINUTES = 2
+# the window of code-512 currents whose ranges are judged: band 8 at mid-scale reaches its target on about
+# 80 uA at ff, bcs, 105 C and about 135 uA at ss, wcs, -40 C, and the search keeps the nearer of two
+# neighbours, so the kept range lies within one 1.25 step of those; at most the four ranges nearest the
+# middle of the window are swept, to hold the bench's CPU
+JUDGE_LOW = 65e-6
+JUDGE_HIGH = 150e-6
+JUDGE_MOST = 4
+
+
+def range_deck(header, netlist, vdd, data_name, code=MID_CODE):
+    """The steering core at one code with its bias block, one range a sweep point, with the output and
+    the reference current."""
+    netlist_text = Path(netlist).read_text()
+    check_core(netlist_text)
+    split_code(code)
+    lines = [
+        "idac core at every range, output and reference current",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        f"vsupply vdd 0 {vdd}",
+        "vindex index 0 0",
+    ]
+    lines += bias_lines(vdd, sense=True)
+    lines += load_lines(netlist_text)
+    lines.append(f"vcode code 0 {code}")
+    lines += gate_sources(vdd)
+    lines += [f"brange{k} range{k} 0 v={vdd}*u(v(index)-{k}+0.5)" for k in range(1, RANGES)]
+    gates = [f"gate_{port}" for port in core_ports()] + [f"range{k}" for k in range(1, RANGES)]
+    lines.append(f"xcore {' '.join(gates)} iout iref vdd 0 {CORE_NAME}")
+    lines += [
+        "",
+        SWEEP_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=12",
+        f"dc vindex 0 {RANGES - 1} 1",
+        f"wrdata {data_name} i(vmeas) i(vmref)",
+        f"alter vindex dc = {NOMINAL_RANGE}",
+        *[line for step in (-SUPPLY_STEP, SUPPLY_STEP)
+          for line in (f"alter vsupply dc = {vdd + step:.4f}", "op",
+                       f'echo "supply {step * 1e3:+.0f} mV iout = $&i(vmeas) iref = $&i(vmref)"')],
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_ranges(path):
+    """Output and reference current at every range from the range deck's wrdata file; the reference
+    current flows out of iref into the bias block."""
+    table = read_rows(path, RANGES, 2)
+    return table[:, 0], table[:, 1]
+
+
+SUPPLY_STEP = 0.03
+SUPPLY_LINE = re.compile(r"^\s*supply\s+([-+]\d+)\s+mV\s+iout\s*=\s*(\S+)\s+iref\s*=\s*(\S+)\s*$", re.M)
+
+
+def supply_sensitivity(log_text, nominal):
+    """ppm/mV of iout/iref at the nominal range over the idac's own supply from the 'supply' lines of the
+    range deck, against the ratio nominal at the bench's supply."""
+    found = {}
+    for step, output, reference in SUPPLY_LINE.findall(log_text):
+        try:
+            found[int(step)] = float(output) / float(reference)
+        except (ValueError, ZeroDivisionError):
+            raise FigureError(f"garbled supply line at {step} mV") from None
+    steps = sorted(found)
+    if len(steps) != 2 or steps[0] >= 0 or steps[1] <= 0:
+        raise FigureError(f"need one supply point below and one above, got {steps}")
+    if not (math.isfinite(nominal) and nominal > 0):
+        raise FigureError(f"the nominal ratio {nominal} cannot scale the supply sensitivity")
+    low, high = steps
+    return (found[high] - found[low]) / nominal / (high - low) * 1e6
+
+
+def run_ranges(header, netlist, vdd, folder, code=MID_CODE):
+    """Output and reference current at every range, and the log with the supply points."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = f"{RANGE_NAME}.txt"
+    try:
+        result = spice_run.run(folder, RANGE_NAME, range_deck(header, netlist, vdd, data, code), expect=[data],
+                               minutes=RANGE_MINUTES)
+    except spice_run.SpiceError as error:
+        raise FigureError(str(error)) from None
+    outputs, references = read_ranges(folder / data)
+    return outputs, references, result.log
+
+
+def range_figures(outputs, references):
+    """iout/iref at every range and the smallest and largest ratio of neighbouring ranges."""
+    outputs = np.asarray(outputs, dtype=float)
+    references = np.asarray(references, dtype=float)
+    if outputs.shape != (RANGES,) or references.shape != (RANGES,):
+        raise FigureError(f"need {RANGES} output and reference currents")
+    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(references))):
+        raise FigureError("range currents that are not finite")
+    if np.any(outputs <= 0) or np.any(references <= 0):
+        raise FigureError("the output and reference currents must be positive at every range")
+    ratios = outputs[1:] / outputs[:-1]
+    if np.any(ratios <= 1):
+        raise FigureError(f"the output does not rise with the range: {outputs.tolist()}")
+    results = {f"iout_per_iref_r{code}": float(outputs[code] / references[code]) for code in range(RANGES)}
+    results["range_ratio_min"] = float(ratios.min())
+    results["range_ratio_max"] = float(ratios.max())
+    return results
+
+
+def judged_ranges(outputs, low=JUDGE_LOW, high=JUDGE_HIGH, most=JUDGE_MOST):
+    """Ranges whose code-512 current lies in the window, at most the given number nearest its middle, or
+    the one range nearest the window if none lies in it; in rising order."""
+    outputs = [float(value) for value in outputs]
+    if len(outputs) != RANGES or not all(math.isfinite(value) and value > 0 for value in outputs):
+        raise FigureError(f"need {RANGES} positive currents to choose the ranges")
+    middle = math.sqrt(low * high)
+    inside = [code for code, value in enumerate(outputs) if low <= value <= high]
+    if inside:
+        nearest = sorted(inside, key=lambda code: (abs(math.log(outputs[code] / middle)), code))[:most]
+        return sorted(nearest)
+    distance = [max(math.log(low / value), math.log(value / high)) for value in outputs]
+    return [int(np.argmin(distance))]
+
+
+def worst_over_ranges(per_range):
+    """dnl_min and dnl_max over the judged ranges from {range: figures()}, with the range of each."""
+    if not per_range:
+        raise FigureError("no range was judged")
+    low = min(per_range, key=lambda code: (per_range[code]["dnl_min"], code))
+    high = max(per_range, key=lambda code: (per_range[code]["dnl_max"], -code))
+    return {"dnl_min": per_range[low]["dnl_min"], "dnl_min_range": low,
+            "dnl_max": per_range[high]["dnl_max"], "dnl_max_range": high}
 
 
 # decoder and whole cell against the core
@@ -366,11 +570,12 @@ def cell_against_core(cell_currents, core_currents, codes):
     return float(np.max(np.abs(np.asarray(cell_currents, dtype=float) - core_currents[list(codes)]))) / lsb
 
 
-def run_check(header, netlist, vdd, folder, core_currents, after=(), range_code=NOMINAL_RANGE):
-    """The whole cell at CELL_CODES: its decoder must give the core's gate pattern and its current must
-    lie within CHECK_LSB of the core sweep. Returns the distance in LSB and the log, which holds what
-    the control lines in after printed at the last code."""
+def run_cell(header, netlist, vdd, folder, after=(), range_code=NOMINAL_RANGE):
+    """The whole cell at CELL_CODES with its decoder checked against the core's gate pattern. Returns its
+    current at each check code and the log, which holds what the control lines in after printed at the
+    last code."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     data = f"{CELL_NAME}.txt"
     try:
         result = spice_run.run(folder, CELL_NAME, cell_deck(header, netlist, vdd, CELL_CODES, data, after, range_code),
@@ -379,10 +584,22 @@ def run_check(header, netlist, vdd, folder, core_currents, after=(), range_code=
         raise FigureError(str(error)) from None
     table = read_rows(folder / data, len(CELL_CODES), 1 + len(core_ports()))
     check_decoder(table[:, 1:], CELL_CODES, vdd)
-    distance = cell_against_core(table[:, 0], core_currents, CELL_CODES)
+    return table[:, 0], result.log
+
+
+def check_cell(cell_currents, core_currents):
+    """Distance in LSB of the whole cell from the core sweep, which must be within CHECK_LSB."""
+    distance = cell_against_core(cell_currents, core_currents, CELL_CODES)
     if distance > CHECK_LSB:
         raise FigureError(f"the whole cell is {distance:.3f} LSB from the core sweep at a check code")
-    return distance, result.log
+    return distance
+
+
+def run_check(header, netlist, vdd, folder, core_currents, after=(), range_code=NOMINAL_RANGE):
+    """The whole cell at CELL_CODES: its decoder must give the core's gate pattern and its current must
+    lie within CHECK_LSB of the core sweep. Returns the distance in LSB and the log."""
+    cell_currents, log = run_cell(header, netlist, vdd, folder, after, range_code)
+    return check_cell(cell_currents, core_currents), log
 
 
 def check_decoder(gates, codes, vdd):

@@ -1,84 +1,127 @@
 # Idac
 
-The idac sets the one current that every starving device of the ring mirrors. It is a 10-bit PMOS current-steering DAC on top of a fixed offset current, so that iout spans about ±15% around its mid-scale value and one LSB is about 300 ppm of the mid-scale current. The DAC divides rather than copies: each level splits the unit at the code into the units of the next level, so a carry adds whatever is left of that unit, whatever its mismatch, and no code step can be negative.
+The idac sets the one current that every starving device of the ring mirrors. It is a 10-bit PMOS current-steering DAC on top of a fixed offset current, so that iout spans about ±15% around its mid-scale value and one LSB is about 310 ppm of the mid-scale current. A three-bit range code scales the whole DAC, offset included, by about 1.25 a step. The DAC divides rather than copies: each level splits the unit at the code into the units of the next level, so a carry adds whatever is left of that unit, whatever its mismatch, and no code step can be negative.
 
 ## Design
 
-A PMOS diode of 25 units takes the 50 µA that the bias block sinks at iref, so one unit (4 µm by 0.5 µm) carries 2 µA. The units are wide to keep their vdsat small, because the three levels below must fit between vdd and iout at the slow corner. The offset and every segment are copies of that unit.
+### Reference and range trim
 
-| Level | Devices | Current | LSB | Steered to |
+The bias block sinks iref from a diode of PMOS units (4 µm by 0.5 µm). Every current of the cell is a copy of one such unit, so the range code R = 4·r2 + 2·r1 + r0 sets the current of the whole cell by the number of units in the diode. Thirteen units are always on, and R switches in the groups of every range above it, so a higher R leaves fewer units to share iref and each unit carries more. R = 4 gives the 25-unit diode of the cell before the trim. The decoder `idac_range` turns r2 r1 r0 into a thermometer rt1 to rt7 (high from range k up) of the smallest kit cells.
+
+| R | Diode units | Groups on (units) | Unit current at iref = 50 µA |
+|---|---|---|---|
+| 0 | 61 | 3, 4, 5, 6, 8, 10, 12 | 0.82 µA |
+| 1 | 49 | 3, 4, 5, 6, 8, 10 | 1.02 µA |
+| 2 | 39 | 3, 4, 5, 6, 8 | 1.28 µA |
+| 3 | 31 | 3, 4, 5, 6 | 1.61 µA |
+| 4 | 25 | 3, 4, 5 | 2.00 µA |
+| 5 | 20 | 3, 4 | 2.50 µA |
+| 6 | 16 | 3 | 3.13 µA |
+| 7 | 13 | none | 3.85 µA |
+
+Each group has its own switch and cascode. The switch sits between the group's units and its cascode, where its source is 0.9 V or more above its gate at every corner, so it drops 4 to 10 mV and the cascode takes the drop out of the units' drain voltage. The ratio of iout between neighbouring ranges at code 512 is the same at every corner to within 0.01, because every unit of the cell is cascoded (below). The first mismatch sample gives these ratios (schematic, sample 1 of `signoff sim signoff/gauro.toml idac --corner typ` and `signoff sim crossed/gauro.toml idac --corner slow_cold` and `--corner fast_hot`).
+
+| Step | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | 5 to 6 | 6 to 7 |
+|---|---|---|---|---|---|---|---|
+| Units | 61/49 = 1.245 | 49/39 = 1.256 | 39/31 = 1.258 | 31/25 = 1.240 | 25/20 = 1.250 | 20/16 = 1.250 | 16/13 = 1.231 |
+| typ | 1.242 | 1.254 | 1.254 | 1.240 | 1.247 | 1.254 | 1.233 |
+| slow_cold | 1.241 | 1.253 | 1.254 | 1.240 | 1.247 | 1.254 | 1.233 |
+| fast_hot | 1.242 | 1.254 | 1.254 | 1.239 | 1.247 | 1.253 | 1.233 |
+
+Over six mismatch samples the smallest and largest neighbour ratios are 1.227 and 1.263 at the six corners run (table below).
+
+### Cascoded units
+
+Every unit of the reference diode, the offset, the keep stages, the replica and the segments sits under a 12 µm by 1 µm PMOS cascode at equal current density, and every cascode gate is cgate. A narrow PMOS diode (2.5 µm by 2 µm) on one unit's current, sunk by an NMOS mirror, puts cgate one VSG of its own below vdd. The units then see 0.13 to 0.22 V of drain voltage over corners and ranges, all of them the same, so iout/iref no longer follows the drain voltage of the reference diode. The cgate diode's own unit is not cascoded, so cgate cannot latch at vdd before the cell starts.
+
+At R = 4 and code 512, on the first mismatch sample, iout/iref is 2.001 at typ, 2.000 at slow, 2.002 at fast, 2.002 at slow_cold, 1.999 at fast_hot and 1.999 at fast_hot_low, 0.17% end to end, against 2.04 at ss to 2.23 at ff that the review of the drawn ring measured on the uncascoded cell. The bench also steps the idac's own supply by ±30 mV at R = 4 and code 512 with the bias block on its own supply, and prints the change of iout/iref. That change is −4 to +3 ppm/mV at typ, slow, fast and slow_cold, and −23 to −20 ppm/mV at the two hot crossings, where the reference diode's cascodes run 26 to 33 mV below vdsat.
+
+### Levels
+
+| Level | Devices | Current at R = 4 | LSB | Steered to |
 |---|---|---|---|---|
-| offset | 42 units at iref, 12 of them through segout and 12 through finout | about 94 µA | 3000 | iout |
+| offset | 42 units at iref, 12 of them through segout and 12 through finout | about 84 µA | 2700 | iout |
 | segments | 8 sources of 2 units, each with a cascode | 4 µA each | 128 | segout below the code, segbus at the code, segdump above |
 | fingers | 8 common-gate PMOS on segbus | 0.5 µA each | 16 | finout below the code, lsbbus at the code, findump above |
 | LSB units | 16 common-gate PMOS on lsbbus | 31 nA each | 1 | iout below the code, the dump otherwise (unit 15 always) |
 
 With code = 128 s + 16 f + l, segments below s go to iout (through segout) and segment s feeds segbus. Fingers below f go to iout (through finout) and finger f feeds lsbbus, whose sixteen units send l of their shares to iout. At a carry, such as 511 to 512, segment 3 moves from segbus to iout and brings the last finger and the last LSB unit with it, so the step is one LSB plus whatever changes in the current of that one segment. The step is exact only if a unit carries the same current whichever way it is steered, and the design is built around that.
 
-- Each segment source has a cascode (24 µm by 1 µm), so the segment gives segbus and segout the same current.
+- Each segment source has its cascode on cgate, so the segment gives segbus and segout the same current.
 - The fingers are long (8 µm by 2 µm) in a well tied to segbus, and keep their current within about 3% whether they drain into lsbbus or finout.
-- The LSB units are wide (5 µm by 0.5 µm) in a well tied to lsbbus, so they work in weak inversion with about 0.1 V across them. A unit dumped instead of steered to iout changes its current by about 1%.
+- The LSB units are wide (5 µm by 0.5 µm) in a well tied to lsbbus, so they work in weak inversion with about 0.1 V across them.
 
-The gates of the cascodes and fingers (fgate) and of the LSB units (lgate) follow iout over the corners. A replica of one unit of the ring's diode, fed by 7 units, sits near the iout voltage. A 2 µA current from an NMOS mirror through three rppd resistors puts fgate about 30 mV, lgate about 85 mV and ogate about 230 mV below the replica, so lsbbus, segbus and the segment sources sit at fixed distances above iout. LSB units dump into a second ring-diode unit kept on by 6 units, which sits within 60 mV of iout. Its voltage moves with the dumped current, so no bias is taken from it.
+The bus levels follow iout and the PMOS threshold. A replica of one unit of the ring's diode, fed by 6 cascoded units, sits at the iout voltage. Two rppd drops above it set fbus and lbus. A diode-connected replica of one finger hangs from fbus and sets fgate, sixteen LSB units hang from lbus and set lgate, and one finout device hangs from lbus and sets ogate, each at the current density of the devices that it biases. Segbus therefore sits at fbus, and lsbbus and finout at lbus, whatever the threshold. The drops carry about iref/15 from a long copy of the switched reference diode, the same at every range, because the hot corners keep the lowest ranges, where a unit's share is smallest and vdsat is largest. The note "Idac stack at the top ranges" gives the reasons and the figures.
 
-A unit that is switched onto segbus or lsbbus shares the charge of its switch node with that bus, and the bus gives it back only through a few µA. Segments and fingers therefore never meet iout or a dump directly. They reach iout through common-gate PMOS stages whose sources (segout, finout) sit within about 50 mV of their bus, and they are dumped to vss through matching stages (segdump, findump). Each of the four stages carries 12 units (24 µA) of its own, so its level moves by only a few mV with the units it takes, and the output stage and its dump carry equal currents so that their kicks on the shared gate cancel. The segout and finout currents are part of the offset. Each LSB output switch has a half-width PMOS beside it on iout, gated by the complement, that takes back the switch's overlap charge. The note "Idac code-step glitch" gives the cause and the figures.
+A unit that is switched onto segbus or lsbbus shares the charge of its switch node with that bus, and the bus gives it back only through a few µA. Segments and fingers therefore never meet iout or a dump directly. They reach iout through common-gate PMOS stages whose sources (segout, finout) sit within about 30 mV of their bus, and they are dumped to vss through matching stages (segdump, findump). Each of the four stages carries 12 units of its own, so its level moves by only a few mV with the units it takes, and the output stage and its dump carry equal currents so that their kicks on the shared gate cancel. LSB units dump into a second ring-diode unit kept on by 6 units. Each LSB output switch (1.2 µm) has a half-width PMOS beside it on iout, gated by the complement, that takes back the switch's overlap charge. The switches are that wide because their sources sit only about 0.6 V above their gates, and narrower switches made every code of the DC sweep fall back to gmin stepping at ss and −40 °C (note "Idac sweep at ss and −40 °C").
 
-Operating points at code 1023 without mismatch (schematic, runs scr/opf_typ, opf_slow and opf_fast in `/work/runs/idacsettle`) give these node voltages.
-
-| Node (V) | typ | slow | fast |
-|---|---|---|---|
-| vdd | 1.20 | 1.14 | 1.26 |
-| segment source | 0.953 | 0.976 | 0.916 |
-| segbus | 0.832 | 0.861 | 0.785 |
-| segout | 0.823 | 0.846 | 0.783 |
-| lsbbus | 0.666 | 0.657 | 0.652 |
-| finout | 0.647 | 0.653 | 0.622 |
-| iout | 0.511 | 0.557 | 0.470 |
-
-The decoder is made of the smallest kit standard cells. It gives the core three 3-bit thermometers (segments from c9 to c7, fingers from c6 to c4, LSB pairs from c3 to c1) with their complements, active-low selects of the segment and finger at the code, and the odd LSB steps from c0. The core (`idac_core`, 146 MOSFETs) and the decoder (`idac_decoder`, 70 kit cells with 252 MOSFETs) are subcircuits of their own in the cell file, and `idac` instantiates the core ahead of the decoder.
+The decoder is made of the smallest kit standard cells. It gives the core three 3-bit thermometers (segments from c9 to c7, fingers from c6 to c4, LSB pairs from c3 to c1) with their complements, active-low selects of the segment and finger at the code, and the odd LSB steps from c0. The core (`idac_core`, 201 MOSFET instances and 2 rppd resistors), the code decoder (`idac_decoder`, 70 kit cells) and the range decoder (`idac_range`, 14 kit cells) are subcircuits of their own in the cell file, and `idac` instantiates the core ahead of the decoders.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | c0..c9 | input | DAC code, c9 is the MSB, full-swing CMOS from kit standard cells |
+| r0 r1 r2 | input | range code R = 4·r2 + 2·r1 + r0, full-swing CMOS, static while the ring runs |
 | iout | output | current sourced into the ring's NMOS diode at iin |
-| iref | input | PMOS diode, the bias block sinks 50 µA from it |
+| iref | input | gate of the PMOS reference diode, closed through its cascodes; the bias block sinks its reference current from it |
 | vdd, vss | supply | 1.2 V and ground |
+
+## Headroom
+
+At the last point of the whole-cell check, code 1023 of the highest range that the bench judges, the bench prints the smallest |Vds| less the PSP model's |Vdsat| of every level whose devices carry current. The smallest value of each level over six mismatch samples (schematic) is:
+
+| Level (mV) | typ, R = 5 | slow, R = 5 | fast, R = 5 | slow_cold, R = 5 | fast_hot, R = 5 | fast_hot_low, R = 5 |
+|---|---|---|---|---|---|---|
+| reference | +16 | +4 | +26 | +8 | +21 | +13 |
+| reference cascode | +124 | +79 | +142 | +254 | −33 | −26 |
+| offset | +23 | +14 | +32 | +15 | +29 | +22 |
+| offset cascode | +353 | +212 | +489 | +290 | +424 | +314 |
+| keep | +22 | +13 | +31 | +13 | +29 | +21 |
+| keep cascode | +109 | +5 | +204 | −5 | +246 | +138 |
+| segment | +20 | +11 | +29 | +11 | +27 | +19 |
+| cascode | +85 | −27 | +188 | −21 | +213 | +106 |
+| segout stage | +81 | +21 | +138 | +150 | −6 | −8 |
+| finout stage | −35 | −72 | −1 | +11 | −87 | −87 |
+| finger | −14 | −53 | +26 | +26 | −63 | −64 |
+| lsb | −26 | −66 | +11 | +21 | −80 | −81 |
+| bias | +113 | +89 | +115 | +116 | −6 | −7 |
+
+The rows come from `signoff sim signoff/gauro.toml idac --corner typ` (and slow, fast) and `signoff sim crossed/gauro.toml idac --corner slow_cold` (and fast_hot, fast_hot_low). At slow_cold the highest judged range, 5, carries 125 to 133 µA at code 512 and 1.15 times that at code 1023, about the 1.6 to 1.8 times the nominal current that the range search needs there, and every level keeps its Vds above its Vdsat on every sample except the segment and keep cascodes, which run up to 21 mV below it. At the hot corners the PSP vdsat of the weakly inverted fingers, LSB units and finout stage is 0.13 to 0.16 V, and the stack from iout to vdd cannot hold four such levels at the top judged range, so some sit below it. There the finger carries at range 5 (about 125 µA at code 512, above the roughly 80 µA that the ring needs at fast_hot) reach −0.54 LSB at fast_hot and −0.56 LSB at fast_hot_low on one sample of six each, so idac_dnl_min is missed at those two crossings. Ranges 3 and 4 stay within −0.41 and −0.48 LSB there.
 
 ## Limits of the design
 
-The offset and the DAC share the one reference, so iout follows the bias block's current over corners and temperature. Code 512 gives 109.1 µA at typical without mismatch (runs scr/opn_typ and scr/opf_typ in `/work/runs/idacsettle`), 3% below the copied cell it replaced, and the span is −15.1% and +15.0% around it.
+The ranges that the bench judges are those whose current at code 512 lies between 65 and 150 µA, at most the four nearest 99 µA. That window holds the current that puts band 8 at mid-scale near its target from fast_hot (about 80 µA) to slow_cold (about 135 µA), each with its neighbours. It stands in for the sequencer's range search on the ring's probes, which the idac bench does not run, and it follows the reference current of the bias block.
 
-A code step does not settle to 1% within 2 ns. The glitch at the mid-scale carry peaks at 108 to 277 LSB over the corners for about 0.1 ns, and 2 ns after a carry iout can still be about 4 LSB from its final value (typical without mismatch). Segbus and fgate now move by less than 4 mV at a carry and lsbbus by about 15 to 19 mV, against 60, 25 and 40 mV in the third cell. The note "Idac code-step glitch" has the figures.
+The drops that set fbus and lbus carry a share of iref. They hold the levels over the corners of the reference current that the bias block gives now (about 45 to 52 µA). A reference that moved far over corners again would move the levels with it.
 
-At the slow corner the cascodes and the LSB units run below the vdsat that the PSP model reports (printed headroom of about −45 mV and −10 to −57 mV), and the segment sources keep only −13 to +20 mV, because the cascode drains now sit at segout rather than iout. This is above the weak-inversion knee of these devices, and the DNL rows hold there nonetheless. Supply current is about 260 µA at mid-scale, 0.29 to 0.36 mW including the 50 µA reference leg and the 48 µA of the two dump stages, against a budget of 0.6 mW.
+A code step does not settle to 1% within 2 ns. The glitch at the mid-scale carry is 1.5 to 2 times that of the cell with 0.3 µm LSB switches, because the wider switches carry more overlap charge. The note "Idac code-step glitch" has the mechanism.
+
+The bench costs 296 to 480 CPU s a corner at a load average of 4 to 6 on the eight-core machine (table below), against a budget of 300 s on a quiet machine. The range deck and the whole cell fall back to gmin stepping at every point, about 10 CPU s each, and each of the four judged ranges adds a sweep of 9 to 15 CPU s.
 
 ## Testbench
 
-The idac bench (`benches/idac_bench.py`, command bench `idac` with the idac, bias and ring cells) runs once for each corner and mismatch sample. It sweeps every code at DC on the steering core alone, its gates driven from ideal sources that take their final rail at each code, with the bias block as reference and a copy of the ring's own input diode as load. A decoder that is half way between states in Newton's iterations never reaches the core, and the sweep starts gmin stepping at no more than a few codes. The sweep runs at reltol 1e-5, because at the default 1e-3 a point can stop on the previous code's current. DNL is taken against the end-point line. The same sweep, through `sweep_currents(header, netlist, vdd, folder)` in `tools/idac_figures.py`, gives the ring table its current at every code and writes `idac_current.csv` (code, i_a).
+The idac bench (`benches/idac_bench.py`, command bench `idac` with the idac, bias and ring cells) runs once for each corner and mismatch sample. Mismatch is drawn device by device in the order of a deck, so every deck places the bias block and the ring's diode ahead of the idac and the code buffers after it, and the core gets the same draws in every deck.
 
-The whole cell is then compared with the core sweep. An operating point of the cell with its decoder at codes 0, 511, 512 and 1023, in one DC sweep at reltol 1e-6, must lie within 0.02 LSB of the sweep, and the decoder's outputs at those codes and at the end of every hold of the transient must match the core's gate pattern, or the bench fails. Every one of these points starts gmin stepping, so the check skips the direct attempt (noopiter). At the last point, code 1023, the bench prints each level's headroom (|Vds| less the PSP model's |Vdsat|). Mismatch is drawn device by device in the order of a deck, so every deck places the bias block and the ring's diode ahead of the idac and the code buffers after it, and the core then gets the same draws as in the sweep.
+1. The steering core at code 512, with the bias block as reference and a copy of the ring's own input diode as load, is swept over the eight ranges. The bench prints iout/iref at every range, the smallest and largest ratio of neighbouring ranges, and the change of iout/iref at R = 4 over ±30 mV of the idac's supply. It judges the ranges whose current lies in the window above.
+2. The whole cell, decoders included, runs at codes 0, 511, 512 and 1023 of the highest judged range in one DC sweep at reltol 1e-6. Its decoder outputs must match the core's gate pattern. At code 1023 the bench prints the headroom of every level and the largest drop across a reference group switch. These figures are printed before the sweeps, so a sweep that stops on its CPU limit still leaves them in the log.
+3. Every code of the core is swept at DC at each judged range, its gates driven from ideal sources that take their final rail at each code, at reltol 1e-5 with KLU. A point can stop on the previous code's current at the default reltol of 1e-3. DNL is taken against the end-point line, and idac.dnl_min and idac.dnl_max are the worst over the judged ranges. The whole cell must lie within 0.02 LSB of the sweep of its range at the check codes. `sweep_currents(header, netlist, vdd, folder, range_code)` in `tools/idac_figures.py` gives the ring table the same sweep.
+4. On the first mismatch sample alone, a transient at the highest judged range steps 447 to 448, 511 to 512 and 512 to 514 and back, each code held 2.25 ns, and prints the settling time to 1% and the glitch of each step, as before. The transient costs about 30 CPU s, and running it on one sample keeps the bench near its budget.
 
-A transient steps 447 to 448, 511 to 512 and 512 to 514 and back, each code held 2.25 ns, and prints for each step the time until iout stays within 1% of the step. A step still moving in the last 0.25 ns is printed at 2.25 ns. For each step it also prints the glitch, the largest distance in LSB of the sweep by which iout leaves the range between its mean over the 0.25 ns before the step and its mean over the last 0.25 ns of the hold, and glitch_lsb is the largest over the steps.
+Six mismatch samples at each corner give these figures (schematic, the commands above, with the bias block rebuilt for the range trim, at a load average of 4 to 6 on the eight-core machine). The settling and glitch figures come from the first sample.
 
-| Figure | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| idac.dnl_min (LSB) | at least −0.5 | −0.17 to −0.08 | −0.27 to −0.08 | −0.15 to −0.10 |
-| idac.dnl_max (LSB) | at most 1 | 0.14 to 0.18 | 0.07 to 0.12 | 0.18 to 0.22 |
-| LSB (ppm of code 512) | about 300 | 292 to 297 | 286 to 293 | 293 to 299 |
-| span at code 0 and 1023 (%) | about ±15 | −15.4 to −15.0, +14.8 to +15.2 | −15.1 to −14.7, +14.5 to +15.0 | −15.5 to −15.0, +14.9 to +15.2 |
-| code 512 (µA) | | 104 to 115 | 107 to 114 | 104 to 118 |
-| settle_ns | at most 2 | not settled in 2 ns | not settled in 2 ns | not settled in 2 ns |
-| glitch at 447 to 448 and back (LSB) | | 80 to 95 | 56 to 65 | 114 to 132 |
-| glitch at 511 to 512 (LSB) | | 174 to 193 | 108 to 130 | 244 to 277 |
-| glitch at 512 to 511 (LSB) | | 117 to 138 | 87 to 105 | 142 to 176 |
-| glitch at 512 to 514 and back (LSB) | | 15 to 23 | 10 to 16 | 23 to 30 |
-| whole cell against the core (LSB) | at most 0.02 | 4e-6 or less | 7e-6 or less | 6e-6 or less |
-| smallest headroom (mV) | | −13 (cascode) | −57 (LSB) | +19 (cascode) |
-| supply power at code 512 (mW) | at most 0.6 | 0.30 to 0.33 | 0.29 to 0.31 | 0.31 to 0.36 |
-| points of the sweep that started gmin stepping | | 0 to 1 | 0 to 1 | 0 to 1 |
-| CPU of the sweep (s) | | 11 to 16 | 12 to 15 | 12 to 19 |
-| CPU a corner, six samples (s) | at most 300 | 264 | 262 | 317 (286 and 321 in runs f2_fast and final_fast2) |
-
-The figures come from the schematic, over six mismatch samples at each corner, from `signoff sim signoff/gauro.toml idac --corner typ` (and slow, fast) in the runs final_typ, final_slow and final_fast in `/work/runs/idacsettle`, with a load average of 4 to 5 on the eight-core machine. Runs f2_fast and final_fast2 ran the same cell and bench at fast before and after. The original bench on the third cell took 268 CPU s at typical in run orig_typ at the same load. Deck for deck, run one after the other on fast sample 1 (scratch run cmpf), the bench costs 47.0 CPU s with this cell against 43.1 s with the third cell, so the fast corner is over the budget of 300 s in two of its three runs. The gmin count includes the sweep's first point. Both DNL rows are met at the three corners, and the settling time of the plan is not.
+| Figure | typ | slow | fast | slow_cold | fast_hot | fast_hot_low |
+|---|---|---|---|---|---|---|
+| idac.dnl_min (LSB), limit at least −0.5 | −0.19 to −0.12 | −0.45 to −0.12 | −0.20 to −0.12 | −0.21 to −0.12 | −0.54 to −0.15 | −0.56 to −0.16 |
+| idac.dnl_max (LSB), limit at most 1 | 0.11 to 0.16 | 0.09 to 0.21 | 0.14 to 0.20 | 0.14 to 0.20 | 0.09 to 0.36 | 0.09 to 0.37 |
+| lowest and highest range judged | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 |
+| iout/iref at R = 4, code 512 | 1.991 to 2.004 | 1.995 to 2.006 | 1.986 to 2.003 | 1.986 to 2.003 | 1.994 to 2.004 | 1.994 to 2.004 |
+| iout/iref over the supply (ppm/mV) | −2.0 to −1.0 | −4.0 to −2.1 | −0.3 to 0.3 | −1.8 to 3.1 | −22.1 to −20.3 | −23.2 to −21.2 |
+| neighbour ratio | 1.227 to 1.263 | 1.227 to 1.262 | 1.226 to 1.264 | 1.225 to 1.263 | 1.227 to 1.262 | 1.227 to 1.262 |
+| reference switch drop (mV) | 6.6 to 7.2 | 9.0 to 9.7 | 4.7 to 5.1 | 7.5 to 8.2 | 5.1 to 5.5 | 5.9 to 6.4 |
+| whole cell against the core (LSB) | 3e-05 or less | 5e-05 or less | 3e-05 or less | 4e-05 or less | 4e-04 or less | 3e-04 or less |
+| supply power at code 512 of the top judged range (mW) | 0.37 to 0.39 | 0.34 to 0.35 | 0.41 to 0.43 | 0.34 to 0.36 | 0.38 to 0.39 | 0.34 to 0.35 |
+| glitch, largest step (LSB, sample 1) | 260 | 180 | 355 | 229 | 288 | 242 |
+| CPU of the sweeps a sample (s) | 32 to 55 | 28 to 60 | 35 to 59 | 40 to 71 | 25 to 48 | 25 to 39 |
+| CPU a sample (s) | 54 to 123 | 47 to 83 | 55 to 104 | 59 to 112 | 42 to 71 | 39 to 69 |
+| CPU a corner, six samples (s) | 479 | 355 | 464 | 480 | 344 | 296 |
