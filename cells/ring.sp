@@ -1,9 +1,9 @@
 .subckt ring iin en kick b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * starving bias
-xbdiode iin iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units of 13 uA take the mid-scale 104 uA
-xbleg vbp iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thirty-two units, four times iin into the pmos diode, so the frequency follows a code step with a time constant of 2 ns at slow
-xbpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=32 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ thirty-two units of 13 uA, its gm against 200 starving gates sets how fast vbp follows a code step
+xbdiode iin iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units of about 13 uA, 104 uA at mid-scale of range 4
+xbleg vbp iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thirty-two units, four times iin into the pmos diode to speed vbp after a code step, which the frequency follows with a time constant of about 2.6 ns at slow
+xbpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=32 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ thirty-two units of about 13 uA, its gm against the 200 starving units' gates sets how fast vbp follows a code step
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, drives one gate
@@ -24,10 +24,10 @@ xbinvn3 bb3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xbinvp3 bb3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives eight switch gates, static
 
 * stage 0 p half
-xspp0 top_p0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspp0 top_p0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpp0 p0 n3 top_p0 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp0 p0 n3 bot_p0 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp0 bot_p0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnp0 bot_p0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspp0 ltop_p0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp0 p0 n0 ltop_p0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp0 p0 n0 lbot_p0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
@@ -48,10 +48,10 @@ xeq3p0 p0 b3 cb3p0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p0 cb3p0 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 0 n half
-xspn0 top_n0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspn0 top_n0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpn0 n0 p3 top_n0 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn0 n0 p3 bot_n0 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn0 bot_n0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnn0 bot_n0 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspn0 ltop_n0 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn0 n0 p0 ltop_n0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn0 n0 p0 lbot_n0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
@@ -72,10 +72,10 @@ xeq3n0 n0 b3 cb3n0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3n0 cb3n0 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 1 p half
-xspp1 top_p1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspp1 top_p1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpp1 p1 p0 top_p1 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp1 p1 p0 bot_p1 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp1 bot_p1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnp1 bot_p1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspp1 ltop_p1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp1 p1 n1 ltop_p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp1 p1 n1 lbot_p1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
@@ -96,10 +96,10 @@ xeq3p1 p1 b3 cb3p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p1 cb3p1 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 1 n half
-xspn1 top_n1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspn1 top_n1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpn1 n1 n0 top_n1 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn1 n1 n0 bot_n1 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn1 bot_n1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnn1 bot_n1 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspn1 ltop_n1 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn1 n1 p1 ltop_n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn1 n1 p1 lbot_n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
@@ -120,10 +120,10 @@ xeq3n1 n1 b3 cb3n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3n1 cb3n1 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 2 p half
-xspp2 top_p2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspp2 top_p2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpp2 p2 p1 top_p2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp2 p2 p1 bot_p2 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp2 bot_p2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnp2 bot_p2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspp2 ltop_p2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp2 p2 n2 ltop_p2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp2 p2 n2 lbot_p2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
@@ -144,10 +144,10 @@ xeq3p2 p2 b3 cb3p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p2 cb3p2 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 2 n half
-xspn2 top_n2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspn2 top_n2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpn2 n2 n1 top_n2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn2 n2 n1 bot_n2 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn2 bot_n2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnn2 bot_n2 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspn2 ltop_n2 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn2 n2 p2 ltop_n2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn2 n2 p2 lbot_n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
@@ -168,10 +168,10 @@ xeq3n2 n2 b3 cb3n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3n2 cb3n2 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 3 p half
-xspp3 top_p3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspp3 top_p3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpp3 p3 p2 top_p3 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnp3 p3 p2 bot_p3 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnp3 bot_p3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnp3 bot_p3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspp3 ltop_p3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpp3 p3 n3 ltop_p3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnp3 p3 n3 lbot_p3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage
@@ -192,10 +192,10 @@ xeq3p3 p3 b3 cb3p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xsw3p3 cb3p3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ band switch, 3 ps with its unit, small off capacitance
 
 * stage 3 n half
-xspn3 top_n3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xspn3 top_n3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=20 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xmpn3 n3 n2 top_n3 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide so the starving device alone sets the current
 xmnn3 n3 n2 bot_n3 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide so the starving device alone sets the current
-xsnn3 bot_n3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units of 13 uA, 260 uA at mid-scale, for the drawn ring's node wiring
+xsnn3 bot_n3 iin vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twenty units, 260 uA at mid-scale of range 4, for the drawn ring's node wiring
 xlspn3 ltop_n3 vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ five units, latch at a quarter of the stage current
 xlpn3 n3 p3 ltop_n3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the latch weaker than the stage
 xlnn3 n3 p3 lbot_n3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the latch weaker than the stage

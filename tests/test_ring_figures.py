@@ -666,3 +666,224 @@ def test_range_search_refuses_missing_or_bad_frequencies():
         rf.range_search({code: 1.0 for code in range(7)}, 1.0)
     with pytest.raises(rf.FigureError):
         rf.range_search({**ladder(300e6), 5: float("nan")}, 500e6)
+
+
+# band figures with unequal bands
+
+def uneven_table(slopes, ratios, currents, low=300e6):
+    """Bands whose mid-scale frequencies step by the given ratios, each band with its own slope."""
+    mids = low * np.cumprod([1.0] + list(ratios))
+    scale = currents / currents[rt.MID_CODE]
+    return mids[:, None] * scale[None, :] ** np.asarray(slopes)[:, None]
+
+
+def test_band_figures_pick_the_worst_slope_and_step_in_both_orders():
+    currents = np.linspace(85e-6, 115e-6, 1024)
+    slopes = np.full(16, 0.85)
+    slopes[3], slopes[12] = 0.74, 0.97
+    ratios = np.full(15, 1.03)
+    ratios[2], ratios[11] = 1.008, 1.055
+    for order in (slice(None), slice(None, None, -1)):
+        figures = ring_bench.band_figures(currents, uneven_table(slopes[order], ratios[order], currents))
+        assert figures["slope_min"] == pytest.approx(0.74, rel=1e-6)
+        assert figures["slope_max"] == pytest.approx(0.97, rel=1e-6)
+        assert figures["band_step_min_pct"] == pytest.approx(0.8)
+        assert figures["band_step_max_pct"] == pytest.approx(5.5)
+    low = uneven_table(slopes, ratios, currents)
+    assert ring_bench.band_figures(currents, low)["slope_band_3"] == pytest.approx(0.74, rel=1e-6)
+    high = uneven_table(slopes[::-1], ratios[::-1], currents)
+    assert ring_bench.band_figures(currents, high)["slope_band_12"] == pytest.approx(0.74, rel=1e-6)
+
+
+def test_gaps_name_the_spans_that_no_band_reaches():
+    table = ramp_table([400.0, 520.0], ratio=1.1)
+    # 400 to 440 and 520 to 572: 450 to 520 is missing
+    assert rf.gaps(table, 450.0, 550.0, 0.05) == [pytest.approx((450.0, 520.0))]
+    assert rf.gaps(table[::-1], 450.0, 550.0, 0.05) == [pytest.approx((450.0, 520.0))]
+    table = ramp_table([430.0, 480.0], ratio=1.05)
+    assert rf.gaps(table, 450.0, 550.0, 0.05) == [pytest.approx((451.5, 480.0)), pytest.approx((504.0, 550.0))]
+    assert rf.gaps(ramp_table([400.0, 480.0]), 450.0, 550.0, 0.05) == []
+
+
+# range search figures
+
+def test_search_maximum_takes_the_probes_or_the_top_of_the_kept_range():
+    probes = ladder(300e6)
+    table = band_table(low=330e6)
+    top = table[-1, -1]
+    # probes 4, 2, 3 and 1 run at most 439 MHz, below the table's top
+    assert rf.search_maximum(probes, [4, 2, 3, 1], table) == pytest.approx(top)
+    # a probe of range 7 faster than the top counts only when it was probed
+    fast = {**probes, 7: 2 * top}
+    assert rf.search_maximum(fast, [4, 6, 7], table) == pytest.approx(2 * top)
+    assert rf.search_maximum(fast, [4, 2, 3, 1], table) == pytest.approx(top)
+    assert rf.search_maximum(fast, [7, 6, 4], table) == pytest.approx(2 * top)
+
+
+def test_search_maximum_refuses_missing_or_bad_input():
+    table = band_table()
+    with pytest.raises(rf.FigureError, match="range 7"):
+        rf.search_maximum({code: 5e8 for code in range(7)}, [4], table)
+    with pytest.raises(rf.FigureError):
+        rf.search_maximum(ladder(300e6), [], table)
+    with pytest.raises(rf.FigureError):
+        rf.search_maximum(ladder(300e6), [8], table)
+    bad = table.copy()
+    bad[-1, -1] = np.nan
+    with pytest.raises(rf.FigureError):
+        rf.search_maximum(ladder(300e6), [4], bad)
+
+
+def test_range_figures_print_the_search():
+    table = band_table(low=330e6)
+    probes = ladder(300e6)
+    kept, probed = rf.range_search(probes, 500e6)
+    figures = ring_bench.range_figures(probes, kept, probed, table)
+    assert figures["range_kept"] == 3 and figures["range_probes"] == 4
+    assert figures["range_0_mhz"] == pytest.approx(300.0) and figures["range_7_mhz"] == pytest.approx(300 * 1.21 ** 7)
+    assert figures["f_search_max_mhz"] == pytest.approx(table[-1, -1] / 1e6)
+
+
+def test_neighbours_follow_the_side_of_the_gap():
+    assert rf.neighbours_for([], 4, 500.0) == []
+    assert rf.neighbours_for([(450.0, 460.0)], 4, 500.0) == [3]
+    assert rf.neighbours_for([(540.0, 550.0)], 4, 500.0) == [5]
+    assert rf.neighbours_for([(450.0, 460.0), (540.0, 550.0)], 4, 500.0) == [3, 5]
+    assert rf.neighbours_for([(450.0, 460.0)], 0, 500.0) == []
+    assert rf.neighbours_for([(540.0, 550.0)], 7, 500.0) == []
+
+
+def test_coverage_over_ranges_fills_a_gap_from_the_neighbour():
+    # the kept range reaches 470 to 611 MHz, the range below it 388 to 505 MHz
+    kept = ramp_table([470.0, 500.0], ratio=1.3, codes=1024) * 1e6
+    lower = kept / 1.21
+    alone = ring_bench.coverage_figures({4: kept})
+    assert alone["coverage_pct"] == pytest.approx(80.0)
+    assert alone["ranges_low"] == alone["ranges_high"] == 4
+    union = ring_bench.coverage_figures({4: kept, 3: lower})
+    assert union["coverage_pct"] == pytest.approx(100.0)
+    assert (union["ranges_low"], union["ranges_high"]) == (3, 4)
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.coverage_figures({})
+
+
+# drift at a fixed setting
+
+def test_temperature_spread_is_end_to_end_over_the_27c_value():
+    assert rf.temperature_spread({-40.0: 480e6, 27.0: 500e6, 105.0: 510e6}) == pytest.approx(6.0)
+    # the same spread with the fastest end cold, and with 27 C in the middle of neither
+    assert rf.temperature_spread({-40.0: 510e6, 27.0: 500e6, 105.0: 480e6}) == pytest.approx(6.0)
+    assert rf.temperature_spread({-40.0: 490e6, 27.0: 500e6, 105.0: 505e6}) == pytest.approx(3.0)
+    assert rf.temperature_spread({-40.0: 520e6, 27.0: 500e6, 105.0: 515e6}) == pytest.approx(4.0)
+
+
+def test_temperature_spread_refuses_missing_or_bad_input():
+    with pytest.raises(rf.FigureError):
+        rf.temperature_spread({-40.0: 480e6, 105.0: 510e6})
+    with pytest.raises(rf.FigureError):
+        rf.temperature_spread({27.0: 500e6, 105.0: 510e6})
+    with pytest.raises(rf.FigureError):
+        rf.temperature_spread({-40.0: float("nan"), 27.0: 500e6, 105.0: 510e6})
+    with pytest.raises(rf.FigureError):
+        rf.temperature_spread({-40.0: -480e6, 27.0: 500e6, 105.0: 510e6})
+
+
+def test_supply_slope_keeps_its_sign():
+    # 1.2 MHz over 60 mV at 500 MHz is 2400 ppm, 40 ppm/mV
+    assert rf.supply_slope(499.4e6, 500e6, 500.6e6, 0.03) == pytest.approx(40.0)
+    assert rf.supply_slope(500.6e6, 500e6, 499.4e6, 0.03) == pytest.approx(-40.0)
+    assert rf.supply_slope(499.4e6, 500e6, 500.6e6, 0.015) == pytest.approx(80.0)
+    with pytest.raises(rf.FigureError):
+        rf.supply_slope(499.4e6, 500e6, 500.6e6, 0.0)
+    with pytest.raises(rf.FigureError):
+        rf.supply_slope(499.4e6, float("inf"), 500.6e6, 0.03)
+
+
+def test_drift_figures_print_the_supply_magnitude_and_its_sign():
+    by_temp = {-40.0: 485e6, 27.0: 500e6, 105.0: 512e6}
+    falling = ring_bench.drift_figures(by_temp, (501.5e6, 500e6, 498.5e6))
+    assert falling["supply_slope_ppm_per_mv"] == pytest.approx(-100.0)
+    assert falling["supply_ppm_per_mv"] == pytest.approx(100.0)
+    rising = ring_bench.drift_figures(by_temp, (498.5e6, 500e6, 501.5e6))
+    assert rising["supply_ppm_per_mv"] == pytest.approx(100.0) and rising["supply_slope_ppm_per_mv"] > 0
+    assert falling["drift_temp_pct"] == pytest.approx(5.4)
+    assert falling["drift_m40c_pct"] == pytest.approx(-3.0) and falling["drift_105c_pct"] == pytest.approx(2.4)
+    assert falling["f_27c_mhz"] == pytest.approx(500.0)
+
+
+def test_header_at_moves_only_the_temperature(tmp_path):
+    path = ring_bench.header_at(CASES / "ring_header_typ.spice", tmp_path, -40.0)
+    original = (CASES / "ring_header_typ.spice").read_text().splitlines()
+    moved = path.read_text().splitlines()
+    assert [line for line in moved if line not in original] == [".temp -40"]
+    assert [line for line in original if line not in moved] == [".temp 27"]
+    assert ring_bench.header_temp(path) == -40.0
+    assert ring_bench.header_temp(CASES / "ring_header_typ.spice") == 27.0
+    assert ring_bench.header_at(CASES / "ring_header_typ.spice", tmp_path, 105.0).name == "header_105c.spice"
+
+
+def test_header_at_refuses_a_header_without_one_temperature(tmp_path):
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.header_at(CASES / "ring_header_garbled.spice", tmp_path, -40.0)
+    assert ring_bench.header_temp(CASES / "ring_header_garbled.spice") is None
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".lib cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.header_at(bare, tmp_path, -40.0)
+    with pytest.raises(OSError):
+        ring_bench.header_at(tmp_path / "missing.spice", tmp_path, -40.0)
+
+
+def test_drift_runs_are_asked_for_by_corner():
+    assert ring_bench.drift_wanted("typ", None, "typ")
+    assert not ring_bench.drift_wanted("typ", None, "slow")
+    assert ring_bench.drift_wanted("typ,slow_cold", None, "slow_cold")
+    assert ring_bench.drift_wanted("any", None, "fast_hot")
+    assert not ring_bench.drift_wanted(None, None, "typ")
+    assert not ring_bench.drift_wanted("", "", "typ")
+    # the slice's configuration: every corner but its own slow and fast
+    assert ring_bench.drift_wanted("any", "slow,fast", "typ")
+    assert ring_bench.drift_wanted("any", "slow,fast", "slow_cold")
+    assert not ring_bench.drift_wanted("any", "slow,fast", "slow")
+    assert not ring_bench.drift_wanted("any", "slow, fast", "fast")
+
+
+# slicer start
+
+def test_slicers_start_from_their_reset_state():
+    text = rt.deck("header.spice", "cells.spice", 1.14, 5.0, "reference.txt")
+    started = ring_bench.slicer_start(text, 1.14)
+    lines = [line for line in started.splitlines() if line.startswith(".ic v(xs")]
+    assert len(lines) == 8
+    assert "v(xs0.rn)=1.14" in lines[0] and "v(xs0.xn)=1.14" in lines[0]
+    # slicers 0 and 1 see in_hi on inp and decide high, slicers 2 and 3 the opposite
+    assert "v(xs0.q)=1.14" in lines[0] and "v(xs0.qb)=0" in lines[0]
+    assert "v(xs2.q)=0" in lines[2] and "v(xs2.qb)=1.14" in lines[2]
+    assert started.index(".ic v(xs0") < started.index(rt.OPTIONS) < started.index(".tran")
+    unloaded = rt.deck("header.spice", "cells.spice", 1.14, 5.0, "start.txt", loads=False)
+    assert ring_bench.slicer_start(unloaded, 1.14) == unloaded
+
+
+def test_coverage_over_ranges_takes_the_smaller_band_step_as_threshold():
+    codes = np.linspace(0.0, 1.0, 1024)
+    # a range of two bands far apart, the upper one alone across 450 to 550 MHz with a 2% jump at code 300
+    wide = np.array([330e6 * 1.3 ** codes, 400e6 * 1.9 ** codes])
+    wide[1, 300:] *= 1.02
+    # a range whose bands step by 1% and lie far below
+    narrow = np.array([200e6 * 1.01 ** band * 1.1 ** codes for band in range(16)])
+    gap = (wide[1, 300] - wide[1, 299]) / 1e6
+    for tables in ({4: wide, 3: narrow}, {3: narrow, 4: wide}):
+        # the jump exceeds half the 1% band step, not half the wide range's step
+        assert ring_bench.coverage_figures(tables)["coverage_pct"] == pytest.approx(100.0 - gap)
+    assert gap > 9.0
+    assert ring_bench.coverage_figures({4: wide})["coverage_pct"] == pytest.approx(100.0)
+
+
+def test_held_idac_refuses_devices_outside_the_core(tmp_path):
+    text = (CASES / "ring_cells_idac.spice").read_text()
+    extra = text.replace(".ends idac\n", "xcas iout cgate vdd vdd sg13_lv_pmos w=12u l=1u\n.ends idac\n", 1)
+    path = tmp_path / "cells_extra.spice"
+    path.write_text(extra)
+    with pytest.raises(ring_bench.BenchError, match="more than its core"):
+        ring_bench.held_idac(path, 512, tmp_path)
+    assert ring_bench.held_idac(CASES / "ring_cells_idac.spice", 512, tmp_path).is_file()

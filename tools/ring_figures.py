@@ -204,21 +204,27 @@ def covered_spans(table, largest_step):
     return low[kept], high[kept]
 
 
-def coverage(table, low, high, largest_step):
-    """Share in percent of [low, high] that some band reaches without a gap between codes."""
+def gaps(table, low, high, largest_step):
+    """Spans (begin, end) of [low, high] that no band reaches without a gap between codes, in order."""
     if not high > low:
         raise FigureError("coverage range is empty")
     begins, ends = covered_spans(table, largest_step)
     order = np.argsort(begins)
-    covered = 0.0
+    missing = []
     reach = low
     for begin, end in zip(begins[order], ends[order]):
-        begin = max(begin, reach)
-        end = min(end, high)
-        if end > begin:
-            covered += end - begin
-            reach = end
-    return 100.0 * covered / (high - low)
+        if begin > reach and reach < high:
+            missing.append((float(reach), float(min(begin, high))))
+        reach = max(reach, end)
+    if reach < high:
+        missing.append((float(reach), float(high)))
+    return missing
+
+
+def coverage(table, low, high, largest_step):
+    """Share in percent of [low, high] that some band reaches without a gap between codes."""
+    missing = sum(end - begin for begin, end in gaps(table, low, high, largest_step))
+    return 100.0 * (1.0 - missing / (high - low))
 
 
 def largest_code_step(table):
@@ -474,12 +480,9 @@ def range_search(frequencies, target):
     keeping a bit whose probe runs slow, then probes the neighbours of the result and keeps the range
     nearest the target, the lower one on a tie. Returns (kept, probed) with probed in probe order.
     """
-    missing = [code for code in range(RANGES) if code not in frequencies]
-    if missing:
-        raise FigureError(f"no frequency for range {missing[0]}")
-    values = [float(frequencies[code]) for code in range(RANGES)]
-    if not all(math.isfinite(value) and value > 0 for value in values) or not target > 0:
-        raise FigureError("range frequencies and the target must be positive and finite")
+    values = range_probes_from(frequencies)
+    if not (math.isfinite(target) and target > 0):
+        raise FigureError("the target must be positive and finite")
     probed = []
     result = 0
     for bit in (2, 1, 0):
@@ -491,3 +494,71 @@ def range_search(frequencies, target):
     probed += [code for code in candidates if code not in probed]
     kept = min(candidates, key=lambda code: (abs(values[code] - target), code))
     return kept, probed
+
+
+def range_probes_from(frequencies):
+    """The probe frequencies as a list over ranges 0 to 7, each positive and finite."""
+    missing = [code for code in range(RANGES) if code not in frequencies]
+    if missing:
+        raise FigureError(f"no frequency for range {missing[0]}")
+    values = [float(frequencies[code]) for code in range(RANGES)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise FigureError("range frequencies must be positive and finite")
+    return values
+
+
+def search_maximum(frequencies, probed, table):
+    """Fastest frequency that the searches write: the range probes, then band 15 at code 1023 of the
+    kept range's table (bands by codes)."""
+    values = range_probes_from(frequencies)
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 2:
+        raise FigureError("the table needs bands by codes")
+    top = float(table[-1, -1])
+    if not (math.isfinite(top) and top > 0):
+        raise FigureError("the table's top band and code is not a positive frequency")
+    if not probed or any(code not in range(RANGES) for code in probed):
+        raise FigureError(f"the probed ranges {list(probed)} are not ranges 0 to {RANGES - 1}")
+    return max([values[code] for code in probed] + [top])
+
+
+def neighbours_for(missing, kept, kept_middle):
+    """The ranges next to the kept one that a coverage gap asks for.
+
+    A gap below the kept range's band 8 at mid-scale needs the slower range below it, one above needs
+    the faster range above it, where such a range exists.
+    """
+    wanted = []
+    if any(begin < kept_middle for begin, _ in missing) and kept > 0:
+        wanted.append(kept - 1)
+    if any(end > kept_middle for _, end in missing) and kept < RANGES - 1:
+        wanted.append(kept + 1)
+    return wanted
+
+
+# drift at a fixed setting
+
+REFERENCE_TEMP = 27.0
+
+
+def temperature_spread(frequencies):
+    """End-to-end spread in percent of the frequencies at each temperature, over the 27 C one.
+
+    frequencies maps temperatures in C to Hz and must hold 27 C and two or more others.
+    """
+    if REFERENCE_TEMP not in frequencies or len(frequencies) < 3:
+        raise FigureError("the spread needs 27 C and two other temperatures")
+    values = np.array([float(value) for value in frequencies.values()])
+    if not np.all(np.isfinite(values)) or not np.all(values > 0):
+        raise FigureError("frequencies must be positive and finite")
+    return 100.0 * float(values.max() - values.min()) / float(frequencies[REFERENCE_TEMP])
+
+
+def supply_slope(f_low, f_nominal, f_high, step_v):
+    """Frequency change in ppm per mV of supply, with its sign, from runs at -step_v, 0 and +step_v."""
+    for value in (f_low, f_nominal, f_high):
+        if not (math.isfinite(value) and value > 0):
+            raise FigureError("frequencies must be positive and finite")
+    if not step_v > 0:
+        raise FigureError("the supply step must be positive")
+    return 1e6 * (f_high - f_low) / f_nominal / (2.0 * step_v * 1e3)

@@ -1,0 +1,7 @@
+* typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.option seed=1
+.temp 27
+.param vdd=1.2
+.temp 105

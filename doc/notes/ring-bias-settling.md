@@ -1,6 +1,6 @@
 # Ring bias settling after a code step
 
-The PMOS bias vbp carries the gates of 168 starving units. In the first ring an eight-unit diode fed by an eight-unit leg set it, and vbp settled to only 83% in 8 ns at the slow corner after a dip of 26%. Runs of ring, idac and bias without loads at the slow corner, with a step from code 480 to 544, gave these settled fractions of the frequency step.
+The PMOS bias vbp carried the gates of 168 starving units in the ring of that time (200 since the drawn ring was retuned to 20 and 5 units). In the first ring an eight-unit diode fed by an eight-unit leg set it, and vbp settled to only 83% in 8 ns at the slow corner after a dip of 26%. Runs of ring, idac and bias without loads at the slow corner, with a step from code 480 to 544, gave these settled fractions of the frequency step.
 
 | Leg and PMOS diode | 4 ns after the step | 8 ns after the step |
 |---|---|---|
