@@ -256,3 +256,66 @@ Found in the project's runs
      - margin
      - The extracted netlist's parallel fingers merged into one instance with m, every capacitor kept (`tools/merge_parallel.py`).
      - unit tests of the merge, and signoff's check that the project's netlist matches the schematic and holds at least half of Magic's capacitance
+
+Review of the drawn ring
+------------------------
+
+The slice with its drawn ring was reviewed from its netlists, benches, logic and CI run, with short runs of the bias and idac over 81 points of process, passives, supply and temperature, ring runs at crossed corners, and one-line slips in the logic and in measurement code. The cases below are those that the range trim covers; the others (V3, V5, V6, the eye half of V7 and V8) stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The ring's current copied the bias block's constant-gm current, which goes as 1/(μR²) and spans 65.3 to 178.6 µA at code 512 over the specified ranges (2.74:1), while the locked corners sit at 109 to 111 µA. At ss, wcs, 1.14 V and −40 °C the fastest setting ran 392.6 MHz, and at ff, bcs, 1.14 V and 105 °C the slowest ran 583.9 MHz, so no band reached 450 to 550 MHz there.
+     - blocks
+     - A three-bit range trim of the idac's reference diode (61 down to 13 units, 1.22 to 1.26 a step in current), searched by the sequencer before the band, and a reference that sums a VGS/R current with a small constant-gm current (iref 38 to 68 µA over corners and temperature, 1.78:1).
+     - ring_band_coverage in the ring's own configuration on the extracted ring at typ, slow, fast, slow_cold and fast_hot over the range the search keeps and its gap neighbour; `make crossed` (table "Crossed corners") runs the ring, idac, eye, slicer and demux at five crossings
+   * - V2
+     - At a fixed setting the ring moved +0.30 %/K and +540 ppm/mV (typ, band 8, code 512), so about 27 K of drift after lock reached a DAC rail, and a 1 mV supply step moved it further than a kick slews. The uncascoded reference mirrors and offset units caused most of it.
+     - margin
+     - Every idac unit cascoded on one gate (iout/iref within 0.17 % over six corners on one sample), cascoded reference mirrors in the bias block, and the VGS/R share of the reference cancelling most of the ring's rise with temperature. At typ the spread is 2.96 % and 113 ppm/mV. The ring's own coefficients on a fixed current (a 10.4 % rise at ss against 2.8 % at ff, and +204 to +307 ppm/mV at ss against −529 to −738 at ff) cannot both be cancelled by one reference, so the slow and fast ends and some crossings stay over the limits (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current").
+     - ring bench prints drift_temp_pct and supply_ppm_per_mv at the kept range, band 8 and code 512, held by the project rows ring_drift_temp and ring_supply at typ and recorded at the crossings by `make crossed`; logic bench drift cases
+   * - V4
+     - d ln f / d ln I is 0.73 to 0.76 at slow and a code step settles in 7.7 ns, and the model took the ring's settling from an ideal current source (1.9 ns at slow against about 3.3 ns with the idac).
+     - margin
+     - The model's settling comes from a code step (512 to 576) on the real idac at the kept range, judged by the phase lag of the ring (4.3 to 5.0 ns; note "Ring settling from the idac's code step").
+     - model bench prints ring_settle_ns and dither_ui_pp at every corner; the timing budget's restatement with the measured dither stands on the pending list
+   * - V7
+     - The demux had no bench of its own, and its dynamic flops on c6 sample the c2 flops as c2 falls, which slow phase edges at a crossed corner could break. (The eye half of this case is on the pending list.)
+     - margin
+     - A short demux bench: the eight slicer outputs timed from the slicer's decision delay into the demux, clocked by ring phases with 100 ps edges through kit resistors, every bit compared at a fixed latency.
+     - demux bench, project row demux_bit_errors at typ, slow and fast, and in `make crossed` at the five crossings
+
+Review of the plan revised for the range trim
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ss, wcs, 1.14 V and −40 °C the kept range must carry 1.6 to 1.8 times that corner's constant-gm current, where the idac's cascodes and LSB units already sat 13 and 57 mV below Vdsat, and cascoding the keep units takes more headroom. Nothing judged the idac there.
+     - blocks
+     - The idac's stack budgeted at slow_cold at code 1023 of the highest range judged, with wider LSB switches that also let its DC sweep converge there (notes "Idac stack at the top ranges" and "Idac sweep at ss and −40 °C"); the bench prints every level's headroom at every corner. The ring's loaded deck starts each slicer latch from its decision, so the ring configuration finds its operating point at slow_cold (note "Ring bench operating point with the slicers loaded").
+     - idac bench DNL over every range that the ring can need at that corner, with its headroom, in `make crossed` at slow_cold; ring configuration at slow_cold with the slicers loaded
+   * - Q2
+     - At slow the DAC spans ±10.8 % of frequency and the search lands up to 5 % off mid-scale, so a link that locks hot and cools reached the rail near 46 °C with 8 % allowed from 27 °C to each end, and a drift case starting at 27 °C passes by construction.
+     - margin
+     - At most 6 % end to end over −40, 27 and 105 °C at a fixed setting (row ring_drift_temp).
+     - logic bench drift cases: the ring moves by the whole 6 % over 200 µs at the slow corner's LSB, from codes 342 and 682 toward the nearer rail and away from it, each keeping lock with no re-band
+   * - Q3
+     - Constraining the flow to the fastest range, band and code asks for 1.3 to 1.6 GHz at fast, which the sequence never writes, and the logic bench's tables scaled by 0.6 and 1.6 reached only 4.4 of the 7 range steps.
+     - blocks
+     - The range search never writes a range above its first probe that counted fast, and the ring bench prints the fastest frequency the searches can write at each corner (f_search_max_mhz). Tables scaled by 0.45 and 2.2.
+     - ring bench and the ring's configuration print f_search_max_mhz at every corner; logic bench and logic unit bench cases that keep range 7 with the table at 0.45 and range 0 with it at 2.2

@@ -33,20 +33,17 @@ signoff sim writes no report.json (only `signoff run` does, and it runs every co
 
 ## Results
 
-The eye, slicer and demux benches were run at all five crossings by `make -j2 crossed CROSSED="gauro.eye gauro.slicer gauro.demux"` on the working tree on top of commit f7a91ae, all from the schematics. `doc/crossed.md` holds every figure of that run.
+Every block's short bench was run at all five crossings on commit 8227e4e, by `make -j4 crossed CROSSED="gauro.idac gauro.eye gauro.slicer gauro.demux"` and then `make -j4 crossed CROSSED="ring.ring gauro.ring"`, with the table rewritten over all thirty runs (`doc/crossed.md`, 6129 CPU s with a load average of 4 to 8 on the eight-core machine). The ring is the extracted one in every ring run, and the other blocks are schematics. 23 runs hold and 7 miss a row.
 
-Every run holds.
-
-| Bench | Worst figures over the five crossings | CPU a crossing |
+| Bench | Worst figures over the five crossings | Verdict |
 |---|---|---|
-| eye | width 0.8125 UI (fast_cold_wcs), height 518.1 mV (fast_hot_low), CTLE output common mode 0.73 to 0.85 V | 125 to 161 s |
-| slicer | residual offset after trim 3.98 mV at nominal (fast_hot), trim codes 31 and 32 | 33 to 47 s |
-| demux | no bit error in 176 or 192 bits, input setup at least 390 ps, align margin at least 560.6 mV (slow_cold and slow_cold_bcs), phase edges 103.9 to 106.2 ps | 92 to 110 s |
+| ring bands (ring's configuration) | coverage 100 % everywhere, kept range 4 or 5, fastest searchable frequency 693.9 to 758.7 MHz | holds |
+| ring (slice) | drift over −40, 27 and 105 °C 4.64 to 10.40 % (worst ff, wcs, 1.26 V), supply 461 to 1308 ppm/mV (worst ss, bcs, 1.14 V) | misses ring_supply at every crossing and ring_drift_temp at three |
+| idac | DNL −0.56 to +0.37 LSB over the ranges judged (1 to 6, four at each crossing), one sample of six below −0.5 LSB at range 5 at fast_hot and fast_hot_low | misses idac_dnl_min at those two |
+| eye | width 0.8125 UI, height 518.1 mV, CTLE output common mode 0.73 to 0.85 V | holds |
+| slicer | residual offset after trim 3.98 mV at nominal | holds |
+| demux | no bit error in 176 or 192 bits, input setup at least 390 ps | holds |
 
-The height is lowest at fast_hot_low, which also has the lowest CTLE output common mode (0.73 V). The slicer runs have no mismatch and do not stand in for the 16 samples of its row. The demux's first-half flops stay within 9.4 mV of their rail while the c6 flops sample them, at every crossing, so the 100 ps phase edges do not disturb the align stage. The 15 runs took 1457 CPU s, with a load average of 5 to 7.5 on the eight-core machine.
+The range trim brings band 8 near 500 MHz at every crossing, so the bands now cover 450 to 550 MHz where the constant-gm reference left them at 0 to 92.5 %. The ring's loaded runs find their operating point at ss and −40 °C, with both wcs and bcs passives. What is left follows from the ring's own coefficients on a fixed current, which differ in sign between ss and ff (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current"), and from the idac's stack at 105 °C (note "Idac stack at the top ranges"). The misses stand in the pending list as crossed_ring_drift_temp, crossed_ring_supply and crossed_idac.
 
-A first run of the same target stopped the demux bench at slow_cold_bcs, where ngspice found no operating point (see the note on the demux operating point). The bench was mended and the whole run repeated, and the figures above come from that second run.
-
-## Not run yet
-
-The ring bands (ring.ring), the slice's ring bench (gauro.ring) and the idac bench (gauro.idac) wait for the range trim of the idac and the ring's reworked bench, which are being built, so none of them was run at the crossings with this target. The full run is `make -j2 crossed` with the default variables, after those benches are in place. To size it, each of the three was run once at fast_hot_low alone (`signoff sim crossed/ring.toml ring --corner fast_hot_low -j 1`, and the same with `crossed/gauro.toml` and the benches ring and idac) on the working tree of 21 December 2026 between 00:00 and 00:18 UTC, while those benches were still being changed. They took 229 CPU s (ring.ring), 322 CPU s (gauro.ring with its drift and supply runs) and 440 CPU s (gauro.idac, six samples), and their figures are not quoted here. With the eye, slicer and demux, a crossing then costs about 1300 CPU s, and the five about 110 CPU minutes, more where ss transistors at −40 °C slow the DC sweeps. At `-j2` that is about an hour of wall time on a quiet machine. Its figures renew the pending rows crossed_ring_coverage, crossed_ring_operating_point and crossed_idac, which still quote runs made before this target existed. The lane, the model and the ring's spacing bench are not part of the target.
+The slicer runs have no mismatch and do not stand in for the 16 samples of its row. The lane, the model and the ring's spacing bench are not part of the target and were not run at the crossings.
