@@ -29,6 +29,11 @@ RING_EDGE = 120e-12
 READ_DELAY = 0.95e-9
 MINUTES = 4
 LOG = "slicer.log"
+# ngspice can step over a "stop when time =" and run on to the end, so a run that passed a stop is made
+# again with every stop a little later (once at slow with one mismatch sample)
+STOP_AFTER_READ = 50e-12
+STOP_SHIFTS = (0.0, 10e-12, 20e-12)
+MISSED_STOP = "would set breakpoint in the past"
 BLOCKS = ("rx_term", "ctle", "bias", "slicer")
 
 RING = ROOT / "cells" / "ring.sp"
@@ -144,7 +149,7 @@ def set_trim(supply):
     return lines
 
 
-def control(supply):
+def control(supply, shift=0.0):
     trims, levels = schedule()
     half = supply / 2
     lines = [".control", "set noaskquit", "let code = 32", ""]
@@ -154,7 +159,7 @@ def control(supply):
         nonlocal started
         command = "resume" if started else f"tran 10p {stop_time():.4e} 0 40p"
         started = True
-        return [f"stop when time = {edge(index) + READ_DELAY + 50e-12:.4e}", command]
+        return [f"stop when time = {edge(index) + READ_DELAY + STOP_AFTER_READ + shift:.4e}", command]
 
     lines.append("* trim search with the ctle inputs open and the far end sending")
     weight = 1 << (offset.TRIM_BITS - 1)
@@ -242,7 +247,7 @@ def slicers():
     return lines
 
 
-def deck(header, netlist, include, supply):
+def deck(header, netlist, include, supply, shift=0.0):
     lines = [
         "* slicer offset bench",
         f".include {header}",
@@ -295,7 +300,7 @@ def deck(header, netlist, include, supply):
         ".option klu noopiter",
         ".save v(q) v(ph0) v(outp) v(outn) v(inp) v(inn)",
     ]
-    lines += control(supply)
+    lines += control(supply, shift)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -308,6 +313,8 @@ def figures(folder):
     text = log.read_text(errors="replace")
     if "bench_done" not in text.splitlines():
         raise BenchError(f"{log}: the run stopped before the end of its searches")
+    if MISSED_STOP in text:
+        raise BenchError(f"{log}: the run passed a stop, so later steps read a finished run")
     trim_steps, level_steps = offset.parse_log(text)
     code, at_rail = offset.trim_result(trim_steps)
     result = offset.residual(level_steps)
@@ -328,7 +335,11 @@ def main():
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     check_inputs(Path(header).read_text(), Path(netlist).read_text(), env["SIGNOFF_PROCESS"], supply)
     include = write_transmitter(folder, stop_time())
-    spice_run.run(folder, "slicer", deck(header, netlist, include, supply), minutes=MINUTES)
+    for shift in STOP_SHIFTS:
+        spice_run.run(folder, "slicer", deck(header, netlist, include, supply, shift), minutes=MINUTES)
+        if MISSED_STOP not in (folder / LOG).read_text(errors="replace"):
+            break
+        print(f"# the run passed a stop with the stops {shift * 1e12:.0f} ps later; run again")
 
     values = figures(folder)
     if values["trim_at_rail"]:

@@ -257,6 +257,24 @@ def test_figures_print_magnitudes_of_either_sign(tmp_path):
     assert figures["ctle_offset_out_mv"] == pytest.approx(5.0, abs=0.01)
 
 
+def test_figures_fail_on_a_run_that_passed_a_stop(tmp_path):
+    run_log(tmp_path, threshold_out=7e-3, ctle_offset_out=5e-3)
+    log = tmp_path / slicer_bench.LOG
+    log.write_text(log.read_text() + "Warning: command 'stop' would set breakpoint in the past, ignored!\n")
+    with pytest.raises(slicer_bench.BenchError, match="passed a stop"):
+        slicer_bench.figures(tmp_path)
+
+
+def test_stops_move_with_the_shift():
+    def stops(shift):
+        text = slicer_bench.deck("header.spice", "cells.spice", "tx.sp", 1.2, shift)
+        return [float(line.split()[-1]) for line in text.splitlines() if line.startswith("stop when time =")]
+
+    plain, shifted = stops(0.0), stops(10e-12)
+    assert len(plain) == len(shifted) > 10
+    assert all(later - earlier == pytest.approx(10e-12, abs=0.6e-12) for earlier, later in zip(plain, shifted))
+
+
 def test_figures_fail_on_a_cut_or_missing_log(tmp_path):
     with pytest.raises(slicer_bench.BenchError, match="no such file"):
         slicer_bench.figures(tmp_path)
