@@ -1,6 +1,6 @@
 # Gauro
 
-Gauro is a 2 GBd NRZ receiver slice for chiplet links on an organic package, built in the SG13G2 1.2 V CMOS process and specified from 1.14 to 1.26 V and from −40 to 105 °C. It terminates and equalises the line, samples it with eight StrongARM slicers clocked from a 500 MHz four-stage ring, and recovers its own clock with a digital bang-bang loop that steers the ring through a current DAC. The ring is banded at constant relative gain: its bands switch capacitance at an unchanged mid-scale current, so one DAC step is the same fraction of the frequency in every band and at every corner, and the loop needs no gain table.
+Gauro is a 2 GBd NRZ receiver slice for chiplet links on an organic package, built in the SG13G2 1.2 V CMOS process and specified from 1.14 to 1.26 V and from −40 to 105 °C. It terminates and equalises the line, samples it with eight StrongARM slicers clocked from a 500 MHz four-stage ring, and recovers its own clock with a digital bang-bang loop that steers the ring through a current DAC. The ring is banded at constant relative gain: its bands switch capacitance at an unchanged mid-scale current, so one DAC step is the same fraction of the frequency in every band and at every corner, and the loop needs no gain table. A three-bit range trim scales the whole DAC by about 1.25 a step and is searched before the band, so band 8 lands near 500 MHz over every mix of process, passives, supply and temperature, and the DAC's reference sums a VGS/R current with a small constant-gm current so that a locked ring drifts little with temperature.
 
 ```
  TX ─ channel ─┬─ pad/ESD ─ term ─ CTLE ─┬─ 4 data slicers ─┐
@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The ring is drawn (`layout/ring.py`) and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure comes from the CI run of commit 15ba1dc (`signoff run signoff/ring.toml`, then `signoff run signoff/gauro.toml`) unless the row names another run. The model's figures come from the model on block simulations at the same corner, with the ring table taken from the extracted ring.
+The ring is drawn (`layout/ring.py`) and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure comes from the CI run of commit 366014e (`signoff run signoff/ring.toml`, then `signoff run signoff/gauro.toml`) unless the row names another run. The model's figures come from the model on block simulations at the same corner, with the ring table taken from the extracted ring at the range that the search keeps.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -24,26 +24,34 @@ The ring is drawn (`layout/ring.py`) and every bench simulates its extracted net
 | channel_pulse | at most 5% | 0.004% | channel model |
 | ctle_eye_width | at least 0.40 UI at slow | 0.83 UI | schematic |
 | ctle_eye_height | at least 90 mV at slow | 602 mV | schematic |
-| ring_band_coverage | 100% at every corner | 100% at typ, slow and fast (bands from 351.8 at slow to 705.5 at fast MHz); signoff holds the ring's own row open until its loads are drawn too | extracted ring, pending in the ring's configuration |
-| ring_600 (stretch) | at least 600 MHz at typ | 694.3 MHz | extracted ring |
-| slicer_offset | at most 12 mV over 16 samples | worst 3.47 mV (fast sample 9) | schematic, mismatch |
-| idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB over 6 samples | −0.27 LSB (slow sample 2) and +0.22 LSB (fast sample 6), met at every corner | schematic, mismatch |
-| ring_phase_spacing (project row) | at most 10 ps over 5 samples | 16.1 ps (typ sample 3, samples from 7.0 ps), not met after three attempts | extracted ring, mismatch, pending |
-| logic_bench | no failure | 0 failures in 20 cases | logic around the model |
+| ring_band_coverage (ring's configuration) | 100% at typ, slow, fast, slow_cold and fast_hot | 100% at all five, kept range 4, 5, 4, 5 and 4 (signoff run signoff/ring.toml: SIGNOFF PASS) | extracted ring |
+| ring_band_coverage (slice) | 100% at every corner | 100% at typ, slow and fast (360.5 to 722.1 MHz over the kept range) | extracted ring |
+| ring_600 (stretch) | at least 600 MHz at typ | 689.0 MHz | extracted ring |
+| ring_drift_temp (project) | at most 6% over −40, 27 and 105 °C at typ | 2.96% (kept range 4, band 8, code 512) | extracted ring |
+| ring_supply (project) | at most 200 ppm/mV at typ | 113 ppm/mV | extracted ring |
+| slicer_offset | at most 12 mV over 16 samples | worst 5.14 mV (typ sample 6) over 47 of 48 samples; fast sample 4 gives no figure, on the pending list | schematic, mismatch |
+| idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB over 6 samples at every range judged | −0.45 LSB (slow sample 6) and +0.21 LSB (slow sample 1), met at every corner | schematic, mismatch |
+| demux_bit_errors (project) | no error at typ, slow and fast | 0 errors in 192, 176 and 192 bits | schematic |
+| ring_phase_spacing (project row) | at most 10 ps over 5 samples | 15.0 ps (typ sample 3, samples from 7.1 ps), not met after three attempts | extracted ring, mismatch, pending |
+| logic_bench | no failure | 0 failures in 26 cases | logic around the model |
 | logic_reset | no unknown output | 0 unknown outputs | Icarus |
-| lock_time | at most 100 µs | 66.2 to 68.9 µs, worst at fast | model |
-| ber_poles_low, ber_poles_high | below 1e-12 | log10 −114 worst with the poles low (slow) and −270 worst with the poles high (fast) | model |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.23 UI at slow to 0.27 UI at fast | model |
-| prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | 0 errors in 287 bits, phase held (−0.060 UI at the first update, +0.028 UI over the last eight) | extracted ring |
-| prbs7_errors, prbs7_bits | the same at every corner, extracted ring | 0 errors in 287, 286 and 287 bits at typ, slow and fast, each with its phase held (slow +0.067 to +0.002 UI, fast −0.061 to +0.007 UI); signoff notes that the other blocks are schematics | extracted ring |
-| energy | at most 10 pJ/bit at typ | 2.82 pJ/bit, the logic's own power not counted | extracted ring |
+| lock_time | at most 100 µs | 73.7 to 75.0 µs with the range step, worst at slow | model |
+| ber_poles_low, ber_poles_high | below 1e-12 | log10 −118 worst with the poles low (slow) and −271 worst with the poles high (fast) | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.22 UI at slow to 0.27 UI at fast | model |
+| prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | 0 errors in 287 bits, phase held (−0.083 UI at the first update, +0.005 UI at the last) | extracted ring |
+| prbs7_errors, prbs7_bits | the same at every corner, extracted ring | 0 errors in 287, 286 and 287 bits at typ, slow and fast, each with its phase held (slow +0.138 to −0.006 UI, fast −0.072 to −0.003 UI) | extracted ring |
+| energy | at most 10 pJ/bit at typ | 2.81 pJ/bit, the logic's own power not counted | extracted ring |
 | model_agreement | at most 20% | 2.0% at typ, 0.003% at slow and 3.8% at fast | model and transistors |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | pending |
 | prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | pending |
 
-The loop holds its phase in the transistor lane at every corner on the extracted ring. The lane starts from the model's state 0.08 UI off the model's phase and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`, drawn from the typical lane of that CI run). The slow lane first held a steady offset because the off band units' plates floated and the ring crept faster at a held code; an equalising NMOS on every plate fixed it (note "Ring frequency creeps at a held code"). The drawn ring's nodes carry about 22 fF of wiring each, so its stages take a quarter more current than the schematic ring's did (note "Ring nodes carried a full-width track each").
+The error-rate rows and margin_1e15 still come from the estimate that projects the jitter through the waveform's slope, which the design review found about 100 decades optimistic. They stand on the pending list until the estimate is rebuilt.
 
-The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossed corners, and the run time of the lane and of the slicer's mismatch run.
+The loop holds its phase in the transistor lane at every corner on the extracted ring. The lane starts from the model's state 0.08 UI off the model's phase and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`, drawn from the typical lane of an earlier CI run, commit 15ba1dc).
+
+`make crossed` runs the short bench of every block at five crossings of the specified ranges that the locked corners do not pair, and writes `doc/crossed.md` (runs on commit 8227e4e, table and notes in "Crossed corners"). The bands cover 450 to 550 MHz at all five, the eye, slicer and demux hold, and the idac holds except one sample of six at range 5 at ff with bcs passives and 105 °C (−0.54 and −0.56 LSB), a range that the search does not keep there. The ring's spread over temperature at a fixed setting reaches 10.4% at ff with wcs passives and 1.26 V, and its supply sensitivity 461 to 1308 ppm/mV at the crossings, because the ring's own coefficients on a fixed current differ in sign between ss and ff (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current").
+
+The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the design review's estimate, latency, eye and document cases, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossings' drift, supply and idac misses, and the run time of some benches.
 
 ## Tools
 
@@ -71,9 +79,9 @@ make lane     # the model and the transistor lane at the typical corner
 make test     # builds, draws and extracts the ring, runs the unit tests, then signoff run on the ring and the slice and prints the pending list, as CI does
 ```
 
-`make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
+`make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 100 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The CI run of commit 15ba1dc took 35 minutes on 8 cores and 186 CPU minutes in all, 181 of them in the benches: the lane 22 to 29 CPU minutes a corner with the model's block runs that it repeats, the slicer's mismatch run 11 to 17, the ring's own configuration 3 to 4 a corner, and every other bench at most 6 a corner. `make test` prints the table of CPU time by bench and corner. The lane at fast and the slicer's mismatch run are over their own budgets and stand on the pending list.
+The CI run of commit 366014e took 27 minutes on 8 cores with no other load and 160 CPU minutes in all: the lane 16 to 21 CPU minutes a corner, the slicer's mismatch run 8.5 to 11, the model bench 4.5 to 5.3, the ring's own configuration 3 to 4 a corner, and every other bench at most 6 a corner. `make test` prints the table of CPU time by bench and corner. The slicer's mismatch run at fast is over its own budget and stands on the pending list.
 
 ## Layout
 
