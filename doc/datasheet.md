@@ -35,16 +35,16 @@ The data and edge words, the PRBS checker's status and the loop state are regist
 | ctle | `cells/ctle.sp` | input switches, degenerated NMOS pair, rppd loads, RC degeneration | 1.99 mW | `doc/blocks/ctle.md` |
 | slicer | `cells/slicer.sp` | StrongARM, output latch, 6-bit capacitive trim | 0.06 mW each | `doc/blocks/slicer.md` |
 | ring | `cells/ring.sp`, drawn by `layout/ring.py` | four-stage starved ring, kick, enable, 4-bit band capacitors with equalisers, eight phase buffers; 100.7 × 99.8 µm | 2.25 mW with idac (extracted ring) | `doc/blocks/ring.md` |
-| idac | `cells/idac.sp` | 10-bit PMOS DAC on an offset, next-unit division at three levels, decoder of kit cells | 0.30 mW | `doc/blocks/idac.md` |
+| idac | `cells/idac.sp` | 10-bit PMOS DAC on an offset, next-unit division at three levels, every unit cascoded, 3-bit range trim of its reference diode (about 1.25 a step), decoders of kit cells | 0.30 mW | `doc/blocks/idac.md` |
 | demux | `cells/demux.sp` | retiming, 1:2, ÷2 and ÷4 dividers, dummy loads | 0.48 mW | `doc/blocks/demux.md` |
-| bias | `cells/bias.sp` | constant-gm reference for the idac, rppd-referenced current for the ctle | 0.30 mW | `doc/blocks/bias.md` |
-| rx_logic | `rtl/` | sequencer with time-outs, calibration, band and code searches, bang-bang loop with delta-sigma, lock monitor, PRBS7 and PRBS15, register block | not yet reported | `doc/blocks/logic.md` |
+| bias | `cells/bias.sp` | idac reference as a cascoded sum of a VGS/R current and a small constant-gm current, rppd-referenced current for the ctle | 0.26 mW | `doc/blocks/bias.md` |
+| rx_logic | `rtl/` | sequencer with time-outs, calibration, range, band and code searches on one count-and-compare engine, bang-bang loop with delta-sigma, lock monitor, PRBS7 and PRBS15, register block | not yet reported | `doc/blocks/logic.md` |
 
-The block powers come from each block's own bench at the typical corner, named on its page. The ring's is from the ring bench on the extracted ring in the CI run of commit 15ba1dc.
+The block powers come from each block's own bench at the typical corner, named on its page. The ring's is from the ring bench on the extracted ring in the CI run of commit 15ba1dc, before the range trim.
 
 ## Results
 
-The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 15ba1dc (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason.
+The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 366014e (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason. The crossings of the specified ranges are in "Crossed corners" (`doc/crossed.md`, `make crossed` on commit 8227e4e).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -53,25 +53,27 @@ The ring is drawn and every bench simulates its extracted netlist, with the othe
 | channel_pulse | at most 5% | 0.004% | | | channel model |
 | ctle_eye_width | at least 0.40 UI at slow | | 0.83 UI | | schematic |
 | ctle_eye_height | at least 90 mV at slow | | 602 mV | | schematic |
-| ring_band_coverage | 100% | 100% (369.7 to 694.3 MHz) | 100% (351.8 to 655.3 MHz) | 100% (381.6 to 705.5 MHz) | extracted ring, schematic loads |
-| ring_600 (stretch) | at least 600 MHz at typ | 694.3 MHz | | | extracted ring |
-| slicer_offset | at most 12 mV, 16 samples | worst 3.47 mV over the three corners (fast sample 9) | | | schematic, mismatch |
-| ring_phase_spacing (project) | at most 10 ps, 5 samples | 16.1 ps, not met | | | extracted ring, mismatch |
-| idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples | met | worst −0.27 LSB | worst +0.22 LSB | schematic, mismatch |
-| lock_time | at most 100 µs | 66.7 µs | 66.2 µs | 68.9 µs (worst) | model |
-| ber_poles_low (log10) | below −12 | −187 | −114 (worst) | −302 | model |
-| ber_poles_high (log10) | below −12 | −320 | −348 | −270 (worst) | model |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.26 UI | 0.23 UI (worst) | 0.27 UI | model |
+| ring_band_coverage | 100% | 100% (range 4, 360.5 to 689.0 MHz) | 100% (range 5, 387.3 to 722.1 MHz) | 100% (range 4, 382.7 to 719.7 MHz) | extracted ring, schematic loads |
+| ring_band_coverage, ring's configuration | 100% at five corners | 100% | 100% | 100% | extracted ring; also 100% at slow_cold (range 5) and fast_hot (range 4) |
+| ring_600 (stretch) | at least 600 MHz at typ | 689.0 MHz | | | extracted ring |
+| ring_drift_temp (project) | at most 6% at typ | 2.96% | | | extracted ring |
+| ring_supply (project) | at most 200 ppm/mV at typ | 113 ppm/mV | | | extracted ring |
+| slicer_offset | at most 12 mV, 16 samples | worst 5.14 mV (typ sample 6); fast sample 4 gives no figure (pending) | | | schematic, mismatch |
+| ring_phase_spacing (project) | at most 10 ps, 5 samples | 15.0 ps, not met | | | extracted ring, mismatch |
+| idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples, every range judged | met | worst −0.45 LSB and +0.21 LSB | met | schematic, mismatch |
+| demux_bit_errors (project) | no error | 0 in 192 bits | 0 in 176 bits | 0 in 192 bits | schematic |
+| lock_time | at most 100 µs | 74.2 µs | 75.0 µs (worst) | 73.7 µs | model |
+| ber_poles_low (log10) | below −12 | −181 | −118 (worst) | −292 | model |
+| ber_poles_high (log10) | below −12 | −313 | −310 | −271 (worst) | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.25 UI | 0.22 UI (worst) | 0.27 UI | model |
 | prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 287, phase held | 0 in 286, phase held | 0 in 287, phase held | extracted ring |
-| energy | at most 10 pJ/bit at typ | 2.82 pJ/bit, logic not counted | 2.34 | 3.46 | extracted ring |
+| energy | at most 10 pJ/bit at typ | 2.81 pJ/bit, logic not counted | 2.39 | 3.45 | extracted ring |
 | model_agreement | at most 20% | 2.0% | 0.003% | 3.8% | model and transistors |
-| logic_bench | no failure | 0 of 20 cases | | | logic around the model |
+| logic_bench | no failure | 0 of 26 cases | | | logic around the model |
 | logic_reset | no unknown output | 0 | | | Icarus |
 | flow rows | | no flow yet | | | |
 
-The ring's configuration passes DRC, LVS, extraction and its planted fault, and holds ring_band_coverage open only because its loads (idac, bias, slicers, demux) are not drawn.
-
-The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer), 0.018 UI rms of random jitter through the local slope, 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases, over 16 000 bits a setting. They are estimates. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
+The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer), 0.018 UI rms of random jitter through the local slope, 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases, over 16 000 bits a setting. They are estimates, and the design review found the slope projection about 100 decades optimistic, so they stand on the pending list until the estimate is rebuilt. The model's settling after a code step now comes from the real idac (4.1 to 4.7 ns) and its dither is 0.084, 0.069 and 0.091 UIpp at typ, slow and fast. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
 
 ## Budgets of the plan
 
