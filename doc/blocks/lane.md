@@ -88,7 +88,7 @@ The behavioural stand-ins in `lane/standins` serve only for debugging, and no be
 
 ## Results
 
-Runs of the lane stage of 40 ns plus 400 UI at each corner on the schematics of every block, with hand-written start files (band 11, locked, phase_ui 0, trims at 32), the committed idac and a ring without its enable, by `python3 benches/lane_run.py START` with the corner's header and netlist from signoff. The phase figures were measured from the runs' waveforms with the lane's own aperture.
+Runs of the lane stage of 40 ns plus 400 UI at each corner on the schematics of every block, with hand-written start files (band 11, locked, phase_ui 0, trims at 32), the committed idac and a ring without its enable, by `python3 benches/lane_run.py START` with the corner's header and netlist from signoff. The phase figures were measured from the runs' waveforms with the lane's own aperture. These runs were made while commit d405b63 was prepared, with a `lane_run.py` that no commit holds on a ring from before that commit, and neither their start files nor their run folders were kept, so no committed target makes these figures again.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -110,9 +110,9 @@ At typ and fast the loop pulled the phase in within eight updates and then cycle
 
 Start codes sit well inside a run of 16 codes, because the committed idac falls at every carry and a code just above a carry makes the loop run away (see the note on the lane's phase drift). The figures change with the monotonic idac and the ring with its enable, and eye_width_error_pct needs the model's figures, so neither is in this table.
 
-The whole lane bench at the typical corner (`signoff sim signoff/gauro.toml lane --corner typ`, the model's start file at band 14 and code 440, the ring with its enable) failed its phase test with 0 errors in 387 bits. Its free ring ran 1380 ppm faster than the model's ring table, beyond what the kick can hold, and the samplers drifted from −0.049 to −0.234 UI (see the note on the ring table against the lane's ring). That run printed eye_width_error_pct 2.0 (0.797 UI against the model's 0.813 UI), energy_pj_per_bit 2.76 and cpu_s 1084 for the lane stage, 4.1 CPU s a ns for the lane run.
+The whole lane bench at the typical corner (`signoff sim signoff/gauro.toml lane --corner typ` while commit d405b63 was prepared, the model's start file at band 14 and code 440, the ring with its enable, run folder not kept) failed its phase test with 0 errors in 387 bits. Its free ring ran 1380 ppm faster than the model's ring table, beyond what the kick can hold, and the samplers drifted from −0.049 to −0.234 UI (see the note on the ring table against the lane's ring). That run printed eye_width_error_pct 2.0 (0.797 UI against the model's 0.813 UI), energy_pj_per_bit 2.76 and cpu_s 1084 for the lane stage, 4.1 CPU s a ns for the lane run.
 
-Runs of the present stage (40 ns plus 300 UI) alone at each corner, on the schematics of every block and the start files of the model bench at commit 8df9052 (runs typ_new, slow_new and fast_new in `/work/runs/lanerun`), gave these figures. The lane failed its phase test at typ and slow, where its ring ran 1382 and 806 ppm above the start files' ring_f_hz, and held at fast.
+Runs of the present stage (40 ns plus 300 UI) alone at each corner, on the schematics of every block and the start files of the model bench at commit 8df9052, gave these figures. They were hand runs of `benches/lane_run.py` in a version between commits 8df9052 and fb121db that no commit holds, and their run folders were not kept, so no committed target makes them again. The lane failed its phase test at typ and slow, where its ring ran 1382 and 806 ppm above the start files' ring_f_hz, and held at fast.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -129,5 +129,5 @@ Runs of the present stage (40 ns plus 300 UI) alone at each corner, on the schem
 | cpu_s (snapshot, lane run, Python) | 885 (107, 776, 2) | 845 (75, 768, 2) | 1170 (124, 1043, 3) |
 | cpu_s_per_ns | 4.08 | 4.04 | 5.49 |
 
-The final version, which leaves the idac's own nets to the operating point, gave the same figures within 0.001 UI at typ and fast (runs typ_final and fast_final) and took 1014 and 1284 CPU s for the stage. A start 3 LSB above the model's code at typ failed the same stage with a drift of 0.027 UI an update and a slip of a whole UI (see the note on the drift check of the hold test).
+The final version, which leaves the idac's own nets to the operating point, gave the same figures within 0.001 UI at typ and fast in hand runs of the same kind (not kept) and took 1014 and 1284 CPU s for the stage. A start 3 LSB above the model's code at typ failed the same stage with a drift of 0.027 UI an update and a slip of a whole UI (see the note on the drift check of the hold test).
 

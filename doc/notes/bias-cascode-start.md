@@ -1,6 +1,6 @@
 # Cascoded bias loops: operating point, ringing and start-up
 
-Three failures were met while cascoding the bias block, each in hand runs of ngspice on the schematic.
+Three failures were met while cascoding the bias block, each in hand runs of ngspice on the schematic, which were not kept and which no committed target makes again.
 
 ## No operating point in the ring deck
 

@@ -8,7 +8,7 @@ The ring's own frequency at a fixed current rises with temperature by a differen
 
 ## Attempts
 
-All three runs are hand runs of ngspice on the schematic, outside the project's benches: the extracted ring (build/extracted/ring_merged.spice) with the idac and bias from their schematics, band 8, code 512, range 4, the deck of `tools/ring_table.py` (`deck(...)` with `loads=False`), 5 ns from the running pattern, frequency over the last 3.5 ns, at the corner's supply. Spread is (largest − smallest) / value at 27 °C over −40, 27 and 105 °C. Attempts 1 and 2 ran with the idac of the working tree of 21 December 2026 (the cascoded version in progress, file checksum 12fcbee5), attempt 3 with that idac and with the idac of commit dae7f3b.
+All three runs are hand runs of ngspice on the schematic, outside the project's benches: the extracted ring (build/extracted/ring_merged.spice) with the idac and bias from their schematics, band 8, code 512, range 4, the deck of `tools/ring_table.py` (`deck(...)` with `loads=False`), 5 ns from the running pattern, frequency over the last 3.5 ns, at the corner's supply. Spread is (largest − smallest) / value at 27 °C over −40, 27 and 105 °C. Attempts 1 and 2 ran with the idac of the working tree of 21 December 2026 (the cascoded version in progress, file checksum 12fcbee5), attempt 3 with that idac and with the idac of commit dae7f3b. The runs were not kept, and no committed target makes them again.
 
 | Attempt | VGS/R device (×2) | Constant-gm share of iref at tt, 27 °C | iref at tt | tt | slow | fast |
 |---|---|---|---|---|---|---|

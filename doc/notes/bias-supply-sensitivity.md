@@ -4,7 +4,7 @@ The ring at band 8 and code 512 moved +540 ppm/mV at typ with the old bias block
 
 ## Cause
 
-Hand runs of ngspice on the extracted ring with an ideal 104 µA into iin (band 8, no loads, all supplies moved together by ±30 mV, deck of `tools/ring_table.py` with `ideal`):
+Hand runs of ngspice on the extracted ring with an ideal 104 µA into iin (band 8, no loads, all supplies moved together by ±30 mV, deck of `tools/ring_table.py` with `ideal`, runs not kept, which no committed target makes again):
 
 | Corner | −40 °C | 27 °C | 105 °C |
 |---|---|---|---|

@@ -4,7 +4,7 @@ The third divided idac threw about 840 LSB into iout at the step from 511 to 512
 
 ## Cause
 
-Every scratch run named here is a transient of the idac bench's code steps at typical without mismatch, on the schematic, in `/work/runs/idacsettle/scr`.
+Every scratch run named here is a transient of the idac bench's code steps at typical without mismatch, on the schematic, made by hand in a folder outside the project that was not kept. The third cell was never committed, so no committed target makes these runs again.
 
 A unit that is switched onto segbus or lsbbus brings its switch node with it, and the node shares its charge with the bus. In the third cell a dumped segment sat on vss through its NMOS switch, so at 511 to 512 the node of segment 4 rose from 0 V to segbus (0.82 V). The segment that left segbus for iout took its node down by 0.32 V into iout, and at the downward carry the same node came back up from iout. The fingers moved between iout (0.50 V) and lsbbus (0.63 V) the same way (run orig_nom).
 
@@ -44,7 +44,7 @@ Glitch (largest excursion of iout beyond the range from its value before a step 
 
 One LSB held for one clk125 cycle is 0.25 fC.
 
-The idac bench now prints the glitch of each step. With the fixed cell in `cells/`, six mismatch samples at each corner (runs final_typ, final_slow and final_fast in `/work/runs/idacsettle`, schematic):
+The idac bench now prints the glitch of each step. With the fixed cell in `cells/`, six mismatch samples at each corner (`signoff sim signoff/gauro.toml idac --corner C` on the files of commit fb121db, runs final_typ, final_slow and final_fast, schematic, run folders not kept). The CI run of commit fb121db gave the same worst DNL, −0.27 LSB at slow and +0.22 LSB at fast:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The idac bench now prints the glitch of each step. With the fixed cell in `cells
 | DNL max (LSB) | +0.18 | +0.12 | +0.22 |
 | CPU a corner (s) | 264 | 262 | 317 |
 
-The same cell and bench took 286 and 321 CPU s at fast in runs f2_fast and final_fast2, so the fast corner is over the budget of 300 s in two of three runs. The original bench on the third cell took 268 s at typical in run orig_typ at the same load, and deck for deck on one fast sample the bench costs 47.0 CPU s against 43.1 s with the third cell (scratch run cmpf). The bench saves the time of the new devices by taking the headroom at the last point of the whole-cell check instead of a separate operating point, and by skipping the direct Newton attempt in that check. The third cell was not run through the bench with the glitch figure, so its figures above come from the scratch run only.
+The same cell and bench took 286 and 321 CPU s at fast in runs f2_fast and final_fast2, so the fast corner is over the budget of 300 s in two of three runs. The original bench on the third cell took 268 s at typical in run orig_typ at the same load (a cell that no commit holds), and deck for deck on one fast sample the bench costs 47.0 CPU s against 43.1 s with the third cell (scratch run cmpf). The bench saves the time of the new devices by taking the headroom at the last point of the whole-cell check instead of a separate operating point, and by skipping the direct Newton attempt in that check. The third cell was not run through the bench with the glitch figure, so its figures above come from the scratch run only.
 
 ## What is left
 

@@ -26,7 +26,7 @@ Mismatch is drawn device by device in the order of the deck. The core in the swe
 
 ## Results
 
-Six mismatch samples at each corner, schematic, `signoff sim signoff/gauro.toml idac --corner typ` (and slow, fast) with the cell in `cells/`, runs final3_typ, final3_slow and final3_fast in `/work/runs/idac3`, at a load average of 9 to 10 on the eight-core machine:
+Six mismatch samples at each corner, schematic, `signoff sim signoff/gauro.toml idac --corner typ` (and slow, fast) with the cell then in `cells/`, runs final3_typ, final3_slow and final3_fast, at a load average of 9 to 10 on the eight-core machine. This cell was replaced before it was committed (note "Idac code-step glitch"), and every run named in this note was made in a folder outside the project that was not kept, so no committed target makes these figures again:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

@@ -4,9 +4,11 @@ A code step of the idac still does not settle to 1% within 2 ns, and the cell in
 
 ## Measurement
 
+Every run named in this note, scratch decks and bench runs alike, was made in a folder outside the project that was not kept, on the divided idac of commit fb121db (the frozen cell) or on a copy of it. The bench that made the bench runs is no longer in the project (see below), so no committed target makes these figures again.
+
 One LSB is about 32 nA on 109 µA, so 1% of a one-LSB step is 0.32 nA, or 3 ppm of iout. The bench's transient runs at reltol 1e-5 with the default trapezoidal rule. After the glitch of a step, the current through the measuring source (vmeas) alternates from one time point to the next, and the alternation does not decay. Steps 511 to 512 and back, each held 12 ns, typical without mismatch, schematic, frozen cell:
 
-| Integration (run in `/work/runs/idacsettle2/scr`) | Point-to-point swing of i(vmeas) in the last 3 ns | Largest difference from gear at reltol 1e-6 in the settled last 3 ns of each hold |
+| Integration (scratch run) | Point-to-point swing of i(vmeas) in the last 3 ns | Largest difference from gear at reltol 1e-6 in the settled last 3 ns of each hold |
 |---|---|---|
 | trapezoidal, reltol 1e-5 (long_nom) | 116 nA | 57 nA |
 | gear, reltol 1e-5 (long_gear) | 0.25 nA | 0.084 nA |
@@ -14,7 +16,7 @@ One LSB is about 32 nA on 109 µA, so 1% of a one-LSB step is 0.32 nA, or 3 ppm 
 
 The node voltages are smooth in all three, so the ringing is in the capacitor currents of the integration and not in the circuit. With the trapezoidal rule the band of 0.32 nA cannot be met after a glitch of this size, so the settle figures of the earlier runs do not describe the circuit. The gear method at the bench's own reltol agrees with reltol 1e-6 to well within the band, and it costs no more time (22.9 s against 24.8 s of wall time for a scratch deck of the bench's steps at typical).
 
-The bench's copy in `/work/runs/idacsettle2/proj/benches/idac_bench.py` adds `method=gear` to the options of the settling deck and changes nothing else. Every bench run named below used it. The bench takes the final value of a step as the mean over the last 0.25 ns of the hold. A step that has flattened out 1 or 2 LSB away from its operating point can therefore pass as settled, which is the likely reading of the few samples below that printed less than 2.25 ns. Those samples were not rerun against operating points, and in no scratch run without mismatch did iout stay within 1% of a step of its operating point to the end of any hold. The scratch runs take the final value from an operating point of the whole cell at each code instead (reltol 1e-7).
+The bench runs used a copy of the idac bench of commit d19f3fc that adds `method=gear` to the options of the settling deck and changes nothing else. Commit 7ea740e made the same change in `benches/idac_bench.py`, but the bench has since been rewritten for the range trim (commits dae7f3b and 0c55c40), and these runs were not repeated from a commit. The bench takes the final value of a step as the mean over the last 0.25 ns of the hold. A step that has flattened out 1 or 2 LSB away from its operating point can therefore pass as settled, which is the likely reading of the few samples below that printed less than 2.25 ns. Those samples were not rerun against operating points, and in no scratch run without mismatch did iout stay within 1% of a step of its operating point to the end of any hold. The scratch runs take the final value from an operating point of the whole cell at each code instead (reltol 1e-7).
 
 ## Cause of what is left
 
@@ -50,7 +52,7 @@ The reference iref is therefore not the cause of the tail, and holding the bias 
 
 ## Cell copy
 
-The copy in `/work/runs/idacsettle2/idac.sp` reduces the output capacitance that the stages put on iout.
+A copy of the cell, which was not committed, reduces the output capacitance that the stages put on iout.
 
 - The segment output and dump stages (xsegcas, xsegload) are 12 devices of 8 µm by 0.13 µm instead of 48 of 8 µm by 0.5 µm. Their gate is a new tap (cgate) 29 mV below fgate, taken by splitting the rppd between fgate and lgate into 27 µm and 18 µm.
 - The finger stages (xfincas, xfinload) are 4 devices of 8 µm by 0.13 µm instead of 16 of 8 µm by 0.5 µm, and the rppd above ogate is 188 µm instead of 140 µm.
@@ -81,7 +83,7 @@ The short stages take the fast part of the error down, because iout carries less
 
 ## Bench runs
 
-Six mismatch samples at each corner, schematic, `signoff sim /work/runs/idacsettle2/gauro.toml idac --corner typ -j 1` (and slow, fast) with the bench copy, runs base_typ, base_slow and base_fast (frozen cell, through `gauro_base.toml`) and s4_typ, s4_slow and s4_fast (copy) in `/work/runs/idacsettle2`, two at a time on the eight-core machine at a load average of 2 to 3.
+Six mismatch samples at each corner, schematic, from `signoff sim` with the idac bench at typ, slow and fast (`-j 1`) on two copies of `signoff/gauro.toml` that pointed at the bench copy and at either cell, runs base_typ, base_slow and base_fast (frozen cell) and s4_typ, s4_slow and s4_fast (cell copy), two at a time on the eight-core machine at a load average of 2 to 3.
 
 | Figure | Limit | typ, frozen | typ, copy | slow, frozen | slow, copy | fast, frozen | fast, copy |
 |---|---|---|---|---|---|---|---|

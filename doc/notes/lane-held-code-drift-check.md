@@ -4,16 +4,16 @@ The lane stage must fail a lane whose loop cannot hold the phase that the model 
 
 ## Run
 
-The start file was the model's from the whole lane bench at typ (`signoff sim signoff/gauro.toml lane --corner typ -j 1 --out /work/runs/lanerun/typ`, commit 8df9052), with band 14, code 440 and integral_q8 112012 (437.55 codes). The moved file held code 443 and integral_q8 112780 (440.55 codes) and was otherwise unchanged. The lane's snapshots of the free ring at band 14 read 501.2654 MHz at code 440 (run typ) and 501.9900 MHz at code 443, so the 3 LSB moved the ring by 1446 ppm (about 480 ppm an LSB there, not the 300 ppm of the mid-scale estimate). Because the lane's ring already ran 1382 ppm above the start file's ring_f_hz at code 440, the moved start left the lane's ring 2830 ppm above it.
+The start file was the model's from the whole lane bench at typ (`signoff sim signoff/gauro.toml lane --corner typ -j 1` on commit 8df9052, run typ), with band 14, code 440 and integral_q8 112012 (437.55 codes). The moved file held code 443 and integral_q8 112780 (440.55 codes) and was otherwise unchanged. The lane's snapshots of the free ring at band 14 read 501.2654 MHz at code 440 (run typ) and 501.9900 MHz at code 443, so the 3 LSB moved the ring by 1446 ppm (about 480 ppm an LSB there, not the 300 ppm of the mid-scale estimate). Because the lane's ring already ran 1382 ppm above the start file's ring_f_hz at code 440, the moved start left the lane's ring 2830 ppm above it.
 
-The stage ran alone on the schematics of every block, in a copy of the tree at 8df9052 with an early version of this change's `benches/lane_run.py` (the 190 ns run and the reference clock as a B source, still with `.ic` on the idac's nets and without unwrapping), from the run folder `/work/runs/lanerun/drift_typ`:
+The stage ran alone on the schematics of every block, in a copy of the tree at 8df9052 with an early version of this change's `benches/lane_run.py` (the 190 ns run and the reference clock as a B source, still with `.ic` on the idac's nets and without unwrapping). In the command below, LANE stands for the `--out` folder of run typ and RUN for the run's own scratch folder. Neither folder was kept and no commit holds that version of `lane_run.py`, so no committed target makes this run again.
 
 ```
-SIGNOFF_CORNER=typ SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_DIR=/work/runs/lanerun/drift_typ \
-SIGNOFF_HEADER=/work/runs/lanerun/typ/spec/lane/typ/header.spice \
-SIGNOFF_NETLIST=/work/runs/lanerun/typ/spec/lane/typ/cells.spice \
-python3 benches/lane_run.py /work/runs/lanerun/typ_start_plus3.txt --model-figures /work/runs/lanerun/typ_model_figures.txt \
-    --cosim /work/runs/lanerun/cosim/rx_logic_cosim.vvp
+SIGNOFF_CORNER=typ SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_DIR=RUN \
+SIGNOFF_HEADER=LANE/spec/lane/typ/header.spice \
+SIGNOFF_NETLIST=LANE/spec/lane/typ/cells.spice \
+python3 benches/lane_run.py RUN/typ_start_plus3.txt --model-figures RUN/typ_model_figures.txt \
+    --cosim RUN/rx_logic_cosim.vvp
 ```
 
 The model figures file held the model's dither_ui_pp (0.1428) and eye_width_ui (0.8125) at typ, the cosim image was the logic's build at the same commit, and ngspice read the kit's start-up file through SPICE_USERINIT_DIR.

@@ -1,12 +1,12 @@
 # Ring table against the lane's ring
 
-The first run of the whole lane bench at the typical corner (`signoff sim signoff/gauro.toml lane --corner typ`, schematic, the committed idac and the ring with its enable) failed its phase test with every bit correct. The model locked at band 14 with the code register at 440 and the integral at 437.5 codes, and its ring table gives 500.71 MHz at code 440. The lane's snapshot of the free ring ran at 501.27 MHz there, 1380 ppm faster than the start file's ring_f_hz (500.57 MHz, the model's own ring while it settled after the last kick) and 1120 ppm faster than the table.
+The first run of the whole lane bench at the typical corner (`signoff sim signoff/gauro.toml lane --corner typ` while commit d405b63 was prepared, schematic, the committed idac and the ring with its enable, run folder not kept) failed its phase test with every bit correct. The model locked at band 14 with the code register at 440 and the integral at 437.5 codes, and its ring table gives 500.71 MHz at code 440. The lane's snapshot of the free ring ran at 501.27 MHz there, 1380 ppm faster than the start file's ring_f_hz (500.57 MHz, the model's own ring while it settled after the last kick) and 1120 ppm faster than the table.
 
 The lane started 0.049 UI early against an aim of 0.054 UI early, and the loop voted early on all 28 updates. The code sat at 435 and 436, the integral minus the kick of two LSB (about 920 ppm), which still left the ring about 340 ppm faster than the far end, so the samplers drifted early at about 0.0055 UI an update to 0.234 UI. The mean error of the last eight updates was −0.214 UI against a limit of 0.091 UI (half the model's dither of 0.143 UIpp plus 0.02 UI). All 387 compared bits were correct, the eye at the CTLE output was 0.797 UI wide against the model's 0.813 UI, and the energy was 2.76 pJ/bit. In the CI run that followed, the offset was 1382 ppm at typ (band 14, code 440), 806 ppm at slow (band 14) and 905 ppm at fast, where the lane still held its phase.
 
 ## Cause
 
-The table took every band at code 512 from one run that switched the band every 2 ns and measured one period of each phase, and codes 0 and 1023 from two such runs through bands 0, 8 and 15. The parts of the offset at typ, band 14 and code 440, were measured on the table's own deck (ring, idac and bias, the committed cells, schematic) with the lane's step and tolerances, each run 24 ns from the running pattern with every bias at its operating point and measured from 16 to 24 ns, against the lane's own snapshot function run on its own (runs in `/work/runs/table/exp`, figures from the schematic):
+The table took every band at code 512 from one run that switched the band every 2 ns and measured one period of each phase, and codes 0 and 1023 from two such runs through bands 0, 8 and 15. The parts of the offset at typ, band 14 and code 440, were measured on the table's own deck (ring, idac and bias, the committed cells, schematic) with the lane's step and tolerances, each run 24 ns from the running pattern with every bias at its operating point and measured from 16 to 24 ns, against the lane's own snapshot function run on its own (hand runs in a scratch folder outside the project that was not kept, figures from the schematic, which no committed target makes again):
 
 | Part | Frequency at band 14, code 440 | Share of the offset |
 |---|---|---|
@@ -28,7 +28,7 @@ The tolerances were already the lane's and stay so. The start file's ring_f_hz i
 
 ## Results
 
-The model bench after the fix (`signoff sim signoff/gauro.toml model --corner CORNER -j 1`, runs v9_typ, v9_slow and v9_fast in `/work/runs/table`, schematic) started the lane from the states below. The cells were those of the working tree at 11:24 on 20 December 2026, with the divided idac of the idac note's third attempt. The snapshot is the lane's own snapshot function (24 ns with the front end, frequency from 16 to 24 ns), run on its own at the start file's band, code and trims, and the offset is its frequency against the table there.
+The model bench after the fix (`signoff sim signoff/gauro.toml model --corner CORNER -j 1`, runs v9_typ, v9_slow and v9_fast, schematic) started the lane from the states below. The cells were those of the working tree at 11:24 on 20 December 2026, with the divided idac of the idac note's third attempt, which no commit holds. The runs were not kept, so no committed target makes these figures again. The snapshot is the lane's own snapshot function (24 ns with the front end, frequency from 16 to 24 ns), run on its own at the start file's band, code and trims, and the offset is its frequency against the table there.
 
 | Corner | Start band, code | Table there | Snapshot | Offset |
 |---|---|---|---|---|
@@ -36,6 +36,6 @@ The model bench after the fix (`signoff sim signoff/gauro.toml model --corner CO
 | slow | 14, 496 | 500.135 MHz | 500.157 MHz | +45 ppm |
 | fast | 15, 527 | 500.075 MHz | 500.151 MHz | +153 ppm |
 
-Earlier versions of the fix gave +42 ppm at typ (band 14, code 435) and −60 ppm at slow (band 14, code 427) on the copied idac of the last commit, with the unloaded anchors on the idac and an 11 ns loaded anchor with data from sources at the slicer inputs and no front end (runs fix_typ and fix_slow). On the divided idac, a version with the loaded anchor measured from 7 to 11 ns read −193 ppm at typ (band 14, code 500, run v7_typ), because the divided idac's current settles slowly after the start. A run of 24 ns of the lane's circuit there fell by 212 ppm from that window to the snapshot's (run long_typ_new in `/work/runs/table/exp`), so the loaded anchor now runs to 16 ns and is measured from 12 ns on.
+Earlier versions of the fix gave +42 ppm at typ (band 14, code 435) and −60 ppm at slow (band 14, code 427) on the copied idac of the last commit, with the unloaded anchors on the idac and an 11 ns loaded anchor with data from sources at the slicer inputs and no front end (runs fix_typ and fix_slow). On the divided idac, a version with the loaded anchor measured from 7 to 11 ns read −193 ppm at typ (band 14, code 500, run v7_typ), because the divided idac's current settles slowly after the start. A run of 24 ns of the lane's circuit there fell by 212 ppm from that window to the snapshot's (run long_typ_new, a hand run), so the loaded anchor now runs to 16 ns and is measured from 12 ns on.
 
-The fast corner lies just outside the aim of 150 ppm. There the whole table rests on one anchor (every band's mid-scale frequency lies below the target), and the divided idac still settles after 12 ns: the same anchor measured from 14 to 20 ns of a 20 ns run read 50 ppm higher (run v8_fast), which would leave 102 ppm. All three offsets lie well within the kick of two LSB (about 500 to 600 ppm on the divided idac). The lane has not been run from these start files.
+The fast corner lies just outside the aim of 150 ppm. There the whole table rests on one anchor (every band's mid-scale frequency lies below the target), and the divided idac still settles after 12 ns: the same anchor measured from 14 to 20 ns of a 20 ns run read 50 ppm higher (run v8_fast), which would leave 102 ppm. All three offsets lie well within the kick of two LSB (about 500 to 600 ppm on the divided idac). The lane has not been run from these start files. The runs fix_typ, fix_slow, v7_typ, long_typ_new and v8_fast were made on versions of the fix that no commit holds and were not kept.

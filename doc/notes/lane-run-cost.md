@@ -12,7 +12,7 @@ A B source's `pwl` does not hold its last value past its last point but runs on 
 
 In the last CI run the lane bench, which runs the model stage first, took 1114, 1014 and 1867 CPU s at typ, slow and fast. The lane stage may take at most 5 CPU s a simulated ns, and with a model stage of 300 s it must stay near 1200 CPU s at fast to fit 25 CPU minutes.
 
-The lane stage at fast was run alone on the fast model's start file (run `fast_base` in `/work/runs/lanerun`, commit 8df9052, schematic, band 15, code 461). It took 1407 CPU s: 105 s for the snapshot run, 1298 s for the 240 ns lane run (5.41 s a ns) and 4 s for the stage's own Python. The model stage before it took 520 s (run `fast_model`).
+The lane stage at fast was run alone on the fast model's start file (run `fast_base`, commit 8df9052, schematic, band 15, code 461). It took 1407 CPU s: 105 s for the snapshot run, 1298 s for the 240 ns lane run (5.41 s a ns) and 4 s for the stage's own Python. The model stage before it took 520 s (run `fast_model`). Every run named in this section and the next two was made outside CI in a scratch folder outside the project that was not kept. Runs typ, fast_base and the model stages fast_model and slow_model used the files of commit 8df9052, and the others hand-edited decks or versions of `benches/lane_run.py` between commits 8df9052 and fb121db that no commit holds, so no committed target makes their figures again.
 
 ngspice's own statistics (`rusage all`) in a 90 ns lane run at fast (run `fast_v0`) show where the lane run goes:
 
@@ -70,8 +70,8 @@ The remaining levers are the operating point, whose gmin stepping still takes ab
 
 ## Later attempt
 
-A later attempt at fast (runs under `/work/runs/lanecpu`, schematic, commit cb99f36, on a machine shared with CI) measured 1824 CPU s for the bench: 313 s for the model stage (194 of them in the ring table, of which about 100 s in the loaded anchor run), 173 s for the snapshot and 1335 s for the lane run. About 80% of the lane run is in the PSP model and 89% of ngspice's time in device loads, at 4.8 Newton iterations a timepoint with 19% of the timepoints rejected. The lane holds 1724 transistors: slicers 488, demux 438, idac 398 (252 in its decoder), ring 209, the logic's interface 160, bias and CTLE 31.
+A later attempt at fast (runs on commit cb99f36 outside CI, schematic, on a machine shared with CI, in a scratch folder outside the project that was not kept) measured 1824 CPU s for the bench: 313 s for the model stage (194 of them in the ring table, of which about 100 s in the loaded anchor run), 173 s for the snapshot and 1335 s for the lane run. About 80% of the lane run is in the PSP model and 89% of ngspice's time in device loads, at 4.8 Newton iterations a timepoint with 19% of the timepoints rejected. The lane holds 1724 transistors: slicers 488, demux 438, idac 398 (252 in its decoder), ring 209, the logic's interface 160, bias and CTLE 31.
 
-In 40 ns lane runs at fast, trtol 10 cut the iterations from 11180 to 9259 but then stopped the loaded anchor run of the ring table ("time step too small" in a pad's ESD diode), trtol 10 with xmu 0.49 passed 40 ns but stopped the whole fast lane at 153 ns and failed the typical lane's operating point, trtol 14 stopped at 5 ns, and a 50 ps maximum step or gear integration took more iterations. A snapshot shorter than 24 ns leaves the sampling-instant sweep too few decisions. Replacing the idac's decoder or the slicers' static trim drivers by ideal sources (as a measurement only) cut 10 to 14% and about 9% of the time an iteration, about 150 to 180 s and 130 s at fast. Neither is an exact equivalent with fewer devices, because each decoder output is already the smallest kit cell for its function, so both stay proposals for a redesign. No change was made, and the lane at fast stays over its 25 CPU minutes.
+In 40 ns lane runs at fast, trtol 10 cut the iterations from 11180 to 9259 but then stopped the loaded anchor run of the ring table ("time step too small" in a pad's ESD diode), trtol 10 with xmu 0.49 passed 40 ns but stopped the whole fast lane at 153 ns and failed the typical lane's operating point, trtol 14 stopped at 5 ns, and a 50 ps maximum step or gear integration took more iterations. A snapshot shorter than 24 ns leaves the sampling-instant sweep too few decisions. Replacing the idac's decoder or the slicers' static trim drivers by ideal sources (as a measurement only) cut 10 to 14% and about 9% of the time an iteration, about 150 to 180 s and 130 s at fast. Neither is an exact equivalent with fewer devices, because each decoder output is already the smallest kit cell for its function, so both stay proposals for a redesign. No change was made, and the lane at fast stays over its 25 CPU minutes. These trials edited the decks by hand, so no committed target makes them again.
 
 The same attempt found that the typical lane's operating point could fail from a start state whose code differs from the model's usual one (code 497 in place of 499), with both gmin stepping methods failing, because the idac's own nets get no `.ic`.

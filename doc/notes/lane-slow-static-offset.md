@@ -14,4 +14,4 @@ At typ the same lane held (−0.059 UI at the first update, −0.0003 UI over th
 
 ## Fix
 
-The lane's waveform traced the cause to the ring, not the idac: the off band units' bottom plates floated and charged up over the run, so the ring ran faster at a held code the longer it ran (note "Ring frequency creeps at a held code"). With an equalising NMOS on every plate, the lane at the slow corner (`signoff sim signoff/gauro.toml lane --corner slow`, schematic, run /work/runs/fix1/lane_slow) started 0.072 UI late at band 15 and code 463, pulled in through zero at about 125 ns, turned back from -0.033 UI and ended at -0.001 UI, with 0 errors in 286 bits and the hold test passed.
+The lane's waveform traced the cause to the ring, not the idac: the off band units' bottom plates floated and charged up over the run, so the ring ran faster at a held code the longer it ran (note "Ring frequency creeps at a held code"). With an equalising NMOS on every plate, the lane at the slow corner (`signoff sim signoff/gauro.toml lane --corner slow` on the cells committed in cb99f36, schematic, run folder not kept) started 0.072 UI late at band 15 and code 463, pulled in through zero at about 125 ns, turned back from -0.033 UI and ended at -0.001 UI, with 0 errors in 286 bits and the hold test passed.

@@ -8,4 +8,4 @@ The start offset of 0.08 UI that the bench aims at was therefore not what the lo
 
 The model now hands over the integral's own code: the integer part of the integral plus the carry of its delta-sigma (fraction plus sigma reaching 256), which is the code that the loop filter's next update writes when it has no vote. Integral, sigma, band, trims and lock state are handed over unchanged, so the lane's first update adds its own kick to the same integral. The logic loads the code through its preset path as before, so its first trace row still equals the start file. ring_f_hz is now the model's table at the handed-over band and code. The model's rate runs start from the same state.
 
-In the model runs after the fix (runs v9_typ and v9_slow in `/work/runs/table`, schematic), the start files held band 14 at code 502 (integral 128448, that is 501.75 codes, and sigma 160, which carries) at typ and band 14 at code 496 (integral 127020 and sigma 72, no carry) at slow. The logic bench (`make -C model bench`) passed all 20 cases with the change. The lane has not been run from these start files.
+In the model runs after the fix (runs v9_typ and v9_slow of `signoff sim signoff/gauro.toml model`, schematic, on a working tree with the third divided idac, which no commit holds, runs not kept), the start files held band 14 at code 502 (integral 128448, that is 501.75 codes, and sigma 160, which carries) at typ and band 14 at code 496 (integral 127020 and sigma 72, no carry) at slow. The logic bench (`make -C model bench`) passed all 20 cases with the change. The lane has not been run from these start files, and no committed target makes these model runs again.

@@ -2,7 +2,7 @@
 
 The slow lane of the CI run of commit fb121db held a steady phase offset with its code about 2 LSB below the model's integral (note "Slow lane holds a static phase offset"). Reading that lane's waveform, the ring ran at 500.14 to 500.28 MHz at code 542 in the first 25 ns, at 500.33 rising to 500.56 MHz at code 544 from 45 to 115 ns, and at 500.07 to 500.27 MHz at code 540 after 140 ns. So the frequency at a held code rose by several hundred ppm over the run.
 
-Runs outside CI at the slow corner, from the model bench's anchor deck of that CI run (band 14, code 542), stretched to 150 ns:
+Runs outside CI at the slow corner, from the model bench's anchor deck of that CI run (band 14, code 542), stretched to 150 ns. They were hand-edited decks in a scratch folder outside the project that was not kept, so no committed target makes them again:
 
 | Run | Circuit | 10 to 20 ns | 140 to 150 ns |
 |---|---|---|---|
@@ -20,4 +20,4 @@ A band unit that is switched off leaves its capacitor's bottom plate floating. T
 
 ## Fix
 
-Each of the 32 plates gets a minimum NMOS to its own ring node, with its gate on the band bit, so it conducts only while the unit is off. In the low half of every period it ties the plate to the node, and the plate then follows the node without reaching the switch's junction. Its charge is set within one period of a start or a band change. The switch junction and the new device now load the node directly in the low half, which makes the ring about 2% slower at the same current (band 14 at slow needs code 609 instead of 542 for 500 MHz). The bands still cover 450 to 550 MHz at slow (ring bench at slow, schematic, run /work/runs/fix1/ring_slow, 563.6 MHz at the top). Moving the switches to the node side also stopped the creep but cost 5.5% of frequency, and a 2 MΩ bias resistor for each plate would take more area than the ring.
+Each of the 32 plates gets a minimum NMOS to its own ring node, with its gate on the band bit, so it conducts only while the unit is off. In the low half of every period it ties the plate to the node, and the plate then follows the node without reaching the switch's junction. Its charge is set within one period of a start or a band change. The switch junction and the new device now load the node directly in the low half, which makes the ring about 2% slower at the same current (band 14 at slow needs code 609 instead of 542 for 500 MHz). The bands still cover 450 to 550 MHz at slow (`signoff sim signoff/gauro.toml ring --corner slow` on the cells committed in cb99f36, schematic, 563.6 MHz at the top, run folder not kept). Moving the switches to the node side also stopped the creep but cost 5.5% of frequency, and a 2 MΩ bias resistor for each plate would take more area than the ring.

@@ -14,11 +14,11 @@ With the previous idac the bench cost 196 CPU s at the slow corner, 221 at typic
 
 The divided idac has 398 MOSFETs, 146 in its steering core and 252 in the kit cells of its decoder, against 114 in the idac it replaced. Without the loads a run of the bench holds about 670 devices instead of about 390, and the bench took 365 CPU s at typical and 396 at fast on the shared machine, against 205 and 232 in the last CI run with the previous idac. At the slow corner it stopped at its restart check (see the note on the ring restart).
 
-Nearly all of the difference is the decoder. The sweep at code 0 (23.9 ns at typical) took 36.0 CPU s with the whole idac, 21.7 s with its core alone and its gates tied to the rails of the code, and 20.6 s with the previous idac, with the same rising edges to 0.1 ps and the same current to 2 ppm for the whole idac and its core (runs in `/work/runs/ringbench/cost`, with the idac before its code-step glitch fix).
+Nearly all of the difference is the decoder. The sweep at code 0 (23.9 ns at typical) took 36.0 CPU s with the whole idac, 21.7 s with its core alone and its gates tied to the rails of the code, and 20.6 s with the previous idac, with the same rising edges to 0.1 ps and the same current to 2 ppm for the whole idac and its core (hand runs with the idac before its code-step glitch fix, a cell that no commit holds).
 
-Every run of the bench but the code step holds one code, so the decoder's gates never switch in it. These runs now use a copy of the netlist whose idac is its core alone, with the gates tied to the rails of the run's code. The code step, whose response includes the decoder's glitches, runs on the whole idac on its own from the reference's state at band 8 and code 512 instead of at the end of the mid-scale sweep. The restart gave the same rising edges to 1 ps on the core alone as on the whole idac at the slow and fast corners (runs held_slow and held_fast in `/work/runs/ringbench/hand`), and the reference gave the same f_mid_mhz and power_mw to five digits and spacing_error_ps within 0.002 ps at typical and slow (runs t1 and t3).
+Every run of the bench but the code step holds one code, so the decoder's gates never switch in it. These runs now use a copy of the netlist whose idac is its core alone, with the gates tied to the rails of the run's code. The code step, whose response includes the decoder's glitches, runs on the whole idac on its own from the reference's state at band 8 and code 512 instead of at the end of the mid-scale sweep. The restart gave the same rising edges to 1 ps on the core alone as on the whole idac at the slow and fast corners (hand runs held_slow and held_fast), and the reference gave the same f_mid_mhz and power_mw to five digits and spacing_error_ps within 0.002 ps at typical and slow (runs t1 and t3).
 
-The CPU time of the bench went as follows, before the change on the idac before its code-step glitch fix (runs present_ring_typ and present_ring_fast in `/work/runs/ringspace`) and after it on the idac with the fix (runs final_typ and final_fast in `/work/runs/ringbench`), on the same shared machine at different loads.
+The CPU time of the bench went as follows, before the change on the idac before its code-step glitch fix (runs present_ring_typ and present_ring_fast) and after it on the idac with the fix (runs final_typ and final_fast, `signoff sim signoff/gauro.toml ring` on the files of commit fb121db), on the same shared machine at different loads. Every run named in this note was made in a scratch folder outside the project that was not kept, and the hand runs and the runs on the idac before its fix used decks or cells that no commit holds, so no committed target makes their figures again.
 
 | Run | typ before | typ now | fast before | fast now |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Ring phase spacing, third attempt
 
-The latch that holds the two halves of each ring stage together now has eight PMOS starving units and two NMOS starving units, against four of each before. Its PMOS half runs at half the stage current and its NMOS half at an eighth. The stage, the bias and the phase buffers are unchanged. The change lowers the worst phase spacing error over the five mismatch samples from 14.7 to 14.1 ps at the typical corner, from 15.4 to 14.7 ps at the slow corner and from 17.8 to 16.0 ps at the fast corner. That is small, and the row ring_phase_spacing stays open. The ring copy is `/work/runs/ringspace/ring.sp`.
+The latch that holds the two halves of each ring stage together now has eight PMOS starving units and two NMOS starving units, against four of each before. Its PMOS half runs at half the stage current and its NMOS half at an eighth. The stage, the bias and the phase buffers are unchanged. The change lowers the worst phase spacing error over the five mismatch samples from 14.7 to 14.1 ps at the typical corner, from 15.4 to 14.7 ps at the slow corner and from 17.8 to 16.0 ps at the fast corner. That is small, and the row ring_phase_spacing stays open. The change was made in a copy of the ring that was not committed, so `cells/ring.sp` keeps a latch of equal PMOS and NMOS units. Every run named in this note was made in a scratch folder outside the project that was not kept, on that copy or on decks and cells that no commit holds, so no committed target makes these figures again.
 
 Most of the error comes from the NMOS starving devices and from the three phase-buffer inverters. NMOS starving units of four times the gate area cut the worst error of three samples from 14.7 to 10.7 ps, but on iin they delay 90% of a code step at the slow corner beyond 14 ns, and on a bias node of their own they lower the slope at the slow corner and leave the ring latched after the enable sequence. Neither the complementary-input first buffer stage that the note on the ring phase spacing proposed nor larger buffer inverters gave a change that could be taken.
 
@@ -12,7 +12,7 @@ The kit draws no random numbers for an instance whose mismatch is switched off (
 
 ## Sources of the error
 
-All runs in this and the next two sections are hand runs of the schematic (ring, idac, bias, slicers and demux, band 8, code 512), made the way the ring_spacing bench makes them, in `/work/runs/ringspace/hand`. With the idac of the last commit, the typical corner and the kit's mismatch in one group of devices only, the worst spacing error of a sample was as follows.
+All runs in this and the next two sections are hand runs of the schematic (ring, idac, bias, slicers and demux, band 8, code 512), made the way the ring_spacing bench makes them. With the idac of the last commit, the typical corner and the kit's mismatch in one group of devices only, the worst spacing error of a sample was as follows.
 
 | Devices with mismatch | Seed 2 | Seed 4 |
 |---|---|---|
@@ -90,7 +90,7 @@ The taken latch lowers every sample by 0.3 to 0.8 ps at typical. At slow and fas
 
 ## Results
 
-The figures below come from `signoff sim` on the schematics of ring, idac, bias, slicer and demux, with a copy of the sign-off configuration whose ring schematic is the ring copy (`/work/runs/ringspace/gauro.toml`), and for the present ring with a copy pointing at an unchanged copy of the cell (`gauro_present.toml`). Both ran with the idac now in the tree (runs `final_*` and `present_*` in `/work/runs/ringspace`).
+The figures below come from `signoff sim` on the schematics of ring, idac, bias, slicer and demux, with a copy of the sign-off configuration whose ring schematic is the ring copy, and for the present ring with a copy pointing at an unchanged copy of the cell, both kept outside the project and not committed. Both ran with the idac then in the tree (runs `final_*` and `present_*`).
 
 | Figure | Corner | Present ring | Ring copy |
 |---|---|---|---|

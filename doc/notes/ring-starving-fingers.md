@@ -8,4 +8,4 @@ The latch's and the stage's fingers share one diffusion, because both have the s
 
 Two changes offset the wider block. The node now lands on the lower top metal strip of the band plates, which shortens its metal 3 column by 3.3 µm, and the lower of the two tracks that take a stage's links to the other row sits 2 µm below the other instead of 1 µm, which cuts the coupling between the stage's two nodes. The phase lines now end just past the last buffer's tap instead of running the full width.
 
-Extracted with `signoff run` (drc, lvs and pex, run in /work/runs/layout/proj and in the project), each ring node carries 21.56 to 21.96 fF, against 21.70 to 22.30 fF for the 16 and 4 unit layout extracted the same way, and each phase line 10.97 to 11.22 fF, against 12.04 to 12.28 fF. The block is 10053 µm².
+Extracted with `signoff run signoff/ring.toml` (drc, lvs and pex) on the layout of commit 34b632e, each ring node carries 21.56 to 21.96 fF, against 21.70 to 22.30 fF for the 16 and 4 unit layout extracted the same way (a layout that no commit holds, in a run folder outside the project that was not kept), and each phase line 10.97 to 11.22 fF, against 12.04 to 12.28 fF. The block is 10053 µm².

@@ -8,7 +8,7 @@ With the other seven slicers on their phases and each phase through a copy of th
 
 In CI that bench took 953 CPU s at typical, 687 at slow and 1028 at fast for the 16 samples, against 600. In hand runs a sample spent about 5 s reading the deck and finding the operating point, and about 7.5 ms for each transient iteration, so the budget of 37.5 CPU s a sample allows about 4300 iterations. Typical sample 1 took 6946 and fast sample 1 about 8050, at 20 to 30 ps a time point throughout the period and 29% of the time points rejected.
 
-The levers below were run by hand on the bench's own deck (runs in `/work/runs/slicerbench/hand`, schematic) for typical samples 1 to 3 and fast samples 1 and 2, and compared with the bench before the change (runs base_typ and base_fast in `/work/runs/slicerbench`, residuals 2.10, 2.03 and 1.35 mV at typical and 1.51 and 2.85 mV at fast). A lever was to be taken only if every residual stayed within 0.3 mV.
+The levers below were run by hand on the bench's own deck (schematic) for typical samples 1 to 3 and fast samples 1 and 2, and compared with the bench of commit d405b63, before the change (runs base_typ and base_fast, residuals 2.10, 2.03 and 1.35 mV at typical and 1.51 and 2.85 mV at fast). A lever was to be taken only if every residual stayed within 0.3 mV. Every run named in this note was made in a scratch folder outside the project that was not kept. The hand runs edited the bench's deck, so no committed target makes them again, and the runs of the bench itself were `signoff sim signoff/gauro.toml slicer` on the files of commit d405b63 (old_typ and old_fast) or fb121db (typ and fast).
 
 | Lever | Iterations, typ 1 | Iterations, fast 1 | Residual change at typ 1, 2, 3 and fast 1, 2 | Taken |
 |---|---|---|---|---|
@@ -33,4 +33,4 @@ Holding the other seven slicers still halved the iterations at typical sample 1 
 
 Runs at reltol 5e-4 read 1.43, 1.39 and 1.40 mV at typical samples 1 and 3 and fast sample 1, against 2.10, 1.35 and 1.51 mV for the bench and 2.43, 0.14 and 1.46 mV at reltol 1.5e-3. The bench at the default tolerance is thus itself up to 0.7 mV from a tighter run, and the looser tolerance moved one of the three samples 1.25 mV further away.
 
-The settle period and the seven level steps (16 ns) alone take about 4500 iterations at fast at the default tolerance, more than the whole budget, and the 14 decisions cannot be fewer without a coarser trim or level search. The budget therefore cannot be met with the load that the plan asks for and residuals within 0.3 mV of the present bench. The bench now differs from the one before only by `noopiter`. In runs typ and fast (`/work/runs/slicerbench`, schematic) it took 829 CPU s at typical and 990 at fast for the 16 samples, and it gave the same trim code and residual as the bench before in every sample at both corners (runs old_typ and old_fast, 999 and 1085 CPU s). One sample took 51 to 76 CPU s at fast in the same run, so the load on the machine moves a corner's CPU time by more than the 1.4% that `noopiter` saves.
+The settle period and the seven level steps (16 ns) alone take about 4500 iterations at fast at the default tolerance, more than the whole budget, and the 14 decisions cannot be fewer without a coarser trim or level search. The budget therefore cannot be met with the load that the plan asks for and residuals within 0.3 mV of the present bench. The bench now differs from the one before only by `noopiter`. In runs typ and fast (schematic, the files of commit fb121db) it took 829 CPU s at typical and 990 at fast for the 16 samples, and it gave the same trim code and residual as the bench before in every sample at both corners (runs old_typ and old_fast on the files of commit d405b63, 999 and 1085 CPU s). One sample took 51 to 76 CPU s at fast in the same run, so the load on the machine moves a corner's CPU time by more than the 1.4% that `noopiter` saves.

@@ -4,7 +4,7 @@ The slicer bench steps its trim and threshold searches with `stop when time =` a
 
 ## Cause
 
-The likely cause is that no accepted time point equalled the stop's time, so its condition was never met; this was not traced in ngspice's source. The same deck with every stop 10 ps later stops at each step and finishes its searches (hand run of that sample's deck). The other 47 samples of that run never met it.
+The likely cause is that no accepted time point equalled the stop's time, so its condition was never met; this was not traced in ngspice's source. The same deck with every stop 10 ps later stops at each step and finishes its searches (hand run of that sample's deck, not kept). The other 47 samples of that run never met it.
 
 ## Fix
 
