@@ -20,7 +20,7 @@ MODEL_TIMEOUT_S = 900
 CASE_FILES = ("blocks.txt", "responses.csv", "ring_table.csv", "ring_ranges.csv", "slicers.csv")
 # cases that a build of the bench must hold, so that an older binary cannot pass without them
 REQUIRED_CASES = ("range_highest_table_x0.45", "range_lowest_table_x2.20", "drift_342_to_rail_0",
-                  "drift_682_to_rail_1023")
+                  "drift_682_to_rail_1023", "vote_to_code_latency")
 
 VERDICT = re.compile(r"^# (\S+): (pass|FAIL), (.*)$")
 

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <ctime>
+#include <deque>
 #include <functional>
 #include <string>
 #include <vector>
@@ -420,6 +421,157 @@ Verdict drift_case(const Corner& corner, int code, bool faster)
                 format(", rail %.0f, final step %.0f", rail, out.step)};
 }
 
+struct VoteStep {
+    double delay_cycles = -1;
+    int code_before = -1;
+    int code_after = -1;
+    bool moved_before = false;
+};
+
+// the logic alone on a ring at exactly 500 MHz, behind the model's demux stand-in: clk250 toggles 50 ps
+// after ph6, clk125 follows a rising clk250 by 400 ps, and ring periods m and m + 1 reach dq and eq 150 ps
+// after ph6 of period m + 2, so the clk250 edge after ph6 of period m + 3 reads them, as the demux bench
+// requires. Every sample is 0 before the edge sample step_sample and 1 from it on, a single late crossing.
+VoteStep vote_step(long step_sample, int kick_gain, int start_code)
+{
+    constexpr long tick_ps = 50;
+    constexpr long phase_ps = 250;
+    constexpr long clk125_period_ps = 8000;
+    constexpr long reference_half_ps = 4000;
+    constexpr long release_ps = 100000;
+    constexpr long divider_ps = 50;
+    constexpr long clk125_ps = 400;
+    constexpr long word_ps = 150;
+    constexpr long watch_ps = 8 * clk125_period_ps;
+    const long step_ps = step_sample * phase_ps;
+
+    Logic logic;
+    LogicInputs in;
+    in.preset_valid = true;
+    in.preset_range = 4;
+    in.preset_band = search_band;
+    in.preset_code = start_code;
+    in.preset_integral = std::uint32_t(start_code) << 8;
+    for (int k = 0; k < 8; ++k)
+        in.preset_trim |= std::uint64_t(32) << (6 * k);
+    in.preset_locked = true;
+    in.kick_gain = kick_gain;
+    in.por_n = true;
+    logic.eval(in, 0);
+    in.por_n = false;
+    logic.eval(in, 0);
+
+    bool divider = false;
+    bool clk125 = false;
+    long clk250_at = -1;
+    long clk125_at = -1;
+    long word_at = -1;
+    std::uint8_t word_data = 0;
+    std::uint8_t word_edge = 0;
+    std::uint8_t period_data = 0;
+    std::uint8_t period_edge = 0;
+    std::deque<std::pair<std::uint8_t, std::uint8_t>> periods;
+
+    VoteStep result;
+    for (long t = 0; t <= step_ps + watch_ps; t += tick_ps) {
+        bool changed = false;
+        if (t > 0 && t % reference_half_ps == 0) {
+            in.clk_ref = !in.clk_ref;
+            changed = true;
+        }
+        if (t == release_ps) {
+            in.por_n = true;
+            changed = true;
+        }
+        if (t == clk250_at) {
+            in.clk250 = divider;
+            changed = true;
+        }
+        if (t == clk125_at) {
+            in.clk125 = clk125;
+            changed = true;
+        }
+        if (t == word_at) {
+            in.dq = word_data;
+            in.eq = word_edge;
+            changed = true;
+        }
+
+        // slicer samples, d0 e0 d1 e1 d2 e2 d3 e3 on ph0 to ph7
+        if (t % phase_ps == 0) {
+            const long sample = t / phase_ps;
+            const int phase = int(sample % 8);
+            const int lane = phase / 2;
+            const int bit = sample >= step_sample ? 1 : 0;
+            std::uint8_t& bits = phase % 2 == 0 ? period_data : period_edge;
+            bits = std::uint8_t((bits & ~(1 << lane)) | (bit << lane));
+            if (phase == 7) {
+                periods.emplace_back(period_data, period_edge);
+                if (periods.size() > 2)
+                    periods.pop_front();
+            }
+            if (phase == 6 && logic.outputs().rstn) {
+                divider = !divider;
+                clk250_at = t + divider_ps;
+                if (divider) {
+                    clk125 = !clk125;
+                    clk125_at = t + clk125_ps;
+                } else if (periods.size() == 2) {
+                    word_at = t + word_ps;
+                    word_data = std::uint8_t(periods[0].first | (periods[1].first << 4));
+                    word_edge = std::uint8_t(periods[0].second | (periods[1].second << 4));
+                }
+            }
+        }
+
+        if (!changed)
+            continue;
+        const int code = logic.eval(in, t * 1e-12).code;
+        if (t < release_ps)
+            continue;
+        if (t < step_ps) {
+            result.moved_before |= code != start_code;
+            result.code_before = code;
+        } else if (result.delay_cycles < 0 && code != result.code_before) {
+            result.delay_cycles = double(t - step_ps) / clk125_period_ps;
+            result.code_after = code;
+        }
+    }
+    return result;
+}
+
+// one late crossing at each of the 16 positions of a word, timed from its edge sample to the code it moves.
+// The mean is the delay from the word's centre, which the limit holds.
+Verdict latency_case()
+{
+    // 600 ns, well after the loop applies its first vote
+    constexpr long first_step_sample = 2401;
+    constexpr double limit_cycles = 3;
+    constexpr int kick_gain = 2;
+    constexpr int start_code = 512;
+    double total = 0;
+    double lowest = 1e9;
+    double highest = -1e9;
+    bool moved = true;
+    bool quiet = true;
+    for (long k = 0; k < 16; ++k) {
+        const VoteStep step = vote_step(first_step_sample + 2 * k, kick_gain, start_code);
+        quiet = quiet && !step.moved_before && step.code_before == start_code;
+        moved = moved && step.delay_cycles >= 0 && step.code_after == start_code + kick_gain;
+        total += step.delay_cycles;
+        lowest = std::min(lowest, step.delay_cycles);
+        highest = std::max(highest, step.delay_cycles);
+    }
+    const double mean = total / 16;
+    const bool pass = quiet && moved && mean <= limit_cycles;
+    return {"vote_to_code_latency", pass,
+            format("%.3f clk125 cycles from a late crossing's edge sample to the code, mean over the 16 crossings of a "
+                   "word (%.3f to %.3f)",
+                   mean, lowest, highest) +
+                format(", limit %.0f, code held at %.0f before each crossing %.0f", limit_cycles, start_code, quiet) +
+                format(", moved by +%.0f at each %.0f", kick_gain, moved)};
+}
+
 }
 
 int main(int argc, char** argv)
@@ -463,6 +615,7 @@ int main(int argc, char** argv)
         [&] { return drift_case(corner, 682, false); },
         [&] { return drift_case(corner, 342, false); },
         [&] { return drift_case(corner, 682, true); },
+        [&] { return latency_case(); },
     };
     int failures = 0;
     for (const auto& run : cases) {

@@ -83,6 +83,18 @@ def test_required_cases_must_be_in_the_log():
         logic_bench.summary(RESET_CLEAN, MODEL_LOG, 1.0, ("drift_342_to_rail_0", "drift_to_rail"))
 
 
+def test_log_without_the_latency_case_fails():
+    others = [name for name in logic_bench.REQUIRED_CASES if name != "vote_to_code_latency"]
+    verdicts = "".join(f"# {name}: pass, held\n" for name in others)
+    text = verdicts + MODEL_LOG.replace("cases = 3", f"cases = {3 + len(others)}")
+    assert "vote_to_code_latency" in logic_bench.REQUIRED_CASES
+    with pytest.raises(logic_bench.BenchError, match="no case vote_to_code_latency$"):
+        logic_bench.summary(RESET_CLEAN, text, 1.0, logic_bench.REQUIRED_CASES)
+    latency = "# vote_to_code_latency: pass, 2.550 clk125 cycles\n"
+    text = verdicts + latency + MODEL_LOG.replace("cases = 3", f"cases = {4 + len(others)}")
+    assert figures(logic_bench.summary(RESET_CLEAN, text, 1.0, logic_bench.REQUIRED_CASES))["failures"] == "1"
+
+
 def test_clean_parts_read_zero():
     assert figures(logic_bench.summary(RESET_CLEAN, MODEL_LOG, 1.0))["reset_unknowns"] == "0"
 

@@ -94,7 +94,7 @@ A restart, a code write in phase or track and a time-out abort the engine togeth
 
 **Phase and track.** The loop is closed and the counter runs back to back over 1024 cycles. Each 256-word vote window (2.05 µs, one period of the 500 kHz jitter) gives the late and early crossings and the glitches, edge samples that differ from two equal neighbouring data bits. A window is good when it holds at least 512 transitions, late and early differ by at most an eighth of them, and the glitches are at most 1/256 of them. Lock is declared after two good windows in a row, the first window after the loop closes not counted, when the last count is within 2 of 2048 (about 1000 ppm of the reference). In track, lock is dropped after two consecutive windows with fewer than 512 transitions or with late and early differing by more than three quarters of them, well above the 46% one-sided share that the specified jitter causes for part of a period. Loss of lock or the rail flag returns to band, which searches the range again from 4. A snapshot request that clk250 does not answer within 40 cycles returns to start. With locked low (a preset without lock) track declares lock as phase does.
 
-A loop that slips steadily keeps its votes nearly balanced, because the phase sweeps the whole UI, but its data samplers pass the crossings once a slip and produce glitches there. A locked loop produces none, with or without the specified jitter. Because the ring must be within about 1000 ppm of the reference, a far end outside that range is never declared locked, even after the loop has pulled in.
+A loop that slips steadily keeps its votes nearly balanced, because the phase sweeps the whole UI, but its data samplers pass the crossings once a slip and produce glitches there. A locked loop produces none, with or without the specified jitter. The frequency check counts the ring once, when the windows first balance, and track does not count again. A far end 3000 ppm off is never declared locked in the logic bench's cases, but a hand run of the logic at typ on the bench's inputs (not kept) declared a far end at +1500 ppm locked at 81.5 µs, because its count was taken while the loop was still pulling in. A count repeated in track is not built, and stands in the pending list as lock_frequency_recheck.
 
 ## Preset
 
@@ -121,6 +121,8 @@ The integral step is 4/256 = 2^-6 LSB a vote. The code uses the integral and sig
 ## Latency
 
 The code changes at the first rising edge of clk125 after the word is captured, 1.27 clk125 cycles after the clk250 edge at which the logic reads the word's second half (Icarus bench). With the transistor demux in front, the code follows the slicer sample of the word's last bit by 2.09 clk125 cycles at the typical corner (2.12 at slow) and that of its first bit by 3.03 (3.06 at slow), about 2.6 on average over the word (`tools/demux_logic_check.py`, schematic demux, first-cut logic with the same capture path).
+
+The logic bench holds this latency in its case vote_to_code_latency (`signoff sim signoff/gauro.toml logic`, Verilated logic behind the model's demux stand-in, which reads ring periods m and m + 1 at the clk250 edge after ph6 of period m + 3 as the demux bench does). A single late crossing, placed in turn at each of the 16 positions of a word, moves the code by the kick 2.08 to 3.02 clk125 cycles after its edge sample, 2.55 on average, and the case fails when the average exceeds three cycles. The path holds the demux's delay, the half-word and pair registers on clk250, the word register and the code register on clk125, so one more clk125 register in it gives 3.55 (`tests/faults/vote_register.patch`, which registers the vote in the detector).
 
 ## PRBS checker
 
