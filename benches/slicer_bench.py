@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Slicer offset bench, run by signoff for each corner and mismatch sample."""
 
+import argparse
 import math
 import os
 import re
@@ -27,6 +28,10 @@ LEVEL_STEPS = 6
 RING_EDGE = 120e-12
 # read q this long after its clock edge, and change the controls 50 ps later
 READ_DELAY = 0.95e-9
+# the ctle output is averaged over this window, centred where ph0 samples and inside the 2 ns that a
+# level is held, because at that instant it rides on the slicer's own clock-edge kickback, which moves
+# it by 1 to 1.6 mV within 50 ps and with the decisions that the slicers hold
+MEAN_WINDOW = 1e-9
 MINUTES = 4
 LOG = "slicer.log"
 # ngspice can step over a "stop when time =" and run on to the end, so a run that passed a stop is made
@@ -200,7 +205,15 @@ def control(supply, shift=0.0):
                   f"meas tran inn_now find v(inn) {at}",
                   "let vout = outp_now - outn_now",
                   "let vin = inp_now - inn_now",
-                  f"echo level_step $&level $&decision {supply:g} $&vout $&vin",
+                  f"let window_start = clock_at - {MEAN_WINDOW / 2:g}",
+                  f"let window_end = clock_at + {MEAN_WINDOW / 2:g}",
+                  "meas tran outp_mean avg v(outp) from=$&window_start to=$&window_end",
+                  "meas tran outn_mean avg v(outn) from=$&window_start to=$&window_end",
+                  "meas tran inp_mean avg v(inp) from=$&window_start to=$&window_end",
+                  "meas tran inn_mean avg v(inn) from=$&window_start to=$&window_end",
+                  "let out_mean = outp_mean - outn_mean",
+                  "let in_mean = inp_mean - inn_mean",
+                  f"echo level_step $&level $&decision {supply:g} $&vout $&vin $&out_mean $&in_mean",
                   f"if decision gt {half:g}",
                   "  let high = level",
                   "else",
@@ -325,18 +338,47 @@ def figures(folder):
             "resolution_mv": result["resolution"] * 1e3}
 
 
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"]).resolve()
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_VDD is not set to a number") from None
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    check_inputs(Path(header).read_text(), Path(netlist).read_text(), env["SIGNOFF_PROCESS"], supply)
+def sample_inputs(run):
+    """Header, cell netlist, MOS corner and supply of one sample from the run folder that signoff left."""
+    header, netlist = Path(run) / "header.spice", Path(run) / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    text = header.read_text()
+    processes = set(re.findall(r"\smos_(tt|ss|ff|sf|fs)(?:_mismatch)?\b", text))
+    supplies = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M | re.I)
+    if len(processes) != 1 or len(supplies) != 1:
+        raise BenchError(f"{header}: no single MOS corner and vdd ({sorted(processes)}, {supplies})")
+    return str(header.resolve()), str(netlist.resolve()), processes.pop(), float(supplies[0])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Slicer offset bench, run by signoff for each corner and sample.")
+    parser.add_argument("--again", metavar="RUN",
+                        help="run one sample again outside signoff, from the header and cells in its run folder")
+    parser.add_argument("--out", metavar="FOLDER", help="run folder for --again")
+    options = parser.parse_args(arguments)
+
+    if options.again:
+        if not options.out:
+            parser.error("--again needs --out")
+        folder = Path(options.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, process, supply = sample_inputs(options.again)
+        startup = spice_run.kit_startup(folder / "startup")
+    else:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"]).resolve()
+        try:
+            supply = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise BenchError("SIGNOFF_VDD is not set to a number") from None
+        header, netlist, process = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_PROCESS"]
+        startup = None
+    check_inputs(Path(header).read_text(), Path(netlist).read_text(), process, supply)
     include = write_transmitter(folder, stop_time())
     for shift in STOP_SHIFTS:
-        spice_run.run(folder, "slicer", deck(header, netlist, include, supply, shift), minutes=MINUTES)
+        spice_run.run(folder, "slicer", deck(header, netlist, include, supply, shift), minutes=MINUTES, env=startup)
         if MISSED_STOP not in (folder / LOG).read_text(errors="replace"):
             break
         print(f"# the run passed a stop with the stops {shift * 1e12:.0f} ps later; run again")

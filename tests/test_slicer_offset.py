@@ -30,21 +30,24 @@ def trim_log(threshold_at_code):
     return lines
 
 
-def level_log(threshold_out, ctle_offset_out, gain=1.2, input_at_zero=2e-4, steps=12, span=0.2):
+def level_log(threshold_out, ctle_offset_out, gain=1.2, input_at_zero=2e-4, steps=12, span=0.2, kick=None):
     """Log lines of the threshold search on a ctle of the given gain and output offset, driven
-    through a divider of 0.5 from the level, with a slicer flipping at threshold_out."""
-    low, high, level, lines = -span, span, 0.0, []
+    through a divider of 0.5 from the level, with a slicer flipping at threshold_out. The output
+    at the clock edge differs from the window mean by kick(previous decision), if given."""
+    low, high, level, lines, before = -span, span, 0.0, [], None
     for step in range(steps):
         if step:
             level = (low + high) / 2
         v_in = 0.5 * level + input_at_zero
         v_out = gain * v_in + ctle_offset_out
+        out_at = v_out + (kick(before) if kick else 0.0)
         one = v_out > threshold_out
-        lines.append(f"level_step {level:.9g} {1.2 if one else 0.0} 1.2 {v_out:.9g} {v_in:.9g}")
+        lines.append(f"level_step {level:.9g} {1.2 if one else 0.0} 1.2 {out_at:.9g} {v_in:.9g} {v_out:.9g} {v_in:.9g}")
         if one:
             high = level
         else:
             low = level
+        before = one
     return lines
 
 
@@ -72,11 +75,12 @@ def test_residual_does_not_depend_on_step_order():
 
 
 def test_bracket_takes_the_nearest_steps_in_either_order():
-    lines = ["level_step 0 0 1.2 0.0 0.0",
-             "level_step 0.02 1.2 1.2 0.020 0.010",
-             "level_step 0.01 1.2 1.2 0.010 0.005",
-             "level_step 0.004 0 1.2 0.004 0.002",
-             "level_step 0.002 0 1.2 0.002 0.001"]
+    # the outputs at the clock edge lie off the means, which alone must count
+    lines = ["level_step 0 0 1.2 0.003 0.0 0.0 0.0",
+             "level_step 0.02 1.2 1.2 0.024 0.010 0.020 0.010",
+             "level_step 0.01 1.2 1.2 0.008 0.005 0.010 0.005",
+             "level_step 0.004 0 1.2 0.001 0.002 0.004 0.002",
+             "level_step 0.002 0 1.2 0.006 0.001 0.002 0.001"]
     for order in (lines, [lines[0]] + lines[:0:-1]):
         result = offset.residual(offset.parse_log("\n".join(order))[1])
         assert result["flip_out"] == pytest.approx(0.007)
@@ -100,42 +104,50 @@ def test_trim_search_flags_both_rails():
 
 
 def test_recorded_run_gives_its_offset():
-    # typical, sample 1, from a run of the bench's deck: the flip lies between the steps at
-    # -1.523 mV and -1.155 mV, the gain is 1.007 and the last four steps give 0.962, 0.979,
-    # 0.993 and 1.056 mV at zero input
+    # typical, sample 1, from a run of the bench's deck: the flip lies between the steps whose
+    # means are 1.645 and 1.999 mV, the gain is 1.006 and the last four steps put the output at
+    # zero input at 0.567, 0.545, 0.622 and 0.624 mV
     trims, levels = offset.parse_log((CASES / "slicer_log_typ.txt").read_text())
-    assert offset.trim_result(trims) == (37, False)
+    assert offset.trim_result(trims) == (42, False)
     result = offset.residual(levels)
-    assert result["flip_out"] == pytest.approx(-1.339e-3, abs=0.001e-3)
-    assert result["gain"] == pytest.approx(1.007, abs=0.001)
-    assert result["zero_out"] == pytest.approx(0.987e-3, abs=0.002e-3)
-    assert result["offset"] == pytest.approx(-2.326e-3, abs=0.003e-3)
+    assert result["flip_out"] == pytest.approx(1.822e-3, abs=0.001e-3)
+    assert result["gain"] == pytest.approx(1.006, abs=0.001)
+    assert result["zero_out"] == pytest.approx(0.595e-3, abs=0.002e-3)
+    assert result["offset"] == pytest.approx(1.228e-3, abs=0.003e-3)
 
 
-def test_recorded_run_with_unsettled_early_steps():
-    # typical, sample 3: the two large early steps lie 0.3 mV off the others, and the flip lies
-    # between 5.775 mV and 6.087 mV
+def test_recorded_run_with_an_unsettled_first_step():
+    # typical, sample 6, the worst of its corner: the first step, one period after calibration,
+    # lies 0.28 mV below the others, and the flip lies between means of -3.543 and -3.194 mV
     _, levels = offset.parse_log((CASES / "slicer_log_early_steps.txt").read_text())
     result = offset.residual(levels)
-    assert result["flip_out"] == pytest.approx(5.931e-3, abs=0.001e-3)
-    assert result["zero_out"] == pytest.approx(7.272e-3, abs=0.002e-3)
-    assert result["offset"] == pytest.approx(-1.341e-3, abs=0.003e-3)
+    assert result["flip_out"] == pytest.approx(-3.369e-3, abs=0.001e-3)
+    assert result["zero_out"] == pytest.approx(1.909e-3, abs=0.002e-3)
+    assert result["offset"] == pytest.approx(-5.278e-3, abs=0.003e-3)
 
 
-def test_recorded_run_whose_output_jumps_with_the_decisions():
-    # typical, sample 11: the step at 1.09 mV open circuit reads 0.8 mV below the others,
-    # because the other slicers decided otherwise there
-    _, levels = offset.parse_log((CASES / "slicer_log_kickback.txt").read_text())
+def test_recorded_run_whose_output_at_the_edge_spreads():
+    # fast, sample 4: at the clock edge the last four steps put the output at zero input 3.23 to
+    # 5.01 mV, the step after a 1 lowest, while their window means agree within 0.04 mV. The flip
+    # lies between means of 2.128 and 2.410 mV.
+    text = (CASES / "slicer_log_fast_sample_4.txt").read_text()
+    trims, levels = offset.parse_log(text)
+    assert offset.trim_result(trims) == (29, False)
     result = offset.residual(levels)
-    assert result["flip_out"] == pytest.approx(3.429e-3, abs=0.001e-3)
-    assert abs(result["offset"]) == pytest.approx(0.385e-3, abs=0.003e-3)
+    assert result["flip_out"] == pytest.approx(2.269e-3, abs=0.001e-3)
+    assert result["gain"] == pytest.approx(1.048, abs=0.001)
+    assert result["zero_out"] == pytest.approx(3.779e-3, abs=0.002e-3)
+    assert result["offset"] == pytest.approx(-1.509e-3, abs=0.003e-3)
+    at_edge = [dict(step, v_out=step["out_at"], v_in=step["in_at"]) for step in levels]
+    with pytest.raises(offset.OffsetError, match="not known"):
+        offset.residual(at_edge)
 
 
-def steps_with(changes):
-    lines = level_log(3e-3, 1e-3, span=0.05, steps=8)
+def steps_with(changes, kick=None):
+    lines = level_log(3e-3, 1e-3, span=0.05, steps=8, kick=kick)
     for index, change in changes.items():
         words = lines[index].split()
-        words[4] = f"{float(words[4]) + change:.9g}"
+        words[6] = f"{float(words[6]) + change:.9g}"
         lines[index] = " ".join(words)
     return offset.parse_log("\n".join(lines))[1]
 
@@ -148,12 +160,29 @@ def test_first_step_and_one_late_outlier_do_not_move_the_zero():
 def test_last_steps_that_disagree_fail():
     with pytest.raises(offset.OffsetError, match="not known"):
         offset.residual(steps_with({-1: 2e-3}))
+    with pytest.raises(offset.OffsetError, match="not known"):
+        offset.residual(steps_with({-1: -0.8e-3, -3: 0.8e-3}))
+
+
+def test_kickback_at_the_clock_edge_does_not_move_the_residual():
+    # as at fast sample 4: the output at the clock edge reads 1.6 mV low after a 1 and 0.2 mV
+    # high after a 0, so the last four steps spread by 1.8 mV there, while the means agree
+    def kick(before):
+        return -1.6e-3 if before else 0.2e-3
+
+    levels = steps_with({}, kick=kick)
+    edge_zeros = [step["out_at"] - 1.2 * step["in_at"] for step in levels[-offset.ZERO_STEPS:]]
+    assert max(edge_zeros) - min(edge_zeros) == pytest.approx(1.8e-3, abs=1e-6)
+    result = offset.residual(levels)
+    assert result == pytest.approx(offset.residual(steps_with({})))
+    assert result["zero_out"] == pytest.approx(1e-3, abs=1e-6)
+    assert result["offset"] == pytest.approx(2e-3, abs=0.1e-3)
 
 
 def test_gain_out_of_range_fails():
     lines = [line.split() for line in level_log(3e-3, 1e-3, span=0.05, steps=8)]
     for words in lines:
-        words[4] = f"{3 * float(words[4]):.9g}"
+        words[6] = f"{3 * float(words[6]):.9g}"
     _, levels = offset.parse_log("\n".join(" ".join(words) for words in lines))
     with pytest.raises(offset.OffsetError, match="gain"):
         offset.residual(levels)
@@ -170,8 +199,11 @@ def test_short_or_missing_steps_fail():
         offset.trim_result(trims)
     with pytest.raises(offset.OffsetError, match="at least 5"):
         offset.residual([])
-    with pytest.raises(offset.OffsetError, match="expected 5 numbers"):
-        offset.parse_log("level_step 0 1.2 1.2 0.001")
+    with pytest.raises(offset.OffsetError, match="expected 7 numbers"):
+        offset.parse_log("level_step 0 1.2 1.2 0.001 0.0 0.001")
+    # a log of the bench before the window means
+    with pytest.raises(offset.OffsetError, match="expected 7 numbers"):
+        offset.parse_log("level_step 0 1.2 1.2 0.001 0.0")
 
 
 def test_flip_outside_range_fails():
@@ -198,6 +230,21 @@ def test_bench_schedule_reads_every_step():
     stops = [float(line.split("=")[-1]) for line in deck if line.startswith("stop when")]
     assert stops == sorted(stops)
     assert levels[0] > trims[-1][-1] + slicer_bench.SETTLE_EDGES
+
+
+def test_mean_window_lies_inside_the_held_level():
+    # ph0 samples 0.18 to 0.30 ns after the node edge over the corners; with 0.1 ns either side
+    # the window must start at least 0.5 ns after the level changes and end before q is read
+    deck = slicer_bench.control(1.2)
+    stops = [float(line.split("=")[-1]) for line in deck if line.startswith("stop when")]
+    half = slicer_bench.MEAN_WINDOW / 2
+    assert half >= 0.4e-9
+    for index in slicer_bench.schedule()[1]:
+        edge = slicer_bench.edge(index)
+        change = max(stop for stop in stops if stop < edge)
+        assert edge + 0.08e-9 - half > change + 0.5e-9
+        assert edge + 0.4e-9 + half < edge + slicer_bench.READ_DELAY
+    assert sum("avg v(" in line for line in deck) == 4 * len(slicer_bench.schedule()[1])
 
 
 HEADER = """* typ sample 3
@@ -229,6 +276,24 @@ def test_inputs_fail_on_a_wrong_corner_or_supply():
 def test_inputs_fail_on_a_missing_block():
     with pytest.raises(slicer_bench.BenchError, match="no complete subcircuit ctle"):
         slicer_bench.check_inputs(HEADER, netlist(skip="ctle"), "tt", 1.2)
+
+
+def test_sample_inputs_come_from_the_run_folder(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER.replace("mos_tt_mismatch", "mos_ff_mismatch")
+                                           .replace("vdd=1.2", "vdd=1.26"))
+    with pytest.raises(slicer_bench.BenchError, match="cells.spice: no such file"):
+        slicer_bench.sample_inputs(tmp_path)
+    (tmp_path / "cells.spice").write_text(netlist())
+    header, cells, process, supply = slicer_bench.sample_inputs(tmp_path)
+    assert (Path(header).name, Path(cells).name, process, supply) == ("header.spice", "cells.spice", "ff", 1.26)
+    (tmp_path / "header.spice").write_text(HEADER + ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch\n")
+    with pytest.raises(slicer_bench.BenchError, match="no single MOS corner"):
+        slicer_bench.sample_inputs(tmp_path)
+
+
+def test_again_needs_a_run_folder_of_its_own():
+    with pytest.raises(SystemExit):
+        slicer_bench.main(["--again", str(CASES)])
 
 
 # figures of a run folder

@@ -3,10 +3,11 @@
 The bench's ngspice control loop echoes one line a step:
 
     trim_step WEIGHT CODE ONES VOTES
-    level_step LEVEL Q SUPPLY V_OUT V_IN
+    level_step LEVEL Q SUPPLY OUT_AT IN_AT OUT_MEAN IN_MEAN
 
 A trim step reads 1 when most of its decisions were 1. A level step reads 1 when q is above half
-the supply, and V_OUT and V_IN are the ctle's output and input differentials at its clock edge.
+the supply. OUT_AT and IN_AT are the ctle's output and input differentials where the slicer's clock
+crosses half the supply, and OUT_MEAN and IN_MEAN their means over the bench's window around it.
 """
 
 import math
@@ -49,10 +50,11 @@ def parse_log(text):
                 raise OffsetError(f"impossible vote count in {line!r}")
             trims.append({"weight": int(weight), "code": int(code), "one": 2 * ones > votes})
         elif words[0] == "level_step":
-            level, q, supply, v_out, v_in = _numbers(words[1:], 5, line)
+            level, q, supply, out_at, in_at, v_out, v_in = _numbers(words[1:], 7, line)
             if supply <= 0:
                 raise OffsetError(f"supply must be positive in {line!r}")
-            levels.append({"level": level, "one": q > supply / 2, "v_out": v_out, "v_in": v_in})
+            levels.append({"level": level, "one": q > supply / 2, "v_out": v_out, "v_in": v_in,
+                           "out_at": out_at, "in_at": in_at})
     return trims, levels
 
 
@@ -75,12 +77,14 @@ def trim_result(trims):
 def residual(levels):
     """Ctle output differential at the slicer's flip, less that at zero ctle input differential.
 
-    The flip lies midway between the highest level read as 0 and the lowest level read as 1, in
-    the output differential seen at those clock edges. The ctle gain is the slope of a straight
-    line through the output against the input over every step after the first. The output at
-    zero input is the median over the last steps of the output less the gain times the input,
-    because they come last after the end of calibration and move the level least, and the median
-    keeps a step whose output the other slicers' decisions moved from shifting it.
+    Every figure comes from the window means of a step, not from the values at the clock edge,
+    which ride on the slicer's own kickback and moved the output at zero input of single steps by
+    up to 1.8 mV. The flip lies midway between the highest level read as 0 and the lowest level
+    read as 1, in the mean output differential of those steps. The ctle gain is the slope of a
+    straight line through the output against the input over every step after the first. The
+    output at zero input is the median over the last steps of the output less the gain times the
+    input, because they come last after the end of calibration and move the level least, and the
+    median keeps one step that moved from shifting it.
     """
     if len(levels) < ZERO_STEPS + 1:
         raise OffsetError(f"need at least {ZERO_STEPS + 1} level steps, got {len(levels)}")

@@ -61,11 +61,21 @@ The bench runs one transient in one ngspice process through `tools/spice_run.py`
 
 1. With cal = 1 and the transmitter sending PRBS7, a binary search sets the trim from t5 down to t0, one decision a step.
 2. cal goes to 0 and the transmitter holds a steady differential level. One clock period later the level search starts.
-3. A binary search of the level (±35 mV open circuit at the transmitter, about ±17 mV at the CTLE input and output, seven decisions from level 0) finds where the decision flips with the final trim. The CTLE output and input differentials of a step are read where ph0 crosses half the supply, about 0.21 ns after the ring node falls, because that is the instant the slicer samples. The flip is midway between the CTLE output differentials of the two bracketing steps.
+3. A binary search of the level (±35 mV open circuit at the transmitter, about ±17 mV at the CTLE input and output, seven decisions from level 0) finds where the decision flips with the final trim. The CTLE output and input differentials of a step are averaged over 1 ns centred where ph0 crosses half the supply (0.19 to 0.29 ns after the ring node falls, over the corners), because that is the instant the slicer samples. The flip is midway between the mean CTLE outputs of the two bracketing steps.
 
-The residual offset is the flip less the CTLE output at zero input. The CTLE gain is the slope of a straight line through the CTLE output against its input over every level step after the first. The output at zero input is then the median, over the last four steps, of the output less the gain times the input. Those steps come last after the end of calibration and move the level least, so the CTLE has settled, while the first steps can lie 0.3 mV off the line. The other slicers' decisions also move the CTLE output through their kickback, by up to 0.8 mV in one sample of 16 at typical, and the median keeps one such step from shifting the result. The bench fails when the gain lies outside 0.5 to 3 or the last four steps spread by more than 1.5 mV. The magnitude of the residual is printed as `offset_trimmed_mv`. The bench also prints `trim_code`, `trim_at_rail` (1 when the search ends at code 0 or 63), `ctle_offset_out_mv` and `cpu_s`, and fails when ngspice fails, the run stops short, a measure fails, or the flip lies outside the level range. The figures come from the log alone (`figures` in the bench), which the unit tests read on recorded and made-up logs.
+The residual offset is the flip less the CTLE output at zero input. The CTLE gain is the slope of a straight line through the CTLE output against its input over every level step after the first. The output at zero input is then the median, over the last four steps, of the output less the gain times the input. Those steps come last after the end of calibration and move the level least, so the CTLE has settled, while the first step can lie 0.3 mV off the line. The flip less that zero is thus the gain times the CTLE input at the flip. The values at the crossing itself are logged but not used. They ride on the slicer's own clock-edge kickback, which moves the CTLE output by 1 to 1.6 mV within 50 ps depending on the decisions held by this slicer and the others, so at fast sample 4 the last four steps read 1.8 mV apart there while their means agreed within 0.04 mV (note Slicer zero estimate). The window starts 0.69 to 0.79 ns after the level changes and ends 0.16 to 0.27 ns before q is read. The bench fails when the gain lies outside 0.5 to 3 or the last four steps spread by more than 1.5 mV. The magnitude of the residual is printed as `offset_trimmed_mv`. The bench also prints `trim_code`, `trim_at_rail` (1 when the search ends at code 0 or 63), `ctle_offset_out_mv` and `cpu_s`, and fails when ngspice fails, the run stops short, a measure fails, or the flip lies outside the level range. The figures come from the log alone (`figures` in the bench), which the unit tests read on recorded and made-up logs. `python3 benches/slicer_bench.py --again RUN --out FOLDER` runs one sample again outside signoff, from the header and cells that signoff left in its run folder RUN, with the PDK's start-up file.
 
-Runs of `signoff sim signoff/gauro.toml slicer --corner C -j 1` on the schematic (runs typ and fast in `/work/runs/slicerbench`, and slow with `--samples 2` before the bench set `noopiter`, which left every typical and fast sample unchanged):
+With the window means, runs of `signoff sim signoff/gauro.toml slicer --corner C -j 1` on the schematic gave a figure for every sample and met the row at every corner run (run folders not kept):
+
+| Corner | Trim codes | Residual offset | Ctle output at zero input | CPU, 16 samples |
+|---|---|---|---|---|
+| typ | 17 to 42 | 0.11 to 5.28 mV (sample 6) | 0.14 to 6.98 mV | 686 s |
+| slow | 16 to 42 | 0.42 to 2.98 mV (sample 6) | 0.16 to 5.29 mV | 479 s |
+| fast | 18 to 41 | 0.13 to 2.93 mV (sample 7) | 0.36 to 8.89 mV | 655 s |
+
+Fast sample 4 reads 1.51 mV. The CPU times were taken at a load average of 4 to 5 on eight cores. The table that follows comes from the bench before the window means.
+
+Runs of `signoff sim signoff/gauro.toml slicer --corner C -j 1` on the schematic, typ and fast on the files of commit fb121db and slow with `--samples 2` on those of commit d405b63, before the bench set `noopiter`, which left every typical and fast sample unchanged (run folders not kept):
 
 | Corner | Samples | Trim codes | Residual offset | Ctle output at zero input | CPU a sample |
 |---|---|---|---|---|---|
