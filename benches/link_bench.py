@@ -59,6 +59,7 @@ SLICER_OWN_NOISE = 1.0e-3
 MODEL_BINARY = ROOT / "build" / "model" / "gauro_model"
 MODEL_MINUTES = 5
 MODEL_FIGURES = ("lock_time_us", "log10_ber_poles_low", "log10_ber_poles_high", "margin_ui_1e15")
+BATHTUB_HEADER = "aggressor_seed,shift_ui,log10_ber"
 
 
 class BenchError(RuntimeError):
@@ -420,7 +421,34 @@ def run_model(corner, inputs):
     figures = mi.read_figures(done.stdout, MODEL_FIGURES)
     if done.returncode == 0 and not start_file.is_file():
         raise BenchError(f"the model wrote no {start_file}")
+    if done.returncode == 0:
+        check_bathtub(out / "bathtub.csv")
     return figures, start_file if done.returncode == 0 else None
+
+
+def check_bathtub(path):
+    """The bathtub that margin_ui_1e15 is read from, as the model writes it: every row a number, and each
+    aggressor seed with its row at no shift. Returns the rows as (seed, shift_ui, log10_ber)."""
+    if not path.is_file():
+        raise BenchError(f"the model wrote no {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != BATHTUB_HEADER:
+        raise BenchError(f"{path}: the header must be {BATHTUB_HEADER}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            seed, shift, rate = int(fields[0]), float(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}:{number}: not a row of seed, shift and log10 rate: {line!r}") from None
+        if len(fields) != 3 or not (math.isfinite(shift) and math.isfinite(rate)) or rate > 0 or abs(shift) > 0.5:
+            raise BenchError(f"{path}:{number}: not a row of seed, shift and log10 rate: {line!r}")
+        rows.append((seed, shift, rate))
+    seeds = {seed for seed, _, _ in rows}
+    centred = {seed for seed, shift, _ in rows if shift == 0}
+    if not rows or seeds != centred:
+        raise BenchError(f"{path}: every aggressor seed needs its row at shift 0")
+    return rows
 
 
 def lane_stage(start_file, model):
@@ -454,7 +482,9 @@ def main(argv=None):
     try:
         corner = Corner()
         corner.check()
+        say(f"link bench: block runs at {corner.name}")
         inputs, blocks = measure_blocks(corner)
+        say(f"link bench: model at {corner.name}")
         model, start_file = run_model(corner, inputs)
         figures = {name: model[name] for name in MODEL_FIGURES}
         # the model's own cpu_s is left out, because cpu_model_s counts the same run
@@ -464,6 +494,7 @@ def main(argv=None):
         figures["cpu_s"] = time.process_time() - started + children_cpu()
         if options.stage == "lane":
             figures = {f"model_{name}": value for name, value in figures.items()}
+            say(f"link bench: lane at {corner.name}")
             figures |= lane_stage(start_file, model)
             figures["cpu_s"] = time.process_time() - started + children_cpu()
     except (BenchError, mi.InputError, spice_run.SpiceError, ValueError, OSError) as error:

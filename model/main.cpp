@@ -2,7 +2,11 @@
 #include <cstdio>
 #include <ctime>
 #include <filesystem>
+#include <fstream>
+#include <iomanip>
 #include <iostream>
+#include <sstream>
+#include <stdexcept>
 #include <string>
 
 #include "estimate.hpp"
@@ -18,6 +22,20 @@ constexpr double timed_out_us = 1000;
 constexpr double dither_window_s = 10e-6;
 constexpr double target_log10 = -15;
 constexpr int reset_band = 8;
+
+// A ring of -95 to -100 dBc/Hz at 1 MHz behind a 3 to 7 MHz loop leaves 0.004 to 0.012 UI rms of its own
+// jitter. The loop's bandwidth is not measured yet, so the estimate takes the pessimistic end.
+constexpr double ring_jitter_ui = 0.012;
+// worst phase spacing error of the extracted ring over its mismatch runs (ring_phase_spacing: 16.1 ps in CI of
+// 8b14701, 15.0 ps in CI of 366014e)
+constexpr double spacing_error_s = 16.1e-12;
+// The model's slicers carry the offset of one slicer without mismatch, which its calibration trims away.
+// Each slicer is given a residual after trim at the slicer_offset row's limit, which every sample of
+// the mismatch run must stay within (worst 5.14 mV in CI of 366014e, one sample without a figure).
+constexpr double residual_v = 12e-3;
+constexpr double bathtub_step_ui = 0.02;
+constexpr double bathtub_limit_ui = 0.5;
+constexpr double bathtub_closed_log10 = -1;
 
 struct Arguments {
     std::string folder;
@@ -59,6 +77,14 @@ std::string step_text(const Link& link, const LockResult& result)
     return text;
 }
 
+void write_text(const std::string& text, const std::string& path)
+{
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw std::runtime_error(path + ": write failed");
+}
+
 void figure(const std::string& name, double value, int decimals)
 {
     std::printf("%s = %.*f\n", name.c_str(), decimals, value);
@@ -79,6 +105,7 @@ int main(int argc, char** argv)
         return 2;
     }
     const Blocks& blocks = corner.blocks;
+    const double transmitter_jitter_ui = TxSettings().rj_ui;
 
     // eye at the ctle output
     Worst eye_width(false);
@@ -148,11 +175,16 @@ int main(int argc, char** argv)
     Worst rate_nominal(true);
     Worst margin(false);
     long rate_bits = 0;
+    std::ostringstream bathtub;
+    bathtub << std::fixed << std::setprecision(3) << "aggressor_seed,shift_ui,log10_ber\n";
     if (have_start) {
         for (int seed = 1; seed <= arguments.seeds; ++seed) {
             RateSettings settings;
             settings.aggressor_seed = seed;
             settings.pattern = arguments.pattern;
+            settings.ring_jitter_ui = ring_jitter_ui;
+            settings.spacing_error_s = spacing_error_s;
+            settings.residual_v = residual_v;
             settings.pole_scale = 0.75;
             RateRun low(corner, start, settings);
             rate_low.add(low.log10_rate(0));
@@ -162,8 +194,10 @@ int main(int argc, char** argv)
             settings.pole_scale = 1.0;
             RateRun nominal(corner, start, settings);
             rate_nominal.add(nominal.log10_rate(0));
-            const double seed_margin = nominal.margin_ui(target_log10);
+            const double seed_margin = nominal.margin_ui(target_log10, bathtub_step_ui, bathtub_limit_ui);
             margin.add(seed_margin);
+            for (const auto& [shift, rate] : nominal.bathtub(bathtub_step_ui, bathtub_limit_ui, bathtub_closed_log10))
+                bathtub << seed << "," << shift << "," << rate << "\n";
             rate_bits += low.bits();
             std::printf("# aggressor seed %d: log10 rate %.2f poles low, %.2f poles high, %.2f nominal, "
                         "margin %.3f UI\n", seed, low.log10_rate(0), high.log10_rate(0), nominal.log10_rate(0),
@@ -173,6 +207,7 @@ int main(int argc, char** argv)
                     start_steps.c_str());
         try {
             write_start_file(start, arguments.out + "/lane_start.txt");
+            write_text(bathtub.str(), arguments.out + "/bathtub.csv");
         } catch (const std::exception& error) {
             std::fprintf(stderr, "gauro_model: %s\n", error.what());
             return 2;
@@ -181,9 +216,12 @@ int main(int argc, char** argv)
         std::printf("# no run locked at +300 ppm, so no rate runs and no lane_start.txt\n");
     }
 
-    std::printf("# estimates assume %.2f mV rms slicer noise and 0.018 UI rms random jitter through the local "
-                "slope, 0.3 UIpp sinusoidal jitter at 500 kHz, +300 ppm, worst of %d aggressor phases\n",
-                blocks.slicer_noise_v_rms * 1e3, arguments.seeds);
+    std::printf("# estimates assume %.2f mV rms slicer noise, %.4f UI rms jitter (%.3f transmitter, %.3f ring), "
+                "%.1f ps phase spacing error toward each bit's nearer crossing, a %.1f mV residual on each slicer "
+                "in its worse direction, 0.3 UIpp sinusoidal jitter at 500 kHz, +300 ppm, worst of %d aggressor "
+                "phases; bathtub at nominal poles in bathtub.csv\n",
+                blocks.slicer_noise_v_rms * 1e3, combined_jitter(transmitter_jitter_ui, ring_jitter_ui),
+                transmitter_jitter_ui, ring_jitter_ui, spacing_error_s * 1e12, residual_v * 1e3, arguments.seeds);
     std::printf("# corner %s\n", blocks.corner.c_str());
     figure("lock_time_us", lock_us.value(), 2);
     figure("log10_ber_poles_low", rate_low.value(), 2);
@@ -200,7 +238,11 @@ int main(int argc, char** argv)
         figure("range_kept", start.preset.range, 0);
     figure("rate_bits_per_run", double(rate_bits / arguments.seeds), 0);
     figure("estimate_noise_mv_rms", blocks.slicer_noise_v_rms * 1e3, 3);
-    figure("estimate_rj_ui_rms", 0.018, 3);
+    figure("estimate_rj_ui_rms", transmitter_jitter_ui, 3);
+    figure("estimate_ring_jitter_ui_rms", ring_jitter_ui, 3);
+    figure("estimate_jitter_ui_rms", combined_jitter(transmitter_jitter_ui, ring_jitter_ui), 4);
+    figure("estimate_spacing_error_ps", spacing_error_s * 1e12, 1);
+    figure("estimate_residual_mv", residual_v * 1e3, 1);
     figure("cpu_s", double(std::clock()) / CLOCKS_PER_SEC, 1);
     return have_start ? 0 : 1;
 }

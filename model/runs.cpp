@@ -15,6 +15,9 @@ constexpr int register_control = 0x1f;
 constexpr int control_restart = 1 << 15;
 constexpr int eye_rows = 254;
 constexpr int eye_start_ui = 32;
+// a bit's crossings are searched a whole unit interval either way, past every bathtub shift
+constexpr double window_step_ui = 1.0 / 16;
+constexpr double window_reach_ui = 1.0;
 }
 
 LineEye line_eye(const Corner& corner, double pole_scale, std::uint64_t aggressor_seed, int pattern,
@@ -150,7 +153,7 @@ LinkOptions rate_options(const StartState& start, const RateSettings& settings, 
 }
 
 RateRun::RateRun(const Corner& corner, const StartState& start, const RateSettings& settings)
-    : corner_(corner), eye_(line_eye(corner, settings.pole_scale, settings.aggressor_seed, settings.pattern)),
+    : eye_(line_eye(corner, settings.pole_scale, settings.aggressor_seed, settings.pattern)),
       link_(corner, rate_options(start, settings, corner, eye_.delay_s))
 {
     link_.run_until(settings.settle_s);
@@ -166,27 +169,48 @@ RateRun::RateRun(const Corner& corner, const StartState& start, const RateSettin
         const long index = std::lround((arrival - victim.sinusoidal_shift(arrival)) / ui - victim.phase_ui());
         bits_.push_back(victim.bit(index));
     }
+
+    // the waveform carries no random jitter, which enters through the distance to each crossing instead
+    EstimateAssumptions assumptions;
+    assumptions.jitter_s = combined_jitter(link_.options().tx.rj_ui, settings.ring_jitter_ui) * ui;
+    assumptions.noise_v = corner.blocks.slicer_noise_v_rms;
+    assumptions.spacing_s = settings.spacing_error_s;
+    std::vector<SampledBit> bits;
+    for (std::size_t k = 0; k < samples_.size(); ++k)
+        bits.push_back({samples_[k].time, samples_[k].slicer, samples_[k].threshold, bits_[k]});
+    estimate_ = std::make_unique<BitEstimate>([this](double t) { return link_.line().voltage(t, false); },
+                                              std::move(bits), assumptions, settings.residual_v,
+                                              window_step_ui * ui, window_reach_ui * ui);
 }
 
-// random jitter enters through the slope, so the waveform here carries none
 double RateRun::log10_rate(double shift_ui)
 {
-    const double ui = link_.unit_interval();
-    const double jitter_s = link_.options().tx.rj_ui * ui;
-    const double noise = corner_.blocks.slicer_noise_v_rms;
-    RateEstimate estimate;
-    for (std::size_t k = 0; k < samples_.size(); ++k) {
-        const double t = samples_[k].time + shift_ui * ui;
-        const double signal = link_.line().voltage(t, false) - samples_[k].threshold;
-        const double margin = bits_[k] ? signal : -signal;
-        estimate.add_margin(margin, decision_sigma(noise, link_.line().slope(t, false), jitter_s));
-    }
-    return estimate.log10_mean();
+    const auto known = rates_.find(shift_ui);
+    if (known != rates_.end())
+        return known->second;
+    const double rate = estimate_->log10_rate(shift_ui * link_.unit_interval());
+    rates_[shift_ui] = rate;
+    return rate;
 }
 
-double RateRun::margin_ui(double target_log10)
+double RateRun::margin_ui(double target_log10, double step_ui, double limit_ui)
 {
-    return bathtub_margin([this](double shift) { return log10_rate(shift); }, target_log10, 0.02, 0.5);
+    return bathtub_margin([this](double shift) { return log10_rate(shift); }, target_log10, step_ui, limit_ui);
+}
+
+std::vector<std::pair<double, double>> RateRun::bathtub(double step_ui, double limit_ui, double closed_log10)
+{
+    std::vector<std::pair<double, double>> rows;
+    const int steps = static_cast<int>(std::floor(limit_ui / step_ui + 1e-9));
+    for (double direction : {-1.0, 1.0})
+        for (int k = direction < 0 ? 1 : 0; k <= steps; ++k) {
+            const double shift = direction * (k * step_ui);
+            rows.emplace_back(shift, log10_rate(shift));
+            if (rows.back().second >= closed_log10)
+                break;
+        }
+    std::sort(rows.begin(), rows.end());
+    return rows;
 }
 
 }

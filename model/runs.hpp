@@ -1,8 +1,13 @@
 #pragma once
 
+#include <array>
+#include <map>
+#include <memory>
 #include <string>
+#include <utility>
 #include <vector>
 
+#include "estimate.hpp"
 #include "eye.hpp"
 #include "link.hpp"
 
@@ -50,22 +55,29 @@ struct RateSettings {
     int pattern = 7;
     double settle_s = 4e-6;
     double measure_s = 8e-6;
+    double ring_jitter_ui = 0;
+    double spacing_error_s = 0;
+    double residual_v = 0;
 };
 
 class RateRun {
 public:
     RateRun(const Corner& corner, const StartState& start, const RateSettings& settings);
+    RateRun(const RateRun&) = delete;
+    RateRun& operator=(const RateRun&) = delete;
     double log10_rate(double shift_ui);
-    double margin_ui(double target_log10);
+    double margin_ui(double target_log10, double step_ui, double limit_ui);
+    // log10 of the rate at multiples of step_ui either way, out to the limit or the first that reaches closed_log10
+    std::vector<std::pair<double, double>> bathtub(double step_ui, double limit_ui, double closed_log10);
     long bits() const { return static_cast<long>(samples_.size()); }
-    double log10_rate_at_lock() { return log10_rate(0); }
 
 private:
-    const Corner& corner_;
     LineEye eye_;
     Link link_;
     std::vector<DataSample> samples_;
     std::vector<int> bits_;
+    std::unique_ptr<BitEstimate> estimate_;
+    std::map<double, double> rates_;
 };
 
 }

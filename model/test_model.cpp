@@ -124,7 +124,8 @@ void test_estimate()
     reversed.add_log(std::log(1e-10));
     near(reversed.log10_mean(), std::log10(0.5e-10), 1e-9, "mean, other order");
 
-    near(decision_sigma(3e-3, 4e9, 1e-12), 5e-3, 1e-12, "noise and jitter through the slope");
+    near(log_add(std::log(3e-200), std::log(1e-200)), std::log(4e-200), 1e-9, "sum of two logs");
+    near(combined_jitter(0.018, 0.012), 0.021633, 1e-6, "transmitter and ring jitter");
 
     // eye of 0.6 UI a side around an offset centre, 0.02 UI rms
     const double x15 = 7.941345;
@@ -137,6 +138,229 @@ void test_estimate()
     }
     auto closed = [](double) { return -3.0; };
     near(bathtub_margin(closed, -15, 0.02, 0.5), 0, 0, "bathtub of a closed eye");
+}
+
+// one bit between two neighbours of the other level, with straight edges
+struct Trapezoid {
+    double outer;   // level of the neighbours
+    double level;   // level of the bit
+    double start;   // the first edge leaves the outer level
+    double rise;    // duration of the first edge
+    double top;     // time at the bit's level
+    double fall;    // duration of the second edge
+
+    double operator()(double t) const
+    {
+        const double second = start + rise + top;
+        if (t <= start || t >= second + fall)
+            return outer;
+        if (t < start + rise)
+            return outer + (level - outer) * (t - start) / rise;
+        if (t <= second)
+            return level;
+        return level + (outer - level) * (t - second) / fall;
+    }
+    double first_crossing(double threshold) const { return start + rise * (threshold - outer) / (level - outer); }
+    double second_crossing(double threshold) const
+    {
+        return start + rise + top + fall * (level - threshold) / (level - outer);
+    }
+    double first_slope() const { return std::fabs(level - outer) / rise; }
+    double second_slope() const { return std::fabs(level - outer) / fall; }
+};
+
+constexpr double unit_interval = 500e-12;
+constexpr double walk_step = unit_interval / 16;
+constexpr double walk_reach = unit_interval;
+
+// the known answer: both jitter tails at the crossings, each with the noise through its own slope
+double expected_log(double left, double left_slope, double right, double right_slope, double margin_v,
+                    const EstimateAssumptions& assumptions)
+{
+    auto tail = [&](double distance, double slope) {
+        return q_function(distance / std::hypot(assumptions.jitter_s, assumptions.noise_v / slope));
+    };
+    double sum = tail(left, left_slope) + tail(right, right_slope);
+    if (assumptions.noise_v > 0)
+        sum += q_function(margin_v / assumptions.noise_v);
+    return std::log(sum);
+}
+
+double log_error_at(const Trapezoid& eye, double threshold, int bit, double instant, double shift,
+                    const EstimateAssumptions& assumptions)
+{
+    const BitWindow window = bit_window(eye, instant, threshold, bit, walk_step, walk_reach);
+    return log_bit_error(window, eye, threshold, bit, instant + shift, assumptions);
+}
+
+// a factor of 2 in the rate is 0.69 in its log, so a known answer is held to a tenth of that
+constexpr double log_tolerance = 0.07;
+
+void distinct(double answer, double wrong, const std::string& what)
+{
+    check(std::fabs(answer - wrong) > std::log(2.0), "the known answer tells " + what + " apart");
+}
+
+void test_trapezoid_flat_top()
+{
+    // the worst bit at typ: 326 mV on a flat top, each crossing 0.357 UI away
+    const double distance = 0.357 * unit_interval;
+    const Trapezoid eye{-0.326, 0.326, 0, 250e-12, 2 * distance - 250e-12, 250e-12};
+    const double instant = eye.first_crossing(0) + distance;
+    near(eye(instant), 0.326, 1e-9, "flat top sampled on its top");
+    EstimateAssumptions assumptions;
+    assumptions.jitter_s = 0.0216 * unit_interval;
+
+    const double answer = std::log(2 * q_function(distance / assumptions.jitter_s));
+    const double got = log_error_at(eye, 0, 1, instant, 0, assumptions);
+    near(got, answer, log_tolerance, "flat top gives Q(d/sigma) of its crossings");
+    // the slope at the instant is zero, so through it only the noise would count, and here it has none
+    check(got > std::log(1e-100), "flat top is not read through its zero slope");
+
+    assumptions.noise_v = 1.3e-3;
+    near(log_error_at(eye, 0, 1, instant, 0, assumptions),
+         expected_log(distance, eye.first_slope(), distance, eye.second_slope(), 0.326, assumptions), log_tolerance,
+         "flat top with slicer noise");
+
+    // a top of 5 mV is wide open in time, so the noise at the instant decides
+    const Trapezoid shallow{-0.005, 0.005, 0, 20e-12, 2 * distance - 20e-12, 20e-12};
+    const double shallow_instant = shallow.first_crossing(0) + distance;
+    const double shallow_answer = expected_log(distance, shallow.first_slope(), distance, shallow.second_slope(),
+                                               0.005, assumptions);
+    near(log_error_at(shallow, 0, 1, shallow_instant, 0, assumptions), shallow_answer, log_tolerance,
+         "shallow flat top through the noise at the instant");
+    near(shallow_answer, std::log(q_function(0.005 / 1.3e-3)), 0.01, "shallow flat top is set by the noise");
+}
+
+void test_trapezoid_unequal_edges()
+{
+    EstimateAssumptions assumptions;
+    assumptions.jitter_s = 0.0216 * unit_interval;
+    assumptions.noise_v = 10e-3;
+    assumptions.spacing_s = 10e-12;
+    const double steep = 60e-12;
+    const double shallow = 240e-12;
+    for (bool steep_first : {true, false}) {
+        const std::string order = steep_first ? "steep rise, shallow fall" : "shallow rise, steep fall";
+        const Trapezoid eye{-0.3, 0.3, 0, steep_first ? steep : shallow, 60e-12, steep_first ? shallow : steep};
+        const double left = eye.first_crossing(0);
+        const double right = eye.second_crossing(0);
+        const double instant = left + 80e-12;
+        const double to_right = right - instant;
+        check(to_right > 100e-12, order + ": the instant is off centre, nearer the first crossing");
+
+        // the spacing error moves the instant 10 ps toward the nearer crossing
+        const double moved = instant - assumptions.spacing_s;
+        const double answer = expected_log(80e-12 - 10e-12, eye.first_slope(), to_right + 10e-12, eye.second_slope(),
+                                           eye(moved), assumptions);
+        const double got = log_error_at(eye, 0, 1, instant, 0, assumptions);
+        near(got, answer, log_tolerance, order + ": Q of each crossing with its own slope");
+
+        const double swapped = expected_log(80e-12 - 10e-12, eye.second_slope(), to_right + 10e-12, eye.first_slope(),
+                                            eye(moved), assumptions);
+        distinct(answer, swapped, order + ": crossings swapped");
+        const double away = expected_log(80e-12 + 10e-12, eye.first_slope(), to_right - 10e-12, eye.second_slope(),
+                                         eye(instant + 10e-12), assumptions);
+        distinct(answer, away, order + ": spacing error toward the farther crossing");
+    }
+}
+
+void test_trapezoid_threshold()
+{
+    EstimateAssumptions assumptions;
+    assumptions.jitter_s = 0.0216 * unit_interval;
+    const double threshold = 10e-3;
+    for (int bit : {1, 0}) {
+        const std::string name = bit ? "a one" : "a zero";
+        const Trapezoid eye{bit ? -0.2 : 0.2, bit ? 0.2 : -0.2, 0, 200e-12, 60e-12, 200e-12};
+        const double instant = 0.5 * (eye.first_crossing(0) + eye.second_crossing(0));
+        const double left = instant - eye.first_crossing(threshold);
+        const double right = eye.second_crossing(threshold) - instant;
+        near(left, bit ? 125e-12 : 135e-12, 1e-15, name + ": distance to the 10 mV crossing");
+        const double answer = std::log(q_function(left / assumptions.jitter_s) + q_function(right / assumptions.jitter_s));
+        const double got = log_error_at(eye, threshold, bit, instant, 0, assumptions);
+        near(got, answer, log_tolerance, name + ": Q of the distance to the 10 mV crossings");
+        const double at_zero = std::log(2 * q_function(130e-12 / assumptions.jitter_s));
+        distinct(answer, at_zero, name + ": crossings taken at 0 V");
+    }
+}
+
+void test_trapezoid_shifted()
+{
+    EstimateAssumptions assumptions;
+    assumptions.jitter_s = 0.0216 * unit_interval;
+    assumptions.spacing_s = 5e-12;
+    const Trapezoid eye{-0.3, 0.3, 0, 100e-12, 200e-12, 100e-12};
+    const double left = eye.first_crossing(0);
+    const double right = eye.second_crossing(0);
+    const double instant = 0.5 * (left + right);
+    const double half = 0.5 * (right - left);
+    const double shift = 40e-12;
+    for (double direction : {1.0, -1.0}) {
+        const std::string name = direction > 0 ? "late" : "early";
+        const double answer = std::log(q_function((half - shift - 5e-12) / assumptions.jitter_s) +
+                                       q_function((half + shift + 5e-12) / assumptions.jitter_s));
+        const double got = log_error_at(eye, 0, 1, instant, direction * shift, assumptions);
+        near(got, answer, log_tolerance, name + " instant: Q of its own distances");
+        distinct(answer, log_error_at(eye, 0, 1, instant, 0, assumptions), name + " instant: an unshifted one");
+    }
+
+    // one bit alone: the margin at 1e-15 is its half width less the spacing error and 7.94 sigma
+    const BitWindow window = bit_window(eye, instant, 0, 1, walk_step, walk_reach);
+    auto rate = [&](double shift_ui) {
+        return log_bit_error(window, eye, 0, 1, instant + shift_ui * unit_interval, assumptions) / std::log(10.0);
+    };
+    const double x15 = 7.941345;
+    near(bathtub_margin(rate, -15, 0.02, 0.5), (half - 5e-12 - x15 * assumptions.jitter_s) / unit_interval, 2e-4,
+         "bathtub margin of one trapezoid bit");
+}
+
+void test_trapezoid_closed()
+{
+    EstimateAssumptions assumptions;
+    assumptions.jitter_s = 0.0216 * unit_interval;
+    const Trapezoid eye{-0.3, 0.3, 0, 100e-12, 200e-12, 100e-12};
+    const BitWindow wrong = bit_window(eye, 350e-12, 0, 0, walk_step, walk_reach);
+    check(!wrong.open, "a one read as a zero has no window");
+    near(log_bit_error(wrong, eye, 0, 0, 350e-12, assumptions), 0, 0, "a bit wrong at its instant counts as an error");
+    // a shift that carries the instant past a crossing is an error at least half the time
+    const double instant = 200e-12;
+    check(log_error_at(eye, 0, 1, instant, 180e-12, assumptions) > std::log(0.5), "an instant past the crossing");
+}
+
+// several trapezoid bits on two slicers, each slicer with its residual in its own worse direction
+void test_bit_estimate()
+{
+    EstimateAssumptions assumptions;
+    assumptions.jitter_s = 0.0216 * unit_interval;
+    const double residual = 20e-3;
+    // slicer 0 takes a one (hurt by a raised threshold), slicer 1 a zero (hurt by a lowered one)
+    const Trapezoid one{-0.2, 0.2, 0, 200e-12, 60e-12, 200e-12};
+    const Trapezoid zero{0.2, -0.2, 1e-9, 200e-12, 60e-12, 200e-12};
+    auto voltage = [&](double t) { return t < 0.9e-9 ? one(t) : zero(t); };
+    const double one_instant = 0.5 * (one.first_crossing(0) + one.second_crossing(0));
+    const double zero_instant = 0.5 * (zero.first_crossing(0) + zero.second_crossing(0));
+    const std::vector<SampledBit> bits{{one_instant, 0, 0, 1}, {zero_instant, 1, 0, 0}};
+    for (bool reversed : {false, true}) {
+        std::vector<SampledBit> ordered = bits;
+        if (reversed)
+            std::reverse(ordered.begin(), ordered.end());
+        const BitEstimate estimate(voltage, ordered, assumptions, residual, walk_step, walk_reach);
+        // a 20 mV residual at 2 mV/ps moves each crossing 10 ps toward the instant
+        const double each = 2 * q_function((130e-12 - 10e-12) / assumptions.jitter_s);
+        near(estimate.log10_rate(0) * std::log(10.0), std::log(each), log_tolerance,
+             std::string("each slicer's residual in its own worse direction") + (reversed ? ", reversed" : ""));
+        const double shifted = q_function((120e-12 - 30e-12) / assumptions.jitter_s);
+        near(estimate.log10_rate(30e-12) * std::log(10.0), std::log(shifted), log_tolerance,
+             std::string("both instants shifted alike") + (reversed ? ", reversed" : ""));
+    }
+
+    std::vector<std::array<RateEstimate, 2>> slicers(2);
+    slicers[0][0].add_log(std::log(1e-20));
+    slicers[0][1].add_log(std::log(1e-30));
+    slicers[1][0].add_log(std::log(1e-40));
+    slicers[1][1].add_log(std::log(1e-24));
+    near(log10_mean_worst_residual(slicers), std::log10((1e-20 + 1e-24) / 2), 1e-9, "worse sign per slicer");
 }
 
 void test_worst()
@@ -414,6 +638,12 @@ int main(int argc, char** argv)
     test_ctle();
     test_prbs();
     test_estimate();
+    test_trapezoid_flat_top();
+    test_trapezoid_unequal_edges();
+    test_trapezoid_threshold();
+    test_trapezoid_shifted();
+    test_trapezoid_closed();
+    test_bit_estimate();
     test_worst();
     test_lock_history();
     test_integral_code();

@@ -74,9 +74,15 @@ def test_searches_read_every_step_once():
     assert delays_from < stop - link_bench.DELAY_CYCLES * link_bench.RING_PERIOD
 
 
-def fake_model(tmp_path, status, write_start):
+BATHTUB = "aggressor_seed,shift_ui,log10_ber\n1,-0.020,-40.1\n1,0.000,-52.3\n1,0.020,-38.7\n2,0.000,-47.0\n"
+
+
+def fake_model(tmp_path, status, write_start, bathtub=BATHTUB):
     script = tmp_path / "gauro_model"
     start = 'mkdir -p "$3" && echo "band = 8" > "$3/lane_start.txt"' if write_start else "true"
+    if bathtub is not None:
+        (tmp_path / "bathtub_written.csv").write_text(bathtub)
+        start += f' && cp {tmp_path / "bathtub_written.csv"} "$3/bathtub.csv"'
     script.write_text(f"#!/bin/sh\n{start}\ncat {CASES / 'link_figures.txt'}\nexit {status}\n")
     script.chmod(0o755)
     return script
@@ -92,6 +98,33 @@ def test_model_figures_and_start_file(monkeypatch, tmp_path):
     monkeypatch.setattr(link_bench, "MODEL_BINARY", fake_model(tmp_path, 0, True))
     figures, start = link_bench.run_model(Folder(tmp_path), tmp_path)
     assert figures["lock_time_us"] == 71.5 and start.read_text() == "band = 8\n"
+
+
+def test_bathtub_rows_are_read_in_order_of_the_file(tmp_path):
+    path = tmp_path / "bathtub.csv"
+    path.write_text(BATHTUB)
+    rows = link_bench.check_bathtub(path)
+    assert rows[0] == (1, -0.02, -40.1) and rows[-1] == (2, 0.0, -47.0) and len(rows) == 4
+
+
+def test_model_without_its_bathtub_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(link_bench, "MODEL_BINARY", fake_model(tmp_path, 0, True, bathtub=None))
+    with pytest.raises(link_bench.BenchError, match="no .*bathtub.csv"):
+        link_bench.run_model(Folder(tmp_path), tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("seed,shift,rate\n1,0.000,-52.3\n", "header"),
+    ("aggressor_seed,shift_ui,log10_ber\n1,0.000,x\n", "not a row"),
+    ("aggressor_seed,shift_ui,log10_ber\n1,0.000\n", "not a row"),
+    ("aggressor_seed,shift_ui,log10_ber\n1,0.000,3.0\n", "not a row"),
+    ("aggressor_seed,shift_ui,log10_ber\n1,0.000,-52.3\n2,0.020,-47.0\n", "shift 0"),
+    ("aggressor_seed,shift_ui,log10_ber\n", "shift 0"),
+])
+def test_garbled_bathtub_fails(monkeypatch, tmp_path, text, message):
+    monkeypatch.setattr(link_bench, "MODEL_BINARY", fake_model(tmp_path, 0, True, bathtub=text))
+    with pytest.raises(link_bench.BenchError, match=message):
+        link_bench.run_model(Folder(tmp_path), tmp_path)
 
 
 def test_model_that_never_locked_has_figures_but_no_start(monkeypatch, tmp_path):

@@ -172,3 +172,9 @@ def test_deck_that_quits_and_deck_without_control(tmp_path):
     spice_run.run(tmp_path, "quits", divider().replace(".endc", "quit\n.endc"), raw="wave.raw", tstop=10e-9)
     plain = "* plain divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.tran 1n 10n\n.print tran v(b)\n.end\n"
     spice_run.run(tmp_path, "plain", plain, tstop=10e-9)
+
+
+def test_kit_startup_without_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice_run.SpiceError, match="PDK_ROOT is not set"):
+        spice_run.kit_startup(tmp_path / "startup")

@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def layer_properties():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("plot_layout: PDK_ROOT is not set, so the kit cannot be found")
+    root = Path(os.environ["PDK_ROOT"])
     path = root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     if not path.is_file():
         raise SystemExit(f"plot_layout: {path}: no layer properties of the kit")

@@ -121,7 +121,9 @@ def printed_end(text):
 def kit_startup(folder, pdk_root=None):
     """For a run outside signoff: the kit's start-up file and one thread, written into FOLDER
     (never the run folder), and the environment that makes ngspice read it."""
-    root = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk")
+    if not (pdk_root or os.environ.get("PDK_ROOT")):
+        raise SpiceError("PDK_ROOT is not set, so the kit cannot be found")
+    root = Path(pdk_root or os.environ["PDK_ROOT"])
     source = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not source.is_file():
         raise SpiceError(f"{source}: no start-up file of the kit")

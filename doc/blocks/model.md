@@ -98,13 +98,38 @@ The range search adds 7.0 µs on these inputs, where the search probes ranges 4,
 
 ## Error estimate and timing margin
 
-A rate run starts from the lane's start state through the preset port with the ring at its code's frequency, adds 0.3 UIpp of sinusoidal jitter at 500 kHz at +300 ppm, lets the loop settle for 4 µs and records every data sample of the next 8 µs (16 005 bits, four periods of the jitter). Each sample is given the bit whose eye centre lies nearest to it, through the eye centre of the deterministic eye below. The rate is then
+A rate run starts from the lane's start state through the preset port with the ring at its code's frequency, adds 0.3 UIpp of sinusoidal jitter at 500 kHz at +300 ppm, lets the loop settle for 4 µs and records every data sample of the next 8 µs (16 005 bits, four periods of the jitter). Each sample is given the bit whose eye centre lies nearest to it, through the eye centre of the deterministic eye below.
 
-BER = mean over samples of Q(m / σ), m = ±(v_det(t_s) − threshold), σ² = σ_n² + (v′_det(t_s) · 0.018 T)²
+The estimate works on the deterministic waveform v(t), which carries the duty-cycle distortion, the sinusoidal jitter and both aggressors but no random jitter. For a bit sampled at t_s by slicer i, the crossings of that slicer's own threshold θ_i on either side of t_s are found by stepping out from t_s by 1/16 UI up to 1 UI and refining the step that crosses by regula falsi to 0.02 ps. The bit's error probability is then
 
-where v_det is the waveform without random jitter, because the random jitter enters through the local slope instead. Q is taken in logarithms past 20σ, so a rate far below 10⁻³⁰⁰ still counts. The rate is the worst over four seeded aggressor phases, and is printed as log10.
+P = min(1, Q(d_L / σ_L) + Q(d_R / σ_R) + Q(m / σ_n)), d_L = t_s − t_L, d_R = t_R − t_s, σ_L,R² = σ_t² + (σ_n / S_L,R)², m = ±(v(t_s) − θ_i)
 
-The timing margin shifts every recorded sampling instant by the same offset, early and late, in steps of 0.02 UI and then by bisection, until the estimated rate reaches 10⁻¹⁵. The margin is the smaller of the two shifts at nominal poles, worst over the aggressor phases. The sampling instants are the loop's own, so its dither and its tracking of the sinusoidal jitter are included.
+where t_L and t_R are the crossings, S_L and S_R the waveform's slopes there, σ_n the slicer noise and σ_t the timing jitter. The two timing terms are the early and late tails of one jitter and are disjoint, so they add. Near a crossing the slicer noise acts through that crossing's slope, so it joins the jitter there in quadrature. The noise at the instant itself is added as a third term, so that a flat top of little height cannot pass on its width alone. This counts the noise near an edge at most twice, which makes the sum an upper bound within a factor of 3 of its largest term. A bit that is already wrong at its instant counts as an error (P = 1). The slope at the sampling instant is not used: on a flat top it is zero, and projecting the jitter through it read the worst bit at typ (326 mV at 1.14 mV/ps, the model on the blocks of CI of commit 8b14701) as 0.57 UI from a crossing that lies 0.357 UI away.
+
+The estimate assumes the following on top of the waveform. Each is printed with the rates.
+
+| Assumption | Value | Printed as | Reason |
+|---|---|---|---|
+| transmitter random jitter | 0.018 UI rms | estimate_rj_ui_rms | the specification's figure |
+| ring jitter | 0.012 UI rms | estimate_ring_jitter_ui_rms | a ring of −95 to −100 dBc/Hz at 1 MHz tracked by a 3 to 7 MHz loop leaves 0.004 to 0.012 UI rms; the loop's bandwidth is not measured, so the pessimistic end is taken |
+| σ_t | 0.0216 UI rms | estimate_jitter_ui_rms | root-sum-square of the two above |
+| phase spacing error | 16.1 ps | estimate_spacing_error_ps | the worst of the extracted ring's mismatch runs (row ring_phase_spacing: 16.1 ps in CI of commit 8b14701, 15.0 ps in CI of commit 366014e) |
+| trim residual | 12 mV on every slicer | estimate_residual_mv | the slicer_offset row's limit on the residual after trim; the mismatch run's worst is 5.14 mV (typ, CI of commit 366014e) with one sample that gives no figure |
+| slicer noise σ_n | slicer_noise_v_rms of the inputs | estimate_noise_mv_rms | the CTLE's simulated output noise and a stated 1.0 mV for the slicer (see the model bench) |
+
+The spacing error moves every bit's instant toward its nearer crossing, so that distance shrinks by 16.1 ps, the other grows by as much, and m is read at the moved instant. The model's slicers carry the offset of one slicer without mismatch, which its calibration trims away, so each slicer is given its own residual after trim. Its sign is fixed but unknown, so the rates of each slicer's bits are summed with its threshold raised and lowered by 12 mV, and each slicer keeps the larger sum. The rate is the mean over all bits, which is the worst of every combination of signs over the four data slicers. Q is taken in logarithms past 20σ, so a rate far below 10⁻³⁰⁰ still counts. The rate is the worst over four seeded aggressor phases, and is printed as log10.
+
+The timing margin shifts every recorded sampling instant by the same offset, early and late, while the crossings stay where they are, in steps of 0.02 UI and then by regula falsi on the log of the rate to 10⁻⁵ UI, until the estimated rate reaches 10⁻¹⁵. The margin is the smaller of the two shifts at nominal poles, worst over the aggressor phases. The sampling instants are the loop's own, so its dither and its tracking of the sinusoidal jitter are included. The rates on the grid of 0.02 UI are written to `bathtub.csv` in the output folder (`aggressor_seed,shift_ui,log10_ber`, nominal poles), from −0.5 to +0.5 UI, each side ending at the first shift whose rate reaches 10⁻¹.
+
+The unit tests (`make -C model test`) run the estimate on trapezoid bits with straight edges, whose crossings and slopes are known by hand. Each known answer is held to 0.07 in the natural log of the rate, a tenth of a factor of 2. The tests of unequal edges, threshold and shift also check that their answer lies more than a factor of 2 from the answer of the fault they aim at, and the flat top that its answer is not the vanishing rate that its zero slope would give.
+
+| Test | Trapezoid | Fault it catches |
+|---|---|---|
+| flat top | ±326 mV, each crossing 0.357 UI from the instant on the top, with and without noise; a ±5 mV top decided by the noise at the instant | the slope at the instant standing in for the distance |
+| unequal edges | 60 ps and 240 ps edges in both orders, instant 80 ps from the first crossing, 10 mV noise, 10 ps spacing error | crossings swapped between the sides, the spacing error moved away from the nearer crossing |
+| 10 mV threshold | a one and a zero on 200 ps edges | a crossing taken at 0 V |
+| shifted instant | the instant 40 ps early and late, and the bathtub margin of one bit against its half width less the spacing error and 7.94 σ_t | a bathtub shift that moves nothing |
+| residual per slicer | a one on slicer 0 and a zero on slicer 1 with a 20 mV residual, in both orders | one sign of residual for every slicer |
 
 ## Eye at the CTLE output
 
@@ -124,10 +149,11 @@ The eye is measured as `tools/eye.py` measures the transistor eye: the determini
 | ring_settle_ns | the ring's settling time constant after a code step that the model used |
 | table_range, range_kept | the range at which the ring table was measured, and the range kept by the search in the run that gives the start state |
 | rate_bits_per_run | data samples in each rate estimate |
-| estimate_noise_mv_rms, estimate_rj_ui_rms | the slicer noise and random jitter that the estimates assume |
+| estimate_noise_mv_rms, estimate_rj_ui_rms, estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms | the slicer noise, the transmitter's and the ring's jitter and σ_t that the estimates assume |
+| estimate_spacing_error_ps, estimate_residual_mv | the phase spacing error and the trim residual that the estimates assume |
 | cpu_s | CPU time of the whole run |
 
-The start file `lane_start.txt` comes from the bring-up at +300 ppm from the reset band at nominal poles, at the end of the 10 µs dither window. It holds range, band, code, integral_q8 (loop_integral), sigma (loop_sigma), kick_gain, trim0 to trim7, locked, phase_ui (data slicer 0's last sample against the eye centre, positive late), corner and ring_f_hz (the ring's frequency at that instant). Without a bring-up that locks at +300 ppm, no start file is written, the rates print as 0 and the margin as 0, and the model exits with status 1.
+The model writes `bathtub.csv` (see above) beside the start file. The start file `lane_start.txt` comes from the bring-up at +300 ppm from the reset band at nominal poles, at the end of the 10 µs dither window. It holds range, band, code, integral_q8 (loop_integral), sigma (loop_sigma), kick_gain, trim0 to trim7, locked, phase_ui (data slicer 0's last sample against the eye centre, positive late), corner and ring_f_hz (the ring's frequency at that instant). Without a bring-up that locks at +300 ppm, no start file and no bathtub are written, the rates print as 0 and the margin as 0, and the model exits with status 1.
 
 ## Logic bench
 
@@ -158,21 +184,21 @@ Every case reads the rail flag, like the lock flag, from 1 µs on, because the V
 
 ## Results on the hand-made inputs
 
-These figures come from `make -C model run` and `make -C model bench` on the hand-made inputs of the typical corner, with the rtl of commit f7a91ae (the range search). They are model figures on made-up blocks, not a result of the slice.
+These figures come from `make -C model run` and `make -C model bench` on the hand-made inputs of the typical corner, with the rtl of commit f7a91ae (the range search). The rates, the margin and the model's CPU time come from the estimate described above, on a machine loaded with about five other runs on eight cores. They are model figures on made-up blocks, not a result of the slice.
 
 | Figure | Value |
 |---|---|
 | lock_time_us | 73.63 (every start band locks in 73.62 to 73.63 µs with range 4 kept, because the range and band searches always begin at range 4 and band 8) |
-| log10_ber_poles_low | −193.1 |
-| log10_ber_poles_high | −515.2 |
-| log10_ber_nominal | −307.2 |
-| margin_ui_1e15 | 0.244 |
+| log10_ber_poles_low | −51.04 |
+| log10_ber_poles_high | −54.96 |
+| log10_ber_nominal | −51.45 |
+| margin_ui_1e15 | 0.170 |
 | eye_width_ui | 0.8125 (680 mV), 0.781 with random jitter |
 | dither_ui_pp | 0.089 |
-| cpu_s | 19.3 for the model, 11.1 for the logic bench |
+| cpu_s | 21.5 for the model, 11.1 for the logic bench |
 
 The logic bench passes all 26 cases. The range search walks 4, 2, 3 and keeps 4 on the table as it stands, 4, 6, 7 on the table scaled by 0.45 (band 11 kept, lock in 73.97 µs) and 4, 2, 1, 0 on the table scaled by 2.2 (band 7 kept, lock in 77.38 µs). In the drift cases the integral ends at codes 83, 976, 615 and 404 against 84, 976, 616 and 404 for the drifted ring, with lock held, no step out of track and no rail. A written code reaches the loop filter 6.8 updates after the write of 300 and 7.8 after that of 700, and the ring then runs at 464.63 and 523.45 MHz against 464.39 and 523.08 MHz in the table, with the sequencer back in the phase step. With the far end 3000 ppm above or below the reference, lock is never declared, and the phase step times out into the error step. `signoff sim signoff/gauro.toml logic -j 1` read reset_unknowns 0, failures 0 of 26 cases and 12.7 CPU s for both parts, and `make -C model bench` spent 0.01 to 1.19 CPU s a case.
 
 ## Not modelled
 
-The ring's phase noise (no figure is given in the inputs), the CTLE's settling when cal changes, supply noise, and any spread between the eight phases are not modelled. The demux's delays are fixed stand-ins, so the latency from a sample to the logic's word is that of the transistor demux only to within a fraction of a clk250 cycle.
+The ring's phase noise and the spread between the eight phases are not simulated in the loop, and enter the error estimate only as the stated ring jitter and spacing error above. The CTLE's settling when cal changes and supply noise are not modelled. The demux's delays are fixed stand-ins, so the latency from a sample to the logic's word is that of the transistor demux only to within a fraction of a clk250 cycle.
