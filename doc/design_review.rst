@@ -260,7 +260,7 @@ Found in the project's runs
 Review of the drawn ring
 ------------------------
 
-The slice with its drawn ring was reviewed from its netlists, benches, logic and CI run, with short runs of the bias and idac over 81 points of process, passives, supply and temperature, ring runs at crossed corners, and one-line slips in the logic and in measurement code. The cases below are those that the range trim covers; the others (V3, V5, V6, the eye half of V7 and V8) stand on the pending list.
+The slice with its drawn ring was reviewed from its netlists, benches, logic and CI run, with short runs of the bias and idac over 81 points of process, passives, supply and temperature, ring runs at crossed corners, and one-line slips in the logic and in measurement code. Every case is in the table below with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +286,31 @@ The slice with its drawn ring was reviewed from its netlists, benches, logic and
      - margin
      - The model's settling comes from a code step (512 to 576) on the real idac at the kept range, judged by the phase lag of the ring (4.3 to 5.0 ns; note "Ring settling from the idac's code step").
      - model bench prints ring_settle_ns and dither_ui_pp at every corner; the timing budget's restatement with the measured dither stands on the pending list
+   * - V3
+     - Phase spacing on the extracted ring under mismatch is 7.0 to 16.1 ps, so the data samplers of the worst sample sit 0.033 UI off the edge grid against 0.02 budgeted, while the model's phases were ideal.
+     - margin
+     - The row stays unmet after three attempts (note "Ring phase spacing, third attempt"). The model moves every data instant 16.1 ps toward its nearer crossing, stated beside the estimate as estimate_spacing_error_ps.
+     - ring_phase_spacing row (printed unmet with its best figure); model unit tests that fail when the spacing error is dropped or moved away from the crossing; ber rows and margin_1e15 from the model bench
+   * - V5
+     - The error-rate estimate projected the random jitter through the waveform's slope at the sampling instant, so on a flat-topped eye the worst bit at typ read 0.57 UI from its crossing, which lies 0.357 UI away. The printed rates were about 100 decades optimistic, and every slicer took slicer 0's offset.
+     - margin
+     - Each bit is estimated from the time distance between its instant and its slicer's own threshold crossing on either side, over the timing jitter, with the slicer noise through each crossing's slope and at the instant (note "Error estimate through the slope at the sampling instant"). Each slicer carries its own 12 mV residual in its worse direction. In the model bench on the files of commit 88fb00f the worst rates moved from log10 −118 and −271 to −40.6 and −49.1, and margin_1e15 from 0.22 to 0.137 UI, all at slow.
+     - model unit tests on trapezoid eyes (flat top, unequal edges in both orders, a 10 mV threshold, a shifted instant, residuals in both orders), which fail on the slope at the instant; ber_poles_low, ber_poles_high and margin_1e15 at every corner; the bathtub written beside each model run
+   * - V6
+     - The logic bench could not see the loop's latency, so one more register in the vote path passed every lock, dither and payload case.
+     - margin
+     - A case that drives rx_logic behind the model's demux timing with one late crossing at each of the 16 positions of a word and times the code's move, 2.55 clk125 cycles on average (2.08 to 3.02) against at most three. No dither limit is held, because neither the frequency budget's 0.066 UIpp nor the timing budget's 0.096 UIpp is met by the model (0.069 to 0.102 UIpp), and that stands in the pending list as loop_dither.
+     - logic bench case vote_to_code_latency; the patch tests/faults/vote_register.patch, applied to a copy, reads 3.55 cycles and fails it
    * - V7
      - The demux had no bench of its own, and its dynamic flops on c6 sample the c2 flops as c2 falls, which slow phase edges at a crossed corner could break. (The eye half of this case is on the pending list.)
      - margin
      - A short demux bench: the eight slicer outputs timed from the slicer's decision delay into the demux, clocked by ring phases with 100 ps edges through kit resistors, every bit compared at a fixed latency.
      - demux bench, project row demux_bit_errors at typ, slow and fast, and in `make crossed` at the five crossings
+   * - V8
+     - Documents cited 57 run folders outside the project, the crossed-corner figures came from a configuration outside it, two CPU rows of the pending list no longer failed, swapping the minimum and maximum of the ring's slope and band step passed every test, `make test` failed in a fresh shell, and `make cpu` printed a failure on every clean run.
+     - margin
+     - Every page and note cites the commit or make target behind each figure, and a figure that no committed target makes again says so. `make crossed` runs committed configurations (crossed/). The Makefile builds its own virtual environment from requirements.txt, .ci/run checks each tool and the kit before it starts, `make cpu` reads only the two configurations' run folders with the machine's core count and load beside the table, and `make lane` prints its stage and the lane's simulated time once a minute. The lane's stand-ins are removed.
+     - `git grep` for paths outside the project finds none; ring figure tests on a table with unequal slopes and steps in both orders; `make unit` in a fresh shell with an empty HOME; the CI run on a clean clone
 
 Review of the plan revised for the range trim
 ---------------------------------------------
@@ -319,3 +339,8 @@ Review of the plan revised for the range trim
      - blocks
      - The range search never writes a range above its first probe that counted fast, and the ring bench prints the fastest frequency the searches can write at each corner (f_search_max_mhz). Tables scaled by 0.45 and 2.2.
      - ring bench and the ring's configuration print f_search_max_mhz at every corner; logic bench and logic unit bench cases that keep range 7 with the table at 0.45 and range 0 with it at 2.2
+   * - Q5
+     - The rebuilt estimate would still leave out the ring's own jitter (0.004 to 0.012 UI rms behind a 3 to 7 MHz loop), and a symmetric flat-top test passes with the crossings swapped, the threshold taken at 0 V or a bathtub shift that moves nothing.
+     - margin
+     - σt is the root-sum-square of the transmitter's 0.018 UI and a stated ring jitter of 0.012 UI rms, the pessimistic end because the loop's bandwidth is not measured, 0.0216 UI in all (estimate_jitter_ui_rms). A scratch build of the model with 0.004 UI (not kept) read −53.7 in place of −40.6 at slow.
+     - model unit tests off-centre on a trapezoid with 60 and 240 ps edges in both orders, with a 10 mV threshold on a one and a zero, and at an instant shifted by ±40 ps with a one-bit bathtub margin

@@ -67,8 +67,14 @@ Pair::Pair(const TxSettings& settings, int order, std::uint32_t state, double ph
 void Pair::extend(long k)
 {
     while (static_cast<long>(bits_.size()) <= k) {
-        bits_.push_back(static_cast<std::uint8_t>(prbs_.next()));
-        random_jitter_ui_.push_back(settings_.rj_ui * random_.normal());
+        const long index = static_cast<long>(bits_.size());
+        const int bit = prbs_.next();
+        const double jitter_ui = settings_.rj_ui * random_.normal();
+        bits_.push_back(static_cast<std::uint8_t>(bit));
+
+        const double clean = clean_edge(index, bit);
+        clean_edges_.push_back(clean);
+        jittered_edges_.push_back(clean + jitter_ui * unit_interval_);
     }
 }
 
@@ -76,7 +82,8 @@ int Pair::bit(long k)
 {
     if (k < 0)
         return 0;
-    extend(k);
+    if (k >= static_cast<long>(bits_.size()))
+        extend(k);
     return bits_[k];
 }
 
@@ -88,14 +95,21 @@ double Pair::sinusoidal_shift(double t) const
 }
 
 // ones are shortened by the duty-cycle distortion
-double Pair::edge_time(long k, bool random_jitter)
+double Pair::clean_edge(long k, int bit) const
 {
     const double start = nominal_start(k);
-    const double skew = (bit(k) ? 0.5 : -0.5) * settings_.dcd_ui;
-    double t = start + skew * unit_interval_ + sinusoidal_shift(start);
-    if (random_jitter)
-        t += random_jitter_ui_[k] * unit_interval_;
-    return t;
+    const double skew = (bit ? 0.5 : -0.5) * settings_.dcd_ui;
+    return start + skew * unit_interval_ + sinusoidal_shift(start);
+}
+
+// bits before the pattern have no random jitter drawn
+double Pair::edge_time(long k, bool random_jitter)
+{
+    if (k < 0)
+        return clean_edge(k, 0);
+    if (k >= static_cast<long>(bits_.size()))
+        extend(k);
+    return random_jitter ? jittered_edges_[k] : clean_edges_[k];
 }
 
 Line::Line(const Responses& responses, const Ctle& ctle, Pair* victim, Pair* aggressor1, Pair* aggressor2)

@@ -55,6 +55,7 @@ public:
 
 private:
     void extend(long k);
+    double clean_edge(long k, int bit) const;
 
     TxSettings settings_;
     double unit_interval_;
@@ -62,7 +63,9 @@ private:
     Prbs prbs_;
     Random random_;
     std::vector<std::uint8_t> bits_;
-    std::vector<double> random_jitter_ui_;
+    // edge times kept so that sin() runs once a bit and not at every evaluation
+    std::vector<double> clean_edges_;
+    std::vector<double> jittered_edges_;
 };
 
 class Line {

@@ -449,6 +449,29 @@ void test_ring()
 }
 
 // instantaneous steps, so the line is a plain nrz waveform of +-0.5 V
+void test_edge_cache()
+{
+    TxSettings tx;
+    tx.sj_ui_pp = 0.3;
+    tx.ppm = 300;
+    Pair in_order(tx, 7, 0, 0.37, 5);
+    Pair out_of_order(tx, 7, 0, 0.37, 5);
+    const double late = out_of_order.edge_time(300, true);
+    bool same = true;
+    for (long k = 0; k <= 300; ++k)
+        same = same && in_order.edge_time(k, true) == out_of_order.edge_time(k, true) &&
+               in_order.edge_time(k, false) == out_of_order.edge_time(k, false);
+    check(same && late == in_order.edge_time(300, true), "edge times do not depend on the order of the calls");
+
+    const double ui = tx.unit_interval();
+    const double start = in_order.nominal_start(40);
+    const double skew = (in_order.bit(40) ? 0.5 : -0.5) * tx.dcd_ui;
+    check(in_order.edge_time(40, false) == start + skew * ui + in_order.sinusoidal_shift(start),
+          "edge time without random jitter");
+    near(in_order.sinusoidal_shift(0.5e-6), 0.15 * ui, 1e-9 * ui, "sinusoidal jitter at its peak");
+    check(in_order.edge_time(40, true) != in_order.edge_time(40, false), "random jitter moves an edge");
+}
+
 void test_line()
 {
     Responses responses;
@@ -651,6 +674,7 @@ int main(int argc, char** argv)
     test_ring();
     test_ring_variants();
     test_line();
+    test_edge_cache();
     test_inputs(argv[1]);
     std::printf("%d checks, %d failed\n", checks, failures);
     return failures ? 1 : 0;
