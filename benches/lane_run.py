@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import sys
 import time as clock
 from pathlib import Path
@@ -591,6 +592,7 @@ def lane(corner_env, start_file, model_figures, paths, offset_ui, bits):
                "ring_f_start_hz": start["ring_f_hz"]}
 
     # free ring at the start state
+    say(f"lane: snapshot of the free ring at band {start['band']}, code {start['code']}, {SNAPSHOT_STOP * 1e9:.0f} ns")
     snapshot = ring_snapshot(corner, start, unit_interval)
     figures["cpu_s_snapshot"] = snapshot["cpu_s"]
     figures["ring_f_snapshot_hz"] = snapshot["frequency"]
@@ -620,6 +622,7 @@ def lane(corner_env, start_file, model_figures, paths, offset_ui, bits):
     sent = transmission.pairs["victim"].bits
     text = lane_deck(corner, paths, start, snapshot, tstop, por_release=50e-12, refclk_edge=0.5e-9)
     before = corner.cpu
+    say(f"lane: transistor lane, {tstop * 1e9:.1f} ns from the model's start state")
     vectors = run_deck(corner, folder, "lane", text, tstop, minutes=60)
     figures["cpu_s_lane"] = corner.cpu - before
     figures["cpu_s_per_ns"] = (corner.cpu - before) / (tstop * 1e9)
@@ -737,15 +740,120 @@ def report(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+# progress of a run under signoff, which shows a bench's output only once it has finished
+
+FOLLOW_EVERY_S = 60
+FOLLOW_POLL_S = 2
+FIGURE_LINE = re.compile(r"^\w+ = \S")
+TRAN_STOP = re.compile(rf"^\.tran\s+\S+\s+({spice_run.NUMBER})([a-z]*)", re.M | re.I)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "s": 1.0}
+
+
+def process_ended(pid):
+    """True once the process is gone or a zombie that its parent has not reaped yet."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return True
+    return stat.rpartition(")")[2].split()[0] == "Z"
+
+
+def running_deck(folder):
+    """The newest deck under a bench's run folder whose ngspice log has not finished, or None."""
+    decks = sorted(Path(folder).rglob("*.sp"), key=lambda path: path.stat().st_mtime, reverse=True)
+    for deck in decks:
+        log = deck.with_suffix(".log")
+        if not log.is_file() or not spice_run.FINISHED.search(log.read_text(errors="replace")):
+            return deck
+    return None
+
+
+def deck_stop_ns(deck):
+    found = TRAN_STOP.search(Path(deck).read_text(errors="replace"))
+    if not found or found[2][:1].lower() not in SCALE:
+        return None
+    return float(found[1]) * SCALE[found[2][:1].lower()] * 1e9
+
+
+def simulated_ns(folder):
+    """Time of the last row that the logic wrote into its trace while the lane runs, or None."""
+    path = Path(folder) / logic_start.TRACE_NAME
+    if not path.is_file():
+        return None
+    times = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and not line.startswith("#"):
+            try:
+                times.append(float(words[0]))
+            except ValueError:
+                pass
+    return max(times) if times else None
+
+
+def progress(folder, minutes):
+    """One line on where a run stands: the deck that ngspice runs and, for the lane, its simulated time."""
+    head = f"progress: {minutes:.1f} min"
+    if not Path(folder).is_dir():
+        return f"{head}, signoff has not started the bench yet"
+    deck = running_deck(folder)
+    if deck is None:
+        return f"{head}, no deck running"
+    name = deck.relative_to(folder)
+    reached, stop = simulated_ns(deck.parent), deck_stop_ns(deck)
+    if deck.name != "lane.sp":
+        return f"{head}, running {name}"
+    if reached is None:
+        total = f", {stop:.1f} ns to simulate" if stop else ""
+        return f"{head}, {name} before its first loop update{total}"
+    total = f" of {stop:.1f} ns" if stop else ""
+    return f"{head}, {name} simulated to {reached:.1f}{total} (logic trace)"
+
+
+def follow(folder, pid, every=FOLLOW_EVERY_S, poll=FOLLOW_POLL_S, out=None, stop=lambda: False):
+    """Print the stage lines of FOLDER/command.log as they come, and a progress line every `every`
+    seconds, until the process pid ends or stop() is true."""
+    folder, out = Path(folder), out or sys.stdout
+    started = clock.monotonic()
+    shown, reported = 0, started
+    while True:
+        ended = stop() or process_ended(pid)
+        log = folder / "command.log"
+        lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+        for line in lines[shown:]:
+            if line.strip() and not FIGURE_LINE.match(line):
+                print(line, file=out, flush=True)
+        shown = max(shown, len(lines))
+        if ended:
+            return
+        now = clock.monotonic()
+        if now - reported >= every:
+            print(progress(folder, (now - started) / 60), file=out, flush=True)
+            reported = now
+        clock.sleep(poll)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("start_file")
+    parser.add_argument("start_file", nargs="?")
+    parser.add_argument("--follow", type=Path, help="print the progress of the bench run in this folder")
+    parser.add_argument("--pid", type=int, help="with --follow, the signoff process to follow until it ends")
     parser.add_argument("--model-figures", help="name = value lines of the model at this corner")
     parser.add_argument("--offset-ui", type=float, help="start this far from the model's phase (positive late)")
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--lane", help="lane netlist in place of lane/lane.sp")
     parser.add_argument("--cosim", help="built cosim image in place of a fresh build")
     options = parser.parse_args(argv)
+    if options.follow:
+        if options.pid is None or options.start_file:
+            parser.error("--follow takes --pid and no start file")
+        # make ends the follower with SIGTERM once signoff has finished, after a last look at the log
+        ending = []
+        signal.signal(signal.SIGTERM, lambda *_: ending.append(True))
+        follow(options.follow, options.pid, stop=lambda: bool(ending))
+        return 0
+    if not options.start_file:
+        parser.error("a start file is needed")
     paths = {key: Path(value) for key, value in (("lane", options.lane), ("cosim", options.cosim)) if value}
     try:
         model = read_figures(options.model_figures) if options.model_figures else None

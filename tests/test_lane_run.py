@@ -1,3 +1,6 @@
+import os
+import signal
+import subprocess
 import sys
 import types
 from pathlib import Path
@@ -296,3 +299,88 @@ def test_aperture_from_too_few_decisions_fails():
     time, differential, clocks, outputs = sampled_slicers(65e-12, stop=6e-9)
     with pytest.raises(lane_run.LaneError, match="decisions"):
         lane_run.aperture_delay(time, differential, clocks, outputs, 1.2, 2e-9, time[-1])
+
+
+# progress while signoff runs the bench
+
+TRACE_HEAD = "# rx_logic trace, one line per clk125 cycle at its falling edge\n# time_ns step locked band\n"
+
+
+def lane_folder(tmp_path, trace_rows=(), finished=()):
+    """A bench's run folder with the ring table's decks done and the lane deck running."""
+    folder = tmp_path / "typ"
+    for name in ("ring/anchor_8_468", "snapshot/snapshot", "lane/lane"):
+        deck = folder / f"{name}.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        stop = "190n" if name.endswith("lane") else "24n"
+        deck.write_text(f"* {name}\n.tran 25p {stop}\n.end\n")
+        (folder / f"{name}.log").write_text("Total analysis time (seconds) = 5\n" if name in finished else "")
+    (folder / "lane" / "logic_trace.txt").write_text(TRACE_HEAD + "".join(f"{row} 5 1 8\n" for row in trace_rows))
+    return folder
+
+
+def test_simulated_time_is_the_last_trace_row(tmp_path):
+    folder = lane_folder(tmp_path, trace_rows=("21.054", "29.047", "37.056"))
+    assert lane_run.simulated_ns(folder / "lane") == pytest.approx(37.056)
+    (folder / "lane" / "logic_trace.txt").write_text(TRACE_HEAD)
+    assert lane_run.simulated_ns(folder / "lane") is None
+    assert lane_run.simulated_ns(folder / "snapshot") is None
+
+
+def test_progress_names_the_lane_and_its_simulated_time(tmp_path):
+    folder = lane_folder(tmp_path, trace_rows=("21.054", "101.5"), finished=("ring/anchor_8_468", "snapshot/snapshot"))
+    assert lane_run.deck_stop_ns(folder / "lane" / "lane.sp") == pytest.approx(190.0)
+    assert lane_run.deck_stop_ns(folder / "snapshot" / "snapshot.sp") == pytest.approx(24.0)
+    (folder / "snapshot" / "snapshot.sp").write_text(".tran 25p 1.9e-07\n")
+    assert lane_run.deck_stop_ns(folder / "snapshot" / "snapshot.sp") == pytest.approx(190.0)
+    (folder / "snapshot" / "snapshot.sp").write_text(".tran 25p 2x\n")
+    assert lane_run.deck_stop_ns(folder / "snapshot" / "snapshot.sp") is None
+    line = lane_run.progress(folder, 12.0)
+    assert line == "progress: 12.0 min, lane/lane.sp simulated to 101.5 of 190.0 ns (logic trace)"
+    (folder / "lane" / "logic_trace.txt").write_text(TRACE_HEAD)
+    assert lane_run.progress(folder, 7.0) == ("progress: 7.0 min, lane/lane.sp before its first loop update, "
+                                              "190.0 ns to simulate")
+
+
+def test_progress_names_the_deck_that_runs_before_the_lane(tmp_path):
+    folder = lane_folder(tmp_path, finished=("ring/anchor_8_468", "snapshot/snapshot", "lane/lane"))
+    assert lane_run.progress(folder, 3.0) == "progress: 3.0 min, no deck running"
+    (folder / "ring" / "anchor_8_468.log").write_text("")
+    assert lane_run.progress(folder, 3.0) == "progress: 3.0 min, running ring/anchor_8_468.sp"
+    assert "has not started" in lane_run.progress(tmp_path / "none", 0.0)
+
+
+def test_follow_prints_stage_lines_and_skips_figures(tmp_path, capsys):
+    folder = lane_folder(tmp_path)
+    (folder / "command.log").write_text("link bench: block runs at typ\nctle_small_signal: 5.5 CPU s\n\n"
+                                        "model_lock_time_us = 74.24\nlane: transistor lane, 190.0 ns\n")
+    done = subprocess.Popen(["true"])
+    done.wait()
+    assert lane_run.process_ended(done.pid)
+    lane_run.follow(folder, done.pid, every=0, poll=0)
+    assert capsys.readouterr().out.splitlines() == ["link bench: block runs at typ", "ctle_small_signal: 5.5 CPU s",
+                                                    "lane: transistor lane, 190.0 ns"]
+
+
+def test_follow_ends_on_sigterm_after_a_last_look_at_the_log(tmp_path):
+    assert not lane_run.process_ended(os.getpid())
+    folder = lane_folder(tmp_path)
+    (folder / "command.log").write_text("link bench: model at typ\n")
+    follower = subprocess.Popen([sys.executable, str(ROOT / "benches" / "lane_run.py"), "--follow", str(folder),
+                                 "--pid", str(os.getpid())], stdout=subprocess.PIPE, text=True)
+    # the first line shows that the follower is in its loop
+    assert follower.stdout.readline() == "link bench: model at typ\n"
+    (folder / "command.log").write_text("link bench: model at typ\nlink bench: lane at typ\ncpu_s = 1084.7\n")
+    follower.send_signal(signal.SIGTERM)
+    out, _ = follower.communicate(timeout=30)
+    assert follower.returncode == 0
+    assert out.splitlines() == ["link bench: lane at typ"]
+
+
+def test_follow_needs_a_pid_and_no_start_file(tmp_path):
+    with pytest.raises(SystemExit):
+        lane_run.main(["--follow", str(tmp_path)])
+    with pytest.raises(SystemExit):
+        lane_run.main(["start.txt", "--follow", str(tmp_path), "--pid", "1"])
+    with pytest.raises(SystemExit):
+        lane_run.main([])

@@ -477,6 +477,13 @@ def test_restart_from_a_long_first_period():
     # judged against a steady period twice as long, no period settles
     assert rf.restart(edges, 10 * ns, 32 * ns, 2 / 450e6) is None
 
+    # ph5 missing its rise in the first period leaves the second as the first full one
+    missing = list(edges)
+    missing[5] = edges[5][(edges[5] < 16.34 * ns) | (edges[5] > 19.44 * ns)]
+    run, settle = rf.restart(missing, 10 * ns, 32 * ns, 1 / 450e6)
+    assert run == pytest.approx(9.444 * ns, abs=0.01 * ns)
+    assert settle == pytest.approx(9.444 * ns, abs=0.01 * ns)
+
 
 def test_restart_of_a_ring_that_stays_latched():
     ns = 1e-9
@@ -683,12 +690,17 @@ def test_band_figures_pick_the_worst_slope_and_step_in_both_orders():
     slopes[3], slopes[12] = 0.74, 0.97
     ratios = np.full(15, 1.03)
     ratios[2], ratios[11] = 1.008, 1.055
+    # bands 0 and 15 keep the common slope in both orders, so the table's ends are known
+    lowest = 300.0 * (currents[0] / currents[rt.MID_CODE]) ** 0.85
+    highest = 300.0 * np.prod(ratios) * (currents[-1] / currents[rt.MID_CODE]) ** 0.85
     for order in (slice(None), slice(None, None, -1)):
         figures = ring_bench.band_figures(currents, uneven_table(slopes[order], ratios[order], currents))
         assert figures["slope_min"] == pytest.approx(0.74, rel=1e-6)
         assert figures["slope_max"] == pytest.approx(0.97, rel=1e-6)
         assert figures["band_step_min_pct"] == pytest.approx(0.8)
         assert figures["band_step_max_pct"] == pytest.approx(5.5)
+        assert figures["f_min_mhz"] == pytest.approx(lowest)
+        assert figures["f_max_mhz"] == pytest.approx(highest)
     low = uneven_table(slopes, ratios, currents)
     assert ring_bench.band_figures(currents, low)["slope_band_3"] == pytest.approx(0.74, rel=1e-6)
     high = uneven_table(slopes[::-1], ratios[::-1], currents)

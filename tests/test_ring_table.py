@@ -414,6 +414,16 @@ def test_a_bare_anchor_moved_by_a_few_codes_is_taken_along_the_table(monkeypatch
         assert entry["load_ppm"] == pytest.approx(200, abs=0.01)
 
 
+def test_the_loaded_anchor_is_the_band_nearest_the_target_in_both_orders(monkeypatch):
+    # 500 MHz lies 1.0% above band 1 and 2.0% below band 2, then 2.0% above and 0.6% below
+    for mids, nearest in (([480e6, 495e6, 510e6, 525e6], 1), ([480e6, 490e6, 503e6, 525e6], 2)):
+        table = power_table(mids)
+        runs = fake_anchors(table, 5e-4, monkeypatch)
+        rt.anchor_runs("h", "n", 1.2, ".", table, 500e6, {}, ideal=np.ones(1024))
+        assert sorted(run[0] for run in runs if not run[2]) == [1, 2]
+        assert [run[0] for run in runs if run[2]] == [nearest]
+
+
 def test_a_bare_anchor_moved_further_is_run_again(monkeypatch):
     table = power_table([480e6, 495e6, 510e6, 525e6])
     runs = fake_anchors(table, 3e-3, monkeypatch)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""CPU time of every bench run that signoff left in its out folder, and the sum of each bench at each corner.
+"""CPU time of every bench run in the run folders of the sign-off configurations, and the sum of each bench
+at each corner.
 
 A command bench prints its own `cpu_s = N` (its ngspice runs and itself). For a deck bench the
 figure comes from its post script's `cpu_s` or else from the analysis time that ngspice reports
@@ -8,17 +9,32 @@ at the end of run.log.
 
 import argparse
 import json
+import os
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 FIGURE = re.compile(r"^cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)", re.M)
+RUNS = Path("build/signoff")
 
 
 class CpuError(ValueError):
     pass
+
+
+def run_folder(config, runs=RUNS):
+    """The folder that `signoff run CONFIG` writes: RUNS/NAME, NAME from the configuration or its file name."""
+    config = Path(config)
+    try:
+        name = tomllib.loads(config.read_text()).get("name", config.stem)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CpuError(f"{config}: unreadable configuration ({error})") from None
+    if not isinstance(name, str) or not name or "$" in name:
+        raise CpuError(f"{config}: name {name!r} does not give one run folder")
+    return Path(runs) / name
 
 
 def point_cpu(folder):
@@ -58,10 +74,10 @@ def collect(out):
 
 
 def check_seconds(out):
-    """Wall seconds of each check in report.json, where there is one."""
+    """Wall seconds of each check in report.json, which every finished run writes."""
     path = Path(out) / "report.json"
     if not path.is_file():
-        return {}
+        raise CpuError(f"{path}: no such file, so the run did not finish")
     try:
         report = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -70,9 +86,18 @@ def check_seconds(out):
     return {name: result.get("seconds") for name, result in checks.items() if isinstance(result, dict)}
 
 
+def machine():
+    """Core count and load average of the machine that prints the table."""
+    one, five, fifteen = os.getloadavg()
+    return (f"machine: {os.cpu_count()} cores, load average {one:.2f}, {five:.2f} and {fifteen:.2f} "
+            f"over the last 1, 5 and 15 minutes")
+
+
 def table(out):
     found = collect(out)
-    lines = [f"CPU time of the bench runs in {out}", f"{'bench':<12} {'corner':<8} {'runs':>4} {'cpu_s':>9} {'worst run':>9}"]
+    seconds = check_seconds(out)
+    lines = [f"CPU time of the bench runs in {out}", machine(),
+             f"{'bench':<12} {'corner':<8} {'runs':>4} {'cpu_s':>9} {'worst run':>9}"]
     total, missing = 0.0, []
     for bench, points in found.items():
         corners = defaultdict(list)
@@ -85,28 +110,32 @@ def table(out):
             total += sum(values)
             lines.append(f"{bench:<12} {corner:<8} {len(values):>4} {sum(values):>9.1f} {max(values):>9.1f}")
     lines.append(f"{'all':<12} {'':<8} {'':>4} {total:>9.1f}  ({total / 60:.1f} CPU minutes)")
-    for name, seconds in check_seconds(out).items():
-        if isinstance(seconds, (int, float)):
-            lines.append(f"check {name}: {seconds:.0f} s wall")
+    for name, wall in seconds.items():
+        if isinstance(wall, (int, float)) and wall >= 1:
+            lines.append(f"check {name}: {wall:.0f} s wall")
     if missing:
         lines.append("no CPU figure: " + ", ".join(missing))
     return lines, missing
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="CPU time of each bench run in signoff's out folders")
-    parser.add_argument("out", nargs="+", type=Path, help="signoff out folder, such as build/signoff/gauro")
+    parser = argparse.ArgumentParser(description="CPU time of each bench run of the sign-off configurations")
+    parser.add_argument("config", nargs="+", type=Path, help="signoff configuration, such as signoff/gauro.toml")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder that holds signoff's run folders")
     options = parser.parse_args(argv)
     status = 0
-    for out in options.out:
+    for config in options.config:
         try:
-            lines, missing = table(out)
+            folder = run_folder(config, options.runs)
+            lines, missing = table(folder)
         except CpuError as error:
             print(f"cpu_times: {error}", file=sys.stderr)
             status = 1
             continue
         print("\n".join(lines))
-        status = status or int(bool(missing))
+        if missing:
+            print(f"cpu_times: {folder}: {len(missing)} of its runs printed no CPU figure", file=sys.stderr)
+            status = 1
     return status
 
 

@@ -84,7 +84,7 @@ The lane simulates about 1700 devices, and nine tenths of its time goes into the
 | `rusage all` after `run` | ngspice's statistics in `lane.log` show where a run's time goes |
 | print step 25 ps | the table of ring frequencies is made at the same step, and a longer maximum step moves the ring |
 
-The behavioural stand-ins in `lane/standins` serve only for debugging, and no bench uses them.
+The lane was first closed with behavioural stand-ins, which are no longer in the project (note "Lane stand-ins and their swaps").
 
 ## Results
 

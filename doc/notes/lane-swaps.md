@@ -1,6 +1,8 @@
 # Lane stand-ins and their swaps
 
-The lane was first closed with behavioural stand-ins (lane/standins) for the blocks that had not yet landed, and each was swapped for its transistors as it arrived. The stand-ins are kept for debugging and are loaded only by the bench's `--standin` option, which no configuration uses. Every run below is at the typical corner.
+The lane was first closed with behavioural stand-ins for the blocks that had not yet landed, and each was swapped for its transistors as it arrived. The first lane bench, `tools/lane_bench.py` of commit 78ab871, could load a stand-in in place of any block. That bench was replaced by `benches/lane_run.py` in commit d405b63, and the stand-ins were later removed from `lane/` because no bench loaded them. Both remain in the history of commit 78ab871.
+
+Every run below is at the typical corner. Stages 1 to 3 come from `tools/lane_bench.py` of commit 78ab871 and stage 4 from the same bench in commit 5fe2fb6. That bench is no longer in the project and its run folders were not kept, so no committed target makes these figures again.
 
 | Stage | Transistors | Stand-ins | Run and result |
 |---|---|---|---|
