@@ -3,6 +3,8 @@
 bias, with the eight slicers clocked as the ctle's load. Prints the eye at the ctle output and
 the ctle's small-signal figures."""
 
+import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -15,14 +17,22 @@ sys.path.insert(0, str(ROOT / "tools"))
 import eye  # noqa: E402
 import spice_run  # noqa: E402
 from model_inputs import fit_zero_poles  # noqa: E402
+from prbs import prbs_bits  # noqa: E402
 import tx_gen  # noqa: E402
 
 UNIT_INTERVAL = 500e-12
 RING_PERIOD = 2e-9
 TX_DELAY = 1e-9
 SETTLE = 4e-9
+# phases a UI at which the eye is judged, 3.9 ps apart
+EYE_PHASES = 128
 BITS = 136
 AGGRESSOR_SEEDS = (1,)
+# worst of the 4 x 4 sweep of both aggressors' phases at slow (make eye-phases, doc/eye_phases.md),
+# found on the working tree of the commit that carries this line
+AGGRESSOR_PHASES = (0.0, 0.25)
+ORDERS = (7, 15)
+MIN_BITS = 32
 MINUTES = 6
 OUTPUT = ("v(outp)", "v(outn)")
 INPUT = ("v(inp)", "v(inn)")
@@ -30,6 +40,97 @@ INPUT = ("v(inp)", "v(inn)")
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Stimulus:
+    phases: tuple = AGGRESSOR_PHASES
+    order: int = 7
+    bits: int = BITS
+    first_bit: int = 0
+
+
+def parse_phases(text):
+    """Both aggressors' phases as A,B in fractions of a UI, each in 0 to 1."""
+    words = str(text).split(",")
+    if len(words) != 2:
+        raise BenchError(f"aggressor phases {text!r}: give two, as A,B")
+    try:
+        phases = tuple(float(word) for word in words)
+    except ValueError:
+        raise BenchError(f"aggressor phases {text!r} are not numbers") from None
+    if not all(math.isfinite(phase) and 0 <= phase < 1 for phase in phases):
+        raise BenchError(f"aggressor phases {text!r}: each must lie in 0 to 1 UI")
+    return phases
+
+
+def whole(name, text, low):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value) or value != int(value) or value < low:
+        raise BenchError(f"{name} = {text!r} must be a whole number of at least {low}")
+    return int(value)
+
+
+def stimulus(argv=None, environ=None):
+    """The bench's options, else the parameters that `signoff sim --at NAME=VALUE` hands over
+    (aggressor1_phase, aggressor2_phase, prbs, eye_bits, first_bit), else the defaults."""
+    environ = os.environ if environ is None else environ
+    parser = argparse.ArgumentParser(description="eye bench of the front end")
+    parser.add_argument("--aggressor-phases", metavar="A,B", help="each aggressor's phase, fractions of a UI")
+    parser.add_argument("--pattern", choices=[f"prbs{order}" for order in ORDERS], help="victim pattern")
+    parser.add_argument("--bits", help="bits sent, the first 8 are not judged")
+    parser.add_argument("--first-bit", help="bit of the victim's PRBS, from the all-ones state, sent first")
+    args = parser.parse_args(argv)
+
+    def given(option, parameter):
+        return option if option is not None else environ.get(f"SIGNOFF_{parameter.upper()}")
+
+    # --at takes one number a parameter, since its commas make a sweep
+    phases = args.aggressor_phases
+    split = [environ.get(f"SIGNOFF_AGGRESSOR{index}_PHASE") for index in (1, 2)]
+    if phases is None and any(split):
+        if not all(split):
+            raise BenchError("set both aggressor1_phase and aggressor2_phase")
+        phases = ",".join(split)
+    order = given(args.pattern, "prbs")
+    bits = given(args.bits, "eye_bits")
+    first_bit = given(args.first_bit, "first_bit")
+    chosen = Stimulus(
+        phases=AGGRESSOR_PHASES if phases is None else parse_phases(phases),
+        order=7 if order is None else whole("prbs", str(order).removeprefix("prbs"), 7),
+        bits=BITS if bits is None else whole("eye_bits", bits, MIN_BITS),
+        first_bit=0 if first_bit is None else whole("first_bit", first_bit, 0))
+    if chosen.order not in ORDERS:
+        raise BenchError(f"prbs = {chosen.order}: the bench sends {' or '.join(f'PRBS{order}' for order in ORDERS)}")
+    return chosen
+
+
+def victim_state(order, first_bit):
+    """State that starts the PRBS at bit `first_bit` of the sequence sent from the all-ones state."""
+    if first_bit == 0:
+        return 0
+    history = ([1] * order + prbs_bits(order, first_bit))[-order:]
+    return sum(bit << index for index, bit in enumerate(reversed(history)))
+
+
+def set_phases(transmission, phases):
+    """Moves each aggressor's edges to its phase; the transmitter drew them at random."""
+    settings = transmission.settings
+    if settings.rj:
+        raise BenchError("aggressor phases are set on a transmitter without random jitter")
+    unit_interval = settings.unit_interval
+    for name, phase in zip(("aggressor1", "aggressor2"), phases):
+        signal = transmission.pairs[name]
+        shift = (phase - signal.phase) * unit_interval
+        times = signal.times.copy()
+        # the first point holds the level from time 0
+        times[1:] += shift
+        transmission.pairs[name] = dataclasses.replace(
+            signal, phase=phase, times=times, crossings=[crossing + shift for crossing in signal.crossings])
+    return transmission
 
 
 def worst(results):
@@ -285,9 +386,9 @@ def seed_eyes(folder, seed):
     columns = read_named(Path(folder) / f"wave_seed{seed}.txt", OUTPUT + INPUT)
     time = columns["time"] - delay
     result = eye.measure(time, columns[OUTPUT[0]] - columns[OUTPUT[1]], unit_interval, bits,
-                         start=SETTLE, max_latency=8)
+                         start=SETTLE, phases=EYE_PHASES, max_latency=8)
     pads = eye.measure(time, columns[INPUT[0]] - columns[INPUT[1]], unit_interval, bits,
-                       start=SETTLE, max_latency=8)
+                       start=SETTLE, phases=EYE_PHASES, max_latency=8)
     return result, pads
 
 
@@ -313,20 +414,27 @@ def figures(folder, supply, seeds=AGGRESSOR_SEEDS):
 
 # runs
 
-def run_seed(folder, header, netlist, seed):
-    include = folder / f"tx_seed{seed}.sp"
+def transmission_of(seed, chosen):
     # the row is the deterministic eye, random jitter is the model's
-    transmission = tx_gen.generate(tx_gen.TxSettings(bits=BITS, seed=seed, delay=TX_DELAY, rj=0.0,
-                                                     rate=1 / UNIT_INTERVAL))
+    settings = tx_gen.TxSettings(bits=chosen.bits, seed=seed, delay=TX_DELAY, rj=0.0, rate=1 / UNIT_INTERVAL,
+                                 pattern=f"prbs{chosen.order}",
+                                 victim_state=victim_state(chosen.order, chosen.first_bit))
+    return set_phases(tx_gen.generate(settings), chosen.phases)
+
+
+def run_seed(folder, header, netlist, seed, chosen):
+    include = folder / f"tx_seed{seed}.sp"
+    transmission = transmission_of(seed, chosen)
     tx_gen.write_include(transmission, include, behavioural=True)
     tx_gen.write_bits(transmission, folder / f"bits_seed{seed}.txt")
-    stop = TX_DELAY + BITS * UNIT_INTERVAL
+    stop = TX_DELAY + chosen.bits * UNIT_INTERVAL
     wave = f"wave_seed{seed}.txt"
     return spice_run.run(folder, f"eye_seed{seed}", transient_deck(header, netlist, include, stop, wave),
-                         expect=[wave], tstop=stop, minutes=MINUTES)
+                         expect=[wave], tstop=stop, minutes=MINUTES * max(1, chosen.bits / BITS))
 
 
-def main():
+def main(argv=None):
+    chosen = stimulus(argv)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     supply = float(env["SIGNOFF_VDD"])
@@ -335,9 +443,11 @@ def main():
 
     spice_run.run(folder, "ac", ac_deck(header, netlist), expect=["ac.txt"], minutes=MINUTES)
     for seed in AGGRESSOR_SEEDS:
-        run_seed(folder, header, netlist, seed)
+        run_seed(folder, header, netlist, seed, chosen)
 
     values = figures(folder, supply)
+    values |= {"aggressor1_phase_ui": chosen.phases[0], "aggressor2_phase_ui": chosen.phases[1],
+               "prbs_order": chosen.order, "first_bit": chosen.first_bit}
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {spice_run.spent:.1f}")

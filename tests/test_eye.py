@@ -244,3 +244,70 @@ def test_run_with_a_missing_or_short_file_fails(tmp_path):
         eye_bench.figures(tmp_path, 1.2, seeds=(1, 2))
     with pytest.raises(eye_bench.BenchError, match="no seed"):
         eye_bench.figures(tmp_path, 1.2, seeds=())
+
+
+# aggressor phases and pattern
+
+def test_phases_parse_as_two_fractions_of_a_ui():
+    assert eye_bench.parse_phases("0.25,0.5") == (0.25, 0.5)
+    for text, message in (("0.25", "give two"), ("0.25,1", "0 to 1 UI"), ("-0.1,0", "0 to 1 UI"),
+                          ("a,0", "not numbers"), ("nan,0", "0 to 1 UI")):
+        with pytest.raises(eye_bench.BenchError, match=message):
+            eye_bench.parse_phases(text)
+
+
+def test_options_win_over_signoff_parameters_and_defaults_stand_alone():
+    environ = {"SIGNOFF_AGGRESSOR1_PHASE": "0.25", "SIGNOFF_AGGRESSOR2_PHASE": "0.75", "SIGNOFF_PRBS": "15.0",
+               "SIGNOFF_EYE_BITS": "940.0", "SIGNOFF_FIRST_BIT": "930.0"}
+    assert eye_bench.stimulus([], environ) == eye_bench.Stimulus((0.25, 0.75), 15, 940, 930)
+    chosen = eye_bench.stimulus(["--aggressor-phases", "0.5,0", "--pattern", "prbs7", "--bits", "200"], environ)
+    assert chosen == eye_bench.Stimulus((0.5, 0.0), 7, 200, 930)
+    assert eye_bench.stimulus([], {}) == eye_bench.Stimulus(eye_bench.AGGRESSOR_PHASES, 7, eye_bench.BITS, 0)
+    with pytest.raises(eye_bench.BenchError, match="set both"):
+        eye_bench.stimulus([], {"SIGNOFF_AGGRESSOR2_PHASE": "0.5"})
+    with pytest.raises(eye_bench.BenchError, match="PRBS7 or PRBS15"):
+        eye_bench.stimulus([], {"SIGNOFF_PRBS": "9"})
+    with pytest.raises(eye_bench.BenchError, match="whole number"):
+        eye_bench.stimulus([], {"SIGNOFF_EYE_BITS": "940.5"})
+    with pytest.raises(eye_bench.BenchError, match="at least 32"):
+        eye_bench.stimulus(["--bits", "16"], {})
+
+
+def test_default_phases_lie_on_the_sweep_grid():
+    grid = (0.0, 0.25, 0.5, 0.75)
+    assert all(phase in grid for phase in eye_bench.AGGRESSOR_PHASES)
+
+
+def test_victim_starts_at_the_asked_bit_of_the_sequence():
+    # PRBS7 from the all-ones state starts 0000001
+    assert eye_bench.victim_state(7, 7) == 1
+    assert eye_bench.victim_state(7, 0) == 0
+    for order, first in ((7, 20), (15, 930), (15, 4650)):
+        state = eye_bench.victim_state(order, first)
+        assert prbs.prbs_bits(order, 50, state) == prbs.prbs_bits(order, first + 50)[first:]
+    transmission = eye_bench.transmission_of(1, eye_bench.Stimulus((0.0, 0.5), 15, 64, 930))
+    assert transmission.pairs["victim"].bits == prbs.prbs_bits(15, 994)[930:]
+
+
+def test_aggressor_edges_move_to_their_own_phase():
+    chosen = eye_bench.Stimulus((0.25, 0.75), 7, 64, 0)
+    transmission = eye_bench.transmission_of(1, chosen)
+    for name, phase in (("aggressor1", 0.25), ("aggressor2", 0.75)):
+        signal = transmission.pairs[name]
+        assert signal.phase == phase
+        for crossing, rising in zip(signal.crossings, signal.rising):
+            # ones are shortened by the duty-cycle distortion
+            skew = 0.025 if rising else -0.025
+            place = (crossing - eye_bench.TX_DELAY) / UI - skew
+            assert place - round(place - phase) == pytest.approx(phase, abs=1e-9)
+        ramps = (signal.times[1::2] + signal.times[2::2]) / 2
+        assert np.allclose(ramps, signal.crossings)
+        assert signal.times[0] == 0
+    swapped = eye_bench.transmission_of(1, eye_bench.Stimulus((0.75, 0.25), 7, 64, 0))
+    assert swapped.pairs["victim"].times.tolist() == transmission.pairs["victim"].times.tolist()
+    assert swapped.pairs["aggressor1"].bits == transmission.pairs["aggressor1"].bits
+    shift = swapped.pairs["aggressor1"].times[1:] - transmission.pairs["aggressor1"].times[1:]
+    assert np.allclose(shift / UI, 0.5, atol=1e-9)
+    jittered = eye_bench.tx_gen.generate(eye_bench.tx_gen.TxSettings(bits=64, rj=0.018))
+    with pytest.raises(eye_bench.BenchError, match="without random jitter"):
+        eye_bench.set_phases(jittered, (0.0, 0.0))
