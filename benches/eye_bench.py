@@ -29,7 +29,7 @@ EYE_PHASES = 128
 BITS = 136
 AGGRESSOR_SEEDS = (1,)
 # worst of the 4 x 4 sweep of both aggressors' phases at slow (make eye-phases, doc/eye_phases.md),
-# found on the working tree of the commit that carries this line
+# on the working trees that the page names
 AGGRESSOR_PHASES = (0.0, 0.25)
 ORDERS = (7, 15)
 MIN_BITS = 32

@@ -302,10 +302,10 @@ The slice with its drawn ring was reviewed from its netlists, benches, logic and
      - A case that drives rx_logic behind the model's demux timing with one late crossing at each of the 16 positions of a word and times the code's move, 2.55 clk125 cycles on average (2.08 to 3.02) against at most three. No dither limit is held, because neither the frequency budget's 0.066 UIpp nor the timing budget's 0.096 UIpp is met by the model (0.069 to 0.102 UIpp), and that stands in the pending list as loop_dither.
      - logic bench case vote_to_code_latency; the patch tests/faults/vote_register.patch, applied to a copy, reads 3.55 cycles and fails it
    * - V7
-     - The demux had no bench of its own, and its dynamic flops on c6 sample the c2 flops as c2 falls, which slow phase edges at a crossed corner could break. (The eye half of this case is on the pending list.)
+     - The eye row saw one aggressor phase and 128 bits of PRBS7, shorter than the trace's 10 UI tail. The demux had no bench of its own, and its dynamic flops on c6 sample the c2 flops as c2 falls, which slow phase edges at a crossed corner could break.
      - margin
-     - A short demux bench: the eight slicer outputs timed from the slicer's decision delay into the demux, clocked by ring phases with 100 ps edges through kit resistors, every bit compared at a fixed latency.
-     - demux bench, project row demux_bit_errors at typ, slow and fast, and in `make crossed` at the five crossings
+     - Both aggressors' phases swept over a 4 × 4 grid at slow (`make eye-phases`, page "Eye over aggressor phases and PRBS15"): 0.805 to 0.828 UI and 574 to 610 mV, worst pair 0 and 0.25 UI, at which the eye bench now runs. PRBS15 at slow over bits 0 to 5589 in six overlapping runs (`make eye-prbs15`): 0.781 UI and 547 mV. A short demux bench: the eight slicer outputs timed from the slicer's decision delay into the demux, clocked by ring phases with 100 ps edges through kit resistors, every bit compared at a fixed latency.
+     - eye bench at the sweep's worst pair (rows ctle_eye_width and ctle_eye_height), the sweep's table script failing when the bench's default is not the worst pair; demux bench, project row demux_bit_errors at typ, slow and fast, and in `make crossed` at the five crossings
    * - V8
      - Documents cited 57 run folders outside the project, the crossed-corner figures came from a configuration outside it, two CPU rows of the pending list no longer failed, swapping the minimum and maximum of the ring's slope and band step passed every test, `make test` failed in a fresh shell, and `make cpu` printed a failure on every clean run.
      - margin
@@ -339,6 +339,11 @@ Review of the plan revised for the range trim
      - blocks
      - The range search never writes a range above its first probe that counted fast, and the ring bench prints the fastest frequency the searches can write at each corner (f_search_max_mhz). Tables scaled by 0.45 and 2.2.
      - ring bench and the ring's configuration print f_search_max_mhz at every corner; logic bench and logic unit bench cases that keep range 7 with the table at 0.45 and range 0 with it at 2.2
+   * - Q4
+     - Four aggressor phases would cost about 800 CPU s a corner in the eye bench against 300, and the ring bench's drift and supply runs about eight more ring runs, about 190 quiet CPU minutes in all.
+     - margin
+     - The phase sweep is a recorded make target (16 runs, 1812 CPU s at slow) and CI's eye bench runs one pair, 95 to 102 CPU s a corner. Drift and supply run at typ in CI and at the crossings in `make crossed`.
+     - `make eye-phases` and its page; the CPU table of the CI run
    * - Q5
      - The rebuilt estimate would still leave out the ring's own jitter (0.004 to 0.012 UI rms behind a 3 to 7 MHz loop), and a symmetric flat-top test passes with the crossings swapped, the threshold taken at 0 V or a bathtub shift that moves nothing.
      - margin

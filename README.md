@@ -26,7 +26,7 @@ The ring is drawn (`layout/ring.py`) and every bench simulates its extracted net
 | ctle_eye_height | at least 90 mV at slow | 602 mV | schematic |
 | ring_band_coverage (ring's configuration) | 100% at typ, slow, fast, slow_cold and fast_hot | 100% at all five, kept range 4, 5, 4, 5 and 4 (signoff run signoff/ring.toml: SIGNOFF PASS) | extracted ring |
 | ring_band_coverage (slice) | 100% at every corner | 100% at typ, slow and fast (360.5 to 722.1 MHz over the kept range) | extracted ring |
-| ring_600 (stretch) | at least 600 MHz at typ | 689.0 MHz | extracted ring |
+| ring_600 (stretch) | at least 600 MHz at typ | 689.0 MHz, printed as met (stretch) by the ring's configuration and as met on the schematic (stretch) by the slice's, whose ring bench also lists the undrawn idac, bias, slicers and demux | extracted ring, schematic loads |
 | ring_drift_temp (project) | at most 6% over −40, 27 and 105 °C at typ | 2.96% (kept range 4, band 8, code 512) | extracted ring |
 | ring_supply (project) | at most 200 ppm/mV at typ | 113 ppm/mV | extracted ring |
 | slicer_offset | at most 12 mV over 16 samples | worst 5.14 mV (typ sample 6) over 47 of 48 samples; fast sample 4 gives no figure, on the pending list | schematic, mismatch |
@@ -63,7 +63,7 @@ The project needs these tools on the machine:
 | ngspice 45 with d_cosim | every simulation |
 | Icarus Verilog 13 | the logic in d_cosim, the logic unit bench and the reset test |
 | Verilator 5 and g++ | the link model and the logic bench around it, and lint of the logic |
-| Python 3 with numpy and pytest | bench scripts, measurements and their tests |
+| Python 3.11 or later with its venv module | bench scripts, measurements and their tests, in the environment `build/venv` that the Makefile makes from `requirements.txt` |
 | KLayout 0.30 with the kit's PCells | `layout/ring.py`, which draws the ring |
 | Magic and Netgen | the ring's DRC, LVS and extraction, run by `signoff` |
 | the SG13G2 PDK under `$PDK_ROOT` | device models, standard cells and PCells |
@@ -72,16 +72,20 @@ Only a run of `signoff run signoff/gauro.toml` (the slice) or `signoff run signo
 
 ## Use
 
-On a fresh machine, from the project's root:
+On a fresh machine with the tools above on `PATH`, from the project's root:
 
 ```
-make lane     # the model and the transistor lane at the typical corner
-make test     # builds, draws and extracts the ring, runs the unit tests, then signoff run on the ring and the slice and prints the pending list, as CI does
+make lane     # the model and the transistor lane at the typical corner, 18 CPU minutes in the CI run of commit 366014e
+make test     # builds, draws and extracts the ring, runs the unit tests, then signoff run on the ring and the slice, the CPU table and the pending list, as CI does
 ```
 
-`make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 100 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/` (it needs matplotlib), and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
+The first target that needs Python makes the environment `build/venv` from `requirements.txt` with `python3 -m venv` (Debian's python3-venv package), and every script runs in it, the benches that `signoff` starts included. `.ci/run` installs make, g++ and Python with apt, stops with a message that names any other tool of the table missing from `PATH`, and then runs `make test`.
 
-The CI run of commit 366014e took 27 minutes on 8 cores with no other load and 160 CPU minutes in all: the lane 16 to 21 CPU minutes a corner, the slicer's mismatch run 8.5 to 11, the model bench 4.5 to 5.3, the ring's own configuration 3 to 4 a corner, and every other bench at most 6 a corner. `make test` prints the table of CPU time by bench and corner. The slicer's mismatch run at fast is over its own budget and stands on the pending list.
+`make lane` runs the lane bench into `build/lane` and prints each stage (block runs, model, lane) as it starts. Every minute it prints the deck that ngspice is running and, during the lane itself, the simulated time from the logic's trace.
+
+`make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 100 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/`, `make help` lists the targets, and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
+
+The CI run of commit 366014e took 27 minutes on 8 cores with no other load and 160 CPU minutes in all: the lane 16 to 21 CPU minutes a corner, the slicer's mismatch run 8.5 to 11, the model bench 4.5 to 5.3, the ring's own configuration 3 to 4 a corner, and every other bench at most 6 a corner. `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The slicer's mismatch run at fast is over its own budget and stands on the pending list.
 
 ## Layout
 
