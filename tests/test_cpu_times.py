@@ -50,6 +50,20 @@ def test_sums_each_bench_at_each_corner(tmp_path, capsys):
     assert "check lock" not in captured.out and captured.err == ""
 
 
+def test_corners_with_underscores_stay_apart(tmp_path):
+    write_point(tmp_path, "ring", "fast", "command.log", "cpu_s = 10\n")
+    write_point(tmp_path, "ring", "fast_hot", "command.log", "cpu_s = 30\n")
+    write_point(tmp_path, "idac", "slow_cold_sample_2", "command.log", "cpu_s = 7\n")
+    write_point(tmp_path, "idac", "slow_cold_sample_1", "command.log", "cpu_s = 5\n")
+    write_report(tmp_path)
+    lines, missing = cpu_times.table(tmp_path)
+    rows = {tuple(line.split()[:2]): line.split()[2:] for line in lines[3:]}
+    assert missing == []
+    assert rows[("ring", "fast")] == ["1", "10.0", "10.0"]
+    assert rows[("ring", "fast_hot")] == ["1", "30.0", "30.0"]
+    assert rows[("idac", "slow_cold")] == ["2", "12.0", "7.0"]
+
+
 def test_table_states_the_cores_and_the_load(tmp_path):
     write_point(tmp_path, "ring", "typ", "command.log", "cpu_s = 10\n")
     write_report(tmp_path)

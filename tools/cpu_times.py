@@ -54,9 +54,12 @@ def point_cpu(folder):
     return None, None
 
 
+MISMATCH_SAMPLE = re.compile(r"_sample_\d+$")
+
+
 def corner_of(point):
-    """typ_sample_3 -> typ, slow -> slow, typ_vdd_1.2 -> typ."""
-    return point.split("_", 1)[0]
+    """typ_sample_3 -> typ, slow_cold -> slow_cold, fast_hot_sample_2 -> fast_hot."""
+    return MISMATCH_SAMPLE.sub("", point)
 
 
 def collect(out):
@@ -97,7 +100,7 @@ def table(out):
     found = collect(out)
     seconds = check_seconds(out)
     lines = [f"CPU time of the bench runs in {out}", machine(),
-             f"{'bench':<12} {'corner':<8} {'runs':>4} {'cpu_s':>9} {'worst run':>9}"]
+             f"{'bench':<12} {'corner':<10} {'runs':>4} {'cpu_s':>9} {'worst run':>9}"]
     total, missing = 0.0, []
     for bench, points in found.items():
         corners = defaultdict(list)
@@ -108,8 +111,8 @@ def table(out):
                 corners[corner_of(point)].append(cpu)
         for corner, values in corners.items():
             total += sum(values)
-            lines.append(f"{bench:<12} {corner:<8} {len(values):>4} {sum(values):>9.1f} {max(values):>9.1f}")
-    lines.append(f"{'all':<12} {'':<8} {'':>4} {total:>9.1f}  ({total / 60:.1f} CPU minutes)")
+            lines.append(f"{bench:<12} {corner:<10} {len(values):>4} {sum(values):>9.1f} {max(values):>9.1f}")
+    lines.append(f"{'all':<12} {'':<10} {'':>4} {total:>9.1f}  ({total / 60:.1f} CPU minutes)")
     for name, wall in seconds.items():
         if isinstance(wall, (int, float)) and wall >= 1:
             lines.append(f"check {name}: {wall:.0f} s wall")

@@ -15,29 +15,29 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The ring is drawn (`layout/ring.py`) and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure comes from the CI run of commit 366014e (`signoff run signoff/ring.toml`, then `signoff run signoff/gauro.toml`) unless the row names another run. The model's figures come from the model on block simulations at the same corner, with the ring table taken from the extracted ring at the range that the search keeps.
+The ring is drawn (`layout/ring.py`) and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure comes from the CI run of commit 87adae4 (`signoff run signoff/ring.toml`, then `signoff run signoff/gauro.toml`) unless the row names another run. The model's figures come from the model on block simulations at the same corner, with the ring table taken from the extracted ring at the range that the search keeps.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | channel_loss | 6.0 to 6.3 dB | 6.15 dB | channel model |
 | channel_fext | −32 to −28 dB | −30.0 dB from each aggressor pair | channel model |
 | channel_pulse | at most 5% | 0.004% | channel model |
-| ctle_eye_width | at least 0.40 UI at slow | 0.83 UI | schematic |
-| ctle_eye_height | at least 90 mV at slow | 602 mV | schematic |
+| ctle_eye_width | at least 0.40 UI at slow | 0.805 UI at the worst pair of aggressor phases (0 and 0.25 UI, from `make eye-phases`, page "Eye over aggressor phases and PRBS15"); 0.781 UI with PRBS15 (`make eye-prbs15`) | schematic |
+| ctle_eye_height | at least 90 mV at slow | 594 mV at the same pair; 547 mV with PRBS15 | schematic |
 | ring_band_coverage (ring's configuration) | 100% at typ, slow, fast, slow_cold and fast_hot | 100% at all five, kept range 4, 5, 4, 5 and 4 (signoff run signoff/ring.toml: SIGNOFF PASS) | extracted ring |
 | ring_band_coverage (slice) | 100% at every corner | 100% at typ, slow and fast (360.5 to 722.1 MHz over the kept range) | extracted ring |
 | ring_600 (stretch) | at least 600 MHz at typ | 689.0 MHz, printed as met (stretch) by the ring's configuration and as met on the schematic (stretch) by the slice's, whose ring bench also lists the undrawn idac, bias, slicers and demux | extracted ring, schematic loads |
 | ring_drift_temp (project) | at most 6% over −40, 27 and 105 °C at typ | 2.96% (kept range 4, band 8, code 512) | extracted ring |
 | ring_supply (project) | at most 200 ppm/mV at typ | 113 ppm/mV | extracted ring |
-| slicer_offset | at most 12 mV over 16 samples | worst 5.14 mV (typ sample 6) over 47 of 48 samples; fast sample 4 gives no figure, on the pending list | schematic, mismatch |
+| slicer_offset | at most 12 mV over 16 samples | worst 5.28 mV (typ sample 6); 2.98 mV at slow, 2.93 mV at fast, a figure from every sample | schematic, mismatch |
 | idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB over 6 samples at every range judged | −0.45 LSB (slow sample 6) and +0.21 LSB (slow sample 1), met at every corner | schematic, mismatch |
 | demux_bit_errors (project) | no error at typ, slow and fast | 0 errors in 192, 176 and 192 bits | schematic |
 | ring_phase_spacing (project row) | at most 10 ps over 5 samples | 15.0 ps (typ sample 3, samples from 7.1 ps), not met after three attempts | extracted ring, mismatch, pending |
-| logic_bench | no failure | 0 failures in 26 cases | logic around the model |
+| logic_bench | no failure | 0 failures in 27 cases, a vote moving the code 2.55 clk125 cycles later on average (2.08 to 3.02) | logic around the model |
 | logic_reset | no unknown output | 0 unknown outputs | Icarus |
 | lock_time | at most 100 µs | 73.7 to 75.0 µs with the range step, worst at slow | model |
-| ber_poles_low, ber_poles_high | below 1e-12 | log10 −118 worst with the poles low (slow) and −271 worst with the poles high (fast) | model |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.22 UI at slow to 0.27 UI at fast | model |
+| ber_poles_low, ber_poles_high | below 1e-12 | estimated log10 −40.6 worst with the poles low and −49.1 worst with the poles high, both at slow (−46.9 and −53.0 at typ, −52.3 and −59.6 at fast) | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.137 UI at slow, 0.170 at typ, 0.182 at fast | model |
 | prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | 0 errors in 287 bits, phase held (−0.083 UI at the first update, +0.005 UI at the last) | extracted ring |
 | prbs7_errors, prbs7_bits | the same at every corner, extracted ring | 0 errors in 287, 286 and 287 bits at typ, slow and fast, each with its phase held (slow +0.138 to −0.006 UI, fast −0.072 to −0.003 UI) | extracted ring |
 | energy | at most 10 pJ/bit at typ | 2.81 pJ/bit, the logic's own power not counted | extracted ring |
@@ -45,13 +45,13 @@ The ring is drawn (`layout/ring.py`) and every bench simulates its extracted net
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | pending |
 | prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | pending |
 
-The error-rate rows and margin_1e15 still come from the estimate that projects the jitter through the waveform's slope, which the design review found about 100 decades optimistic. They stand on the pending list until the estimate is rebuilt.
+The error rates are estimates over 16 000 bits a setting. Each bit's probability comes from the time distance between its sampling instant and its crossings of that slicer's threshold, over 0.0216 UI rms of timing jitter (the transmitter's 0.018 UI and a stated ring jitter of 0.012 UI), with 1.25 to 1.32 mV rms of slicer noise, a phase spacing error of 16.1 ps toward the nearer crossing and a 12 mV residual on each slicer in its worse direction (note "Error estimate through the slope at the sampling instant"). The bathtub behind margin_1e15 is written beside each model run (`bathtub.csv`).
 
 The loop holds its phase in the transistor lane at every corner on the extracted ring. The lane starts from the model's state 0.08 UI off the model's phase and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`, drawn from the typical lane of an earlier CI run, commit 15ba1dc).
 
 `make crossed` runs the short bench of every block at five crossings of the specified ranges that the locked corners do not pair, and writes `doc/crossed.md` (runs on commit 8227e4e, table and notes in "Crossed corners"). The bands cover 450 to 550 MHz at all five, the eye, slicer and demux hold, and the idac holds except one sample of six at range 5 at ff with bcs passives and 105 °C (−0.54 and −0.56 LSB), a range that the search does not keep there. The ring's spread over temperature at a fixed setting reaches 10.4% at ff with wcs passives and 1.26 V, and its supply sensitivity 461 to 1308 ppm/mV at the crossings, because the ring's own coefficients on a fixed current differ in sign between ss and ff (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current").
 
-The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the design review's estimate, latency, eye and document cases, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossings' drift, supply and idac misses, and the run time of some benches.
+The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the loop's dither against its budget, a frequency check repeated in track, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossings' drift, supply and idac misses, and the run time of some benches.
 
 ## Tools
 
@@ -75,7 +75,7 @@ Only a run of `signoff run signoff/gauro.toml` (the slice) or `signoff run signo
 On a fresh machine with the tools above on `PATH`, from the project's root:
 
 ```
-make lane     # the model and the transistor lane at the typical corner, 18 CPU minutes in the CI run of commit 366014e
+make lane     # the model and the transistor lane at the typical corner, 18 CPU minutes in the CI run of commit 87adae4
 make test     # builds, draws and extracts the ring, runs the unit tests, then signoff run on the ring and the slice, the CPU table and the pending list, as CI does
 ```
 
@@ -85,7 +85,7 @@ The first target that needs Python makes the environment `build/venv` from `requ
 
 `make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 100 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/`, `make help` lists the targets, and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The CI run of commit 366014e took 27 minutes on 8 cores with no other load and 160 CPU minutes in all: the lane 16 to 21 CPU minutes a corner, the slicer's mismatch run 8.5 to 11, the model bench 4.5 to 5.3, the ring's own configuration 3 to 4 a corner, and every other bench at most 6 a corner. `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The slicer's mismatch run at fast is over its own budget and stands on the pending list.
+The CI run of commit 87adae4 took 27 minutes on 8 cores with no other load and 161 CPU minutes in all: the lane 16 to 22 CPU minutes a corner, the slicer's mismatch run 7 to 13, the model bench 4 to 5.1, the idac bench 6 to 9, the ring's own configuration 2 to 3 a corner, and every other bench at most 5 a corner. `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The slicer's mismatch run, the model bench at fast and the idac bench are over their own budgets and stand on the pending list.
 
 ## Layout
 

@@ -44,36 +44,36 @@ The block powers come from each block's own bench at the typical corner, named o
 
 ## Results
 
-The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 366014e (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason. The crossings of the specified ranges are in "Crossed corners" (`doc/crossed.md`, `make crossed` on commit 8227e4e).
+The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 87adae4 (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason. The crossings of the specified ranges are in "Crossed corners" (`doc/crossed.md`, `make crossed` on commit 8227e4e).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
 | channel_loss | 6.0 to 6.3 dB | 6.15 dB | | | channel model |
 | channel_fext | −32 to −28 dB | −30.0 dB each pair | | | channel model |
 | channel_pulse | at most 5% | 0.004% | | | channel model |
-| ctle_eye_width | at least 0.40 UI at slow | | 0.83 UI | | schematic |
-| ctle_eye_height | at least 90 mV at slow | | 602 mV | | schematic |
+| ctle_eye_width | at least 0.40 UI at slow | | 0.805 UI (worst aggressor phases; 0.781 UI with PRBS15) | | schematic |
+| ctle_eye_height | at least 90 mV at slow | | 594 mV (547 mV with PRBS15) | | schematic |
 | ring_band_coverage | 100% | 100% (range 4, 360.5 to 689.0 MHz) | 100% (range 5, 387.3 to 722.1 MHz) | 100% (range 4, 382.7 to 719.7 MHz) | extracted ring, schematic loads |
 | ring_band_coverage, ring's configuration | 100% at five corners | 100% | 100% | 100% | extracted ring; also 100% at slow_cold (range 5) and fast_hot (range 4) |
-| ring_600 (stretch) | at least 600 MHz at typ | 689.0 MHz | | | extracted ring |
+| ring_600 (stretch) | at least 600 MHz at typ | 689.0 MHz, printed as met (stretch) by the ring's configuration and as met on the schematic (stretch) by the slice's | | | extracted ring, schematic loads |
 | ring_drift_temp (project) | at most 6% at typ | 2.96% | | | extracted ring |
 | ring_supply (project) | at most 200 ppm/mV at typ | 113 ppm/mV | | | extracted ring |
-| slicer_offset | at most 12 mV, 16 samples | worst 5.14 mV (typ sample 6); fast sample 4 gives no figure (pending) | | | schematic, mismatch |
+| slicer_offset | at most 12 mV, 16 samples | 5.28 mV (worst, sample 6) | 2.98 mV | 2.93 mV | schematic, mismatch |
 | ring_phase_spacing (project) | at most 10 ps, 5 samples | 15.0 ps, not met | | | extracted ring, mismatch |
 | idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples, every range judged | met | worst −0.45 LSB and +0.21 LSB | met | schematic, mismatch |
 | demux_bit_errors (project) | no error | 0 in 192 bits | 0 in 176 bits | 0 in 192 bits | schematic |
 | lock_time | at most 100 µs | 74.2 µs | 75.0 µs (worst) | 73.7 µs | model |
-| ber_poles_low (log10) | below −12 | −181 | −118 (worst) | −292 | model |
-| ber_poles_high (log10) | below −12 | −313 | −310 | −271 (worst) | model |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.25 UI | 0.22 UI (worst) | 0.27 UI | model |
+| ber_poles_low (log10), estimate | below −12 | −46.9 | −40.6 (worst) | −52.3 | model |
+| ber_poles_high (log10), estimate | below −12 | −53.0 | −49.1 (worst) | −59.6 | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.170 UI | 0.137 UI (worst) | 0.182 UI | model |
 | prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 287, phase held | 0 in 286, phase held | 0 in 287, phase held | extracted ring |
 | energy | at most 10 pJ/bit at typ | 2.81 pJ/bit, logic not counted | 2.39 | 3.45 | extracted ring |
 | model_agreement | at most 20% | 2.0% | 0.003% | 3.8% | model and transistors |
-| logic_bench | no failure | 0 of 26 cases | | | logic around the model |
+| logic_bench | no failure | 0 of 27 cases | | | logic around the model |
 | logic_reset | no unknown output | 0 | | | Icarus |
 | flow rows | | no flow yet | | | |
 
-The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer), 0.018 UI rms of random jitter through the local slope, 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases, over 16 000 bits a setting. They are estimates, and the design review found the slope projection about 100 decades optimistic, so they stand on the pending list until the estimate is rebuilt. The model's settling after a code step now comes from the real idac (4.1 to 4.7 ns) and its dither is 0.084, 0.069 and 0.091 UIpp at typ, slow and fast. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
+The model's error rates are estimates over 16 000 bits a setting. Each bit's probability is Q of the time distance from its sampling instant to its crossings of that slicer's own threshold, over 0.0216 UI rms of timing jitter (the transmitter's 0.018 UI and a stated ring jitter of 0.012 UI, the pessimistic end of a ring of −95 to −100 dBc/Hz at 1 MHz behind a 3 to 7 MHz loop), together with the voltage margin over 1.25 to 1.32 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer). Every data instant is moved 16.1 ps toward its nearer crossing (the worst phase spacing error of the extracted ring's mismatch run) and every slicer carries a 12 mV residual in its worse direction. They also assume 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases. The bathtub that margin_1e15 reads is written beside each model run. The model's settling after a code step comes from the real idac (4.1 to 4.7 ns) and its dither is 0.084, 0.069 and 0.091 UIpp at typ, slow and fast. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
 
 ## Budgets of the plan
 
@@ -88,8 +88,8 @@ The model's error rates assume 1.3 mV rms of noise at the slicer input (the CTLE
 | ring code step settles within 4 ns at slow | 90% at 7.7 ns (6.8 ns at typ, 6.1 ns at fast, extracted ring) | ring bench at slow | missed |
 | neighbouring bands at most 10% apart | at most 5.6, 5.5, 5.4% (extracted ring) | ring bench | met |
 | idac monotonic | DNL from −0.27 to +0.22 LSB over six mismatch samples at each corner | idac bench | met |
-| idac code step settles within 2 ns | 6.3, 9.4 and 5.1 LSB from the final current 2 ns after the worst step at typ, slow and fast, against 1% of the step; glitch of 109 to 278 LSB at 511 to 512 | idac bench and hand runs with gear integration (note "Idac code-step settling, third attempt") | missed |
+| idac code step settles within 2 ns | 6.3, 9.4 and 5.1 LSB from the final current 2 ns after the worst step at typ, slow and fast, against 1% of the step; glitch of 109 to 278 LSB at 511 to 512 | a copy of the idac bench of commit d19f3fc with gear integration, no longer in the project (note "Idac code-step settling, third attempt") | missed |
 | demux samples 150 ps after the slicer settles at slow | 523 ps | `tools/demux_logic_check.py` | met |
 | loop latency at most three clk125 cycles | 2.55 cycles from a word's centre (2.08 from its last crossing, 3.02 from its first) | logic bench case vote_to_code_latency | met |
-| dither within the bang-bang budget of 0.066 UIpp | 0.084, 0.069, 0.091 UIpp (model bench, CI of commit 366014e); 0.087 to 0.102 UIpp in the logic bench's start-at-code cases | model bench, logic bench | missed (pending loop_dither) |
+| dither within the bang-bang budget of 0.066 UIpp | 0.084, 0.069, 0.091 UIpp (model bench, CI of commit 87adae4); 0.087 to 0.102 UIpp in the logic bench's start-at-code cases | model bench, logic bench | missed (pending loop_dither) |
 | timing margin a side at slow within half the deterministic eye | 0.152 UI for 7.03 σ of 0.0216 UI rms (transmitter and a stated ring jitter), 0.051 UI of half the worst measured dither, 0.033 UI of phase spacing error, 0.013 UI of jitter-tracking lag and 0.005 UI of delta-sigma wander, 0.254 UI in all, so the eye must be 0.51 UI wide against 0.80 UI at slow (`make eye-phases`, worst aggressor phase) | plan's timing budget with the measured dither | met |

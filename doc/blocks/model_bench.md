@@ -83,27 +83,11 @@ The model's figures (see the model page) are printed under their own names: lock
 | ring_settle_ns, table_range, range_kept, dither_ui_pp | printed by the model: the settling it used (from the real idac's code step), the table's range and the range its search kept, and its dither |
 | ring_anchor_low_band, ring_anchor_low_code, ring_anchor_low_mhz, ring_anchor_low_sweep_ppm | the anchor in the lower band, its frequency and its offset from the sweep (high for the upper band, only when one band alone is anchored) |
 | response_swing_mv, response_crosstalk_mv | the victim's settled swing and the larger crosstalk peak at the ctle input |
+| estimate_noise_mv_rms, estimate_rj_ui_rms, estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms, estimate_spacing_error_ps, estimate_residual_mv | printed by the model: the noise, jitter, phase spacing error and slicer residual that its error estimate assumes |
 | cpu_NAME_s | CPU time of each run |
 | cpu_s | CPU time of the whole bench, ngspice and the model included |
 
-With the range trim, `signoff sim signoff/gauro.toml model --corner typ -j 1` on the working tree of 00:37 UTC on 21 December 2026 (the extracted ring, the other blocks from their schematics with the idac's range trim and the bias block as they stood then, the rtl of commit f7a91ae, model) read:
-
-| Figure | typ |
-|---|---|
-| ring_range0_mhz to ring_range7_mhz | 201.6, 246.6, 305.9, 378.5, 459.5, 557.2, 669.1, 784.1 |
-| table_range, range_kept | 4, 4 (every one of the 32 lock runs kept range 4) |
-| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | 460.0, 328.3, 627.8 |
-| ring anchors (band, code, offset from the sweep) | 11, 595, +168 ppm; 12, 425, −1101 ppm |
-| ring_settle_ns | 4.72 (on the idac, code 512 to 576 at band 8 of range 4) |
-| lock_time_us | 76.89 (range and band step 18.58 µs, frequency 47.97 µs, phase 10.33 µs in the start run) |
-| log10_ber_poles_low, log10_ber_poles_high | −180.8, −314.1 |
-| margin_ui_1e15 | 0.249 |
-| dither_ui_pp | 0.083 |
-| cpu_ring_table_s, cpu_s | 201, 279 |
-
-The slow and fast corners were not run with the range trim. The table below is from before it.
-
-Block figures and the model's rows from `signoff sim signoff/gauro.toml model --corner CORNER -j 1` (schematic with the divided idac of the idac note's third attempt as it stood in the working tree at 11:24 on 20 December 2026, before the range trim and with ring_settle_ns from the ideal source's step, model):
+The figures below are from the CI run of commit 87adae4 (`signoff run signoff/gauro.toml`, the model bench at each corner on the extracted ring with the other blocks from their schematics; the model's rows are estimates from the model).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -111,21 +95,18 @@ Block figures and the model's rows from `signoff sim signoff/gauro.toml model --
 | ctle_fz_mhz | 231 | 194 | 283 |
 | ctle_fp1_mhz, ctle_fp2_mhz | 1018, 1019 | 825, 825 | 1280, 1290 |
 | ctle_fit_error_db | 0.34 | 0.29 | 0.37 |
-| ctle_noise_mv_rms | 0.82 | 0.85 | 0.75 |
-| slicer_offset_mv | −0.71 | −0.41 | −0.83 |
-| trim_lsb_mv | 1.85 | 1.58 | 2.21 |
+| ctle_noise_mv_rms, slicer_noise_mv_rms | 0.82, 1.29 | 0.85, 1.31 | 0.75, 1.25 |
+| slicer_offset_mv, trim_lsb_mv | −0.71, 1.85 | −0.41, 1.58 | −0.83, 2.21 |
 | decision_delay_ps | 199 | 285 | 156 |
-| ring_settle_ns | 1.55 | 1.90 | 1.37 |
-| ring anchors (band, code, offset from the sweep) | 13, 631, +493 ppm; 14, 502, +1029 ppm | 13, 652, −1262 ppm; 14, 496, +1149 ppm | 15 alone, 527, +1042 ppm |
-| response_swing_mv | 688 | 722 | 653 |
-| response_crosstalk_mv | 19.6 | 20.5 | 18.8 |
-| lock_time_us | 67.5 | 67.6 | 67.0 |
-| log10_ber_poles_low | −200 | −125 | −288 |
-| log10_ber_poles_high | −317 | −348 | −273 |
-| margin_ui_1e15 | 0.257 | 0.222 | 0.272 |
-| cpu_ring_table_s | 172 | 144 | 186 |
-| cpu_s | 296 | 262 | 298 |
+| ring_range0_mhz to ring_range7_mhz | 223.4, 273.5, 338.8, 418.0, 505.7, 610.4, 728.7, 848.1 | 213.4, 257.7, 314.9, 382.5, 454.6, 536.9, 623.6, 704.1 | 225.9, 278.7, 347.9, 434.5, 533.5, 656.3, 801.0, 954.6 |
+| table_range, range_kept | 4, 4 | 5, 5 | 4, 4 |
+| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | 506.0, 361.9, 690.0 | 537.4, 390.6, 725.7 | 533.6, 383.4, 719.9 |
+| ring_settle_ns | 4.66 | 4.75 | 4.14 |
+| response_swing_mv, response_crosstalk_mv | 688, 19.6 | 722, 20.5 | 653, 18.8 |
+| lock_time_us | 74.24 | 75.01 | 73.70 |
+| log10_ber_poles_low, log10_ber_poles_high | −46.9, −53.0 | −40.6, −49.1 | −52.3, −59.6 |
+| margin_ui_1e15 | 0.170 | 0.137 | 0.182 |
+| dither_ui_pp | 0.084 | 0.069 | 0.091 |
+| cpu_ring_table_s, cpu_model_s, cpu_s | 193, 14, 267 | 168, 12, 244 | 226, 13, 305 |
 
-Other simulations ran on the machine beside these runs, which made the same runs cost about a third more CPU time than at the start of the day (the slicer search took 59 CPU s against 45 s alone). The loaded anchor is the largest run, about 100 CPU s, and the bench's own runs and the model take 110 to 125 CPU s.
-
-With the copied idac of the last commit (the working tree's cell was replaced during this work), the same bench with the anchors but an earlier version of them (unloaded anchors on the idac, code step at the nearer anchor, loaded anchor of 11 ns with data from sources at the slicer inputs and no front end) met every row at slow (lock_time 67.2 µs, −126 and −254, margin 0.201 UI, run fix_slow) and missed lock_time at typ (six start bands at −300 ppm ended in the error step near the idac's carry at code 432, run fix_typ), where the other rows held (−166, −306, 0.239 UI).
+The ring table's runs (range probes, idac sweep, band sweep, the real idac's code step and the anchors) take most of the bench's time, and the bench at fast is over its 300 CPU s budget (pending list, model_bench_runtime). Earlier tables of this page, from hand runs on working trees before the range trim and before the rebuilt estimate, are in the history of commit 0b64a26 and are not made again by any committed target.
