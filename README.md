@@ -85,7 +85,7 @@ The first target that needs Python makes the environment `build/venv` from `requ
 
 `make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 100 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/`, `make help` lists the targets, and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The CI run of commit 87adae4 took 27 minutes on 8 cores with no other load and 161 CPU minutes in all: the lane 16 to 22 CPU minutes a corner, the slicer's mismatch run 7 to 13, the model bench 4 to 5.1, the idac bench 6 to 9, the ring's own configuration 2 to 3 a corner, and every other bench at most 5 a corner. `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The slicer's mismatch run, the model bench at fast and the idac bench are over their own budgets and stand on the pending list.
+The CI run of commit 2e251c7 took 27 minutes on 8 cores with no other load and 155 CPU minutes in all: the lane 15 to 21 CPU minutes a corner, the slicer's mismatch run 7 to 13, the idac bench 5 to 7, the model bench 3.5 to 4.5, the ring's own configuration 3 to 4 a corner, and every other bench at most 5 a corner. With the 1.6 times that a loaded machine can add, that is above the 200 CPU minutes that two cores give in CI's 120, and it stands on the pending list (ci_cpu_reserve). `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The slicer's mismatch run and the idac bench are over their own budgets, and the model bench at fast was over its own in the CI run of commit 87adae4, and they stand on the pending list.
 
 ## Layout
 

@@ -2,7 +2,7 @@
 
 The first run of the whole lane bench at the typical corner (`signoff sim signoff/gauro.toml lane --corner typ` while commit d405b63 was prepared, schematic, the committed idac and the ring with its enable, run folder not kept) failed its phase test with every bit correct. The model locked at band 14 with the code register at 440 and the integral at 437.5 codes, and its ring table gives 500.71 MHz at code 440. The lane's snapshot of the free ring ran at 501.27 MHz there, 1380 ppm faster than the start file's ring_f_hz (500.57 MHz, the model's own ring while it settled after the last kick) and 1120 ppm faster than the table.
 
-The lane started 0.049 UI early against an aim of 0.054 UI early, and the loop voted early on all 28 updates. The code sat at 435 and 436, the integral minus the kick of two LSB (about 920 ppm), which still left the ring about 340 ppm faster than the far end, so the samplers drifted early at about 0.0055 UI an update to 0.234 UI. The mean error of the last eight updates was −0.214 UI against a limit of 0.091 UI (half the model's dither of 0.143 UIpp plus 0.02 UI). All 387 compared bits were correct, the eye at the CTLE output was 0.797 UI wide against the model's 0.813 UI, and the energy was 2.76 pJ/bit. In the CI run that followed, the offset was 1382 ppm at typ (band 14, code 440), 806 ppm at slow (band 14) and 905 ppm at fast, where the lane still held its phase.
+The lane started 0.049 UI early against an aim of 0.054 UI early, and the loop voted early on all 28 updates. The code sat at 435 and 436, the integral minus the kick of two LSB (about 920 ppm), which still left the ring about 340 ppm faster than the far end, so the samplers drifted early at about 0.0055 UI an update to 0.234 UI. The mean error of the last eight updates was −0.214 UI against a limit of 0.091 UI (half the model's dither of 0.143 UIpp plus 0.02 UI). All 387 compared bits were correct, the eye at the CTLE output was 0.797 UI wide against the model's 0.813 UI, and the energy was 2.76 pJ/bit. In the CI run that followed (its commit is not recorded), the offset was 1382 ppm at typ (band 14, code 440), 806 ppm at slow (band 14) and 905 ppm at fast, where the lane still held its phase.
 
 ## Cause
 

@@ -10,7 +10,7 @@ A B source's `pwl` does not hold its last value past its last point but runs on 
 
 ## Fast corner over budget
 
-In the last CI run the lane bench, which runs the model stage first, took 1114, 1014 and 1867 CPU s at typ, slow and fast. The lane stage may take at most 5 CPU s a simulated ns, and with a model stage of 300 s it must stay near 1200 CPU s at fast to fit 25 CPU minutes.
+In a CI run whose commit is not recorded (before commit c8a531b) the lane bench, which runs the model stage first, took 1114, 1014 and 1867 CPU s at typ, slow and fast. The lane stage may take at most 5 CPU s a simulated ns, and with a model stage of 300 s it must stay near 1200 CPU s at fast to fit 25 CPU minutes.
 
 The lane stage at fast was run alone on the fast model's start file (run `fast_base`, commit 8df9052, schematic, band 15, code 461). It took 1407 CPU s: 105 s for the snapshot run, 1298 s for the 240 ns lane run (5.41 s a ns) and 4 s for the stage's own Python. The model stage before it took 520 s (run `fast_model`). Every run named in this section and the next two was made outside CI in a scratch folder outside the project that was not kept. Runs typ, fast_base and the model stages fast_model and slow_model used the files of commit 8df9052, and the others hand-edited decks or versions of `benches/lane_run.py` between commits 8df9052 and fb121db that no commit holds, so no committed target makes their figures again.
 

@@ -12,7 +12,7 @@ With the previous idac the bench cost 196 CPU s at the slow corner, 221 at typic
 
 ## Divided idac
 
-The divided idac has 398 MOSFETs, 146 in its steering core and 252 in the kit cells of its decoder, against 114 in the idac it replaced. Without the loads a run of the bench holds about 670 devices instead of about 390, and the bench took 365 CPU s at typical and 396 at fast on the shared machine, against 205 and 232 in the last CI run with the previous idac. At the slow corner it stopped at its restart check (see the note on the ring restart).
+The divided idac has 398 MOSFETs, 146 in its steering core and 252 in the kit cells of its decoder, against 114 in the idac it replaced. Without the loads a run of the bench holds about 670 devices instead of about 390, and the bench took 365 CPU s at typical and 396 at fast on the shared machine, against 205 and 232 in a CI run with the previous idac whose commit is not recorded. At the slow corner it stopped at its restart check (see the note on the ring restart).
 
 Nearly all of the difference is the decoder. The sweep at code 0 (23.9 ns at typical) took 36.0 CPU s with the whole idac, 21.7 s with its core alone and its gates tied to the rails of the code, and 20.6 s with the previous idac, with the same rising edges to 0.1 ps and the same current to 2 ppm for the whole idac and its core (hand runs with the idac before its code-step glitch fix, a cell that no commit holds).
 

@@ -6,7 +6,7 @@ The bench now runs one transient. The control loop stops it at the end of each s
 
 With the other seven slicers on their phases and each phase through a copy of the ring's buffer, that schedule cost 113 CPU s for 37 ns at typical (about 3 s a simulated nanosecond), nine tenths of it in the device evaluation of about 640 transistors at four Newton iterations a time point. The bench now takes one decision for each trim step, starts the trim search at the first clock edge, waits one clock period after calibration and takes seven level steps (28.5 ns in all). The ring nodes are smooth functions of time instead of pulse sources, whose corners set eight breakpoints a nanosecond (15% fewer iterations), and the package trace is left out (about 20% less, and its slow tail no longer delays the level search). A sample takes 55 to 68 CPU s at typical (16.2 CPU minutes for the 16 samples), 41 to 43 s at slow and 71 to 73 s at fast, against a budget of 10 CPU minutes a corner. A reltol of 2e-3 saved 40% but moved the residual by 0.9 mV, so it was not taken.
 
-In CI that bench took 953 CPU s at typical, 687 at slow and 1028 at fast for the 16 samples, against 600. In hand runs a sample spent about 5 s reading the deck and finding the operating point, and about 7.5 ms for each transient iteration, so the budget of 37.5 CPU s a sample allows about 4300 iterations. Typical sample 1 took 6946 and fast sample 1 about 8050, at 20 to 30 ps a time point throughout the period and 29% of the time points rejected.
+In a CI run whose commit is not recorded that bench took 953 CPU s at typical, 687 at slow and 1028 at fast for the 16 samples, against 600. In hand runs a sample spent about 5 s reading the deck and finding the operating point, and about 7.5 ms for each transient iteration, so the budget of 37.5 CPU s a sample allows about 4300 iterations. Typical sample 1 took 6946 and fast sample 1 about 8050, at 20 to 30 ps a time point throughout the period and 29% of the time points rejected.
 
 The levers below were run by hand on the bench's own deck (schematic) for typical samples 1 to 3 and fast samples 1 and 2, and compared with the bench of commit d405b63, before the change (runs base_typ and base_fast, residuals 2.10, 2.03 and 1.35 mV at typical and 1.51 and 2.85 mV at fast). A lever was to be taken only if every residual stayed within 0.3 mV. Every run named in this note was made in a scratch folder outside the project that was not kept. The hand runs edited the bench's deck, so no committed target makes them again, and the runs of the bench itself were `signoff sim signoff/gauro.toml slicer` on the files of commit d405b63 (old_typ and old_fast) or fb121db (typ and fast).
 
