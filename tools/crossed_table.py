@@ -125,6 +125,33 @@ def logged_figures(folder):
     return figures
 
 
+@dataclass
+class Capture:
+    cpu_s: float | None = None
+    exit: int | None = None
+    rows: dict = field(default_factory=dict)
+    summaries: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+
+
+def scan_capture(text, bench):
+    """What a captured `signoff sim` run printed: the wrapper's CPU and exit lines, the rows that signoff
+    judged, the bench's result lines as (label, summary) and signoff's errors."""
+    capture = Capture()
+    for line in text.splitlines():
+        if match := CPU.match(line):
+            capture.cpu_s = float(match[1]) + float(match[2])
+        elif match := EXIT.match(line):
+            capture.exit = int(match[1])
+        elif match := ROW.match(line):
+            capture.rows[match[1]] = (match[2], match[3])
+        elif line.startswith(f"{bench} ") and ": " in line:
+            capture.summaries.append(tuple(line.split(": ", 1)))
+        elif line.startswith("SIGNOFF ERROR"):
+            capture.errors.append(line)
+    return capture
+
+
 def read_capture(path, crossing, config, bench, rows):
     """One run of `signoff sim` as `make crossed` captured it, judged against the bench's rows."""
     run = Run(crossing, config, bench)
@@ -132,19 +159,10 @@ def read_capture(path, crossing, config, bench, rows):
     if not path.is_file():
         run.failures.append("not run: no capture")
         return run
-    lines = path.read_text(errors="replace").splitlines()
-    summaries, printed = [], {}
-    for line in lines:
-        if match := CPU.match(line):
-            run.cpu_s = float(match[1]) + float(match[2])
-        elif match := EXIT.match(line):
-            run.exit = int(match[1])
-        elif match := ROW.match(line):
-            printed[match[1]] = (match[2], match[3])
-        elif line.startswith(f"{bench} ") and ": " in line:
-            summaries.append(line.split(": ", 1))
-        elif line.startswith("SIGNOFF ERROR"):
-            run.failures.append(line)
+    capture = scan_capture(path.read_text(errors="replace"), bench)
+    run.cpu_s, run.exit = capture.cpu_s, capture.exit
+    run.failures += capture.errors
+    summaries, printed = capture.summaries, capture.rows
     if run.exit is None:
         run.failures.append("the capture ends before signoff did")
     if not summaries:

@@ -12,13 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
-from crossed_table import NUMBER, TableError, parse_figures, read_config, rows_of  # noqa: E402
+from crossed_table import NUMBER, TableError, parse_figures, read_config, rows_of, scan_capture  # noqa: E402
 
-CPU = re.compile(rf"^cpu_s = ({NUMBER}) \+ ({NUMBER})$")
-EXIT = re.compile(r"^exit = (\d+)$")
 TREE = re.compile(r"^tree = (.+)$")
 LOAD = re.compile(rf"^load = ({NUMBER}) ({NUMBER}) ({NUMBER}) on (\d+) cores$")
-ROW = re.compile(r"^row (\w+), ([a-z ]+): (.*)$")
 NEEDED = ("width_ui", "height_mv", "eye_bits")
 
 
@@ -55,22 +52,16 @@ def read_capture(path, name, asked, rows=()):
     if not path.is_file():
         run.failures.append("not run: no capture")
         return run
-    summaries = []
-    for line in path.read_text(errors="replace").splitlines():
-        if match := CPU.match(line):
-            run.cpu_s = float(match[1]) + float(match[2])
-        elif match := EXIT.match(line):
-            run.exit = int(match[1])
-        elif match := TREE.match(line):
+    text = path.read_text(errors="replace")
+    capture = scan_capture(text, "eye")
+    run.cpu_s, run.exit, run.rows = capture.cpu_s, capture.exit, capture.rows
+    run.failures += [error.strip() for error in capture.errors]
+    summaries = [summary for _, summary in capture.summaries]
+    for line in text.splitlines():
+        if match := TREE.match(line):
             run.tree = match[1].strip()
         elif match := LOAD.match(line):
             run.load = (float(match[1]), float(match[2]), float(match[3]), int(match[4]))
-        elif match := ROW.match(line):
-            run.rows[match[1]] = (match[2], match[3])
-        elif line.startswith("eye ") and ": " in line:
-            summaries.append(line.split(": ", 1)[1])
-        elif line.startswith("SIGNOFF ERROR"):
-            run.failures.append(line.strip())
     if run.exit is None:
         run.failures.append("the capture ends before signoff did")
     if len(summaries) != 1:
