@@ -78,8 +78,45 @@ double combined_jitter(double transmitter_rms, double ring_rms)
     return std::hypot(transmitter_rms, ring_rms);
 }
 
-// crossing search: steps out from the instant, then regula falsi (Illinois) on the step that crosses
 namespace {
+
+struct Bracket {
+    double inside;
+    double inside_value;   // positive
+    double outside;
+    double outside_value;  // zero or negative
+};
+
+// regula falsi (Illinois) on a function that is positive inside the bracket's first end and not outside
+Bracket narrow(const std::function<double(double)>& function, Bracket bracket, double tolerance, int iterations)
+{
+    double inside_weight = bracket.inside_value;
+    double outside_weight = bracket.outside_value;
+    int kept = 0;
+    for (int k = 0; k < iterations && std::fabs(bracket.outside - bracket.inside) > tolerance; ++k) {
+        const double t = bracket.inside +
+                         inside_weight / (inside_weight - outside_weight) * (bracket.outside - bracket.inside);
+        const double value = function(t);
+        if (value > 0) {
+            bracket.inside = t;
+            bracket.inside_value = inside_weight = value;
+            if (kept == 1)
+                outside_weight *= 0.5;
+            kept = 1;
+        } else {
+            bracket.outside = t;
+            bracket.outside_value = outside_weight = value;
+            if (kept == -1)
+                inside_weight *= 0.5;
+            kept = -1;
+        }
+        if (value == 0)
+            break;
+    }
+    return bracket;
+}
+
+// crossing search: steps out from the instant, then narrows the step that crosses
 constexpr double crossing_tolerance_s = 0.02e-12;
 constexpr int crossing_iterations = 40;
 
@@ -91,33 +128,13 @@ struct Crossing {
 Crossing refine(const std::function<double(double)>& margin, double inside, double inside_margin, double outside,
                 double outside_margin)
 {
-    double inside_weight = inside_margin;
-    double outside_weight = outside_margin;
-    int kept = 0;
-    for (int k = 0; k < crossing_iterations && std::fabs(outside - inside) > crossing_tolerance_s; ++k) {
-        const double t = inside + inside_weight / (inside_weight - outside_weight) * (outside - inside);
-        const double value = margin(t);
-        if (value > 0) {
-            inside = t;
-            inside_margin = inside_weight = value;
-            if (kept == 1)
-                outside_weight *= 0.5;
-            kept = 1;
-        } else {
-            outside = t;
-            outside_margin = outside_weight = value;
-            if (kept == -1)
-                inside_weight *= 0.5;
-            kept = -1;
-        }
-        if (value == 0)
-            break;
-    }
-    const double fraction = inside_margin / (inside_margin - outside_margin);
-    const double time = inside + fraction * (outside - inside);
-    const double width = std::fabs(outside - inside);
+    const Bracket found =
+        narrow(margin, {inside, inside_margin, outside, outside_margin}, crossing_tolerance_s, crossing_iterations);
+    const double fraction = found.inside_value / (found.inside_value - found.outside_value);
+    const double time = found.inside + fraction * (found.outside - found.inside);
+    const double width = std::fabs(found.outside - found.inside);
     if (width <= crossing_tolerance_s && width >= 1e-3 * crossing_tolerance_s)
-        return {time, (inside_margin - outside_margin) / width};
+        return {time, (found.inside_value - found.outside_value) / width};
     // a step that lands on the crossing leaves a bracket too wide or too narrow to give the slope
     const double slope = std::fabs(margin(time + crossing_tolerance_s) - margin(time - crossing_tolerance_s)) /
                          (2 * crossing_tolerance_s);
@@ -284,28 +301,11 @@ double bathtub_margin(const std::function<double(double)>& log10_rate, double ta
         if (outside < 0)
             continue;
 
-        // regula falsi (Illinois) on the log of the rate, which is smooth near the target
-        double inside_weight = inside_value;
-        double outside_weight = outside_value;
-        int kept = 0;
-        for (int iteration = 0; iteration < 30 && outside - inside > 1e-5; ++iteration) {
-            const double middle = inside + inside_weight / (inside_weight - outside_weight) * (outside - inside);
-            const double value = log10_rate(direction * middle) - target_log10;
-            if (value >= 0) {
-                outside = middle;
-                outside_weight = value;
-                if (kept == -1)
-                    inside_weight *= 0.5;
-                kept = -1;
-            } else {
-                inside = middle;
-                inside_weight = value;
-                if (kept == 1)
-                    outside_weight *= 0.5;
-                kept = 1;
-            }
-        }
-        smallest = std::min(smallest, 0.5 * (inside + outside));
+        // narrowed on the log of the rate, which is smooth near the target, with its sign turned so that
+        // the side below the target is the inside
+        const auto below = [&](double shift) { return target_log10 - log10_rate(direction * shift); };
+        const Bracket found = narrow(below, {inside, -inside_value, outside, -outside_value}, 1e-5, 30);
+        smallest = std::min(smallest, 0.5 * (found.inside + found.outside));
     }
     return smallest;
 }
