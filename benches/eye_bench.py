@@ -116,23 +116,6 @@ def victim_state(order, first_bit):
     return sum(bit << index for index, bit in enumerate(reversed(history)))
 
 
-def set_phases(transmission, phases):
-    """Moves each aggressor's edges to its phase; the transmitter drew them at random."""
-    settings = transmission.settings
-    if settings.rj:
-        raise BenchError("aggressor phases are set on a transmitter without random jitter")
-    unit_interval = settings.unit_interval
-    for name, phase in zip(("aggressor1", "aggressor2"), phases):
-        signal = transmission.pairs[name]
-        shift = (phase - signal.phase) * unit_interval
-        times = signal.times.copy()
-        # the first point holds the level from time 0
-        times[1:] += shift
-        transmission.pairs[name] = dataclasses.replace(
-            signal, phase=phase, times=times, crossings=[crossing + shift for crossing in signal.crossings])
-    return transmission
-
-
 def worst(results):
     """Narrowest width and lowest height over a list of eyes (they may come from different runs)."""
     if not results:
@@ -418,8 +401,9 @@ def transmission_of(seed, chosen):
     # the row is the deterministic eye, random jitter is the model's
     settings = tx_gen.TxSettings(bits=chosen.bits, seed=seed, delay=TX_DELAY, rj=0.0, rate=1 / UNIT_INTERVAL,
                                  pattern=f"prbs{chosen.order}",
-                                 victim_state=victim_state(chosen.order, chosen.first_bit))
-    return set_phases(tx_gen.generate(settings), chosen.phases)
+                                 victim_state=victim_state(chosen.order, chosen.first_bit),
+                                 aggressor_phases=chosen.phases)
+    return tx_gen.generate(settings)
 
 
 def run_seed(folder, header, netlist, seed, chosen):

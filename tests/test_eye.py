@@ -308,6 +308,5 @@ def test_aggressor_edges_move_to_their_own_phase():
     assert swapped.pairs["aggressor1"].bits == transmission.pairs["aggressor1"].bits
     shift = swapped.pairs["aggressor1"].times[1:] - transmission.pairs["aggressor1"].times[1:]
     assert np.allclose(shift / UI, 0.5, atol=1e-9)
-    jittered = eye_bench.tx_gen.generate(eye_bench.tx_gen.TxSettings(bits=64, rj=0.018))
-    with pytest.raises(eye_bench.BenchError, match="without random jitter"):
-        eye_bench.set_phases(jittered, (0.0, 0.0))
+    with pytest.raises(ValueError, match="aggressor_phases"):
+        eye_bench.transmission_of(1, eye_bench.Stimulus((0.25, 1.0), 7, 64, 0))

@@ -161,6 +161,27 @@ def test_aggressors_are_independent():
     assert 0 <= first.phase < 1 and 0 <= second.phase < 1 and first.phase != second.phase
 
 
+def test_given_aggressor_phases_replace_the_drawn_ones_and_keep_the_jitter():
+    drawn = tx_gen.generate(bits=300, seed=3, rj=0.018)
+    for phases in ((0.2, 0.7), (0.7, 0.2)):
+        given = tx_gen.generate(bits=300, seed=3, rj=0.018, aggressor_phases=phases)
+        assert given.pairs["victim"].times.tolist() == drawn.pairs["victim"].times.tolist()
+        for name, phase in zip(("aggressor1", "aggressor2"), phases):
+            assert given.pairs[name].phase == phase
+            assert given.pairs[name].bits == drawn.pairs[name].bits
+            # the same jitter draws, so every edge moves by the change of phase alone
+            shift = (np.array(given.pairs[name].crossings) - np.array(drawn.pairs[name].crossings))
+            expected = (phase - drawn.pairs[name].phase) * given.settings.unit_interval
+            assert np.allclose(shift, expected, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("phases", [(0.1,), (0.1, 0.2, 0.3), (0.1, 1.0), (-0.1, 0.2), (0.1, float("nan")),
+                                    (True, 0.2), [0.1, 0.2], ("0.1", 0.2)])
+def test_garbled_aggressor_phases_fail(phases):
+    with pytest.raises(ValueError, match="aggressor_phases"):
+        tx_gen.generate(bits=50, aggressor_phases=phases)
+
+
 def test_quiet_aggressors_hold_common_mode(tmp_path):
     tx = tx_gen.generate(bits=50, aggressors=False)
     path = tmp_path / "tx.inc"

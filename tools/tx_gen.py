@@ -40,6 +40,8 @@ class TxSettings:
     aggressors: bool = True
     pattern: str = "prbs7"
     victim_state: int = 0
+    # each aggressor's phase in fractions of a UI, in place of the one drawn from the seed
+    aggressor_phases: tuple | None = None
 
     def check(self):
         def finite(name, low, high):
@@ -67,6 +69,12 @@ class TxSettings:
             raise ValueError(f"edges of {self.edge:g} s (20 to 80%) are too slow for a UI of {self.unit_interval:g} s")
         if self.delay < self.ramp:
             raise ValueError(f"delay must be at least one ramp ({self.ramp:g} s)")
+        if self.aggressor_phases is not None:
+            phases = self.aggressor_phases
+            if (not isinstance(phases, tuple) or len(phases) != len(PAIRS) - 1
+                    or not all(isinstance(phase, (int, float)) and not isinstance(phase, bool)
+                               and math.isfinite(phase) and 0 <= phase < 1 for phase in phases)):
+                raise ValueError(f"aggressor_phases must be {len(PAIRS) - 1} numbers in 0 to 1 UI, got {phases!r}")
 
     @property
     def unit_interval(self):
@@ -122,7 +130,7 @@ def generate(settings=None, **overrides):
     settings.check()
     streams = np.random.SeedSequence(settings.seed).spawn(len(PAIRS))
     pairs = {}
-    for name, stream in zip(PAIRS, streams):
+    for index, (name, stream) in enumerate(zip(PAIRS, streams)):
         rng = np.random.default_rng(stream)
         if name == "victim":
             order = int(settings.pattern[4:])
@@ -131,7 +139,10 @@ def generate(settings=None, **overrides):
             phase = 0.0
         elif settings.aggressors:
             state = int(rng.integers(1, 1 << AGGRESSOR_ORDER))
+            # drawn even when the phase is given, so that the seed's jitter draws stay the same
             phase = float(rng.uniform(0.0, 1.0))
+            if settings.aggressor_phases is not None:
+                phase = float(settings.aggressor_phases[index - 1])
             bits = prbs_bits(AGGRESSOR_ORDER, settings.bits, state)
         else:
             bits, phase = [0] * settings.bits, 0.0
