@@ -8,9 +8,6 @@ namespace gauro {
 
 namespace {
 constexpr double reference_half_period = 4e-9;
-constexpr double divider_delay = 50e-12;
-constexpr double clk125_delay = 400e-12;
-constexpr double word_delay = 150e-12;
 constexpr int trim_reach_codes = 32;
 }
 

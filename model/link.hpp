@@ -15,6 +15,12 @@
 
 namespace gauro {
 
+// the demux stand-in: clk250 toggles this long after ph6, clk125 follows a rising clk250, and a word of
+// two ring periods reaches dq and eq after ph6
+constexpr double divider_delay = 50e-12;
+constexpr double clk125_delay = 400e-12;
+constexpr double word_delay = 150e-12;
+
 struct Preset {
     bool valid = false;
     int range = 4;

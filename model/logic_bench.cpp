@@ -428,10 +428,9 @@ struct VoteStep {
     bool moved_before = false;
 };
 
-// the logic alone on a ring at exactly 500 MHz, behind the model's demux stand-in: clk250 toggles 50 ps
-// after ph6, clk125 follows a rising clk250 by 400 ps, and ring periods m and m + 1 reach dq and eq 150 ps
-// after ph6 of period m + 2, so the clk250 edge after ph6 of period m + 3 reads them, as the demux bench
-// requires. Every sample is 0 before the edge sample step_sample and 1 from it on, a single late crossing.
+// the logic alone on a ring at exactly 500 MHz, behind the model's demux stand-in with the link's own
+// delays: ring periods m and m + 1 reach dq and eq after ph6 of period m + 2, so the clk250 edge after ph6
+// of period m + 3 reads them, as the demux bench requires. Every sample is 0 before the edge sample step_sample and 1 from it on, a single late crossing.
 VoteStep vote_step(long step_sample, int kick_gain, int start_code)
 {
     constexpr long tick_ps = 50;
@@ -439,9 +438,9 @@ VoteStep vote_step(long step_sample, int kick_gain, int start_code)
     constexpr long clk125_period_ps = 8000;
     constexpr long reference_half_ps = 4000;
     constexpr long release_ps = 100000;
-    constexpr long divider_ps = 50;
-    constexpr long clk125_ps = 400;
-    constexpr long word_ps = 150;
+    constexpr long divider_ps = static_cast<long>(divider_delay * 1e12 + 0.5);
+    constexpr long clk125_ps = static_cast<long>(clk125_delay * 1e12 + 0.5);
+    constexpr long word_ps = static_cast<long>(word_delay * 1e12 + 0.5);
     constexpr long watch_ps = 8 * clk125_period_ps;
     const long step_ps = step_sample * phase_ps;
 

@@ -31,7 +31,7 @@ constexpr double ring_jitter_ui = 0.012;
 constexpr double spacing_error_s = 16.1e-12;
 // The model's slicers carry the offset of one slicer without mismatch, which its calibration trims away.
 // Each slicer is given a residual after trim at the slicer_offset row's limit, which every sample of
-// the mismatch run must stay within (worst 5.14 mV in CI of 366014e, one sample without a figure).
+// the mismatch run must stay within (worst 5.28 mV in CI of 87adae4).
 constexpr double residual_v = 12e-3;
 constexpr double bathtub_step_ui = 0.02;
 constexpr double bathtub_limit_ui = 0.5;
