@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import model_inputs as mi  # noqa: E402
+import ring_noise  # noqa: E402
 import ring_table  # noqa: E402
 import spice_run  # noqa: E402
 
@@ -352,6 +353,13 @@ def measure_blocks(corner):
     settle = ring_table.read_settle(ring_folder)
     anchors = mi.read_anchors(ring_folder / "ring_anchors.txt")
 
+    # the clock path's noise at the range the table was measured at
+    clock_noise, cpu, spectrum = ring_noise.measure(corner.header, corner.netlist, corner.vdd, ranges["kept"],
+                                                    table, corner.folder / "ring_noise")
+    corner.cpu["ring_noise"] = sum(cpu.values())
+    say(f"ring_noise: {corner.cpu['ring_noise']:.1f} CPU s")
+    noise_input(spectrum, inputs)
+
     noise = math.hypot(ctle_noise, SLICER_OWN_NOISE)
     blocks = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temp, "ctle_a0": fit["a0"],
               "ctle_fz_hz": fit["fz"], "ctle_fp1_hz": fit["fp1"], "ctle_fp2_hz": fit["fp2"],
@@ -376,6 +384,7 @@ def measure_blocks(corner):
         "response_swing_mv": (victim[-1] - victim[0]) * 1e3, "response_crosstalk_mv": crosstalk * 1e3,
     }
     figures |= {f"ring_range{code}_mhz": frequency / 1e6 for code, frequency in enumerate(ranges["f_hz"])}
+    figures |= clock_noise
     for place, anchor in zip(("low", "high"), anchors) if len(anchors) == 2 else zip(("only",), anchors):
         figures[f"ring_anchor_{place}_band"] = anchor["band"]
         figures[f"ring_anchor_{place}_code"] = anchor["code"]
@@ -392,6 +401,12 @@ def ring_inputs(table, inputs):
     (inputs / "ring_table.csv").write_text(table.read_text())
     (inputs / "ring_ranges.csv").write_text(table.with_name("ring_ranges.csv").read_text())
     return frequencies, ranges
+
+
+def noise_input(spectrum, inputs):
+    """Copy the ring's noise spectrum into the model's input folder; a missing or garbled one raises."""
+    ring_noise.read_csv(spectrum)
+    (inputs / ring_noise.CSV_NAME).write_text(Path(spectrum).read_text())
 
 
 def children_cpu():

@@ -9,7 +9,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 LOGIC_DIR = $(BUILD)/logic
 LOGIC_LIBS = $(LOGIC_DIR)/Vrx_logic__ALL.a $(LOGIC_DIR)/libverilated.a
 
-ANALOG = inputs ctle line ring ring_variants estimate eye history
+ANALOG = inputs ctle line ring phase_noise ring_variants estimate eye history
 LINK = logic link runs
 ANALOG_OBJECTS = $(ANALOG:%=$(BUILD)/%.o)
 LINK_OBJECTS = $(LINK:%=$(BUILD)/%.o)

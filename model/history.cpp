@@ -41,4 +41,18 @@ StepTimes step_times(const std::vector<Change>& steps, double lock_s)
     return times;
 }
 
+bool held_through(const std::vector<Change>& changes, double start, double end)
+{
+    bool held = false;
+    for (const Change& change : changes) {
+        if (change.time > end)
+            break;
+        if (change.time <= start)
+            held = change.value != 0;
+        else if (change.value == 0)
+            return false;
+    }
+    return held;
+}
+
 }

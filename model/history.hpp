@@ -37,4 +37,7 @@ struct StepTimes {
 };
 StepTimes step_times(const std::vector<Change>& steps, double lock_s);
 
+// the value was non-zero from start to end, both included
+bool held_through(const std::vector<Change>& changes, double start, double end);
+
 }

@@ -1,5 +1,6 @@
 #include "inputs.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -119,6 +120,20 @@ double RingRanges::scale(int range) const
     if (range < 0 || range >= ranges)
         throw std::out_of_range("ring ranges: range " + std::to_string(range));
     return f_hz[range] / f_hz[kept];
+}
+
+double RingNoise::at(double f_hz) const
+{
+    if (frequency_hz.empty() || frequency_hz.size() != density.size())
+        throw std::logic_error("ring noise: no table");
+    if (f_hz <= frequency_hz.front())
+        return density.front();
+    if (f_hz >= frequency_hz.back())
+        return density.back();
+    const auto above = std::upper_bound(frequency_hz.begin(), frequency_hz.end(), f_hz) - frequency_hz.begin();
+    const auto below = above - 1;
+    const double fraction = std::log(f_hz / frequency_hz[below]) / std::log(frequency_hz[above] / frequency_hz[below]);
+    return density[below] * std::pow(density[above] / density[below], fraction);
 }
 
 Blocks read_blocks(const std::string& path)
@@ -310,6 +325,25 @@ std::array<double, 8> read_slicers(const std::string& path)
     return offsets;
 }
 
+RingNoise read_ring_noise(const std::string& path)
+{
+    const auto rows = csv_rows(path, "frequency_hz,fractional_fm_per_rthz");
+    if (rows.size() < 2)
+        throw InputError(path + ": needs at least two rows");
+    RingNoise noise;
+    for (const auto& [line, fields] : rows) {
+        const double f_hz = number(fields[0], at(path, line));
+        const double density = number(fields[1], at(path, line));
+        if (f_hz <= 0 || density <= 0)
+            throw InputError(at(path, line) + ": frequency and density must be positive");
+        if (!noise.frequency_hz.empty() && f_hz <= noise.frequency_hz.back())
+            throw InputError(at(path, line) + ": frequency " + fields[0] + " does not rise from the row before");
+        noise.frequency_hz.push_back(f_hz);
+        noise.density.push_back(density);
+    }
+    return noise;
+}
+
 Corner read_corner(const std::string& folder)
 {
     Corner corner;
@@ -319,6 +353,7 @@ Corner read_corner(const std::string& folder)
     corner.ranges = read_ring_ranges(folder + "/ring_ranges.csv");
     check_ranges_against_table(corner.ranges, corner.ring, folder);
     corner.slicer_offsets = read_slicers(folder + "/slicers.csv");
+    corner.ring_noise = read_ring_noise(folder + "/ring_noise.csv");
     return corner;
 }
 

@@ -58,11 +58,21 @@ struct RingRanges {
     double scale(int range) const;
 };
 
+// one-sided amplitude density of the ring's fractional frequency deviation, rows rising in frequency
+struct RingNoise {
+    std::vector<double> frequency_hz;
+    std::vector<double> density;  // 1/sqrt(Hz)
+
+    // log-log between rows, the end rows held flat beyond them
+    double at(double f_hz) const;
+};
+
 struct Corner {
     Blocks blocks;
     Responses responses;
     RingTable ring;
     RingRanges ranges;
+    RingNoise ring_noise;
     std::array<double, 8> slicer_offsets{};
 
     double frequency(int range, int band, int code) const { return ring.frequency(band, code) * ranges.scale(range); }
@@ -74,6 +84,7 @@ RingTable read_ring_table(const std::string& path);
 RingRanges read_ring_ranges(const std::string& path);
 void check_ranges_against_table(const RingRanges& ranges, const RingTable& table, const std::string& where);
 std::array<double, 8> read_slicers(const std::string& path);
+RingNoise read_ring_noise(const std::string& path);
 Corner read_corner(const std::string& folder);
 
 }

@@ -57,6 +57,8 @@ Link::Link(const Corner& corner, const LinkOptions& options)
         inputs_.preset_locked = preset.locked;
     }
     inputs_.kick_gain = options.kick_gain;
+    if (options.ring_noise)
+        set_ring_noise(true);
 
     // por_n falls at time zero, so that every asynchronous reset sees its edge
     inputs_.por_n = true;
@@ -71,6 +73,14 @@ Link::~Link() = default;
 double Link::ring_frequency(int range, int band, int code) const
 {
     return corner_.frequency(range, band, code) * ring_scale_;
+}
+
+void Link::set_ring_noise(bool on)
+{
+    if (on && !ring_noise_)
+        ring_noise_ = std::make_unique<FrequencyNoise>(corner_.ring_noise, ring_noise_step,
+                                                       options_.ring_noise_span_s, options_.noise_seed * 6151 + 29);
+    ring_.set_noise(now_, on ? ring_noise_.get() : nullptr);
 }
 
 void Link::set_ring_scale(double scale)

@@ -11,6 +11,7 @@
 #include "inputs.hpp"
 #include "line.hpp"
 #include "logic.hpp"
+#include "phase_noise.hpp"
 #include "ring.hpp"
 
 namespace gauro {
@@ -20,6 +21,9 @@ namespace gauro {
 constexpr double divider_delay = 50e-12;
 constexpr double clk125_delay = 400e-12;
 constexpr double word_delay = 150e-12;
+
+// the ring's frequency noise steps at a quarter of a ring period, so its nyquist frequency is 1 GHz
+constexpr double ring_noise_step = 0.5e-9;
 
 struct Preset {
     bool valid = false;
@@ -42,6 +46,8 @@ struct LinkOptions {
     bool ring_starts = true;      // false: latched at power-up until an enable restart
     bool ring_settled = false;    // true: running at its code's frequency from time zero
     bool calibration_fails = false;  // slicer 2 offset at four times the trim's reach
+    bool ring_noise = false;         // the corner's ring_noise.csv, seeded from noise_seed
+    double ring_noise_span_s = 120e-6;  // drawn in one block, which holds a lock run and its time-out
     double por_release_s = 100e-9;
     int kick_gain = 2;
     Preset preset;
@@ -72,6 +78,9 @@ public:
     void set_ring_scale(double scale);
     double ring_scale() const { return ring_scale_; }
     double ring_frequency(int range, int band, int code) const;
+    // the same noise sequence in time, whenever it is on
+    void set_ring_noise(bool on);
+    bool ring_noise() const { return ring_.noisy(); }
     void write_register(int address, int data);
     int read_register(int address);
 
@@ -134,6 +143,7 @@ private:
     std::unique_ptr<Line> line_;
     std::array<double, 8> offsets_{};
     Ring ring_;
+    std::unique_ptr<FrequencyNoise> ring_noise_;
     Logic logic_;
     LogicInputs inputs_;
     Random noise_;

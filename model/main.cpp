@@ -20,12 +20,10 @@ namespace {
 constexpr double lock_timeout_s = 100e-6;
 constexpr double timed_out_us = 1000;
 constexpr double dither_window_s = 10e-6;
+constexpr double quiet_settle_s = 10e-6;
 constexpr double target_log10 = -15;
 constexpr int reset_band = 8;
 
-// A ring of -95 to -100 dBc/Hz at 1 MHz behind a 3 to 7 MHz loop leaves 0.004 to 0.012 UI rms of its own
-// jitter. The loop's bandwidth is not measured yet, so the estimate takes the pessimistic end.
-constexpr double ring_jitter_ui = 0.012;
 // worst phase spacing error of the extracted ring over its mismatch runs (ring_phase_spacing: 16.1 ps in CI of
 // 8b14701, 15.0 ps in CI of 366014e)
 constexpr double spacing_error_s = 16.1e-12;
@@ -135,6 +133,7 @@ int main(int argc, char** argv)
             options.tx.pattern = arguments.pattern;
             options.noise_seed = 1 + band + (ppm < 0 ? 100 : 0);
             options.ring_start_phase = 0.37 * band;
+            options.ring_noise = true;
             Link link(corner, options);
             if (band != reset_band)
                 set_start_band(link, band);
@@ -152,6 +151,12 @@ int main(int argc, char** argv)
             }
             // the lane starts from the reset band's run, or from the first start band that locked
             if (ppm > 0 && result.locked && (!have_start || band == reset_band)) {
+                // The lane is a noiseless transistor run, and its hold limit is set by this dither, so the
+                // dither and the start state are taken with the ring noise off. The integral still carries the
+                // noise's slow frequency offset, which takes a few microseconds to leave, so the loop first runs
+                // without the noise for a while.
+                link.set_ring_noise(false);
+                link.run_until(link.now() + quiet_settle_s);
                 dither = dither_ui_pp(link, eye_delay, dither_window_s);
                 start = start_state(link, eye_delay, options.kick_gain, blocks.corner);
                 start_band = band;
@@ -174,6 +179,8 @@ int main(int argc, char** argv)
     Worst rate_high(true);
     Worst rate_nominal(true);
     Worst margin(false);
+    Worst wander(true);
+    int noisy_unlocked = 0;
     long rate_bits = 0;
     std::ostringstream bathtub;
     bathtub << std::fixed << std::setprecision(3) << "aggressor_seed,shift_ui,log10_ber\n";
@@ -182,26 +189,35 @@ int main(int argc, char** argv)
             RateSettings settings;
             settings.aggressor_seed = seed;
             settings.pattern = arguments.pattern;
-            settings.ring_jitter_ui = ring_jitter_ui;
             settings.spacing_error_s = spacing_error_s;
             settings.residual_v = residual_v;
-            settings.pole_scale = 0.75;
-            RateRun low(corner, start, settings);
-            rate_low.add(low.log10_rate(0));
-            settings.pole_scale = 1.25;
-            RateRun high(corner, start, settings);
-            rate_high.add(high.log10_rate(0));
-            settings.pole_scale = 1.0;
-            RateRun nominal(corner, start, settings);
-            rate_nominal.add(nominal.log10_rate(0));
-            const double seed_margin = nominal.margin_ui(target_log10, bathtub_step_ui, bathtub_limit_ui);
+            auto paired = [&](double pole_scale, const char* poles) {
+                settings.pole_scale = pole_scale;
+                PairedRate pair = paired_rate_run(corner, start, settings);
+                wander.add(pair.wander_ui);
+                if (!pair.noisy_held_lock) {
+                    ++noisy_unlocked;
+                    std::printf("# aggressor seed %d, poles %s: the run with ring noise lost lock in its measure "
+                                "window\n", seed, poles);
+                }
+                return pair;
+            };
+            PairedRate low = paired(0.75, "low");
+            rate_low.add(low.run->log10_rate(0));
+            PairedRate high = paired(1.25, "high");
+            rate_high.add(high.run->log10_rate(0));
+            PairedRate nominal = paired(1.0, "nominal");
+            rate_nominal.add(nominal.run->log10_rate(0));
+            const double seed_margin = nominal.run->margin_ui(target_log10, bathtub_step_ui, bathtub_limit_ui);
             margin.add(seed_margin);
-            for (const auto& [shift, rate] : nominal.bathtub(bathtub_step_ui, bathtub_limit_ui, bathtub_closed_log10))
+            for (const auto& [shift, rate] :
+                 nominal.run->bathtub(bathtub_step_ui, bathtub_limit_ui, bathtub_closed_log10))
                 bathtub << seed << "," << shift << "," << rate << "\n";
-            rate_bits += low.bits();
+            rate_bits += low.run->bits();
             std::printf("# aggressor seed %d: log10 rate %.2f poles low, %.2f poles high, %.2f nominal, "
-                        "margin %.3f UI\n", seed, low.log10_rate(0), high.log10_rate(0), nominal.log10_rate(0),
-                        seed_margin);
+                        "margin %.3f UI, ring wander %.4f poles low, %.4f poles high, %.4f nominal UI rms\n", seed,
+                        low.run->log10_rate(0), high.run->log10_rate(0), nominal.run->log10_rate(0), seed_margin,
+                        low.wander_ui, high.wander_ui, nominal.wander_ui);
         }
         std::printf("# lane start state from the +300 ppm run of start band %d, %s\n", start_band,
                     start_steps.c_str());
@@ -216,12 +232,16 @@ int main(int argc, char** argv)
         std::printf("# no run locked at +300 ppm, so no rate runs and no lane_start.txt\n");
     }
 
-    std::printf("# estimates assume %.2f mV rms slicer noise, %.4f UI rms jitter (%.3f transmitter, %.3f ring), "
-                "%.1f ps phase spacing error toward each bit's nearer crossing, a %.1f mV residual on each slicer "
-                "in its worse direction, 0.3 UIpp sinusoidal jitter at 500 kHz, +300 ppm, worst of %d aggressor "
-                "phases; bathtub at nominal poles in bathtub.csv\n",
-                blocks.slicer_noise_v_rms * 1e3, combined_jitter(transmitter_jitter_ui, ring_jitter_ui),
-                transmitter_jitter_ui, ring_jitter_ui, spacing_error_s * 1e12, residual_v * 1e3, arguments.seeds);
+    const double ring_jitter_ui = wander.value();
+    if (have_start)
+        std::printf("# estimates assume %.2f mV rms slicer noise, up to %.4f UI rms jitter (%.3f transmitter, up to "
+                    "%.4f ring, the loop's wander under the ring noise of ring_noise.csv), %.1f ps phase spacing "
+                    "error toward each bit's nearer crossing, a %.1f mV residual on each slicer in its worse "
+                    "direction, 0.3 UIpp sinusoidal jitter at 500 kHz, +300 ppm, worst of %d aggressor phases; "
+                    "bathtub at nominal poles in bathtub.csv\n",
+                    blocks.slicer_noise_v_rms * 1e3, combined_jitter(transmitter_jitter_ui, ring_jitter_ui),
+                    transmitter_jitter_ui, ring_jitter_ui, spacing_error_s * 1e12, residual_v * 1e3,
+                    arguments.seeds);
     std::printf("# corner %s\n", blocks.corner.c_str());
     figure("lock_time_us", lock_us.value(), 2);
     figure("log10_ber_poles_low", rate_low.value(), 2);
@@ -239,8 +259,12 @@ int main(int argc, char** argv)
     figure("rate_bits_per_run", double(rate_bits / arguments.seeds), 0);
     figure("estimate_noise_mv_rms", blocks.slicer_noise_v_rms * 1e3, 3);
     figure("estimate_rj_ui_rms", transmitter_jitter_ui, 3);
-    figure("estimate_ring_jitter_ui_rms", ring_jitter_ui, 3);
-    figure("estimate_jitter_ui_rms", combined_jitter(transmitter_jitter_ui, ring_jitter_ui), 4);
+    if (have_start) {
+        figure("estimate_ring_jitter_ui_rms", ring_jitter_ui, 4);
+        figure("estimate_jitter_ui_rms", combined_jitter(transmitter_jitter_ui, ring_jitter_ui), 4);
+        figure("noisy_runs_unlocked", noisy_unlocked, 0);
+    }
+    figure("ring_fm_noise_hz_1mhz", corner.ring_noise.at(1e6) * corner.ring.frequency(8, 512), 1);
     figure("estimate_spacing_error_ps", spacing_error_s * 1e12, 1);
     figure("estimate_residual_mv", residual_v * 1e3, 1);
     figure("cpu_s", double(std::clock()) / CLOCKS_PER_SEC, 1);

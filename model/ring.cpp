@@ -2,6 +2,8 @@
 
 #include <cmath>
 
+#include "phase_noise.hpp"
+
 namespace gauro {
 
 double Ring::frequency_after(double interval) const
@@ -11,7 +13,19 @@ double Ring::frequency_after(double interval) const
 
 double Ring::phase_after(double interval) const
 {
-    return phase_ + f_target_ * interval + (f_now_ - f_target_) * settle_s_ * (1 - std::exp(-interval / settle_s_));
+    const double phase =
+        phase_ + f_target_ * interval + (f_now_ - f_target_) * settle_s_ * (1 - std::exp(-interval / settle_s_));
+    if (!noise_)
+        return phase;
+    return phase + f_target_ * (noise_->integral(time_ + interval) - noise_integral_);
+}
+
+double Ring::rate_after(double interval) const
+{
+    const double rate = frequency_after(interval);
+    if (!noise_)
+        return rate;
+    return rate + f_target_ * noise_->fraction(time_ + interval);
 }
 
 void Ring::advance(double t)
@@ -22,6 +36,8 @@ void Ring::advance(double t)
         f_now_ = frequency_after(interval);
     }
     time_ = t;
+    if (noise_)
+        noise_integral_ = noise_->integral(t);
 }
 
 void Ring::set_target(double t, double f_hz)
@@ -35,6 +51,14 @@ void Ring::stop(double t)
     advance(t);
     running_ = false;
     f_now_ = 0;
+}
+
+void Ring::set_noise(double t, FrequencyNoise* noise)
+{
+    advance(t);
+    noise_ = noise;
+    if (noise_)
+        noise_integral_ = noise_->integral(t);
 }
 
 // a restarted ring starts from rest and settles like a code step
@@ -59,7 +83,8 @@ double Ring::time_of_phase(double phase) const
     double high = distance / f_target_;
     while (phase_after(high) < phase)
         high *= 2;
-    double interval = f_now_ > 0 ? std::min(high, distance / f_now_) : high;
+    const double rate_now = noise_ ? f_now_ + f_target_ * noise_->fraction(time_) : f_now_;
+    double interval = rate_now > 0 ? std::min(high, distance / rate_now) : high;
     for (int iteration = 0; iteration < 50; ++iteration) {
         const double error = phase_after(interval) - phase;
         if (error > 0)
@@ -68,7 +93,7 @@ double Ring::time_of_phase(double phase) const
             low = interval;
         if (std::fabs(error) < 1e-12)
             break;
-        const double rate = frequency_after(interval);
+        const double rate = rate_after(interval);
         double next = rate > 0 ? interval - error / rate : 0.5 * (low + high);
         if (next <= low || next >= high)
             next = 0.5 * (low + high);

@@ -2,6 +2,8 @@
 
 namespace gauro {
 
+class FrequencyNoise;
+
 // phase in ring periods, frequency settling to its target with one time constant
 class Ring {
 public:
@@ -11,6 +13,10 @@ public:
     void set_target(double t, double f_hz);
     void stop(double t);
     void start(double t, bool settled = false);
+
+    // the target frequency times the noise's fractional deviation adds to the frequency from t on, none when null
+    void set_noise(double t, FrequencyNoise* noise);
+    bool noisy() const { return noise_ != nullptr; }
 
     double phase() const { return phase_; }
     void set_phase(double phase) { phase_ = phase; }
@@ -25,6 +31,7 @@ public:
 private:
     double phase_after(double interval) const;
     double frequency_after(double interval) const;
+    double rate_after(double interval) const;
 
     double settle_s_;
     double phase_;
@@ -32,6 +39,8 @@ private:
     double f_now_ = 0;
     double f_target_ = 0;
     bool running_ = false;
+    FrequencyNoise* noise_ = nullptr;
+    double noise_integral_ = 0;  // at time_
 };
 
 }

@@ -139,6 +139,8 @@ LinkOptions rate_options(const StartState& start, const RateSettings& settings, 
     options.preset = start.preset;
     options.preset.valid = true;
     options.ring_settled = true;
+    options.ring_noise = settings.ring_noise;
+    options.ring_noise_span_s = settings.settle_s + settings.measure_s;
 
     // put data slicer 0 on the eye centre, offset by the start phase, at the first ring edge
     const double ui = options.tx.unit_interval();
@@ -153,38 +155,50 @@ LinkOptions rate_options(const StartState& start, const RateSettings& settings, 
 }
 
 RateRun::RateRun(const Corner& corner, const StartState& start, const RateSettings& settings)
-    : eye_(line_eye(corner, settings.pole_scale, settings.aggressor_seed, settings.pattern)),
+    : corner_(corner), settings_(settings),
+      eye_(line_eye(corner, settings.pole_scale, settings.aggressor_seed, settings.pattern)),
       link_(corner, rate_options(start, settings, corner, eye_.delay_s))
 {
+    const double end = settings.settle_s + settings.measure_s;
     link_.run_until(settings.settle_s);
     link_.record(true);
-    link_.run_until(settings.settle_s + settings.measure_s);
+    link_.run_until(end);
     link_.record(false);
     samples_ = link_.samples();
+    held_lock_ = held_through(link_.locks(), settings.settle_s, end);
 
     const double ui = link_.unit_interval();
     Pair& victim = link_.victim();
     for (const DataSample& sample : samples_) {
         const double arrival = sample.time - eye_.delay_s;
-        const long index = std::lround((arrival - victim.sinusoidal_shift(arrival)) / ui - victim.phase_ui());
+        const double position = (arrival - victim.sinusoidal_shift(arrival)) / ui - victim.phase_ui();
+        const long index = std::lround(position);
         bits_.push_back(victim.bit(index));
+        phases_.push_back({index, position - double(index)});
     }
+}
 
+void RateRun::set_ring_jitter(double ring_jitter_ui)
+{
     // the waveform carries no random jitter, which enters through the distance to each crossing instead
+    const double ui = link_.unit_interval();
     EstimateAssumptions assumptions;
-    assumptions.jitter_s = combined_jitter(link_.options().tx.rj_ui, settings.ring_jitter_ui) * ui;
-    assumptions.noise_v = corner.blocks.slicer_noise_v_rms;
-    assumptions.spacing_s = settings.spacing_error_s;
+    assumptions.jitter_s = combined_jitter(link_.options().tx.rj_ui, ring_jitter_ui) * ui;
+    assumptions.noise_v = corner_.blocks.slicer_noise_v_rms;
+    assumptions.spacing_s = settings_.spacing_error_s;
     std::vector<SampledBit> bits;
     for (std::size_t k = 0; k < samples_.size(); ++k)
         bits.push_back({samples_[k].time, samples_[k].slicer, samples_[k].threshold, bits_[k]});
     estimate_ = std::make_unique<BitEstimate>([this](double t) { return link_.line().voltage(t, false); },
-                                              std::move(bits), assumptions, settings.residual_v,
+                                              std::move(bits), assumptions, settings_.residual_v,
                                               window_step_ui * ui, window_reach_ui * ui);
+    rates_.clear();
 }
 
 double RateRun::log10_rate(double shift_ui)
 {
+    if (!estimate_)
+        throw std::logic_error("rate run: a rate asked for before the ring jitter was set");
     const auto known = rates_.find(shift_ui);
     if (known != rates_.end())
         return known->second;
@@ -211,6 +225,24 @@ std::vector<std::pair<double, double>> RateRun::bathtub(double step_ui, double l
         }
     std::sort(rows.begin(), rows.end());
     return rows;
+}
+
+PairedRate paired_rate_run(const Corner& corner, const StartState& start, RateSettings settings)
+{
+    PairedRate paired;
+    settings.ring_noise = true;
+    std::vector<BitPhase> noisy_phases;
+    {
+        const RateRun noisy(corner, start, settings);
+        noisy_phases = noisy.phases();
+        paired.noisy_held_lock = noisy.held_lock();
+    }
+
+    settings.ring_noise = false;
+    paired.run = std::make_unique<RateRun>(corner, start, settings);
+    paired.wander_ui = paired_wander_ui(noisy_phases, paired.run->phases());
+    paired.run->set_ring_jitter(paired.wander_ui);
+    return paired;
 }
 
 }

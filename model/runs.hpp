@@ -55,9 +55,9 @@ struct RateSettings {
     int pattern = 7;
     double settle_s = 4e-6;
     double measure_s = 8e-6;
-    double ring_jitter_ui = 0;
     double spacing_error_s = 0;
     double residual_v = 0;
+    bool ring_noise = false;
 };
 
 class RateRun {
@@ -65,19 +65,38 @@ public:
     RateRun(const Corner& corner, const StartState& start, const RateSettings& settings);
     RateRun(const RateRun&) = delete;
     RateRun& operator=(const RateRun&) = delete;
+
+    // rss with the transmitter's random jitter in the estimate, which needs it before any rate
+    void set_ring_jitter(double ring_jitter_ui);
     double log10_rate(double shift_ui);
     double margin_ui(double target_log10, double step_ui, double limit_ui);
     // log10 of the rate at multiples of step_ui either way, out to the limit or the first that reaches closed_log10
     std::vector<std::pair<double, double>> bathtub(double step_ui, double limit_ui, double closed_log10);
     long bits() const { return static_cast<long>(samples_.size()); }
 
+    const std::vector<BitPhase>& phases() const { return phases_; }
+    bool held_lock() const { return held_lock_; }
+
 private:
+    const Corner& corner_;
+    RateSettings settings_;
     LineEye eye_;
     Link link_;
     std::vector<DataSample> samples_;
     std::vector<int> bits_;
+    std::vector<BitPhase> phases_;
+    bool held_lock_ = false;
     std::unique_ptr<BitEstimate> estimate_;
     std::map<double, double> rates_;
 };
+
+// A run without ring noise, estimated with the wander that the noise leaves in a twin run with it. Both
+// runs share every seed, so their sampling phases differ by the noise alone.
+struct PairedRate {
+    std::unique_ptr<RateRun> run;
+    double wander_ui = 0;
+    bool noisy_held_lock = false;
+};
+PairedRate paired_rate_run(const Corner& corner, const StartState& start, RateSettings settings);
 
 }

@@ -14,6 +14,7 @@
 #include "inputs.hpp"
 #include "line.hpp"
 #include "logic.hpp"
+#include "phase_noise.hpp"
 #include "prbs.hpp"
 #include "ring.hpp"
 #include "ring_variants.hpp"
@@ -417,6 +418,17 @@ void test_step_times()
     check(step_times(steps, 60e-6).band_s < 0, "no phase step before lock is refused");
 }
 
+void test_held_through()
+{
+    const std::vector<Change> locks{{0, 0}, {70e-6, 1}, {90e-6, 0}, {91e-6, 1}};
+    check(held_through(locks, 74e-6, 82e-6), "locked over the whole window");
+    check(held_through(locks, 70e-6, 82e-6), "locked from the window's start");
+    check(!held_through(locks, 74e-6, 95e-6), "a drop inside the window");
+    check(!held_through(locks, 65e-6, 82e-6), "not yet locked at the window's start");
+    check(held_through(locks, 92e-6, 99e-6), "locked again before the window");
+    check(!held_through({}, 0, 1e-6), "no history is no lock");
+}
+
 void test_integral_code()
 {
     check(integral_code(112012, 116) == 438, "a fraction and sigma that reach 256 carry one code");
@@ -446,6 +458,274 @@ void test_ring()
     near(rest.frequency(), 550e6, 1, "settled after a code step");
     rest.stop(200e-9);
     check(rest.time_of_phase(rest.phase() + 1) < 0, "a stopped ring has no next edge");
+}
+
+void test_fft()
+{
+    Random random(11);
+    std::vector<std::complex<double>> values(16);
+    for (auto& value : values)
+        value = {random.normal(), random.normal()};
+    for (int sign : {-1, 1}) {
+        auto transformed = values;
+        fft(transformed, sign);
+        double largest = 0;
+        for (std::size_t k = 0; k < values.size(); ++k) {
+            std::complex<double> direct = 0;
+            for (std::size_t n = 0; n < values.size(); ++n)
+                direct += values[n] * std::polar(1.0, sign * 2 * M_PI * double(k * n) / 16.0);
+            largest = std::max(largest, std::abs(transformed[k] - direct));
+        }
+        near(largest, 0, 1e-12, "fft of 16 points against the direct sum, sign " + std::to_string(sign));
+    }
+    std::vector<std::complex<double>> half(9);
+    for (std::size_t k = 0; k < half.size(); ++k)
+        half[k] = {random.normal(), k == 0 || k == 8 ? 0.0 : random.normal()};
+    std::vector<std::complex<double>> full(16);
+    for (std::size_t k = 0; k < 16; ++k)
+        full[k] = k <= 8 ? half[k] : std::conj(half[16 - k]);
+    fft(full, 1);
+    const auto samples = hermitian_inverse_fft(half);
+    double largest = samples.size() == 16 ? 0 : 1;
+    for (std::size_t n = 0; n < samples.size(); ++n)
+        largest = std::max({largest, std::fabs(samples[n] - full[n].real()), std::fabs(full[n].imag())});
+    near(largest, 0, 1e-12, "inverse fft of a hermitian spectrum against the full transform");
+
+    std::vector<std::complex<double>> odd(12);
+    bool refused = false;
+    try {
+        fft(odd, 1);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check(refused, "fft of 12 points refused");
+}
+
+RingNoise noise_table(std::vector<double> frequency_hz, std::vector<double> density)
+{
+    RingNoise table;
+    table.frequency_hz = std::move(frequency_hz);
+    table.density = std::move(density);
+    return table;
+}
+
+void test_noise_table()
+{
+    const RingNoise table = noise_table({1e6, 1e8, 1e9}, {2e-7, 2e-9, 1e-9});
+    near(table.at(1e7) / 2e-8, 1, 1e-9, "log-log half way between two rows");
+    near(table.at(3e8) / 2e-9, std::pow(0.5, std::log10(3.0)), 1e-9, "log-log at 300 MHz");
+    near(table.at(1e8) / 2e-9, 1, 0, "on a row");
+    near(table.at(1e3) / 2e-7, 1, 0, "the first row held below it");
+    near(table.at(0) / 2e-7, 1, 0, "the first row held at zero frequency");
+    near(table.at(5e9) / 1e-9, 1, 0, "the last row held above it");
+}
+
+// one-sided density of a sequence, hann-windowed segments averaged, at each bin of a segment
+std::vector<double> periodogram(const std::vector<double>& samples, double step, std::size_t length)
+{
+    std::vector<double> window(length);
+    double power = 0;
+    for (std::size_t n = 0; n < length; ++n) {
+        window[n] = 0.5 - 0.5 * std::cos(2 * M_PI * double(n) / double(length));
+        power += window[n] * window[n];
+    }
+    std::vector<double> density(length / 2, 0.0);
+    const std::size_t segments = samples.size() / length;
+    for (std::size_t segment = 0; segment < segments; ++segment) {
+        std::vector<std::complex<double>> values(length);
+        for (std::size_t n = 0; n < length; ++n)
+            values[n] = samples[segment * length + n] * window[n];
+        fft(values, -1);
+        for (std::size_t k = 1; k < length / 2; ++k)
+            density[k] += 2 * step * std::norm(values[k]) / power / double(segments);
+    }
+    return density;
+}
+
+std::vector<double> noise_samples(FrequencyNoise& noise, std::size_t count)
+{
+    std::vector<double> samples(count);
+    for (std::size_t k = 0; k < count; ++k)
+        samples[k] = noise.fraction((double(k) + 0.5) * noise.step());
+    return samples;
+}
+
+void test_noise_flat()
+{
+    constexpr double step = 0.5e-9;
+    const double density = 1e-6;
+    FrequencyNoise noise(noise_table({1e3, 1e9}, {density, density}), step, 16384 * step, 3);
+    const auto samples = noise_samples(noise, std::size_t(1) << 20);
+    double sum = 0;
+    double squares = 0;
+    for (double sample : samples) {
+        sum += sample;
+        squares += sample * sample;
+    }
+    const double mean = sum / double(samples.size());
+    const double variance = squares / double(samples.size()) - mean * mean;
+    const double expected = density * density / (2 * step);
+    near(variance / expected, 1, 0.03, "flat density, variance against S / (2 dt)");
+    near(mean / std::sqrt(expected), 0, 0.01, "flat density, mean against the deviation");
+
+    // the integral is the sum of the steps, linear within one
+    near(noise.integral(3 * step) / step, samples[0] + samples[1] + samples[2], 1e-15, "integral of three steps");
+    near(noise.integral(3.25 * step) / step, samples[0] + samples[1] + samples[2] + 0.25 * samples[3], 1e-15,
+         "integral a quarter into a step");
+
+    FrequencyNoise again(noise_table({1e3, 1e9}, {density, density}), step, 16384 * step, 3);
+    check(again.fraction(12345 * step) == samples[12345], "the same seed draws the same sequence");
+    FrequencyNoise other(noise_table({1e3, 1e9}, {density, density}), step, 16384 * step, 4);
+    check(other.fraction(12345 * step) != samples[12345], "another seed draws another sequence");
+}
+
+// The mean of a block is its bin 0, which must hold the power from zero to half a bin (976.6 kHz here). The
+// density is flat to 1 kHz and falls as 1/f^2 from there, so half of that power lies below 1 kHz.
+void test_noise_block_mean()
+{
+    constexpr double step = 0.5e-9;
+    constexpr long length = 1024;
+    FrequencyNoise noise(noise_table({1e3, 1e6}, {1e-5, 1e-8}), step, length * step, 7);
+    check(noise.block() == length, "a span of 1024 steps draws blocks of 1024");
+    check(FrequencyNoise(noise_table({1e3, 1e6}, {1e-5, 1e-8}), step, 12e-6, 7).block() == 32768,
+          "a span of 12 us draws blocks of 32768");
+
+    const long blocks = 2048;
+    const auto samples = noise_samples(noise, std::size_t(blocks * length));
+    double squares = 0;
+    for (long block = 0; block < blocks; ++block) {
+        double mean = 0;
+        for (long k = 0; k < length; ++k)
+            mean += samples[block * length + k] / length;
+        squares += mean * mean;
+    }
+    const double half_bin = 0.5 / (length * step);
+    const double expected = 1e-10 * 1e3 + 1e-10 * 1e3 * (1 - 1e3 / half_bin);
+    near(squares / blocks / expected, 1, 0.12, "variance of a block's mean against the power below half a bin");
+}
+
+// 1e-12 /Hz below 100 MHz and 1e-14 /Hz above 110 MHz
+void test_noise_two_levels()
+{
+    constexpr double step = 0.5e-9;
+    constexpr std::size_t length = 1024;
+    FrequencyNoise noise(noise_table({1e3, 1e8, 1.1e8, 1e9}, {1e-6, 1e-6, 1e-7, 1e-7}), step, 16384 * step, 5);
+    const auto density = periodogram(noise_samples(noise, std::size_t(1) << 20), step, length);
+    const double bin_hz = 1 / (double(length) * step);
+    auto band = [&](double low, double high) {
+        double sum = 0;
+        int count = 0;
+        for (std::size_t k = 1; k < density.size(); ++k)
+            if (k * bin_hz >= low && k * bin_hz <= high) {
+                sum += density[k];
+                ++count;
+            }
+        return sum / count;
+    };
+    near(band(10e6, 80e6) / 1e-12, 1, 0.1, "two levels, 10 to 80 MHz, against 1e-12 /Hz");
+    near(band(200e6, 900e6) / 1e-14, 1, 0.1, "two levels, 200 to 900 MHz, against 1e-14 /Hz");
+}
+
+void test_ring_noise()
+{
+    // a constant y moves the frequency by y f
+    constexpr double step = 0.5e-9;
+    FrequencyNoise constant(std::vector<double>(1000, 2e-3), step);
+    Ring ring(2e-9, 0.25);
+    ring.set_target(0, 500e6);
+    ring.start(0, true);
+    ring.set_noise(0, &constant);
+    near(ring.time_of_phase(1.25) * 1e9, 2 / 1.002, 1e-8, "a period in ns with y = 0.002");
+    ring.advance(100e-9);
+    near(ring.phase(), 0.25 + 50 * 1.002, 1e-9, "phase after 100 ns with y = 0.002");
+
+    Ring late(2e-9, 0.25);
+    late.set_target(0, 500e6);
+    late.start(0, true);
+    late.set_noise(100e-9, &constant);
+    late.advance(200e-9);
+    near(late.phase(), 0.25 + 50 + 50 * 1.002, 1e-9, "noise that is switched on half way");
+    late.set_noise(200e-9, nullptr);
+    late.advance(300e-9);
+    near(late.phase(), 0.25 + 100 + 50 * 1.002, 1e-9, "and off again");
+
+    // edges from a start at rest through a code step, with a strong noise
+    FrequencyNoise noise(noise_table({1e3, 1e9}, {1e-6, 1e-6}), step, 4096 * step, 9);
+    Ring noisy(2e-9);
+    Ring quiet(2e-9);
+    for (Ring* each : {&noisy, &quiet}) {
+        each->set_target(0, 500e6);
+        each->start(0);
+    }
+    noisy.set_noise(0, &noise);
+    double worst = 0;
+    double moved = 0;
+    for (int edge = 1; edge <= 400; ++edge) {
+        if (edge == 100) {
+            noisy.set_target(noisy.time(), 520e6);
+            quiet.set_target(quiet.time(), 520e6);
+        }
+        const double t = noisy.time_of_phase(edge / 8.0);
+        noisy.advance(t);
+        worst = std::max(worst, std::fabs(noisy.phase() - edge / 8.0));
+        quiet.advance(quiet.time_of_phase(edge / 8.0));
+        moved = std::max(moved, std::fabs(noisy.time() - quiet.time()));
+    }
+    near(worst, 0, 1e-9, "the noisy ring's phase at its own edge times");
+    check(moved > 1e-12, "the noise moves the edges, by " + std::to_string(moved * 1e12) + " ps");
+
+    // a ring whose noise is taken off again runs exactly as one that never had any
+    Ring detached(2e-9, 0.1);
+    Ring plain(2e-9, 0.1);
+    for (Ring* each : {&detached, &plain}) {
+        each->set_target(0, 480e6);
+        each->start(0);
+    }
+    detached.set_noise(0, &noise);
+    detached.set_noise(0, nullptr);
+    bool same = true;
+    for (int edge = 1; edge <= 100; ++edge) {
+        const double t = plain.time_of_phase(edge / 8.0);
+        same = same && t == detached.time_of_phase(edge / 8.0);
+        plain.advance(t);
+        detached.advance(t);
+        same = same && plain.phase() == detached.phase();
+    }
+    check(same, "a ring without noise is unchanged");
+
+    bool refused = false;
+    try {
+        constant.fraction(1000 * step);
+    } catch (const std::out_of_range&) {
+        refused = true;
+    }
+    check(refused, "a given sequence ends where it ends");
+}
+
+// the noisy run samples bits 10 to 109, or -10 to 89, and the quiet one 0 to 99
+void test_paired_wander()
+{
+    std::vector<BitPhase> quiet;
+    for (long bit = 0; bit < 100; ++bit)
+        quiet.push_back({bit, 0.01 * double(bit % 5) - 0.02});
+    for (long offset : {10L, -10L}) {
+        std::vector<BitPhase> noisy;
+        for (long bit = offset; bit < 100 + offset; ++bit) {
+            const double own = bit >= 0 && bit < 100 ? 0.01 * double(bit % 5) - 0.02 : 0.4;
+            noisy.push_back({bit, own + ((bit % 2 + 2) % 2 == 0 ? 0.03 : -0.01)});
+        }
+        std::reverse(noisy.begin(), noisy.end());
+        const std::string name = "paired wander, offset " + std::to_string(offset);
+        near(paired_wander_ui(noisy, quiet), std::sqrt(0.0005), 1e-12, name);
+        near(paired_wander_ui(quiet, noisy), std::sqrt(0.0005), 1e-12, name + ", other order");
+    }
+    bool refused = false;
+    try {
+        paired_wander_ui({{200, 0.1}}, quiet);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check(refused, "paired wander without a shared bit refused");
 }
 
 // instantaneous steps, so the line is a plain nrz waveform of +-0.5 V
@@ -558,17 +838,18 @@ void write(const fs::path& path, const std::string& text)
     std::ofstream(path) << text;
 }
 
-bool rejects(const fs::path& folder, const std::string& what)
+// the input error's message, or nothing when the folder is read or fails otherwise
+std::string rejection(const fs::path& folder, const std::string& what)
 {
     try {
         read_corner(folder.string());
     } catch (const InputError& error) {
-        return true;
+        return error.what();
     } catch (const std::exception& error) {
         std::printf("FAIL %s raised an error that is not an input error: %s\n", what.c_str(), error.what());
-        return false;
+        return "";
     }
-    return false;
+    return "";
 }
 
 void test_inputs(const fs::path& cases)
@@ -594,12 +875,17 @@ void test_inputs(const fs::path& cases)
     near(corner.blocks.ctle_fp2_hz, 1019e6, 1e-3, "ctle second pole");
     near(corner.responses.victim.front(), 0, 0, "responses start at zero change");
     near(corner.responses.victim.back(), 0.74, 0.001, "victim step");
+    check(corner.ring_noise.frequency_hz.size() == 61, "ring noise, 61 rows");
+    near(corner.ring_noise.at(1e6) / 2.4e-7, 1, 1e-6, "ring noise on its flat part");
+    near(corner.ring_noise.at(1e8) / 2.4e-7, std::pow(50.0, -0.4), 1e-4, "ring noise at 100 MHz");
 
     const fs::path scratch = fs::temp_directory_path() / ("gauro_model_test_" + std::to_string(::getpid()));
-    auto variant = [&](const std::string& name, const std::string& file, const std::function<std::string(std::string)>& edit) {
+    auto variant = [&](const std::string& name, const std::string& file,
+                       const std::function<std::string(std::string)>& edit, bool names_file = false) {
         const fs::path folder = scratch / name;
         fs::create_directories(folder);
-        for (const char* each : {"blocks.txt", "responses.csv", "ring_table.csv", "ring_ranges.csv", "slicers.csv"})
+        for (const char* each :
+             {"blocks.txt", "responses.csv", "ring_table.csv", "ring_ranges.csv", "slicers.csv", "ring_noise.csv"})
             fs::copy_file(good / each, folder / each, fs::copy_options::overwrite_existing);
         std::ifstream in(good / file);
         const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
@@ -607,7 +893,10 @@ void test_inputs(const fs::path& cases)
             write(folder / file, edit(text));
         else
             fs::remove(folder / file);
-        check(rejects(folder, name), "rejects " + name);
+        const std::string message = rejection(folder, name);
+        check(!message.empty(), "rejects " + name);
+        if (names_file)
+            check(message.find((folder / file).string()) != std::string::npos, name + " names its file: " + message);
     };
     auto replace = [](std::string text, const std::string& from, const std::string& to) {
         const auto at = text.find(from);
@@ -647,6 +936,25 @@ void test_inputs(const fs::path& cases)
     variant("responses_empty", "responses.csv", [](std::string) { return std::string("time_s,victim_v,aggressor1_v,aggressor2_v\n"); });
     variant("slicers_missing_row", "slicers.csv", [&](std::string t) { return replace(t, "\n7,", "\n6,"); });
     variant("slicers_garbled", "slicers.csv", [&](std::string t) { return replace(t, "\n2,", "\n2,,"); });
+
+    // ring noise, every error naming the file
+    auto noise = [&](const std::string& name, const std::function<std::string(std::string)>& edit) {
+        variant(name, "ring_noise.csv", edit, true);
+    };
+    const std::string first_row = "\n1.000000e+03,2.4000e-07";
+    const std::string second_row = "\n1.258925e+03,2.4000e-07";
+    const std::string row_1mhz = "\n1.000000e+06,2.4000e-07";
+    noise("missing_ring_noise", nullptr);
+    noise("noise_header", [&](std::string t) { return replace(t, "fractional_fm_per_rthz", "fm_hz"); });
+    noise("noise_garbled", [&](std::string t) { return replace(t, row_1mhz, "\n1.000000e+06,x2.4000e-07"); });
+    noise("noise_unsorted", [&](std::string t) { return replace(t, first_row + second_row, second_row + first_row); });
+    noise("noise_repeated_frequency", [&](std::string t) { return replace(t, second_row, first_row); });
+    noise("noise_zero", [&](std::string t) { return replace(t, row_1mhz, "\n1.000000e+06,0"); });
+    noise("noise_negative", [&](std::string t) { return replace(t, row_1mhz, "\n1.000000e+06,-2.4000e-07"); });
+    noise("noise_negative_frequency", [&](std::string t) { return replace(t, first_row, "\n-1.0e+03,2.4000e-07"); });
+    noise("noise_infinite", [&](std::string t) { return replace(t, row_1mhz, "\n1.000000e+06,inf"); });
+    noise("noise_one_row", [&](std::string t) { return t.substr(0, t.find(second_row) + 1); });
+    noise("noise_no_rows", [](std::string) { return std::string("frequency_hz,fractional_fm_per_rthz\n"); });
     fs::remove_all(scratch);
 }
 
@@ -671,7 +979,15 @@ int main(int argc, char** argv)
     test_lock_history();
     test_integral_code();
     test_step_times();
+    test_held_through();
     test_ring();
+    test_fft();
+    test_noise_table();
+    test_noise_flat();
+    test_noise_two_levels();
+    test_noise_block_mean();
+    test_ring_noise();
+    test_paired_wander();
     test_ring_variants();
     test_line();
     test_edge_cache();

@@ -47,28 +47,41 @@ def turned_round(param):
     return swap.get(key.lower(), key) + equals + value
 
 
-def ring_diode(netlist_text, node="iin"):
-    """The ring's own input diode, copied device by device onto the bench node."""
+def ring_devices(netlist_text, nodes, names=None):
+    """Transistors of the ring whose gate lies on one of nodes and whose drain or source lies on one of
+    them, copied device by device with that terminal as the drain and the other on its rail as the
+    source. names maps a ring node to the bench's node; vss becomes 0."""
     ports, lines = subckt_body(netlist_text, "ring")
     if len(ports) < 2 or ports[0].lower() != "iin" or ports[-1].lower() != "vss":
         raise FigureError(f"the ring's ports do not start with iin and end with vss: {' '.join(ports)}")
+    bench = {"vss": "0", "vdd": "vdd", **{node: node for node in nodes}, **(names or {})}
     devices = []
     for line in lines:
         tokens = line.split()
-        if not (tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[2] == "iin"):
+        if not (tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[2] in nodes):
             continue
-        if tokens[1] == "iin":
-            other, params = tokens[3], tokens[5:]
-        elif tokens[3] == "iin":
-            # an extracted netlist may give the diode's source first
-            other, params = tokens[1], [turned_round(word) for word in tokens[5:]]
+        if tokens[1] in nodes:
+            inner, other, params = tokens[1], tokens[3], tokens[5:]
+        elif tokens[3] in nodes:
+            # an extracted netlist may give the source first
+            inner, other, params = tokens[3], tokens[1], [turned_round(word) for word in tokens[5:]]
         else:
             continue
-        if other != "vss" or tokens[4] != "vss":
-            raise FigureError(f"the ring's diode is not tied to vss: {line}")
-        devices.append(" ".join([f"{tokens[0]}_ring", node, node, "0", "0"] + params))
+        if other not in ("vss", "vdd") or tokens[4] != other:
+            raise FigureError(f"the ring's {tokens[0]} is not tied to vss or vdd: {line}")
+        devices.append(" ".join([f"{tokens[0]}_ring", bench[inner], bench[tokens[2]], bench[other], bench[other]]
+                                + params))
+    return devices
+
+
+def ring_diode(netlist_text, node="iin"):
+    """The ring's own input diode, copied device by device onto the bench node."""
+    devices = ring_devices(netlist_text, ("iin",), {"iin": node})
     if not devices:
         raise FigureError("the ring has no diode from iin to vss")
+    for device in devices:
+        if device.split()[3] != "0":
+            raise FigureError(f"the ring's diode is not tied to vss: {device}")
     return devices
 
 
@@ -485,6 +498,15 @@ def code_table(codes):
     return "bcode code 0 v=pwl(v(index), " + ", ".join(f"{index}, {code}" for index, code in enumerate(codes)) + ")"
 
 
+def bit_sources(vdd):
+    """B-sources that put the inputs a0 to a9 of the code buffers at the bits of v(code)."""
+    lines = []
+    for bit in range(BITS):
+        level = f"floor((v(code)+0.5)/{1 << bit})-2*floor((v(code)+0.5)/{1 << (bit + 1)})"
+        lines.append(f"bbit{bit} a{bit} 0 v={vdd}*({level})")
+    return lines
+
+
 def gate_probes(instance="xidac"):
     return " ".join(f"v({instance}.{port})" for port in core_ports())
 
@@ -509,9 +531,7 @@ def cell_deck(header, netlist, vdd, codes, data_name, after=(), range_code=NOMIN
     lines.append("xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd 0 idac")
     lines += code_buffers(vdd)
     lines += range_buffers(range_code)
-    for bit in range(BITS):
-        level = f"floor((v(code)+0.5)/{1 << bit})-2*floor((v(code)+0.5)/{1 << (bit + 1)})"
-        lines.append(f"bbit{bit} a{bit} 0 v={vdd}*({level})")
+    lines += bit_sources(vdd)
     lines += [
         "",
         CHECK_OPTIONS,

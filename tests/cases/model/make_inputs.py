@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Hand-made model inputs for one corner: a lossy channel with two aggressors, a banded ring table and
-its range probes."""
+"""Hand-made model inputs for one corner: a lossy channel with two aggressors, a banded ring table,
+its range probes and the ring's frequency noise."""
 
 import math
 import sys
@@ -36,6 +36,12 @@ OFFSETS_MV = (6.0, -4.0, 11.0, -9.0, 3.0, -14.0, 8.0, -2.0)
 KEPT_RANGE = 4
 RANGE_STEP = 1.21
 
+# a hand-made spectrum, not from a noise run: flat below the corner, then falling as f^-0.4, near the level
+# that the noise bench reads on the ring
+NOISE_FLAT = 2.4e-7
+NOISE_CORNER_HZ = 2e6
+NOISE_SLOPE = -0.4
+
 
 def low_pass(values, f_hz):
     decay = math.exp(-2 * math.pi * f_hz * STEP)
@@ -69,6 +75,10 @@ def range_probe(range_code):
     return ring_frequency(8, 512) * RANGE_STEP ** (range_code - KEPT_RANGE)
 
 
+def ring_noise(f_hz):
+    return NOISE_FLAT * min(1.0, (f_hz / NOISE_CORNER_HZ) ** NOISE_SLOPE)
+
+
 def write(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -85,6 +95,9 @@ def write(folder):
     (folder / "ring_ranges.csv").write_text("\n".join(rows) + "\n")
     rows = ["slicer,offset_v"] + [f"{k},{mv * 1e-3:.4e}" for k, mv in enumerate(OFFSETS_MV)]
     (folder / "slicers.csv").write_text("\n".join(rows) + "\n")
+    rows = ["frequency_hz,fractional_fm_per_rthz"]
+    rows += [f"{10 ** (k / 10):.6e},{ring_noise(10 ** (k / 10)):.4e}" for k in range(30, 91)]
+    (folder / "ring_noise.csv").write_text("\n".join(rows) + "\n")
 
 
 if __name__ == "__main__":
