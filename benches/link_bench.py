@@ -95,8 +95,8 @@ class Corner:
                 raise BenchError(f"{path}: no such file or folder")
         self.cpu = {}
 
-    def check(self):
-        """The header must be this corner's and every block a netlist of kit devices."""
+    def check(self, blocks=BLOCKS):
+        """The header must be this corner's and every block of blocks a netlist of kit devices."""
         header = self.header.read_text()
         if self.process and f" mos_{self.process}" not in header:
             raise BenchError(f"{self.header} does not load the {self.process} MOS corner")
@@ -114,7 +114,7 @@ class Corner:
             inner = {line.split()[-1] for line in body.splitlines() if line.startswith("x") and len(line.split()) > 1}
             return any(kit_devices(cell, seen + (name,)) for cell in inner if cell in cells and cell not in seen)
 
-        for cell in BLOCKS:
+        for cell in blocks:
             if cell not in cells:
                 raise BenchError(f"{self.netlist} holds no subcircuit {cell}")
             if not kit_devices(cell):

@@ -303,9 +303,10 @@ def check_cells(netlist):
 def held_idac(netlist, code, folder, range_code=idf.NOMINAL_RANGE):
     """A copy of the netlist whose idac holds one code, its core's gates tied to the rails of that code.
 
-    The decoder is left out, because in a run at a fixed code it only adds static devices. Every
-    analog device must therefore sit in the core: an idac whose top level holds anything but its core,
-    decoder and range decoder is refused.
+    The decoder and the range change detector are left out, because in a run at a fixed code and range
+    they only add static devices, and the reference filter stays engaged. Every analog device must
+    therefore sit in the core: an idac whose top level holds anything but its core, its decoders and its
+    range change detector is refused.
     """
     text = Path(netlist).read_text()
     try:
@@ -317,10 +318,11 @@ def held_idac(netlist, code, folder, range_code=idf.NOMINAL_RANGE):
     if not match or [port.lower() for port in match.group(1).split()[-4:]] != ["iout", "iref", "vdd", "vss"]:
         raise BenchError(f"{netlist}: no idac subcircuit ending in iout iref vdd vss")
     kinds = sorted(line.split()[-1].lower() for line in body)
-    if kinds.count(idf.CORE_NAME) != 1 or not set(kinds) <= {idf.CORE_NAME, "idac_decoder", "idac_range"}:
+    if kinds.count(idf.CORE_NAME) != 1 or not set(kinds) <= {idf.CORE_NAME, "idac_decoder", "idac_range", "idac_settle"}:
         raise BenchError(f"{netlist}: the idac holds more than its core and decoders: {' '.join(kinds)}")
     levels = idf.core_levels(code)
-    gates = " ".join(["vdd" if levels[port] else "vss" for port in idf.core_ports()] + idf.range_rails(range_code))
+    gates = " ".join(["vdd" if levels[port] else "vss" for port in idf.core_ports()] + idf.range_rails(range_code)
+                     + [idf.FILTER_ENGAGED])
     path = Path(folder) / f"cells_code_{code}_range_{range_code}.spice"
     path.write_text(text[:match.start(2)] + f"\nxcore {gates} iout iref vdd vss {idf.CORE_NAME}\n"
                     + text[match.end(2):])

@@ -1,7 +1,8 @@
 .subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 r0 r1 r2 iout iref vdd vss
-xcore segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 rt1 rt2 rt3 rt4 rt5 rt6 rt7 iout iref vdd vss idac_core
+xcore segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 rt1 rt2 rt3 rt4 rt5 rt6 rt7 fastb iout iref vdd vss idac_core
 xdecoder c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 vdd vss idac_decoder
 xrange r0 r1 r2 rt1 rt2 rt3 rt4 rt5 rt6 rt7 vdd vss idac_range
+xsettle r0 r1 r2 fastb vdd vss idac_settle
 .ends idac
 
 .subckt idac_decoder c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 vdd vss
@@ -104,7 +105,40 @@ xrangep6 rt6 rtb6 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 6 up
 xrangep7 rt7 rtb7 vdd vss sg13g2_inv_1 $ smallest kit cell, high from 7 up
 .ends idac_range
 
-.subckt idac_core segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 rt1 rt2 rt3 rt4 rt5 rt6 rt7 iout iref vdd vss
+.subckt idac_settle r0 r1 r2 fastb vdd vss
+
+* range change detector
+* each edge of a range bit reaches a node that a resistor holds at vss through a small capacitor, so the
+* node jumps near vdd and decays over about 4 us. fastb is low while any such node is above its gate's
+* threshold, 1.9 to 2.6 us over corners against the range search's 2.2 us between writes, and the reference
+* filter is bypassed meanwhile. at rest every node sits at vss, so the operating point has no state to find.
+xedgeinv0 r0b r0 vdd vss sg13g2_inv_1 $ falling edges of r0 as rising ones
+xedgeinv1 r1b r1 vdd vss sg13g2_inv_1 $ falling edges of r1 as rising ones
+xedgeinv2 r2b r2 vdd vss sg13g2_inv_1 $ falling edges of r2 as rising ones
+xcouple0 r0 e0 cap_cmim w=26u l=26u $ about 1 pf, against a few ff on e0
+xcouple0b r0b e0b cap_cmim w=26u l=26u $ about 1 pf
+xcouple1 r1 e1 cap_cmim w=26u l=26u $ about 1 pf
+xcouple1b r1b e1b cap_cmim w=26u l=26u $ about 1 pf
+xcouple2 r2 e2 cap_cmim w=26u l=26u $ about 1 pf
+xcouple2b r2b e2b cap_cmim w=26u l=26u $ about 1 pf
+xdecay0 e0 vss vss rhigh w=0.5u l=1350u $ about 4 Mohm, 4 us with the capacitor
+xclamp0 vss vss e0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds e0 above about -0.4 v, so an edge soon after the opposite one still clears the threshold
+xdecay0b e0b vss vss rhigh w=0.5u l=1350u $ about 4 Mohm
+xclamp0b vss vss e0b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same for e0b
+xdecay1 e1 vss vss rhigh w=0.5u l=1350u $ about 4 Mohm
+xclamp1 vss vss e1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same for e1
+xdecay1b e1b vss vss rhigh w=0.5u l=1350u $ about 4 Mohm
+xclamp1b vss vss e1b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same for e1b
+xdecay2 e2 vss vss rhigh w=0.5u l=1350u $ about 4 Mohm
+xclamp2 vss vss e2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same for e2
+xdecay2b e2b vss vss rhigh w=0.5u l=1350u $ about 4 Mohm
+xclamp2b vss vss e2b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same for e2b
+xquiet0 q0 e0 e0b e1 vdd vss sg13g2_nor3_1 $ low while r0 or r1 has just moved
+xquiet1 q1 e1b e2 e2b vdd vss sg13g2_nor3_1 $ low while r1 or r2 has just moved
+xquiet fastb q0 q1 vdd vss sg13g2_and2_1 $ low while any range bit has just moved
+.ends idac_settle
+
+.subckt idac_core segt1 segt2 segt3 segt4 segt5 segt6 segt7 segtb1 segtb2 segtb3 segtb4 segtb5 segtb6 segtb7 segsel1 segsel2 segsel3 segsel4 segsel5 segsel6 fint1 fint2 fint3 fint4 fint5 fint6 fint7 fintb1 fintb2 fintb3 fintb4 fintb5 fintb6 fintb7 finsel1 finsel2 finsel3 finsel4 finsel5 finsel6 lsbt1 lsbt2 lsbt3 lsbt4 lsbt5 lsbt6 lsbt7 lsbt8 lsbt9 lsbt10 lsbt11 lsbt12 lsbt13 lsbt14 lsbt15 lsbtb1 lsbtb2 lsbtb3 lsbtb4 lsbtb5 lsbtb6 lsbtb7 lsbtb8 lsbtb9 lsbtb10 lsbtb11 lsbtb12 lsbtb13 lsbtb14 lsbtb15 rt1 rt2 rt3 rt4 rt5 rt6 rt7 fastb iout iref vdd vss
 
 * reference diode, its units switched by the range code
 * range R keeps 13 units always and adds the groups of every range above R, so the diode holds
@@ -134,14 +168,28 @@ xrefc1 iref cgate refw1 vdd sg13_lv_pmos w=12u l=1u ng=1 m=10 as=4.08p ad=4.08p 
 xrefg0 refd0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, on below range 1
 xrefs0 refw0 rt1 refd0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch above the cascode, where its gate sees 0.9 V or more; drops under 10 mV
 xrefc0 iref cgate refw0 vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the group
-xoffset offc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 18 units, with the 24 that keep segout and finout puts code 512 near 110 uA
+xoffset offc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 18 units, with the 24 that keep segout and finout puts code 512 near 110 uA
 xoffcas iout cgate offc vdd sg13_lv_pmos w=12u l=1u ng=1 m=18 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the offset
+
+* reference filter
+* every copy of the diode that feeds iout takes its gate from irefq, behind a low-pass near 8 khz, so the noise
+* of the bias block and of the diode reaches the ring only where the loop's integral path tracks it. a code
+* step does not move irefq, only a range step does, and the switch bypasses the filter then. the switch is
+* released slowly, so its channel charge and the leakage drop across the resistor settle while it still conducts.
+xfilter iref irefq vss rhigh w=0.5u l=350u $ about 1 Mohm, so the gate leakage of the copies drops only about 0.13 mV across it
+xfiltercap irefq vdd cap_cmim w=115u l=115u $ about 20 pf, to vdd so the copies hold their vsg against supply steps
+xbypass irefq hold iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1.5 kohm, settles irefq within 0.1 to 0.3 us over corners
+xbypassinv fast fastb vdd vss sg13g2_inv_1 $ drives the switch's gate down at once
+xbypasson hold fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the switch on within a few ns of a range change
+xbypassoff vdd hold vss rhigh w=0.5u l=350u $ about 1 Mohm, releases the switch over about 0.5 us, so its channel charge drains into iref and not onto irefq
+xbypassslow hold vdd cap_cmim w=14u l=14u $ about 0.3 pf with the switch's gate
+xcgatecap cgate vdd cap_cmim w=58u l=58u $ about 5 pf, the cascode gate's own noise reaches every unit through its low drain voltage
 
 * cascode gate
 * a narrow diode on one unit's current puts cgate a VSG of its own below vdd, which leaves the units
 * 0.13 to 0.22 V of drain voltage over corners and ranges, and moves with the units' own VSG
 xcasbias cgate cgate vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 6 times the unit's density
-xcassrc casn iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, uncascoded so cgate cannot latch at vdd
+xcassrc casn irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, uncascoded so cgate cannot latch at vdd
 xcasdiode casn casn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos diode of the cgate current
 xcassink cgate casn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls one unit through the cgate diode
 
@@ -193,13 +241,13 @@ xdump dump dump vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 * dump through common-gate stages that hold every switch node within about 30 mV of its bus. each stage
 * carries 12 units of its own, so its level barely moves with the units it takes, and the output stage
 * and its dump carry equal keep currents so their gate kicks cancel.
-xsegkeep segkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
+xsegkeep segkc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
 xsegkeepcas segout cgate segkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode, below its vdsat at slow and slow_cold where segout is 0.3 V under vdd
 xsegcas iout fgate segout segout sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the segments below the code to iout, wide so segout stays within 30 mV below segbus
 xsegdumpkeep segdkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the segout keep
 xsegdumpkeepcas segdump cgate segdkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xsegload vss fgate segdump segdump sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds segdump at the level of segout
-xfinkeep finkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
+xfinkeep finkc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
 xfinkeepcas finout cgate finkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xfincas iout ogate finout finout sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the fingers below the code to iout, sized with ogate for finout near lsbbus
 xfindumpkeep findkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the finout keep
@@ -207,55 +255,55 @@ xfindumpkeepcas findump cgate findkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.
 xfinload vss ogate findump findump sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds findump at the level of finout
 
 * segment 0
-xseg0 src0 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg0 src0 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas0 casc0 cgate src0 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout0 segout segtb1 casc0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus0 segbus segt1 casc0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 
 * segment 1
-xseg1 src1 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg1 src1 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas1 casc1 cgate src1 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout1 segout segtb2 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus1 segbus segsel1 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump1 segdump segt1 casc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 2
-xseg2 src2 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg2 src2 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas2 casc2 cgate src2 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout2 segout segtb3 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus2 segbus segsel2 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump2 segdump segt2 casc2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 3
-xseg3 src3 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg3 src3 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas3 casc3 cgate src3 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout3 segout segtb4 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus3 segbus segsel3 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump3 segdump segt3 casc3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 4
-xseg4 src4 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg4 src4 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas4 casc4 cgate src4 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout4 segout segtb5 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus4 segbus segsel4 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump4 segdump segt4 casc4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 5
-xseg5 src5 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg5 src5 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas5 casc5 cgate src5 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout5 segout segtb6 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus5 segbus segsel5 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump5 segdump segt5 casc5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 6
-xseg6 src6 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg6 src6 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas6 casc6 cgate src6 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegout6 segout segtb7 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segout below the code
 xsegbus6 segbus segsel6 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump6 segdump segt6 casc6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
 
 * segment 7
-xseg7 src7 iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
+xseg7 src7 irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, 4 uA, 128 lsb
 xcas7 casc7 cgate src7 vdd sg13_lv_pmos w=12u l=1u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode on cgate, two of the reference's cascode units, so the segment gives the bus and iout the same current
 xsegbus7 segbus segtb7 casc7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to the fingers at the code
 xsegdump7 segdump segt7 casc7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ to segdump above the code
@@ -361,6 +409,7 @@ xlsbdummy14 iout lsbt15 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0
 
 * wire loads, estimated
 cw_iref iref vss 5f
+cw_irefq irefq vss 5f
 cw_iout iout vss 3f
 cw_segbus segbus vss 3f
 cw_lsbbus lsbbus vss 3f

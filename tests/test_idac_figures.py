@@ -306,7 +306,7 @@ def test_sources_give_the_levels(code):
         assert evaluate_source(line, code) == pytest.approx(1.2 * levels[port]), port
 
 
-CORE = ".subckt idac_core {ports} iout iref vdd vss\n.ends idac_core\n"
+CORE = ".subckt idac_core {ports} " + idac_figures.BYPASS_PORT + " iout iref vdd vss\n.ends idac_core\n"
 
 
 def test_core_ports_are_checked():
@@ -315,6 +315,9 @@ def test_core_ports_are_checked():
     swapped = [ports[1], ports[0]] + ports[2:]
     with pytest.raises(idac_figures.FigureError, match="not those the sweep drives"):
         idac_figures.check_core(CORE.format(ports=" ".join(swapped)))
+    without_bypass = CORE.format(ports=" ".join(ports)).replace(" " + idac_figures.BYPASS_PORT, "")
+    with pytest.raises(idac_figures.FigureError, match="not those the sweep drives"):
+        idac_figures.check_core(without_bypass)
 
 
 def test_sweep_deck_drives_the_core(tmp_path):
@@ -527,7 +530,7 @@ def test_range_deck_sweeps_every_range(tmp_path):
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
     ports = idac_figures.core_ports() + idac_figures.range_ports()
-    netlist.write_text(RING + f".subckt idac_core {' '.join(ports)} iout iref vdd vss\n.ends idac_core\n")
+    netlist.write_text(RING + CORE.format(ports=" ".join(ports)))
     deck = idac_figures.range_deck(header, netlist, 1.2, "ranges.txt")
     assert "dc vindex 0 7 1" in deck
     assert "wrdata ranges.txt i(vmeas) i(vmref)" in deck
@@ -574,7 +577,7 @@ def test_range_deck_steps_the_supply(tmp_path):
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
     ports = idac_figures.core_ports() + idac_figures.range_ports()
-    netlist.write_text(RING + f".subckt idac_core {' '.join(ports)} iout iref vdd vss\n.ends idac_core\n")
+    netlist.write_text(RING + CORE.format(ports=" ".join(ports)))
     deck = idac_figures.range_deck(header, netlist, 1.2, "ranges.txt")
     assert "alter vindex dc = 4" in deck
     assert "alter vsupply dc = 1.1700" in deck and "alter vsupply dc = 1.2300" in deck

@@ -602,9 +602,11 @@ def test_held_idac_ties_the_core_to_the_rails_of_the_code(tmp_path):
         assert len(lines) == 1 and "idac_decoder" in text and ".subckt ring" in text
         tokens = lines[0].split()
         assert tokens[-5:] == ["iout", "iref", "vdd", "vss", "idac_core"]
-        ports = idac_figures.core_ports() + idac_figures.range_ports()
+        ports = idac_figures.core_ports() + idac_figures.range_ports() + [idac_figures.BYPASS_PORT]
         assert len(tokens) == len(ports) + 6
-        return dict(zip(ports, tokens[1:-5]))
+        held = dict(zip(ports, tokens[1:-5]))
+        assert held[idac_figures.BYPASS_PORT] == "vdd"
+        return held
 
     # 512 is segment 4 with no finger and no lsb unit
     middle = gates(512)

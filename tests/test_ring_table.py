@@ -245,7 +245,7 @@ def test_range_currents_deck_steps_the_range_thermometer():
     assert "brange1 range1 0 v=1.2*u(v(index)-1+0.5)" in text
     assert "brange7 range7 0 v=1.2*u(v(index)-7+0.5)" in text
     assert "vcode code 0 512" in text and "dc vindex 0 7 1" in text
-    assert " range1 range2 range3 range4 range5 range6 range7 iout iref vdd 0 idac_core" in text
+    assert " range1 range2 range3 range4 range5 range6 range7 vdd iout iref vdd 0 idac_core" in text
 
 
 def write_rows(folder, rows):

@@ -136,6 +136,12 @@ def range_ports():
     return [f"rt{k}" for k in range(1, RANGES)]
 
 
+# the core's reference filter is bypassed while fastb is low, after a range change; every deck that holds a
+# range ties it high, as in operation
+BYPASS_PORT = "fastb"
+FILTER_ENGAGED = "vdd"
+
+
 def range_rails(range_code):
     """The rail (vdd or vss) of every range port at a range code."""
     if not 0 <= range_code < RANGES:
@@ -257,7 +263,7 @@ def gate_sources(vdd, node="code"):
 
 def check_core(netlist_text):
     ports, _ = subckt_body(netlist_text, CORE_NAME)
-    expected = core_ports() + range_ports() + ["iout", "iref", "vdd", "vss"]
+    expected = core_ports() + range_ports() + [BYPASS_PORT, "iout", "iref", "vdd", "vss"]
     if [port.lower() for port in ports] != expected:
         raise FigureError(f"the ports of {CORE_NAME} are not those the sweep drives: {' '.join(ports)}")
 
@@ -288,6 +294,7 @@ def sweep_deck(header, netlist, vdd, data_name, range_code=NOMINAL_RANGE):
     lines.append("vcode code 0 0")
     lines += gate_sources(vdd)
     gates = [f"gate_{port}" for port in core_ports()] + [rail.replace("vss", "0") for rail in range_rails(range_code)]
+    gates.append(FILTER_ENGAGED)
     lines.append(f"xcore {' '.join(gates)} iout iref vdd 0 {CORE_NAME}")
     lines += [
         "",
@@ -374,7 +381,7 @@ def range_deck(header, netlist, vdd, data_name, code=MID_CODE):
     lines.append(f"vcode code 0 {code}")
     lines += gate_sources(vdd)
     lines += [f"brange{k} range{k} 0 v={vdd}*u(v(index)-{k}+0.5)" for k in range(1, RANGES)]
-    gates = [f"gate_{port}" for port in core_ports()] + [f"range{k}" for k in range(1, RANGES)]
+    gates = [f"gate_{port}" for port in core_ports()] + [f"range{k}" for k in range(1, RANGES)] + [FILTER_ENGAGED]
     lines.append(f"xcore {' '.join(gates)} iout iref vdd 0 {CORE_NAME}")
     lines += [
         "",

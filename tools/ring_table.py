@@ -392,6 +392,7 @@ def range_currents_deck(header, netlist, vdd, code, data_name):
     lines += idac_figures.gate_sources(vdd)
     lines += [f"brange{k} range{k} 0 v={vdd}*u(v(index)-{k}+0.5)" for k in range(1, RANGES)]
     gates = [f"gate_{port}" for port in idac_figures.core_ports()] + [f"range{k}" for k in range(1, RANGES)]
+    gates.append(idac_figures.FILTER_ENGAGED)
     lines.append(f"xcore {' '.join(gates)} iout iref vdd 0 {idac_figures.CORE_NAME}")
     lines += [
         "",
