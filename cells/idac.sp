@@ -178,11 +178,11 @@ xoffcas iout cgate offc vdd sg13_lv_pmos w=12u l=1u ng=1 m=18 as=4.08p ad=4.08p 
 * released slowly, so its channel charge and the leakage drop across the resistor settle while it still conducts.
 xfilter iref irefq vss rhigh w=0.5u l=350u $ about 1 Mohm, so the gate leakage of the copies drops only about 0.13 mV across it
 xfiltercap irefq vdd cap_cmim w=115u l=115u $ about 20 pf, to vdd so the copies hold their vsg against supply steps
-xbypass irefq hold iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1.5 kohm, settles irefq within 0.1 to 0.3 us over corners
+xbypass irefq hold iref vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, because its gate sits only about 0.6 V below iref at ss and -40 C
 xbypassinv fast fastb vdd vss sg13g2_inv_1 $ drives the switch's gate down at once
-xbypasson hold fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the switch on within a few ns of a range change
-xbypassoff vdd hold vss rhigh w=0.5u l=350u $ about 1 Mohm, releases the switch over about 0.5 us, so its channel charge drains into iref and not onto irefq
-xbypassslow hold vdd cap_cmim w=14u l=14u $ about 0.3 pf with the switch's gate
+xbypasson hold fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the switch on within about 20 ns of a range change
+xbypassoff vdd hold vss rhigh w=0.5u l=350u $ about 1 Mohm, releases the switch over about 1 us, so its channel charge drains into iref and not onto irefq
+xbypassslow hold vdd cap_cmim w=28u l=28u $ about 1.2 pf with the switch's gate
 xcgatecap cgate vdd cap_cmim w=58u l=58u $ about 5 pf, the cascode gate's own noise reaches every unit through its low drain voltage
 
 * cascode gate

@@ -64,7 +64,6 @@ STEP_STOP_S = 6.6e-6
 STEP_EDGE_S = 50e-12
 STEP_PRINT_S = 1e-9
 STEP_MAX_S = 5e-9
-# the trapezoidal rule leaves about 20 mV of ringing on fastb and crosses it twice at the bypass's end;
 # with gear, reltol=1e-4 and 5 ns steps the count's error and the residual lie within 0.001 % of a run at
 # reltol=1e-5 and 1 ns steps at typ, slow and fast, for a third of its CPU
 STEP_OPTIONS = ".option klu method=gear reltol=1e-4"
