@@ -171,20 +171,6 @@ xrefc0 iref cgate refw0 vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p 
 xoffset offc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 18 units, with the 24 that keep segout and finout puts code 512 near 110 uA
 xoffcas iout cgate offc vdd sg13_lv_pmos w=12u l=1u ng=1 m=18 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode of the offset
 
-* reference filter
-* every copy of the diode that feeds iout takes its gate from irefq, behind a low-pass near 8 khz, so the noise
-* of the bias block and of the diode reaches the ring only where the loop's integral path tracks it. a code
-* step does not move irefq, only a range step does, and the switch bypasses the filter then. the switch is
-* released slowly, so its channel charge and the leakage drop across the resistor settle while it still conducts.
-xfilter iref irefq vss rhigh w=0.5u l=350u $ about 1 Mohm, so the gate leakage of the copies drops only about 0.13 mV across it
-xfiltercap irefq vdd cap_cmim w=115u l=115u $ about 20 pf, to vdd so the copies hold their vsg against supply steps
-xbypass irefq hold iref vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, because its gate sits only about 0.6 V below iref at ss and -40 C
-xbypassinv fast fastb vdd vss sg13g2_inv_1 $ drives the switch's gate down at once
-xbypasson hold fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the switch on within about 20 ns of a range change
-xbypassoff vdd hold vss rhigh w=0.5u l=350u $ about 1 Mohm, releases the switch over about 1 us, so its channel charge drains into iref and not onto irefq
-xbypassslow hold vdd cap_cmim w=28u l=28u $ about 1.2 pf with the switch's gate
-xcgatecap cgate vdd cap_cmim w=58u l=58u $ about 5 pf, the cascode gate's own noise reaches every unit through its low drain voltage
-
 * cascode gate
 * a narrow diode on one unit's current puts cgate a VSG of its own below vdd, which leaves the units
 * 0.13 to 0.22 V of drain voltage over corners and ranges, and moves with the units' own VSG
@@ -199,10 +185,10 @@ xcassink cgate casn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 * and lsbbus and finout follow lbus whatever the pmos threshold. the drops carry a share of iref that does not
 * scale with the range, because the hot corners keep the lowest ranges, where vdsat is largest and a unit's
 * share smallest.
-xreplicasrc repc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units, with the 1 that the drops return, near the ring diode's density
+xreplicasrc repc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units, with the 1 that the drops return, near the ring diode's density
 xreplicacas replica cgate repc vdd sg13_lv_pmos w=12u l=1u ng=1 m=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode, keeps the replica's current with the units'
 xreplica replica replica vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the ring's diode, tracks iout over corners
-xfbsrc fbus iref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter unit, feeds the finger replica
+xfbsrc fbus irefq vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter unit, feeds the finger replica
 xfbref fbus iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=13 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long copy of the reference diode, about iref/15 at every range with its groups, down the two drops
 xfbg6 fbd6 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3 long units, on below range 7 like xrefg6
 xfbs6 fbus rt7 fbd6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
@@ -220,18 +206,18 @@ xfbg0 fbd0 iref vdd vdd sg13_lv_pmos w=1u l=3.5u ng=1 m=12 as=0.34p ad=0.34p ps=
 xfbs0 fbus rt1 fbd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
 xshifttop fbus lbus vss rppd w=0.5u l=87u $ the fingers' drain voltage
 xshiftlow lbus replica vss rppd w=0.5u l=58u $ the drain voltage of the lsb units and the finout stage
-xlbsrc lbus iref vdd vdd sg13_lv_pmos w=4.2u l=0.5u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u $ feeds the two replicas on lbus, about one unit
+xlbsrc lbus irefq vdd vdd sg13_lv_pmos w=4.2u l=0.5u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u $ feeds the two replicas on lbus, about one unit
 xfinrep fgate fgate fbus fbus sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finger at a finger's current, sets fgate
 xlsbrep lgate lgate lbus lbus sg13_lv_pmos w=5u l=0.5u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ sixteen lsb units at a finger's current, sets lgate
 xoutrep ogate ogate lbus lbus sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one finout device at its keep's share, sets ogate
-xsinksrc sinkn iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit for the replica sinks
+xsinksrc sinkn irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit for the replica sinks
 xsinkdiode sinkn sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four nmos units, a quarter unit each
 xfinsink fgate sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter unit, one finger's share of a segment
 xlsbsink lgate sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter unit, one finger spread on sixteen lsb units
 xoutsink ogate sinkn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three quarters, near a finout device's share of its 12-unit keep
 
 * dump of the lsb units, near the voltage of iout
-xkeep keepc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units keep the dump diode near the ring's current density
+xkeep keepc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 6 units keep the dump diode near the ring's current density
 xkeepcas dump cgate keepc vdd sg13_lv_pmos w=12u l=1u ng=1 m=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xdump dump dump vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit of the ring's diode
 
@@ -244,13 +230,13 @@ xdump dump dump vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 xsegkeep segkc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
 xsegkeepcas segout cgate segkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode, below its vdsat at slow and slow_cold where segout is 0.3 V under vdd
 xsegcas iout fgate segout segout sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the segments below the code to iout, wide so segout stays within 30 mV below segbus
-xsegdumpkeep segdkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the segout keep
+xsegdumpkeep segdkc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the segout keep
 xsegdumpkeepcas segdump cgate segdkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xsegload vss fgate segdump segdump sg13_lv_pmos w=8u l=0.5u ng=1 m=48 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds segdump at the level of segout
 xfinkeep finkc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, part of the offset
 xfinkeepcas finout cgate finkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xfincas iout ogate finout finout sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes the fingers below the code to iout, sized with ogate for finout near lsbbus
-xfindumpkeep findkc iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the finout keep
+xfindumpkeep findkc irefq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 12 units, mirror of the finout keep
 xfindumpkeepcas findump cgate findkc vdd sg13_lv_pmos w=12u l=1u ng=1 m=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ cascode
 xfinload vss ogate findump findump sg13_lv_pmos w=8u l=0.5u ng=1 m=16 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ holds findump at the level of finout
 
@@ -406,6 +392,21 @@ xlsbdummy11 iout lsbt12 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0
 xlsbdummy12 iout lsbt13 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
 xlsbdummy13 iout lsbt14 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
 xlsbdummy14 iout lsbt15 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of an lsb switch
+
+* reference filter
+* every copy of the diode but the long ones of the bus drops takes its gate from irefq, behind a low-pass near
+* 10 khz, so the noise of the bias block and of the diode reaches the ring only where the loop's integral path
+* tracks it. a code step does not move irefq, only a range step does, and the switch bypasses the filter then.
+* the switch is released slowly, so its channel charge and the leakage drop across the resistor settle while it
+* still conducts. the filter sits after every other device of the core, so their mismatch draws stay as before.
+xfilter iref irefq vss rhigh w=0.5u l=175u $ about 0.5 Mohm, so the gate leakage of the copies drops only about 0.1 mV across it
+xfiltercap irefq vdd cap_cmim w=141u l=141u $ about 30 pf, to vdd so the copies hold their vsg against supply steps
+xbypass irefq hold iref iref sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ in a well tied to iref, and wide, because its gate sits only about 0.6 V below iref at ss and -40 C
+xbypassinv fast fastb vdd vss sg13g2_inv_1 $ drives the switch's gate down at once
+xbypasson hold fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the switch on within about 20 ns of a range change
+xbypassoff vdd hold vss rhigh w=0.5u l=350u $ about 1 Mohm, releases the switch over about 1 us, so its channel charge drains into iref and not onto irefq
+xbypassslow hold vdd cap_cmim w=28u l=28u $ about 1.2 pf with the switch's gate
+xcgatecap cgate vdd cap_cmim w=58u l=58u $ about 5 pf, the cascode gate's own noise reaches every unit through its low drain voltage
 
 * wire loads, estimated
 cw_iref iref vss 5f

@@ -347,5 +347,23 @@ Review of the plan revised for the range trim
    * - Q5
      - The rebuilt estimate would still leave out the ring's own jitter (0.004 to 0.012 UI rms behind a 3 to 7 MHz loop), and a symmetric flat-top test passes with the crossings swapped, the threshold taken at 0 V or a bathtub shift that moves nothing.
      - margin
-     - σt is the root-sum-square of the transmitter's 0.018 UI and a stated ring jitter of 0.012 UI rms, the pessimistic end because the loop's bandwidth is not measured, 0.0216 UI in all (estimate_jitter_ui_rms). A scratch build of the model with 0.004 UI (not kept) read −53.7 in place of −40.6 at slow.
+     - σt is the root-sum-square of the transmitter's 0.018 UI and the ring's jitter, now the loop's wander under the clock path's measured noise (see C1).
      - model unit tests off-centre on a trapezoid with 60 and 240 ps edges in both orders, with a 10 mV threshold on a one and a zero, and at an instant shifted by ±40 ps with a one-bit bathtub margin
+
+Clock path noise
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The bias block's noise reached the ring unfiltered: −80 dBc/Hz at 1 MHz, 0.15 UI rms wander, estimates near 1e-3.
+     - blocks
+     - Idac reference filter, bypassed after range changes.
+     - rows ring_phase_noise, ber_poles_low and ber_poles_high, idac_range_settle

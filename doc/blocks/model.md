@@ -26,6 +26,7 @@ The model reads one folder per corner. A missing file, a missing or repeated fie
 | ring_table.csv | `band,code,f_hz`, all 16 × 1024 rows, measured at one range |
 | ring_ranges.csv | `range,f_hz,kept`, band 8 at code 512 for every range 0 to 7, rising with the range, with kept = 1 on exactly the range at which ring_table.csv was measured |
 | slicers.csv | `slicer,offset_v`, the untrimmed offset at the slicer input of slicers 0 to 3 (data) and 4 to 7 (edge) |
+| ring_noise.csv | `frequency_hz,fractional_fm_per_rthz`, the one-sided amplitude density of the ring's fractional frequency deviation δf/f from the clock path noise bench, at least two rows, ascending, every value positive |
 
 The table at band 8 and code 512 must lie within 5% of the probe of its kept range, because a neighbouring range lies about 21% away and a table taken at another range would otherwise pass. Only the change of each response from its value at time 0 is used, and each pair's two levels are taken to lie symmetric about zero. An offset in the responses is therefore ignored.
 
@@ -62,6 +63,8 @@ where f_probe is the range probe of ring_ranges.csv and kept its kept range. At 
 f(t) = f_target + (f₀ − f_target) e^(−t/τ), θ(t) = θ₀ + f_target t + (f₀ − f_target) τ (1 − e^(−t/τ))
 
 ring_settle_s comes from a code step from 512 to 576 on the real idac at band 8 of the kept range (see the model bench). It is the time constant of the first-order response that loses the same phase as the ring after that step, and the model prints the value that it used (ring_settle_ns). A range step is given the same time constant.
+
+The ring's frequency noise comes from ring_noise.csv. A fractional deviation y(t), constant over steps of 0.5 ns, is drawn by an inverse FFT over a power of two of steps that holds the run (a lock run and its time-out, or a rate run). Each bin carries the table's power integrated over its width, with log-log interpolation between rows and the end rows held flat beyond them, so a flat density S gives var(y) = S / (2 · 0.5 ns). The phase then gains f_target ∫ y dt, and the next phase edge is found with the noise included. The draw is seeded from the run's noise seed. The unit tests hold a flat density to its variance within 3 % (a factor of 2 fails), a two-level density to its levels (swapped levels fail), the interpolation at known points, a constant y to a frequency of exactly (1 + y) f with the next edge found where the phase says, and a garbled, unsorted or missing ring_noise.csv to an error. The lock runs and the rate runs carry the noise. The dither and the lane's start state are taken with it switched off after 10 µs more of track, because the lane is a noiseless transistor run whose hold limit uses that dither, and the integral needs that long to leave the noise's slow frequency offset.
 
 Phase k (0 to 7) rises when θ passes an integer plus k/8. Data slicers 0 to 3 are clocked by ph0, ph2, ph4 and ph6 and edge slicers 4 to 7 by ph1, ph3, ph5 and ph7, so the eight samples of one ring period are four bits and the crossings after them. The next phase edge is found by Newton's method on θ(t), and the model steps from one event to the next (a phase edge, an edge of clk_ref, or a scheduled change of clk250, clk125 or the demux outputs), sets the logic's inputs and evaluates it.
 
@@ -111,13 +114,13 @@ The estimate assumes the following on top of the waveform. Each is printed with 
 | Assumption | Value | Printed as | Reason |
 |---|---|---|---|
 | transmitter random jitter | 0.018 UI rms | estimate_rj_ui_rms | the specification's figure |
-| ring jitter | 0.012 UI rms | estimate_ring_jitter_ui_rms | a ring of −95 to −100 dBc/Hz at 1 MHz tracked by a 3 to 7 MHz loop leaves 0.004 to 0.012 UI rms; the loop's bandwidth is not measured, so the pessimistic end is taken |
-| σ_t | 0.0216 UI rms | estimate_jitter_ui_rms | root-sum-square of the two above |
+| ring jitter σ_w | the loop's wander under the ring noise, worst over the rate runs | estimate_ring_jitter_ui_rms | each rate run is made twice with the same seeds, with and without the ring noise; σ_w is the rms difference of data slicers' sampling phases over the bits that both runs sampled, its mean included |
+| σ_t | per run | estimate_jitter_ui_rms (worst) | root-sum-square of the two above |
 | phase spacing error | 16.1 ps | estimate_spacing_error_ps | the worst of the extracted ring's mismatch runs (row ring_phase_spacing: 16.1 ps in CI of commit 8b14701, 15.0 ps in CI of commit 366014e) |
 | trim residual | 12 mV on every slicer | estimate_residual_mv | the slicer_offset row's limit on the residual after trim; the mismatch run's worst is 5.14 mV (typ, CI of commit 366014e) with one sample that gives no figure |
 | slicer noise σ_n | slicer_noise_v_rms of the inputs | estimate_noise_mv_rms | the CTLE's simulated output noise and a stated 1.0 mV for the slicer (see the model bench) |
 
-The spacing error moves every bit's instant toward its nearer crossing, so that distance shrinks by 16.1 ps, the other grows by as much, and m is read at the moved instant. The model's slicers carry the offset of one slicer without mismatch, which its calibration trims away, so each slicer is given its own residual after trim. Its sign is fixed but unknown, so the rates of each slicer's bits are summed with its threshold raised and lowered by 12 mV, and each slicer keeps the larger sum. The rate is the mean over all bits, which is the worst of every combination of signs over the four data slicers. Q is taken in logarithms past 20σ, so a rate far below 10⁻³⁰⁰ still counts. The rate is the worst over four seeded aggressor phases, and is printed as log10.
+The estimate is made on the instants of the run without the ring noise, and the ring's wander enters through σ_t as a Gaussian, so that its tail reaches 1e-12, which 16 000 samples of the noisy run would not. The wander is that of the whole loop (its latency, kick and integral path, the sinusoidal jitter) under the clock path's noise, and it includes some reshuffling of the loop's own limit cycle between the two runs. The spacing error moves every bit's instant toward its nearer crossing, so that distance shrinks by 16.1 ps, the other grows by as much, and m is read at the moved instant. The model's slicers carry the offset of one slicer without mismatch, which its calibration trims away, so each slicer is given its own residual after trim. Its sign is fixed but unknown, so the rates of each slicer's bits are summed with its threshold raised and lowered by 12 mV, and each slicer keeps the larger sum. The rate is the mean over all bits, which is the worst of every combination of signs over the four data slicers. Q is taken in logarithms past 20σ, so a rate far below 10⁻³⁰⁰ still counts. The rate is the worst over four seeded aggressor phases, and is printed as log10.
 
 The timing margin shifts every recorded sampling instant by the same offset, early and late, while the crossings stay where they are, in steps of 0.02 UI and then by regula falsi on the log of the rate to 10⁻⁵ UI, until the estimated rate reaches 10⁻¹⁵. The margin is the smaller of the two shifts at nominal poles, worst over the aggressor phases. The sampling instants are the loop's own, so its dither and its tracking of the sinusoidal jitter are included. The rates on the grid of 0.02 UI are written to `bathtub.csv` in the output folder (`aggressor_seed,shift_ui,log10_ber`, nominal poles), from −0.5 to +0.5 UI, each side ending at the first shift whose rate reaches 10⁻¹.
 
@@ -149,7 +152,9 @@ The eye is measured as `tools/eye.py` measures the transistor eye: the determini
 | ring_settle_ns | the ring's settling time constant after a code step that the model used |
 | table_range, range_kept | the range at which the ring table was measured, and the range kept by the search in the run that gives the start state |
 | rate_bits_per_run | data samples in each rate estimate |
-| estimate_noise_mv_rms, estimate_rj_ui_rms, estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms | the slicer noise, the transmitter's and the ring's jitter and σ_t that the estimates assume |
+| estimate_noise_mv_rms, estimate_rj_ui_rms, estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms | the slicer noise, the transmitter's jitter, the loop's worst wander under the ring noise and σ_t that the estimates assume |
+| noisy_runs_unlocked | rate runs with the ring noise whose locked output dropped in the measure window |
+| ring_fm_noise_hz_1mhz | ring_noise.csv at 1 MHz times the table at band 8 and code 512, as a check of what the model read |
 | estimate_spacing_error_ps, estimate_residual_mv | the phase spacing error and the trim residual that the estimates assume |
 | cpu_s | CPU time of the whole run |
 
@@ -184,21 +189,22 @@ Every case reads the rail flag, like the lock flag, from 1 µs on, because the V
 
 ## Results on the hand-made inputs
 
-These figures come from `make -C model run` and `make -C model bench` on the hand-made inputs of the typical corner, with the rtl of commit f7a91ae (the range search). The rates, the margin and the model's CPU time come from the estimate described above, on a machine loaded with about five other runs on eight cores. They are model figures on made-up blocks, not a result of the slice.
+These figures come from `make -C model run` and `make -C model bench` on the hand-made inputs of the typical corner. The logic bench's figures are those of the rtl of commit f7a91ae (the range search), and the model's are those of commit 87df82f, whose hand-made ring noise (125.5 Hz/√Hz at 1 MHz) stands for the clock path before its filter, so its rates show that fault. They are model figures on made-up blocks, not a result of the slice.
 
 | Figure | Value |
 |---|---|
-| lock_time_us | 73.63 (every start band locks in 73.62 to 73.63 µs with range 4 kept, because the range and band searches always begin at range 4 and band 8) |
-| log10_ber_poles_low | −51.04 |
-| log10_ber_poles_high | −54.96 |
-| log10_ber_nominal | −51.45 |
-| margin_ui_1e15 | 0.170 |
+| lock_time_us | 81.82, every one of the 32 runs locked with range 4 kept |
+| log10_ber_poles_low | −3.36 |
+| log10_ber_poles_high | −3.16 |
+| log10_ber_nominal | −3.34 |
+| margin_ui_1e15 | 0.000 |
+| estimate_ring_jitter_ui_rms | 0.136 |
 | eye_width_ui | 0.8125 (680 mV), 0.781 with random jitter |
-| dither_ui_pp | 0.089 |
-| cpu_s | 21.5 for the model, 11.1 for the logic bench |
+| dither_ui_pp | 0.080 |
+| cpu_s | 24.8 for the model on a loaded machine, 11.1 for the logic bench |
 
 The logic bench passes all 26 cases. The range search walks 4, 2, 3 and keeps 4 on the table as it stands, 4, 6, 7 on the table scaled by 0.45 (band 11 kept, lock in 73.97 µs) and 4, 2, 1, 0 on the table scaled by 2.2 (band 7 kept, lock in 77.38 µs). In the drift cases the integral ends at codes 83, 976, 615 and 404 against 84, 976, 616 and 404 for the drifted ring, with lock held, no step out of track and no rail. A written code reaches the loop filter 6.8 updates after the write of 300 and 7.8 after that of 700, and the ring then runs at 464.63 and 523.45 MHz against 464.39 and 523.08 MHz in the table, with the sequencer back in the phase step. With the far end 3000 ppm above or below the reference, lock is never declared, and the phase step times out into the error step. `signoff sim signoff/gauro.toml logic -j 1` read reset_unknowns 0, failures 0 of 26 cases and 12.7 CPU s for both parts, and `make -C model bench` spent 0.01 to 1.19 CPU s a case.
 
 ## Not modelled
 
-The ring's phase noise and the spread between the eight phases are not simulated in the loop, and enter the error estimate only as the stated ring jitter and spacing error above. The CTLE's settling when cal changes and supply noise are not modelled. The demux's delays are fixed stand-ins, so the latency from a sample to the logic's word is that of the transistor demux only to within a fraction of a clk250 cycle.
+The ring's frequency noise is that of its clock path alone: the starving devices' own noise inside the ring and supply noise are not in ring_noise.csv. The spread between the eight phases is not simulated in the loop, and enters the error estimate only as the stated spacing error above. A range step on the real idac is followed by its reference filter's bypass, which the model takes as instant (the idac_settle bench holds what a probe counts after the step and the error after the bypass). The CTLE's settling when cal changes and supply noise are not modelled. The demux's delays are fixed stand-ins, so the latency from a sample to the logic's word is that of the transistor demux only to within a fraction of a clk250 cycle.

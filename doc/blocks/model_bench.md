@@ -12,6 +12,7 @@ The block runs come first, then the ring table, then the model. Any run that fai
 | responses | bench transmitter of 50 Ω a side on all three pairs, the package trace with both aggressor pairs ended in 50 Ω, and the same front end | three ac sweeps from 0 to 20 GHz in 50 MHz steps, one pair driven at a time | responses.csv |
 | slicer_search | bench source at the pads, the same front end, slicer 0 clocked at 500 MHz through sg13g2_buf_4, the other seven held low | transient with binary searches in the ngspice control loop | slicers.csv, trim_lsb_v, decision_delay_s |
 | ring table | `build_table` in `tools/ring_table.py`, see below | idac DC sweep and ring transients | ring_table.csv, ring_ranges.csv, ring_settle_s |
+| ring noise | `tools/ring_noise.py`: the bias block, the whole idac and the ring's input stack as the lane instantiates them, at the kept range | operating points at codes 480, 512 and 544, then noise from 1 kHz to 1 GHz | ring_noise.csv and the ring's noise figures |
 | model | `build/model/gauro_model` on the input folder, built by `make -C model` | | the model's figures and `lane_start.txt` |
 
 The front end of every run has the lane's estimated wire loads: 30 fF on each ctle output, 20 fF on each phase line, 15 fF on each slicer output and 30 fF on each control line, with the slicer outputs loaded by kit inverters. Control bits reach the blocks through kit cells.
@@ -34,6 +35,23 @@ The table is measured at the range that the logic's range search keeps at the co
 Each band follows its mid-scale frequency with the ring's slope, at every code's DC current. The slope and ring_settle_s both come from the code step on the idac itself, because the idac's current after a code step need not follow its DC sweep: the divided idac of the idac note's third attempt overshot to three times its step and settled 0.45% below its DC current 13 ns after a step of 64 codes at slow. ring_settle_s is the time constant of the first-order response that loses the same phase against an instant step as the ring does, delay and slow tail included, which is the quantity that the model's first-order ring needs. `read_settle` hands it to the bench, and the model prints it as ring_settle_ns. The ring before the step must run within 0.5% of the kept range's probe, or build_table stops. The anchors are the two bands whose mid-scale frequencies lie either side of 500.15 MHz (2 GBd at +300 ppm), each at its code nearest that frequency, and the nearer one is the band whose mid-scale frequency lies closer to it. When every band lies on one side of the target at mid-scale, the band nearest it is anchored alone. The sweep reads the bands up to about 0.13% off, several codes' worth, so the nearer band's code is found again on the table scaled to the first unloaded anchors, which puts it within about a code of the model's lock. The loaded run is measured later than the unloaded ones because the divided idac settles slowly after the start: on the lane's circuit at typ, band 14 and code 500, the frequency fell by 212 ppm from the window of 7 to 11 ns to that of 16 to 24 ns, where the lane's snapshot measures (a run by hand while the anchors were built). The loaded run's ratio to the unloaded one carries the loads, the CTLE's share of the bias block and the real idac's current against its DC sweep to the other anchor. Each anchored band is scaled to its anchor, bands between them take the ratio interpolated across bands, and the other bands the ratio of the anchor on their side. The logic's band search keeps the band whose mid-scale count is nearest the target, so the model locks in an anchored band, near its anchor code. The bench fails when an anchor lies more than 1% from the sweep, because the sweep and the anchor would then not measure the same ring.
 
 The sweep reads a band's frequency shortly after a band switch, from which the ring creeps back over several nanoseconds, so its errors differ from band to band by several hundred ppm (see the note on the ring table against the lane's ring). Away from the anchored bands the table carries those errors, and at codes far from 512 it also carries the curvature that one slope leaves out, about 0.2% at codes 0 and 1023 (runs of their own of band 14 at codes 0, 512 and 1023 at typ with the committed idac gave a slope of 0.92 below code 512 and 0.89 above). Both touch only the model's band and code searches, not the lock that the lane starts from. The ring bench builds its own table (`characterise` in the ring bench) from the runs described on the ring page.
+
+## Ring noise
+
+The clock path noise bench gives the ring's frequency noise from the design itself. Its deck holds the bias block and the whole idac by the lane's instance lines, the idac's code and range bits from kit buffers, the lane's wire loads on iref (30 fF) and iout (10 fF), a copy of the CTLE's tail diode on ictle, and the ring's input stack copied device by device from the ring's netlist (the extracted one in every configuration): the diode on iin, the leg from iin to vbp and the PMOS diode on vbp. The 400 starving gates and the extracted coupling capacitances are not copied, and the starving devices' own noise is not in the bench.
+
+The first run takes the operating points at codes 480, 512 and 544 of the kept range. With the ring table's band 8 at the same codes they give df/dV on iin and on vdd − vbp. The second run is a `.noise` analysis (under sparse, because KLU breaks it) of the node fm = (k_n v(iin) + k_p (v(vdd) − v(vbp))) / 2, made by two controlled sources outside the IP, where k_n and k_p are those slopes. v(fm) is then the ring's FM noise in Hz/√Hz with the ring's NMOS and PMOS halves weighted alike, so a source that moves both gates counts once and one that moves vbp alone counts half. The bench writes it divided by the table's band 8 at code 512 as ring_noise.csv, and prints these figures. A third run gives each device's share at 1 MHz, summed by block.
+
+| Figure | Definition |
+|---|---|
+| ring_fm_noise_hz_1mhz, ring_fm_noise_hz_3mhz, ring_fm_noise_hz_10mhz | FM noise in Hz/√Hz, log-log interpolated |
+| ring_pn_dbc_1mhz | phase noise of the free ring at 1 MHz, 10 log10(S_f / (2 f²)) with S_f the one-sided FM density squared; row ring_phase_noise |
+| ring_jitter_hp3mhz_ui | rms phase of the free ring behind a first-order 3 MHz high-pass, ∫ S_f / (4π² (f² + f_c²)) df in ring periods, times 4 UI |
+| ring_dfdv_iin_mhz_per_mv, ring_dfdv_vbp_mhz_per_mv | the two slopes |
+| ring_noise_iin_nv_1mhz | noise at iin alone at 1 MHz |
+| ring_fm_noise_share_bias_pct, ring_fm_noise_share_idac_pct, ring_fm_noise_share_ring_pct | shares of the FM noise power at 1 MHz |
+
+The row ring_phase_noise holds the phase noise at 1 MHz to −87 dBc/Hz, between the clock path that left the estimate above 1e-12 and the filtered one (note "Ring control-current noise"). Unit tests hold the jitter of a flat FM density to S/(8π f_c) (115 Hz/√Hz gives 0.0529 UI, a factor of 2 fails), the phase noise and the interpolation to known points, df/dV to three operating points with swapped nodes and signs failing, the device copy to both device orders, and a cut or garbled spectrum, log or csv to an error.
 
 ## Channel responses
 
