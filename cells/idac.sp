@@ -395,13 +395,13 @@ xlsbdummy14 iout lsbt15 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0
 
 * reference filter
 * every copy of the diode but the long ones of the bus drops takes its gate from irefq, behind a low-pass near
-* 10 khz, so the noise of the bias block and of the diode reaches the ring only where the loop's integral path
+* 16 khz, so the noise of the bias block and of the diode reaches the ring only where the loop's integral path
 * tracks it. a code step does not move irefq, only a range step does, and the switch bypasses the filter then.
 * the switch is released slowly, so its channel charge and the leakage drop across the resistor settle while it
 * still conducts. the filter sits after every other device of the core, so their mismatch draws stay as before.
 xfilter iref irefq vss rhigh w=0.5u l=175u $ about 0.5 Mohm, so the gate leakage of the copies drops only about 0.1 mV across it
-xfiltercap irefq vdd cap_cmim w=141u l=141u $ about 30 pf, to vdd so the copies hold their vsg against supply steps
-xbypass irefq hold iref iref sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ in a well tied to iref, and wide, because its gate sits only about 0.6 V below iref at ss and -40 C
+xfiltercap irefq vdd cap_cmim w=115u l=115u $ about 20 pf, to vdd so the copies hold their vsg against supply steps
+xbypass irefq hold iref vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, because its gate sits only about 0.6 V below iref at ss and -40 C
 xbypassinv fast fastb vdd vss sg13g2_inv_1 $ drives the switch's gate down at once
 xbypasson hold fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the switch on within about 20 ns of a range change
 xbypassoff vdd hold vss rhigh w=0.5u l=350u $ about 1 Mohm, releases the switch over about 1 us, so its channel charge drains into iref and not onto irefq

@@ -6,7 +6,7 @@ The bias block holds three references, each with its own start-up. A VGS/R loop 
 
 The ring's frequency at a fixed current rises with temperature (7.3 % from −40 to 105 °C at tt on an ideal current), so the idac's reference must fall with temperature instead of holding still. A constant-gm current (1/(µR²)) rises about 90 % over that range and on its own moved the ring +0.30 %/K. A VGS/R current whose device runs in moderate inversion falls, because its VGS drops about 0.5 mV/K (0.36 to 0.29 V from −40 to 105 °C at tt) while the rppd resistor rises 170 ppm/K, and the width of that device sets how steeply it falls. iref is the sum of the two at their output drains, about 93 % VGS/R and 7 % constant-gm at 27 °C. The weighting and the width of xr1 balance the slow corner, where the ring rises most, against the fast corner, where the VGS/R current falls away above 27 °C. No weighting meets the 6 % limit at both (see the note "Idac reference drift over temperature").
 
-The constant-gm core (K = 4, a 4.7 kΩ rppd resistor, 18 µA a branch) has NMOS and PMOS cascodes on both branches, with each mirror's reference taken as a low-voltage cascode diode, because the current of a beta multiplier follows an error in its mirror ratio one for one. The VGS/R loop forces the VGS of xr1 across a 26 kΩ rppd resistor through the follower xr2 and runs at 13 µA. iref copies xr1 (nine units) and the core's xm1 (0.2 of it) into one node, ox, which a cascode holds at 0.18 to 0.23 V while iref moves one for one with the supply through the idac's diode. The thermal and flicker noise of the VGS/R loop's devices is about 80 % of the noise at the ring's input at 1 MHz without a filter, so the idac copies its diode through a low-pass near 10 kHz (idac page, note "Ring control-current noise").
+The constant-gm core (K = 4, a 4.7 kΩ rppd resistor, 18 µA a branch) has NMOS and PMOS cascodes on both branches, with each mirror's reference taken as a low-voltage cascode diode, because the current of a beta multiplier follows an error in its mirror ratio one for one. The VGS/R loop forces the VGS of xr1 across a 26 kΩ rppd resistor through the follower xr2 and runs at 13 µA. iref copies xr1 (nine units) and the core's xm1 (0.2 of it) into one node, ox, which a cascode holds at 0.18 to 0.23 V while iref moves one for one with the supply through the idac's diode. The thermal and flicker noise of the VGS/R loop's devices is about 80 % of the noise at the ring's input at 1 MHz without a filter, so the idac copies its diode through a low-pass near 16 kHz (idac page, note "Ring control-current noise").
 
 The NMOS cascode gate vcn is one cascode VGS above a node that a triode device (xbn3) holds near the drains of the mirror units, so the core's NMOS units and both output units sit at nearly the same drain voltage (xr1 itself sits at dr, near 0.6 V, which leaves the VGS/R part of iref about 13 % below nine copies of xr1's current). vcn takes its current from the VGS/R loop, which starts on its own injector, and the core then starts on its own injector. The PMOS cascode gate vcp is a narrow PMOS diode fed by a long NMOS whose gate is tied to vdd, outside any loop. MIM capacitors damp both loops: 150 fF on each gate node of the core, and 3.7 pF on dr, which makes dr the dominant pole of the VGS/R loop against the 1 pF of output gates on ar.
 

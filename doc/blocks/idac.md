@@ -38,9 +38,9 @@ At R = 4 and code 512, on the first mismatch sample, iout/iref is 2.001 at typ, 
 
 ### Reference filter
 
-The ring's frequency follows iout, so the noise of every device behind the copies reaches the ring's current. Every copy of the diode therefore takes its gate from irefq, which follows the reference diode's gate iref through 0.5 MΩ of rhigh and 30 pF of MIM to vdd, a low-pass near 10 kHz. Below that the loop's integral path tracks the noise, and above it the VGS/R loop of the bias block and the reference diode no longer reach the ring. Only the long copies that carry the bus drops (xfbref and its range groups, 61 units of 1 µm by 3.5 µm) stay on iref, because their current hardly moves a level and their gates would double the leakage through the resistor. The gate leakage of the copies on irefq drops 0.11 mV across the resistor at typ and 0.22 mV at fast_hot, 0.2 to 0.4 % of the current, a static error that the searches take out. A 5 pF MIM capacitor on cgate filters the cascode gate's own noise, which reaches every unit through its low drain voltage. A code step moves neither node. The clock path noise bench of the model bench gives the result (see the model bench page).
+The ring's frequency follows iout, so the noise of every device behind the copies reaches the ring's current. Every copy of the diode therefore takes its gate from irefq, which follows the reference diode's gate iref through 0.5 MΩ of rhigh and 20 pF of MIM to vdd, a low-pass near 16 kHz. Below that the loop's integral path tracks the noise, and above it the VGS/R loop of the bias block and the reference diode no longer reach the ring. Only the long copies that carry the bus drops (xfbref and its range groups, 61 units of 1 µm by 3.5 µm) stay on iref, because their current hardly moves a level and their gates would double the leakage through the resistor. The gate leakage of the copies on irefq drops 0.11 mV across the resistor at typ and 0.22 mV at fast_hot, 0.2 to 0.4 % of the current, a static error that the searches take out. A 5 pF MIM capacitor on cgate filters the cascode gate's own noise, which reaches every unit through its low drain voltage. A code step moves neither node. The clock path noise bench of the model bench gives the result (see the model bench page).
 
-A range step moves the diode's VSG by about 15 mV, which the filter alone would follow only over tens of µs while the range search counts the ring 128 ns after each write. The detector `idac_settle` therefore bypasses the resistor with a 12 µm PMOS switch, in a well tied to iref to lower its threshold, after every change of the range code. Each edge of r0, r1 and r2 (and of their complements, for falling edges) reaches a node that a 4 MΩ resistor holds at vss through 1 pF, so the node jumps near vdd and decays over about 4 µs, and an NMOS clamp holds it above about −0.4 V so that an edge soon after the opposite one still clears the threshold. fastb is low while any node is above its gate's threshold, 1.6 to 2.6 µs over the corners and crossings against the 2.2 µs between the search's writes. The switch is turned on within about 20 ns and released over about 1 µs through 1 MΩ and 1.2 pF on its gate, so that its channel charge and the leakage drop across the resistor settle while it still conducts. At rest every detector node sits at vss, so the operating point has no state to find and the DC decks converge as before. The decks that drive the core alone tie fastb to vdd, the filter engaged.
+A range step moves the diode's VSG by about 15 mV, which the filter alone would follow only over tens of µs while the range search counts the ring 128 ns after each write. The detector `idac_settle` therefore bypasses the resistor with a 12 µm PMOS switch after every change of the range code. Each edge of r0, r1 and r2 (and of their complements, for falling edges) reaches a node that a 4 MΩ resistor holds at vss through 1 pF, so the node jumps near vdd and decays over about 4 µs, and an NMOS clamp holds it above about −0.4 V so that an edge soon after the opposite one still clears the threshold. fastb is low while any node is above its gate's threshold, 1.6 to 2.6 µs over the corners and crossings against the 2.2 µs between the search's writes. The switch is turned on within about 20 ns and released over about 1 µs through 1 MΩ and 1.2 pF on its gate, so that its channel charge and the leakage drop across the resistor settle while it still conducts. At rest every detector node sits at vss, so the operating point has no state to find and the DC decks converge as before. The decks that drive the core alone tie fastb to vdd, the filter engaged.
 
 ### Levels
 
