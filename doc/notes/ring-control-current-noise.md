@@ -29,7 +29,7 @@ Model runs on the typ inputs of that commit with the bench's spectrum scaled (a 
 4. Commit 631d73e. Capacitively coupled edge detectors, whose nodes rest at vss, hold the bypass for about 2.3 µs after every edge of r0, r1 or r2, and the switch is released over about 0.5 µs through a resistor on its gate, so that its channel charge and the leakage drop settle while it still conducts. A fast release (a 2 µm switch with a half-size dummy) had left −0.3 to −0.6 % after the bypass at typ and slow and +0.3 % at fast, decaying over about 20 µs. A model build that added such a step, decaying over 20 µs, after every range change (not kept) lost lock in one start band at fast with +0.6 % and at typ and fast with −0.8 %, and held every row at ±0.3 % and ±0.15 %. With the slow release the residual was +0.02, 0.00 and +0.17 % 1 µs after the bypass (scratch runs of the step deck, 25 µs long). The filter was 1 Mohm and 20 pF, with only the copies that feed iout behind it, and a 5 pF capacitor on the cascode gate removes its noise, which reaches the units through their low drain voltage.
 5. `make crossed` on that design found three faults. At slow_cold the 4 µm switch, whose gate sits only about 0.6 V below iref there, left a probe 1.39 % off (idac_range_settle), and commit 16bfeb0 widened it to 12 µm with a slower release. At fast_hot and fast_hot_low the residual read 0.32 and 0.31 % (idac_range_residual), because the gate leakage, and so the drop that a bypass removes, is largest hot. And idac_dnl_min read −0.81 LSB on two samples at fast_hot, against −0.54 on one before: the filter's devices, placed in the middle of idac_core, had moved the mismatch draws of every device after them.
 6. Commit 2f81c31. 0.5 Mohm and 30 pF, with every copy but the long ones of the bus drops on irefq, so that the replicas follow the units' densities, which halves the drop (0.11 mV at typ, 0.22 mV at fast_hot). The larger capacitor slowed the bypass at slow_cold again (0.60 %), and an 18 µm switch did worse (0.99 %). A 12 µm switch in a well tied to iref, which takes the body effect out of its threshold, read 0.13 to 0.35 % and a residual of 0.02 to 0.19 % at typ, slow, fast, slow_cold and fast_hot, and the filter's devices now follow every other device of the core, so sample 6 at fast_hot reads −0.54 LSB again. CI of that commit then failed: with the well on iref, the lane's snapshot deck at slow found no operating point by gmin or source stepping, fell back to ngspice's transient operating point, which leaves the ring latched, and the lane stopped with "the ring does not run between 16.0 and 24.0 ns".
-7. Kept (commit NEXT). 0.5 Mohm and 20 pF (near 16 kHz) with the 12 µm switch in the ordinary well. The snapshot deck at slow then converges by dynamic gmin stepping (the idac of commit cdd5030 needed source stepping there), and `signoff sim` of idac_settle reads a count error of 0.16, 0.28 and 0.33 % and a residual of 0.003, 0.12 and 0.19 % at typ, slow_cold and fast_hot. The clock path noise bench reads 47.7 Hz/√Hz at 1 MHz at typ (−89.4 dBc/Hz), as with 30 pF.
+7. Kept (commit a3f874c). 0.5 Mohm and 20 pF (near 16 kHz) with the 12 µm switch in the ordinary well. The snapshot deck at slow then converges by dynamic gmin stepping (the idac of commit cdd5030 needed source stepping there), and `signoff sim` of idac_settle reads a count error of 0.16, 0.28 and 0.33 % and a residual of 0.003, 0.12 and 0.19 % at typ, slow_cold and fast_hot. The clock path noise bench reads 47.7 Hz/√Hz at 1 MHz at typ (−89.4 dBc/Hz), as with 30 pF.
 
 ## Result
 
