@@ -270,11 +270,13 @@ def check_core(netlist_text):
 
 # dc sweep
 
-# one lsb is 300 ppm of the output, so the default reltol of 1e-3 lets a point stop on the last one's answer
-SWEEP_OPTIONS = ".option reltol=1e-5 klu"
+# one lsb is 300 ppm of the output, so the default reltol of 1e-3 lets a point stop on the last one's answer.
+# A range step moves the reference filter's node behind half a megohm, and one sample at ff, 105 C needed
+# more than the default 50 iterations for such a point, after which ngspice's own fallback failed
+SWEEP_OPTIONS = ".option reltol=1e-5 itl2=400 klu"
 # an operating point starts afresh and needs a tenth of that to land within 0.02 LSB of the sweep; every
 # check code of the whole cell falls back to gmin stepping, so the direct attempt is skipped
-CHECK_OPTIONS = ".option reltol=1e-6 noopiter"
+CHECK_OPTIONS = ".option reltol=1e-6 itl2=400 noopiter"
 
 
 def sweep_deck(header, netlist, vdd, data_name, range_code=NOMINAL_RANGE):
