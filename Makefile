@@ -72,7 +72,7 @@ lane: all
 # each block's short bench at the crossings of crossed/corners.toml, outside CI; make -j2 crossed
 # CROSSED=gauro.eye runs a subset, and every run's capture is read back into doc/crossed.md
 CROSSINGS ?= slow_cold fast_hot fast_hot_low slow_cold_bcs fast_cold_wcs
-CROSSED   ?= ring.ring gauro.ring gauro.idac gauro.eye gauro.slicer gauro.demux
+CROSSED   ?= ring.ring gauro.ring gauro.idac gauro.idac_settle gauro.model gauro.eye gauro.slicer gauro.demux
 crossed_options_slicer := --samples 0
 CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach entry,$(CROSSED),build/crossed/$(crossing)/$(entry).txt))
 
