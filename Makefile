@@ -82,9 +82,10 @@ crossed: $(CROSSED_RUNS)
 	$(PYTHON) tools/crossed_table.py build/crossed --crossings "$(CROSSINGS)" --benches "$(CROSSED)" \
 	  --command 'make crossed CROSSINGS="$(CROSSINGS)" CROSSED="$(CROSSED)"' --out doc/crossed.md
 
-# a failed run still leaves its capture, which the table shows as a failure
+# a failed run still leaves its capture, which the table shows as a failure; the runs need the model and
+# the extracted ring that all builds
 $(CROSSED_RUNS): SHELL := /bin/bash
-$(CROSSED_RUNS): build/crossed/%.txt: | venv
+$(CROSSED_RUNS): build/crossed/%.txt: | all
 	@mkdir -p $(@D)
 	@echo "crossed: $(*F) at $(*D)"
 	@TIMEFORMAT='cpu_s = %U + %S'; \

@@ -390,6 +390,8 @@ def measure_blocks(corner):
         figures[f"ring_anchor_{place}_code"] = anchor["code"]
         figures[f"ring_anchor_{place}_mhz"] = anchor["f_hz"] / 1e6
         figures[f"ring_anchor_{place}_sweep_ppm"] = anchor["offset_ppm"]
+    # 1 when a run behind the anchors found its operating point only with a shunt on every node (ring_table.SHUNT_OHM)
+    figures["ring_anchor_shunt"] = int(any(anchor["shunt"] for anchor in anchors))
     return inputs, figures
 
 

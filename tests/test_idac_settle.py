@@ -132,7 +132,7 @@ def test_residual_follows_the_rise():
 
 def test_residual_after_the_run_fails():
     with pytest.raises(SettleError, match="outside the run"):
-        range_settle.figures(case(bypass=3.5e-6), VDD, UP, BACK)
+        range_settle.figures(case(bypass=5.5e-6), VDD, UP, BACK)
 
 
 # bypass
@@ -255,7 +255,7 @@ def test_step_deck_drives_the_one_bit_that_changes(tmp_path):
     assert "xdriver1 r1 0 vdd 0 sg13g2_buf_1" in lines and "xdriver2 r2 vdd vdd 0 sg13g2_buf_1" in lines
     assert not any(line.startswith(("vrstep1", "vrstep2")) for line in lines)
     assert "vcode code 0 512" in lines and not any(line.startswith(("vindex", "bcode")) for line in lines)
-    assert "tran 1e-09 6.6e-06 0 5e-09" in lines and "set num_threads=1" in lines
+    assert "tran 1e-09 8.7e-06 0 5e-09" in lines and "set num_threads=1" in lines
     assert any(line.startswith(".option klu") for line in lines)
     assert "wrdata idac_settle.txt i(vmeas) v(xidac.fastb) v(xidac.xcore.irefq)" in lines
 

@@ -332,6 +332,7 @@ def test_ring_anchors_are_read_in_band_order():
     assert [(row["band"], row["code"]) for row in anchors] == [(13, 567), (14, 438)]
     assert anchors[0]["offset_ppm"] == pytest.approx(1017.3)
     assert anchors[1]["f_hz"] == pytest.approx(500.7e6)
+    assert [row["shunt"] for row in anchors] == [True, False]
 
 
 def test_ring_anchors_refuse_bad_files(tmp_path):
@@ -348,6 +349,11 @@ def test_ring_anchors_refuse_bad_files(tmp_path):
     wrong.write_text("\n".join([lines[0], lines[1].replace("1017.3", "-1017.3")]) + "\n")
     with pytest.raises(mi.InputError, match="does not follow"):
         mi.read_anchors(wrong)
+    for flag in ("2", "yes", ""):
+        odd = tmp_path / "odd.txt"
+        odd.write_text("\n".join([lines[0], lines[1][:-1] + flag]) + "\n")
+        with pytest.raises(mi.InputError, match="garbled"):
+            mi.read_anchors(odd)
     empty = tmp_path / "empty.txt"
     empty.write_text(lines[0] + "\n")
     with pytest.raises(mi.InputError, match="one or two"):

@@ -126,12 +126,12 @@ def test_settle_file_round_trip_and_refusals(tmp_path):
 
 def test_anchor_file_rows(tmp_path):
     path = rt.write_anchors(tmp_path / "ring_anchors.txt", [
-        {"band": 13, "code": 567, "sweep_hz": 500.0e6, "f_hz": 500.5e6},
-        {"band": 14, "code": 438, "sweep_hz": 500.2e6, "f_hz": 500.1e6}])
+        {"band": 13, "code": 567, "sweep_hz": 500.0e6, "f_hz": 500.5e6, "shunt": True},
+        {"band": 14, "code": 438, "sweep_hz": 500.2e6, "f_hz": 500.1e6, "shunt": False}])
     lines = path.read_text().splitlines()
-    assert lines[0] == "band,code,sweep_hz,f_hz,offset_ppm"
-    assert lines[1] == "13,567,500000000.000000,500500000.000000,1000.0"
-    assert lines[2].endswith(",-199.9")
+    assert lines[0] == "band,code,sweep_hz,f_hz,offset_ppm,shunt"
+    assert lines[1] == "13,567,500000000.000000,500500000.000000,1000.0,1"
+    assert lines[2].endswith(",-199.9,0")
 
 
 # the model bench's table
@@ -387,14 +387,15 @@ def test_settle_file_written_for_the_model(tmp_path):
 
 # anchors near the lock
 
-def fake_anchors(table, offset, monkeypatch):
+def fake_anchors(table, offset, monkeypatch, shunted=None):
     """anchor() replaced by the table raised by offset without the loads and by 200 ppm more with them;
     returns the list of runs it was asked for."""
     runs = []
 
     def fake(header, netlist, vdd, folder, band, code, loads=True, ideal=None, range_code=4, initial=None):
         runs.append((band, code, loads, range_code, initial))
-        return table[band, code] * (1 + offset) * (1.0002 if loads else 1.0), 1.0, {"state": (band, code)}
+        shunt = (band, code, loads) == shunted
+        return table[band, code] * (1 + offset) * (1.0002 if loads else 1.0), 1.0, {"state": (band, code)}, shunt
 
     monkeypatch.setattr(rt, "anchor", fake)
     return runs
@@ -438,3 +439,70 @@ def test_ranges_file_reads_as_the_model_bench_reads_it(tmp_path):
     checked = model_inputs.check_ring_ranges(rt.write_ranges(tmp_path / rt.RANGES_CSV, probes, 5))
     assert checked["kept"] == 5
     assert checked["f_hz"] == pytest.approx([probes[code] for code in range(8)], rel=1e-9)
+
+
+
+# the loaded anchor's start
+
+def ring_columns(stop_ns, f_hz=500e6, step=2e-12):
+    """A ring at f_hz with every saved node at zero."""
+    time = np.arange(0, stop_ns * 1e-9, step)
+    columns = {"time": time, **phase_waves(time, f_hz * time)}
+    columns.update({node: np.zeros_like(time) for node in rt.SNAPSHOT_NODES})
+    return columns
+
+
+def failing_runs(monkeypatch, fails, message="Error: The operating point could not be simulated successfully."):
+    """simulate() that fails with message on its first `fails` calls; returns the shunt setting of each call."""
+    calls = []
+
+    def fake(header, netlist, vdd, folder, name, stop_ns, saves=(), shunt=False, **settings):
+        calls.append(shunt)
+        if len(calls) <= fails:
+            raise rt.spice_run.SpiceError(f"{name}: ngspice: {message}")
+        return ring_columns(stop_ns), 3.0
+
+    monkeypatch.setattr(rt, "simulate", fake)
+    return calls
+
+
+def test_an_anchor_without_an_operating_point_is_run_again_with_the_shunt(monkeypatch):
+    calls = failing_runs(monkeypatch, 1)
+    f_hz, cpu, state, shunt = rt.anchor("h", "n", 1.2, ".", 8, 512)
+    assert calls == [False, True] and shunt is True and cpu == 3.0
+    assert f_hz == pytest.approx(500e6, rel=1e-6) and set(state) == set(rt.SNAPSHOT_NODES)
+    calls = failing_runs(monkeypatch, 0)
+    assert rt.anchor("h", "n", 1.2, ".", 8, 512)[3] is False and calls == [False]
+
+
+def test_an_anchor_stops_at_another_error_or_a_second_failure(monkeypatch):
+    calls = failing_runs(monkeypatch, 1, message="Error: timestep too small")
+    with pytest.raises(rt.spice_run.SpiceError, match="timestep too small"):
+        rt.anchor("h", "n", 1.2, ".", 8, 512)
+    assert calls == [False]
+    calls = failing_runs(monkeypatch, 2)
+    with pytest.raises(rt.spice_run.SpiceError, match="operating point"):
+        rt.anchor("h", "n", 1.2, ".", 8, 512)
+    assert calls == [False, True]
+
+
+def test_the_shunt_goes_into_the_deck_options_alone():
+    plain = rt.deck("h.spice", "n.spice", 1.2, 12.0, "a.txt").splitlines()
+    shunted = rt.deck("h.spice", "n.spice", 1.2, 12.0, "a.txt", shunt=True).splitlines()
+    assert rt.OPTIONS in plain and f"{rt.OPTIONS} rshunt=1e+13" in shunted
+    assert [line for line in plain if line != rt.OPTIONS] == [line for line in shunted if "rshunt" not in line]
+
+
+def test_a_shunted_run_marks_every_anchor_in_both_orders(monkeypatch):
+    table = power_table([480e6, 495e6, 510e6, 525e6])
+    for shunted in (None, (1, 0, False)):
+        fake_anchors(table, 5e-4, monkeypatch, shunted=shunted)
+        assert [entry["shunt"] for entry in rt.anchor_runs("h", "n", 1.2, ".", table, 500e6, {},
+                                                            ideal=np.ones(1024))] == [False, False]
+    points = rt.anchor_points(table, 500e6)
+    for band, code in points:
+        for loads in (False, True):
+            runs = fake_anchors(table, 5e-4, monkeypatch, shunted=(band, code, loads))
+            anchors = rt.anchor_runs("h", "n", 1.2, ".", table, 500e6, {}, ideal=np.ones(1024))
+            ran = any(run[:3] == (band, code, loads) for run in runs)
+            assert [entry["shunt"] for entry in anchors] == [ran, ran]

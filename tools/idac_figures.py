@@ -277,6 +277,10 @@ SWEEP_OPTIONS = ".option reltol=1e-5 itl2=400 klu"
 # an operating point starts afresh and needs a tenth of that to land within 0.02 LSB of the sweep; every
 # check code of the whole cell falls back to gmin stepping, so the direct attempt is skipped
 CHECK_OPTIONS = ".option reltol=1e-6 itl2=400 noopiter"
+# the range deck's first point, at range 0, found no operating point under KLU on one mismatch sample at ff, bcs
+# passives, 1.14 V and 105 C, and does under the sparse solver, which agrees with KLU within 1 ppm on a sample
+# that both solve; its eight points cost about 3 CPU s more so
+RANGE_OPTIONS = ".option reltol=1e-5 itl2=400 sparse"
 
 
 def sweep_deck(header, netlist, vdd, data_name, range_code=NOMINAL_RANGE):
@@ -387,7 +391,7 @@ def range_deck(header, netlist, vdd, data_name, code=MID_CODE):
     lines.append(f"xcore {' '.join(gates)} iout iref vdd 0 {CORE_NAME}")
     lines += [
         "",
-        SWEEP_OPTIONS,
+        RANGE_OPTIONS,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

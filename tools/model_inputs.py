@@ -392,12 +392,13 @@ def check_ring_ranges(path, ranges=8):
     return {"f_hz": probes, "kept": kept[0]}
 
 
-ANCHOR_COLUMNS = ("band", "code", "sweep_hz", "f_hz", "offset_ppm")
+ANCHOR_COLUMNS = ("band", "code", "sweep_hz", "f_hz", "offset_ppm", "shunt")
 
 
 def read_anchors(path, bands=16, codes=1024):
-    """The ring table's anchors (band, code, the sweeps' and the anchor run's frequency, and their offset)
-    as written beside the table: one or two rows, in rising band order."""
+    """The ring table's anchors (band, code, the sweeps' and the anchor run's frequency, their offset, and 1
+    where a run behind them needed a shunt on every node to find its operating point, else 0) as written
+    beside the table: one or two rows, in rising band order."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such file")
@@ -411,7 +412,10 @@ def read_anchors(path, bands=16, codes=1024):
             if len(words) != len(ANCHOR_COLUMNS):
                 raise ValueError
             row = {"band": int(words[0]), "code": int(words[1])}
-            row |= {name: float(word) for name, word in zip(ANCHOR_COLUMNS[2:], words[2:])}
+            row |= {name: float(word) for name, word in zip(ANCHOR_COLUMNS[2:5], words[2:5])}
+            if words[5] not in ("0", "1"):
+                raise ValueError
+            row["shunt"] = words[5] == "1"
         except ValueError:
             raise InputError(f"{path}: garbled row {line!r}") from None
         if not (0 <= row["band"] < bands and 0 <= row["code"] < codes) or not (row["sweep_hz"] > 0 and row["f_hz"] > 0):

@@ -58,9 +58,10 @@ STEP_NAME = "idac_settle"
 STEP_FILE = "idac_settle.txt"
 STEP_UP_S = 0.5e-6
 # the searches write every 2.2 us (16 and 256 reference cycles and a few for the next write). The bypass
-# ends 1.9 to 2.6 us after the step back over the corners, and the stop leaves 1 us after that for the residual
+# ends 1.4 to 3.5 us after the step back over the corners and crossings (3.5 us at ff with wcs passives and
+# -40 C, where the detector's resistors and capacitors are largest), and the stop leaves 1 us after 5 us
 STEP_BACK_S = 2.7e-6
-STEP_STOP_S = 6.6e-6
+STEP_STOP_S = 8.7e-6
 STEP_EDGE_S = 50e-12
 STEP_PRINT_S = 1e-9
 STEP_MAX_S = 5e-9

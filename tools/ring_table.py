@@ -21,6 +21,13 @@ MID_CODE = 512
 TRAN_STEP = "25p"
 CONTROL = ["set num_threads=1", "set xtrtol=7"]
 OPTIONS = ".option klu"
+# what ngspice prints when every way to an operating point has failed
+NO_OPERATING_POINT = "operating point could not be simulated"
+# a conductance to ground on every node for a loaded run that finds no operating point without it: the lane's
+# circuit at ss, bcs passives, 1.14 V and -40 C found none by any of ngspice's methods from any state of the
+# ring tried, and finds one with this; at ff, wcs passives, -40 C it moved a loaded anchor by +24 ppm
+# (1e12 ohm moved it by +315 ppm, 1e14 by +2 ppm and did not help)
+SHUNT_OHM = 1e13
 
 PHASE_WIRE = "20f"
 EDGE_NS = 0.05
@@ -125,7 +132,8 @@ def pwl_source(name, node, points, vdd):
 # deck
 
 def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE, en=(), kick=(),
-         initial=None, saves=(), loads=True, data=False, ideal=None, range_code=idac_figures.NOMINAL_RANGE):
+         initial=None, saves=(), loads=True, data=False, ideal=None, range_code=idac_figures.NOMINAL_RANGE,
+         shunt=False):
     """A transient deck of ring, idac and bias with eight slicers and the demux as loads.
 
     band and code are a value or a schedule [(0, value), (time ns, value), ...]; en and kick are
@@ -136,7 +144,8 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
     outputs carry their wire loads, as in the lane. With ideal (the idac's
     DC current at every code, only without the loads), an ideal source that follows the code
     schedule with those currents takes the place of the idac, its code lines and the bias block.
-    range_code is a value or a schedule of the idac's range lines.
+    range_code is a value or a schedule of the idac's range lines. shunt puts SHUNT_OHM from every node
+    to ground.
     """
     if ideal is not None and loads:
         raise ValueError("an ideal idac goes without the loads")
@@ -248,7 +257,7 @@ def deck(header, netlist, vdd, stop_ns, data_path, band=MID_BAND, code=MID_CODE,
     vectors = [f"ph{k}" for k in range(8)] + ["i(vprobe)"] + [f"v({RING}.{node})" for node in saves]
     lines += [
         "",
-        OPTIONS,
+        OPTIONS + (f" rshunt={SHUNT_OHM:g}" if shunt else ""),
         f".tran {TRAN_STEP} {stop_ns:.3f}n",
         ".control",
         *CONTROL,
@@ -661,23 +670,31 @@ def code_curve(mids, currents, slope):
 def anchor(header, netlist, vdd, folder, band, code, loads=True, ideal=None, range_code=idac_figures.NOMINAL_RANGE,
            initial=None):
     """Frequency at one band and code from a run of its own, measured once the start has settled, with
-    the CPU time and the ring's state at its last rising edge of ph0.
+    the CPU time, the ring's state at its last rising edge of ph0, and whether the run needed SHUNT_OHM.
 
     The run starts from initial, by default as the lane's snapshot is (RUNNING and every bias at its
     operating point). With loads, the slicers, the demux and the wires are loaded as in the lane, and
     the ctle drives the slicers from data at the pads. With ideal (only without the loads), an ideal
-    idac stands in (see deck)."""
+    idac stands in (see deck). A run that finds no operating point is run once more with SHUNT_OHM on
+    every node, and the CPU time is that of the second run."""
     name = f"anchor_{band}_{code}" + ("" if loads else "_bare")
     start, stop = (LOADED_FROM_NS, LOADED_NS) if loads else (ANCHOR_FROM_NS, ANCHOR_NS)
-    columns, cpu = simulate(header, netlist, vdd, folder, name, stop, saves=SNAPSHOT_NODES, band=band, code=code,
-                            initial=initial or levels(RUNNING, vdd), loads=loads, data=loads, ideal=ideal,
-                            range_code=range_code)
+    settings = dict(saves=SNAPSHOT_NODES, band=band, code=code, initial=initial or levels(RUNNING, vdd), loads=loads,
+                    data=loads, ideal=ideal, range_code=range_code)
+    shunt = False
+    try:
+        columns, cpu = simulate(header, netlist, vdd, folder, name, stop, **settings)
+    except spice_run.SpiceError as error:
+        if NO_OPERATING_POINT not in str(error):
+            raise
+        shunt = True
+        columns, cpu = simulate(header, netlist, vdd, folder, name, stop, shunt=True, **settings)
     edges = rf.phase_edges(columns, vdd)
     window = (start * 1e-9, stop * 1e-9)
     # two periods or more: every phase must rise, and frequency() needs two rises of at least one phase
     if not rf.running(edges, *window, least=1):
         raise rf.FigureError(f"{name}: the ring does not run from {start} ns on")
-    return rf.frequency(edges, *window), cpu, last_edge_state(columns, vdd, start, stop, name)
+    return rf.frequency(edges, *window), cpu, last_edge_state(columns, vdd, start, stop, name), shunt
 
 
 # largest distance between the probe at the kept range and the idac's own run before its step
@@ -701,9 +718,9 @@ def anchor_runs(header, netlist, vdd, folder, table, target_hz, spent, ideal=Non
     """
     points = anchor_points(table, target_hz)
     nearest = min(points, key=lambda point: abs(math.log(table[point[0], MID_CODE] / target_hz)))[0]
-    bare, states = {}, {}
+    bare, states, shunts = {}, {}, {}
     for band, code in points:
-        bare[band, code], spent[f"anchor_{band}_{code}_bare"], states[band] = anchor(
+        bare[band, code], spent[f"anchor_{band}_{code}_bare"], states[band], shunts[band, code] = anchor(
             header, netlist, vdd, folder, band, code, loads=False, ideal=ideal)
     scaled = anchored(table, {band: bare[band, code] / table[band, code] for band, code in points})
     code = int(np.argmin(np.abs(np.log(scaled[nearest] / target_hz))))
@@ -711,14 +728,17 @@ def anchor_runs(header, netlist, vdd, folder, table, target_hz, spent, ideal=Non
     if abs(code - first) <= NEAR_CODES:
         bare[nearest, code] = bare[nearest, first] * table[nearest, code] / table[nearest, first]
     else:
-        bare[nearest, code], spent[f"anchor_{nearest}_{code}_bare"], states[nearest] = anchor(
+        bare[nearest, code], spent[f"anchor_{nearest}_{code}_bare"], states[nearest], shunts[nearest, code] = anchor(
             header, netlist, vdd, folder, nearest, code, loads=False, ideal=ideal)
-    loaded, spent[f"anchor_{nearest}_{code}"], _ = anchor(header, netlist, vdd, folder, nearest, code,
-                                                          range_code=range_code, initial=states[nearest])
+    loaded, spent[f"anchor_{nearest}_{code}"], _, shunted = anchor(header, netlist, vdd, folder, nearest, code,
+                                                                   range_code=range_code, initial=states[nearest])
     ratio = loaded / bare[nearest, code]
     points = [(nearest, code) if band == nearest else (band, other) for band, other in points]
+    # a shunted run in the ratio or behind an anchor's own frequency marks every anchor
+    shunted = shunted or any(shunts.values())
     return [{"band": band, "code": other, "f_hz": bare[band, other] * ratio,
-             "sweep_hz": float(table[band, other]), "load_ppm": (ratio - 1) * 1e6} for band, other in points]
+             "sweep_hz": float(table[band, other]), "load_ppm": (ratio - 1) * 1e6, "shunt": shunted}
+            for band, other in points]
 
 
 def characterise(header, netlist, vdd, folder, anchor_hz):
@@ -772,9 +792,9 @@ def write_table(path, table):
 
 
 def write_anchors(path, anchors):
-    lines = ["band,code,sweep_hz,f_hz,offset_ppm"]
+    lines = ["band,code,sweep_hz,f_hz,offset_ppm,shunt"]
     lines += [f"{entry['band']},{entry['code']},{entry['sweep_hz']:.6f},{entry['f_hz']:.6f},"
-              f"{(entry['f_hz'] / entry['sweep_hz'] - 1) * 1e6:.1f}" for entry in anchors]
+              f"{(entry['f_hz'] / entry['sweep_hz'] - 1) * 1e6:.1f},{int(entry['shunt'])}" for entry in anchors]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 

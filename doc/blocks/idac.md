@@ -38,9 +38,9 @@ At R = 4 and code 512, on the first mismatch sample, iout/iref is 2.001 at typ, 
 
 ### Reference filter
 
-The ring's frequency follows iout, so the noise of every device behind the copies reaches the ring's current. Every copy of the diode therefore takes its gate from irefq, which follows the reference diode's gate iref through 0.5 MΩ of rhigh and 20 pF of MIM to vdd, a low-pass near 16 kHz. Below that the loop's integral path tracks the noise, and above it the VGS/R loop of the bias block and the reference diode no longer reach the ring. Only the long copies that carry the bus drops (xfbref and its range groups, 61 units of 1 µm by 3.5 µm) stay on iref, because their current hardly moves a level and their gates would double the leakage through the resistor. The gate leakage of the copies on irefq drops 0.11 mV across the resistor at typ and 0.22 mV at fast_hot, 0.2 to 0.4 % of the current, a static error that the searches take out. A 5 pF MIM capacitor on cgate filters the cascode gate's own noise, which reaches every unit through its low drain voltage. A code step moves neither node. The clock path noise bench of the model bench gives the result (see the model bench page).
+The ring's frequency follows iout, so the noise of every device behind the copies reaches the ring's current. Every copy of the diode therefore takes its gate from irefq, which follows the reference diode's gate iref through 0.5 MΩ of rhigh and 20 pF of MIM to vdd, a low-pass near 16 kHz. Below that the loop's integral path tracks the noise, and above it the VGS/R loop of the bias block and the reference diode no longer reach the ring. Only the long copies that carry the bus drops (xfbref and its range groups, 61 units of 1 µm by 3.5 µm) stay on iref, because their current hardly moves a level and their gates would double the leakage through the resistor. The gate leakage of the copies on irefq drops a static error across the resistor, which the searches take out, and a bypass removes it while it lasts: the current during a bypass stands 0.1 % (typ) to 0.6 % (ff with wcs passives and −40 °C, where rhigh is highest) above the settled one. A smaller resistor would shrink that error but raise the pole, and the loop's wander with it; a larger capacitor would slow the bypass at ss and −40 °C, where the switch has little gate drive (note "Ring control-current noise"). A 5 pF MIM capacitor on cgate filters the cascode gate's own noise, which reaches every unit through its low drain voltage. A code step moves neither node. The clock path noise bench of the model bench gives the result (see the model bench page).
 
-A range step moves the diode's VSG by about 15 mV, which the filter alone would follow only over tens of µs while the range search counts the ring 128 ns after each write. The detector `idac_settle` therefore bypasses the resistor with a 12 µm PMOS switch after every change of the range code. Each edge of r0, r1 and r2 (and of their complements, for falling edges) reaches a node that a 4 MΩ resistor holds at vss through 1 pF, so the node jumps near vdd and decays over about 4 µs, and an NMOS clamp holds it above about −0.4 V so that an edge soon after the opposite one still clears the threshold. fastb is low while any node is above its gate's threshold, 1.6 to 2.6 µs over the corners and crossings against the 2.2 µs between the search's writes. The switch is turned on within about 20 ns and released over about 1 µs through 1 MΩ and 1.2 pF on its gate, so that its channel charge and the leakage drop across the resistor settle while it still conducts. At rest every detector node sits at vss, so the operating point has no state to find and the DC decks converge as before. The decks that drive the core alone tie fastb to vdd, the filter engaged.
+A range step moves the diode's VSG by about 15 mV, which the filter alone would follow only over tens of µs while the range search counts the ring 128 ns after each write. The detector `idac_settle` therefore bypasses the resistor with a 12 µm PMOS switch after every change of the range code. Each edge of r0, r1 and r2 (and of their complements, for falling edges) reaches a node that a 4 MΩ resistor holds at vss through 1 pF, so the node jumps near vdd and decays over about 4 µs, and an NMOS clamp holds it above about −0.4 V so that an edge soon after the opposite one still clears the threshold. fastb is low while any node is above its gate's threshold, 1.4 to 3.5 µs over the corners and crossings against the 2.2 µs between the search's writes (longest at ff with wcs passives and −40 °C). The switch is turned on within about 20 ns and released over about 1 µs through 1 MΩ and 1.2 pF on its gate, so that its channel charge and the leakage drop across the resistor settle while it still conducts. Where its gate drive is smallest (ss, −40 °C) the switch is off early in that release, and the rest of its gate's swing couples into irefq. A 2 µm PMOS with source and drain on irefq, whose gate is lifted to vdd during the bypass and falls through the same 1 MΩ and 1.2 pF as the switch's gate rises, takes part of that charge back. A 6 µm one cancels it at ss, bcs passives and −40 °C and overshoots by 0.1 to 0.3 % at the other corners, where more of the switch's charge drains into iref, so the dummy is the smallest that brings that corner within the residual row 1 µs after the bypass; its current still goes on to 0.30 % low a µs later (pending list, crossed_idac_settle). At rest every detector node and the dummy's gate sit at vss, so the operating point has no state to find and the DC decks converge as before. The decks that drive the core alone tie fastb to vdd, the filter engaged.
 
 ### Levels
 
@@ -61,7 +61,7 @@ The bus levels follow iout and the PMOS threshold. A replica of one unit of the 
 
 A unit that is switched onto segbus or lsbbus shares the charge of its switch node with that bus, and the bus gives it back only through a few µA. Segments and fingers therefore never meet iout or a dump directly. They reach iout through common-gate PMOS stages whose sources (segout, finout) sit within about 30 mV of their bus, and they are dumped to vss through matching stages (segdump, findump). Each of the four stages carries 12 units of its own, so its level moves by only a few mV with the units it takes, and the output stage and its dump carry equal currents so that their kicks on the shared gate cancel. LSB units dump into a second ring-diode unit kept on by 6 units. Each LSB output switch (1.2 µm) has a half-width PMOS beside it on iout, gated by the complement, that takes back the switch's overlap charge. The switches are that wide because their sources sit only about 0.6 V above their gates, and narrower switches made every code of the DC sweep fall back to gmin stepping at ss and −40 °C (note "Idac sweep at ss and −40 °C").
 
-The decoder is made of the smallest kit standard cells. It gives the core three 3-bit thermometers (segments from c9 to c7, fingers from c6 to c4, LSB pairs from c3 to c1) with their complements, active-low selects of the segment and finger at the code, and the odd LSB steps from c0. The core (`idac_core`, 203 MOSFET instances, 2 rppd and 2 rhigh resistors, 3 MIM capacitors and one kit inverter), the code decoder (`idac_decoder`, 70 kit cells), the range decoder (`idac_range`, 14 kit cells) and the range change detector (`idac_settle`, 6 MOSFETs, 6 rhigh resistors, 6 MIM capacitors and 6 kit cells) are subcircuits of their own in the cell file, and `idac` instantiates the core ahead of the others. The core's ports are the decoders' gate lines, rt1 to rt7, fastb, iout, iref, vdd and vss.
+The decoder is made of the smallest kit standard cells. It gives the core three 3-bit thermometers (segments from c9 to c7, fingers from c6 to c4, LSB pairs from c3 to c1) with their complements, active-low selects of the segment and finger at the code, and the odd LSB steps from c0. The core (`idac_core`, 205 MOSFET instances, 2 rppd and 3 rhigh resistors, 4 MIM capacitors and one kit inverter), the code decoder (`idac_decoder`, 70 kit cells), the range decoder (`idac_range`, 14 kit cells) and the range change detector (`idac_settle`, 6 MOSFETs, 6 rhigh resistors, 6 MIM capacitors and 6 kit cells) are subcircuits of their own in the cell file, and `idac` instantiates the core ahead of the others. The core's ports are the decoders' gate lines, rt1 to rt7, fastb, iout, iref, vdd and vss.
 
 ## Ports
 

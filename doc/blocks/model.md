@@ -97,7 +97,7 @@ lock_time_us counts from the entry into the band step, so it includes the range 
 | phase | 9.35 µs | vote windows until lock |
 | total | 73.62 µs | against 66.62 µs before the range search, within the 100 µs limit |
 
-The range search adds 7.0 µs on these inputs, where the search probes ranges 4, 2 and 3 and keeps range 4. On the blocks measured at typ with the range trim (the model bench, see its page) lock_time_us read 76.89 µs, with 18.58 µs in the band step, and every start band kept range 4, the table's range.
+The range search adds 7.0 µs on these inputs, where the search probes ranges 4, 2 and 3 and keeps range 4. On the blocks measured at each corner the model bench gives the lock time and the range kept (see its page).
 
 ## Error estimate and timing margin
 

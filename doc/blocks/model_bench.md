@@ -30,7 +30,7 @@ The table is measured at the range that the logic's range search keeps at the co
 | mid-scale sweep | ring and its buffers on an ideal source at each code's DC current, from the probe run's state, all sixteen bands in Gray order, 1.2 ns to settle and one period of every phase a band | each band's frequency at code 512 |
 | idac code step | the unloaded ring on the idac and the bias block at band 8 of the kept range, a step from code 512 to 576 | ring_settle_s and the ring's slope d ln f / d ln I |
 | unloaded anchors | ring and its buffers on an ideal source at the anchor code's current, 11 ns from the running pattern, measured from 7 to 11 ns; the nearer band once more at its code nearest the target on the table scaled to the first two | the anchors' frequencies |
-| loaded anchor | the nearer band at that last code with the idac and the bias block, the eight slicers, the demux, the lane's wires, and rx_term and the CTLE driving the slicers from data at the pads (±0.4 V a side about 0.8 V behind 50 Ω, toggling at 809 MHz), 20 ns from the running pattern with every bias at its operating point, measured from 14 to 20 ns | the ratio of the lane's circuit to the unloaded run |
+| loaded anchor | the nearer band at that last code with the idac and the bias block, the eight slicers, the demux, the lane's wires, and rx_term and the CTLE driving the slicers from data at the pads (±0.4 V a side about 0.8 V behind 50 Ω, toggling at 809 MHz), 12 ns from the state of the nearer band's unloaded run at its last rising edge of ph0 with every bias at its operating point, measured from 6 to 12 ns; a run that finds no operating point is run once more with 10 TΩ from every node to ground | the ratio of the lane's circuit to the unloaded run |
 
 Each band follows its mid-scale frequency with the ring's slope, at every code's DC current. The slope and ring_settle_s both come from the code step on the idac itself, because the idac's current after a code step need not follow its DC sweep: the divided idac of the idac note's third attempt overshot to three times its step and settled 0.45% below its DC current 13 ns after a step of 64 codes at slow. ring_settle_s is the time constant of the first-order response that loses the same phase against an instant step as the ring does, delay and slow tail included, which is the quantity that the model's first-order ring needs. `read_settle` hands it to the bench, and the model prints it as ring_settle_ns. The ring before the step must run within 0.5% of the kept range's probe, or build_table stops. The anchors are the two bands whose mid-scale frequencies lie either side of 500.15 MHz (2 GBd at +300 ppm), each at its code nearest that frequency, and the nearer one is the band whose mid-scale frequency lies closer to it. When every band lies on one side of the target at mid-scale, the band nearest it is anchored alone. The sweep reads the bands up to about 0.13% off, several codes' worth, so the nearer band's code is found again on the table scaled to the first unloaded anchors, which puts it within about a code of the model's lock. The loaded run is measured later than the unloaded ones because the divided idac settles slowly after the start: on the lane's circuit at typ, band 14 and code 500, the frequency fell by 212 ppm from the window of 7 to 11 ns to that of 16 to 24 ns, where the lane's snapshot measures (a run by hand while the anchors were built). The loaded run's ratio to the unloaded one carries the loads, the CTLE's share of the bias block and the real idac's current against its DC sweep to the other anchor. Each anchored band is scaled to its anchor, bands between them take the ratio interpolated across bands, and the other bands the ratio of the anchor on their side. The logic's band search keeps the band whose mid-scale count is nearest the target, so the model locks in an anchored band, near its anchor code. The bench fails when an anchor lies more than 1% from the sweep, because the sweep and the anchor would then not measure the same ring.
 
@@ -100,12 +100,14 @@ The model's figures (see the model page) are printed under their own names: lock
 | ring_range0_mhz to ring_range7_mhz | the range probes |
 | ring_settle_ns, table_range, range_kept, dither_ui_pp | printed by the model: the settling it used (from the real idac's code step), the table's range and the range its search kept, and its dither |
 | ring_anchor_low_band, ring_anchor_low_code, ring_anchor_low_mhz, ring_anchor_low_sweep_ppm | the anchor in the lower band, its frequency and its offset from the sweep (high for the upper band, only when one band alone is anchored) |
+| ring_anchor_shunt | 1 when a run behind the anchors found its operating point only with 10 TΩ from every node to ground, else 0. The lane's circuit at ss with bcs passives, 1.14 V and −40 °C finds none without it from any state of the ring tried (`make crossed`); at ff with wcs passives and −40 °C the shunt moved a loaded anchor by +24 ppm, about a tenth of a code (hand run of the anchor's deck) |
 | response_swing_mv, response_crosstalk_mv | the victim's settled swing and the larger crosstalk peak at the ctle input |
-| estimate_noise_mv_rms, estimate_rj_ui_rms, estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms, estimate_spacing_error_ps, estimate_residual_mv | printed by the model: the noise, jitter, phase spacing error and slicer residual that its error estimate assumes |
+| estimate_noise_mv_rms, estimate_rj_ui_rms, estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms, estimate_spacing_error_ps, estimate_residual_mv | printed by the model: the noise, jitter (the ring's as the loop's wander under the ring noise), phase spacing error and slicer residual that its error estimate assumes |
+| ring_fm_noise_hz_1mhz and the other figures of the ring noise | see Ring noise above |
 | cpu_NAME_s | CPU time of each run |
 | cpu_s | CPU time of the whole bench, ngspice and the model included |
 
-The figures below are from the CI run of commit 87adae4 (`signoff run signoff/gauro.toml`, the model bench at each corner on the extracted ring with the other blocks from their schematics; the model's rows are estimates from the model).
+The figures below are from the CI run of commit 094b0d0 (`signoff run signoff/gauro.toml`, the model bench at each corner on the extracted ring with the other blocks from their schematics; the model's rows are estimates from the model).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -116,15 +118,22 @@ The figures below are from the CI run of commit 87adae4 (`signoff run signoff/ga
 | ctle_noise_mv_rms, slicer_noise_mv_rms | 0.82, 1.29 | 0.85, 1.31 | 0.75, 1.25 |
 | slicer_offset_mv, trim_lsb_mv | −0.71, 1.85 | −0.41, 1.58 | −0.83, 2.21 |
 | decision_delay_ps | 199 | 285 | 156 |
-| ring_range0_mhz to ring_range7_mhz | 223.4, 273.5, 338.8, 418.0, 505.7, 610.4, 728.7, 848.1 | 213.4, 257.7, 314.9, 382.5, 454.6, 536.9, 623.6, 704.1 | 225.9, 278.7, 347.9, 434.5, 533.5, 656.3, 801.0, 954.6 |
+| ring_range0_mhz to ring_range7_mhz | 223.1, 273.1, 338.2, 417.5, 504.9, 609.5, 727.6, 847.0 | 213.1, 257.3, 314.5, 381.9, 454.0, 536.2, 623.0, 703.5 | 225.0, 277.7, 346.6, 432.9, 531.6, 654.1, 798.4, 951.7 |
 | table_range, range_kept | 4, 4 | 5, 5 | 4, 4 |
-| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | 506.0, 361.9, 690.0 | 537.4, 390.6, 725.7 | 533.6, 383.4, 719.9 |
-| ring_settle_ns | 4.66 | 4.75 | 4.14 |
+| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | 505.2, 361.3, 688.9 | 536.7, 389.6, 725.2 | 531.8, 381.8, 717.4 |
+| ring_settle_ns | 4.64 | 4.70 | 4.08 |
 | response_swing_mv, response_crosstalk_mv | 688, 19.6 | 722, 20.5 | 653, 18.8 |
-| lock_time_us | 74.24 | 75.01 | 73.70 |
-| log10_ber_poles_low, log10_ber_poles_high | −46.9, −53.0 | −40.6, −49.1 | −52.3, −59.6 |
-| margin_ui_1e15 | 0.170 | 0.137 | 0.182 |
-| dither_ui_pp | 0.084 | 0.069 | 0.091 |
-| cpu_ring_table_s, cpu_model_s, cpu_s | 193, 14, 267 | 168, 12, 244 | 226, 13, 305 |
+| ring_fm_noise_hz_1mhz, _3mhz, _10mhz | 47.5, 35.9, 31.4 | 38.5, 29.3, 25.7 | 53.8, 39.2, 33.8 |
+| ring_pn_dbc_1mhz | −89.5 | −91.3 | −88.4 |
+| ring_jitter_hp3mhz_ui | 0.037 | 0.030 | 0.043 |
+| ring_dfdv_iin_mhz_per_mv | 3.98 | 2.61 | 5.34 |
+| ring_fm_noise_share_bias_pct, _idac_pct, _ring_pct | 0.2, 48.8, 51.0 | 0.1, 48.9, 51.0 | 0.2, 50.9, 48.9 |
+| lock_time_us | 78.38 | 79.15 | 87.41 |
+| log10_ber_poles_low, log10_ber_poles_high | −16.3, −16.2 | −16.3, −19.8 | −16.7, −15.9 |
+| margin_ui_1e15 | 0.015 | 0.037 | 0.004 |
+| estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms | 0.042, 0.046 | 0.035, 0.039 | 0.046, 0.049 |
+| noisy_runs_unlocked | 0 | 0 | 0 |
+| dither_ui_pp | 0.091 | 0.069 | 0.100 |
+| cpu_ring_table_s, cpu_ring_noise_s, cpu_model_s, cpu_s | 320, 35, 29, 478 | 291, 34, 32, 443 | 391, 59, 38, 588 |
 
-The ring table's runs (range probes, idac sweep, band sweep, the real idac's code step and the anchors) take most of the bench's time, and the bench at fast is over its 300 CPU s budget (pending list, model_bench_runtime). Earlier tables of this page, from hand runs on working trees before the range trim and before the rebuilt estimate, are in the history of commit 0b64a26 and are not made again by any committed target.
+The ring table's runs (range probes, idac sweep, band sweep, the real idac's code step and the anchors) take most of the bench's time, and the bench is over its 300 CPU s budget at every corner in that run (pending list, model_bench_runtime). Earlier tables of this page, from hand runs on working trees before the range trim and before the rebuilt estimate, are in the history of commit 0b64a26 and are not made again by any committed target.

@@ -29,20 +29,29 @@ Model runs on the typ inputs of that commit with the bench's spectrum scaled (a 
 4. Commit 631d73e. Capacitively coupled edge detectors, whose nodes rest at vss, hold the bypass for about 2.3 µs after every edge of r0, r1 or r2, and the switch is released over about 0.5 µs through a resistor on its gate, so that its channel charge and the leakage drop settle while it still conducts. A fast release (a 2 µm switch with a half-size dummy) had left −0.3 to −0.6 % after the bypass at typ and slow and +0.3 % at fast, decaying over about 20 µs. A model build that added such a step, decaying over 20 µs, after every range change (not kept) lost lock in one start band at fast with +0.6 % and at typ and fast with −0.8 %, and held every row at ±0.3 % and ±0.15 %. With the slow release the residual was +0.02, 0.00 and +0.17 % 1 µs after the bypass (scratch runs of the step deck, 25 µs long). The filter was 1 Mohm and 20 pF, with only the copies that feed iout behind it, and a 5 pF capacitor on the cascode gate removes its noise, which reaches the units through their low drain voltage.
 5. `make crossed` on that design found three faults. At slow_cold the 4 µm switch, whose gate sits only about 0.6 V below iref there, left a probe 1.39 % off (idac_range_settle), and commit 16bfeb0 widened it to 12 µm with a slower release. At fast_hot and fast_hot_low the residual read 0.32 and 0.31 % (idac_range_residual), because the gate leakage, and so the drop that a bypass removes, is largest hot. And idac_dnl_min read −0.81 LSB on two samples at fast_hot, against −0.54 on one before: the filter's devices, placed in the middle of idac_core, had moved the mismatch draws of every device after them.
 6. Commit 2f81c31. 0.5 Mohm and 30 pF, with every copy but the long ones of the bus drops on irefq, so that the replicas follow the units' densities, which halves the drop (0.11 mV at typ, 0.22 mV at fast_hot). The larger capacitor slowed the bypass at slow_cold again (0.60 %), and an 18 µm switch did worse (0.99 %). A 12 µm switch in a well tied to iref, which takes the body effect out of its threshold, read 0.13 to 0.35 % and a residual of 0.02 to 0.19 % at typ, slow, fast, slow_cold and fast_hot, and the filter's devices now follow every other device of the core, so sample 6 at fast_hot reads −0.54 LSB again. CI of that commit then failed: with the well on iref, the lane's snapshot deck at slow found no operating point by gmin or source stepping, fell back to ngspice's transient operating point, which leaves the ring latched, and the lane stopped with "the ring does not run between 16.0 and 24.0 ns".
-7. Kept (commit a3f874c). 0.5 Mohm and 20 pF (near 16 kHz) with the 12 µm switch in the ordinary well. The snapshot deck at slow then converges by dynamic gmin stepping (the idac of commit cdd5030 needed source stepping there), and `signoff sim` of idac_settle reads a count error of 0.16, 0.28 and 0.33 % and a residual of 0.003, 0.12 and 0.19 % at typ, slow_cold and fast_hot. The clock path noise bench reads 47.7 Hz/√Hz at 1 MHz at typ (−89.4 dBc/Hz), as with 30 pF.
+7. Commit a3f874c. 0.5 Mohm and 20 pF (near 16 kHz) with the 12 µm switch in the ordinary well. The snapshot deck at slow then converges by dynamic gmin stepping (the idac of commit cdd5030 needed source stepping there), and `signoff sim` of idac_settle reads a count error of 0.16, 0.28 and 0.33 % and a residual of 0.003, 0.12 and 0.19 % at typ, slow_cold and fast_hot. The clock path noise bench reads 47.7 Hz/√Hz at 1 MHz at typ (−89.4 dBc/Hz), as with 30 pF.
+
+8. `make crossed` on commit 2c2ffbb (the filter of attempt 7) found two faults at crossings. At ss with bcs passives, 1.14 V and −40 °C the switch, with little gate drive there, turns off early in its release, and the rest of its gate's swing couples into irefq: idac_range_residual read 0.34 %, and the current went on to 0.46 % low. At ff with wcs passives and −40 °C the bypass lasted 3.5 µs, past the end of the step run (the bench then stopped, and its run is now 8.7 µs long); the current during the bypass stood 0.63 % above the settled one, because the copies' gate leakage drops most across the resistor where rhigh is highest, so the range search there counts 0.6 % off and the residual stays near that for µs. Runs of idac_settle at typ, slow, fast and the five crossings on scratch copies of the idac: a 6 µm dummy on irefq, whose gate falls through the same 1 MΩ and 1.2 pF as the switch's rises, cancelled the first fault (0.001 %) and overshot elsewhere (0.26 % at fast, 0.32 % at fast_hot, 0.48 % at fast_cold_wcs); 0.33 MΩ with 30 pF slowed the bypass at slow_cold (count error 0.56 %) and left fast_cold_wcs at 0.35 %; 0.25 MΩ and 20 pF with a 2 µm dummy left 0.250 % and 0.239 % at fast_cold_wcs and slow_cold_bcs.
+9. 0.17 MΩ and 20 pF (near 48 kHz) with a 3 µm dummy met both rows at every corner and crossing (count error at most 0.21 %, residual at most 0.18 %). The higher pole passes more of the bias block's and the diode's noise below a few hundred kHz: `tools/ring_noise.py` on the ring tables of those `make crossed` runs read −87.6 against −88.3 dBc/Hz at fast_hot, and the model bench on a scratch copy read a wander of 0.051 UI rms at typ against 0.042 and ber_poles_low −11.42 at typ and −12.31 at fast. A larger capacitor with a wider switch (0.25 MΩ, 40 pF and 24 µm; 0.17 MΩ, 60 pF and 36 µm) could not follow a range step at ss and −40 °C: the count error read 8.8 % at slow_cold, or the step reached 4 to 15 % of its 25 % before the count. Neither was kept.
+10. Kept: 0.5 MΩ and 20 pF with a 2 µm dummy, the smallest that brings slow_cold_bcs within the residual row 1 µs after the bypass (0.23 %); its current still goes on to 0.30 % low a µs later, and fast_cold_wcs misses both rows on the static drop (0.56 % and 0.54 %). Both stand on the pending list (crossed_idac_settle).
+
+The same `make crossed` also stopped two benches before any figure. The model bench at slow_cold and slow_cold_bcs found no operating point for its loaded anchor by any of ngspice's methods; held at other instants of the ring's cycle the circuit found one at slow_cold and none at slow_cold_bcs, and with 10 TΩ from every node to ground it found one at both. Such a run is now made again with that shunt, which moved an anchor at fast_cold_wcs by +24 ppm, and the bench prints ring_anchor_shunt. The idac bench's range deck found no operating point on one mismatch sample at fast_hot_low under KLU and does under the sparse solver, which it now uses (within 1 ppm of KLU on a sample that both solve).
 
 ## Result
 
-On commit 631d73e (attempt 4), `signoff sim signoff/gauro.toml model --corner C -j 1`:
+The CI run of commit 094b0d0 (the circuit of attempt 7; `signoff run signoff/gauro.toml`, model bench on the schematic blocks with the extracted ring):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| FM noise at 1 MHz | 47.6 Hz/√Hz | 38.1 | 52.8 |
-| phase noise at 1 MHz (row ring_phase_noise) | −89.5 dBc/Hz | −91.4 | −88.6 |
-| share of the ring's own input stack | 52 % | 52 % | 51 % |
-| loop's wander under the noise | 0.038 UI rms | 0.033 | 0.043 |
-| ber_poles_low, ber_poles_high | −17.0, −18.8 | −18.6, −21.0 | −18.1, −17.4 |
-| lock_time | 78.4 µs | 79.2 | 87.5 |
-| margin_1e15 (stretch) | 0.030 UI | 0.061 | 0.036 |
+| FM noise at 1 MHz | 47.5 Hz/√Hz | 38.5 | 53.8 |
+| phase noise at 1 MHz (row ring_phase_noise) | −89.5 dBc/Hz | −91.3 | −88.4 |
+| share of the ring's own input stack | 51 % | 51 % | 49 % |
+| loop's wander under the noise | 0.042 UI rms | 0.035 | 0.046 |
+| ber_poles_low, ber_poles_high | −16.3, −16.2 | −16.3, −19.8 | −16.7, −15.9 |
+| lock_time | 78.4 µs | 79.2 | 87.4 |
+| margin_1e15 (stretch) | 0.015 UI | 0.037 | 0.004 |
+| idac_range_settle, idac_range_residual | 0.16, 0.003 % | 0.17, 0.032 % | 0.34, 0.081 % |
 
-The ring's own diode now carries half the noise, most of it flicker at 1 MHz, and the idac's output units most of the rest. The stretch row margin_1e15 is missed: its 0.10 UI no longer fits beside 0.033 to 0.043 UI rms of wander. The bench covers the control path only, so the starving devices' own noise inside the ring is not in it.
+The ring's own diode now carries half the noise, most of it flicker at 1 MHz, and the idac's output units most of the rest. The stretch row margin_1e15 is missed: its 0.10 UI no longer fits beside 0.035 to 0.046 UI rms of wander. The bench covers the control path only, so the noise of the ring's own stage devices is not in it.
+
+CROSSED_PLACEHOLDER
