@@ -613,3 +613,47 @@ def test_garbled_switch_drop_fails():
     log = (CASES / "idac_headroom.log").read_text().replace("0.64", "0.6.4")
     with pytest.raises(idac_figures.FigureError, match="garbled"):
         idac_figures.switch_drop(log, ["xoffset"])
+
+
+def fake_range_runs(tmp_path, monkeypatch, fails, message):
+    """spice_run.run that fails with message on its first `fails` calls and writes a range file after;
+    returns the option line of every deck that it was given."""
+    options = []
+
+    def fake(folder, name, deck, expect=(), minutes=None, **kwargs):
+        options.append(next(line for line in deck.splitlines() if line.startswith(".option")))
+        if len(options) <= fails:
+            raise idac_figures.spice_run.SpiceError(f"{name}: ngspice: {message}")
+        range_file(Path(folder) / expect[0], range_outputs(), np.full(8, 50e-6))
+        return idac_figures.spice_run.Result(cpu_s=1.0, log="")
+
+    monkeypatch.setattr(idac_figures.spice_run, "run", fake)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RING + CORE.format(ports=" ".join(idac_figures.core_ports() + idac_figures.range_ports())))
+    return header, netlist, options
+
+
+def test_range_deck_without_an_operating_point_is_run_again_under_the_sparse_solver(tmp_path, monkeypatch):
+    header, netlist, options = fake_range_runs(tmp_path, monkeypatch, 1,
+                                               "Error: The operating point could not be simulated successfully.")
+    outputs, _, _ = idac_figures.run_ranges(header, netlist, 1.2, tmp_path / "run")
+    assert options == [idac_figures.SWEEP_OPTIONS, idac_figures.RANGE_FALLBACK_OPTIONS]
+    assert "klu" in options[0] and "sparse" in options[1]
+    assert outputs == pytest.approx(range_outputs())
+    header, netlist, options = fake_range_runs(tmp_path, monkeypatch, 0, "")
+    idac_figures.run_ranges(header, netlist, 1.2, tmp_path / "run")
+    assert options == [idac_figures.SWEEP_OPTIONS]
+
+
+def test_range_deck_stops_at_another_error_or_a_second_failure(tmp_path, monkeypatch):
+    header, netlist, options = fake_range_runs(tmp_path, monkeypatch, 1, "Error: no such file")
+    with pytest.raises(idac_figures.FigureError, match="no such file"):
+        idac_figures.run_ranges(header, netlist, 1.2, tmp_path / "run")
+    assert len(options) == 1
+    header, netlist, options = fake_range_runs(tmp_path, monkeypatch, 2,
+                                               "Error: The operating point could not be simulated successfully.")
+    with pytest.raises(idac_figures.FigureError, match="operating point"):
+        idac_figures.run_ranges(header, netlist, 1.2, tmp_path / "run")
+    assert len(options) == 2

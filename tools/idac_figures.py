@@ -277,10 +277,10 @@ SWEEP_OPTIONS = ".option reltol=1e-5 itl2=400 klu"
 # an operating point starts afresh and needs a tenth of that to land within 0.02 LSB of the sweep; every
 # check code of the whole cell falls back to gmin stepping, so the direct attempt is skipped
 CHECK_OPTIONS = ".option reltol=1e-6 itl2=400 noopiter"
-# the range deck's first point, at range 0, found no operating point under KLU on one mismatch sample at ff, bcs
-# passives, 1.14 V and 105 C, and does under the sparse solver, which agrees with KLU within 1 ppm on a sample
-# that both solve; its eight points cost about 3 CPU s more so
-RANGE_OPTIONS = ".option reltol=1e-5 itl2=400 sparse"
+# a range deck that finds no operating point under KLU is run again under the sparse solver: each has failed
+# where the other did not (KLU at range 0 on one mismatch sample at ff, bcs passives, 1.14 V and 105 C; sparse
+# at range 4 on one at slow), and on a sample that both solve they agree within 1 ppm
+RANGE_FALLBACK_OPTIONS = ".option reltol=1e-5 itl2=400 sparse"
 
 
 def sweep_deck(header, netlist, vdd, data_name, range_code=NOMINAL_RANGE):
@@ -368,7 +368,7 @@ JUDGE_HIGH = 150e-6
 JUDGE_MOST = 4
 
 
-def range_deck(header, netlist, vdd, data_name, code=MID_CODE):
+def range_deck(header, netlist, vdd, data_name, code=MID_CODE, options=SWEEP_OPTIONS):
     """The steering core at one code with its bias block, one range a sweep point, with the output and
     the reference current."""
     netlist_text = Path(netlist).read_text()
@@ -391,7 +391,7 @@ def range_deck(header, netlist, vdd, data_name, code=MID_CODE):
     lines.append(f"xcore {' '.join(gates)} iout iref vdd 0 {CORE_NAME}")
     lines += [
         "",
-        RANGE_OPTIONS,
+        options,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -444,8 +444,16 @@ def run_ranges(header, netlist, vdd, folder, code=MID_CODE):
     folder.mkdir(parents=True, exist_ok=True)
     data = f"{RANGE_NAME}.txt"
     try:
-        result = spice_run.run(folder, RANGE_NAME, range_deck(header, netlist, vdd, data, code), expect=[data],
-                               minutes=RANGE_MINUTES)
+        try:
+            result = spice_run.run(folder, RANGE_NAME, range_deck(header, netlist, vdd, data, code), expect=[data],
+                                   minutes=RANGE_MINUTES)
+        except spice_run.SpiceError as error:
+            if spice_run.NO_OPERATING_POINT not in str(error):
+                raise
+            print(f"{RANGE_NAME}: no operating point under KLU, run again under the sparse solver", file=sys.stderr)
+            result = spice_run.run(folder, RANGE_NAME, range_deck(header, netlist, vdd, data, code,
+                                                                  RANGE_FALLBACK_OPTIONS),
+                                   expect=[data], minutes=RANGE_MINUTES)
     except spice_run.SpiceError as error:
         raise FigureError(str(error)) from None
     outputs, references = read_ranges(folder / data)

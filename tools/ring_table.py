@@ -21,8 +21,6 @@ MID_CODE = 512
 TRAN_STEP = "25p"
 CONTROL = ["set num_threads=1", "set xtrtol=7"]
 OPTIONS = ".option klu"
-# what ngspice prints when every way to an operating point has failed
-NO_OPERATING_POINT = "operating point could not be simulated"
 # a conductance to ground on every node for a loaded run that finds no operating point without it: the lane's
 # circuit at ss, bcs passives, 1.14 V and -40 C found none by any of ngspice's methods from any state of the
 # ring tried, and finds one with this; at ff, wcs passives, -40 C it moved a loaded anchor by +24 ppm
@@ -685,7 +683,7 @@ def anchor(header, netlist, vdd, folder, band, code, loads=True, ideal=None, ran
     try:
         columns, cpu = simulate(header, netlist, vdd, folder, name, stop, **settings)
     except spice_run.SpiceError as error:
-        if NO_OPERATING_POINT not in str(error):
+        if spice_run.NO_OPERATING_POINT not in str(error):
             raise
         shunt = True
         columns, cpu = simulate(header, netlist, vdd, folder, name, stop, shunt=True, **settings)

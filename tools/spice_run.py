@@ -36,6 +36,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+# what ngspice prints when every way to an operating point, or to a point of a dc sweep, has failed
+NO_OPERATING_POINT = "operating point could not be simulated"
+
+
 @dataclass
 class Result:
     log: str
