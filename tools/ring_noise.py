@@ -47,7 +47,7 @@ MINUTES = 2
 # an operating point must land well inside the 2 to 3 mV that iin moves over the 64 codes, and the
 # noise run's own one must repeat the first run's. Every code and every noise analysis falls back to
 # gmin stepping, so the direct attempt is skipped. .noise fails under klu
-OPTIONS = ".option sparse reltol=1e-6 itl2=400 noopiter"
+OPTIONS = ".option sparse reltol=1e-6 noopiter"
 AGREEMENT_V = 0.2e-3
 # the parts of the breakdown must add up to the total power within this share
 PARTS_SHARE = 0.01
