@@ -398,19 +398,14 @@ xlsbdummy14 iout lsbt15 iout vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0
 * 16 khz, so the noise of the bias block and of the diode reaches the ring only where the loop's integral path
 * tracks it. a code step does not move irefq, only a range step does, and the switch bypasses the filter then.
 * the switch is released slowly, so its channel charge and the leakage drop across the resistor settle while it
-* still conducts, and a dummy on irefq takes back the charge that its gate gives irefq once it is off. the filter
-* sits after every other device of the core, so their mismatch draws stay as before.
-xfilter iref irefq vss rhigh w=0.5u l=175u $ about 0.5 Mohm: the copies' gate leakage drops 0.1 to 0.6 % of the current across it, which a bypass removes; a smaller one raises the pole and the loop's wander
+* still conducts. the filter sits after every other device of the core, so their mismatch draws stay as before.
+xfilter iref irefq vss rhigh w=0.5u l=175u $ about 0.5 Mohm: the copies' gate leakage drops 0.05 to 0.6 % of the current across it, which a bypass removes; a smaller one raises the pole and the loop's wander
 xfiltercap irefq vdd cap_cmim w=115u l=115u $ about 20 pf, to vdd so the copies hold their vsg against supply steps; a larger one slows the bypass at ss and -40 c
 xbypass irefq hold iref vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, because its gate sits only about 0.6 V below iref at ss and -40 C
 xbypassinv fast fastb vdd vss sg13g2_inv_1 $ drives the switch's gate down at once
 xbypasson hold fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the switch on within about 20 ns of a range change
 xbypassoff vdd hold vss rhigh w=0.5u l=350u $ about 1 Mohm, releases the switch over about 1 us, so its channel charge drains into iref and not onto irefq
 xbypassslow hold vdd cap_cmim w=28u l=28u $ about 1.2 pf with the switch's gate
-xdummy irefq hold_n irefq vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a sixth of the switch, source and drain on irefq, its gate falling as the switch's rises: 6 um cancels the charge where the switch turns off earliest (ss, bcs passives, -40 c) and overshoots by 0.1 to 0.3 % elsewhere; 2 um is the least that brings that corner within 0.25 % 1 us after the bypass, and it reaches 0.30 % a us later
-xdummyon hold_n fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lifts the dummy's gate to vdd within about 20 ns of a range change
-xdummyoff hold_n vss vss rhigh w=0.5u l=350u $ about 1 Mohm, the switch's release mirrored
-xdummyslow hold_n vss cap_cmim w=28u l=28u $ about 1.2 pf, as on the switch's gate
 xcgatecap cgate vdd cap_cmim w=58u l=58u $ about 5 pf, the cascode gate's own noise reaches every unit through its low drain voltage
 
 * wire loads, estimated

@@ -52,9 +52,9 @@ The error rates are estimates over 16 000 bits a setting. Each bit's probability
 
 The loop holds its phase in the transistor lane at every corner on the extracted ring. The lane starts from the model's state 0.08 UI off the model's phase and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`, drawn from the typical lane of an earlier CI run, commit 15ba1dc).
 
-`make crossed` runs the short bench of every block at five crossings of the specified ranges that the locked corners do not pair, and writes `doc/crossed.md` (runs on commit 8227e4e, table and notes in "Crossed corners"). The bands cover 450 to 550 MHz at all five, the eye, slicer and demux hold, and the idac holds except one sample of six at range 5 at ff with bcs passives and 105 °C (−0.54 and −0.56 LSB), a range that the search does not keep there. The ring's spread over temperature at a fixed setting reaches 10.4% at ff with wcs passives and 1.26 V, and its supply sensitivity 461 to 1308 ppm/mV at the crossings, because the ring's own coefficients on a fixed current differ in sign between ss and ff (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current").
+`make crossed` runs the short bench of every block at five crossings of the specified ranges that the locked corners do not pair, and writes `doc/crossed.md` (runs on commit 38fdb33 and, for the model bench at fast_cold_wcs, commit acc754e; table and notes in "Crossed corners"). The bands cover 450 to 550 MHz at all five, the eye, slicer and demux hold, and the model locks within 79.0 to 92.1 µs with estimated error rates of log10 −13.6 or below at all five (the stretch margin is missed at each). The idac holds except one sample of six at range 5 at ff with bcs passives and 105 °C (−0.54 and −0.56 LSB), a range that the search does not keep there. Its range settling misses both rows at ff with wcs passives and −40 °C (0.56 % and 0.54 %), where the copies' gate leakage drops most across the reference filter's resistor. The ring's spread over temperature at a fixed setting reaches 10.4% at ff with wcs passives and 1.26 V, and its supply sensitivity 462 to 1307 ppm/mV at the crossings, because the ring's own coefficients on a fixed current differ in sign between ss and ff (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current").
 
-The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the stretch timing margin, the idac filter's start from a supply ramp, the loop's dither against its budget, a frequency check repeated in track, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossings' drift, supply and idac misses, and the run time of some benches.
+The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the stretch timing margin, the idac filter's start from a supply ramp, the loop's dither against its budget, a frequency check repeated in track, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossings' drift, supply, idac and range settling misses, and the run time of some benches.
 
 ## Tools
 
@@ -86,7 +86,7 @@ The first target that needs Python makes the environment `build/venv` from `requ
 
 `make lane` runs the lane bench into `build/lane` and prints each stage (block runs, model, lane) as it starts. Every minute it prints the deck that ngspice is running and, during the lane itself, the simulated time from the logic's trace.
 
-`make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 100 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/`, `make help` lists the targets, and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
+`make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 110 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/`, `make help` lists the targets, and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
 The CI run of commit 094b0d0 took 45 minutes on 8 cores with nothing else running (load average 0.9, 3.1 and 5.3 at its end, from its own jobs) and 258 CPU minutes in the two configurations: the lane 25 to 35 CPU minutes a corner, the slicer's mismatch run 12 to 17, the idac bench 10 to 14, the model bench 7 to 10, the ring's own configuration 4 to 5 a corner, and every other bench at most 8 a corner. Benches whose blocks have not changed since the CI run of commit 2e251c7 read about 1.3 to 1.7 times their CPU there (the slicer's mismatch run 696 to 1004 CPU s against 412 to 779), so the machine itself ran slower. Either way that is above the 200 CPU minutes that two cores give in CI's 120, and it stands on the pending list (ci_cpu_reserve). `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The slicer's mismatch run, the idac bench, the model bench and the lane are over their own budgets in that run, and they stand on the pending list.
 

@@ -35,7 +35,7 @@ The data and edge words, the PRBS checker's status and the loop state are regist
 | ctle | `cells/ctle.sp` | input switches, degenerated NMOS pair, rppd loads, RC degeneration | 1.99 mW | `doc/blocks/ctle.md` |
 | slicer | `cells/slicer.sp` | StrongARM, output latch, 6-bit capacitive trim | 0.06 mW each | `doc/blocks/slicer.md` |
 | ring | `cells/ring.sp`, drawn by `layout/ring.py` | four-stage starved ring, kick, enable, 4-bit band capacitors with equalisers, eight phase buffers; 100.7 × 99.8 µm | 2.25 mW with idac (extracted ring) | `doc/blocks/ring.md` |
-| idac | `cells/idac.sp` | 10-bit PMOS DAC on an offset, next-unit division at three levels, every unit cascoded, 3-bit range trim of its reference diode (about 1.25 a step), the copies behind a 16 kHz low-pass (0.5 MΩ, 20 pF) that a range change detector bypasses for 1.4 to 3.5 µs, with a dummy that takes back part of the bypass switch's charge, decoders of kit cells | 0.30 mW | `doc/blocks/idac.md` |
+| idac | `cells/idac.sp` | 10-bit PMOS DAC on an offset, next-unit division at three levels, every unit cascoded, 3-bit range trim of its reference diode (about 1.25 a step), the copies behind a 16 kHz low-pass (0.5 MΩ, 20 pF) that a range change detector bypasses for 1.4 to 3.5 µs, decoders of kit cells | 0.30 mW | `doc/blocks/idac.md` |
 | demux | `cells/demux.sp` | retiming, 1:2, ÷2 and ÷4 dividers, dummy loads | 0.48 mW | `doc/blocks/demux.md` |
 | bias | `cells/bias.sp` | idac reference as a cascoded sum of a VGS/R current and a small constant-gm current, rppd-referenced current for the ctle | 0.26 mW | `doc/blocks/bias.md` |
 | rx_logic | `rtl/` | sequencer with time-outs, calibration, range, band and code searches on one count-and-compare engine, bang-bang loop with delta-sigma, lock monitor, PRBS7 and PRBS15, register block | not yet reported | `doc/blocks/logic.md` |
@@ -44,7 +44,7 @@ The block powers come from each block's own bench at the typical corner, named o
 
 ## Results
 
-The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 094b0d0 (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason. The crossings of the specified ranges are in "Crossed corners" (`doc/crossed.md`, `make crossed` on commit 8227e4e).
+The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 094b0d0 (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason. The crossings of the specified ranges are in "Crossed corners" (`doc/crossed.md`, `make crossed` on commit 38fdb33, the model bench at fast_cold_wcs on commit acc754e).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|

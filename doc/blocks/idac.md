@@ -38,9 +38,9 @@ At R = 4 and code 512, on the first mismatch sample, iout/iref is 2.001 at typ, 
 
 ### Reference filter
 
-The ring's frequency follows iout, so the noise of every device behind the copies reaches the ring's current. Every copy of the diode therefore takes its gate from irefq, which follows the reference diode's gate iref through 0.5 MΩ of rhigh and 20 pF of MIM to vdd, a low-pass near 16 kHz. Below that the loop's integral path tracks the noise, and above it the VGS/R loop of the bias block and the reference diode no longer reach the ring. Only the long copies that carry the bus drops (xfbref and its range groups, 61 units of 1 µm by 3.5 µm) stay on iref, because their current hardly moves a level and their gates would double the leakage through the resistor. The gate leakage of the copies on irefq drops a static error across the resistor, which the searches take out, and a bypass removes it while it lasts: the current during a bypass stands 0.1 % (typ) to 0.6 % (ff with wcs passives and −40 °C, where rhigh is highest) above the settled one. A smaller resistor would shrink that error but raise the pole, and the loop's wander with it; a larger capacitor would slow the bypass at ss and −40 °C, where the switch has little gate drive (note "Ring control-current noise"). A 5 pF MIM capacitor on cgate filters the cascode gate's own noise, which reaches every unit through its low drain voltage. A code step moves neither node. The clock path noise bench of the model bench gives the result (see the model bench page).
+The ring's frequency follows iout, so the noise of every device behind the copies reaches the ring's current. Every copy of the diode therefore takes its gate from irefq, which follows the reference diode's gate iref through 0.5 MΩ of rhigh and 20 pF of MIM to vdd, a low-pass near 16 kHz. Below that the loop's integral path tracks the noise, and above it the VGS/R loop of the bias block and the reference diode no longer reach the ring. Only the long copies that carry the bus drops (xfbref and its range groups, 61 units of 1 µm by 3.5 µm) stay on iref, because their current hardly moves a level and their gates would double the leakage through the resistor. The gate leakage of the copies on irefq drops a static error across the resistor, which the searches take out, and a bypass removes it while it lasts: the current during a bypass stands 0.05 % (ss with bcs passives and −40 °C) to 0.59 % (ff with wcs passives and −40 °C, where rhigh is highest) above the settled one, 0.18 % at typ. A smaller resistor would shrink that error but raise the pole, and the loop's wander with it; a larger capacitor would slow the bypass at ss and −40 °C, where the switch has little gate drive (note "Ring control-current noise"). A 5 pF MIM capacitor on cgate filters the cascode gate's own noise, which reaches every unit through its low drain voltage. A code step moves neither node. The clock path noise bench of the model bench gives the result (see the model bench page).
 
-A range step moves the diode's VSG by about 15 mV, which the filter alone would follow only over tens of µs while the range search counts the ring 128 ns after each write. The detector `idac_settle` therefore bypasses the resistor with a 12 µm PMOS switch after every change of the range code. Each edge of r0, r1 and r2 (and of their complements, for falling edges) reaches a node that a 4 MΩ resistor holds at vss through 1 pF, so the node jumps near vdd and decays over about 4 µs, and an NMOS clamp holds it above about −0.4 V so that an edge soon after the opposite one still clears the threshold. fastb is low while any node is above its gate's threshold, 1.4 to 3.5 µs over the corners and crossings against the 2.2 µs between the search's writes (longest at ff with wcs passives and −40 °C). The switch is turned on within about 20 ns and released over about 1 µs through 1 MΩ and 1.2 pF on its gate, so that its channel charge and the leakage drop across the resistor settle while it still conducts. Where its gate drive is smallest (ss, −40 °C) the switch is off early in that release, and the rest of its gate's swing couples into irefq. A 2 µm PMOS with source and drain on irefq, whose gate is lifted to vdd during the bypass and falls through the same 1 MΩ and 1.2 pF as the switch's gate rises, takes part of that charge back. A 6 µm one cancels it at ss, bcs passives and −40 °C and overshoots by 0.1 to 0.3 % at the other corners, where more of the switch's charge drains into iref, so the dummy is the smallest that brings that corner within the residual row 1 µs after the bypass; its current still goes on to 0.30 % low a µs later (pending list, crossed_idac_settle). At rest every detector node and the dummy's gate sit at vss, so the operating point has no state to find and the DC decks converge as before. The decks that drive the core alone tie fastb to vdd, the filter engaged.
+A range step moves the diode's VSG by about 15 mV, which the filter alone would follow only over tens of µs while the range search counts the ring 128 ns after each write. The detector `idac_settle` therefore bypasses the resistor with a 12 µm PMOS switch after every change of the range code. Each edge of r0, r1 and r2 (and of their complements, for falling edges) reaches a node that a 4 MΩ resistor holds at vss through 1 pF, so the node jumps near vdd and decays over about 4 µs, and an NMOS clamp holds it above about −0.4 V so that an edge soon after the opposite one still clears the threshold. fastb is low while any node is above its gate's threshold, 1.4 to 3.5 µs over the corners and crossings against the 2.2 µs between the search's writes (longest at ff with wcs passives and −40 °C). The switch is turned on within about 20 ns and released over about 1 µs through 1 MΩ and 1.2 pF on its gate, so that its channel charge and the leakage drop across the resistor settle while it still conducts. Where its gate drive is smallest (ss, −40 °C) the switch is off early in that release, and the rest of its gate's swing couples into irefq, so the current falls by up to 0.46 % after the bypass at ss with bcs passives (pending list, crossed_idac_settle). At rest every detector node sits at vss, so the operating point has no state to find and the DC decks converge as before. The decks that drive the core alone tie fastb to vdd, the filter engaged.
 
 ### Levels
 
@@ -61,7 +61,7 @@ The bus levels follow iout and the PMOS threshold. A replica of one unit of the 
 
 A unit that is switched onto segbus or lsbbus shares the charge of its switch node with that bus, and the bus gives it back only through a few µA. Segments and fingers therefore never meet iout or a dump directly. They reach iout through common-gate PMOS stages whose sources (segout, finout) sit within about 30 mV of their bus, and they are dumped to vss through matching stages (segdump, findump). Each of the four stages carries 12 units of its own, so its level moves by only a few mV with the units it takes, and the output stage and its dump carry equal currents so that their kicks on the shared gate cancel. LSB units dump into a second ring-diode unit kept on by 6 units. Each LSB output switch (1.2 µm) has a half-width PMOS beside it on iout, gated by the complement, that takes back the switch's overlap charge. The switches are that wide because their sources sit only about 0.6 V above their gates, and narrower switches made every code of the DC sweep fall back to gmin stepping at ss and −40 °C (note "Idac sweep at ss and −40 °C").
 
-The decoder is made of the smallest kit standard cells. It gives the core three 3-bit thermometers (segments from c9 to c7, fingers from c6 to c4, LSB pairs from c3 to c1) with their complements, active-low selects of the segment and finger at the code, and the odd LSB steps from c0. The core (`idac_core`, 205 MOSFET instances, 2 rppd and 3 rhigh resistors, 4 MIM capacitors and one kit inverter), the code decoder (`idac_decoder`, 70 kit cells), the range decoder (`idac_range`, 14 kit cells) and the range change detector (`idac_settle`, 6 MOSFETs, 6 rhigh resistors, 6 MIM capacitors and 6 kit cells) are subcircuits of their own in the cell file, and `idac` instantiates the core ahead of the others. The core's ports are the decoders' gate lines, rt1 to rt7, fastb, iout, iref, vdd and vss.
+The decoder is made of the smallest kit standard cells. It gives the core three 3-bit thermometers (segments from c9 to c7, fingers from c6 to c4, LSB pairs from c3 to c1) with their complements, active-low selects of the segment and finger at the code, and the odd LSB steps from c0. The core (`idac_core`, 203 MOSFET instances, 2 rppd and 2 rhigh resistors, 3 MIM capacitors and one kit inverter), the code decoder (`idac_decoder`, 70 kit cells), the range decoder (`idac_range`, 14 kit cells) and the range change detector (`idac_settle`, 6 MOSFETs, 6 rhigh resistors, 6 MIM capacitors and 6 kit cells) are subcircuits of their own in the cell file, and `idac` instantiates the core ahead of the others. The core's ports are the decoders' gate lines, rt1 to rt7, fastb, iout, iref, vdd and vss.
 
 ## Ports
 
@@ -93,7 +93,7 @@ At the last point of the whole-cell check, code 1023 of the highest range that t
 | lsb | −26 | −66 | +11 | +21 | −80 | −81 |
 | bias | +113 | +89 | +115 | +116 | −6 | −7 |
 
-The rows come from `signoff sim signoff/gauro.toml idac --corner typ` (and slow, fast) and `signoff sim crossed/gauro.toml idac --corner slow_cold` (and fast_hot, fast_hot_low). At slow_cold the highest judged range, 5, carries 125 to 133 µA at code 512 and 1.15 times that at code 1023, about the 1.6 to 1.8 times the nominal current that the range search needs there, and every level keeps its Vds above its Vdsat on every sample except the segment and keep cascodes, which run up to 21 mV below it. At the hot corners the PSP vdsat of the weakly inverted fingers, LSB units and finout stage is 0.13 to 0.16 V, and the stack from iout to vdd cannot hold four such levels at the top judged range, so some sit below it. There the finger carries at range 5 (about 125 µA at code 512, above the roughly 80 µA that the ring needs at fast_hot) reach −0.54 LSB at fast_hot and −0.56 LSB at fast_hot_low on one sample of six each, so idac_dnl_min is missed at those two crossings. Ranges 3 and 4 stay within −0.41 and −0.48 LSB there.
+The rows come from the CI run of commit CI_COMMIT (typ, slow and fast) and from `make crossed` on commit 38fdb33 (the crossings, see "Crossed corners"), whose range deck ran under the sparse solver alone; the idac bench now runs it under KLU and under the sparse solver only when KLU finds no operating point, and the two agree within 1 ppm where both solve. At slow_cold the highest judged range, 5, carries 125 to 133 µA at code 512 and 1.15 times that at code 1023, about the 1.6 to 1.8 times the nominal current that the range search needs there, and every level keeps its Vds above its Vdsat on every sample except the segment and keep cascodes, which run up to 21 mV below it. At the hot corners the PSP vdsat of the weakly inverted fingers, LSB units and finout stage is 0.13 to 0.16 V, and the stack from iout to vdd cannot hold four such levels at the top judged range, so some sit below it. There the finger carries at range 5 (about 125 µA at code 512, above the roughly 80 µA that the ring needs at fast_hot) reach −0.54 LSB at fast_hot and −0.56 LSB at fast_hot_low on one sample of six each, so idac_dnl_min is missed at those two crossings. Ranges 3 and 4 stay within −0.41 and −0.48 LSB there.
 
 ## Limits of the design
 
@@ -114,7 +114,7 @@ The idac bench (`benches/idac_bench.py`, command bench `idac` with the idac, bia
 3. Every code of the core is swept at DC at each judged range, its gates driven from ideal sources that take their final rail at each code, at reltol 1e-5 with KLU. A point can stop on the previous code's current at the default reltol of 1e-3. DNL is taken against the end-point line, and idac.dnl_min and idac.dnl_max are the worst over the judged ranges. The whole cell must lie within 0.02 LSB of the sweep of its range at the check codes. `sweep_currents(header, netlist, vdd, folder, range_code)` in `tools/idac_figures.py` gives the ring table the same sweep.
 4. On the first mismatch sample alone, a transient at the highest judged range steps 447 to 448, 511 to 512 and 512 to 514 and back, each code held 2.25 ns, and prints the settling time to 1% and the glitch of each step, as before. The transient costs about 30 CPU s, and running it on one sample keeps the bench near its budget.
 
-Six mismatch samples at each corner give these figures (schematic, the commands above, with the bias block rebuilt for the range trim, at a load average of 4 to 6 on the eight-core machine). The settling and glitch figures come from the first sample.
+Six mismatch samples at each corner give these figures (schematic, the runs named under Headroom, on the eight-core machine with the other benches of their run beside them). The settling and glitch figures come from the first sample.
 
 | Figure | typ | slow | fast | slow_cold | fast_hot | fast_hot_low |
 |---|---|---|---|---|---|---|
@@ -131,3 +131,19 @@ Six mismatch samples at each corner give these figures (schematic, the commands 
 | CPU of the sweeps a sample (s) | 32 to 55 | 28 to 60 | 35 to 59 | 40 to 71 | 25 to 48 | 25 to 39 |
 | CPU a sample (s) | 54 to 123 | 47 to 83 | 55 to 104 | 59 to 112 | 42 to 71 | 39 to 69 |
 | CPU a corner, six samples (s) | 479 | 355 | 464 | 480 | 344 | 296 |
+
+## Range settling bench
+
+The range settling bench (`benches/idac_settle.py`, command bench `idac_settle` with the idac, bias and ring cells, `tools/range_settle.py`) runs the bias block, the whole idac with its detector and the ring's input diode at range 4 and code 512 without mismatch. The range code's r0 steps up at 0.5 µs and back at 2.7 µs through kit buffers, and the run lasts 8.7 µs (gear, reltol 1e-4). The settled current is that of the operating point, with the filter engaged. The bench prints the mean current over the 256 reference cycles that the search counts 16 cycles after the step back, against the settled current (count_error_pct, row idac_range_settle, at most 0.5 %), the current 1 µs after fastb rises again, ending the bypass (residual_pct, row idac_range_residual, at most 0.25 %), the bypass's length after the step back and the size of the step. It fails when fastb is not high at rest, does not fall at the step, is high 50 ns after the step back or does not rise before the run ends, and when the current at rest or the step lies outside its bounds.
+
+| Figure | typ | slow | fast | slow_cold | fast_hot | fast_hot_low | slow_cold_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| count_error_pct (at most 0.5) | 0.15 | 0.20 | 0.32 | 0.28 | 0.32 | 0.33 | 0.17 | 0.56, missed |
+| residual_pct (at most 0.25) | 0.04 | 0.10 | 0.14 | 0.06 | 0.23 | 0.23 | 0.23 | 0.54, missed |
+| current 2 µs after the bypass (%) | −0.05 | +0.02 | +0.02 | −0.15 | +0.15 | +0.14 | −0.30 | +0.41 |
+| current when the bypass ends (%) | +0.18 | +0.20 | +0.35 | +0.10 | +0.36 | +0.38 | +0.05 | +0.59 |
+| bypass after the step back (µs) | 2.28 | 2.55 | 1.86 | 2.42 | 1.64 | 1.58 | 1.46 | 3.51 |
+| step (%) | 25.1 | 25.1 | 25.4 | 25.0 | 25.3 | 25.3 | 24.9 | 25.7 |
+
+Schematic; typ, slow and fast from the CI run of commit CI_COMMIT, the crossings from `make crossed` on commit 38fdb33 (see "Crossed corners"); the two rows without a name are read from the bench's waveform (`idac_settle.txt` in its run folder). At fast_cold_wcs both rows are missed, and at slow_cold_bcs the current goes on past the residual row's 0.25 % after the instant that the row reads; both stand on the pending list (crossed_idac_settle).
+

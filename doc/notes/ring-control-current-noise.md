@@ -33,9 +33,9 @@ Model runs on the typ inputs of that commit with the bench's spectrum scaled (a 
 
 8. `make crossed` on commit 2c2ffbb (the filter of attempt 7) found two faults at crossings. At ss with bcs passives, 1.14 V and −40 °C the switch, with little gate drive there, turns off early in its release, and the rest of its gate's swing couples into irefq: idac_range_residual read 0.34 %, and the current went on to 0.46 % low. At ff with wcs passives and −40 °C the bypass lasted 3.5 µs, past the end of the step run (the bench then stopped, and its run is now 8.7 µs long); the current during the bypass stood 0.63 % above the settled one, because the copies' gate leakage drops most across the resistor where rhigh is highest, so the range search there counts 0.6 % off and the residual stays near that for µs. Runs of idac_settle at typ, slow, fast and the five crossings on scratch copies of the idac: a 6 µm dummy on irefq, whose gate falls through the same 1 MΩ and 1.2 pF as the switch's rises, cancelled the first fault (0.001 %) and overshot elsewhere (0.26 % at fast, 0.32 % at fast_hot, 0.48 % at fast_cold_wcs); 0.33 MΩ with 30 pF slowed the bypass at slow_cold (count error 0.56 %) and left fast_cold_wcs at 0.35 %; 0.25 MΩ and 20 pF with a 2 µm dummy left 0.250 % and 0.239 % at fast_cold_wcs and slow_cold_bcs.
 9. 0.17 MΩ and 20 pF (near 48 kHz) with a 3 µm dummy met both rows at every corner and crossing (count error at most 0.21 %, residual at most 0.18 %). The higher pole passes more of the bias block's and the diode's noise below a few hundred kHz: `tools/ring_noise.py` on the ring tables of those `make crossed` runs read −87.6 against −88.3 dBc/Hz at fast_hot, and the model bench on a scratch copy read a wander of 0.051 UI rms at typ against 0.042 and ber_poles_low −11.42 at typ and −12.31 at fast. A larger capacitor with a wider switch (0.25 MΩ, 40 pF and 24 µm; 0.17 MΩ, 60 pF and 36 µm) could not follow a range step at ss and −40 °C: the count error read 8.8 % at slow_cold, or the step reached 4 to 15 % of its 25 % before the count. Neither was kept.
-10. Kept: 0.5 MΩ and 20 pF with a 2 µm dummy, the smallest that brings slow_cold_bcs within the residual row 1 µs after the bypass (0.23 %); its current still goes on to 0.30 % low a µs later, and fast_cold_wcs misses both rows on the static drop (0.56 % and 0.54 %). Both stand on the pending list (crossed_idac_settle).
+10. Commit 38fdb33: 0.5 MΩ and 20 pF with a 2 µm dummy, the smallest that brought slow_cold_bcs within the residual row 1 µs after the bypass (0.23 %); its current still went on to 0.30 % low a µs later, fast_hot and fast_hot_low rose to 0.23 %, and fast_cold_wcs missed both rows on the static drop (0.56 % and 0.54 %). The CI run of commit acc754e, with that dummy, then stopped the transistor lane at fast at 96.6 ns with "timestep too small" in the termination's ESD diode, where the lane of the same circuit without the dummy has run in every CI run since the filter. The dummy was taken out again (kept: the filter of attempt 7), and the misses at slow_cold_bcs and fast_cold_wcs stand on the pending list (crossed_idac_settle).
 
-The same `make crossed` also stopped two benches before any figure. The model bench at slow_cold and slow_cold_bcs found no operating point for its loaded anchor by any of ngspice's methods; held at other instants of the ring's cycle the circuit found one at slow_cold and none at slow_cold_bcs, and with 10 TΩ from every node to ground it found one at both. Such a run is now made again with that shunt, which moved an anchor at fast_cold_wcs by +24 ppm, and the bench prints ring_anchor_shunt. The idac bench's range deck found no operating point on one mismatch sample at fast_hot_low under KLU and does under the sparse solver, which it now uses (within 1 ppm of KLU on a sample that both solve).
+The same `make crossed` also stopped two benches before any figure. The model bench at slow_cold and slow_cold_bcs found no operating point for its loaded anchor by any of ngspice's methods; held at other instants of the ring's cycle the circuit found one at slow_cold and none at slow_cold_bcs, and with 10 TΩ from every node to ground it found one at both. Such a run is now made again with that shunt, which moved an anchor at fast_cold_wcs by +24 ppm, and the bench prints ring_anchor_shunt. The idac bench's range deck found no operating point on one mismatch sample at fast_hot_low under KLU and does under the sparse solver; under the sparse solver alone, slow sample 2 found none in CI (commit 38fdb33), so the deck now runs under KLU and again under the sparse solver only when KLU finds none (the two agree within 1 ppm where both solve). The clock path noise bench at fast_cold_wcs then ran past its 2 CPU minutes: its operating points took 12 CPU s with ngspice's default of 50 iterations a sweep point and more than 2 minutes with the 400 that commit 2c2ffbb had given it, so it has the default again (commit acc754e).
 
 ## Result
 
