@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The ring is drawn (`layout/ring.py`) and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure comes from the CI run of commit 094b0d0 (`signoff run signoff/ring.toml`, then `signoff run signoff/gauro.toml`) unless the row names another run. The model's figures come from the model on block simulations at the same corner, with the ring table taken from the extracted ring at the range that the search keeps.
+The ring is drawn (`layout/ring.py`) and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure comes from the CI run of commit d921253 (`signoff run signoff/ring.toml`, then `signoff run signoff/gauro.toml`) unless the row names another run. The model's figures come from the model on block simulations at the same corner, with the ring table taken from the extracted ring at the range that the search keeps.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -33,26 +33,26 @@ The ring is drawn (`layout/ring.py`) and every bench simulates its extracted net
 | idac_dnl_min, idac_dnl_max (project rows) | −0.5 to +1 LSB over 6 samples at every range judged | −0.45 LSB (slow sample 6) and +0.21 LSB (slow sample 1), met at every corner | schematic, mismatch |
 | demux_bit_errors (project) | no error at typ, slow and fast | 0 errors in 192, 176 and 192 bits | schematic |
 | idac_range_settle (project) | at most 0.5% at every corner | 0.16%, 0.17% and 0.34% at typ, slow and fast: the mean current that a probe counts after a range step, against the settled current | schematic |
-| idac_range_residual (project) | at most 0.25% at every corner | 0.003%, 0.032% and 0.081% 1 µs after the reference filter's bypass ends | schematic |
+| idac_range_residual (project) | at most 0.25% at every corner | 0.003%, 0.032% and 0.081% 1 µs after the reference filter's bypass ends; the current is still falling when the step run ends 3.4 to 4.1 µs later, 0.21%, 0.13% and 0.19% low (pending, idac_residual_tail) | schematic |
 | ring_phase_spacing (project row) | at most 10 ps over 5 samples | 14.8 ps (typ sample 3, samples from 7.0 ps), not met after three attempts | extracted ring, mismatch, pending |
 | logic_bench | no failure | 0 failures in 27 cases, a vote moving the code 2.55 clk125 cycles later on average (2.08 to 3.02) | logic around the model |
 | logic_reset | no unknown output | 0 unknown outputs | Icarus |
-| lock_time | at most 100 µs | 78.4, 79.2 and 87.4 µs at typ, slow and fast, with the clock path's noise on the ring | model |
-| ber_poles_low, ber_poles_high | below 1e-12 | estimated log10 −16.3, −16.3 and −16.7 with the poles low and −16.2, −19.8 and −15.9 with the poles high at typ, slow and fast | model |
-| ring_phase_noise (project) | at most −87 dBc/Hz at 1 MHz at every corner | −89.5, −91.3 and −88.4 dBc/Hz (FM noise 47.5, 38.5 and 53.8 Hz/√Hz) | schematic bias and idac, extracted ring's input stack |
-| margin_1e15 (stretch) | at least 0.10 UI | not met: 0.015, 0.037 and 0.004 UI at typ, slow and fast | model |
-| prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | 0 errors in 287 bits, phase held (−0.077 UI at the first update, +0.013 UI at the last) | extracted ring |
-| prbs7_errors, prbs7_bits | the same at every corner, extracted ring | 0 errors in 287, 286 and 287 bits at typ, slow and fast, each with its phase held (slow +0.133 to +0.003 UI, fast −0.085 to +0.017 UI) | extracted ring |
+| lock_time | at most 100 µs | 78.4, 79.2 and 84.0 µs at typ, slow and fast, with the clock path's noise on the ring | model |
+| ber_poles_low, ber_poles_high | below 1e-12 | estimated log10 −15.9, −17.2 and −16.1 with the poles low and −16.7, −20.6 and −17.2 with the poles high at typ, slow and fast | model |
+| ring_phase_noise (project) | at most −87 dBc/Hz at 1 MHz at every corner | −89.6, −91.3 and −88.4 dBc/Hz (FM noise 47.0, 38.5 and 53.8 Hz/√Hz) | schematic bias and idac, extracted ring's input stack |
+| margin_1e15 (stretch) | at least 0.10 UI | not met: 0.010, 0.026 and 0.020 UI at typ, slow and fast | model |
+| prbs7_errors_typ, prbs7_bits_typ | 0 errors over at least 120 bits after lock | 0 errors in 287 bits, phase held (−0.087 UI at the first update, +0.013 UI at the last) | extracted ring |
+| prbs7_errors, prbs7_bits | the same at every corner, extracted ring | 0 errors in 287, 286 and 287 bits at typ, slow and fast, each with its phase held (slow +0.133 to +0.003 UI, fast −0.086 to +0.008 UI) | extracted ring |
 | energy | at most 10 pJ/bit at typ | 2.81 pJ/bit, the logic's own power not counted | extracted ring |
 | model_agreement | at most 20% | 2.0% at typ, 0.003% at slow and 3.8% at fast | model and transistors |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | no flow yet | pending |
 | prbs7_2g4_errors, prbs7_2g4_bits (stretch) | | no 2.4 GBd lane yet | pending |
 
-The error rates are estimates over 16 000 bits a setting. Each bit's probability comes from the time distance between its sampling instant and its crossings of that slicer's threshold, over the root-sum-square of the transmitter's 0.018 UI rms and the ring's wander as the loop leaves it under the clock path's own noise (estimate_ring_jitter_ui_rms): 0.042, 0.035 and 0.046 UI rms at typ, slow and fast, the difference between a run with the noise that the clock path noise bench measures and the same run without it. The estimate also takes 1.25 to 1.32 mV rms of slicer noise, a phase spacing error of 16.1 ps toward the nearer crossing and a 12 mV residual on each slicer in its worse direction (notes "Error estimate through the slope at the sampling instant" and "Ring control-current noise"). The bench covers the clock path from the bias block to the ring's input stack; the noise of the ring's own stage devices is not in it. With the noise in the loop the stretch row margin_1e15 is missed. The bathtub behind it is written beside each model run (`bathtub.csv`).
+The error rates are estimates over 16 000 bits a setting. Each bit's probability comes from the time distance between its sampling instant and its crossings of that slicer's threshold, over the root-sum-square of the transmitter's 0.018 UI rms and the ring's wander as the loop leaves it under the clock path's own noise (estimate_ring_jitter_ui_rms): 0.042, 0.036 and 0.044 UI rms at typ, slow and fast, the difference between a run with the noise that the clock path noise bench measures and the same run without it. The estimate also takes 1.25 to 1.32 mV rms of slicer noise, a phase spacing error of 16.1 ps toward the nearer crossing and a 12 mV residual on each slicer in its worse direction (notes "Error estimate through the slope at the sampling instant" and "Ring control-current noise"). The bench covers the clock path from the bias block to the ring's input stack; the noise of the ring's own stage devices is not in it. With the noise in the loop the stretch row margin_1e15 is missed. The bathtub behind it is written beside each model run (`bathtub.csv`).
 
 The loop holds its phase in the transistor lane at every corner on the extracted ring. The lane starts from the model's state 0.08 UI off the model's phase and the loop pulls the samplers back within the hold limit (`doc/plots/training_trace.png`, drawn from the typical lane of an earlier CI run, commit 15ba1dc).
 
-`make crossed` runs the short bench of every block at five crossings of the specified ranges that the locked corners do not pair, and writes `doc/crossed.md` (runs on commit 38fdb33 and, for the model bench at fast_cold_wcs, commit acc754e; table and notes in "Crossed corners"). The bands cover 450 to 550 MHz at all five, the eye, slicer and demux hold, and the model locks within 79.0 to 92.1 µs with estimated error rates of log10 −13.6 or below at all five (the stretch margin is missed at each). The idac holds except one sample of six at range 5 at ff with bcs passives and 105 °C (−0.54 and −0.56 LSB), a range that the search does not keep there. Its range settling misses both rows at ff with wcs passives and −40 °C (0.56 % and 0.54 %), where the copies' gate leakage drops most across the reference filter's resistor. The ring's spread over temperature at a fixed setting reaches 10.4% at ff with wcs passives and 1.26 V, and its supply sensitivity 462 to 1307 ppm/mV at the crossings, because the ring's own coefficients on a fixed current differ in sign between ss and ff (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current").
+`make crossed` runs the short bench of every block at five crossings of the specified ranges that the locked corners do not pair, and writes `doc/crossed.md` (runs on commit d921253, table and notes in "Crossed corners"). The bands cover 450 to 550 MHz at all five, the eye, slicer and demux hold, and the model locks within 79.0 to 92.1 µs with estimated error rates of log10 −14.2 or below and a clock path phase noise of −88.3 to −90.9 dBc/Hz at all five (the stretch margin is missed at each; at slow_cold and slow_cold_bcs the loaded anchor of its ring table found its operating point only with 10 TΩ from every node to ground, ring_anchor_shunt). The idac holds except one sample of six at range 5 at ff with bcs passives and 105 °C (−0.54 and −0.56 LSB), a range that the search does not keep there. Its range settling misses both rows at ff with wcs passives and −40 °C (0.60 % and 0.57 %), where the copies' gate leakage drops most across the reference filter's resistor, and the residual at ss with bcs passives and −40 °C (0.34 %), where the bypass switch turns off early in its release. The ring's spread over temperature at a fixed setting reaches 10.4% at ff with wcs passives and 1.26 V, and its supply sensitivity 465 to 1307 ppm/mV at the crossings, because the ring's own coefficients on a fixed current differ in sign between ss and ff (notes "Idac reference drift over temperature" and "Ring supply sensitivity at a fixed current").
 
 The other open items are on the pending list (`signoff/pending`): the flow, three of the four planted faults, the 2.4 GBd lane, the stretch timing margin, the idac filter's start from a supply ramp, the loop's dither against its budget, a frequency check repeated in track, the idac's code-step settling, the ring's code step, slope and phase spacing under mismatch, the crossings' drift, supply, idac and range settling misses, and the run time of some benches.
 
@@ -78,7 +78,7 @@ Only a run of `signoff run signoff/gauro.toml` (the slice) or `signoff run signo
 On a fresh machine with the tools above on `PATH`, from the project's root:
 
 ```
-make lane     # the model and the transistor lane at the typical corner, 28 CPU minutes in the CI run of commit 094b0d0
+make lane     # the model and the transistor lane at the typical corner, 14 CPU minutes in the CI run of commit d921253
 make test     # builds, draws and extracts the ring, runs the unit tests, then signoff run on the ring and the slice, the CPU table and the pending list, as CI does
 ```
 
@@ -88,7 +88,7 @@ The first target that needs Python makes the environment `build/venv` from `requ
 
 `make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 110 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/`, `make help` lists the targets, and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The CI run of commit 094b0d0 took 45 minutes on 8 cores with nothing else running (load average 0.9, 3.1 and 5.3 at its end, from its own jobs) and 258 CPU minutes in the two configurations: the lane 25 to 35 CPU minutes a corner, the slicer's mismatch run 12 to 17, the idac bench 10 to 14, the model bench 7 to 10, the ring's own configuration 4 to 5 a corner, and every other bench at most 8 a corner. Benches whose blocks have not changed since the CI run of commit 2e251c7 read about 1.3 to 1.7 times their CPU there (the slicer's mismatch run 696 to 1004 CPU s against 412 to 779), so the machine itself ran slower. Either way that is above the 200 CPU minutes that two cores give in CI's 120, and it stands on the pending list (ci_cpu_reserve). `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The slicer's mismatch run, the idac bench, the model bench and the lane are over their own budgets in that run, and they stand on the pending list.
+The CI run of commit d921253 took 32 minutes on 8 cores with `make -j4 crossed` running beside it (load average 5.2, 8.5 and 9.5 at its end) and 138.5 CPU minutes in the two configurations: the lane 13 to 18 CPU minutes a corner, the idac bench 7 to 12, the slicer's mismatch run 5 to 8, the model bench 3.6 to 4.5, the ring's own configuration 2.4 to 3.1 a corner, and every other bench at most 4 a corner. With the 1.6 times that a loaded machine can add that is about 222 CPU minutes, above the 200 that two cores give in CI's 120, and it stands on the pending list (ci_cpu_reserve). The CI run of commit 094b0d0, on the same circuit with nothing else running, took 258 CPU minutes on a machine on which unchanged benches read 1.3 to 1.7 times their CPU here. `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The idac bench is over its own budget in that run, and the slicer's mismatch run, the model bench and the lane are within theirs but not with the 1.6 times reserve; they stand on the pending list.
 
 ## Layout
 

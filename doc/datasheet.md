@@ -44,7 +44,7 @@ The block powers come from each block's own bench at the typical corner, named o
 
 ## Results
 
-The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit 094b0d0 (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason. The crossings of the specified ranges are in "Crossed corners" (`doc/crossed.md`, `make crossed` on commit 38fdb33, the model bench at fast_cold_wcs on commit acc754e).
+The ring is drawn and every bench simulates its extracted netlist, with the other blocks from their schematics. Every figure below comes from the CI run of commit d921253 (`signoff run signoff/ring.toml` and `signoff run signoff/gauro.toml`), from the channel model, or from the link model on block simulations at the same corner, as the source column says. A row not met stands in `signoff/pending` with its reason. The crossings of the specified ranges are in "Crossed corners" (`doc/crossed.md`, `make crossed` on commit d921253).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -63,12 +63,12 @@ The ring is drawn and every bench simulates its extracted netlist, with the othe
 | idac_dnl_min, idac_dnl_max (project) | −0.5 to +1 LSB, 6 samples, every range judged | met | worst −0.45 LSB and +0.21 LSB | met | schematic, mismatch |
 | demux_bit_errors (project) | no error | 0 in 192 bits | 0 in 176 bits | 0 in 192 bits | schematic |
 | idac_range_settle (project) | at most 0.5% | 0.16% | 0.17% | 0.34% | schematic |
-| idac_range_residual (project) | at most 0.25% | 0.003% | 0.032% | 0.081% | schematic |
-| ring_phase_noise (project) | at most −87 dBc/Hz at 1 MHz | −89.5 dBc/Hz | −91.3 dBc/Hz | −88.4 dBc/Hz | schematic bias and idac, extracted ring's input stack |
-| lock_time | at most 100 µs | 78.4 µs | 79.2 µs | 87.4 µs (worst) | model |
-| ber_poles_low (log10), estimate | below −12 | −16.3 | −16.3 | −16.7 | model |
-| ber_poles_high (log10), estimate | below −12 | −16.2 | −19.8 | −15.9 (worst) | model |
-| margin_1e15 (stretch) | at least 0.10 UI | 0.015 UI, not met | 0.037 UI, not met | 0.004 UI, not met | model |
+| idac_range_residual (project) | at most 0.25% | 0.003% (0.21% low and falling when the run ends) | 0.032% (0.13%) | 0.081% (0.19%) | schematic |
+| ring_phase_noise (project) | at most −87 dBc/Hz at 1 MHz | −89.6 dBc/Hz | −91.3 dBc/Hz | −88.4 dBc/Hz | schematic bias and idac, extracted ring's input stack |
+| lock_time | at most 100 µs | 78.4 µs | 79.2 µs | 84.0 µs (worst) | model |
+| ber_poles_low (log10), estimate | below −12 | −15.9 (worst) | −17.2 | −16.1 | model |
+| ber_poles_high (log10), estimate | below −12 | −16.7 | −20.6 | −17.2 | model |
+| margin_1e15 (stretch) | at least 0.10 UI | 0.010 UI, not met | 0.026 UI, not met | 0.020 UI, not met | model |
 | prbs7_errors, prbs7_bits | 0 errors over at least 120 bits after lock | 0 in 287, phase held | 0 in 286, phase held | 0 in 287, phase held | extracted ring |
 | energy | at most 10 pJ/bit at typ | 2.81 pJ/bit, logic not counted | 2.39 | 3.45 | extracted ring |
 | model_agreement | at most 20% | 2.0% | 0.003% | 3.8% | model and transistors |
@@ -76,7 +76,7 @@ The ring is drawn and every bench simulates its extracted netlist, with the othe
 | logic_reset | no unknown output | 0 | | | Icarus |
 | flow rows | | no flow yet | | | |
 
-The model's error rates are estimates over 16 000 bits a setting. Each bit's probability is Q of the time distance from its sampling instant to its crossings of that slicer's own threshold, over the root-sum-square of the transmitter's 0.018 UI rms and the ring's jitter, together with the voltage margin over 1.25 to 1.32 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer). The ring's jitter is the wander of the loop's sampling instants under the ring's frequency noise that the clock path noise bench measures (FM noise of 47.5, 38.5 and 53.8 Hz/√Hz at 1 MHz at typ, slow and fast), 0.042, 0.035 and 0.046 UI rms (estimate_ring_jitter_ui_rms), taken as the difference between rate runs with and without that noise. The bench covers the bias block, the idac and the ring's input stack; the noise of the ring's own stage devices is not in it. Every data instant is moved 16.1 ps toward its nearer crossing (the worst phase spacing error of the extracted ring's mismatch run) and every slicer carries a 12 mV residual in its worse direction. They also assume 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases. The bathtub that margin_1e15 reads is written beside each model run. The model's settling after a code step comes from the real idac (4.1 to 4.7 ns) and its dither, with the ring noise off, is 0.091, 0.069 and 0.100 UIpp at typ, slow and fast. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
+The model's error rates are estimates over 16 000 bits a setting. Each bit's probability is Q of the time distance from its sampling instant to its crossings of that slicer's own threshold, over the root-sum-square of the transmitter's 0.018 UI rms and the ring's jitter, together with the voltage margin over 1.25 to 1.32 mV rms of noise at the slicer input (the CTLE's simulated output noise and a stated 1.0 mV for the slicer). The ring's jitter is the wander of the loop's sampling instants under the ring's frequency noise that the clock path noise bench measures (FM noise of 47.0, 38.5 and 53.8 Hz/√Hz at 1 MHz at typ, slow and fast), 0.042, 0.036 and 0.044 UI rms (estimate_ring_jitter_ui_rms), taken as the difference between rate runs with and without that noise. The bench covers the bias block, the idac and the ring's input stack; the noise of the ring's own stage devices is not in it. Every data instant is moved 16.1 ps toward its nearer crossing (the worst phase spacing error of the extracted ring's mismatch run) and every slicer carries a 12 mV residual in its worse direction. They also assume 0.3 UIpp of sinusoidal jitter at 500 kHz, +300 ppm and the worst of four aggressor phases. The bathtub that margin_1e15 reads is written beside each model run. The model's settling after a code step comes from the real idac (4.1 to 4.7 ns) and its dither, with the ring noise off, is 0.095, 0.069 and 0.087 UIpp at typ, slow and fast. The lane's bits are a count of 286 or 287 simulated bits, which proves no low error rate.
 
 ## Budgets of the plan
 
@@ -94,5 +94,5 @@ The model's error rates are estimates over 16 000 bits a setting. Each bit's pro
 | idac code step settles within 2 ns | 6.3, 9.4 and 5.1 LSB from the final current 2 ns after the worst step at typ, slow and fast, against 1% of the step; glitch of 109 to 278 LSB at 511 to 512 | a copy of the idac bench of commit d19f3fc with gear integration, no longer in the project (note "Idac code-step settling, third attempt") | missed |
 | demux samples 150 ps after the slicer settles at slow | 523 ps | `tools/demux_logic_check.py` | met |
 | loop latency at most three clk125 cycles | 2.55 cycles from a word's centre (2.08 from its last crossing, 3.02 from its first) | logic bench case vote_to_code_latency | met |
-| dither within the bang-bang budget of 0.066 UIpp | 0.091, 0.069, 0.100 UIpp with the ring noise off (model bench); 0.087 to 0.102 UIpp in the logic bench's start-at-code cases | model bench, logic bench | missed (pending loop_dither) |
-| timing margin a side at slow within half the deterministic eye | 0.274 UI for 7.03 σ of 0.0389 UI rms (the transmitter's 0.018 UI and the loop's 0.035 UI of wander under the clock path's noise at slow), 0.050 UI of half the worst measured dither, 0.033 UI of phase spacing error, 0.013 UI of jitter-tracking lag and 0.005 UI of delta-sigma wander, 0.375 UI in all, so the eye must be 0.75 UI wide against 0.80 UI at slow (`make eye-phases`, worst aggressor phase) | plan's timing budget with the measured dither and wander | met |
+| dither within the bang-bang budget of 0.066 UIpp | 0.095, 0.069, 0.087 UIpp with the ring noise off (model bench); 0.087 to 0.102 UIpp in the logic bench's start-at-code cases | model bench, logic bench | missed (pending loop_dither) |
+| timing margin a side at slow within half the deterministic eye | 0.283 UI for 7.03 σ of 0.0403 UI rms (the transmitter's 0.018 UI and the loop's 0.036 UI of wander under the clock path's noise at slow, model bench), 0.051 UI of half the worst measured dither (0.102 UIpp, logic bench), 0.033 UI of phase spacing error, 0.013 UI of jitter-tracking lag and 0.005 UI of delta-sigma wander, 0.385 UI in all, so the eye must be 0.77 UI wide against 0.80 UI at slow (`make eye-phases`, worst aggressor phase) | plan's timing budget with the measured dither and wander | met |

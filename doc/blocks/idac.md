@@ -77,23 +77,23 @@ The decoder is made of the smallest kit standard cells. It gives the core three 
 
 At the last point of the whole-cell check, code 1023 of the highest range that the bench judges, the bench prints the smallest |Vds| less the PSP model's |Vdsat| of every level whose devices carry current. The smallest value of each level over six mismatch samples (schematic) is:
 
-| Level (mV) | typ, R = 5 | slow, R = 5 | fast, R = 5 | slow_cold, R = 5 | fast_hot, R = 5 | fast_hot_low, R = 5 |
-|---|---|---|---|---|---|---|
-| reference | +16 | +4 | +26 | +8 | +21 | +13 |
-| reference cascode | +124 | +79 | +142 | +254 | −33 | −26 |
-| offset | +23 | +14 | +32 | +15 | +29 | +22 |
-| offset cascode | +353 | +212 | +489 | +290 | +424 | +314 |
-| keep | +22 | +13 | +31 | +13 | +29 | +21 |
-| keep cascode | +109 | +5 | +204 | −5 | +246 | +138 |
-| segment | +20 | +11 | +29 | +11 | +27 | +19 |
-| cascode | +85 | −27 | +188 | −21 | +213 | +106 |
-| segout stage | +81 | +21 | +138 | +150 | −6 | −8 |
-| finout stage | −35 | −72 | −1 | +11 | −87 | −87 |
-| finger | −14 | −53 | +26 | +26 | −63 | −64 |
-| lsb | −26 | −66 | +11 | +21 | −80 | −81 |
-| bias | +113 | +89 | +115 | +116 | −6 | −7 |
+| Level (mV) | typ, R = 5 | slow, R = 5 | fast, R = 5 | slow_cold, R = 5 | fast_hot, R = 5 | fast_hot_low, R = 5 | slow_cold_bcs, R = 4 | fast_cold_wcs, R = 6 |
+|---|---|---|---|---|---|---|---|---|
+| reference | +15 | +4 | +26 | +8 | +21 | +13 | +6 | +25 |
+| reference cascode | +124 | +79 | +142 | +254 | −33 | −26 | +254 | +143 |
+| offset | +23 | +14 | +32 | +15 | +29 | +22 | +16 | +31 |
+| offset cascode | +353 | +212 | +489 | +290 | +425 | +315 | +285 | +495 |
+| keep | +22 | +13 | +31 | +13 | +29 | +21 | +14 | +31 |
+| keep cascode | +109 | +6 | +205 | −5 | +247 | +139 | −20 | +221 |
+| segment | +20 | +11 | +29 | +11 | +27 | +19 | +11 | +28 |
+| cascode | +85 | −26 | +189 | −21 | +213 | +106 | −36 | +205 |
+| segout stage | +81 | +21 | +138 | +150 | −6 | −8 | +163 | +124 |
+| finout stage | −35 | −72 | −1 | +11 | −87 | −87 | +17 | −8 |
+| finger | −14 | −53 | +26 | +26 | −63 | −64 | +33 | +18 |
+| lsb | −26 | −66 | +11 | +21 | −80 | −80 | +28 | +3 |
+| bias | +113 | +89 | +115 | +116 | −7 | −7 | +100 | +106 |
 
-The rows come from the CI run of commit CI_COMMIT (typ, slow and fast) and from `make crossed` on commit 38fdb33 (the crossings, see "Crossed corners"), whose range deck ran under the sparse solver alone; the idac bench now runs it under KLU and under the sparse solver only when KLU finds no operating point, and the two agree within 1 ppm where both solve. At slow_cold the highest judged range, 5, carries 125 to 133 µA at code 512 and 1.15 times that at code 1023, about the 1.6 to 1.8 times the nominal current that the range search needs there, and every level keeps its Vds above its Vdsat on every sample except the segment and keep cascodes, which run up to 21 mV below it. At the hot corners the PSP vdsat of the weakly inverted fingers, LSB units and finout stage is 0.13 to 0.16 V, and the stack from iout to vdd cannot hold four such levels at the top judged range, so some sit below it. There the finger carries at range 5 (about 125 µA at code 512, above the roughly 80 µA that the ring needs at fast_hot) reach −0.54 LSB at fast_hot and −0.56 LSB at fast_hot_low on one sample of six each, so idac_dnl_min is missed at those two crossings. Ranges 3 and 4 stay within −0.41 and −0.48 LSB there.
+The rows come from the CI run of commit d921253 (typ, slow and fast) and from `make crossed` on the same commit (the crossings, see "Crossed corners"). At slow_cold the highest judged range, 5, carries 125 to 133 µA at code 512 and 1.15 times that at code 1023, about the 1.6 to 1.8 times the nominal current that the range search needs there, and every level keeps its Vds above its Vdsat on every sample except the segment and keep cascodes, which run up to 21 mV below it. At the hot corners the PSP vdsat of the weakly inverted fingers, LSB units and finout stage is 0.13 to 0.16 V, and the stack from iout to vdd cannot hold four such levels at the top judged range, so some sit below it. There the finger carries at range 5 (about 125 µA at code 512, above the roughly 80 µA that the ring needs at fast_hot) reach −0.54 LSB at fast_hot and −0.56 LSB at fast_hot_low on one sample of six each, so idac_dnl_min is missed at those two crossings. Ranges 3 and 4 stay within −0.41 and −0.48 LSB there.
 
 ## Limits of the design
 
@@ -103,7 +103,7 @@ The drops that set fbus and lbus carry a share of iref. They hold the levels ove
 
 A code step does not settle to 1% within 2 ns. The glitch at the mid-scale carry is 1.5 to 2 times that of the cell with 0.3 µm LSB switches, because the wider switches carry more overlap charge. The note "Idac code-step glitch" has the mechanism.
 
-The bench costs 296 to 480 CPU s a corner at a load average of 4 to 6 on the eight-core machine (table below), against a budget of 300 s on a quiet machine. The range deck and the whole cell fall back to gmin stepping at every point, about 10 CPU s each, and each of the four judged ranges adds a sweep of 9 to 15 CPU s.
+The bench costs 440 to 694 CPU s a corner in the CI run of commit d921253 (table below, with `make -j4 crossed` beside it on the eight-core machine), against a budget of 300 s on a quiet machine. The range deck and the whole cell fall back to gmin stepping at every point, about 10 CPU s each, and each of the four judged ranges adds a sweep of 9 to 15 CPU s.
 
 ## Testbench
 
@@ -116,21 +116,21 @@ The idac bench (`benches/idac_bench.py`, command bench `idac` with the idac, bia
 
 Six mismatch samples at each corner give these figures (schematic, the runs named under Headroom, on the eight-core machine with the other benches of their run beside them). The settling and glitch figures come from the first sample.
 
-| Figure | typ | slow | fast | slow_cold | fast_hot | fast_hot_low |
-|---|---|---|---|---|---|---|
-| idac.dnl_min (LSB), limit at least −0.5 | −0.19 to −0.12 | −0.45 to −0.12 | −0.20 to −0.12 | −0.21 to −0.12 | −0.54 to −0.15 | −0.56 to −0.16 |
-| idac.dnl_max (LSB), limit at most 1 | 0.11 to 0.16 | 0.09 to 0.21 | 0.14 to 0.20 | 0.14 to 0.20 | 0.09 to 0.36 | 0.09 to 0.37 |
-| lowest and highest range judged | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 |
-| iout/iref at R = 4, code 512 | 1.991 to 2.004 | 1.995 to 2.006 | 1.986 to 2.003 | 1.986 to 2.003 | 1.994 to 2.004 | 1.994 to 2.004 |
-| iout/iref over the supply (ppm/mV) | −2.0 to −1.0 | −4.0 to −2.1 | −0.3 to 0.3 | −1.8 to 3.1 | −22.1 to −20.3 | −23.2 to −21.2 |
-| neighbour ratio | 1.227 to 1.263 | 1.227 to 1.262 | 1.226 to 1.264 | 1.225 to 1.263 | 1.227 to 1.262 | 1.227 to 1.262 |
-| reference switch drop (mV) | 6.6 to 7.2 | 9.0 to 9.7 | 4.7 to 5.1 | 7.5 to 8.2 | 5.1 to 5.5 | 5.9 to 6.4 |
-| whole cell against the core (LSB) | 3e-05 or less | 5e-05 or less | 3e-05 or less | 4e-05 or less | 4e-04 or less | 3e-04 or less |
-| supply power at code 512 of the top judged range (mW) | 0.37 to 0.39 | 0.34 to 0.35 | 0.41 to 0.43 | 0.34 to 0.36 | 0.38 to 0.39 | 0.34 to 0.35 |
-| glitch, largest step (LSB, sample 1) | 260 | 180 | 355 | 229 | 288 | 242 |
-| CPU of the sweeps a sample (s) | 32 to 55 | 28 to 60 | 35 to 59 | 40 to 71 | 25 to 48 | 25 to 39 |
-| CPU a sample (s) | 54 to 123 | 47 to 83 | 55 to 104 | 59 to 112 | 42 to 71 | 39 to 69 |
-| CPU a corner, six samples (s) | 479 | 355 | 464 | 480 | 344 | 296 |
+| Figure | typ | slow | fast | slow_cold | fast_hot | fast_hot_low | slow_cold_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| idac.dnl_min (LSB), limit at least −0.5 | −0.19 to −0.12 | −0.45 to −0.12 | −0.20 to −0.12 | −0.21 to −0.12 | −0.54 to −0.15 | −0.56 to −0.16 | −0.25 to −0.12 | −0.20 to −0.12 |
+| idac.dnl_max (LSB), limit at most 1 | 0.11 to 0.16 | 0.09 to 0.21 | 0.14 to 0.20 | 0.14 to 0.20 | 0.09 to 0.36 | 0.09 to 0.37 | 0.15 to 0.20 | 0.14 to 0.20 |
+| lowest and highest range judged | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 | 2 to 5 | 1 to 4 | 3 to 6 |
+| iout/iref at R = 4, code 512 | 1.988 to 2.001 | 1.992 to 2.002 | 1.979 to 1.995 | 1.984 to 2.001 | 1.987 to 1.996 | 1.986 to 1.996 | 1.987 to 2.003 | 1.971 to 1.990 |
+| iout/iref over the supply (ppm/mV) | −2.0 to −1.0 | −4.0 to −2.1 | 0.0 to 0.5 | −1.7 to 3.1 | −21.7 to −19.8 | −22.8 to −20.7 | −1.2 to 20.5 | 0.1 to 0.8 |
+| neighbour ratio | 1.227 to 1.263 | 1.227 to 1.262 | 1.226 to 1.264 | 1.225 to 1.263 | 1.227 to 1.262 | 1.227 to 1.261 | 1.224 to 1.262 | 1.226 to 1.264 |
+| reference switch drop (mV) | 6.6 to 7.2 | 9.0 to 9.7 | 4.7 to 5.1 | 7.5 to 8.2 | 5.1 to 5.5 | 5.9 to 6.4 | 9.6 to 10.2 | 3.4 to 3.9 |
+| whole cell against the core (LSB) | 2e-03 or less | 2e-03 or less | 3e-03 or less | 4e-03 or less | 2e-03 or less | 1e-03 or less | 2e-03 or less | 5e-03 or less |
+| supply power at code 512 of the top judged range (mW) | 0.37 to 0.39 | 0.33 to 0.35 | 0.41 to 0.43 | 0.34 to 0.36 | 0.38 to 0.39 | 0.34 to 0.35 | 0.37 to 0.39 | 0.38 to 0.40 |
+| glitch, largest step (LSB, sample 1) | 249 | 173 | 339 | 219 | 274 | 230 | 215 | 347 |
+| CPU of the sweeps a sample (s) | 33 to 50 | 23 to 34 | 40 to 57 | 43 to 66 | 23 to 33 | 25 to 33 | 39 to 58 | 36 to 53 |
+| CPU a sample (s) | 82 to 98 | 61 to 92 | 104 to 133 | 98 to 141 | 62 to 78 | 63 to 85 | 76 to 122 | 101 to 131 |
+| CPU a corner, six samples (s) | 531 | 440 | 694 | 698 | 414 | 429 | 574 | 702 |
 
 ## Range settling bench
 
@@ -138,12 +138,13 @@ The range settling bench (`benches/idac_settle.py`, command bench `idac_settle` 
 
 | Figure | typ | slow | fast | slow_cold | fast_hot | fast_hot_low | slow_cold_bcs | fast_cold_wcs |
 |---|---|---|---|---|---|---|---|---|
-| count_error_pct (at most 0.5) | 0.15 | 0.20 | 0.32 | 0.28 | 0.32 | 0.33 | 0.17 | 0.56, missed |
-| residual_pct (at most 0.25) | 0.04 | 0.10 | 0.14 | 0.06 | 0.23 | 0.23 | 0.23 | 0.54, missed |
-| current 2 µs after the bypass (%) | −0.05 | +0.02 | +0.02 | −0.15 | +0.15 | +0.14 | −0.30 | +0.41 |
-| current when the bypass ends (%) | +0.18 | +0.20 | +0.35 | +0.10 | +0.36 | +0.38 | +0.05 | +0.59 |
+| count_error_pct (at most 0.5) | 0.16 | 0.17 | 0.34 | 0.28 | 0.33 | 0.34 | 0.16 | 0.60, missed |
+| residual_pct (at most 0.25) | 0.00 | 0.03 | 0.08 | 0.12 | 0.19 | 0.17 | 0.34, missed | 0.57, missed |
+| current 2 µs after the bypass (%) | −0.14 | −0.07 | −0.12 | −0.25 | +0.05 | +0.04 | −0.45 | +0.38 |
+| current at the run's end (%, µs after the bypass) | −0.21, 3.7 | −0.13, 3.4 | −0.19, 4.1 | −0.34, 3.6 | −0.00, 4.4 | −0.00, 4.4 | −0.41, 4.5 | +0.31, 2.5 |
+| current when the bypass ends (%) | +0.18 | +0.17 | +0.38 | +0.10 | +0.38 | +0.38 | +0.05 | +0.63 |
 | bypass after the step back (µs) | 2.28 | 2.55 | 1.86 | 2.42 | 1.64 | 1.58 | 1.46 | 3.51 |
-| step (%) | 25.1 | 25.1 | 25.4 | 25.0 | 25.3 | 25.3 | 24.9 | 25.7 |
+| step (%) | 25.2 | 25.1 | 25.4 | 25.0 | 25.3 | 25.3 | 24.9 | 25.7 |
 
-Schematic; typ, slow and fast from the CI run of commit CI_COMMIT, the crossings from `make crossed` on commit 38fdb33 (see "Crossed corners"); the two rows without a name are read from the bench's waveform (`idac_settle.txt` in its run folder). At fast_cold_wcs both rows are missed, and at slow_cold_bcs the current goes on past the residual row's 0.25 % after the instant that the row reads; both stand on the pending list (crossed_idac_settle).
+Schematic; typ, slow and fast from the CI run of commit d921253, the crossings from `make crossed` on the same commit (see "Crossed corners"); the rows without a figure's name are read from the bench's waveform (`idac_settle.txt` in its run folder). After the bypass the current first falls on the charge of the switch's release and then returns with the filter's 10 µs, so at typ, slow, fast, slow_cold and slow_cold_bcs it is still falling when the run ends, 0.13 to 0.41 % low, and its largest departure is not measured; idac_range_residual reads only the instant 1 µs after the bypass (pending list, idac_residual_tail). The crossings' misses stand on the pending list (crossed_idac_settle).
 

@@ -107,7 +107,7 @@ The model's figures (see the model page) are printed under their own names: lock
 | cpu_NAME_s | CPU time of each run |
 | cpu_s | CPU time of the whole bench, ngspice and the model included |
 
-The figures below are from the CI run of commit 094b0d0 (`signoff run signoff/gauro.toml`, the model bench at each corner on the extracted ring with the other blocks from their schematics; the model's rows are estimates from the model).
+The figures below are from the CI run of commit d921253 (`signoff run signoff/gauro.toml`, the model bench at each corner on the extracted ring with the other blocks from their schematics; the model's rows are estimates from the model).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -118,22 +118,23 @@ The figures below are from the CI run of commit 094b0d0 (`signoff run signoff/ga
 | ctle_noise_mv_rms, slicer_noise_mv_rms | 0.82, 1.29 | 0.85, 1.31 | 0.75, 1.25 |
 | slicer_offset_mv, trim_lsb_mv | −0.71, 1.85 | −0.41, 1.58 | −0.83, 2.21 |
 | decision_delay_ps | 199 | 285 | 156 |
-| ring_range0_mhz to ring_range7_mhz | 223.1, 273.1, 338.2, 417.5, 504.9, 609.5, 727.6, 847.0 | 213.1, 257.3, 314.5, 381.9, 454.0, 536.2, 623.0, 703.5 | 225.0, 277.7, 346.6, 432.9, 531.6, 654.1, 798.4, 951.7 |
+| ring_range0_mhz to ring_range7_mhz | 223.1, 273.1, 338.2, 417.5, 504.9, 609.5, 727.5, 847.0 | 213.1, 257.3, 314.5, 381.9, 454.0, 536.2, 623.0, 703.5 | 225.0, 277.7, 346.7, 433.0, 531.6, 654.1, 798.4, 951.6 |
 | table_range, range_kept | 4, 4 | 5, 5 | 4, 4 |
-| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | 505.2, 361.3, 688.9 | 536.7, 389.6, 725.2 | 531.8, 381.8, 717.4 |
-| ring_settle_ns | 4.64 | 4.70 | 4.08 |
-| response_swing_mv, response_crosstalk_mv | 688, 19.6 | 722, 20.5 | 653, 18.8 |
-| ring_fm_noise_hz_1mhz, _3mhz, _10mhz | 47.5, 35.9, 31.4 | 38.5, 29.3, 25.7 | 53.8, 39.2, 33.8 |
-| ring_pn_dbc_1mhz | −89.5 | −91.3 | −88.4 |
-| ring_jitter_hp3mhz_ui | 0.037 | 0.030 | 0.043 |
-| ring_dfdv_iin_mhz_per_mv | 3.98 | 2.61 | 5.34 |
+| ring_f_mid_mhz, ring_f_min_mhz, ring_f_max_mhz | 505.2, 362.1, 687.7 | 536.7, 389.6, 725.2 | 531.8, 381.7, 717.3 |
+| ring_settle_ns | 4.52 | 4.70 | 4.08 |
+| ring_anchor_shunt | 0 | 0 | 0 |
+| response_swing_mv, response_crosstalk_mv | 687.8, 19.6 | 721.9, 20.5 | 653.4, 18.8 |
+| ring_fm_noise_hz_1mhz, _3mhz, _10mhz | 47.0, 35.5, 31.1 | 38.5, 29.3, 25.7 | 53.8, 39.2, 33.8 |
+| ring_pn_dbc_1mhz | −89.6 | −91.3 | −88.4 |
+| ring_jitter_hp3mhz_ui | 0.036 | 0.030 | 0.043 |
+| ring_dfdv_iin_mhz_per_mv | 3.89 | 2.61 | 5.34 |
 | ring_fm_noise_share_bias_pct, _idac_pct, _ring_pct | 0.2, 48.8, 51.0 | 0.1, 48.9, 51.0 | 0.2, 50.9, 48.9 |
-| lock_time_us | 78.38 | 79.15 | 87.41 |
-| log10_ber_poles_low, log10_ber_poles_high | −16.3, −16.2 | −16.3, −19.8 | −16.7, −15.9 |
-| margin_ui_1e15 | 0.015 | 0.037 | 0.004 |
-| estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms | 0.042, 0.046 | 0.035, 0.039 | 0.046, 0.049 |
+| lock_time_us | 78.37 | 79.17 | 84.02 |
+| log10_ber_poles_low, log10_ber_poles_high | −15.9, −16.7 | −17.2, −20.6 | −16.1, −17.2 |
+| margin_ui_1e15 | 0.010 | 0.026 | 0.020 |
+| estimate_ring_jitter_ui_rms, estimate_jitter_ui_rms | 0.042, 0.046 | 0.036, 0.040 | 0.044, 0.047 |
 | noisy_runs_unlocked | 0 | 0 | 0 |
-| dither_ui_pp | 0.091 | 0.069 | 0.100 |
-| cpu_ring_table_s, cpu_ring_noise_s, cpu_model_s, cpu_s | 320, 35, 29, 478 | 291, 34, 32, 443 | 391, 59, 38, 588 |
+| dither_ui_pp | 0.095 | 0.069 | 0.087 |
+| cpu_ring_table_s, cpu_ring_noise_s, cpu_model_s, cpu_s | 149, 20, 13, 224 | 144, 17, 13, 215 | 186, 28, 13, 272 |
 
-The ring table's runs (range probes, idac sweep, band sweep, the real idac's code step and the anchors) take most of the bench's time, and the bench is over its 300 CPU s budget at every corner in that run (pending list, model_bench_runtime). Earlier tables of this page, from hand runs on working trees before the range trim and before the rebuilt estimate, are in the history of commit 0b64a26 and are not made again by any committed target.
+The ring table's runs (range probes, idac sweep, band sweep, the real idac's code step and the anchors) take most of the bench's time, and the bench took 224, 215 and 272 CPU s at typ, slow and fast in that run, with `make crossed` running beside it, under its 300 CPU s budget there but over it in earlier runs on a slower machine (pending list, model_bench_runtime). Earlier tables of this page, from hand runs on working trees before the range trim and before the rebuilt estimate, are in the history of commit 0b64a26 and are not made again by any committed target.

@@ -39,19 +39,21 @@ The same `make crossed` also stopped two benches before any figure. The model be
 
 ## Result
 
-The CI run of commit 094b0d0 (the circuit of attempt 7; `signoff run signoff/gauro.toml`, model bench on the schematic blocks with the extracted ring):
+The CI run of commit d921253 (the circuit of attempt 7 with the bench changes above; `signoff run signoff/gauro.toml`, model bench on the schematic blocks with the extracted ring):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| FM noise at 1 MHz | 47.5 Hz/√Hz | 38.5 | 53.8 |
-| phase noise at 1 MHz (row ring_phase_noise) | −89.5 dBc/Hz | −91.3 | −88.4 |
+| FM noise at 1 MHz | 47.0 Hz/√Hz | 38.5 | 53.8 |
+| phase noise at 1 MHz (row ring_phase_noise) | −89.6 dBc/Hz | −91.3 | −88.4 |
 | share of the ring's own input stack | 51 % | 51 % | 49 % |
-| loop's wander under the noise | 0.042 UI rms | 0.035 | 0.046 |
-| ber_poles_low, ber_poles_high | −16.3, −16.2 | −16.3, −19.8 | −16.7, −15.9 |
-| lock_time | 78.4 µs | 79.2 | 87.4 |
-| margin_1e15 (stretch) | 0.015 UI | 0.037 | 0.004 |
+| loop's wander under the noise | 0.042 UI rms | 0.036 | 0.044 |
+| ber_poles_low, ber_poles_high | −15.9, −16.7 | −17.2, −20.6 | −16.1, −17.2 |
+| lock_time | 78.4 µs | 79.2 | 84.0 |
+| margin_1e15 (stretch) | 0.010 UI | 0.026 | 0.020 |
 | idac_range_settle, idac_range_residual | 0.16, 0.003 % | 0.17, 0.032 % | 0.34, 0.081 % |
 
-The ring's own diode now carries half the noise, most of it flicker at 1 MHz, and the idac's output units most of the rest. The stretch row margin_1e15 is missed: its 0.10 UI no longer fits beside 0.035 to 0.046 UI rms of wander. The bench covers the control path only, so the noise of the ring's own stage devices is not in it.
+The ring's own diode now carries half the noise, most of it flicker at 1 MHz, and the idac's output units most of the rest. The stretch row margin_1e15 is missed: its 0.10 UI no longer fits beside 0.036 to 0.044 UI rms of wander. The bench covers the control path only, so the noise of the ring's own stage devices is not in it.
 
-CROSSED_PLACEHOLDER
+The residual row reads the instant 1 µs after the bypass. After it the current goes on falling on the charge of the switch's release, which the filter returns over 10 µs: it is 0.21, 0.13 and 0.19 % low at typ, slow and fast when the step run ends 3.4 to 4.1 µs after the bypass, and its lowest point is not measured (pending list, idac_residual_tail).
+
+`make crossed` on commit d921253: at the five crossings the model locks within 79.0 to 92.1 µs, its error-rate estimates read log10 −14.2 or below and the clock path −88.3 to −90.9 dBc/Hz; the loaded anchor needed the shunt at slow_cold and slow_cold_bcs. The range settling misses both rows at fast_cold_wcs (0.60 % and 0.57 %) and the residual at slow_cold_bcs (0.34 %), which stand on the pending list (crossed_idac_settle).
