@@ -366,4 +366,4 @@ Clock path noise
      - The bias block's noise reached the ring unfiltered: −80 dBc/Hz at 1 MHz, 0.15 UI rms wander, estimates near 1e-3.
      - blocks
      - Idac reference filter, bypassed after range changes.
-     - rows ring_phase_noise, ber_poles_low and ber_poles_high, idac_range_settle
+     - rows ring_phase_noise, ber_poles_low and ber_poles_high, idac_range_settle and idac_range_residual; make crossed

@@ -178,3 +178,25 @@ def test_kit_startup_without_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice_run.SpiceError, match="PDK_ROOT is not set"):
         spice_run.kit_startup(tmp_path / "startup")
+
+
+# the fallback when no operating point is found
+
+def test_second_runs_only_when_the_first_finds_no_operating_point():
+    def stuck():
+        raise spice_run.SpiceError("deck: ngspice: Error: The operating point could not be simulated successfully.")
+    calls = []
+    assert spice_run.unless_no_operating_point(lambda: "first", lambda: calls.append(1)) == ("first", False)
+    assert calls == []
+    assert spice_run.unless_no_operating_point(stuck, lambda: "second") == ("second", True)
+
+
+def test_other_errors_and_a_second_failure_go_on_up():
+    def broken():
+        raise spice_run.SpiceError("deck: ngspice: Error: no such file")
+    def stuck():
+        raise spice_run.SpiceError("deck: ngspice: Error: The operating point could not be simulated successfully.")
+    with pytest.raises(spice_run.SpiceError, match="no such file"):
+        spice_run.unless_no_operating_point(broken, lambda: "second")
+    with pytest.raises(spice_run.SpiceError, match="operating point"):
+        spice_run.unless_no_operating_point(stuck, stuck)

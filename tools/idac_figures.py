@@ -443,17 +443,14 @@ def run_ranges(header, netlist, vdd, folder, code=MID_CODE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = f"{RANGE_NAME}.txt"
+    def solve(options):
+        return lambda: spice_run.run(folder, RANGE_NAME, range_deck(header, netlist, vdd, data, code, options),
+                                     expect=[data], minutes=RANGE_MINUTES)
+
     try:
-        try:
-            result = spice_run.run(folder, RANGE_NAME, range_deck(header, netlist, vdd, data, code), expect=[data],
-                                   minutes=RANGE_MINUTES)
-        except spice_run.SpiceError as error:
-            if spice_run.NO_OPERATING_POINT not in str(error):
-                raise
+        result, fell_back = spice_run.unless_no_operating_point(solve(SWEEP_OPTIONS), solve(RANGE_FALLBACK_OPTIONS))
+        if fell_back:
             print(f"{RANGE_NAME}: no operating point under KLU, run again under the sparse solver", file=sys.stderr)
-            result = spice_run.run(folder, RANGE_NAME, range_deck(header, netlist, vdd, data, code,
-                                                                  RANGE_FALLBACK_OPTIONS),
-                                   expect=[data], minutes=RANGE_MINUTES)
     except spice_run.SpiceError as error:
         raise FigureError(str(error)) from None
     outputs, references = read_ranges(folder / data)

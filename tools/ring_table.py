@@ -679,14 +679,9 @@ def anchor(header, netlist, vdd, folder, band, code, loads=True, ideal=None, ran
     start, stop = (LOADED_FROM_NS, LOADED_NS) if loads else (ANCHOR_FROM_NS, ANCHOR_NS)
     settings = dict(saves=SNAPSHOT_NODES, band=band, code=code, initial=initial or levels(RUNNING, vdd), loads=loads,
                     data=loads, ideal=ideal, range_code=range_code)
-    shunt = False
-    try:
-        columns, cpu = simulate(header, netlist, vdd, folder, name, stop, **settings)
-    except spice_run.SpiceError as error:
-        if spice_run.NO_OPERATING_POINT not in str(error):
-            raise
-        shunt = True
-        columns, cpu = simulate(header, netlist, vdd, folder, name, stop, shunt=True, **settings)
+    (columns, cpu), shunt = spice_run.unless_no_operating_point(
+        lambda: simulate(header, netlist, vdd, folder, name, stop, **settings),
+        lambda: simulate(header, netlist, vdd, folder, name, stop, shunt=True, **settings))
     edges = rf.phase_edges(columns, vdd)
     window = (start * 1e-9, stop * 1e-9)
     # two periods or more: every phase must rise, and frequency() needs two rises of at least one phase

@@ -40,6 +40,17 @@ class SpiceError(RuntimeError):
 NO_OPERATING_POINT = "operating point could not be simulated"
 
 
+def unless_no_operating_point(first, second):
+    """first(), or second() when first() stops because ngspice found no operating point; returns its
+    result and whether second() ran. Any other error, and any error of second(), goes on up."""
+    try:
+        return first(), False
+    except SpiceError as error:
+        if NO_OPERATING_POINT not in str(error):
+            raise
+    return second(), True
+
+
 @dataclass
 class Result:
     log: str
