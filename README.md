@@ -88,7 +88,7 @@ The first target that needs Python makes the environment `build/venv` from `requ
 
 `make crossed` runs every block's short bench at the five crossings and rewrites `doc/crossed.md` (about 110 CPU minutes; `CROSSED="gauro.eye"` runs a subset), `make unit` runs the unit tests alone, `make -C model run` runs the model on its hand-made inputs, `make plots` redraws the plots in `doc/plots/`, `make help` lists the targets, and `signoff sim signoff/gauro.toml BENCH --corner typ` runs one bench at one corner while designing.
 
-The CI run of commit d921253 took 32 minutes on 8 cores with `make -j4 crossed` running beside it (load average 5.2, 8.5 and 9.5 at its end) and 138.5 CPU minutes in the two configurations: the lane 13 to 18 CPU minutes a corner, the idac bench 7 to 12, the slicer's mismatch run 5 to 8, the model bench 3.6 to 4.5, the ring's own configuration 2.4 to 3.1 a corner, and every other bench at most 4 a corner. With the 1.6 times that a loaded machine can add that is about 222 CPU minutes, above the 200 that two cores give in CI's 120. The CI run of commit 86c0584 (the same code, documents only changed) took 115.5 CPU minutes with nothing else running, about 185 with that reserve; the budget holds on a quiet machine but not on every run, and it stands on the pending list (ci_cpu_reserve). The CI run of commit 094b0d0, on the same circuit with nothing else running, took 258 CPU minutes on a machine on which unchanged benches read 1.3 to 1.7 times their CPU here. `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The idac bench is over its own budget in that run, and the slicer's mismatch run, the model bench and the lane are within theirs but not with the 1.6 times reserve; they stand on the pending list.
+The CI run of commit d921253 took 32 minutes on 8 cores with `make -j4 crossed` running beside it (load average 5.2, 8.5 and 9.5 at its end) and 138.5 CPU minutes in the two configurations: the lane 13 to 18 CPU minutes a corner, the idac bench 7 to 12, the slicer's mismatch run 5 to 8, the model bench 3.6 to 4.5, the ring's own configuration 2.4 to 3.1 a corner, and every other bench at most 4 a corner. With the 1.6 times that a loaded machine can add that is about 222 CPU minutes, above the 200 that two cores give in CI's 120. The CI run of commit 86c0584 (the same code, documents only changed) took 115.5 CPU minutes with nothing else running, about 185 with that reserve; and that of commit 1bc81dd, the same code on the same quiet machine, 162.1 (about 259); the budget does not hold on every run, and it stands on the pending list (ci_cpu_reserve). The CI run of commit 094b0d0, on the same circuit with nothing else running, took 258 CPU minutes on a machine on which unchanged benches read 1.3 to 1.7 times their CPU here. `make test` ends with `make cpu`, the table of CPU time by bench and corner from the run folders of the two configurations (`build/signoff/ring` and `build/signoff/gauro`), with the machine's core count and load average, and fails when a run printed no CPU figure. The idac bench is over its own budget in that run, and the slicer's mismatch run, the model bench and the lane are within theirs but not with the 1.6 times reserve; they stand on the pending list.
 
 ## Layout
 
